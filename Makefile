@@ -1,0 +1,59 @@
+# Icmil: characterisation, Liberty merge, reports and sign-off checks.
+#   make all                   # set up, then the three cells at TT, both netlist kinds, libraries, reports
+#   make lib CORNER=TT NETLIST=extracted   (make -j runs cells in parallel)
+#   make check                 # the test suite (fresh characterisation, every gate), as CI runs it
+PY      ?= .venv/bin/python
+CORNER  ?= TT
+NETLIST ?= extracted
+CELLS   ?= NAND2xp5_ASAP7_75t_R OR2x2_ASAP7_75t_R INVx8_ASAP7_75t_R
+B       ?= $(if $(ICMIL_BUILD),$(ICMIL_BUILD),build)
+NOCACHE ?=
+JOBS    ?= $(shell nproc)
+
+D    := $(B)/$(CORNER)/$(NETLIST)
+LIB  := $(B)/icmil_$(CORNER)_$(NETLIST).lib
+JSON := $(foreach c,$(CELLS),$(D)/$(c).json)
+FRAG := $(JSON:.json=.lib)
+
+.PHONY: all setup lib libs reports check clean FORCE
+.DELETE_ON_ERROR:
+.SECONDARY:
+
+all: setup
+	$(MAKE) -j$(JOBS) libs
+	$(MAKE) reports
+
+setup: .venv/.done
+.venv/.done: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install -q -r requirements.txt
+	touch $@
+
+libs:
+	$(MAKE) lib NETLIST=extracted
+	$(MAKE) lib NETLIST=plain
+
+lib: $(LIB)
+
+# The characteriser keeps its own cache keyed by the deck, so it is asked every time; a failed
+# cell removes the merged library, so no library that looks complete is left behind.
+$(D)/%.json: FORCE
+	@mkdir -p $(D)
+	@$(PY) -m icmil.characterise --cell $* --corner $(CORNER) --netlist $(NETLIST) $(NOCACHE) \
+	  || { rm -f $(LIB); exit 1; }
+
+$(D)/%.lib: $(D)/%.json
+	$(PY) -m icmil.libwrite fragment $< $@
+
+$(LIB): $(FRAG)
+	$(PY) -m icmil.libwrite merge --corner $(CORNER) --netlist $(NETLIST) --out $@ $(JSON)
+	@echo "wrote $@"
+
+reports:
+	$(PY) -m icmil.reports --corner $(CORNER) --cells $(CELLS)
+
+check: setup
+	$(PY) -m pytest -p no:cacheprovider tests
+
+clean:
+	rm -rf $(B)

@@ -1,0 +1,65 @@
+"""Running ngspice in batch mode, one run folder per run, one model-evaluation thread."""
+import os
+import shutil
+import subprocess
+from functools import lru_cache
+from pathlib import Path
+
+from . import IcmilError
+from . import kit
+
+# A guard against a hung simulator only; work is bounded by the deck's point count.
+HANG_GUARD_S = 3600
+
+
+def spiceinit_text():
+    return f"set num_threads=1\nset ngbehavior=hsa\nosdi {kit.osdi()}\n"
+
+
+def binary():
+    exe = shutil.which("ngspice")
+    if not exe:
+        raise IcmilError("ngspice not found on PATH")
+    return exe
+
+
+@lru_cache(maxsize=None)
+def version():
+    out = subprocess.run([binary(), "-v"], capture_output=True, text=True, timeout=60)
+    for line in out.stdout.splitlines():
+        if "ngspice-" in line:
+            return line.strip("* ").strip()
+    raise IcmilError(f"ngspice -v gave no version: {out.stdout[:200]!r} {out.stderr[:200]!r}")
+
+
+def prepare(run_dir):
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / ".spiceinit").write_text(spiceinit_text())
+    return run_dir
+
+
+def run(run_dir, deck_name="deck.sp"):
+    """Run one deck; returns (stdout, stderr). Raises IcmilError when ngspice fails to run."""
+    exe = binary()
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        p = subprocess.run([exe, "-b", deck_name], cwd=run_dir, capture_output=True, text=True,
+                           timeout=HANG_GUARD_S, env=env)
+    except subprocess.TimeoutExpired as e:
+        raise IcmilError(f"ngspice did not finish {run_dir / deck_name} "
+                         f"within the hang guard of {HANG_GUARD_S} s") from e
+    (Path(run_dir) / "ngspice.out").write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
+    if p.returncode != 0:
+        raise IcmilError(f"ngspice failed on {run_dir / deck_name} (exit {p.returncode}): "
+                         f"{first_error(p.stdout + p.stderr)}")
+    return p.stdout, p.stderr
+
+
+def first_error(text):
+    for line in text.splitlines():
+        low = line.lower()
+        if "error" in low or "too small" in low or "fail" in low or "singular" in low:
+            return line.strip()
+    tail = [l for l in text.splitlines() if l.strip()][-3:]
+    return " | ".join(tail) if tail else "(no output)"

@@ -1,0 +1,27 @@
+# Icmil conventions (for everyone working in this repo)
+
+## Layout
+- `icmil/` Python package. Existing foundation:
+  - `icmil/__init__.py`: `REPO`, `IcmilError` (clear user-facing error), `build_dir()` (env `ICMIL_BUILD` overrides `build/`).
+  - `icmil/spec.py`: `load()` -> dict of `spec/icmil-spec.toml` (the Icmil specification); `corner(name)` -> dict(model, vdd_V, temperature_C, rc, name), raises IcmilError for unknown corners; `accuracy()`; `expand(template, **fields)` expands `$PDK_ROOT`/`$FLOW_HOME`.
+  - `icmil/kit.py`: `check_kit(name)`, `vt_suffix(cell)`, `osdi()`, `model_card(corner)`, `netlist_path(cell, kind)` (kind: plain | extracted), `lef_area(cell)`, `shipped_liberty_path(cell, corner)`.
+  - `icmil/liberty_io.py`: `read_file(path, cells=None)` / `parse_text(text)` -> `{'header': {...}, 'cells': {name: {'area', 'pins': {pin: {direction, capacitance, rise_capacitance, fall_capacitance, rise_capacitance_range, fall_capacitance_range, max_transition, max_capacitance, function}}, 'arcs': [{'pin', 'related_pin', 'timing_sense', 'timing_type', 'tables': {'cell_rise': {'index_1', 'index_2', 'values'}, 'cell_fall', 'rise_transition', 'fall_transition'}}]}}}`; `shipped_cell(cell, corner)`.
+  - `icmil/netlist.py`: `cell_netlist(cell, kind)` -> CellNetlist(ports, text, devices, source): the kit subckt ready for ngspice (devices renamed N..., no w=).
+- SPICE deck templates in `templates/`, OpenSTA Tcl and SDC in `sta/`, Yosys scripts in `yosys/`.
+- Tests: `tests/test_*.py` (pytest). Inputs the project writes: `tests/cases/`; files taken from elsewhere: `tests/fixtures/`. Fault patches: `tests/faults/`.
+- Generated output under `build_dir()` only: per corner and netlist kind `build/<CORNER>/<kind>/<cell>.lib` (fragment), `<cell>.json` (characterisation result), merged library `build/icmil_<CORNER>_<kind>.lib`. Gate results: `build/gates/<gate>_<CORNER>_<kind>.json` with keys gate, figure, limit, passed, items (one per arc/pin/path with its value and verdict), and a one-line summary printed to stdout.
+
+## Tools
+- Python: `.venv/bin/python` (numpy, scipy, pandas, matplotlib, liberty-parser, pytest). No other packages.
+- ngspice 45: every run in its own run folder with a `.spiceinit` holding `set num_threads=1`, `set ngbehavior=hsa` and `osdi <kit.osdi()>`; `.include` the model card `kit.model_card(corner)`; device instance names start with N; `.temp` and supply from `spec.corner()`.
+- OpenSTA: `sta` (3.1.0) on PATH; Yosys: `yosys` on PATH (its `abc -liberty` needs `-script +strash;map;topo`; set TMPDIR=/tmp).
+- Find the kit only through `$PDK_ROOT` and `$FLOW_HOME`; no machine path (/opt/...) in any committed file.
+
+## Rules every check follows (from DEVELOPERS.md)
+- A check that cannot run fails (missing tool/file/section, unparsed line, crash, time-out, undecided result) — never a pass, zero or silent skip. Each gate has a test that removes or garbles its input and must fail.
+- Limits come from the Icmil specification (`spec.accuracy()` etc.), cited as "Icmil specification, [section]"; never widened or retyped.
+- Each gate has cases just past its limit on each side and term (relative term and absolute floor, too high and too low) that must fail, and a case where a single item (one pin / arc / path) fails among passing ones.
+- Each worst/least/greatest value judged or written has a test on unequal inputs in both orders (catches min/max swapped).
+- Each interpolation is tested off-grid in both axes and in the last interval on a table whose corners all differ.
+- No table copied from a shipped library; every number from the project's own ngspice runs. No default for a failed run.
+- Comments and docs say only what was done; no file says a person did something.
