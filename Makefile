@@ -8,6 +8,7 @@ NETLIST ?= extracted
 CELLS   ?= NAND2xp5_ASAP7_75t_R OR2x2_ASAP7_75t_R INVx8_ASAP7_75t_R
 B       ?= $(if $(ICMIL_BUILD),$(ICMIL_BUILD),build)
 NOCACHE ?=
+export ICMIL_BUILD := $(abspath $(B))
 JOBS    ?= $(shell nproc)
 
 D    := $(B)/$(CORNER)/$(NETLIST)
@@ -39,7 +40,7 @@ lib: $(LIB)
 # cell removes the merged library, so no library that looks complete is left behind.
 $(D)/%.json: FORCE
 	@mkdir -p $(D)
-	@$(PY) -m icmil.characterise --cell $* --corner $(CORNER) --netlist $(NETLIST) $(NOCACHE) \
+	@$(PY) -m icmil.characterise --cell $* --corner $(CORNER) --netlist $(NETLIST) $(NOCACHE) --out $@ \
 	  || { rm -f $(LIB); exit 1; }
 
 $(D)/%.lib: $(D)/%.json

@@ -1,0 +1,419 @@
+"""The Icmil delay calculator: NLDM table look-up over a flat gate-level netlist.
+
+For every timing arc (instance, related input pin -> output pin, input edge) and analysis
+(max | min) it computes the load of the driven net, the arc delay and the output slew, and
+propagates slews in topological order. The rules follow OpenSTA 3.1.0 (checked against
+`report_dcalc` by icmil/gates/dcalc.py):
+
+- load = sum over the pins on the net of the pin capacitance for the driver's OUTPUT edge
+  (rise -> rise_capacitance, fall -> fall_capacitance), -max taking the upper and -min the lower
+  end of rise/fall_capacitance_range where one is written; without a range rise/fall_capacitance,
+  else capacitance. The driver's own output-pin capacitance is included the same way (OpenSTA
+  adds it). A primary output adds the Icmil specification [sta] output_load_fF.
+- primary inputs carry the Icmil specification [sta] input_transition_ps on both edges.
+- timing_sense picks the output edge(s): positive_unate same, negative_unate opposite,
+  non_unate both.
+- table look-up: bilinear in the grid cell holding the point; outside the grid the first or
+  last two index points are used, i.e. linear extrapolation (OpenSTA TableModel behaviour).
+  Axis order follows the table's lu_table_template variable_1/variable_2. Negative output
+  slews are clipped to 0, as OpenSTA does.
+- several arcs ending on one net: -max keeps the largest slew per edge, -min the smallest.
+- no wires: a receiver's input slew is its driver's output slew.
+
+CLI: python -m icmil.calc --liberty L --verilog V --top TOP --out REPORT.csv [--min|--max|--both]
+"""
+import argparse
+import bisect
+import csv
+import re
+import sys
+from pathlib import Path
+
+from . import IcmilError, liberty_io, spec, verilog
+from .kit import _read_text
+
+COLUMNS = ("instance", "cell", "from_pin", "to_pin", "in_edge", "out_edge", "in_slew_ps",
+           "load_fF", "delay_ps", "out_slew_ps", "analysis")
+EDGES = ("rise", "fall")
+ANALYSES = ("max", "min")
+SLEW_VARS = ("input_net_transition", "input_transition_time")
+LOAD_VARS = ("total_output_net_capacitance",)
+TIME_TO_PS = {"1ps": 1.0, "10ps": 10.0, "100ps": 100.0, "1ns": 1000.0, "1fs": 1e-3}
+CAP_TO_FF = {"ff": 1.0, "pf": 1000.0}
+
+
+# ----------------------------------------------------------------------------- table look-up
+
+def _axis_index(axis, x):
+    """Lower index of the interval used for x (OpenSTA TableAxis::findAxisIndex)."""
+    n = len(axis)
+    if n <= 1 or x <= axis[0]:
+        return 0
+    if x >= axis[-1]:
+        return n - 2
+    return bisect.bisect_right(axis, x) - 1
+
+
+def _check_axis(axis, name):
+    if not axis:
+        raise IcmilError(f"table {name} is empty")
+    if any(b <= a for a, b in zip(axis, axis[1:])):
+        raise IcmilError(f"table {name} is not strictly increasing: {axis}")
+
+
+def lookup(table, x1=None, x2=None):
+    """Value of an NLDM table at (x1 on index_1, x2 on index_2).
+
+    Bilinear inside the grid; outside it the first/last two index points of that axis are used,
+    which is linear extrapolation. An axis of one point is constant along it. A table without
+    index_2 is one-dimensional (values in one row); without index_1 it is a scalar.
+    `table` is a dict {'index_1', 'index_2', 'values'} as icmil.liberty_io returns it.
+    """
+    values = table["values"]
+    i1 = table.get("index_1")
+    i2 = table.get("index_2")
+    if i1 is None:
+        flat = [v for row in values for v in (row if isinstance(row, list) else [row])]
+        if len(flat) != 1:
+            raise IcmilError(f"table without index_1 has {len(flat)} values, not one")
+        return float(flat[0])
+    _check_axis(i1, "index_1")
+    if x1 is None:
+        raise IcmilError("table with index_1 looked up without a value")
+    if i2 is None:
+        row = [v for r in values for v in (r if isinstance(r, list) else [r])]
+        if len(row) != len(i1):
+            raise IcmilError(f"1-D table has {len(row)} values for {len(i1)} index_1 points")
+        rows = [[v] for v in row]
+        i2 = [0.0]
+        x2 = 0.0
+    else:
+        _check_axis(i2, "index_2")
+        rows = values
+        if len(rows) != len(i1) or any(len(r) != len(i2) for r in rows):
+            raise IcmilError(f"table values are not {len(i1)} x {len(i2)} as its indices say")
+        if x2 is None:
+            raise IcmilError("two-dimensional table looked up with one value")
+    n1, n2 = len(i1), len(i2)
+    k1 = _axis_index(i1, x1)
+    k2 = _axis_index(i2, x2)
+    dx1 = 0.0 if n1 == 1 else (x1 - i1[k1]) / (i1[k1 + 1] - i1[k1])
+    dx2 = 0.0 if n2 == 1 else (x2 - i2[k2]) / (i2[k2 + 1] - i2[k2])
+    y00 = rows[k1][k2]
+    y10 = rows[k1 + 1][k2] if n1 > 1 else 0.0
+    y01 = rows[k1][k2 + 1] if n2 > 1 else 0.0
+    y11 = rows[k1 + 1][k2 + 1] if n1 > 1 and n2 > 1 else 0.0
+    return float((1 - dx1) * (1 - dx2) * y00 + dx1 * (1 - dx2) * y10
+                 + dx1 * dx2 * y11 + (1 - dx1) * dx2 * y01)
+
+
+def template_variables(text):
+    """{template name: [variable_1, variable_2, ...]} from the lu_table_template groups of a Liberty text."""
+    out = {}
+    for m in re.finditer(r"\blu_table_template\s*\(\s*\"?([^\s\")]+)\"?\s*\)\s*\{([^{}]*)\}", text):
+        body = m.group(2)
+        vs = []
+        for k in (1, 2, 3):
+            vm = re.search(rf"\bvariable_{k}\s*:\s*\"?([A-Za-z_]+)\"?\s*;", body)
+            if vm:
+                vs.append(vm.group(1))
+        out[m.group(1)] = vs
+    return out
+
+
+def table_value(table, slew, load, variables, templates=None):
+    """Look a delay/transition table up at (input slew, output load), honouring the template's
+    variable order. `variables` is template_variables(); `templates` the header templates
+    (indices used when the table itself writes none)."""
+    name = table.get("template")
+    t = dict(table)
+    if name in (None, "scalar") and "index_1" not in table:
+        return lookup(t)
+    if name not in variables:
+        raise IcmilError(f"table template {name!r} is not defined by an lu_table_template")
+    for k in ("index_1", "index_2"):
+        if k not in t and templates and name in templates and k in templates[name]:
+            t[k] = templates[name][k]
+    vs = variables[name]
+    xs = []
+    for v in vs:
+        if v in SLEW_VARS:
+            xs.append(slew)
+        elif v in LOAD_VARS:
+            xs.append(load)
+        else:
+            raise IcmilError(f"table template {name}: variable {v} is not a delay-table axis")
+    if len(vs) == 1:
+        t.pop("index_2", None)
+        return lookup(t, xs[0])
+    if len(vs) != 2:
+        raise IcmilError(f"table template {name} has {len(vs)} variables; 1 or 2 are read")
+    return lookup(t, xs[0], xs[1])
+
+
+# ----------------------------------------------------------------------------- library
+
+class Library:
+    """The parts of a Liberty the calculator uses, with its units."""
+
+    def __init__(self, path):
+        p = Path(path)
+        if not p.is_file():
+            raise IcmilError(f"Liberty not found: {p}")
+        lib = liberty_io.read_file(p)
+        self.path = p
+        self.header = lib["header"]
+        self.cells = lib["cells"]
+        self.variables = template_variables(_read_text(p))
+        self.templates = self.header.get("templates", {})
+        tu = str(self.header.get("time_unit", "")).replace(" ", "").lower()
+        if tu not in TIME_TO_PS:
+            raise IcmilError(f"{p}: time_unit {self.header.get('time_unit')!r} not read "
+                             f"(one of {', '.join(TIME_TO_PS)})")
+        self.time_ps = TIME_TO_PS[tu]
+        clu = self.header.get("capacitive_load_unit")
+        if not clu or clu[1] not in CAP_TO_FF:
+            raise IcmilError(f"{p}: capacitive_load_unit {clu!r} not read (ff or pf)")
+        self.cap_fF = clu[0] * CAP_TO_FF[clu[1]]
+
+    def cell(self, name):
+        if name not in self.cells:
+            raise IcmilError(f"cell {name} is not in the Liberty {self.path}")
+        return self.cells[name]
+
+
+def pin_cap(pin, edge, analysis, pin_name="?", required=True):
+    """Capacitance of a pin for a signal edge ('rise'|'fall') and analysis ('max'|'min'), lib units.
+
+    Range upper end for max, lower end for min; else rise/fall_capacitance; else capacitance.
+    A pin with none of them: error when required (receivers), 0 otherwise (driver pins)."""
+    if edge not in EDGES or analysis not in ANALYSES:
+        raise IcmilError(f"bad edge/analysis {edge!r}/{analysis!r}")
+    rng = pin.get(f"{edge}_capacitance_range")
+    if rng is not None:
+        lo, hi = rng
+        if lo > hi:
+            raise IcmilError(f"pin {pin_name}: {edge}_capacitance_range ({lo}, {hi}) is not "
+                             f"(smaller, larger)")
+        return hi if analysis == "max" else lo
+    for k in (f"{edge}_capacitance", "capacitance"):
+        if pin.get(k) is not None:
+            return float(pin[k])
+    if required:
+        raise IcmilError(f"pin {pin_name} has no capacitance for its {edge} edge")
+    return 0.0
+
+
+def out_edges(sense, timing_type, in_edge):
+    if sense == "positive_unate":
+        edges = [in_edge]
+    elif sense == "negative_unate":
+        edges = ["fall" if in_edge == "rise" else "rise"]
+    elif sense == "non_unate":
+        edges = list(EDGES)
+    else:
+        raise IcmilError(f"timing_sense {sense!r} not read (positive_unate, negative_unate, non_unate)")
+    if timing_type == "combinational":
+        return edges
+    if timing_type in ("combinational_rise", "combinational_fall"):
+        want = timing_type.split("_")[1]
+        return [e for e in edges if e == want]
+    raise IcmilError(f"timing_type {timing_type!r} is not a combinational arc")
+
+
+# ----------------------------------------------------------------------------- netlist
+
+class Design:
+    """Nets of a flat module bound to the library: driver, receivers, primary output flag."""
+
+    def __init__(self, lib, mod):
+        self.lib, self.mod = lib, mod
+        self.driver = {}      # net -> ('port', name) | (inst, pin)
+        self.loads = {}       # net -> [(inst, pin)]
+        self.pins_on = {}     # net -> [(inst, pin)] every instance pin on the net
+        self.po = set(mod.outputs)
+        for p in mod.inputs:
+            self.driver[p] = ("port", p)
+        for inst in mod.instances:
+            cell = lib.cell(inst.cell)
+            for pin, net in inst.conns.items():
+                if pin not in cell["pins"]:
+                    raise IcmilError(f"instance {inst.name}: cell {inst.cell} has no pin {pin}")
+                d = cell["pins"][pin].get("direction")
+                self.pins_on.setdefault(net, []).append((inst, pin))
+                if d == "output":
+                    if net in self.driver:
+                        raise IcmilError(f"net {net} has two drivers ({self._dname(net)} and "
+                                         f"{inst.name}/{pin})")
+                    self.driver[net] = (inst, pin)
+                elif d == "input":
+                    self.loads.setdefault(net, []).append((inst, pin))
+                else:
+                    raise IcmilError(f"instance {inst.name} pin {pin}: direction {d!r} not read")
+            for pin, pd in cell["pins"].items():
+                if pd.get("direction") == "input" and pin not in inst.conns:
+                    raise IcmilError(f"instance {inst.name}: input pin {pin} is not connected")
+        for net in self.loads:
+            if net not in self.driver:
+                raise IcmilError(f"net {net} has receivers but no driver")
+        for net in self.po:
+            if net not in self.driver:
+                raise IcmilError(f"primary output {net} has no driver")
+        self.order = self._topo()
+
+    def _dname(self, net):
+        d = self.driver[net]
+        return f"port {d[1]}" if d[0] == "port" else f"{d[0].name}/{d[1]}"
+
+    def _topo(self):
+        insts = list(self.mod.instances)
+        done_nets = set(self.mod.inputs)
+        order, placed = [], set()
+        while len(order) < len(insts):
+            progress = False
+            for inst in insts:
+                if inst.name in placed:
+                    continue
+                cell = self.lib.cell(inst.cell)
+                ins = [n for p, n in inst.conns.items() if cell["pins"][p].get("direction") == "input"]
+                if all(n in done_nets for n in ins):
+                    order.append(inst)
+                    placed.add(inst.name)
+                    progress = True
+                    for p, n in inst.conns.items():
+                        if cell["pins"][p].get("direction") == "output":
+                            done_nets.add(n)
+            if not progress:
+                left = [i.name for i in insts if i.name not in placed]
+                raise IcmilError(f"combinational loop or undriven input through: {', '.join(left)}")
+        return order
+
+    def load(self, net, edge, analysis, output_load_lib):
+        """Total capacitance on a net for the driver's output edge, lib units."""
+        total = 0.0
+        for inst, pin in self.pins_on.get(net, []):
+            pd = self.lib.cell(inst.cell)["pins"][pin]
+            receiver = pd.get("direction") == "input"
+            total += pin_cap(pd, edge, analysis, f"{inst.cell}/{pin}", required=receiver)
+        if net in self.po:
+            total += output_load_lib
+        return total
+
+
+# ----------------------------------------------------------------------------- calculation
+
+def calculate(lib, mod, analyses=ANALYSES, input_transition_ps=None, output_load_fF=None):
+    """Per-arc rows (dicts with COLUMNS, values in ps and fF) for each analysis requested.
+
+    input_transition_ps / output_load_fF default to the Icmil specification [sta] values."""
+    sta_spec = spec.load()["sta"]
+    if input_transition_ps is None:
+        input_transition_ps = float(sta_spec["input_transition_ps"])
+    if output_load_fF is None:
+        output_load_fF = float(sta_spec["output_load_fF"])
+    for a in analyses:
+        if a not in ANALYSES:
+            raise IcmilError(f"analysis {a!r} is not max or min")
+    design = Design(lib, mod)
+    in_slew_lib = input_transition_ps / lib.time_ps
+    out_load_lib = output_load_fF / lib.cap_fF
+    rows = []
+    for analysis in analyses:
+        pick = max if analysis == "max" else min
+        slew = {(p, e): in_slew_lib for p in mod.inputs for e in EDGES}
+        for inst in design.order:
+            cell = lib.cell(inst.cell)
+            new = {}
+            for arc in cell["arcs"]:
+                to_pin = arc["pin"]
+                out_net = inst.conns.get(to_pin)
+                for from_pin in str(arc["related_pin"]).split():
+                    if from_pin not in cell["pins"]:
+                        raise IcmilError(f"cell {inst.cell}: arc related_pin {from_pin} is not a pin")
+                    in_net = inst.conns[from_pin]
+                    for in_edge in EDGES:
+                        if (in_net, in_edge) not in slew:
+                            raise IcmilError(f"no slew reaches {inst.name}/{from_pin} ({in_edge})")
+                        s_in = slew[(in_net, in_edge)]
+                        for oe in out_edges(arc["timing_sense"], arc["timing_type"], in_edge):
+                            if out_net is None:
+                                own = cell["pins"][to_pin]
+                                load = pin_cap(own, oe, analysis, required=False)
+                            else:
+                                load = design.load(out_net, oe, analysis, out_load_lib)
+                            tabs = arc["tables"]
+                            dname, sname = f"cell_{oe}", f"{oe}_transition"
+                            for tn in (dname, sname):
+                                if tn not in tabs:
+                                    raise IcmilError(f"cell {inst.cell} arc {from_pin}->{to_pin} "
+                                                     f"has no {tn} table")
+                            d = table_value(tabs[dname], s_in, load, lib.variables, lib.templates)
+                            s = table_value(tabs[sname], s_in, load, lib.variables, lib.templates)
+                            s = max(s, 0.0)
+                            rows.append(dict(
+                                instance=inst.name, cell=inst.cell, from_pin=from_pin,
+                                to_pin=to_pin, in_edge=in_edge, out_edge=oe,
+                                in_slew_ps=s_in * lib.time_ps, load_fF=load * lib.cap_fF,
+                                delay_ps=d * lib.time_ps, out_slew_ps=s * lib.time_ps,
+                                analysis=analysis))
+                            if out_net is not None:
+                                key = (out_net, oe)
+                                new[key] = pick(new[key], s) if key in new else s
+            slew.update(new)
+    return rows
+
+
+def run(liberty, verilog_path, top, analyses=ANALYSES, **kw):
+    lib = Library(liberty)
+    mod = verilog.read_file(verilog_path, top)
+    return calculate(lib, mod, analyses, **kw)
+
+
+def write_csv(rows, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as f:
+        w = csv.DictWriter(f, fieldnames=COLUMNS)
+        w.writeheader()
+        for r in rows:
+            w.writerow({k: (f"{r[k]:.6g}" if isinstance(r[k], float) else r[k]) for k in COLUMNS})
+
+
+def text_report(rows):
+    head = (f"{'analysis':8} {'arc':28} {'edges':11} {'in_slew_ps':>10} {'load_fF':>8} "
+            f"{'delay_ps':>9} {'out_slew_ps':>11}")
+    lines = [head, "-" * len(head)]
+    for r in rows:
+        arc = f"{r['instance']}/{r['from_pin']}->{r['to_pin']}"
+        edges = f"{r['in_edge'][0]}->{r['out_edge'][0]}"
+        lines.append(f"{r['analysis']:8} {arc:28} {edges:11} {r['in_slew_ps']:10.3f} "
+                     f"{r['load_fF']:8.4f} {r['delay_ps']:9.3f} {r['out_slew_ps']:11.3f}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python -m icmil.calc", description=__doc__.splitlines()[0])
+    ap.add_argument("--liberty", required=True)
+    ap.add_argument("--verilog", required=True)
+    ap.add_argument("--top", required=True)
+    ap.add_argument("--out", required=True, help="report CSV; a .txt of the same stem is written too")
+    g = ap.add_mutually_exclusive_group()
+    g.add_argument("--max", dest="analyses", action="store_const", const=("max",))
+    g.add_argument("--min", dest="analyses", action="store_const", const=("min",))
+    g.add_argument("--both", dest="analyses", action="store_const", const=ANALYSES)
+    args = ap.parse_args(argv)
+    try:
+        rows = run(args.liberty, args.verilog, args.top, args.analyses or ANALYSES)
+    except IcmilError as e:
+        print(f"icmil.calc: error: {e}", file=sys.stderr)
+        return 1
+    out = Path(args.out)
+    write_csv(rows, out)
+    txt = text_report(rows)
+    out.with_suffix(".txt").write_text(txt)
+    print(f"icmil.calc: {len(rows)} arc rows -> {out} and {out.with_suffix('.txt')}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,87 @@
+"""Liberty writer: pin-capacitance values from the measured states (Icmil specification,
+[pin_capacitance]) in both orders, fragment contents, and the merge's checks."""
+import json
+
+import pytest
+
+from icmil import IcmilError, liberty_io, libwrite
+
+
+def states(hold, switch):
+    return [{"state": "s0", "kind": "holding", "C_fF": hold},
+            {"state": "s1", "kind": "switching", "C_fF": switch}]
+
+
+@pytest.mark.parametrize("rise,fall", [((0.30, 0.45), (0.28, 0.35)), ((0.45, 0.30), (0.35, 0.28)),
+                                       ((0.30, 0.45), (0.50, 0.20))])
+def test_pin_caps_take_smaller_and_larger_in_both_orders(rise, fall):
+    c = libwrite.pin_caps({"rise": states(*rise), "fall": states(*fall)})
+    assert c["rise_capacitance_range"] == (min(rise), max(rise))
+    assert c["fall_capacitance_range"] == (min(fall), max(fall))
+    assert c["rise_capacitance"] == max(rise) and c["fall_capacitance"] == max(fall)
+    assert c["capacitance"] == max(max(rise), max(fall))
+
+
+def test_single_state_pin_gets_no_range():
+    c = libwrite.pin_caps({"rise": states(0.3, 0.3)[1:], "fall": states(0.2, 0.2)[1:]})
+    assert "rise_capacitance_range" not in c and c["rise_capacitance"] == 0.3
+    assert c["capacitance"] == 0.3
+
+
+def test_no_measured_state_is_an_error():
+    with pytest.raises(IcmilError):
+        libwrite.pin_caps({"rise": [], "fall": states(0.2, 0.3)})
+
+
+def _result(cell="TESTNAND", corner="TT", kind="plain"):
+    g = {"index_1": [5.0, 10.0], "index_2": [1.0, 2.0]}
+    tab = lambda base: [[base + 1, base + 2], [base + 3, base + 4]]
+    return dict(cell=cell, corner=corner, kind=kind, ngspice="ngspice-45", cache_key="k", area=0.05,
+                vdd=0.7, inputs=["A", "B"], output="Y", function="(!A) | (!B)", grid=g,
+                header={"time_unit": "1ps", "voltage_unit": "1V", "capacitive_load_unit": [1.0, "ff"],
+                        "nom_voltage": 0.7, "nom_temperature": 25.0,
+                        **{k: 50.0 for k in ("input_threshold_pct_rise", "input_threshold_pct_fall",
+                                             "output_threshold_pct_rise", "output_threshold_pct_fall")},
+                        "slew_lower_threshold_pct_rise": 10.0, "slew_lower_threshold_pct_fall": 10.0,
+                        "slew_upper_threshold_pct_rise": 90.0, "slew_upper_threshold_pct_fall": 90.0,
+                        "slew_derate_from_library": 1.0},
+                shipped_pins={"A": {"max_transition": 320.0}, "B": {"max_transition": 320.0},
+                              "Y": {"max_capacitance": 23.04}},
+                caps={p: {"rise": states(0.3, 0.4), "fall": states(0.35, 0.25)} for p in "AB"},
+                arcs=[{"related_pin": p, "pin": "Y", "timing_sense": "negative_unate",
+                       "cell_rise": tab(10), "cell_fall": tab(20), "rise_transition": tab(30),
+                       "fall_transition": tab(40)} for p in "AB"])
+
+
+def test_fragment_and_merge_read_back(tmp_path):
+    r = _result()
+    (tmp_path / "c.json").write_text(json.dumps(r))
+    (tmp_path / "c.lib").write_text(libwrite.fragment(r))
+    text = libwrite.merge([tmp_path / "c.json"], [tmp_path / "c.lib"], "TT", "plain")
+    lib = liberty_io.parse_text(text)
+    cell = lib["cells"]["TESTNAND"]
+    assert cell["pins"]["A"]["rise_capacitance_range"] == (0.3, 0.4)
+    assert cell["pins"]["A"]["fall_capacitance_range"] == (0.25, 0.35)
+    assert cell["pins"]["A"]["capacitance"] == 0.4
+    assert cell["pins"]["Y"]["function"] == "(!A) | (!B)"
+    arc = cell["arcs"][1]
+    assert arc["related_pin"] == "B" and arc["timing_sense"] == "negative_unate"
+    assert arc["tables"]["cell_fall"]["values"] == [[21, 22], [23, 24]]
+    assert arc["tables"]["rise_transition"]["index_2"] == [1.0, 2.0]
+    assert lib["header"]["capacitive_load_unit"] == (1.0, "ff")
+
+
+def test_merge_refuses_other_corner_or_header(tmp_path):
+    a, b = _result("C1"), _result("C2", corner="FF")
+    for r in (a, b):
+        (tmp_path / f"{r['cell']}.json").write_text(json.dumps(r))
+        (tmp_path / f"{r['cell']}.lib").write_text(libwrite.fragment(r))
+    with pytest.raises(IcmilError, match="FF"):
+        libwrite.merge([tmp_path / "C1.json", tmp_path / "C2.json"],
+                       [tmp_path / "C1.lib", tmp_path / "C2.lib"], "TT", "plain")
+    b = _result("C2")
+    b["header"]["nom_voltage"] = 0.77
+    (tmp_path / "C2.json").write_text(json.dumps(b))
+    with pytest.raises(IcmilError, match="header differs"):
+        libwrite.merge([tmp_path / "C1.json", tmp_path / "C2.json"],
+                       [tmp_path / "C1.lib", tmp_path / "C2.lib"], "TT", "plain")

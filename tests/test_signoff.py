@@ -1,0 +1,79 @@
+"""Sign-off gates on a fresh characterisation of the built cells (fixture fresh_libs), both
+netlist kinds, each failing CI when missed (Icmil specification, [accuracy])."""
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+REPO = Path(__file__).resolve().parent.parent
+CASES = REPO / "tests" / "cases"
+KINDS = ("extracted", "plain")
+
+
+def gate(name, *args):
+    r = subprocess.run([sys.executable, "-m", f"icmil.gates.{name}", *map(str, args)],
+                       cwd=REPO, capture_output=True, text=True)
+    print(r.stdout[-4000:], r.stderr[-4000:])
+    return r
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_opensta_reads_liberty(fresh_libs, kind):
+    r = gate("sta_read", "--liberty", fresh_libs[kind], "--netlist", kind, "--corner", "TT")
+    assert r.returncode == 0
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_yosys_maps_with_liberty(fresh_libs, kind):
+    r = gate("yosys_map", "--liberty", fresh_libs[kind], "--netlist", kind, "--corner", "TT")
+    assert r.returncode == 0
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_kit_median(fresh_libs, kind):
+    r = gate("kit_median", "--liberty", fresh_libs[kind], "--netlist", kind, "--corner", "TT")
+    assert r.returncode == 0
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_unseen_points(fresh_libs, kind):
+    r = gate("unseen", "--liberty", fresh_libs[kind], "--netlist", kind, "--corner", "TT")
+    assert r.returncode == 0
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_pin_capacitance(fresh_libs, kind):
+    r = gate("pincap", "--liberty", fresh_libs[kind], "--netlist", kind, "--corner", "TT")
+    assert r.returncode == 0
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_timed_path(fresh_libs, kind):
+    r = gate("timed_path", "--liberty", fresh_libs[kind], "--netlist", kind, "--corner", "TT")
+    assert r.returncode == 0
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_report_dcalc_agreement(fresh_libs, kind):
+    r = gate("dcalc", "--liberty", fresh_libs[kind], "--verilog", CASES / "dcalc_small.v",
+             "--top", "dcalc_small", "--tag", f"TT_{kind}")
+    assert r.returncode == 0
+
+
+def test_reports_charge_split_dcalc_and_histograms(fresh_libs):
+    """Runs after every gate above (same file, later): the charge-split CSV, the calculator's
+    per-arc report and the error histograms are written from this run's results."""
+    r = subprocess.run([sys.executable, "-m", "icmil.reports", "--corner", "TT"], cwd=REPO,
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    from icmil import build_dir
+    out = build_dir() / "reports"
+    for kind in KINDS:
+        rows = (out / f"charge_split_TT_{kind}.csv").read_text().splitlines()
+        assert rows[0].startswith("corner,netlist,cell,pin,edge,held_output_fF,switching_fF,miller_fF")
+        assert len(rows) == 1 + 2 * 5          # 5 input pins of the three cells, two edges each
+        assert (out / f"dcalc_TT_{kind}.csv").is_file()
+    text = (out / "error_histograms_TT.txt").read_text()
+    assert "arc vs kit" in text and "arc vs SPICE" in text and "pin vs SPICE" in text
+    assert (out / "error_histograms_TT.png").stat().st_size > 1000
