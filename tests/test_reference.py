@@ -1,0 +1,239 @@
+"""The independent reference (icmil.reference): its measurement math on analytic waveforms, on
+ngspice runs of circuits with a known answer (linear capacitor, RC), its own netlist reader,
+its DC truth table, its sensitivity to a transistor change, and its independence from the
+product's characteriser and netlist code."""
+import math
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from icmil import REPO, IcmilError, kit
+from icmil.reference import cell as refcell
+from icmil.reference import kitread, measure, sim
+
+NAND2 = "NAND2xp5_ASAP7_75t_R"
+OR2 = "OR2x2_ASAP7_75t_R"
+INV8 = "INVx8_ASAP7_75t_R"
+TH = refcell.Thresholds.from_header(dict(
+    input_threshold_pct_rise=50, input_threshold_pct_fall=50, output_threshold_pct_rise=50,
+    output_threshold_pct_fall=50, slew_lower_threshold_pct_rise=10, slew_lower_threshold_pct_fall=10,
+    slew_upper_threshold_pct_rise=90, slew_upper_threshold_pct_fall=90, slew_derate_from_library=1))
+
+
+# ---- measurement math on analytic waveforms --------------------------------------------------
+def test_crossings_interpolate_linearly_both_directions():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 0.2, 0.6, 0.2, 0.0])
+    assert measure.crossings(t, v, 0.5, True) == pytest.approx([1.75])
+    assert measure.crossings(t, v, 0.5, False) == pytest.approx([2.25])
+    with pytest.raises(IcmilError):
+        measure.edge_time(t, v, 0.7, True, "never")          # no crossing
+    t2 = np.arange(6.0)
+    v2 = np.array([0, 1, 0, 1, 0, 1.0])
+    with pytest.raises(IcmilError):
+        measure.edge_time(t2, v2, 0.5, True, "twice")        # several crossings
+
+
+def test_transition_time_on_exponential_edges():
+    tau = 7e-12
+    t = np.linspace(0, 20 * tau, 20001)
+    rise = 0.7 * (1 - np.exp(-t / tau))
+    fall = 0.7 * np.exp(-t / tau)
+    exact = tau * math.log(9)
+    assert measure.transition_time(t, rise, 0.07, 0.63, True, "r") == pytest.approx(exact, rel=1e-5)
+    assert measure.transition_time(t, fall, 0.07, 0.63, False, "f") == pytest.approx(exact, rel=1e-5)
+    with pytest.raises(IcmilError):
+        measure.transition_time(t, rise, 0.07, 0.63, False, "wrong direction")
+
+
+def test_integrate_with_interpolated_bounds():
+    t = np.linspace(0.0, 3.0, 7)
+    y = 2.0 * t + 1.0                                         # linear: trapezoids are exact
+    assert measure.integrate(t, y, 0.3, 2.7) == pytest.approx((2.7 ** 2 + 2.7) - (0.3 ** 2 + 0.3))
+    tf = np.linspace(0, math.pi, 100001)
+    assert measure.integrate(tf, np.sin(tf), 0.1, 2.9) == pytest.approx(
+        math.cos(0.1) - math.cos(2.9), rel=1e-8)
+    with pytest.raises(IcmilError):
+        measure.integrate(t, y, -1.0, 1.0)                   # window outside the waveform
+
+
+def test_read_wrdata_rejects_garbled_files(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text(" time v(a) i(vin)\n 0 0 0\n 1e-12 0.1 1e-6\n 2e-12 0.2 2e-6\n")
+    d = measure.read_wrdata(good, ["v(a)", "i(vin)"])
+    assert d["v(a)"] == pytest.approx([0, 0.1, 0.2])
+    bad = {
+        "header": " time v(b) i(vin)\n 0 0 0\n 1 1 1\n 2 2 2\n",
+        "word": " time v(a) i(vin)\n 0 0 0\n 1 x 1\n 2 2 2\n",
+        "short_row": " time v(a) i(vin)\n 0 0 0\n 1 1\n 2 2 2\n",
+        "nan": " time v(a) i(vin)\n 0 0 0\n 1 nan 1\n 2 2 2\n",
+        "too_few": " time v(a) i(vin)\n 0 0 0\n",
+        "time_back": " time v(a) i(vin)\n 0 0 0\n 2 1 1\n 1 2 2\n",
+        "empty": "",
+    }
+    for name, text in bad.items():
+        p = tmp_path / f"{name}.txt"
+        p.write_text(text)
+        with pytest.raises(IcmilError):
+            measure.read_wrdata(p, ["v(a)", "i(vin)"])
+    with pytest.raises(IcmilError):
+        measure.read_wrdata(tmp_path / "missing.txt", ["v(a)", "i(vin)"])
+
+
+# ---- ngspice runs with a known answer --------------------------------------------------------
+def _generic(name, body):
+    text = f".subckt {name} A Y VDD VSS\n{body}\n.ends\n"
+    return kitread.RefNetlist(name, "test", "", ["A", "Y", "VDD", "VSS"], text)
+
+
+def _run(tmp_path, net, t_ramp, load, tstop, rising=True):
+    env = sim.env_for("TT")
+    v0, v1 = (0.0, env.vdd) if rising else (env.vdd, 0.0)
+    text, vecs = sim.tran_deck(env, net, "A", v0, v1, t_ramp, {}, {"Y": load}, tstop, "wave.txt")
+    out = sim.run_deck(text, tmp_path / "run", "wave.txt", env=env)
+    return env, measure.read_wrdata(out, vecs)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_linear_capacitor_charge_gives_its_capacitance(tmp_path, rising):
+    c = 1.7e-15
+    net = _generic("CAPDUT", f"C1 A VSS {c}\nR1 Y VSS 1k")
+    env, w = _run(tmp_path, net, 25e-12, 1e-15, sim.T0_S + 40e-12, rising)
+    got = refcell.charge_capacitance(w["time"], w["v(p_a)"], w["i(vin)"], env.vdd, 0.1, 0.9,
+                                     rising, "cap")
+    assert got == pytest.approx(c, rel=0.01)
+
+
+def test_rc_delay_and_transition_match_the_analytic_ramp_response(tmp_path):
+    r, c, tr = 10e3, 1e-15, 20e-12
+    tau = r * c
+    net = _generic("RCDUT", f"R1 A Y {r}")
+    env, w = _run(tmp_path, net, tr, c, sim.T0_S + tr + 12 * tau)
+    vdd = env.vdd
+
+    def vout(s):            # response of RC to a 0 -> vdd ramp of duration tr starting at s = 0
+        if s <= tr:
+            return vdd / tr * (s - tau * (1 - math.exp(-s / tau)))
+        return vdd * (1 - tau / tr * (math.exp(-(s - tr) / tau) - math.exp(-s / tau)))
+
+    def when(level):
+        return brentq(lambda s: vout(s) - level, 0, tr + 20 * tau, xtol=1e-18)
+
+    t = w["time"]
+    delay = measure.edge_time(t, w["v(p_y)"], 0.5 * vdd, True, "out") - \
+        measure.edge_time(t, w["v(p_a)"], 0.5 * vdd, True, "in")
+    trans = measure.transition_time(t, w["v(p_y)"], 0.1 * vdd, 0.9 * vdd, True, "out")
+    assert delay == pytest.approx(when(0.5 * vdd) - tr / 2, rel=0.01)
+    assert trans == pytest.approx(when(0.9 * vdd) - when(0.1 * vdd), rel=0.01)
+
+
+def test_ramp_time_follows_thresholds_and_derate():
+    th = refcell.Thresholds.from_header(dict(
+        input_threshold_pct_rise=50, input_threshold_pct_fall=50, output_threshold_pct_rise=50,
+        output_threshold_pct_fall=50, slew_lower_threshold_pct_rise=20,
+        slew_lower_threshold_pct_fall=30, slew_upper_threshold_pct_rise=80,
+        slew_upper_threshold_pct_fall=70, slew_derate_from_library=0.5))
+    assert th.ramp_time(60e-12, True) == pytest.approx(60e-12 * 0.5 / 0.6)
+    assert th.ramp_time(60e-12, False) == pytest.approx(60e-12 * 0.5 / 0.4)
+    with pytest.raises(IcmilError):
+        refcell.Thresholds.from_header({"input_threshold_pct_rise": 50})
+
+
+def test_ngspice_missing_fails_clearly(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(IcmilError, match="ngspice not found"):
+        sim.ngspice_exe()
+    with pytest.raises(IcmilError, match="ngspice not found"):
+        refcell.CellRef(NAND2, "plain", "TT", tmp_path / "runs").truth()
+
+
+@pytest.mark.parametrize("body,cell", [
+    ("R1 A Y", "BROKEN"),                  # resistor without value: ngspice drops the line, goes on
+    ("R1 A Y 1k", "OTHERNAME"),            # instance of an undefined subckt
+])
+def test_failed_ngspice_run_is_an_error(tmp_path, body, cell):
+    env = sim.env_for("TT")
+    net = _generic("BROKEN", body)
+    net.cell = cell
+    text, vecs = sim.tran_deck(env, net, "A", 0, env.vdd, 20e-12, {}, {"Y": 1e-15}, 50e-12, "w.txt")
+    with pytest.raises(IcmilError, match="ngspice failed"):
+        sim.run_deck(text, tmp_path / "run", "w.txt", env=env)
+
+
+# ---- the reference's own netlist reader ------------------------------------------------------
+def test_reader_extracted_nand2():
+    n = kitread.read_cell(NAND2, "extracted")
+    assert [p.upper() for p in n.ports] == ["VSS", "VDD", "A", "B", "Y"]
+    assert len(n.devices) == 4 and all(d[0].startswith("N") for d in n.devices)
+    assert "$" not in n.text
+    for line in n.text.splitlines():
+        if line[:1] in "Nn":
+            assert not any(t.lower().startswith("w=") for t in line.split())
+            assert "l=" in line.lower() and "nfin=" in line.lower()
+    defined = {l.split()[1].upper() for l in n.text.splitlines() if l.lower().startswith(".subckt")}
+    called = {l.split()[-1].upper() for l in n.text.splitlines() if l[:1] in "xX"}
+    assert called and called <= defined
+    assert all(s.startswith(f"PM_{NAND2}%".upper()) for s in called)
+
+
+def test_reader_plain_inverter_and_roles():
+    n = kitread.read_cell(INV8, "plain")
+    assert sorted(d[6]["nfin"] for d in n.devices) == ["24", "24"]
+    assert kitread.port_roles(NAND2) == (["A", "B"], ["Y"])
+    assert kitread.port_roles(INV8) == (["A"], ["Y"])
+    with pytest.raises(IcmilError):
+        kitread.read_cell("NOSUCHCELLx1_ASAP7_75t_R", "plain")
+
+
+@pytest.mark.parametrize("kind", ["plain", "extracted"])
+def test_truth_tables_and_side_states(tmp_path, kind):
+    nand = refcell.CellRef(NAND2, kind, "TT", tmp_path)
+    assert {k: v["Y"] for k, v in nand.truth().items()} == {(0, 0): 1, (0, 1): 1, (1, 0): 1, (1, 1): 0}
+    assert nand.side_states("A", "Y") == ([{"B": 1}], [{"B": 0}])
+    assert nand.sense("A", "Y", {"B": 1}) == "negative_unate"
+    orr = refcell.CellRef(OR2, kind, "TT", tmp_path)
+    assert {k: v["Y"] for k, v in orr.truth().items()} == {(0, 0): 0, (0, 1): 1, (1, 0): 1, (1, 1): 1}
+    assert orr.side_states("B", "Y") == ([{"A": 0}], [{"A": 1}])
+    assert orr.sense("B", "Y", {"A": 0}) == "positive_unate"
+
+
+def test_doubled_transistor_length_in_the_netlist_shows_in_the_reference(tmp_path):
+    """The reference reads the kit netlist itself: a transistor changed there changes its answer."""
+    src = kit.netlist_path(NAND2, "plain")
+    text = src.read_text()
+    start = text.index(f".SUBCKT {NAND2} ")
+    line_end = text.index("\n", text.index("MM3 ", start))
+    line = text[text.index("MM3 ", start):line_end]
+    assert "l=20n" in line
+    faulty = tmp_path / "faulty.cdl"
+    faulty.write_text(text[:start] + text[start:].replace(line, line.replace("l=20n", "l=40n"), 1))
+    base = refcell.CellRef(NAND2, "plain", "TT", tmp_path / "a")
+    bad = refcell.CellRef(NAND2, "plain", "TT", tmp_path / "b", netlist_path=faulty)
+    args = ("A", True, {"B": 1}, "Y", 20e-12, 2e-15, TH)
+    d0 = base.timing_point(*args)["delay_s"]
+    d1 = bad.timing_point(*args)["delay_s"]
+    assert abs(d1 - d0) > 0.05 * d0
+
+
+def test_reference_is_independent_of_the_product_code():
+    """Importing the reference and both gates loads no icmil module besides icmil, spec, kit,
+    liberty_io and the reference/gates packages."""
+    code = ("import sys, icmil.reference.cell, icmil.reference.judge, icmil.gates.unseen, "
+            "icmil.gates.pincap\n"
+            "allowed = {'icmil', 'icmil.spec', 'icmil.kit', 'icmil.liberty_io', 'icmil.gates'}\n"
+            "bad = [m for m in sys.modules if m.startswith('icmil') and m not in allowed\n"
+            "       and not m.startswith('icmil.reference') and m not in "
+            "('icmil.gates.unseen', 'icmil.gates.pincap')]\n"
+            "print(','.join(sorted(bad)))\n")
+    p = subprocess.run([sys.executable, "-c", code], cwd=REPO, capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    assert p.stdout.strip() == ""
+    for f in list((REPO / "icmil" / "reference").glob("*.py")) + \
+            [REPO / "icmil" / "gates" / "unseen.py", REPO / "icmil" / "gates" / "pincap.py"]:
+        src = f.read_text()
+        for name in ("icmil.netlist", "from .. import netlist", "from ..netlist", "icmil.ngspice",
+                     "from ..ngspice", "from .. import ngspice", "icmil.calc", "from ..calc"):
+            assert name not in src, f"{f} mentions {name}"
