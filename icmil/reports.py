@@ -75,11 +75,20 @@ def error_classes(corner, kind):
         edge = "rise" if "rise" in table else "fall"
         classes[("arc vs kit", f"{cell} {table} ({edge})")].extend(errs)
     for it in _gate("unseen", corner, kind)["items"]:
-        if "rel_err" in it:
-            classes[("arc vs SPICE", f"{it['cell']} {it['table']} ({it.get('out_edge', '')})")].append(abs(it["rel_err"]))
+        for pt in it.get("points", []):
+            edge = "rise" if "rise" in it["table"] else "fall"
+            classes[("arc vs SPICE", f"{it['cell']} {it['table']} ({edge})")].append(abs(pt["rel_error"]))
     for it in _gate("pincap", corner, kind)["items"]:
-        if "rel_err" in it:
-            classes[("pin vs SPICE", f"{it['cell']} {it['pin']} {it['edge']} {it.get('state_kind', it.get('state', ''))}")].append(abs(it["rel_err"]))
+        if "rel_error" not in it:
+            continue
+        edge = "rise" if "rise" in it["attribute"] else "fall"
+        if it["attribute"].endswith("range[0]"):
+            state = "smaller state"
+        elif it["attribute"].endswith("range[1]") or it["attribute"] in ("rise_capacitance", "fall_capacitance"):
+            state = "larger state"
+        else:
+            state = "capacitance"
+        classes[("pin vs SPICE", f"{it['cell']} {it['pin']} {edge} {state}")].append(abs(it["rel_error"]))
     return classes
 
 

@@ -77,3 +77,18 @@ def test_reports_charge_split_dcalc_and_histograms(fresh_libs):
     text = (out / "error_histograms_TT.txt").read_text()
     assert "arc vs kit" in text and "arc vs SPICE" in text and "pin vs SPICE" in text
     assert (out / "error_histograms_TT.png").stat().st_size > 1000
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_function_agrees_with_reference_truth_table(fresh_libs, kind, tmp_path):
+    """Each written `function` against the independent reference's own DC truth table."""
+    from icmil import boolfn, liberty_io
+    from icmil.reference.cell import CellRef
+    lib = liberty_io.read_file(fresh_libs[kind])
+    assert lib["cells"]
+    for name, cell in lib["cells"].items():
+        ref = CellRef(name, kind, "TT", tmp_path)
+        (out,) = ref.outputs
+        func = cell["pins"][out]["function"]
+        for combo, row in ref.truth().items():
+            assert boolfn.evaluate(func, dict(zip(ref.inputs, combo))) == row[out], (name, combo)

@@ -83,7 +83,7 @@ def write_result(gate, corner, kind, figure, limit, passed, items, summary):
     """build_dir()/gates/<gate>_<corner>_<kind>.json and the one-line summary on stdout."""
     out = build_dir() / "gates" / f"{gate}_{corner}_{kind}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
-    doc = dict(gate=gate, figure=figure, limit=limit, passed=bool(passed), items=items)
+    doc = dict(gate=gate, figure=figure, limit=limit, passed=bool(passed), summary=summary, items=items)
     out.write_text(json.dumps(doc, indent=1, default=_json_default) + "\n")
     print(summary)
     return out
