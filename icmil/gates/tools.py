@@ -12,6 +12,7 @@ import shutil
 import signal
 import subprocess
 import time
+import traceback
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -128,7 +129,8 @@ def write_result(gate, corner, kind, figure, limit, passed, items, summary, **ex
     doc.update(extra)
     path = result_path(gate, corner, kind)
     path.write_text(json.dumps(doc, indent=1, default=str) + "\n")
-    print(f"{gate} {corner} {kind}: {'PASS' if passed else 'FAIL'}: {summary}")
+    one_line = " ".join(str(summary).split())
+    print(f"{gate} {corner} {kind}: {'PASS' if passed else 'FAIL'}: {one_line}")
     return path
 
 
@@ -166,6 +168,12 @@ def gate_main(gate, parser, run, argv, limit_for_failure=None):
     except IcmilError as e:
         write_result(gate, corner, kind, None, limit_for_failure, False, [],
                      f"cannot run: {e}", error=str(e))
+        return 1
+    except Exception as e:          # a defect of the gate itself: still a failed, written result
+        traceback.print_exc()
+        write_result(gate, corner, kind, None, limit_for_failure, False, [],
+                     f"cannot run: internal error {type(e).__name__}: {e}",
+                     error=f"{type(e).__name__}: {e}")
         return 1
     write_result(gate, corner, kind, figure, limit, passed, items, summary, **extra)
     return 0 if passed else 1

@@ -1,0 +1,69 @@
+# Icmil timed paths in OpenSTA (run by icmil/gates/timed_path.py as `sta -no_init -no_splash -exit`).
+#
+# Inputs from the environment (OpenSTA's command line takes no script arguments):
+#   ICMIL_LIBERTY  the Liberty file
+#   ICMIL_VERILOG  the path netlist, ICMIL_TOP its top module
+#   ICMIL_SDC      the SDC (sta/icmil.sdc: Icmil specification, [sta])
+#   ICMIL_HOLDS    primary inputs held constant, "PORT VALUE" one a line (set_case_analysis)
+#   ICMIL_PATHS    timed paths, "NAME INPUT OUTPUT" one a line
+#   ICMIL_SDF_OUT  where write_sdf writes the SDF, which is then read back with read_sdf
+# Output: "ICMIL PHASE name" before each step (messages after it belong to that step) and
+#   ICMIL ARRIVAL <stage> <path> <input edge rise|fall> <arrival in s> <end edge ^|v> <pins, end first>
+# for stage "sta" (computed) and stage "sdf" (after read_sdf), the latest (max) arrival, and
+# "ICMIL PATHS <stage> <path> <edge> <count>" when the number of path ends found is not one.
+
+fconfigure stdout -buffering line
+
+proc icmil_lines {name} {
+  set out {}
+  if {![info exists ::env($name)]} { return $out }
+  foreach line [split $::env($name) "\n"] {
+    set line [string trim $line]
+    if {$line ne ""} { lappend out $line }
+  }
+  return $out
+}
+
+proc icmil_arrivals {stage} {
+  foreach spec [icmil_lines ICMIL_PATHS] {
+    lassign $spec name in out
+    foreach edge {rise fall} {
+      set ends [find_timing_paths -unconstrained -path_delay max -${edge}_from [get_ports $in] \
+                  -to [get_ports $out] -group_path_count 10 -endpoint_path_count 10]
+      if {[llength $ends] != 1} {
+        puts "ICMIL PATHS $stage $name $edge [llength $ends]"
+        continue
+      }
+      set path [[lindex $ends 0] path]
+      set pins {}
+      foreach pin [$path pins] { lappend pins [get_full_name $pin] }
+      puts "ICMIL ARRIVAL $stage $name $edge [format %.9e [$path arrival]] [$path edge] $pins"
+    }
+  }
+}
+
+puts "ICMIL PHASE corners"
+source [file join [file dirname [info script]] corners.tcl]
+puts "ICMIL PHASE read_liberty"
+read_liberty $::env(ICMIL_LIBERTY)
+puts "ICMIL PHASE read_verilog"
+read_verilog $::env(ICMIL_VERILOG)
+link_design $::env(ICMIL_TOP)
+puts "ICMIL PHASE read_sdc"
+read_sdc $::env(ICMIL_SDC)
+puts "ICMIL PHASE case_analysis"
+foreach hold [icmil_lines ICMIL_HOLDS] {
+  lassign $hold port value
+  set_case_analysis $value [get_ports $port]
+}
+puts "ICMIL PHASE timing"
+icmil_arrivals sta
+puts "ICMIL PHASE write_sdf"
+write_sdf -digits 6 -no_timestamp -no_version $::env(ICMIL_SDF_OUT)
+puts "ICMIL PHASE read_sdf"
+read_sdf $::env(ICMIL_SDF_OUT)
+puts "ICMIL PHASE annotation"
+report_annotated_delay
+puts "ICMIL PHASE timing_sdf"
+icmil_arrivals sdf
+puts "ICMIL DONE"

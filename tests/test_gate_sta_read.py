@@ -1,0 +1,215 @@
+"""Tests of the OpenSTA read gate (icmil/gates/sta_read.py, sta/read_check.tcl): clean input
+passes; a Liberty or SDF file that is missing, garbled, truncated or makes OpenSTA warn fails, and
+so does a missing `sta`."""
+import json
+import subprocess
+import sys
+
+import pytest
+
+from icmil import REPO, IcmilError
+from icmil.gates import sta_read, tools
+
+CASES = REPO / "tests" / "cases"
+LIB = CASES / "made_up_three_cells.lib"
+PATHS_V = CASES / "path_three_cells.v"
+PATHS_TOP = "icmil_paths"
+
+
+@pytest.fixture(autouse=True)
+def build(tmp_path, monkeypatch):
+    monkeypatch.setenv("ICMIL_BUILD", str(tmp_path / "build"))
+    return tmp_path / "build"
+
+
+def variant(tmp_path, name, old, new, count=1):
+    text = LIB.read_text()
+    assert old in text, old
+    p = tmp_path / name
+    p.write_text(text.replace(old, new, count))
+    return p
+
+
+@pytest.fixture(scope="module")
+def sdf(tmp_path_factory):
+    """SDF written by OpenSTA for the path netlist with the made-up library."""
+    d = tmp_path_factory.mktemp("sdf")
+    out = d / "paths.sdf"
+    tcl = d / "w.tcl"
+    tcl.write_text(f"read_liberty {LIB}\nread_verilog {PATHS_V}\nlink_design {PATHS_TOP}\n"
+                   f"write_sdf -no_timestamp -no_version {out}\n")
+    subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], check=True,
+                   capture_output=True, timeout=120)
+    assert out.is_file()
+    return out
+
+
+def failing(items):
+    return [i for i in items if not i["passed"]]
+
+
+def test_clean_library_passes():
+    passed, items, run = sta_read.check([LIB])
+    assert passed, items
+    lib_item = items[0]
+    assert lib_item["kind"] == "liberty" and lib_item["cells"] == 3 and lib_item["value"] == 0
+    assert items[-1]["kind"] == "run" and items[-1]["passed"]
+
+
+def test_syntax_error_fails(tmp_path):
+    bad = variant(tmp_path, "syntax.lib", "area : 0.1;", "area : 0.1;; {")
+    passed, items, _ = sta_read.check([bad])
+    assert not passed
+    assert not items[0]["passed"] and any("Error" in p for p in items[0]["problems"])
+
+
+def test_truncated_library_fails(tmp_path):
+    p = tmp_path / "truncated.lib"
+    p.write_text(LIB.read_text()[: len(LIB.read_text()) // 2])
+    passed, items, _ = sta_read.check([p])
+    assert not passed and not items[0]["passed"]
+
+
+@pytest.mark.parametrize("old,new", [
+    ('timing_sense : positive_unate;', 'timing_sense : sideways_unate;'),   # unknown value
+    ('related_pin : "B";', 'related_pin : "C";'),                          # pin that does not exist
+    ('time_unit : "1ps";', 'time_unit : "1fortnight";'),                   # unknown unit
+])
+def test_warning_construct_fails(tmp_path, old, new):
+    bad = variant(tmp_path, "warn.lib", old, new)
+    passed, items, _ = sta_read.check([bad])
+    assert not passed
+    assert items[0]["value"] >= 1 and any("Warning" in p for p in items[0]["problems"])
+
+
+def test_one_bad_file_among_good_ones_is_the_one_failing(tmp_path):
+    good = variant(tmp_path, "good.lib", "library (icmil_made_up_three_cells)",
+                   "library (icmil_other_name)")
+    bad = variant(tmp_path, "warn.lib", 'timing_sense : positive_unate;',
+                  'timing_sense : sideways_unate;')
+    passed, items, _ = sta_read.check([LIB, bad, good])
+    assert not passed
+    verdicts = [i["passed"] for i in items if i["kind"] == "liberty"]
+    assert verdicts == [True, False, True]
+
+
+def test_file_after_an_error_is_not_reached_and_fails(tmp_path):
+    bad = variant(tmp_path, "syntax.lib", "area : 0.1;", "area : 0.1;; {")
+    passed, items, _ = sta_read.check([bad, LIB])
+    assert not passed
+    assert "not reached" in items[1]["verdict"]
+    assert not items[-1]["passed"]          # the run item: non-zero exit, script not finished
+
+
+def test_same_library_name_twice_warns_and_fails():
+    passed, items, _ = sta_read.check([LIB, LIB])
+    assert not passed and items[0]["passed"] and not items[1]["passed"]
+
+
+def test_empty_library_fails(tmp_path):
+    text = LIB.read_text()
+    p = tmp_path / "empty.lib"
+    p.write_text(text[: text.index("  cell (")] + "}\n")
+    passed, items, _ = sta_read.check([p])
+    assert not passed and "no cell" in items[0]["verdict"]
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(IcmilError, match="not found"):
+        sta_read.check([tmp_path / "nothing.lib"])
+
+
+def test_path_holding_the_words_is_not_a_message(tmp_path):
+    d = tmp_path / "warning_error_dir"
+    d.mkdir()
+    p = d / "Error_Warning.lib"
+    p.write_text(LIB.read_text())
+    passed, items, _ = sta_read.check([p])
+    assert passed, items
+
+
+def test_sdf_read_back_passes(sdf):
+    passed, items, _ = sta_read.check([LIB], [sdf], PATHS_V, PATHS_TOP)
+    assert passed, items
+    kinds = [i["kind"] for i in items]
+    assert kinds == ["liberty", "netlist", "sdf", "annotation", "run"]
+
+
+def test_garbled_sdf_fails(tmp_path, sdf):
+    bad = tmp_path / "bad.sdf"
+    bad.write_text(sdf.read_text().replace("(INSTANCE ua2)", "(INSTANCE nosuch)"))
+    passed, items, _ = sta_read.check([LIB], [bad], PATHS_V, PATHS_TOP)
+    assert not passed
+    sdf_item = [i for i in items if i["kind"] == "sdf"][0]
+    assert not sdf_item["passed"] and sdf_item["problems"]
+
+
+def test_truncated_sdf_fails(tmp_path, sdf):
+    bad = tmp_path / "cut.sdf"
+    bad.write_text(sdf.read_text()[:400])
+    passed, items, _ = sta_read.check([LIB], [bad], PATHS_V, PATHS_TOP)
+    assert not passed
+
+
+def test_sdf_without_netlist_cannot_run(sdf):
+    with pytest.raises(IcmilError, match="netlist"):
+        sta_read.check([LIB], [sdf])
+
+
+def test_missing_sta_fails_clearly(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(IcmilError, match="sta not found on PATH"):
+        sta_read.check([LIB])
+
+
+def test_time_out_fails(monkeypatch, tmp_path):
+    slow = tmp_path / "bin"
+    slow.mkdir()
+    (slow / "sta").write_text("#!/bin/sh\nsleep 30\n")
+    (slow / "sta").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{slow}:/usr/bin:/bin")
+    passed, items, run = sta_read.check([LIB], timeout_s=1)
+    assert not passed and run.timed_out
+    assert "did not finish" in items[-1]["verdict"]
+
+
+def test_crash_fails(monkeypatch, tmp_path):
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    (fake / "sta").write_text("#!/bin/sh\nkill -SEGV $$\n")
+    (fake / "sta").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake}:/usr/bin:/bin")
+    passed, items, run = sta_read.check([LIB])
+    assert not passed and run.returncode != 0
+
+
+def test_cli_writes_result(build):
+    r = subprocess.run([sys.executable, "-m", "icmil.gates.sta_read", "--liberty", str(LIB),
+                        "--netlist", "extracted", "--corner", "TT"],
+                       cwd=REPO, capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert r.stdout.strip().count("\n") == 0 and "PASS" in r.stdout
+    doc = json.loads((build / "gates" / "sta_read_TT_extracted.json").read_text())
+    assert {"gate", "figure", "limit", "passed", "items"} <= set(doc)
+    assert doc["passed"] is True and doc["figure"] == 0 and doc["limit"] == 0
+
+
+def test_cli_missing_liberty_fails(build, tmp_path):
+    r = subprocess.run([sys.executable, "-m", "icmil.gates.sta_read", "--liberty",
+                        str(tmp_path / "none.lib"), "--netlist", "plain", "--corner", "TT"],
+                       cwd=REPO, capture_output=True, text=True)
+    assert r.returncode == 1 and "FAIL" in r.stdout
+    doc = json.loads((build / "gates" / "sta_read_TT_plain.json").read_text())
+    assert doc["passed"] is False
+
+
+def test_cli_unknown_corner_fails(build):
+    r = subprocess.run([sys.executable, "-m", "icmil.gates.sta_read", "--liberty", str(LIB),
+                        "--corner", "XX"], cwd=REPO, capture_output=True, text=True)
+    assert r.returncode == 1 and "corner" in r.stdout
+
+
+def test_problem_lines_redacts_paths():
+    text = "read /tmp/warning/x.lib\nWarning 1: /tmp/warning/x.lib line 3, odd\nok\nERROR: bad"
+    assert tools.problem_lines(text, ["/tmp/warning/x.lib"]) == [
+        "Warning 1: <path> line 3, odd", "ERROR: bad"]

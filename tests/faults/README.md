@@ -1,0 +1,25 @@
+# Planted faults
+
+Each `*.patch` here is a deliberate test bug (Icmil specification, [faults]). `tests/test_faults.py`
+applies it with `git apply` to a copy of the project (never to this tree), rebuilds only what it
+touches into the copy's own `ICMIL_BUILD` (libwrite faults: the fresh build's cell JSON through the
+copy's `libwrite fragment`/`merge`; netlist faults: the cell re-characterised by the copy's
+Makefile, TT, extracted netlist), runs the named gate on that cell, and requires a failing item on
+the named arc or pin with a numeric error above the allowed one. The same gate must pass on the
+unpatched library for that cell.
+
+Header rules (checked by `test_patch_header`): the first line starts with `# DELIBERATE TEST BUG`;
+every line before the diff is a `#` comment; exactly one `# Fault: <text>` line within the first
+12 lines, with a fault text of the specification's [faults] lists (`icmil/unmet.py` reads it).
+Patches are made with `diff -u` against pristine copies, paths `a/...` and `b/...`.
+
+| patch | fault | changed file | gate(s), item |
+|---|---|---|---|
+| 01_rise_fall_swapped | rise and fall swapped on an arc where they differ by more than the tolerance | icmil/libwrite.py | unseen: NAND2xp5_ASAP7_75t_R A->Y cell_rise |
+| 02_unit_off_by_1000 | a unit off by 1000 | icmil/libwrite.py | pincap: NAND2xp5_ASAP7_75t_R A capacitance |
+| 03_wrong_timing_sense | a wrong timing sense | icmil/libwrite.py | unseen: NAND2xp5_ASAP7_75t_R A->Y cell_rise |
+| 04_length_doubled | one transistor's length doubled | icmil/netlist.py | unseen: A->Y cell_rise; pincap: A capacitance (NAND2xp5_ASAP7_75t_R) |
+| 05_nfin_doubled_nand2_nmos | nfin doubled on one NAND2 nMOS | icmil/netlist.py | pincap: A capacitance; unseen: A->Y cell_fall (NAND2xp5_ASAP7_75t_R) |
+
+A new patch must also be added to `FAULTS` in `tests/test_faults.py`; the test fails when the
+patch files and that list differ.
