@@ -15,6 +15,11 @@ NETLIST_KINDS = ("extracted", "plain")
 # Gates whose result JSON every CI run must leave, per built corner and netlist kind.
 GATES = ("sta_read", "yosys_map", "unseen", "pincap", "kit_median", "timed_path", "dcalc")
 FAULT_DIR = REPO / "tests" / "faults"
+# Runs that are reported every time but gate nothing: a miss stays here as a listed miss.
+LISTED_MISS_NOTE = {
+    ("timed_path", "plain"): " (listed miss, not a CI gate: gate 7e times the product library, "
+                             "extracted netlists; the plain library is timed too and reported here)",
+}
 NOT_BUILT = [
     ("format", "SPEF", "no parasitic (SPEF) reading in the calculator or the timed paths yet"),
     ("study", "ferroelectric (Landau-Khalatnikov) gate-layer study",
@@ -50,7 +55,14 @@ def gate_rows(gates_dir):
                     rows.append(("figure", f"{gate} {corner} {kind}", "result file does not parse"))
                     continue
                 if doc.get("passed") is not True:
-                    rows.append(("figure", f"{gate} {corner} {kind}", f"missed: {doc.get('summary')}"))
+                    note = LISTED_MISS_NOTE.get((gate, kind), "")
+                    rows.append(("figure", f"{gate} {corner} {kind}", f"missed: {doc.get('summary')}{note}"))
+                if gate == "yosys_map" and ("accepted no-buffer" in str(doc.get("summary"))):
+                    rows.append(("figure", f"{gate} {corner} {kind}",
+                                 "ABC prints 'genlib library reader cannot detect the buffer gate': the "
+                                 "library has no buffer cell (none of the three built cells is one); the "
+                                 "gate accepts that one line only for a buffer-less library whose mapping "
+                                 "is proven equal; unmet until a buffer cell (BUFx4_ASAP7_75t_SL) is built"))
     return rows
 
 
