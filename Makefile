@@ -1,5 +1,6 @@
 # Icmil: characterisation, Liberty merge, reports and sign-off checks.
-#   make all                   # set up, then the three cells at TT, both netlist kinds, libraries, reports
+#   make all                   # set up, then the three cells at TT, both netlist kinds, libraries,
+#                              # every gate (reported), reports and the unmet list
 #   make lib CORNER=TT NETLIST=extracted   (make -j runs cells in parallel)
 #   make check                 # the test suite (fresh characterisation, every gate), as CI runs it
 PY      ?= .venv/bin/python
@@ -16,13 +17,15 @@ LIB  := $(B)/icmil_$(CORNER)_$(NETLIST).lib
 JSON := $(foreach c,$(CELLS),$(D)/$(c).json)
 FRAG := $(JSON:.json=.lib)
 
-.PHONY: all setup lib libs reports check clean FORCE
+.PHONY: all setup lib libs gates reports check clean FORCE
 .DELETE_ON_ERROR:
 .SECONDARY:
 
 all: setup
 	$(MAKE) -j$(JOBS) libs
+	$(MAKE) gates
 	$(MAKE) reports
+	$(PY) -m icmil.unmet
 
 setup: .venv/.done
 .venv/.done: requirements.txt
@@ -49,6 +52,19 @@ $(D)/%.lib: $(D)/%.json
 $(LIB): $(FRAG)
 	$(PY) -m icmil.libwrite merge --corner $(CORNER) --netlist $(NETLIST) --out $@ $(JSON)
 	@echo "wrote $@"
+
+# Every sign-off gate on both libraries of the corner; each prints PASS or FAIL and writes
+# build/gates/<gate>_<corner>_<kind>.json. Here a miss is reported, not fatal: `make check`
+# (the tests) is what fails on a missed gate.
+GATES := sta_read yosys_map kit_median unseen pincap timed_path
+gates:
+	@for k in extracted plain; do \
+	  for g in $(GATES); do \
+	    $(PY) -m icmil.gates.$$g --liberty $(B)/icmil_$(CORNER)_$$k.lib --netlist $$k --corner $(CORNER); \
+	  done; \
+	  $(PY) -m icmil.gates.dcalc --liberty $(B)/icmil_$(CORNER)_$$k.lib \
+	    --verilog tests/cases/dcalc_small.v --top dcalc_small --tag $(CORNER)_$$k; \
+	done; true
 
 reports:
 	$(PY) -m icmil.reports --corner $(CORNER) --cells $(CELLS)

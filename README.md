@@ -10,7 +10,7 @@ of `../shared/spec/icmil-spec.toml`).
 ## Two commands on a fresh machine
 
 ```sh
-make all      # set up (.venv, pip), then the default cells at TT, both netlist kinds, libraries and reports
+make all      # set up (.venv, pip); the default cells at TT, both netlist kinds, libraries, every gate, reports, unmet list
 make check    # the tests: a fresh characterisation (no cache), every sign-off gate, every unit test
 ```
 
@@ -31,7 +31,7 @@ Python packages: numpy, scipy, pandas, matplotlib, liberty-parser, pytest (`requ
 | `build/icmil_TT_extracted.lib`, `build/icmil_TT_plain.lib` | merged libraries (the extracted one is the product) |
 | `build/reports/charge_split_TT_<kind>.csv` | per pin and edge: held-output capacitance, switching capacitance, Miller part |
 | `build/reports/dcalc_TT_<kind>.csv/.txt` | the calculator's per-arc delay and slew on `tests/cases/dcalc_small.v` |
-| `build/reports/error_histograms_TT.txt/.png` | error histograms per class of arc and pin (after `make check` has run the gates) |
+| `build/reports/error_histograms_TT.txt/.png` | error histograms per class of arc and pin (from the gate results) |
 | `build/gates/<gate>_TT_<kind>.json` | each gate's figure, limit, verdict and items |
 
 `make lib CORNER=TT NETLIST=extracted` builds one library; `make -j` runs cells in parallel.
