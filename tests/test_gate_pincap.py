@@ -88,7 +88,7 @@ def _run(tmp_path, monkeypatch, lib_text=None, lib_path=None, cells=(NAND2, INV8
     rc = pincap.main(["--liberty", str(lib_path), "--netlist", "plain", "--corner", "TT",
                       "--cells", *cells])
     doc = json.loads((tmp_path / "build" / "gates" / "pincap_TT_plain.json").read_text())
-    assert set(doc) == {"gate", "figure", "limit", "passed", "items"}
+    assert set(doc) == {"gate", "figure", "limit", "passed", "summary", "items"}
     assert (rc == 0) == doc["passed"]
     return rc, doc
 

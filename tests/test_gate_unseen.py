@@ -158,7 +158,7 @@ def _run(tmp_path, monkeypatch, lib_text=None, lib_path=None, cells=(NAND2, INV8
             str(points), "--cells", *cells]
     rc = unseen.main(args)
     doc = json.loads((tmp_path / "build" / "gates" / "unseen_TT_plain.json").read_text())
-    assert set(doc) == {"gate", "figure", "limit", "passed", "items"}
+    assert set(doc) == {"gate", "figure", "limit", "passed", "summary", "items"}
     assert (rc == 0) == doc["passed"]
     return rc, doc
 
