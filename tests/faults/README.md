@@ -4,7 +4,7 @@ Each `*.patch` here is a deliberate test bug (Icmil specification, [faults]). `t
 applies it with `git apply` to a copy of the project (never to this tree), rebuilds only what it
 touches into the copy's own `ICMIL_BUILD` (libwrite faults: the fresh build's cell JSON through the
 copy's `libwrite fragment`/`merge`; netlist faults: the cell re-characterised by the copy's
-Makefile, TT, extracted netlist), runs the named gate on that cell, and requires a failing item on
+Makefile, TT, extracted netlist; the calculator fault: the unpatched fresh library), runs the named gate on that cell, and requires a failing item on
 the named arc or pin with a numeric error above the allowed one. The same gate must pass on the
 unpatched library for that cell.
 
@@ -20,6 +20,7 @@ Patches are made with `diff -u` against pristine copies, paths `a/...` and `b/..
 | 03_wrong_timing_sense | a wrong timing sense | icmil/libwrite.py | unseen: NAND2xp5_ASAP7_75t_R A->Y cell_rise |
 | 04_length_doubled | one transistor's length doubled | icmil/netlist.py | unseen: A->Y cell_rise; pincap: A capacitance (NAND2xp5_ASAP7_75t_R) |
 | 05_nfin_doubled_nand2_nmos | nfin doubled on one NAND2 nMOS | icmil/netlist.py | pincap: A capacitance; unseen: A->Y cell_fall (NAND2xp5_ASAP7_75t_R) |
+| 06_receiver_edge_fall_for_rise | fall_capacitance read for a rising receiver on a pin where the two differ by more than the tolerance | icmil/calc.py | dcalc: u2 (NAND2xp5) A->Y, output rise, -max, on tests/cases/dcalc_small.v |
 
 A new patch must also be added to `FAULTS` in `tests/test_faults.py`; the test fails when the
 patch files and that list differ.
