@@ -6,7 +6,7 @@
 PY      ?= .venv/bin/python
 CORNER  ?= TT
 NETLIST ?= extracted
-CELLS   ?= NAND2xp5_ASAP7_75t_R OR2x2_ASAP7_75t_R INVx8_ASAP7_75t_R
+CELLS   ?= NAND2xp5_ASAP7_75t_R OR2x2_ASAP7_75t_R INVx8_ASAP7_75t_R BUFx4_ASAP7_75t_SL
 B       ?= $(if $(ICMIL_BUILD),$(ICMIL_BUILD),build)
 NOCACHE ?=
 export ICMIL_BUILD := $(abspath $(B))

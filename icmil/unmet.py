@@ -9,7 +9,9 @@ from pathlib import Path
 
 from . import REPO, build_dir, spec
 
-BUILT_CELLS = ("NAND2xp5_ASAP7_75t_R", "OR2x2_ASAP7_75t_R", "INVx8_ASAP7_75t_R")
+# The three cells, plus a buffer: without a buffer cell ABC (inside Yosys) warns that it
+# cannot detect the buffer gate, a warning about the library.
+BUILT_CELLS = ("NAND2xp5_ASAP7_75t_R", "OR2x2_ASAP7_75t_R", "INVx8_ASAP7_75t_R", "BUFx4_ASAP7_75t_SL")
 BUILT_CORNERS = ("TT",)
 NETLIST_KINDS = ("extracted", "plain")
 # Gates whose result JSON every CI run must leave, per built corner and netlist kind.
@@ -60,9 +62,9 @@ def gate_rows(gates_dir):
                 if gate == "yosys_map" and ("accepted no-buffer" in str(doc.get("summary"))):
                     rows.append(("figure", f"{gate} {corner} {kind}",
                                  "ABC prints 'genlib library reader cannot detect the buffer gate': the "
-                                 "library has no buffer cell (none of the three built cells is one); the "
-                                 "gate accepts that one line only for a buffer-less library whose mapping "
-                                 "is proven equal; unmet until a buffer cell (BUFx4_ASAP7_75t_SL) is built"))
+                                 "library has no buffer cell; the gate accepts that one line only for a "
+                                 "buffer-less library whose mapping is proven equal; unmet until the "
+                                 "library holds a buffer cell"))
     return rows
 
 

@@ -84,7 +84,7 @@ def test_reports_charge_split_dcalc_and_histograms(fresh_libs):
     for kind in KINDS:
         rows = (out / f"charge_split_TT_{kind}.csv").read_text().splitlines()
         assert rows[0].startswith("corner,netlist,cell,pin,edge,held_output_fF,switching_fF,miller_fF")
-        assert len(rows) == 1 + 2 * 5          # 5 input pins of the three cells, two edges each
+        assert len(rows) == 1 + 2 * 6          # 6 input pins of the four cells, two edges each
         assert (out / f"dcalc_TT_{kind}.csv").is_file()
     text = (out / "error_histograms_TT.txt").read_text()
     assert "arc vs kit" in text and "arc vs SPICE" in text and "pin vs SPICE" in text

@@ -33,3 +33,10 @@ def test_gate_not_run_or_missed_is_listed(tmp_path):
     (tmp_path / f"pincap_TT_plain.json").write_text("{garbled")
     figs = [r for r in unmet.rows(tmp_path) if r[0] == "figure"]
     assert [r[1] for r in figs] == ["unseen TT plain", "pincap TT plain"]
+
+
+def test_makefile_default_cells_are_the_built_cells():
+    import re
+    from icmil import REPO
+    m = re.search(r"^CELLS\s*\?=\s*(.+)$", (REPO / "Makefile").read_text(), re.M)
+    assert m and tuple(m.group(1).split()) == unmet.BUILT_CELLS

@@ -7,6 +7,11 @@ writes NLDM Liberty (pin capacitance with its `_range`, delay and slew tables, `
 OpenSTA and Yosys. Every limit comes from the Icmil specification (`spec/icmil-spec.toml`, a `cp`
 of `../shared/spec/icmil-spec.toml`).
 
+Built so far: TT corner; NAND2xp5_ASAP7_75t_R, OR2x2_ASAP7_75t_R, INVx8_ASAP7_75t_R (the spine of
+issue 2) and BUFx4_ASAP7_75t_SL (a buffer: without one, ABC inside Yosys warns that the library
+has no buffer gate); both netlist kinds. Everything else of the specification is on the list of
+unmet figures.
+
 ## Two commands on a fresh machine
 
 ```sh
