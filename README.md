@@ -87,8 +87,38 @@ Planted faults (`tests/faults/*.patch`) are applied to a copy of the project by
 
 ## Figures
 
-See the closing note of the latest session and the output of `.ci/run` (every gate's figure is
-printed there). The list of unmet figures is printed by `python -m icmil.unmet` and by CI.
+Every figure below was printed by `.ci/run` on a fresh clone with an empty HOME
+(`d=$(mktemp -d) && git clone -q . $d/icmil && cp -r ../shared $d/ && cd $d/icmil &&
+HOME=$(mktemp -d) CI=true bash .ci/run`), 8 cores, on 2026-12-17: 327 tests passed, whole run
+464 s. Each gate's line is that run's; rerun it for current values.
+
+| gate | extracted | plain |
+|---|---|---|
+| unseen (worst of 120 off-grid points) | 2.97 % / 2.63 ps | 3.14 % / 2.64 ps |
+| pincap (34 values) | 3.04 % / 0.012 fF | 3.43 % / 0.0075 fF |
+| kit_median (worst cell and table) | 4.62 % (NAND2xp5 cell_fall) | 21.63 % (OR2x2 cell_fall) |
+| timed_path (3 paths x 2 edges) | 7.28 % | 18.2 % (listed miss, below) |
+| dcalc vs report_dcalc (48 items) | 2.7e-5 % | 1.2e-5 % |
+| sta_read, yosys_map | pass | pass |
+
+Characterisation (fresh, `make -j8`): 148.6 s wall for four cells and both netlist kinds;
+0.46 s of one-thread ngspice per simulated point (608 points). OR2x2 extracted is the longest
+session (121 s).
+
+Known limits of what is built:
+* The plain-netlist library misses the timed-path figure on path a (INVx8 -> NAND2xp5 -> OR2x2 ->
+  INVx8) by 18.2 %: the first INVx8 drives 0.23 fF, far below its grid (index_2 starts at
+  5.76 fF, read from the shipped library), so OpenSTA extrapolates. Gate 7e times the product
+  library (extracted), which passes; the plain result is reported every run and stands on the
+  unmet list.
+* The pin-capacitance run's falling edge starts a settle time after its rising edge, while the
+  reference starts every edge from the DC operating point; one internal node of OR2x2's pMOS
+  stack settles over nanoseconds, which accounts for the 3.0-3.4 % worst pincap error
+  (OR2x2 A, fall, holding state).
+* The platform's RC set (`setRC.tcl`) is named in `sta/corners.tcl` only: its commands are
+  OpenROAD's, and the timed paths have no wires.
+
+The list of unmet figures is printed by `python -m icmil.unmet` and by CI.
 
 ## Layout
 
