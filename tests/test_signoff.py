@@ -18,33 +18,21 @@ def gate(name, *args):
     return r
 
 
+# Gates that take only the library, netlist kind and corner.
+LIB_GATES = ("sta_read", "yosys_map", "kit_median", "unseen", "pincap")
+
+
 @pytest.mark.parametrize("kind", KINDS)
-def test_opensta_reads_liberty(fresh_libs, kind):
-    r = gate("sta_read", "--liberty", fresh_libs[kind], "--netlist", kind, "--corner", "TT")
+@pytest.mark.parametrize("name", LIB_GATES)
+def test_gate(fresh_libs, name, kind):
+    r = gate(name, "--liberty", fresh_libs[kind], "--netlist", kind, "--corner", "TT")
     assert r.returncode == 0
 
 
 @pytest.mark.parametrize("kind", KINDS)
-def test_yosys_maps_with_liberty(fresh_libs, kind):
-    r = gate("yosys_map", "--liberty", fresh_libs[kind], "--netlist", kind, "--corner", "TT")
-    assert r.returncode == 0
-
-
-@pytest.mark.parametrize("kind", KINDS)
-def test_kit_median(fresh_libs, kind):
-    r = gate("kit_median", "--liberty", fresh_libs[kind], "--netlist", kind, "--corner", "TT")
-    assert r.returncode == 0
-
-
-@pytest.mark.parametrize("kind", KINDS)
-def test_unseen_points(fresh_libs, kind):
-    r = gate("unseen", "--liberty", fresh_libs[kind], "--netlist", kind, "--corner", "TT")
-    assert r.returncode == 0
-
-
-@pytest.mark.parametrize("kind", KINDS)
-def test_pin_capacitance(fresh_libs, kind):
-    r = gate("pincap", "--liberty", fresh_libs[kind], "--netlist", kind, "--corner", "TT")
+def test_report_dcalc_agreement(fresh_libs, kind):
+    r = gate("dcalc", "--liberty", fresh_libs[kind], "--verilog", CASES / "dcalc_small.v",
+             "--top", "dcalc_small", "--tag", f"TT_{kind}")
     assert r.returncode == 0
 
 
@@ -65,12 +53,6 @@ def test_timed_path_plain_is_run_and_reported(fresh_libs):
     assert doc["items"] and all(isinstance(i["spice_ps"], (int, float)) for i in doc["items"])
     assert (r.returncode == 0) == doc["passed"]
 
-
-@pytest.mark.parametrize("kind", KINDS)
-def test_report_dcalc_agreement(fresh_libs, kind):
-    r = gate("dcalc", "--liberty", fresh_libs[kind], "--verilog", CASES / "dcalc_small.v",
-             "--top", "dcalc_small", "--tag", f"TT_{kind}")
-    assert r.returncode == 0
 
 
 def test_reports_charge_split_dcalc_and_histograms(fresh_libs):

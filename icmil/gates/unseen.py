@@ -19,8 +19,6 @@ CLI: python -m icmil.gates.unseen --liberty L --netlist extracted --corner TT [-
 """
 import argparse
 import sys
-import time
-import traceback
 import zlib
 
 import numpy as np
@@ -259,19 +257,8 @@ def main(argv=None):
                     help=f"points per arc, input edge and table type (>= {MIN_POINTS})")
     ap.add_argument("--workers", type=int, default=sim.MAX_WORKERS)
     a = ap.parse_args(argv)
-    lim = limits()
-    t0 = time.time()
-    try:
-        passed, figure, items, summary = run(a.liberty, a.netlist, a.corner, a.cells, a.points,
-                                             a.workers)
-    except Exception as e:  # a gate that cannot run fails, with the reason written down
-        passed, figure = False, dict(error=f"{type(e).__name__}: {e}")
-        items = [dict(item="gate", passed=False, error=str(e),
-                      traceback=traceback.format_exc(limit=5))]
-        summary = f"{GATE} {a.corner} {a.netlist}: FAIL (could not run: {e})"
-    figure["runtime_s"] = round(time.time() - t0, 1)
-    judge.write_result(GATE, a.corner, a.netlist, figure, lim, passed, items, summary)
-    return 0 if passed else 1
+    return judge.guarded_main(GATE, a.corner, a.netlist, limits(),
+                              lambda: run(a.liberty, a.netlist, a.corner, a.cells, a.points, a.workers))
 
 
 if __name__ == "__main__":

@@ -6,6 +6,8 @@ Limits are read from the Icmil specification ([accuracy]) by the gates; nothing 
 import json
 import math
 import re
+import time
+import traceback
 
 from .. import IcmilError, build_dir
 
@@ -87,6 +89,22 @@ def write_result(gate, corner, kind, figure, limit, passed, items, summary):
     out.write_text(json.dumps(doc, indent=1, default=_json_default) + "\n")
     print(summary)
     return out
+
+
+def guarded_main(gate, corner, kind, lim, call):
+    """Run call() -> (passed, figure, items, summary) and write the result; a gate that cannot
+    run fails, with the reason written down. Returns the exit code."""
+    t0 = time.time()
+    try:
+        passed, figure, items, summary = call()
+    except Exception as e:  # a gate that cannot run fails, with the reason written down
+        passed, figure = False, dict(error=f"{type(e).__name__}: {e}")
+        items = [dict(item="gate", passed=False, error=str(e),
+                      traceback=traceback.format_exc(limit=5))]
+        summary = f"{gate} {corner} {kind}: FAIL (could not run: {e})"
+    figure["runtime_s"] = round(time.time() - t0, 1)
+    write_result(gate, corner, kind, figure, lim, passed, items, summary)
+    return 0 if passed else 1
 
 
 def _json_default(o):
