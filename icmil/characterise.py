@@ -77,12 +77,10 @@ def pin_directions(cell):
     """Inputs and outputs from the schematic netlist: a port on a source/drain is an output."""
     nl = netlist.cell_netlist(cell, "plain")
     sd = set()
-    gates = set()
     for line in nl.text.splitlines():
         t = line.split()
         if t and t[0][0] in "Nn":
             sd.update(n.upper() for n in (t[1], t[3]))
-            gates.add(t[2].upper())
     ins, outs = [], []
     for p in nl.ports:
         if p.upper() in SUPPLIES:

@@ -95,7 +95,7 @@ def header(results, corner, kind):
          f'  time_unit : "{h0["time_unit"]}";',
          f'  voltage_unit : "{h0["voltage_unit"]}";',
          f"  capacitive_load_unit ({_g(cu[0])},{cu[1]});",
-         f"  nom_process : 1;",
+         "  nom_process : 1;",
          f"  nom_voltage : {_g(h0['nom_voltage'])};",
          f"  nom_temperature : {_g(h0['nom_temperature'])};",
          f"  voltage_map (VDD, {_g(vdd)});",

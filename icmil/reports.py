@@ -10,7 +10,6 @@ import csv
 import json
 import sys
 from collections import defaultdict
-from pathlib import Path
 
 import numpy as np
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from icmil import IcmilError, characterise as ch, kit, netlist, spec
+from icmil import IcmilError, characterise as ch, netlist, spec
 
 REPO = Path(__file__).resolve().parent.parent
 CASES = REPO / "tests" / "cases"

@@ -1,6 +1,5 @@
 """Kit-median gate: the judge just past its limit on each side, one table failing among passing
 ones, the per-cell comparison on made-up tables, and missing or garbled input failing."""
-import copy
 import json
 import subprocess
 import sys

@@ -38,7 +38,6 @@ def test_corner_supply_and_temperature_equal_the_shipped_header(corner):
 
 
 def test_spec_copy_equals_shared():
-    from pathlib import Path
     from icmil import REPO
     shared = REPO.parent / "shared" / "spec" / "icmil-spec.toml"
     assert shared.is_file(), f"shared specification missing: {shared}"

@@ -29,8 +29,8 @@ def test_gate_not_run_or_missed_is_listed(tmp_path):
             for g in unmet.GATES:
                 (tmp_path / f"{g}_{corner}_{kind}.json").write_text(json.dumps({"passed": True}))
     assert not [r for r in unmet.rows(tmp_path) if r[0] == "figure"]
-    (tmp_path / f"unseen_TT_plain.json").write_text(json.dumps({"passed": False, "summary": "worst 9%"}))
-    (tmp_path / f"pincap_TT_plain.json").write_text("{garbled")
+    (tmp_path / "unseen_TT_plain.json").write_text(json.dumps({"passed": False, "summary": "worst 9%"}))
+    (tmp_path / "pincap_TT_plain.json").write_text("{garbled")
     figs = [r for r in unmet.rows(tmp_path) if r[0] == "figure"]
     assert [r[1] for r in figs] == ["unseen TT plain", "pincap TT plain"]
 

@@ -158,7 +158,7 @@ def run(args):
     bad = [i for i in items if not i["passed"]]
     summary = (f"{len(libs)} Liberty and {len(args.sdf)} SDF file(s) read; "
                f"{figure} warning/error line(s)"
-               + ("" if passed else f"; failing: " + "; ".join(f"{i['item']}: {i['verdict']}"
+               + ("" if passed else "; failing: " + "; ".join(f"{i['item']}: {i['verdict']}"
                                                                for i in bad)))
     return figure, 0, passed, items, summary, {"sta_log": r.log_path}
 

@@ -580,7 +580,7 @@ def run(args):
     n_ok = sum(i["passed"] for i in items)
     w = (f" ({worst['item']}: STA {worst['sta_ps']:.2f} ps, SPICE {worst['spice_ps']:.2f} ps)"
          if worst else "")
-    summary = (f"worst |STA - SPICE| / SPICE = "
+    summary = ("worst |STA - SPICE| / SPICE = "
                + (f"{figure:.2%}" if figure is not None else "n/a") + w
                + f", limit {rel:.0%} (Icmil specification, [accuracy] timed_path_rel); "
                f"{n_ok}/{len(items)} path edges pass")
