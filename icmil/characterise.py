@@ -1,15 +1,30 @@
 """Characterise one cell at one corner from one kind of kit netlist with ONE ngspice session.
 
 The deck (templates/char_*.sp/.ctl) loads the BSIM-CMG OSDI model and the corner's model card once;
-its control script runs the DC truth table, then for every input pin and side-input state either
-(switching state) loops over every input slew and output load of the cell's shipped index grid,
-each run being one rising and one falling input ramp, plus one pin-capacitance run, or (holding
-state) one pin-capacitance run. Results are cached by a key over the deck text, the model card,
-the OSDI file, the netlist text and the ngspice version.
+its control script runs the DC truth table, then for every input pin and side-input state:
+- where the state lets the output switch (it sensitises the pin): the timing runs, one per input
+  slew and output load of the cell's shipped index grid, each one rising and one falling input
+  ramp; then the pin-capacitance runs;
+- where the state holds the output: the pin-capacitance runs.
+Pin capacitance (Icmil specification, [pin_capacitance]): every pin-capacitance run is ONE input
+edge (rise or fall), a transient run that starts from the DC operating point of its initial state.
+Input slew = the geometric middle of the cell's index_1, sqrt(smallest * largest) (40 ps on the
+kit's 5..320 ps grid), used as computed when it is not a grid value; load = the smallest entry of
+the cell's index_2 on the output. C = |integral of the input source current| between the
+input's crossings of the header's slew_lower and slew_upper thresholds / ((upper - lower) * VDD).
+Where no side state of a pin holds the output (INV, BUF, XOR2), each of its side states gets one
+more run per edge with the output held at its starting level (kind "source"): a 100 nF capacitor
+on the output, charged to that level by the run's DC operating point, stands in for an ideal
+voltage source, and the run checks that the output moved by at most 0.1 % of VDD. The same runs are repeated at the smallest and largest slew of index_1
+for the Miller-vs-slew report (result key "miller_vs_slew").
+Every run checks that the output settled at a rail and that it switched or held as the truth
+table says; a failed or missing run fails the cell. Results are cached by a key over the deck
+text, the model card, the OSDI file, the netlist text and the ngspice version.
 """
 import argparse
 import hashlib
 import json
+import math
 import shutil
 import sys
 import time
@@ -23,9 +38,6 @@ TEMPLATES = REPO / "templates"
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
 TABLE_KEYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
-# Pin-capacitance measurement condition (one place; the pincap gate reads these):
-PINCAP_SLEW_PS = 20.0        # input slew, lower to upper slew threshold
-PINCAP_LOAD_INDEX = 3        # output load = this entry (0-based) of the cell's index_2
 # Simulation settings
 TD_S = 20e-12                # time before the first input edge
 # Time left after an input ramp for the output to settle: a base, the ramp again and a part that
@@ -35,6 +47,19 @@ SETTLE_BASE_S = 250e-12
 SETTLE_AT_MAX_S = 2e-9
 TSTEP_S = 0.1e-12
 TMAX_S = 1e-12               # largest internal time step
+# The output hold of the "source" pin-capacitance runs (where no side state of the pin holds the
+# output): the capacitor CHOLD on the output is HOLD_CAP_F in those runs (0 in every other run, so
+# no other run's circuit differs). The transient run starts from the DC operating point, which
+# charges it to the output's starting level; it then holds the output there as a voltage source.
+# Each source run checks that its output moved by at most HOLD_TOL * VDD (a capacitor in place
+# of an added voltage source: a voltage source with a series switch resistor on the output made
+# the DC operating point of OR2x2_ASAP7_75t_R (extracted, A=0 B=0) fail to converge in ngspice 45).
+HOLD_CAP_F = 1e-7
+HOLD_TOL = 1e-3
+# Units the characteriser scales by (times in ps, capacitances in fF); a shipped header in other
+# units is refused.
+TIME_UNIT = "1ps"
+CAP_UNIT = (1.0, "ff")
 SETTLE_TOL = 0.02            # settled = within this fraction of VDD of the DC level
 
 
@@ -42,9 +67,59 @@ def _tpl(name):
     return (TEMPLATES / name).read_text()
 
 
+def check_units(header, where):
+    """Refuse a header whose time_unit or capacitive_load_unit is not the one the characteriser
+    scales by (1ps, 1ff): every slew, delay and load is written in ps and fF."""
+    tu = header.get("time_unit")
+    if tu is None or str(tu).strip().strip('"').replace(" ", "").lower() != TIME_UNIT:
+        raise IcmilError(f"{where}: time_unit {tu!r} is not {TIME_UNIT!r}; the characteriser "
+                         f"writes times in ps and converts no other unit")
+    cu = header.get("capacitive_load_unit")
+    try:
+        ok = float(cu[0]) == CAP_UNIT[0] and str(cu[1]).strip().lower() == CAP_UNIT[1]
+    except (TypeError, ValueError, IndexError):
+        ok = False
+    if not ok:
+        raise IcmilError(f"{where}: capacitive_load_unit {cu!r} is not (1, 'ff'); the characteriser "
+                         f"writes capacitances in fF and converts no other unit")
+
+
+def pincap_condition(grid):
+    """The pin-capacitance condition (Icmil specification, [pin_capacitance]) of one cell's grid:
+    input slew = geometric middle of index_1, sqrt(smallest * largest), rounded to 6 significant
+    digits and used as is when it is not a grid value; load = the smallest entry of index_2; the
+    Miller-vs-slew slews = smallest, that middle and largest of index_1."""
+    i1, i2 = grid["index_1"], grid["index_2"]
+    if not i1 or not i2 or min(i1) <= 0 or min(i2) <= 0:
+        raise IcmilError(f"index_1 {i1} / index_2 {i2}: the pin-capacitance condition needs "
+                         f"positive slews and loads")
+    mid = float(_fmt(math.sqrt(min(i1) * max(i1))))
+    slews = [mid] + [s for s in (min(i1), max(i1)) if s != mid]
+    slews = list(dict.fromkeys(slews))
+    return dict(slew_ps=mid, slew_rule="sqrt(smallest * largest index_1), geometric middle",
+                load_fF=min(i2), load_rule="smallest index_2",
+                miller_slews_ps=sorted(slews))
+
+
+def check_table_axes(header, lib_cell, where):
+    """Every table of the cell must index slew by index_1 and load by index_2: its
+    lu_table_template says variable_1 = input_net_transition, variable_2 =
+    total_output_net_capacitance (the grid is read that way)."""
+    for arc in lib_cell["arcs"]:
+        for name, t in arc["tables"].items():
+            tmpl = header.get("templates", {}).get(t.get("template"))
+            got = (tmpl or {}).get("variable_1"), (tmpl or {}).get("variable_2")
+            if got != ("input_net_transition", "total_output_net_capacitance"):
+                raise IcmilError(f"{where}: {lib_cell['name']} {arc['related_pin']}->{arc['pin']} {name} "
+                                 f"uses template {t.get('template')!r} with variables {got}; the "
+                                 f"characteriser reads index_1 as input_net_transition and index_2 "
+                                 f"as total_output_net_capacitance")
+
+
 def header_and_grid(cell, corner_name):
     """Header values and the cell's grids, limits and pin set, read from the shipped Liberty."""
     header, shipped, path = liberty_io.shipped_cell(cell, corner_name)
+    check_units(header, f"shipped {corner_name} Liberty {path}")
     c = spec.corner(corner_name)
     if abs(float(header["nom_voltage"]) - c["vdd_V"]) > 1e-9:
         raise IcmilError(f"shipped {corner_name} Liberty nom_voltage {header['nom_voltage']} "
@@ -58,6 +133,7 @@ def header_and_grid(cell, corner_name):
                  ("slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall")):
         if header[a] != header[b]:
             raise IcmilError(f"{a} != {b} in {path}: separate rise/fall thresholds are not built yet")
+    check_table_axes(header, shipped, f"shipped {corner_name} Liberty {path}")
     grids = {(tuple(t["index_1"]), tuple(t["index_2"]))
              for arc in shipped["arcs"] for t in arc["tables"].values()}
     if len(grids) != 1:
@@ -127,41 +203,57 @@ def build_deck(cell, corner_name, kind):
                                assign=" ".join(f"{p}={b}" for p, b in zip(ins, bits)),
                                alters="\n".join(static(p, _fmt(b * vdd)) for p, b in zip(ins, bits))))
     edge_t, timing_t, state_t = _tpl("char_edge.ctl"), _tpl("char_timing.ctl"), _tpl("char_state.ctl")
+    cap_t, pin_t = _tpl("char_cap.ctl"), _tpl("char_pin.ctl")
     slews = " ".join(f"{_fmt(s)}e-12" for s in grid["index_1"])
     loads = " ".join(f"{_fmt(l)}e-15" for l in grid["index_2"])
-    cap_load = grid["index_2"][PINCAP_LOAD_INDEX]
+    pc = pincap_condition(grid)
+    # the condition's own slew first: its runs give the written values
+    cap_slews = " ".join(f"{_fmt(s)}e-12" for s in [pc["slew_ps"]] +
+                         [s for s in pc["miller_slews_ps"] if s != pc["slew_ps"]])
+    cap_load = f"{_fmt(pc['load_fF'])}e-15"
+    settle_per_load = _fmt(SETTLE_AT_MAX_S / (max_cap * 1e-15))
     timing_echo = "".join(f" {k}_{e}=$&{k}_{e}" for e in "rf" for k in ("ti", "to", "tl", "tu"))
     levels = dict(vin=_fmt(in_th * vdd), vout=_fmt(out_th * vdd), vlo=_fmt(lo * vdd), vhi=_fmt(hi * vdd))
+    c_hold = _fmt(HOLD_CAP_F)
     for k, pin in enumerate(ins):
         side = [p for p in ins if p != pin]
+        states = []
         for sv in product((0, 1), repeat=len(side)):
-            state = ",".join(f"{p}={b}" for p, b in zip(side, sv)) or "-"
             val = dict(zip(side, sv))
             def index(v):
                 val[pin] = v
                 return sum(val[p] << (n - 1 - j) for j, p in enumerate(ins))
-            i0, i1 = index(0), index(1)
+            states.append((sv, ",".join(f"{p}={b}" for p, b in zip(side, sv)) or "-", index(0), index(1)))
+        counts = "\n".join(f"if abs(($tt_{i1}) - ($tt_{i0})) lt {_fmt(vdd / 2)}\n"
+                           f"  let nhold_{k} = nhold_{k} + 1\nend" for _, _, i0, i1 in states)
+        ctl.append(pin_t.format(pin=pin, k=k, counts=counts))
+        for sv, state, i0, i1 in states:
             common = dict(pin=pin, state=state, out=out, vdd=_fmt(vdd), td=TD_S, settle_base=SETTLE_BASE_S,
-                          settle_per_load=_fmt(SETTLE_AT_MAX_S / (max_cap * 1e-15)),
-                          ramp_per_slew=_fmt(ramp_per_slew), lower_frac=_fmt(lo), upper_frac=_fmt(hi),
+                          settle_per_load=settle_per_load, ramp_per_slew=_fmt(ramp_per_slew),
                           tstep=TSTEP_S, tmax=TMAX_S)
+
+            def caps(kind):
+                runs = []
+                for edge, v0, v1, qa, qb in (("rise", 0, vdd, lo, hi), ("fall", vdd, 0, 1 - hi, 1 - lo)):
+                    runs.append(cap_t.format(kind=kind, edge=edge, v0=_fmt(v0), v1=_fmt(v1),
+                                             qa_frac=_fmt(qa), qb_frac=_fmt(qb), load=cap_load, **common))
+                return "".join(runs).rstrip("\n")
             timing = timing_t.format(pin=pin, out=out, **levels)
             ctl.append(state_t.format(
-                pin=pin, state=state, i0=i0, i1=i1, vhalf=_fmt(vdd / 2), slews=slews, loads=loads,
-                cap_slew=f"{_fmt(PINCAP_SLEW_PS)}e-12", cap_load=f"{_fmt(cap_load)}e-15",
+                pin=pin, state=state, k=k, i0=i0, i1=i1, vhalf=_fmt(vdd / 2), slews=slews, loads=loads,
+                cap_slews=cap_slews, c_hold=c_hold,
                 alters="\n".join(static(p, _fmt(b * vdd)) for p, b in zip(side, sv)),
-                edge_switch=edge_t.format(tag="TR", timing_meas=timing, timing_echo=timing_echo, **common),
-                edge_switch_cap=edge_t.format(tag="CAPSW", timing_meas="", timing_echo="", **common),
-                edge_hold_cap=edge_t.format(tag="CAPHOLD", timing_meas="", timing_echo="", **common)))
+                edge_switch=edge_t.format(timing_meas=timing, timing_echo=timing_echo, **common).rstrip("\n"),
+                cap_switch=caps("switching"), cap_source=caps("source"), cap_hold=caps("holding")))
     deck = _tpl("char_cell.sp").format(
         cell=cell, kind=kind, corner=corner_name, model_card=kit.model_card(corner_name),
         temperature=_fmt(c["temperature_C"]), vdd=_fmt(vdd), input_sources=sources,
-        port_nodes=port_nodes, out=out, control="\n".join(ctl))
+        port_nodes=port_nodes, out=out, c_hold=c_hold, control="\n".join(ctl))
     meta = dict(cell=cell, corner=corner_name, kind=kind, vdd=vdd, inputs=ins, output=out,
                 header={k: v for k, v in header.items() if k not in ("templates", "name")},
                 shipped_liberty=shipped_path, grid=grid, shipped_pins=shipped_pins,
                 thresholds=dict(input=in_th, output=out_th, lower=lo, upper=hi, derate=derate),
-                netlist_source=nl.source, pincap=dict(slew_ps=PINCAP_SLEW_PS, load_fF=cap_load))
+                netlist_source=nl.source, pincap=pc)
     return deck, nl.text, meta
 
 
@@ -197,7 +289,130 @@ def _num(rec, key, where, errors):
                          f"({errors or 'no ngspice message'})") from None
 
 
+def _rail(y, vdd):
+    return min(abs(y), abs(y - vdd)) <= SETTLE_TOL * vdd
+
+
+def _state_bits(state, pin, ins, where):
+    """Side state text ("A=1,B=0" or "-") -> {pin: bit} of every input but `pin`."""
+    vals = {}
+    if state != "-":
+        for item in state.split(","):
+            name, _, bit = item.partition("=")
+            if bit not in ("0", "1"):
+                raise IcmilError(f"{where}: side state {state!r} does not parse")
+            vals[name] = int(bit)
+    if set(vals) != set(ins) - {pin}:
+        raise IcmilError(f"{where}: side state {state!r} does not set exactly the other inputs of {pin}")
+    return vals
+
+
+def _row(vals, ins):
+    n = len(ins)
+    return sum(vals[p] << (n - 1 - j) for j, p in enumerate(ins))
+
+
+def held_output(entries, out):
+    """Held-output part of one pin and input edge (Icmil specification, [pin_capacitance]) from its
+    measured runs [{state, kind, C_fF}...]: the least holding-state value; where no side state holds
+    the output, the least of the runs with the output held at its starting level (CHOLD, see HOLD_CAP_F).
+    Returns (value, how held)."""
+    for kind in ("holding", "source"):
+        runs = [e for e in entries if e["kind"] == kind]
+        if runs:
+            least = min(runs, key=lambda e: e["C_fF"])
+            how = (f"side state {least['state']}" if kind == "holding"
+                   else f"source ({HOLD_CAP_F * 1e9:g} nF on {out}, charged to its starting level)")
+            return least["C_fF"], how
+    raise IcmilError("no holding or source run: the held-output part is unknown")
+
+
+def _cap_results(recs, meta, tt, where, errors):
+    """caps[pin][edge] (runs at the pin-capacitance slew) and the miller_vs_slew rows from the
+    ICMIL_CAP records; every expected run must be there exactly once, and no other."""
+    vdd, ins, out = meta["vdd"], meta["inputs"], meta["output"]
+    dq = (meta["thresholds"]["upper"] - meta["thresholds"]["lower"]) * vdd
+    pc = meta["pincap"]
+    slews = pc["miller_slews_ps"]
+    runs = {}
+    for r in recs:
+        pin, state, edge, kind = r.get("pin"), r.get("state"), r.get("edge"), r.get("kind")
+        pw = f"{where}, pin-capacitance run ({kind}), pin {pin}, side {state}, input {edge}, slew {r.get('sl')}"
+        if pin not in ins or edge not in ("rise", "fall") or kind not in ("switching", "holding", "source"):
+            raise IcmilError(f"{pw}: record does not name a known pin, edge and kind")
+        side = _state_bits(state, pin, ins, pw)
+        v = {k: _num(r, k, pw, errors) for k in ("sl", "cl", "q", "y0", "y1")}
+        slew = v["sl"] * 1e12
+        match = [s for s in slews if abs(s - slew) <= 1e-6 * s]
+        if not match:
+            raise IcmilError(f"{pw}: slew {slew:.6g} ps is none of the condition's {slews}")
+        if abs(v["cl"] * 1e15 - pc["load_fF"]) > 1e-6 * pc["load_fF"]:
+            raise IcmilError(f"{pw}: load {v['cl'] * 1e15:.6g} fF is not the condition's {pc['load_fF']} fF")
+        start = tt[_row({**side, pin: 0 if edge == "rise" else 1}, ins)]
+        end = tt[_row({**side, pin: 1 if edge == "rise" else 0}, ins)]
+        sensitised = start != end
+        if sensitised != (kind in ("switching", "source")):
+            raise IcmilError(f"{pw}: a {kind} run where the truth table says the output "
+                             f"{'switches' if sensitised else 'holds'}")
+        expect_end = end if kind == "switching" else start
+        for name, y, level in (("before the input edge", v["y0"], start), ("at the end", v["y1"], expect_end)):
+            if not _rail(y, vdd):
+                raise IcmilError(f"{pw}: output not settled {name} ({y:.4g} V)")
+            if int(y > vdd / 2) != level:
+                raise IcmilError(f"{pw}: output {y:.4g} V {name} where the truth table says "
+                                 f"{level * vdd:g} V ({'switch' if kind == 'switching' else 'hold'})")
+        if kind == "source" and abs(v["y1"] - v["y0"]) > HOLD_TOL * vdd:
+            raise IcmilError(f"{pw}: output moved {abs(v['y1'] - v['y0']) * 1e3:.3g} mV with the hold "
+                             f"capacitor on it (at most {HOLD_TOL * vdd * 1e3:.3g} mV)")
+        c = (-v["q"] if edge == "rise" else v["q"]) / dq * 1e15
+        if c <= 0:
+            raise IcmilError(f"{pw}: non-positive input charge ({c:.4g} fF)")
+        key = (pin, edge, state, kind, match[0])
+        if key in runs:
+            raise IcmilError(f"{pw}: measured twice")
+        runs[key] = c
+    # the runs the deck must have made: every side state at every slew and edge, and a source run
+    # for every side state of a pin that no side state holds
+    want = set()
+    for pin in ins:
+        kinds = {}
+        for bits in product((0, 1), repeat=len(ins) - 1):
+            side = dict(zip([p for p in ins if p != pin], bits))
+            state = ",".join(f"{p}={b}" for p, b in side.items()) or "-"
+            kinds[state] = "switching" if tt[_row({**side, pin: 0}, ins)] != tt[_row({**side, pin: 1}, ins)] \
+                else "holding"
+        holds = "holding" in kinds.values()
+        for state, kind in kinds.items():
+            for edge in ("rise", "fall"):
+                for sl in slews:
+                    want.add((pin, edge, state, kind, sl))
+                    if not holds:
+                        want.add((pin, edge, state, "source", sl))
+    missing, extra = sorted(want - set(runs)), sorted(set(runs) - want)
+    if missing or extra:
+        raise IcmilError(f"{where}: pin-capacitance runs missing {missing[:4]}"
+                         f"{' ...' if len(missing) > 4 else ''}, unexpected {extra[:4]}")
+    caps, miller = {}, []
+    for pin in ins:
+        for edge in ("rise", "fall"):
+            for sl in slews:
+                entries = [dict(state=st, kind=kd, C_fF=c, slew_ps=sl, load_fF=pc["load_fF"])
+                           for (p, e, st, kd, s), c in sorted(runs.items()) if (p, e, s) == (pin, edge, sl)]
+                try:
+                    held, how = held_output(entries, out)
+                except IcmilError as e:
+                    raise IcmilError(f"{where}, pin {pin}, input {edge}, slew {sl:g} ps: {e}") from None
+                if sl == pc["slew_ps"]:
+                    caps.setdefault(pin, {})[edge] = entries
+                for m in entries:
+                    if m["kind"] == "switching":
+                        miller.append(dict(pin=pin, edge=edge, state=m["state"], slew_ps=sl, C_fF=m["C_fF"],
+                                           held_fF=held, miller_fF=m["C_fF"] - held, held_by=how))
+    return caps, miller
+
+
 def parse_results(stdout, meta, deck_path):
+    """(function, truth table, caps, miller_vs_slew rows, arcs) from the deck's ngspice output."""
     vdd = meta["vdd"]
     th = meta["thresholds"]
     errors = "; ".join(dict.fromkeys(l.strip() for l in stdout.splitlines()
@@ -212,40 +427,32 @@ def parse_results(stdout, meta, deck_path):
     for r in recs:
         if r["tag"] == "DC":
             v = _num(r, meta["output"], where, errors)
-            if min(abs(v), abs(v - vdd)) > SETTLE_TOL * vdd:
+            if not _rail(v, vdd):
                 raise IcmilError(f"{where}: DC output {v:.4g} V at row {r['index']} is not at a rail")
             tt[int(r["index"])] = int(v > vdd / 2)
     ins = meta["inputs"]
-    if len(tt) != 2 ** len(ins):
+    if sorted(tt) != list(range(2 ** len(ins))):
         raise IcmilError(f"{where}: truth table incomplete ({len(tt)} of {2 ** len(ins)} rows)")
     function = boolfn.function_string(ins, tt)
-    dq = (th["upper"] - th["lower"]) * vdd
-    caps, arcs = {}, {}
+    caps, miller = _cap_results([r for r in recs if r["tag"] == "CAP"], meta, tt, where, errors)
+    arcs = {}
     i1, i2 = meta["grid"]["index_1"], meta["grid"]["index_2"]
     for r in recs:
-        if r["tag"] not in ("TR", "CAPSW", "CAPHOLD"):
+        if r["tag"] != "TR":
             continue
         pin, state = r["pin"], r["state"]
         pw = f"{where}, pin {pin}, side {state}, slew {r['sl']}, load {r['cl']}"
-        val = {k: _num(r, k, pw, errors) for k in ("q_r", "q_f", "y0", "y1", "y2")}
-        switching = r["tag"] != "CAPHOLD"
+        val = {k: _num(r, k, pw, errors) for k in ("y0", "y1", "y2")}
         y_lo, y_hi = val["y0"], val["y1"]
         for name, y in (("before the rising input", val["y0"]), ("before the falling input", val["y1"]),
                         ("at the end", val["y2"])):
-            if min(abs(y), abs(y - vdd)) > SETTLE_TOL * vdd:
+            if not _rail(y, vdd):
                 raise IcmilError(f"{pw}: output not settled {name} ({y:.4g} V)")
-        toggles = abs(y_hi - y_lo) > vdd / 2
-        if toggles != switching:
-            raise IcmilError(f"{pw}: output {'held' if not toggles else 'switched'} "
-                             f"where the truth table says otherwise")
-        c_r, c_f = -val["q_r"] / dq * 1e15, val["q_f"] / dq * 1e15
-        if c_r <= 0 or c_f <= 0:
-            raise IcmilError(f"{pw}: non-positive input charge (rise {c_r:.4g} fF, fall {c_f:.4g} fF)")
-        if r["tag"] in ("CAPSW", "CAPHOLD"):
-            for edge, cv in (("rise", c_r), ("fall", c_f)):
-                caps.setdefault(pin, {}).setdefault(edge, []).append(
-                    {"state": state, "kind": "switching" if switching else "holding", "C_fF": cv})
-            continue
+        side = _state_bits(state, pin, ins, pw)
+        if tt[_row({**side, pin: 0}, ins)] == tt[_row({**side, pin: 1}, ins)]:
+            raise IcmilError(f"{pw}: a timing run in a side state that holds the output")
+        if abs(y_hi - y_lo) <= vdd / 2:
+            raise IcmilError(f"{pw}: output held where the truth table says it switches")
         positive = y_hi > y_lo     # output follows the rising input
         arc = arcs.setdefault((pin, state), {
             "related_pin": pin, "pin": meta["output"], "state": state,
@@ -278,7 +485,7 @@ def parse_results(stdout, meta, deck_path):
         if len(by_pin[pin]) > 1:
             raise IcmilError(f"{where}: input {pin} switches the output in {len(by_pin[pin])} side "
                              f"states; several-state arcs (when conditions) are not built yet")
-    return function, tt, caps, [a for pin in ins for a in by_pin[pin]]
+    return function, tt, caps, miller, [a for pin in ins for a in by_pin[pin]]
 
 
 def characterise(cell, corner_name, kind, kit_name="asap7", use_cache=True, work=None):
@@ -300,13 +507,13 @@ def characterise(cell, corner_name, kind, kit_name="asap7", use_cache=True, work
         (root / "deck.sp").write_text(deck)
         stdout, _ = ngspice.run(root)
         ran = True
-    function, tt, caps, arcs = parse_results(stdout, meta, root / "deck.sp")
+    function, tt, caps, miller, arcs = parse_results(stdout, meta, root / "deck.sp")
     if ran:
         cached.parent.mkdir(parents=True, exist_ok=True)
         cached.write_text(stdout)
     points = sum(1 for l in stdout.splitlines() if l.startswith(("ICMIL_TR", "ICMIL_CAP")))
     return dict(meta, function=function, truth_table={str(k): v for k, v in sorted(tt.items())},
-                caps=caps, arcs=arcs, area=kit.lef_area(cell), cache_key=key, ngspice=ngspice.version(),
+                caps=caps, miller_vs_slew=miller, arcs=arcs, area=kit.lef_area(cell), cache_key=key, ngspice=ngspice.version(),
                 ran_ngspice=ran, wall_s=round(time.time() - t0, 2), points=points)
 
 

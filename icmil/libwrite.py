@@ -1,9 +1,10 @@
 """Liberty writing: one fragment per cell, corner and netlist kind, and the merge into a library.
 
-Pin capacitance (Icmil specification, [pin_capacitance]): per pin and edge, the values measured
-with side inputs holding the output and letting it switch; *_capacitance_range = (smaller, larger),
-rise/fall_capacitance = larger, capacitance = larger of rise and fall. A pin with one measured
-state (an inverter's input has no side input) gets no _range.
+Pin capacitance (Icmil specification, [pin_capacitance]): per pin and input edge, the values
+measured in every side-input state (those that hold the output and those that let it switch; the
+runs with the output held by the source capacitor are left out): <edge>_capacitance_range = (least,
+greatest) over those states, <edge>_capacitance = the greatest, capacitance = the larger of rise
+and fall. A pin with one side state (an inverter's input has no side input) gets (v, v).
 """
 import argparse
 import json
@@ -24,15 +25,22 @@ def pin_caps(edges):
     """{'rise': [{'C_fF', 'kind', 'state'}...], 'fall': [...]} -> the Liberty values."""
     out = {}
     for edge in ("rise", "fall"):
-        vals = [m["C_fF"] for m in edges[edge]]
+        vals = [m["C_fF"] for m in edges[edge] if _side_state_run(m, edge)]
         if not vals:
             raise IcmilError(f"no {edge} capacitance measured")
         lo, hi = min(vals), max(vals)
         out[f"{edge}_capacitance"] = hi
-        if len(vals) > 1:
-            out[f"{edge}_capacitance_range"] = (lo, hi)
+        out[f"{edge}_capacitance_range"] = (lo, hi)
     out["capacitance"] = max(out["rise_capacitance"], out["fall_capacitance"])
     return out
+
+
+def _side_state_run(m, edge):
+    """True for a side-state run (switching or holding), False for a run with the source capacitor on
+    the output; any other kind is an error."""
+    if m.get("kind") not in ("switching", "holding", "source"):
+        raise IcmilError(f"{edge} capacitance of side state {m.get('state')!r}: unknown kind {m.get('kind')!r}")
+    return m["kind"] != "source"
 
 
 def _table(name, grid, values, ind):
@@ -48,7 +56,9 @@ def fragment(res):
     cell = res["cell"]
     L = [f"  cell ({cell}) {{",
          f"    /* Icmil: {res['corner']} corner, {res['kind']} netlist, {res['ngspice']}, "
-         f"deck key {res['cache_key']} */",
+         f"deck key {res['cache_key']}; pin capacitance at input slew {_g(res['pincap']['slew_ps'])} "
+         f"({res['pincap']['slew_rule']}), load {_g(res['pincap']['load_fF'])} "
+         f"({res['pincap']['load_rule']}) */",
          f"    area : {_g(res['area'])};",
          "    pg_pin (VDD) {", "      pg_type : primary_power;", '      voltage_name : "VDD";', "    }",
          "    pg_pin (VSS) {", "      pg_type : primary_ground;", '      voltage_name : "VSS";', "    }"]
@@ -59,9 +69,8 @@ def fragment(res):
               f"      capacitance : {_g(caps['capacitance'])};"]
         for edge in ("rise", "fall"):
             L.append(f"      {edge}_capacitance : {_g(caps[edge + '_capacitance'])};")
-            if f"{edge}_capacitance_range" in caps:
-                lo, hi = caps[f"{edge}_capacitance_range"]
-                L.append(f"      {edge}_capacitance_range ({_g(lo)}, {_g(hi)});")
+            lo, hi = caps[f"{edge}_capacitance_range"]
+            L.append(f"      {edge}_capacitance_range ({_g(lo)}, {_g(hi)});")
         L += [f"      max_transition : {_g(res['shipped_pins'][pin]['max_transition'])};", "    }"]
     out = res["output"]
     L += [f"    pin ({out}) {{", "      direction : output;", f'      function : "{res["function"]}";',

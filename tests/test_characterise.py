@@ -1,8 +1,12 @@
-"""Characteriser: bad input gets a clear error and leaves no library that looks complete; the
-result parser turns each measured point into the right table and fails on any unmeasured,
-unsettled or inconsistent point; the cache starts no ngspice when nothing changed."""
+"""Characteriser: bad input gets a clear error and writes no result (a failed `make lib` keeps the
+last library: tests/test_make.py); the deck runs each pin-capacitance edge on its own; the
+result parser turns each measured point into the right table and each pin-capacitance run into
+its value (Icmil specification, [pin_capacitance]), and fails on any missing, unsettled or
+inconsistent run; units other than ps and fF are refused; the cache starts no ngspice when
+nothing changed."""
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -10,7 +14,7 @@ from pathlib import Path
 
 import pytest
 
-from icmil import IcmilError, characterise as ch, netlist, spec
+from icmil import IcmilError, characterise as ch, liberty_io, netlist, spec
 
 REPO = Path(__file__).resolve().parent.parent
 CASES = REPO / "tests" / "cases"
@@ -105,59 +109,88 @@ def test_ngspice_failing_names_cell_deck_and_message(tmp_path):
     assert not list((tmp_path / "b").rglob("*.json"))
 
 
-def test_failed_cell_leaves_no_merged_library(tmp_path):
-    b = tmp_path / "b"
-    (b).mkdir()
-    lib = b / "icmil_TT_plain.lib"
-    lib.write_text("library (stale) { }\n")
-    r = subprocess.run(["make", "-s", "lib", "NETLIST=plain", f"B={b}", f"PY={sys.executable}",
-                        f"CELLS={INV} FOOBARx1_ASAP7_75t_R"], cwd=REPO, capture_output=True, text=True)
-    assert r.returncode != 0 and "unknown cell" in r.stderr
-    assert not lib.exists()
-
-
 # ---- the result parser, on made-up ngspice output of a one-input cell on a 2x2 grid ----------
+GRID = dict(index_1=[10.0, 20.0], index_2=[1.0, 2.0])
 META = dict(cell="TESTINV", kind="plain", corner="TT", vdd=0.7, inputs=["A"], output="Y",
             thresholds=dict(input=0.5, output=0.5, lower=0.1, upper=0.9, derate=1.0),
-            grid=dict(index_1=[10.0, 20.0], index_2=[1.0, 2.0]))
+            grid=GRID, pincap=ch.pincap_condition(GRID))
+SLEWS = META["pincap"]["miller_slews_ps"]          # 10, sqrt(10 * 20), 20 ps
+DQ = 0.8 * 0.7                                      # (upper - lower) * VDD
 
 
-def _out(points, cap=True, dc=True, end=True):
+def cap(kind, edge, sl, c_fF, y0, y1, pin="A", state="-", cl=1.0):
+    """One pin-capacitance record; c_fF is turned into the charge ngspice would integrate."""
+    q = (-c_fF if edge == "rise" else c_fF) * DQ * 1e-15
+    return (f"ICMIL_CAP kind={kind} pin={pin} state={state} edge={edge} sl={sl:.6g}e-12 "
+            f"cl={cl:g}e-15 q={q:.6g} y0={y0} y1={y1}")
+
+
+# inverter: rising input from Y=0.7 to 0, falling input from 0 to 0.7; value per slew index
+INV_SW = {"rise": [0.80, 1.00, 1.05], "fall": [0.45, 0.50, 0.55]}
+INV_SRC = {"rise": [0.50, 0.51, 0.52], "fall": [0.20, 0.21, 0.22]}
+
+
+def _inv_caps(skip=None, over=None):
+    L = []
+    for k, sl in enumerate(SLEWS):
+        for edge, (y0, y1) in (("rise", ("0.7", "0")), ("fall", ("0", "0.7"))):
+            for kind, vals, yend in (("switching", INV_SW, y1), ("source", INV_SRC, y0)):
+                key = (kind, edge, k)
+                if key == skip:
+                    continue
+                args = dict(kind=kind, edge=edge, sl=sl, c_fF=vals[edge][k], y0=y0, y1=yend)
+                args.update((over or {}).get(key, {}))
+                L.append(cap(**args))
+    return L
+
+
+def _out(points, caps=None, dc=True, end=True):
     L = ["ICMIL_BEGIN"]
     if dc:
         L += ["ICMIL_DC index=0 A=0 Y=0.7", "ICMIL_DC index=1 A=1 Y=1e-7"]
     L.append("ICMIL_SWITCH pin=A state=-")
     L += points
-    if cap:
-        L.append("ICMIL_CAPSW pin=A state=- sl=20e-12 cl=2e-15 q_r=-5.6e-16 q_f=2.8e-16 "
-                 "y0=0.7 y1=0 y2=0.7")
+    L += _inv_caps() if caps is None else caps
     if end:
         L.append("ICMIL_END")
     return "\n".join(L)
 
 
-def _pt(sl, cl, d_r, d_f, s_r, s_f, **over):
+def _pt(sl, cl, d_r, d_f, s_r, s_f, pin="A", state="-", **over):
     """Input rises at 100 ps (output falls), falls at 1000 ps (output rises)."""
-    v = dict(q_r="-5.6e-16", q_f="2.8e-16", y0="0.7", y1="0", y2="0.7",
+    v = dict(y0="0.7", y1="0", y2="0.7",
              ti_r=100e-12, to_r=(100 + d_r) * 1e-12,
              tu_r=(100 + d_r - s_r / 2) * 1e-12, tl_r=(100 + d_r + s_r / 2) * 1e-12,
              ti_f=1000e-12, to_f=(1000 + d_f) * 1e-12,
              tl_f=(1000 + d_f - s_f / 2) * 1e-12, tu_f=(1000 + d_f + s_f / 2) * 1e-12)
     v.update(over)
-    return f"ICMIL_TR pin=A state=- sl={sl}e-12 cl={cl}e-15 " + " ".join(f"{k}={x}" for k, x in v.items())
+    return f"ICMIL_TR pin={pin} state={state} sl={sl}e-12 cl={cl}e-15 " + " ".join(f"{k}={x}" for k, x in v.items())
 
 
-def _grid(**over):
+def _grid(pin="A", state="-", **over):
     pts = []
     for a, sl in enumerate((10, 20)):
         for b, cl in enumerate((1, 2)):
-            pts.append(_pt(sl, cl, 10 + a + 10 * b, 20 + a + 10 * b, 30 + a, 40 + b,
+            pts.append(_pt(sl, cl, 10 + a + 10 * b, 20 + a + 10 * b, 30 + a, 40 + b, pin=pin, state=state,
                            **(over if (a, b) == (1, 1) else {})))
     return pts
 
 
+def test_pincap_condition_is_geometric_middle_and_smallest_load():
+    kit_grid = dict(index_1=[5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0],
+                    index_2=[0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04])
+    c = ch.pincap_condition(kit_grid)
+    assert c["slew_ps"] == 40.0 and c["load_fF"] == 0.36 and c["miller_slews_ps"] == [5.0, 40.0, 320.0]
+    # not a grid value: used as computed; an unsorted index_2: its smallest entry
+    c = ch.pincap_condition(dict(index_1=[8.0, 2.0, 4.5], index_2=[3.0, 0.5, 1.0]))
+    assert c["slew_ps"] == 4.0 and c["load_fF"] == 0.5 and c["miller_slews_ps"] == [2.0, 4.0, 8.0]
+    assert ch.pincap_condition(dict(index_1=[5.0, 7.0], index_2=[1.0]))["slew_ps"] == pytest.approx(35 ** 0.5, rel=1e-6)
+    with pytest.raises(IcmilError, match="positive"):
+        ch.pincap_condition(dict(index_1=[0.0, 5.0], index_2=[1.0]))
+
+
 def test_parser_puts_each_edge_in_its_table():
-    fn, tt, caps, arcs = ch.parse_results(_out(_grid()), META, "deck.sp")
+    fn, tt, caps, miller, arcs = ch.parse_results(_out(_grid()), META, "deck.sp")
     assert fn == "!A" and tt == {0: 1, 1: 0}
     (arc,) = arcs
     assert arc["timing_sense"] == "negative_unate"
@@ -166,21 +199,74 @@ def test_parser_puts_each_edge_in_its_table():
     assert arc["cell_rise"] == [[20, 30], [21, 31]]
     assert arc["fall_transition"] == [[30, 30], [31, 31]]
     assert arc["rise_transition"] == [[40, 41], [40, 41]]
-    (cr,) = caps["A"]["rise"]
-    assert cr["C_fF"] == pytest.approx(5.6e-16 / 0.56 * 1e15)
-    assert caps["A"]["fall"][0]["C_fF"] == pytest.approx(2.8e-16 / 0.56 * 1e15)
+
+
+def test_parser_caps_at_the_condition_slew_with_the_source_run():
+    _, _, caps, miller, _ = ch.parse_results(_out(_grid()), META, "deck.sp")
+    mid = META["pincap"]["slew_ps"]
+    for edge in ("rise", "fall"):
+        got = {m["kind"]: m for m in caps["A"][edge]}
+        assert set(got) == {"switching", "source"} and len(caps["A"][edge]) == 2
+        assert got["switching"]["C_fF"] == pytest.approx(INV_SW[edge][1], rel=1e-5)
+        assert got["source"]["C_fF"] == pytest.approx(INV_SRC[edge][1], rel=1e-5)
+        assert all(m["slew_ps"] == mid and m["load_fF"] == 1.0 and m["state"] == "-" for m in got.values())
+    # Miller part per slew: switching - source (no side state holds an inverter's output)
+    assert len(miller) == 6
+    for m in miller:
+        k = SLEWS.index(m["slew_ps"])
+        assert m["C_fF"] == pytest.approx(INV_SW[m["edge"]][k], rel=1e-5)
+        assert m["held_fF"] == pytest.approx(INV_SRC[m["edge"]][k], rel=1e-5)
+        assert m["miller_fF"] == pytest.approx(INV_SW[m["edge"]][k] - INV_SRC[m["edge"]][k], rel=1e-4)
+        assert m["held_by"] == "source (100 nF on Y, charged to its starting level)" and m["state"] == "-"
 
 
 @pytest.mark.parametrize("over,msg", [
     ({"to_r": ""}, "no value for to_r"),
     ({"y1": "0.2"}, "not settled"),
     ({"y2": "0.3"}, "not settled"),
-    ({"q_r": "1e-16"}, "non-positive input charge"),
+    ({"y1": "0.7"}, "output held where the truth table says it switches"),
     ({"tl_r": "1e-10", "tu_r": "2e-10"}, "wrong order"),
 ])
-def test_parser_fails_on_a_bad_point(over, msg):
+def test_parser_fails_on_a_bad_timing_point(over, msg):
     with pytest.raises(IcmilError, match=msg):
         ch.parse_results(_out(_grid(**over)), META, "deck.sp")
+
+
+@pytest.mark.parametrize("key,over,msg", [
+    (("switching", "rise", 1), {"c_fF": -0.1}, "pin-capacitance run \\(switching\\), pin A, side -, input rise.*non-positive input charge"),
+    (("source", "fall", 2), {"c_fF": 0.0}, "source.*input fall.*non-positive input charge"),
+    (("switching", "fall", 0), {"y1": "0.3"}, "input fall.*output not settled at the end"),
+    (("switching", "rise", 1), {"y0": "0.35"}, "input rise.*output not settled before the input edge"),
+    (("switching", "rise", 1), {"y1": "0.7"}, "switching.*input rise.*where the truth table says 0 V"),
+    (("source", "rise", 1), {"y1": "0"}, "source.*input rise.*where the truth table says 0.7 V"),
+    (("source", "fall", 1), {"y1": "0.00071"}, "source.*input fall.*output moved 0.71 mV with the hold capacitor on it \\(at most 0.7 mV\\)"),
+    (("switching", "rise", 1), {"kind": "holding"}, "a holding run where the truth table says the output switches"),
+    (("switching", "rise", 1), {"sl": 30.0}, "slew 30 ps is none of the condition's"),
+    (("switching", "rise", 1), {"cl": 2.0}, "load 2 fF is not the condition's 1.0 fF"),
+    (("switching", "rise", 1), {"state": "B=1"}, "does not set exactly the other inputs"),
+])
+def test_parser_fails_on_a_bad_pin_capacitance_run(key, over, msg):
+    with pytest.raises(IcmilError, match=msg):
+        ch.parse_results(_out(_grid(), caps=_inv_caps(over={key: over})), META, "deck.sp")
+
+
+def test_source_run_output_moving_just_under_the_hold_tolerance_passes():
+    caps = _inv_caps(over={("source", "fall", 1): {"y1": "0.00069"}, ("source", "rise", 1): {"y1": "0.69931"}})
+    _, _, got, _, _ = ch.parse_results(_out(_grid(), caps=caps), META, "deck.sp")
+    assert {m["kind"] for m in got["A"]["fall"]} == {"switching", "source"}
+
+
+def test_parser_fails_on_a_missing_or_repeated_pin_capacitance_run():
+    with pytest.raises(IcmilError, match=r"runs missing \[\('A', 'fall', '-', 'source', 20\.0\)\]"):
+        ch.parse_results(_out(_grid(), caps=_inv_caps(skip=("source", "fall", 2))), META, "deck.sp")
+    with pytest.raises(IcmilError, match=r"runs missing \[\('A', 'rise', '-', 'switching', 14\.142"):
+        ch.parse_results(_out(_grid(), caps=_inv_caps(skip=("switching", "rise", 1))), META, "deck.sp")
+    caps = _inv_caps()
+    failed = [re.sub(r" q=\S+", " q=", caps[3])] + caps[:3] + caps[4:]      # a run whose transient failed
+    with pytest.raises(IcmilError, match="pin-capacitance run \\(source\\), pin A, side -, input fall.*no value for q"):
+        ch.parse_results(_out(_grid(), caps=failed), META, "deck.sp")
+    with pytest.raises(IcmilError, match="measured twice"):
+        ch.parse_results(_out(_grid(), caps=caps + caps[:1]), META, "deck.sp")
 
 
 def test_parser_fails_on_missing_point_truncated_run_or_missing_truth_table():
@@ -192,6 +278,82 @@ def test_parser_fails_on_missing_point_truncated_run_or_missing_truth_table():
         ch.parse_results(_out(_grid(), dc=False), META, "deck.sp")
     with pytest.raises(IcmilError, match="unparsed"):
         ch.parse_results(_out(_grid()) .replace("ICMIL_END", "ICMIL_END junk"), META, "deck.sp")
+
+
+# ---- a two-input NAND: holding states, no source runs ------------------------------------------
+META2 = dict(META, cell="TESTNAND", inputs=["A", "B"])
+NAND_TT = {0: 1, 1: 1, 2: 1, 3: 0}        # row = 2 * A + B
+
+
+def _nand_out(extra=(), values=None):
+    """values: {(pin, edge, kind): [C per slew]}"""
+    values = values or {}
+    L = ["ICMIL_BEGIN"] + [f"ICMIL_DC index={i} A={i >> 1} B={i & 1} Y={0.7 * v}" for i, v in NAND_TT.items()]
+    L += _grid("A", "B=1") + _grid("B", "A=1")
+    for pin, other in (("A", "B"), ("B", "A")):
+        for k, sl in enumerate(SLEWS):
+            for edge in ("rise", "fall"):
+                sw_y = ("0.7", "0") if edge == "rise" else ("0", "0.7")
+                for kind, state, (y0, y1) in (("switching", f"{other}=1", sw_y), ("holding", f"{other}=0", ("0.7", "0.7"))):
+                    c = values.get((pin, edge, kind), [0.4 if kind == "switching" else 0.3] * 3)[k]
+                    L.append(cap(kind, edge, sl, c, y0, y1, pin=pin, state=state))
+    L += list(extra) + ["ICMIL_END"]
+    return "\n".join(L)
+
+
+def test_parser_two_input_cell_uses_holding_states_and_wants_no_source_run():
+    vals = {("A", "rise", "switching"): [0.40, 0.45, 0.47], ("A", "rise", "holding"): [0.30, 0.31, 0.32]}
+    fn, tt, caps, miller, arcs = ch.parse_results(_nand_out(values=vals), META2, "deck.sp")
+    assert tt == NAND_TT and len(arcs) == 2
+    kinds = {(m["state"], m["kind"]) for m in caps["A"]["rise"]}
+    assert kinds == {("B=0", "holding"), ("B=1", "switching")}
+    rows = [m for m in miller if (m["pin"], m["edge"]) == ("A", "rise")]
+    assert [round(m["miller_fF"], 4) for m in sorted(rows, key=lambda m: m["slew_ps"])] == [0.10, 0.14, 0.15]
+    assert all(m["held_by"] == "side state B=0" and m["state"] == "B=1" for m in rows)
+    with pytest.raises(IcmilError, match="a source run where the truth table says the output holds|unexpected"):
+        ch.parse_results(_nand_out(extra=[cap("source", "rise", SLEWS[1], 0.2, "0.7", "0.7", state="B=0")]),
+                         META2, "deck.sp")
+    with pytest.raises(IcmilError, match="unexpected \\[\\('A', 'rise', 'B=1', 'source'"):
+        ch.parse_results(_nand_out(extra=[cap("source", "rise", SLEWS[1], 0.2, "0.7", "0.7", state="B=1")]),
+                         META2, "deck.sp")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_held_output_is_the_least_holding_state_in_both_orders(order):
+    runs = [{"state": "B=0,C=0", "kind": "holding", "C_fF": 0.31},
+            {"state": "B=0,C=1", "kind": "holding", "C_fF": 0.27},
+            {"state": "B=1,C=1", "kind": "switching", "C_fF": 0.20},
+            {"state": "B=1,C=1", "kind": "source", "C_fF": 0.10}][::order]
+    assert ch.held_output(runs, "Y") == (0.27, "side state B=0,C=1")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_held_output_without_holding_state_is_the_least_source_run_in_both_orders(order):
+    runs = [{"state": "B=0", "kind": "source", "C_fF": 0.52},
+            {"state": "B=1", "kind": "source", "C_fF": 0.48},
+            {"state": "B=0", "kind": "switching", "C_fF": 0.40}][::order]
+    assert ch.held_output(runs, "Y") == (0.48, "source (100 nF on Y, charged to its starting level)")
+    with pytest.raises(IcmilError, match="no holding or source run"):
+        ch.held_output([r for r in runs if r["kind"] == "switching"], "Y")
+
+
+def _units_header(lib):
+    return liberty_io.read_file(CASES / lib)["header"]
+
+
+def test_units_other_than_ps_and_ff_are_refused():
+    h = _units_header("calc_synthetic_ns_pf.lib")
+    with pytest.raises(IcmilError, match="time_unit '1ns' is not '1ps'"):
+        ch.check_units(h, "calc_synthetic_ns_pf.lib")
+    h["time_unit"] = "1ps"
+    with pytest.raises(IcmilError, match="capacitive_load_unit \\(1.0, 'pf'\\) is not"):
+        ch.check_units(h, "calc_synthetic_ns_pf.lib")
+    h = _units_header("calc_synthetic.lib")
+    assert (h["time_unit"], h["capacitive_load_unit"]) == ("1ps", (1.0, "ff"))
+    ch.check_units(h, "calc_synthetic.lib")           # ps and ff: accepted
+    del h["time_unit"]
+    with pytest.raises(IcmilError, match="time_unit None"):
+        ch.check_units(h, "no unit")
 
 
 def test_cache_key_covers_netlist_and_deck():
@@ -219,6 +381,31 @@ def test_second_run_starts_no_ngspice(tmp_path):
     second = json.loads((tmp_path / "TT" / "plain" / f"{INV}.json").read_text())
     assert first["ran_ngspice"] is True and second["ran_ngspice"] is False
     assert first["arcs"] == second["arcs"] and first["caps"] == second["caps"]
+    assert first["miller_vs_slew"] == second["miller_vs_slew"]
+    # an inverter: one side state and a source run per edge at 40 ps and 5.76 fF; Miller rows at 5, 40, 320 ps
+    for edge in ("rise", "fall"):
+        runs = first["caps"]["A"][edge]
+        assert sorted(m["kind"] for m in runs) == ["source", "switching"]
+        assert all((m["slew_ps"], m["load_fF"]) == (40.0, 5.76) for m in runs)
+    assert sorted((m["edge"], m["slew_ps"]) for m in first["miller_vs_slew"]) == \
+        [(e, s) for e in ("fall", "rise") for s in (5.0, 40.0, 320.0)]
+
+
+def test_deck_runs_each_pin_capacitance_edge_alone_at_the_condition():
+    deck, _, meta = ch.build_deck(NAND, "TT", "plain")
+    assert meta["pincap"]["slew_ps"] == 40.0 and meta["pincap"]["load_fF"] == 0.36
+    assert "CHOLD Y 0 0" in deck
+    blocks = [b.split("destroy all")[0] for b in deck.split("* pin-capacitance run (")[1:]]
+    # the control script picks the branch from the DC truth table: every one of the 2 pins x 2 side
+    # states carries switching, source (guarded by nhold) and holding runs, 2 edges each
+    assert len(blocks) == 4 * 3 * 2
+    for b in blocks:
+        assert "alter CLOAD 0.36e-15" in b
+        (edge,) = [l for l in b.splitlines() if "alter @V" in l]
+        # one edge: a 1 s pulse width and 2 s period, from the DC operating point (no uic)
+        assert edge.strip().endswith("$&tr $&tr 1 2 ]") and "uic" not in b
+    assert deck.count("foreach sl 40e-12 5e-12 320e-12") == 4 * 3
+    assert deck.count("if nhold_0 eq 0") == 2 and deck.count("alter CHOLD 1e-07") == 4
 
 
 def test_pin_directions_from_the_schematic():
@@ -232,3 +419,11 @@ def test_extracted_netlist_is_ready_for_ngspice():
     assert "$" not in nl.text and " W=" not in nl.text.upper().replace("$W", "")
     assert all(d[0].startswith("N") for d in nl.devices)
     assert "PM_NAND2xp5_ASAP7_75t_R%A" in nl.text
+
+
+def test_tables_indexed_load_first_are_refused():
+    lib = liberty_io.read_file(CASES / "calc_synthetic.lib")
+    ch.check_table_axes(lib["header"], lib["cells"]["NAND2xp5_ASAP7_75t_R"], "calc_synthetic.lib")
+    with pytest.raises(IcmilError, match="OR2x2_ASAP7_75t_R A->Y cell_rise uses template 'syn_load_slew_4x5' "
+                                         "with variables \\('total_output_net_capacitance', 'input_net_transition'\\)"):
+        ch.check_table_axes(lib["header"], lib["cells"]["OR2x2_ASAP7_75t_R"], "calc_synthetic.lib")

@@ -1,5 +1,5 @@
-"""Liberty writer: pin-capacitance values from the measured states (Icmil specification,
-[pin_capacitance]) in both orders, fragment contents, and the merge's checks."""
+"""Liberty writer: pin-capacitance values from the measured side states, source runs left out
+(Icmil specification, [pin_capacitance]), in both orders; fragment contents, and the merge's checks."""
 import json
 
 import pytest
@@ -14,7 +14,7 @@ def states(hold, switch):
 
 @pytest.mark.parametrize("rise,fall", [((0.30, 0.45), (0.28, 0.35)), ((0.45, 0.30), (0.35, 0.28)),
                                        ((0.30, 0.45), (0.50, 0.20))])
-def test_pin_caps_take_smaller_and_larger_in_both_orders(rise, fall):
+def test_pin_caps_take_least_and_greatest_in_both_orders(rise, fall):
     c = libwrite.pin_caps({"rise": states(*rise), "fall": states(*fall)})
     assert c["rise_capacitance_range"] == (min(rise), max(rise))
     assert c["fall_capacitance_range"] == (min(fall), max(fall))
@@ -22,15 +22,43 @@ def test_pin_caps_take_smaller_and_larger_in_both_orders(rise, fall):
     assert c["capacitance"] == max(max(rise), max(fall))
 
 
-def test_single_state_pin_gets_no_range():
-    c = libwrite.pin_caps({"rise": states(0.3, 0.3)[1:], "fall": states(0.2, 0.2)[1:]})
-    assert "rise_capacitance_range" not in c and c["rise_capacitance"] == 0.3
-    assert c["capacitance"] == 0.3
+@pytest.mark.parametrize("order", [1, -1])
+def test_pin_caps_over_every_side_state_in_both_orders(order):
+    """Three side states (two holding, one switching) and a source run larger and smaller than all:
+    the range spans the side states only."""
+    rise = [{"state": "B=0,C=0", "kind": "holding", "C_fF": 0.30},
+            {"state": "B=0,C=1", "kind": "holding", "C_fF": 0.26},
+            {"state": "B=1,C=1", "kind": "switching", "C_fF": 0.41},
+            {"state": "B=1,C=1", "kind": "source", "C_fF": 0.90}][::order]
+    fall = [{"state": "B=0,C=0", "kind": "holding", "C_fF": 0.33},
+            {"state": "B=0,C=1", "kind": "holding", "C_fF": 0.35},
+            {"state": "B=1,C=1", "kind": "switching", "C_fF": 0.29},
+            {"state": "B=1,C=1", "kind": "source", "C_fF": 0.01}][::order]
+    c = libwrite.pin_caps({"rise": rise, "fall": fall})
+    assert c["rise_capacitance_range"] == (0.26, 0.41) and c["rise_capacitance"] == 0.41
+    assert c["fall_capacitance_range"] == (0.29, 0.35) and c["fall_capacitance"] == 0.35
+    assert c["capacitance"] == 0.41
 
 
-def test_no_measured_state_is_an_error():
-    with pytest.raises(IcmilError):
+@pytest.mark.parametrize("order", [1, -1])
+def test_single_state_pin_gets_a_range_of_its_value_without_the_source_run(order):
+    """An inverter's input: one side state ("-") and a source run; the range is (v, v)."""
+    rise = [{"state": "-", "kind": "switching", "C_fF": 2.70}, {"state": "-", "kind": "source", "C_fF": 1.90}][::order]
+    fall = [{"state": "-", "kind": "switching", "C_fF": 2.60}, {"state": "-", "kind": "source", "C_fF": 2.95}][::order]
+    c = libwrite.pin_caps({"rise": rise, "fall": fall})
+    assert c["rise_capacitance_range"] == (2.70, 2.70) and c["rise_capacitance"] == 2.70
+    assert c["fall_capacitance_range"] == (2.60, 2.60) and c["fall_capacitance"] == 2.60
+    assert c["capacitance"] == 2.70
+
+
+def test_no_measured_side_state_is_an_error():
+    with pytest.raises(IcmilError, match="no rise capacitance measured"):
         libwrite.pin_caps({"rise": [], "fall": states(0.2, 0.3)})
+    with pytest.raises(IcmilError, match="no fall capacitance measured"):
+        libwrite.pin_caps({"rise": states(0.2, 0.3), "fall": [{"state": "-", "kind": "source", "C_fF": 0.2}]})
+    with pytest.raises(IcmilError, match="unknown kind 'held'"):
+        libwrite.pin_caps({"rise": states(0.2, 0.3) + [{"state": "x", "kind": "held", "C_fF": 0.2}],
+                           "fall": states(0.2, 0.3)})
 
 
 def _result(cell="TESTNAND", corner="TT", kind="plain"):
@@ -38,6 +66,8 @@ def _result(cell="TESTNAND", corner="TT", kind="plain"):
     tab = lambda base: [[base + 1, base + 2], [base + 3, base + 4]]
     return dict(cell=cell, corner=corner, kind=kind, ngspice="ngspice-45", cache_key="k", area=0.05,
                 vdd=0.7, inputs=["A", "B"], output="Y", function="(!A) | (!B)", grid=g,
+                pincap={"slew_ps": 7.07107, "slew_rule": "sqrt(smallest * largest index_1), geometric middle",
+                        "load_fF": 1.0, "load_rule": "smallest index_2", "miller_slews_ps": [5.0, 7.07107, 10.0]},
                 header={"time_unit": "1ps", "voltage_unit": "1V", "capacitive_load_unit": [1.0, "ff"],
                         "nom_voltage": 0.7, "nom_temperature": 25.0,
                         **{k: 50.0 for k in ("input_threshold_pct_rise", "input_threshold_pct_fall",
@@ -63,6 +93,9 @@ def test_fragment_and_merge_read_back(tmp_path):
     assert cell["pins"]["A"]["rise_capacitance_range"] == (0.3, 0.4)
     assert cell["pins"]["A"]["fall_capacitance_range"] == (0.25, 0.35)
     assert cell["pins"]["A"]["capacitance"] == 0.4
+    assert cell["pins"]["A"]["rise_capacitance"] == 0.4 and cell["pins"]["A"]["fall_capacitance"] == 0.35
+    assert "pin capacitance at input slew 7.07107 (sqrt(smallest * largest index_1), geometric middle), " \
+           "load 1 (smallest index_2)" in text
     assert cell["pins"]["Y"]["function"] == "(!A) | (!B)"
     arc = cell["arcs"][1]
     assert arc["related_pin"] == "B" and arc["timing_sense"] == "negative_unate"
