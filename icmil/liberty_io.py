@@ -73,7 +73,11 @@ def _table(group):
 
 
 def parse_text(text):
-    """Parse a Liberty text; returns {'header': {...}, 'cells': {name: cell dict}}."""
+    """Parse a Liberty text; returns {'header': {...}, 'cells': {name: cell dict}}.
+
+    header["templates"][name] holds the lu_table_template's index_1/index_2 (lists of floats,
+    where written) and variable_1/variable_2/variable_3 (strings, where written); every parsed
+    table carries "template" (the name its group is written with) next to its indices and values."""
     try:
         lib = parse_liberty(text)
     except Exception as e:  # liberty-parser raises lark errors of several kinds
@@ -87,8 +91,12 @@ def parse_text(text):
         header["capacitive_load_unit"] = (float(clu[0]), str(clu[1]).lower())
     header["templates"] = {}
     for g in lib.get_groups("lu_table_template"):
-        header["templates"][_unquote(g.args[0])] = {
-            k: [float(x) for x in g.get_array(k).ravel()] for k in ("index_1", "index_2") if g.get(k) is not None}
+        tmpl = {k: [float(x) for x in g.get_array(k).ravel()]
+                for k in ("index_1", "index_2") if g.get(k) is not None}
+        for k in ("variable_1", "variable_2", "variable_3"):
+            if g.get(k) is not None:
+                tmpl[k] = _unquote(g[k])
+        header["templates"][_unquote(g.args[0])] = tmpl
     cells = {}
     for cg in lib.get_groups("cell"):
         name = _unquote(cg.args[0])

@@ -10,6 +10,9 @@ import pytest
 
 from icmil import REPO, IcmilError, calc, spec
 from icmil.gates import dcalc
+from icmil.reference import judge as refjudge
+
+import liberty_edit
 
 CASES = REPO / "tests" / "cases"
 LIB = CASES / "calc_synthetic.lib"
@@ -74,9 +77,7 @@ def test_end_to_end_covers_extrapolation_both_axes(calc_rows):
     below = above = False
     for r in calc_rows:
         arc = [a for a in lib.cells[r["cell"]]["arcs"] if a["related_pin"] == r["from_pin"]][0]
-        t = arc["tables"]["cell_rise"]
-        slew_axis, load_axis = ((t["index_2"], t["index_1"]) if t["template"] == "syn_load_slew_4x5"
-                                else (t["index_1"], t["index_2"]))
+        slew_axis, load_axis, _ = refjudge.table_axes(lib.header, arc["tables"]["cell_rise"])
         below |= r["in_slew_ps"] < slew_axis[0]
         above |= r["load_fF"] > load_axis[-1]
     assert below and above
@@ -305,12 +306,67 @@ def test_gate_fails_on_garbled_liberty(tmp_path, build):
     bad = tmp_path / "bad.lib"
     bad.write_text(LIB.read_text().replace("cell (OR2x2_ASAP7_75t_R) {", "cell (OR2x2_ASAP7_75t_R) {{", 1))
     assert gate(liberty=bad) == 1
-    assert result(build)["passed"] is False
+    r = result(build)
+    assert r["passed"] is False and "Liberty does not parse" in r["error"]
 
 
 def test_gate_fails_on_wrong_top(build):
     assert gate(top="nope") == 1
-    assert result(build)["passed"] is False
+    r = result(build)
+    assert r["passed"] is False and "nope" in r["error"]
+
+
+# ----------------------------------------------------------------------------- arcs and axes
+
+def test_missing_arc_fails_naming_it(tmp_path, build):
+    """OR2x2's B->Y timing group deleted: calculator and OpenSTA agree on its absence, but the
+    cell's function needs it, so the gate fails on it (and on nothing else)."""
+    lib = tmp_path / "no_b.lib"
+    lib.write_text(liberty_edit.delete_timing(LIB.read_text(), "OR2x2_ASAP7_75t_R", "Y", "B"))
+    assert gate(liberty=lib) == 1
+    r = result(build)
+    bad = [i for i in r["items"] if not i["passed"]]
+    assert [i["item"] for i in bad] == ["OR2x2_ASAP7_75t_R B->Y"]
+    assert "arc B->Y (function Y = (A + B) depends on B) has no timing group" in bad[0]["reason"]
+    assert "OR2x2_ASAP7_75t_R B->Y" in r["summary"]
+
+
+@pytest.mark.parametrize("func, why, sta_says", [
+    ("(A ~ B)", "cannot read '~ B)'", "syntax error"),
+    ("(A + C)", "names C, not an input pin", "function references unknown port C")])
+def test_unreadable_function_fails(tmp_path, build, func, why, sta_says):
+    """The gate's own reading names the function; OpenSTA refuses the library too, so the gate
+    result is a run that could not be made, with OpenSTA's message."""
+    lib = tmp_path / "func.lib"
+    lib.write_text(LIB.read_text().replace('function : "(A + B)";', f'function : "{func}";'))
+    items = dcalc.required_arc_items(lib, NET, TOP)
+    assert [i["item"] for i in items] == ["OR2x2_ASAP7_75t_R required arcs"]
+    assert why in items[0]["reason"] and items[0]["passed"] is False
+    assert gate(liberty=lib) == 1
+    r = result(build)
+    assert r["passed"] is False and sta_says in r["error"]
+
+
+def test_required_arcs_present_add_no_item(calc_rows):
+    assert dcalc.required_arc_items(LIB, NET, TOP) == []
+
+
+def test_load_first_library_gives_the_same_verdicts(tmp_path, build):
+    """Every slew-first table rewritten load-first (template variables swapped, indices swapped,
+    values transposed): the calculator and OpenSTA give the same numbers as on the original."""
+    assert gate() == 0
+    base = result(build)["items"]
+    text, n = liberty_edit.transpose_axes(LIB.read_text())
+    assert n > 0 and "syn_slew_load_5x5" in text
+    lib = tmp_path / "load_first.lib"
+    lib.write_text(text)
+    assert gate(liberty=lib) == 0
+    got = result(build)["items"]
+    assert [i["item"] for i in got] == [i["item"] for i in base]
+    for a, b in zip(base, got):
+        for q in dcalc.QUANTITIES:
+            assert b[q]["calc"] == pytest.approx(a[q]["calc"], rel=1e-12)
+            assert b[q]["sta"] == pytest.approx(a[q]["sta"], rel=1e-5)
 
 
 def test_gate_rejects_bad_tag(capsys):

@@ -1,7 +1,8 @@
 """Gate A (icmil.gates.unseen): judge limits on both sides of both terms, worst-value selection,
 the reference's bilinear interpolation, the point draw, and whole-gate runs against the small
-Liberty written from the reference's own runs (tests/cases/ref_small_TT_plain.lib), intact and
-with faults planted in copies of it."""
+Liberty written from the reference's own runs (tests/cases/ref_small_TT_plain.lib), intact, with
+its tables written load-first, and with faults planted in copies of it (each failure checked for
+the item it names and its figure)."""
 import json
 import re
 from pathlib import Path
@@ -11,6 +12,8 @@ import pytest
 from icmil import IcmilError
 from icmil.gates import unseen
 from icmil.reference import judge, sim
+
+import liberty_edit
 
 CASES = Path(__file__).parent / "cases"
 SMALL = CASES / "ref_small_TT_plain.lib"
@@ -168,18 +171,34 @@ def test_gate_passes_on_the_reference_liberty(tmp_path, monkeypatch, capsys):
     assert rc == 0, capsys.readouterr().out
     assert "unseen TT plain: PASS" in capsys.readouterr().out
     # every arc has all four table types, each with >= 3 points
-    tables = {(i["cell"], i["arc"], i["table"]) for i in doc["items"]}
-    assert len(tables) == 3 * 4 and all(i["n_points"] >= 3 for i in doc["items"])
+    tables = {(i["cell"], i["arc"], i["table"]) for i in doc["items"] if "table" in i}
+    assert len(tables) == 3 * 4 and all(i["n_points"] >= 3 for i in doc["items"] if "table" in i)
+    # each cell's function checked against the reference's truth table; no other item
+    funcs = {i["item"]: i["n_combinations"] for i in doc["items"] if "table" not in i}
+    assert funcs == {f"{NAND2} Y function": 4, f"{INV8} Y function": 2}
     assert doc["figure"]["worst_rel"] is not None and doc["figure"]["n_unmeasured"] == 0
+
+
+def _failed(doc):
+    return {i["item"]: i for i in doc["items"] if not i["passed"]}
+
+
+def _bad_points(item):
+    return [p for p in item["points"] if not p["passed"]]
 
 
 def test_one_arc_table_off_fails_that_item_only(tmp_path, monkeypatch):
     text = _scale_table(SMALL.read_text(), NAND2, "B", "cell_fall", 1.25)
     rc, doc = _run(tmp_path, monkeypatch, text)
     assert rc == 1 and doc["passed"] is False
-    failed = {i["item"] for i in doc["items"] if not i["passed"]}
-    assert failed == {f"{NAND2} B->Y cell_fall (input rise)"}
-    assert doc["figure"]["worst_ratio_point"]["item"] == f"{NAND2} B->Y cell_fall (input rise)"
+    name = f"{NAND2} B->Y cell_fall (input rise)"
+    failed = _failed(doc)
+    assert set(failed) == {name}
+    # the figure: the table is 25 % high, so the error is near 25 % and past the limit
+    assert 0.15 < failed[name]["worst_rel"]["value"] < 0.35
+    assert all(p["error_ps"] > p["allowed_ps"] for p in _bad_points(failed[name]))
+    assert doc["figure"]["worst_ratio_point"]["item"] == name
+    assert doc["figure"]["worst_ratio_to_limit"] > 1
 
 
 def test_swapped_rise_and_fall_fails(tmp_path, monkeypatch):
@@ -191,9 +210,13 @@ def test_swapped_rise_and_fall_fails(tmp_path, monkeypatch):
         .replace("@@@ (", "cell_fall (")
     rc, doc = _run(tmp_path, monkeypatch, text[:r] + seg + text[end:], cells=(NAND2,))
     assert rc == 1
-    failed = {i["item"] for i in doc["items"] if not i["passed"]}
-    assert f"{NAND2} A->Y cell_fall (input rise)" in failed
-    assert f"{NAND2} A->Y cell_rise (input fall)" in failed
+    failed = _failed(doc)
+    for name in (f"{NAND2} A->Y cell_fall (input rise)", f"{NAND2} A->Y cell_rise (input fall)"):
+        assert name in failed
+        bad = _bad_points(failed[name])
+        assert bad and all(p["error_ps"] > p["allowed_ps"] for p in bad)
+    assert {i["cell"] for i in failed.values()} == {NAND2}
+    assert all("A->Y" in n for n in failed)
 
 
 def test_wrong_timing_sense_fails(tmp_path, monkeypatch):
@@ -202,19 +225,34 @@ def test_wrong_timing_sense_fails(tmp_path, monkeypatch):
     text = text[:c] + text[c:].replace("timing_sense : negative_unate", "timing_sense : positive_unate", 1)
     rc, doc = _run(tmp_path, monkeypatch, text, cells=(INV8,))
     assert rc == 1
-    assert all(not i["passed"] for i in doc["items"])
+    tables = [i for i in doc["items"] if "table" in i]
+    assert len(tables) == 4 and all(not i["passed"] for i in tables)
+    for i in tables:
+        for p in i["points"]:
+            assert p["passed"] is False
+            assert "the Liberty's timing_sense predicts" in p["error"]
+            assert p["ref_out_edge"] != ("rise" if i["table"] in ("cell_rise", "rise_transition")
+                                         else "fall")
 
 
 def test_time_unit_off_by_1000_fails(tmp_path, monkeypatch):
     text = SMALL.read_text().replace('time_unit : "1ps"', 'time_unit : "1ns"')
     rc, doc = _run(tmp_path, monkeypatch, text, cells=(INV8,))
     assert rc == 1
+    tables = [i for i in doc["items"] if "table" in i]
+    assert len(tables) == 4 and all(not i["passed"] for i in tables)
+    # slews and loads read as ns: the reference runs at 1000x the slew, the library's values
+    # are read 1000x too large: every point is off by orders of magnitude
+    assert doc["figure"]["worst_rel"] > 10
+    assert doc["figure"]["worst_rel_point"]["item"].startswith(f"{INV8} A->Y")
 
 
 def test_removed_liberty_fails(tmp_path, monkeypatch, capsys):
     rc, doc = _run(tmp_path, monkeypatch, lib_path=tmp_path / "missing.lib")
     assert rc == 1 and doc["passed"] is False
     assert "could not run" in capsys.readouterr().out
+    assert "Liberty under test not found" in doc["figure"]["error"]
+    assert "missing.lib" in doc["figure"]["error"]
 
 
 @pytest.mark.parametrize("cut", ["half", "header"])
@@ -226,11 +264,16 @@ def test_garbled_liberty_fails(tmp_path, monkeypatch, cut):
         text = text.replace("slew_upper_threshold_pct_rise : 90;", "")
     rc, doc = _run(tmp_path, monkeypatch, text)
     assert rc == 1 and doc["passed"] is False
+    want = "unbalanced braces" if cut == "half" else "no numeric slew_upper_threshold_pct_rise"
+    assert want in doc["figure"]["error"]
+    assert doc["items"] == [dict(doc["items"][0], item="gate", passed=False)]
 
 
 def test_cell_missing_from_liberty_fails(tmp_path, monkeypatch):
     rc, doc = _run(tmp_path, monkeypatch, cells=(NAND2, "OR2x2_ASAP7_75t_R"))
     assert rc == 1
+    assert set(_failed(doc)) == {"gate"}
+    assert doc["figure"]["error"] == "IcmilError: cell OR2x2_ASAP7_75t_R not in Liberty text"
 
 
 def test_garbled_reference_output_fails(tmp_path, monkeypatch):
@@ -248,16 +291,96 @@ def test_garbled_reference_output_fails(tmp_path, monkeypatch):
     assert rc == 1
     bad = [p for i in doc["items"] for p in i.get("points", []) if not p["passed"]]
     assert bad and all("does not parse" in p["error"] for p in bad)
+    assert all(p["item"].startswith(f"{INV8} A->Y") and "(input rise)" in p["item"] for p in bad)
+    assert doc["figure"]["n_unmeasured"] == len(bad)
 
 
 def test_ngspice_missing_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PATH", str(tmp_path))
     rc, doc = _run(tmp_path, monkeypatch, cells=(INV8,))
     assert rc == 1
-    assert any("ngspice not found" in i.get("error", "") for i in doc["items"])
+    failed = _failed(doc)
+    assert "ngspice not found" in failed[INV8]["error"]
 
 
 def test_liberty_of_another_supply_fails(tmp_path, monkeypatch):
     text = SMALL.read_text().replace("nom_voltage : 0.7;", "nom_voltage : 0.77;")
     rc, doc = _run(tmp_path, monkeypatch, text, cells=(INV8,))
-    assert rc == 1 and "nom_voltage" in doc["figure"]["error"]
+    assert rc == 1 and "nom_voltage = 0.77" in doc["figure"]["error"]
+    assert "has 0.7" in doc["figure"]["error"]
+
+
+# ---- the function and the arcs it requires ---------------------------------------------------
+def test_wrong_function_fails_naming_the_combination(tmp_path, monkeypatch):
+    text = SMALL.read_text().replace('function : "!(A&B)";', 'function : "!(A|B)";')
+    rc, doc = _run(tmp_path, monkeypatch, text, cells=(NAND2,))
+    assert rc == 1
+    failed = _failed(doc)
+    assert set(failed) == {f"{NAND2} Y function"}
+    item = failed[f"{NAND2} Y function"]
+    # !(A|B) and !(A&B) differ at A=0,B=1 and A=1,B=0
+    assert item["n_differing"] == 2 and item["n_combinations"] == 4
+    assert "gives 0 at A=0,B=1" in item["error"] and "truth table gives 1" in item["error"]
+
+
+@pytest.mark.parametrize("func, why", [(None, "has no function"), ('"!(A~B)"', "cannot read")])
+def test_missing_or_garbled_function_fails(tmp_path, monkeypatch, func, why):
+    old = 'function : "!(A&B)";'
+    text = SMALL.read_text().replace(old, "" if func is None else f"function : {func};")
+    rc, doc = _run(tmp_path, monkeypatch, text, cells=(NAND2,))
+    assert rc == 1
+    failed = _failed(doc)
+    assert set(failed) == {f"{NAND2} Y function", f"{NAND2} required arcs"}
+    assert why in failed[f"{NAND2} Y function"]["error"]
+    assert why in failed[f"{NAND2} required arcs"]["error"]
+
+
+def test_missing_arc_fails_naming_it(tmp_path, monkeypatch):
+    text = liberty_edit.delete_timing(SMALL.read_text(), NAND2, "Y", "B")
+    rc, doc = _run(tmp_path, monkeypatch, text, cells=(NAND2,))
+    assert rc == 1
+    failed = _failed(doc)
+    assert set(failed) == {f"{NAND2} B->Y"}
+    assert "arc B->Y" in failed[f"{NAND2} B->Y"]["error"]
+    assert "has no timing group" in failed[f"{NAND2} B->Y"]["error"]
+    assert f"{NAND2} B->Y" in doc["summary"]
+
+
+def test_load_first_tables_give_the_same_verdicts(tmp_path, monkeypatch):
+    """The same tables written with variable_1 = total_output_net_capacitance (indices swapped,
+    values transposed): same points, same library values, same verdicts."""
+    for sub in ("a", "b"):
+        (tmp_path / sub).mkdir()
+    rc0, doc0 = _run(tmp_path / "a", monkeypatch, cells=(INV8,))
+    text, n = liberty_edit.transpose_axes(SMALL.read_text())
+    assert n == 3 * 4 and "variable_1 : total_output_net_capacitance" in text
+    rc1, doc1 = _run(tmp_path / "b", monkeypatch, text, cells=(INV8,))
+    assert rc0 == rc1 == 0
+
+    def points(doc):
+        return [(i["item"], p["slew_ps"], p["load_fF"], round(p["lib_ps"], 9), p["passed"])
+                for i in doc["items"] for p in i.get("points", [])]
+    assert points(doc0) == points(doc1) and len(points(doc0)) == 4 * 3
+    assert [(i["item"], i["passed"]) for i in doc0["items"]] == \
+        [(i["item"], i["passed"]) for i in doc1["items"]]
+
+
+def test_load_first_table_read_as_slew_first_would_fail(tmp_path, monkeypatch):
+    """The transposed tables with the template variables left slew-first are read with the axes
+    swapped: the gate fails on them (the load-first test above is not passing by chance)."""
+    text, _ = liberty_edit.transpose_axes(SMALL.read_text())
+    text = text.replace("variable_1 : total_output_net_capacitance", "variable_1 : @") \
+        .replace("variable_2 : input_net_transition", "variable_2 : total_output_net_capacitance") \
+        .replace("variable_1 : @", "variable_1 : input_net_transition")
+    rc, doc = _run(tmp_path, monkeypatch, text, cells=(INV8,))
+    assert rc == 1
+    assert doc["figure"]["worst_ratio_to_limit"] > 1
+
+
+def test_unknown_table_variable_fails(tmp_path, monkeypatch):
+    text = SMALL.read_text().replace("variable_2 : total_output_net_capacitance",
+                                     "variable_2 : output_net_length")
+    rc, doc = _run(tmp_path, monkeypatch, text, cells=(INV8,))
+    assert rc == 1
+    failed = _failed(doc)
+    assert len(failed) == 4 and all("output_net_length" in i["error"] for i in failed.values())

@@ -7,6 +7,12 @@ compared with OpenSTA's: |calc - sta| / |sta| <= dcalc_vs_opensta_rel (Icmil spe
 [accuracy]). The gate fails on any OpenSTA Warning/Error line, any output line the parser does
 not know, any stderr output, an arc present on one side only, a crash or a time-out.
 
+Arcs: for every cell the netlist instantiates, the arcs its functions require are derived by
+icmil.reference.logic (each input an output's function depends on); each one without a timing
+group in the Liberty fails as an item "<cell> <input>-><output>" (both sides would otherwise
+agree on the arc's absence), as does a function that is missing or does not parse. The
+calculator reads which table index is slew and which is load through judge.table_axes.
+
 Result: build_dir()/gates/dcalc_<CORNER>_<kind>.json; run folder build_dir()/gates/dcalc_<tag>/
 (SDC, OpenSTA log, the calculator's report CSV and text).
 CLI: python -m icmil.gates.dcalc --liberty L --verilog V --top T --tag TT_extracted
@@ -17,7 +23,8 @@ import re
 import sys
 from pathlib import Path
 
-from .. import REPO, IcmilError, calc, kit, spec
+from .. import REPO, IcmilError, calc, kit, liberty_io, spec, verilog
+from ..reference import logic
 from . import tools
 
 GATE = "dcalc"
@@ -310,6 +317,31 @@ def compare(calc_rows, sta, limit):
 
 # ----------------------------------------------------------------------------- gate
 
+def required_arc_items(liberty, verilog_path, top):
+    """Failed items, one per arc a cell of the netlist must have (icmil.reference.logic) that has
+    no timing group in the Liberty, or per cell whose functions cannot be read."""
+    lib = liberty_io.read_file(liberty)
+    mod = verilog.read_file(verilog_path, top)
+    items = []
+    for cname in sorted({i.cell for i in mod.instances}):
+        if cname not in lib["cells"]:
+            continue                    # the calculator names a cell missing from the Liberty
+        lc = lib["cells"][cname]
+        try:
+            missing = logic.missing_arcs(lc)
+            required = logic.required_arcs(lc)
+        except IcmilError as e:
+            items.append({"item": f"{cname} required arcs", "cell": cname, "value": None,
+                          "passed": False, "reason": str(e)})
+            continue
+        for rel, out in required:
+            msg = [m for m in missing if f" arc {rel}->{out} " in m]
+            if msg:
+                items.append({"item": f"{cname} {rel}->{out}", "cell": cname, "from_pin": rel,
+                              "to_pin": out, "value": None, "passed": False, "reason": msg[0]})
+    return items
+
+
 def parse_tag(tag):
     m = re.fullmatch(r"([A-Za-z0-9]+)_([a-z]+)", tag or "")
     if not m:
@@ -335,6 +367,9 @@ def evaluate(liberty, verilog_path, top, tag, timeout_s=DEFAULT_TIMEOUT_S):
     (run_dir / "calc.txt").write_text(calc.text_report(rows))
     sta = run_sta(liberty, verilog_path, top, run_dir, timeout_s)
     items, worst, passed = compare(rows, sta, limit)
+    arc_items = required_arc_items(liberty, verilog_path, top)
+    items = arc_items + items
+    passed = passed and not arc_items
     n_bad = sum(not i["passed"] for i in items)
     worst_txt = "undecided" if worst is None else f"{100 * worst:.3g} %"
     first_bad = next((i for i in items if not i["passed"]), None)

@@ -1,11 +1,20 @@
 """Gate A, unseen points: the written Liberty's tables against direct transistor-level runs of
 the independent reference (icmil.reference) at points the tables never saw.
 
+Before any timing run, per cell: each output's Liberty `function` is read by the reference's
+own parser (icmil.reference.logic) and evaluated on every input combination of the reference's
+DC truth table; a function that does not parse or differs on any combination fails (item
+"<cell> <output> function", naming the first differing combination). The arcs the cell must
+have are derived from those functions (logic.missing_arcs): each input an output's function
+depends on needs a timing group; each one missing fails as item "<cell> <input>-><output>".
+
 For every cell, arc (related pin -> output), input edge and table type (cell_rise, cell_fall,
 rise_transition, fall_transition), points are drawn with numpy's default_rng and the fixed SEED
-below, strictly inside table intervals on both axes (never on an index value): the first three
-points of each arc and edge lie in the last interval of index_1 and of index_2, in the last
-interval of index_1, and in the last interval of index_2; the rest in intervals drawn at random.
+below, strictly inside table intervals on both axes (never on an index value). Which index is
+the input slew and which the output load is read from the table's lu_table_template
+(judge.table_axes, either variable order); the first three points of each arc and edge lie in
+the last interval of the slew axis and of the load axis, in the last interval of the slew axis,
+and in the last interval of the load axis; the rest in intervals drawn at random.
 Side inputs: the first state (binary count over the other inputs) in which the reference's own
 DC truth table lets the arc switch. The Liberty's prediction is the reference's own bilinear
 interpolation of the table chosen by the Liberty's timing_sense (positive_unate: output edge =
@@ -26,7 +35,7 @@ import numpy as np
 from .. import IcmilError, build_dir
 from .. import spec
 from ..reference import cell as refcell
-from ..reference import judge, sim
+from ..reference import judge, logic, sim
 
 GATE = "unseen"
 SEED = 7211                  # fixed seed of the point draw
@@ -43,7 +52,8 @@ def limits():
 
 
 def draw_points(index_1, index_2, n, key):
-    """n (x, y) points strictly inside intervals of both indices, fixed seed per key."""
+    """n (x, y) points strictly inside intervals of both axes (x on index_1, y on index_2 as
+    passed: the gate passes the slew axis, then the load axis), fixed seed per key."""
     if n < MIN_POINTS:
         raise IcmilError(f"at least {MIN_POINTS} points per arc and table type, asked {n}")
     i1, i2 = list(map(float, index_1)), list(map(float, index_2))
@@ -102,6 +112,8 @@ def run(liberty, kind, corner, cells=None, points=POINTS_PER_EDGE, workers=sim.M
         except IcmilError as e:
             items.append(dict(item=cname, passed=False, error=str(e)))
             continue
+        items.extend(function_items(cname, lc, ref))
+        items.extend(missing_arc_items(cname, lc))
         if not lc["arcs"]:
             items.append(dict(item=cname, passed=False, error="cell has no timing arc in the Liberty"))
         for arc in lc["arcs"]:
@@ -130,13 +142,13 @@ def run(liberty, kind, corner, cells=None, points=POINTS_PER_EDGE, workers=sim.M
                 for tname in TABLES_OF_EDGE[out_rising]:
                     name = f"{arc_name} {tname} (input {_edge(in_rising)})"
                     tab = arc["tables"].get(tname)
-                    if tab is None or "index_1" not in tab or "index_2" not in tab:
-                        items.append(dict(item=name, passed=False,
-                                          error=f"{tname} table with index_1 and index_2 missing"))
+                    if tab is None:
+                        items.append(dict(item=name, passed=False, error=f"{tname} table missing"))
                         continue
-                    key = f"{cname}|{rel}|{out}|{_edge(in_rising)}|{tab['index_1']}|{tab['index_2']}"
                     try:
-                        pts = draw_points(tab["index_1"], tab["index_2"], points, key)
+                        s_idx, l_idx, vals = judge.table_axes(header, tab)
+                        key = f"{cname}|{rel}|{out}|{_edge(in_rising)}|{s_idx}|{l_idx}"
+                        pts = draw_points(s_idx, l_idx, points, key)
                     except IcmilError as e:
                         items.append(dict(item=name, passed=False, error=str(e)))
                         continue
@@ -148,7 +160,8 @@ def run(liberty, kind, corner, cells=None, points=POINTS_PER_EDGE, workers=sim.M
                                         f"{rel}_{_edge(in_rising)}_{len(jobs)}")
                         plist.append((x, y, jk))
                     slots.append(dict(item=name, cell=cname, arc=f"{rel}->{out}", table=tname,
-                                      input_edge=_edge(in_rising), side=side, tab=tab,
+                                      input_edge=_edge(in_rising), side=side,
+                                      tab=dict(slew=s_idx, load=l_idx, values=vals),
                                       transition=tname.endswith("transition"),
                                       predicted_out_edge=_edge(out_rising), points=plist))
 
@@ -167,7 +180,7 @@ def run(liberty, kind, corner, cells=None, points=POINTS_PER_EDGE, workers=sim.M
             try:
                 if isinstance(r, Exception):
                     raise r
-                lib_s = judge.bilinear(s["tab"]["index_1"], s["tab"]["index_2"],
+                lib_s = judge.bilinear(s["tab"]["slew"], s["tab"]["load"],
                                        s["tab"]["values"], x, y) * tu
                 ref_s = r["transition_s"] if s["transition"] else r["delay_s"]
                 j = judge.judge(lib_s / 1e-12, ref_s / 1e-12, lim["rel"], lim["abs_ps"])
@@ -201,12 +214,71 @@ def run(liberty, kind, corner, cells=None, points=POINTS_PER_EDGE, workers=sim.M
     n_items_failed = sum(not i["passed"] for i in items)
     passed = bool(items) and n_items_failed == 0 and bool(all_points) and \
         all(p["passed"] for p in all_points)
+    first_bad = next((i for i in items if not i["passed"] and i.get("error")), None)
     summary = (f"{GATE} {corner} {kind}: {'PASS' if passed else 'FAIL'} "
                f"worst rel {_pct(figure.get('worst_rel'))} ({_where(figure.get('worst_rel_point'))}), "
                f"worst abs {_ps(figure.get('worst_abs_ps'))} ({_where(figure.get('worst_abs_point'))}); "
-               f"{len(all_points)} points, {n_items_failed}/{len(items)} items failed; "
-               f"limit {lim['rel'] * 100:g} % or {lim['abs_ps']:g} ps")
+               f"{len(all_points)} points, {n_items_failed}/{len(items)} items failed"
+               + (f" (first: {first_bad['item']}: {first_bad['error']})" if first_bad else "")
+               + f"; limit {lim['rel'] * 100:g} % or {lim['abs_ps']:g} ps")
     return passed, figure, items, summary
+
+
+def function_items(cname, lc, ref):
+    """One item per output of the reference netlist: the Liberty function of that pin, read by
+    icmil.reference.logic, against the reference's DC truth table on every input combination.
+    Pins of the Liberty cell that differ from the reference netlist's inputs/outputs fail too."""
+    items = []
+    lib_in = sorted(p for p, d in lc["pins"].items() if d.get("direction") == "input")
+    lib_out = sorted(p for p, d in lc["pins"].items() if d.get("direction") == "output")
+    if lib_in != sorted(ref.inputs) or lib_out != sorted(ref.outputs):
+        items.append(dict(item=f"{cname} pins", cell=cname, passed=False,
+                          error=f"Liberty inputs {lib_in}, outputs {lib_out}; the reference netlist "
+                                f"has inputs {sorted(ref.inputs)}, outputs {sorted(ref.outputs)}"))
+    truth = ref.truth()
+    for out in ref.outputs:
+        name = f"{cname} {out} function"
+        func = lc["pins"].get(out, {}).get("function")
+        item = dict(item=name, cell=cname, output=out, function=func)
+        try:
+            if func is None:
+                raise IcmilError(f"output {out} has no function in the Liberty")
+            e = logic.parse_function(str(func))
+            wrong = []
+            for combo, row in truth.items():
+                vals = dict(zip(ref.inputs, combo))
+                got = e.evaluate(vals)
+                if got != row[out]:
+                    wrong.append(dict(inputs=vals, liberty=got, reference=row[out]))
+            item.update(n_combinations=len(truth), n_differing=len(wrong), differing=wrong)
+            item["passed"] = not wrong
+            if wrong:
+                w = wrong[0]
+                state = ",".join(f"{p}={v}" for p, v in w["inputs"].items())
+                item["error"] = (f"function {out} = {func} gives {w['liberty']} at {state}; the "
+                                 f"reference's DC truth table gives {w['reference']} "
+                                 f"({len(wrong)} of {len(truth)} combinations differ)")
+        except IcmilError as e:
+            item.update(passed=False, error=str(e))
+        items.append(item)
+    return items
+
+
+def missing_arc_items(cname, lc):
+    """One failing item per arc the cell's functions require (icmil.reference.logic) that has
+    no timing group; one failing item when the functions cannot be read."""
+    try:
+        missing = logic.missing_arcs(lc)
+        required = logic.required_arcs(lc)
+    except IcmilError as e:
+        return [dict(item=f"{cname} required arcs", cell=cname, passed=False, error=str(e))]
+    out = []
+    for rel, o in required:
+        msg = [m for m in missing if f" arc {rel}->{o} " in m]
+        if msg:
+            out.append(dict(item=f"{cname} {rel}->{o}", cell=cname, arc=f"{rel}->{o}",
+                            passed=False, error=msg[0]))
+    return out
 
 
 def _brief(p, key):

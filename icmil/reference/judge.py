@@ -1,5 +1,6 @@
-"""What the reference gates share: Liberty units, the reference's own bilinear interpolation,
-the error judge, worst-value selection and the gate result file.
+"""What the reference gates share: Liberty units, which table index is slew and which is load
+(table_axes), the reference's own bilinear interpolation, the error judge, worst-value
+selection and the gate result file.
 
 Limits are read from the Icmil specification ([accuracy]) by the gates; nothing here holds one.
 """
@@ -53,6 +54,52 @@ def bilinear(index_1, index_2, values, x, y):
     v00, v01 = float(values[i][j]), float(values[i][j + 1])
     v10, v11 = float(values[i + 1][j]), float(values[i + 1][j + 1])
     return (1 - u) * (1 - w) * v00 + (1 - u) * w * v01 + u * (1 - w) * v10 + u * w * v11
+
+
+SLEW_VARIABLE = "input_net_transition"
+LOAD_VARIABLE = "total_output_net_capacitance"
+
+
+def table_axes(header, table):
+    """(slew_index, load_index, values_by_slew_then_load) of a delay/transition table.
+
+    Reads the lu_table_template the table names (header["templates"][table["template"]]): its
+    variable_1 and variable_2 must be input_net_transition and total_output_net_capacitance, in
+    either order. When variable_1 is the load, index_1 is the load axis and the values are
+    returned transposed, so that values[i][j] is at slew_index[i], load_index[j]. Indices the
+    table does not write are taken from its template. Anything else (no template, a template not
+    defined in the header, another variable, a third variable, values of the wrong shape) is an
+    IcmilError."""
+    name = table.get("template")
+    templates = header.get("templates") or {}
+    if name is None:
+        raise IcmilError("table names no lu_table_template: which index is slew and which is load "
+                         "is unknown")
+    if name not in templates:
+        raise IcmilError(f"table template {name!r} is not defined by an lu_table_template")
+    tm = templates[name]
+    v1, v2 = tm.get("variable_1"), tm.get("variable_2")
+    if tm.get("variable_3") is not None:
+        raise IcmilError(f"table template {name}: variable_3 {tm['variable_3']!r}: "
+                         f"a delay table here has two variables")
+    if {v1, v2} != {SLEW_VARIABLE, LOAD_VARIABLE}:
+        raise IcmilError(f"table template {name}: variables {v1!r}, {v2!r}; read are "
+                         f"{SLEW_VARIABLE} and {LOAD_VARIABLE}, in either order")
+    i1 = table.get("index_1", tm.get("index_1"))
+    i2 = table.get("index_2", tm.get("index_2"))
+    if i1 is None or i2 is None:
+        raise IcmilError(f"table of template {name}: index_1 or index_2 missing in the table and "
+                         f"its template")
+    i1, i2 = [float(x) for x in i1], [float(x) for x in i2]
+    values = table.get("values")
+    if (not isinstance(values, list) or len(values) != len(i1)
+            or any(not isinstance(r, list) or len(r) != len(i2) for r in values)):
+        raise IcmilError(f"table of template {name}: values are not {len(i1)} x {len(i2)} as "
+                         f"its indices say")
+    vals = [[float(v) for v in r] for r in values]
+    if v1 == SLEW_VARIABLE:
+        return i1, i2, vals
+    return i2, i1, [list(col) for col in zip(*vals)]
 
 
 def judge(lib, ref, rel, abs_floor):
