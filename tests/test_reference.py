@@ -3,6 +3,7 @@ ngspice runs of circuits with a known answer (linear capacitor, RC), its own net
 its DC truth table, its sensitivity to a transistor change, and its independence from the
 product's characteriser and netlist code."""
 import math
+import re
 import subprocess
 import sys
 
@@ -107,6 +108,44 @@ def test_linear_capacitor_charge_gives_its_capacitance(tmp_path, rising):
     assert got == pytest.approx(c, rel=0.01)
 
 
+def _cap_ref(tmp_path, net):
+    """A CellRef over a generic two-port netlist (input A, output Y at 0 V for either input)."""
+    ref = refcell.CellRef.__new__(refcell.CellRef)
+    ref.cell, ref.kind, ref.env, ref.netlist = net.cell, "test", sim.env_for("TT"), net
+    ref.inputs, ref.outputs, ref.run_root = ["A"], ["Y"], tmp_path
+    ref._truth = {(0,): {"Y": 0}, (1,): {"Y": 0}}
+    return ref
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_pin_cap_run_loaded_and_held_output_give_the_analytic_charge(tmp_path, rising):
+    """Cg from A to ground and Cc from A to Y. Y held by an ideal source: C = Cg + Cc. Y loaded by
+    CL only: Y follows A by Cc/(Cc+CL), so C = Cg + Cc*CL/(Cc+CL) (the Miller charge divides)."""
+    cg, cc, cl = 0.4e-15, 0.3e-15, 0.6e-15
+    ref = _cap_ref(tmp_path, _generic("MILLERDUT", f"C1 A VSS {cg}\nC2 A Y {cc}"))
+    held = ref.pin_cap_run("A", rising, {}, 25e-12, TH, loads={}, held=["Y"], key="held")
+    loaded = ref.pin_cap_run("A", rising, {}, 25e-12, TH, loads={"Y": cl}, key="loaded")
+    assert held == pytest.approx(cg + cc, rel=0.01)
+    assert loaded == pytest.approx(cg + cc * cl / (cc + cl), rel=0.01)
+    deck = (tmp_path / "held" / "deck.sp").read_text()
+    assert re.search(r"^V_Y p_y 0 0\b", deck, re.M) and "C_Y" not in deck
+
+
+def test_pin_cap_run_needs_every_output_loaded_or_held_once(tmp_path):
+    ref = _cap_ref(tmp_path, _generic("MILLERDUT", "C1 A VSS 1e-15\nC2 A Y 1e-15"))
+    for loads, held in (({}, []), ({"Y": 1e-15}, ["Y"])):
+        with pytest.raises(IcmilError, match="must each name every output once"):
+            ref.pin_cap_run("A", True, {}, 20e-12, TH, loads=loads, held=held)
+
+
+def test_pin_cap_run_output_off_its_dc_level_is_an_error(tmp_path):
+    """The truth table says Y starts at VDD; the run's operating point has it at 0 V."""
+    ref = _cap_ref(tmp_path, _generic("MILLERDUT", "C1 A VSS 1e-15\nC2 A Y 1e-15"))
+    ref._truth = {(0,): {"Y": 1}, (1,): {"Y": 1}}
+    with pytest.raises(IcmilError, match="output Y starts at"):
+        ref.pin_cap_run("A", True, {}, 20e-12, TH, loads={"Y": 1e-15})
+
+
 def test_rc_delay_and_transition_match_the_analytic_ramp_response(tmp_path):
     r, c, tr = 10e3, 1e-15, 20e-12
     tau = r * c
@@ -198,6 +237,26 @@ def test_truth_tables_and_side_states(tmp_path, kind):
     assert {k: v["Y"] for k, v in orr.truth().items()} == {(0, 0): 0, (0, 1): 1, (1, 0): 1, (1, 1): 1}
     assert orr.side_states("B", "Y") == ([{"A": 0}], [{"A": 1}])
     assert orr.sense("B", "Y", {"A": 0}) == "positive_unate"
+    assert nand.pin_states("B") == ([{"A": 1}], [{"A": 0}])
+    assert nand.state_label("B", {"A": 1}) == "A=1"
+    with pytest.raises(IcmilError):
+        nand.state_label("B", {})
+
+
+def test_pin_states_every_state_over_all_outputs(tmp_path):
+    """A stand-in two-output truth table (Y = A&B, Z = A^B): a state that switches either output
+    sensitises the pin; a state holding both holds it; labels list the side pins in input order."""
+    ref = refcell.CellRef.__new__(refcell.CellRef)
+    ref.cell, ref.inputs, ref.outputs = "T", ["A", "B", "C"], ["Y", "Z"]
+    ref._truth = {(a, b, c): {"Y": a & b, "Z": a ^ b} for a in (0, 1) for b in (0, 1) for c in (0, 1)}
+    sw, hold = ref.pin_states("A")
+    assert sw == [{"B": b, "C": c} for b in (0, 1) for c in (0, 1)] and hold == []
+    sw, hold = ref.pin_states("C")
+    assert sw == [] and len(hold) == 4
+    assert ref.state_label("A", {"C": 1, "B": 0}) == "B=0,C=1"
+    inv = refcell.CellRef.__new__(refcell.CellRef)
+    inv.cell, inv.inputs, inv.outputs = "I", ["A"], ["Y"]
+    assert inv.state_label("A", {}) == "-"
 
 
 def test_doubled_transistor_length_in_the_netlist_shows_in_the_reference(tmp_path):

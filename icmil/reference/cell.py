@@ -1,5 +1,5 @@
 """Transistor-level reference of one cell: DC truth table, side-input states, one timing point,
-one pin-capacitance point. Uses only the reference's own netlist reader, decks and measurement.
+one pin-capacitance run. Uses only the reference's own netlist reader, decks and measurement.
 
 Conventions (Liberty, read from the header of the Liberty under test):
 - input slew s (library units): the ramp's time between the slew thresholds of its edge is
@@ -9,6 +9,9 @@ Conventions (Liberty, read from the header of the Liberty under test):
 - output transition: time between the slew thresholds of the output edge / slew_derate_from_library.
 - pin capacitance: |integral of the input source current| between the input's crossings of the
   slew thresholds of its edge, divided by (upper - lower) * VDD (Icmil specification, [pin_capacitance]).
+  One run per pin, edge and side-input state, each from the DC operating point of its initial
+  state; the outputs carry the loads asked for, or (held-output runs) are driven by ideal voltage
+  sources at their starting levels.
 """
 import itertools
 from dataclasses import dataclass
@@ -125,6 +128,26 @@ class CellRef:
             (sw if self._value(pin, side, 0)[out] != self._value(pin, side, 1)[out] else hold).append(side)
         return sw, hold
 
+    def pin_states(self, pin):
+        """(switching, holding) side-input states of `pin` over all outputs of the cell, each a
+        list of {side pin: 0/1} in binary-count order of the other inputs: switching = at least
+        one output changes when `pin` toggles, holding = no output changes."""
+        if pin not in self.inputs:
+            raise IcmilError(f"{self.cell}: {pin} is not an input of the reference netlist")
+        others = [p for p in self.inputs if p != pin]
+        sw, hold = [], []
+        for combo in itertools.product((0, 1), repeat=len(others)):
+            side = dict(zip(others, combo))
+            lo, hi = self._value(pin, side, 0), self._value(pin, side, 1)
+            (sw if any(lo[o] != hi[o] for o in self.outputs) else hold).append(side)
+        return sw, hold
+
+    def state_label(self, pin, side):
+        """'A=1,B=0' (side pins in the netlist's input order) or '-' for no side input."""
+        if set(side) != {p for p in self.inputs if p != pin}:
+            raise IcmilError(f"{self.cell}: side state {side} does not name every other input of {pin}")
+        return ",".join(f"{p}={int(side[p])}" for p in self.inputs if p != pin) or "-"
+
     def sense(self, pin, out, side):
         """'positive_unate' or 'negative_unate' of pin -> out under that side state."""
         lo, hi = self._value(pin, side, 0)[out], self._value(pin, side, 1)[out]
@@ -133,9 +156,14 @@ class CellRef:
         return "positive_unate" if hi > lo else "negative_unate"
 
     # ---- transient runs -------------------------------------------------------------------
-    def _tran(self, key, pin, rising, side, loads, t_ramp, tstop):
+    def _tran(self, key, pin, rising, side, loads, t_ramp, tstop, held=None):
+        """held: {output pin: volts}: outputs driven by an ideal voltage source (no load)."""
         v0, v1 = (0.0, self.env.vdd) if rising else (self.env.vdd, 0.0)
         sides = {p: self.env.vdd * b for p, b in side.items()}
+        for p, v in (held or {}).items():
+            if p in sides or p == pin or p in loads:
+                raise IcmilError(f"{self.cell}: output {p} held by a source is also driven or loaded")
+            sides[p] = v
         text, vectors = sim.tran_deck(self.env, self.netlist, pin, v0, v1, t_ramp, sides, loads,
                                       tstop, "wave.txt")
         out = sim.run_deck(text, self.run_root / sim.safe_name(key), "wave.txt", env=self.env)
@@ -177,13 +205,40 @@ class CellRef:
                     sense=sense)
 
     def pin_cap(self, pin, rising, side, out, slew_s, load_f, th, key=None):
-        """Input capacitance (farad) of `pin` on one edge with side inputs `side`, one run."""
+        """Input capacitance (farad) of `pin` on one edge with side inputs `side` and `load_f` on
+        output `out`, one run (pin_cap_run with that one load)."""
+        return self.pin_cap_run(pin, rising, side, slew_s, th, loads={out: load_f}, key=key)
+
+    def pin_cap_run(self, pin, rising, side, slew_s, th, loads=None, held=(), key=None):
+        """Input capacitance (farad) of `pin` on one edge, one run from the DC operating point of
+        its initial state (pin at its starting rail, side inputs at `side`).
+
+        loads: {output: farad} to ground; held: outputs driven instead by an ideal voltage source
+        at their starting level (the truth table's value with `pin` at its starting rail). Every
+        output is either loaded or held. A loaded output that does not start at its truth-table
+        level (within 2 % of VDD) is an error."""
+        loads = dict(loads or {})
+        held = list(held)
+        if set(loads) | set(held) != set(self.outputs) or set(loads) & set(held):
+            raise IcmilError(f"{self.cell}: outputs {self.outputs}: loaded {sorted(loads)} and held "
+                             f"{sorted(held)} must each name every output once")
+        if not slew_s > 0 or any(not c >= 0 for c in loads.values()):
+            raise IcmilError(f"bad pin-capacitance point slew={slew_s} loads={loads}")
         vdd = self.env.vdd
+        start = self._value(pin, side, 0 if rising else 1)
         t_ramp = th.ramp_time(slew_s, rising)
         tstop = sim.T0_S + t_ramp + 10e-12
-        key = key or f"c_{pin}_{'r' if rising else 'f'}_{'_'.join(f'{p}{b}' for p, b in side.items())}"
-        what = f"{self.cell} {self.kind} {pin}{'↑' if rising else '↓'} side={side}"
-        w, vectors = self._tran(key, pin, rising, side, {out: load_f}, t_ramp, tstop)
+        key = key or (f"c_{pin}_{'r' if rising else 'f'}_"
+                      f"{'_'.join(f'{p}{b}' for p, b in side.items())}{'_held' if held else ''}")
+        what = f"{self.cell} {self.kind} {pin}{'↑' if rising else '↓'} side={side}" + \
+            (f" outputs {held} held" if held else "")
+        w, vectors = self._tran(key, pin, rising, side, loads, t_ramp, tstop,
+                                held={o: vdd * start[o] for o in held})
+        for o in loads:
+            v0 = float(w[f"v({sim.net(o)})"][0])
+            if abs(v0 - vdd * start[o]) > SETTLE_TOL_FRAC * vdd:
+                raise IcmilError(f"{what}: output {o} starts at {v0:.4g} V, not at its DC level "
+                                 f"{vdd * start[o]:.4g} V")
         return charge_capacitance(w["time"], w[f"v({sim.net(pin)})"], w["i(vin)"], vdd,
                                   *th.slew_levels(rising), rising, what)
 

@@ -2,10 +2,11 @@
 the independent reference's own ngspice runs (icmil.reference), for the gate tests.
 
 Grid: 4 x 4 per cell (input slew x output load); side inputs, sense and pin capacitances from
-the reference; pin capacitance at the gates' measurement condition (icmil.gates.pincap).
+the reference; pin capacitances at the pin-capacitance gate's conditions and side states
+(icmil.gates.pincap: slew = geometric middle of the slew axis, load = its least entry).
 Header thresholds: 50 % delay, 10/90 % slew, derate 1 (the values of the ASAP7 headers).
 
-Run: .venv/bin/python tests/cases/ref_make_liberty.py
+Run: .venv/bin/python tests/cases/ref_make_liberty.py [output path]
 """
 import sys
 from pathlib import Path
@@ -13,11 +14,12 @@ from pathlib import Path
 REPO = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(REPO))
 
+from icmil import build_dir                          # noqa: E402
 from icmil.gates import pincap                       # noqa: E402
 from icmil.reference import cell as refcell          # noqa: E402
 from icmil.reference import sim                       # noqa: E402
 
-OUT = Path(__file__).with_name("ref_small_TT_plain.lib")
+OUT = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_name("ref_small_TT_plain.lib")
 KIND, CORNER = "plain", "TT"
 SLEWS_PS = [10.0, 20.0, 40.0, 80.0]
 CELLS = {
@@ -46,7 +48,7 @@ def table(name, tmpl, i1, i2, vals):
 def main():
     th = refcell.Thresholds.from_header(HEADER)
     env = sim.env_for(CORNER)
-    run_root = REPO / "build" / "reference_runs" / "make_test_liberty"
+    run_root = build_dir() / "reference_runs" / "make_test_liberty"
     out = [f"library (ref_small_{CORNER}_{KIND}) {{\n",
            "  /* every number below from icmil.reference ngspice runs (tests/cases/ref_make_liberty.py) */\n",
            "  delay_model : table_lookup;\n  time_unit : \"1ps\";\n  voltage_unit : \"1V\";\n",
@@ -79,8 +81,7 @@ def main():
         for j, r in res.items():
             if isinstance(r, Exception):
                 raise r
-        slew_s, load_f, _ = 20e-12, cfg["loads_fF"][pincap.PINCAP_LOAD_INDEX2_POSITION] * 1e-15, None
-        assert pincap.PINCAP_SLEW_PS == 20.0
+        cond = pincap.condition_from_axes(SLEWS_PS, {out_pin: cfg["loads_fF"]}, 1e-12, 1e-15)
         for pin in ref.inputs:
             sw, hold = ref.side_states(pin, out_pin)
             sense = ref.sense(pin, out_pin, sw[0])
@@ -98,20 +99,16 @@ def main():
                 t.append(table(name, tmpl, SLEWS_PS, cfg["loads_fF"], tabs[name]))
             t.append("      }\n")
             timings.append("".join(t))
-            caps = {}
-            for rising in (True, False):
-                e = "rise" if rising else "fall"
-                caps[e] = {"switching": ref.pin_cap(pin, rising, sw[0], out_pin, slew_s, load_f, th,
-                                                    key=f"mkcap_{pin}_{e}_sw") / 1e-15}
-                if hold:
-                    caps[e]["holding"] = ref.pin_cap(pin, rising, hold[0], out_pin, slew_s, load_f,
-                                                     th, key=f"mkcap_{pin}_{e}_hold") / 1e-15
-            exp = pincap.expected(caps)
+            caps = {}                  # every side state of each edge, in fF
+            for r in pincap.plan_pin(ref, pin):
+                c = pincap.run_one(ref, r, cond, th) / 1e-15
+                caps.setdefault(r["edge"], []).append(dict(state=r["state"], kind=r["kind"], C=c))
+            exp = {k: v["value"] for k, v in pincap.expected(caps).items()}
             p = [f"    pin ({pin}) {{\n      direction : input;\n",
                  f"      capacitance : {fmt(exp['capacitance'])};\n"]
             for e in ("rise", "fall"):
                 p.append(f"      {e}_capacitance : {fmt(exp[e + '_capacitance'])};\n")
-                if f"{e}_capacitance_range[0]" in exp:
+                if sum(r["kind"] != "source" for r in caps[e]) > 1:
                     p.append(f"      {e}_capacitance_range ({fmt(exp[e + '_capacitance_range[0]'])}, "
                              f"{fmt(exp[e + '_capacitance_range[1]'])});\n")
             p.append("    }\n")

@@ -30,19 +30,19 @@ library (ref_small_TT_plain) {
   cell (NAND2xp5_ASAP7_75t_R) {
     pin (A) {
       direction : input;
-      capacitance : 0.234422;
-      rise_capacitance : 0.234422;
-      rise_capacitance_range (0.215524, 0.234422);
-      fall_capacitance : 0.206562;
-      fall_capacitance_range (0.204257, 0.206562);
+      capacitance : 0.265215;
+      rise_capacitance : 0.265215;
+      rise_capacitance_range (0.216034, 0.265215);
+      fall_capacitance : 0.235874;
+      fall_capacitance_range (0.206808, 0.235874);
     }
     pin (B) {
       direction : input;
-      capacitance : 0.204815;
-      rise_capacitance : 0.176532;
-      rise_capacitance_range (0.137520, 0.176532);
-      fall_capacitance : 0.204815;
-      fall_capacitance_range (0.137980, 0.204815);
+      capacitance : 0.249779;
+      rise_capacitance : 0.236476;
+      rise_capacitance_range (0.137758, 0.236476);
+      fall_capacitance : 0.249779;
+      fall_capacitance_range (0.138437, 0.249779);
     }
     pin (Y) {
       direction : output;
@@ -134,9 +134,9 @@ library (ref_small_TT_plain) {
   cell (INVx8_ASAP7_75t_R) {
     pin (A) {
       direction : input;
-      capacitance : 2.079864;
-      rise_capacitance : 2.079864;
-      fall_capacitance : 2.038520;
+      capacitance : 2.734317;
+      rise_capacitance : 2.734317;
+      fall_capacitance : 2.716081;
     }
     pin (Y) {
       direction : output;
