@@ -3,14 +3,18 @@
 # Inputs from the environment (OpenSTA's command line takes no script arguments):
 #   ICMIL_LIBERTY  the Liberty file
 #   ICMIL_VERILOG  the path netlist, ICMIL_TOP its top module
-#   ICMIL_SDC      the SDC (sta/icmil.sdc: Icmil specification, [sta])
-#   ICMIL_HOLDS    primary inputs held constant, "PORT VALUE" one a line (set_case_analysis)
+#   ICMIL_SDC      the SDC (sta/icmil.sdc: Icmil specification, [sta]); it reads ::icmil_holds
+#   ICMIL_HOLDS    primary inputs held constant, "PORT VALUE" one a line (set_case_analysis in
+#                  the SDC; a held input gets no input transition)
 #   ICMIL_PATHS    timed paths, "NAME INPUT OUTPUT" one a line
 #   ICMIL_SDF_OUT  where write_sdf writes the SDF, which is then read back with read_sdf
 # Output: "ICMIL PHASE name" before each step (messages after it belong to that step) and
 #   ICMIL ARRIVAL <stage> <path> <input edge rise|fall> <arrival in s> <end edge ^|v> <pins, end first>
-# for stage "sta" (computed) and stage "sdf" (after read_sdf), the latest (max) arrival, and
-# "ICMIL PATHS <stage> <path> <edge> <count>" when the number of path ends found is not one.
+# for stage "sta" (computed) and stage "sdf" (after read_sdf), the latest (max) arrival;
+# "ICMIL PATHS <stage> <path> <edge> <count>" when the number of path ends found is not one;
+# and, for stage "sta", the path's report_checks (fields cap, slew, input pins; values in the
+# library's units, 6 decimals) between "ICMIL REPORT <path> <edge>" and "ICMIL REPORT_END":
+# per pin the load on an output pin's net (cap), the slew, the arc delay and the arrival.
 
 fconfigure stdout -buffering line
 
@@ -38,6 +42,12 @@ proc icmil_arrivals {stage} {
       set pins {}
       foreach pin [$path pins] { lappend pins [get_full_name $pin] }
       puts "ICMIL ARRIVAL $stage $name $edge [format %.9e [$path arrival]] [$path edge] $pins"
+      if {$stage eq "sta"} {
+        puts "ICMIL REPORT $name $edge"
+        report_checks -unconstrained -path_delay max -${edge}_from [get_ports $in] \
+          -to [get_ports $out] -fields {cap slew input_pins} -digits 6 -no_line_splits
+        puts "ICMIL REPORT_END"
+      }
     }
   }
 }
@@ -50,12 +60,12 @@ puts "ICMIL PHASE read_verilog"
 read_verilog $::env(ICMIL_VERILOG)
 link_design $::env(ICMIL_TOP)
 puts "ICMIL PHASE read_sdc"
-read_sdc $::env(ICMIL_SDC)
-puts "ICMIL PHASE case_analysis"
+set ::icmil_holds [dict create]
 foreach hold [icmil_lines ICMIL_HOLDS] {
   lassign $hold port value
-  set_case_analysis $value [get_ports $port]
+  dict set ::icmil_holds $port $value
 }
+read_sdc $::env(ICMIL_SDC)
 puts "ICMIL PHASE timing"
 icmil_arrivals sta
 puts "ICMIL PHASE write_sdf"

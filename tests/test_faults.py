@@ -4,12 +4,16 @@ Each patch in tests/faults/ is applied to a copy of the project (never to this t
 rebuilds only what the fault touches, into its own ICMIL_BUILD:
 - a fault in icmil/libwrite.py: the fresh build's characterisation result (JSON) of the cell is
   copied and the copy's `libwrite fragment` and `merge` are run;
-- a fault in icmil/netlist.py: the cell is characterised again by the copy's Makefile (extracted
-  netlist, TT), so the patched netlist preparation is used.
-Then the named gate runs in the copy on that cell. It must exit 1, and its result must hold a
-failing item on the named arc or pin with a numeric error above the allowed one (not a run
-error). The same gate, run on the unpatched library of the fresh build for the same cell, must
-pass, that item included. The list of faults is fixed; every patch in tests/faults/ is in it.
+- a fault in icmil/netlist.py: the copy's Makefile builds the library of the default cell list
+  (extracted netlist, TT) with the fresh build's characterisation cache copied in; the cache key
+  covers the netlist text, so only the patched cell is characterised again, with the patched
+  netlist preparation;
+- a fault in icmil/calc.py: the unpatched fresh library.
+Then each named gate runs in the copy: on that cell, or (timed_path) on the path designs named
+below. It must exit 1, and its result must hold a failing item on the named arc, pin or path
+with a numeric error above the allowed one (not a run error). The same gate, run on the
+unpatched library of the fresh build, must pass, that item included. The list of faults is
+fixed; every patch in tests/faults/ is in it.
 """
 import json
 import os
@@ -27,17 +31,23 @@ from icmil.unmet import planted_faults
 
 REPO = Path(__file__).resolve().parent.parent
 FAULT_DIR = REPO / "tests" / "faults"
-LIMITS = {"dcalc": spec.accuracy()["dcalc_vs_opensta_rel"]}
+LIMITS = {"dcalc": spec.accuracy()["dcalc_vs_opensta_rel"],
+          "timed_path": spec.accuracy()["timed_path_rel"]}
 CORNER, KIND = "TT", "extracted"
 NAND2 = "NAND2xp5_ASAP7_75t_R"
 TIMEOUT_S = 900
 BUG_STATEMENT = "# DELIBERATE TEST BUG"
 
 # (gate, cell, selector of the item that must fail). Selectors match the gates' result items:
-# unseen items carry cell, arc, table; pincap items carry cell, pin, attribute.
+# unseen items carry cell, arc, table; pincap items carry cell, pin, attribute; timed_path items
+# carry path, input_edge and the cells of their stages.
 UNSEEN_A_RISE = ("unseen", NAND2, dict(arc="A->Y", table="cell_rise"))
 UNSEEN_A_FALL = ("unseen", NAND2, dict(arc="A->Y", table="cell_fall"))
 PINCAP_A = ("pincap", NAND2, dict(pin="A", attribute="capacitance"))
+# Path nand_a of tests/cases/path_fanout.v with a falling input: its NAND2xp5 stage's output
+# rises through the pMOS on A (M2, the device of 04_length_doubled), with two INVx8 inputs as load.
+TIMED_NAND_A_FALL = ("timed_path", NAND2, dict(path="nand_a", input_edge="fall"))
+TIMED_PATH_DESIGNS = [REPO / "tests" / "cases" / "path_fanout.v"]
 
 FAULTS = [
     dict(patch="01_rise_fall_swapped.patch", stage="libwrite", cell=NAND2,
@@ -47,7 +57,7 @@ FAULTS = [
     dict(patch="03_wrong_timing_sense.patch", stage="libwrite", cell=NAND2,
          expect=[UNSEEN_A_RISE]),
     dict(patch="04_length_doubled.patch", stage="characterise", cell=NAND2,
-         expect=[UNSEEN_A_RISE, PINCAP_A]),
+         expect=[UNSEEN_A_RISE, PINCAP_A, TIMED_NAND_A_FALL]),
     dict(patch="05_nfin_doubled_nand2_nmos.patch", stage="characterise", cell=NAND2,
          expect=[PINCAP_A, UNSEEN_A_FALL]),
     # NAND2xp5 A is a built pin whose rise and fall capacitance differ by more than the
@@ -108,10 +118,14 @@ def apply_patch(copy, patch):
 
 
 def run_gate(gate, liberty, cell, cwd, build):
-    """Run one gate on one cell (dcalc: on the small netlist); (exit code, result, summary)."""
+    """Run one gate on one cell (dcalc: on the small netlist; timed_path: on TIMED_PATH_DESIGNS,
+    whatever the cell); (exit code, result, summary)."""
     if gate == "dcalc":
         args = ["--liberty", str(liberty), "--verilog", str(DCALC_NETLIST), "--top", "dcalc_small",
                 "--tag", f"{CORNER}_{KIND}"]
+    elif gate == "timed_path":
+        args = ["--liberty", str(liberty), "--netlist", KIND, "--corner", CORNER,
+                "--design", *map(str, TIMED_PATH_DESIGNS)]
     else:
         args = ["--liberty", str(liberty), "--netlist", KIND, "--corner", CORNER, "--cells", cell]
     r = _run([sys.executable, "-m", f"icmil.gates.{gate}", *args], cwd, build, f"gate {gate}")
@@ -122,7 +136,8 @@ def run_gate(gate, liberty, cell, cwd, build):
 
 def find_item(doc, cell, sel):
     hits = [i for i in doc["items"]
-            if i.get("cell") == cell and all(i.get(k) == v for k, v in sel.items())]
+            if (i.get("cell") == cell or cell in i.get("cells", ()))
+            and all(i.get(k) == v for k, v in sel.items())]
     assert hits, f"{doc['gate']}: no item for {cell} {sel}; items: {[i.get('item') for i in doc['items']]}"
     return hits
 
@@ -133,6 +148,13 @@ def excess(gate, item):
         return [(p.get("error_ps"), p.get("allowed_ps"),
                  f"slew {_g(p['slew_ps'])} ps, load {_g(p['load_fF'])} fF: lib {_g(p.get('lib_ps'))} ps, "
                  f"ref {_g(p.get('ref_ps'))} ps") for p in item["points"]]
+    if gate == "timed_path":
+        assert item.get("in_scope") is True, f"{item['item']} is not in scope: {item.get('outside')}"
+        sta, ref = item.get("sta_ps"), item.get("spice_ps")
+        if not (_numeric(sta) and _numeric(ref)):
+            return [(None, None, f"STA {sta!r}, SPICE {ref!r}")]
+        return [(abs(sta - ref), LIMITS["timed_path"] * ref,
+                 f"path delay: STA {_g(sta)} ps, SPICE {_g(ref)} ps")]
     if gate == "dcalc":
         d = item["delay_ps"]
         return [(abs(d["calc"] - d["sta"]), LIMITS["dcalc"] * abs(d["sta"]),
@@ -221,9 +243,15 @@ def test_fault_is_caught(fault, fresh_libs, baseline, tmp_path):
         _must([py, "-m", "icmil.libwrite", "merge", "--corner", CORNER, "--netlist", KIND,
                "--out", str(lib), str(res)], copy, build, "libwrite merge (patched copy)")
     else:
-        _must(["make", "-s", "lib", f"CORNER={CORNER}", f"NETLIST={KIND}", f"PY={py}",
-               f"B={build}", f"CELLS={cell}", "NOCACHE=--no-cache"], copy, build,
-              "characterisation of the patched copy")
+        # the default cell list, from the fresh build's cache: only the patched cell's netlist
+        # text (part of the cache key) differs, so only that cell is characterised again
+        cache = build_dir() / "cache"
+        assert cache.is_dir() and any(cache.iterdir()), f"fresh build has no cache folder {cache}"
+        shutil.copytree(cache, build / "cache")
+        r = _must(["make", "-s", "lib", f"CORNER={CORNER}", f"NETLIST={KIND}", f"PY={py}",
+                   f"B={build}"], copy, build, "characterisation of the patched copy")
+        ran = sorted(re.findall(r"^(\S+) \S+ \S+: .*ngspice ran", r.stdout, re.M))
+        assert ran == [cell], f"cells characterised again in the copy: {ran} (only {cell} expected)"
     assert lib.is_file()
 
     caught = []

@@ -1,11 +1,15 @@
-"""Tests of the timed-path gate (icmil/gates/timed_path.py, sta/timed_path.tcl,
-templates/path_tran.sp, tests/cases/path_*.v): the judge at the Icmil specification
-[accuracy] timed_path_rel limit on both sides, worst-path selection in both orders, one failing
-path among passing ones, the design reader, the header check, the waveform measurement, the
-deck, the OpenSTA run (arrivals, SDF written and read back) and a whole run on the made-up
-library; missing tools, files and garbled input fail."""
+"""Tests of the timed-path gate (icmil/gates/timed_path.py, sta/timed_path.tcl) and of the
+reference's whole-path harness (icmil/reference/path.py, templates/reference_path.sp) on
+tests/cases/path_*.v: the judge at the Icmil specification [accuracy] timed_path_rel limit on both
+sides, worst-path selection in both orders, one failing path among passing ones, an out-of-grid
+path listed and not gating (timed_path_scope), the grid read through lu_table_template, the design
+reader and trace with fan-out, the deck, the per-stage measurement, the OpenSTA run (stage report,
+SDF written and read back) and a whole run on the made-up library; missing tools, files and
+garbled input fail, and each failure test checks the reason it names."""
 import json
 import math
+import os
+import shutil
 import subprocess
 import sys
 
@@ -14,11 +18,36 @@ import pytest
 
 from icmil import REPO, IcmilError, liberty_io, spec
 from icmil.gates import timed_path as tp
+from icmil.reference import path as rpath
+from icmil.reference import sim
+from icmil.reference.cell import Thresholds
 
 CASES = REPO / "tests" / "cases"
 LIB = CASES / "made_up_three_cells.lib"
 DESIGN = CASES / "path_three_cells.v"
+FANOUT = CASES / "path_fanout.v"
 REL = spec.accuracy()["timed_path_rel"]
+STA = spec.load()["sta"]
+BUILT = ("NAND2xp5_ASAP7_75t_R", "OR2x2_ASAP7_75t_R", "INVx8_ASAP7_75t_R", "BUFx4_ASAP7_75t_SL")
+INVERTING = {"INVx8_ASAP7_75t_R": True, "NAND2xp5_ASAP7_75t_R": True, "OR2x2_ASAP7_75t_R": False,
+             "BUFx4_ASAP7_75t_SL": False}
+
+# Two 3-stage paths of the made-up library's cells (used with fake OpenSTA and SPICE results).
+TWO_PATHS = """// icmil-hold tie_hi 1
+// icmil-path p in_p out_p
+// icmil-path q in_q out_q
+module two (in_p, in_q, tie_hi, out_p, out_q);
+  input in_p, in_q, tie_hi;
+  output out_p, out_q;
+  wire p1, p2, q1, q2;
+  INVx8_ASAP7_75t_R    up1 (.A(in_p), .Y(p1));
+  NAND2xp5_ASAP7_75t_R up2 (.A(p1), .B(tie_hi), .Y(p2));
+  INVx8_ASAP7_75t_R    up3 (.A(p2), .Y(out_p));
+  INVx8_ASAP7_75t_R    uq1 (.A(in_q), .Y(q1));
+  NAND2xp5_ASAP7_75t_R uq2 (.A(tie_hi), .B(q1), .Y(q2));
+  INVx8_ASAP7_75t_R    uq3 (.A(q2), .Y(out_q));
+endmodule
+"""
 
 
 @pytest.fixture(autouse=True)
@@ -28,19 +57,32 @@ def build(tmp_path, monkeypatch):
 
 
 @pytest.fixture(scope="module")
-def lib_cells():
-    return liberty_io.read_file(LIB)["cells"]
+def library():
+    return liberty_io.read_file(LIB)
 
 
 @pytest.fixture(scope="module")
-def design(lib_cells):
-    return tp.load_design(DESIGN, lib_cells)
+def design():
+    return rpath.load_design(DESIGN)
+
+
+@pytest.fixture(scope="module")
+def fanout():
+    return rpath.load_design(FANOUT)
+
+
+@pytest.fixture
+def two(tmp_path):
+    p = tmp_path / "two.v"
+    p.write_text(TWO_PATHS)
+    return p
 
 
 # ---------------------------------------------------------------- judge ----------------------
 
-def row(name, sta, spice, reasons=()):
-    return {"item": name, "sta_ps": sta, "spice_ps": spice, "reasons": list(reasons)}
+def row(name, sta, spice, reasons=(), in_scope=True):
+    return {"item": name, "sta_ps": sta, "spice_ps": spice, "reasons": list(reasons),
+            "in_scope": in_scope}
 
 
 def test_limit_is_the_specification_value():
@@ -60,7 +102,8 @@ def test_judge_at_the_limit_on_both_sides(factor, ok):
     assert passed is ok and items[0]["passed"] is ok
     assert figure == pytest.approx(abs(factor - 1))
     if not ok:
-        assert ("slower" if factor > 1 else "faster") in items[0]["verdict"]
+        word = "slower" if factor > 1 else "faster"
+        assert items[0]["verdict"] == f"STA {word} than SPICE by {abs(factor - 1):.2%} (limit 10%)"
 
 
 def test_judge_one_failing_path_among_passing():
@@ -70,6 +113,7 @@ def test_judge_one_failing_path_among_passing():
     assert not passed
     assert [i["passed"] for i in items] == [True, False, True, True]
     assert worst["item"] == "b rise" and figure == pytest.approx(10 / 70)
+    assert items[1]["verdict"].startswith("STA slower than SPICE by 14.29%")
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -87,175 +131,470 @@ def test_worst_is_by_magnitude_not_sign(order):
     assert tp.judge(rows, REL)[3]["item"] == "fast"
 
 
+@pytest.mark.parametrize("order", [0, 1])
+def test_out_of_grid_path_is_listed_not_judged(order):
+    """A path edge outside its grid with a 30 % error passes (listed) and is not the figure; the
+    in-scope worst (8 %) is, in either order."""
+    inside, outside = row("in", 46.0, 50.0), row("out", 65.0, 50.0, in_scope=False)
+    rows = [inside, outside] if order == 0 else [outside, inside]
+    figure, passed, items, worst = tp.judge(rows, REL)
+    assert passed and worst["item"] == "in" and figure == pytest.approx(0.08)
+    out = next(i for i in items if i["item"] == "out")
+    assert out["passed"] and out["value"] == pytest.approx(0.30)
+    assert out["verdict"] == "listed: outside its grid, not judged"
+
+
+def test_out_of_grid_path_that_cannot_run_fails():
+    _, passed, items, _ = tp.judge([row("in", 50.0, 50.0),
+                                    row("out", 50.0, None, ["ngspice run: exit 1"], False)], REL)
+    assert not passed and not items[1]["passed"]
+    assert "no usable pair of delays (STA 50.0, SPICE None)" in items[1]["verdict"]
+    assert "ngspice run: exit 1" in items[1]["verdict"]
+
+
+def test_undecided_scope_fails():
+    _, passed, items, _ = tp.judge([row("in", 50.0, 50.0), row("x", 50.0, 50.0, in_scope=None)], REL)
+    assert not passed and items[0]["passed"] and not items[1]["passed"]
+    assert "scope not decided" in items[1]["verdict"]
+
+
+def test_no_path_in_scope_is_not_a_pass():
+    figure, passed, items, worst = tp.judge([row("out", 50.0, 50.0, in_scope=False)], REL)
+    assert figure is None and worst is None and passed is False and items[0]["passed"]
+
+
 @pytest.mark.parametrize("sta,spice", [(None, 50.0), (50.0, None), (50.0, 0.0), (math.nan, 50.0),
-                                       (50.0, -3.0)])
+                                       (50.0, -3.0), (True, 50.0)])
 def test_judge_unusable_values_fail(sta, spice):
     figure, passed, items, worst = tp.judge([row("x", sta, spice), row("y", 50.0, 50.0)], REL)
     assert not passed and not items[0]["passed"] and items[1]["passed"]
+    assert items[0]["verdict"].startswith("no usable pair of delays")
 
 
 def test_judge_other_reasons_fail_inside_the_limit():
     _, passed, items, _ = tp.judge([row("x", 50.0, 50.0, ["OpenSTA run: warning"])], REL)
-    assert not passed and "OpenSTA run" in items[0]["verdict"]
+    assert not passed and items[0]["verdict"] == "OpenSTA run: warning"
 
 
 def test_judge_refuses_no_rows_and_bad_limit():
-    with pytest.raises(IcmilError):
+    with pytest.raises(IcmilError, match="no timed path"):
         tp.judge([], REL)
-    with pytest.raises(IcmilError):
+    with pytest.raises(IcmilError, match="unusable limit"):
         tp.judge([row("x", 1.0, 1.0)], 0.0)
+
+
+def test_listed_rows_name_the_error_and_the_stages():
+    items = tp.judge([row("in", 50.0, 50.0),
+                      dict(row("d.v path a input rise", 55.0, 50.0, in_scope=False),
+                           outside=["stage 1 ua1 (INVx8 A->Y, output fall): load 0.4 outside 5.76..368.64"])],
+                     REL)[2]
+    listed = tp.listed_rows(items, "TT", "plain")
+    assert listed == [{"name": "timed_path TT plain d.v path a input rise",
+                       "why": "error +10.00% (STA 55.00 ps, SPICE 50.00 ps); outside the grid "
+                              "(Icmil specification, [accuracy] timed_path_scope, timed and "
+                              "reported, not gated): stage 1 ua1 (INVx8 A->Y, output fall): load "
+                              "0.4 outside 5.76..368.64"}]
+
+
+# ---------------------------------------------------------------- grid ------------------------
+
+def _arc(tables):
+    return {"pin": "Y", "related_pin": "A", "tables": tables}
+
+
+def _table(template, i1, i2):
+    return {"template": template, "index_1": i1, "index_2": i2,
+            "values": [[1.0] * len(i2) for _ in i1]}
+
+
+HEADER_T = {"templates": {
+    "slew_load": {"variable_1": "input_net_transition", "variable_2": "total_output_net_capacitance"},
+    "load_slew": {"variable_1": "total_output_net_capacitance", "variable_2": "input_net_transition"},
+    "odd": {"variable_1": "input_net_transition", "variable_2": "related_pin_transition"}}}
+
+
+def test_grid_read_through_the_template_either_order():
+    straight = _table("slew_load", [5.0, 40.0, 320.0], [0.36, 2.0, 23.04])
+    swapped = _table("load_slew", [0.36, 2.0, 23.04], [5.0, 40.0, 320.0])
+    for t in (straight, swapped):
+        arc = _arc({"cell_rise": t, "rise_transition": t})
+        assert tp.grid_of(HEADER_T, arc, "rise") == ((5.0, 320.0), (0.36, 23.04))
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_grid_is_the_range_both_tables_hold(order):
+    """cell_fall spans 5..320 ps / 0.36..23.04 fF, fall_transition 10..160 ps / 0.72..46.08 fF:
+    the stage is judged on 10..160 ps and 0.72..23.04 fF, whichever table comes first."""
+    a = _table("slew_load", [5.0, 40.0, 320.0], [0.36, 2.0, 23.04])
+    b = _table("slew_load", [10.0, 40.0, 160.0], [0.72, 2.0, 46.08])
+    tables = {"cell_fall": a, "fall_transition": b} if order == 0 else {"cell_fall": b, "fall_transition": a}
+    assert tp.grid_of(HEADER_T, _arc(tables), "fall") == ((10.0, 160.0), (0.72, 23.04))
+
+
+def test_grid_of_unknown_variable_or_missing_table_fails():
+    t = _table("odd", [5.0, 40.0], [5.0, 40.0])
+    with pytest.raises(IcmilError, match="related_pin_transition"):
+        tp.grid_of(HEADER_T, _arc({"cell_rise": t, "rise_transition": t}), "rise")
+    t = _table("slew_load", [5.0, 40.0], [1.0, 2.0])
+    with pytest.raises(IcmilError, match="no rise_transition table"):
+        tp.grid_of(HEADER_T, _arc({"cell_rise": t}), "rise")
 
 
 # ---------------------------------------------------------------- design ---------------------
 
-def test_design_paths(design):
+def _stages(p):
+    return [(s.inst, s.cell, s.in_pin) for s in p.stages]
+
+
+def test_design_path_a(design):
     assert design.top == "icmil_paths" and design.holds == {"tie_hi": 1, "tie_lo": 0}
-    stages = {p.name: [(c, i) for _n, c, i, _o in p.stages] for p in design.paths}
-    assert stages["a"] == [("INVx8_ASAP7_75t_R", "A"), ("NAND2xp5_ASAP7_75t_R", "A"),
-                           ("OR2x2_ASAP7_75t_R", "A"), ("INVx8_ASAP7_75t_R", "A")]
-    assert all(len(s) >= tp.MIN_STAGES for s in stages.values())
-    # every arc of the three cells is on some path
-    arcs = {x for s in stages.values() for x in s}
-    assert arcs == {("INVx8_ASAP7_75t_R", "A"), ("NAND2xp5_ASAP7_75t_R", "A"),
-                    ("NAND2xp5_ASAP7_75t_R", "B"), ("OR2x2_ASAP7_75t_R", "A"),
-                    ("OR2x2_ASAP7_75t_R", "B")}
+    (a,) = design.paths
+    assert _stages(a) == [("ua1", "INVx8_ASAP7_75t_R", "A"), ("ua2", "NAND2xp5_ASAP7_75t_R", "A"),
+                          ("ua3", "OR2x2_ASAP7_75t_R", "A"), ("ua4", "INVx8_ASAP7_75t_R", "A")]
+    assert a.receivers == []
 
 
-def _design_variant(tmp_path, old, new):
-    text = DESIGN.read_text()
-    assert old in text
+def test_fanout_paths_and_receivers(fanout):
+    n, m = fanout.paths
+    assert _stages(n) == [("un1", "BUFx4_ASAP7_75t_SL", "A"), ("un2", "NAND2xp5_ASAP7_75t_R", "A"),
+                          ("un3", "INVx8_ASAP7_75t_R", "A"), ("un4", "OR2x2_ASAP7_75t_R", "A")]
+    assert _stages(m) == [("um1", "OR2x2_ASAP7_75t_R", "B"), ("um2", "BUFx4_ASAP7_75t_SL", "A"),
+                          ("um3", "INVx8_ASAP7_75t_R", "A"), ("um4", "NAND2xp5_ASAP7_75t_R", "B")]
+    assert [r[0] for r in n.receivers] == ["fn1a", "fn1b", "fn2a", "fn3a", "fn3b", "fn3c", "fn3d"]
+    assert [r[0] for r in m.receivers] == ["fm1a", "fm2a", "fm3a", "fm3b", "fm3c"]
+
+
+def test_fanout_paths_drive_and_receive_every_built_cell(fanout):
+    """Every built cell drives a later stage and receives from an earlier one on these paths
+    (that they are in scope is checked by running: tests/test_signoff.py)."""
+    drivers = {s.cell for p in fanout.paths for s in p.stages[:-1]}
+    receivers = {s.cell for p in fanout.paths for s in p.stages[1:]}
+    assert drivers == receivers == set(BUILT)
+    assert all(len(p.stages) >= 3 for p in fanout.paths)
+
+
+def test_trace_finds_the_one_chain_without_names(tmp_path, fanout):
+    text = FANOUT.read_text().replace(" un1 un2 un3 un4\n", "\n").replace(" um1 um2 um3 um4\n", "\n")
+    p = tmp_path / "unnamed.v"
+    p.write_text(text)
+    d = rpath.load_design(p)
+    assert [_stages(x) for x in d.paths] == [_stages(x) for x in fanout.paths]
+
+
+def _variant(tmp_path, src, old, new):
+    text = src.read_text()
+    assert old in text, old
     p = tmp_path / "variant.v"
     p.write_text(text.replace(old, new))
     return p
 
 
 @pytest.mark.parametrize("old,new,msg", [
-    ("// icmil-hold tie_lo 0\n", "", "neither held nor a path input"),
-    ("// icmil-path c in_c out_c\n", "// icmil-path c in_c\n", "cannot read"),
-    ("// icmil-path c in_c out_c", "// icmil-path c in_c out_b", "drives 0 cell inputs"),
-    (".B(tie_hi), .Y(a2)", ".B(b1), .Y(a2)", "not on a held primary input"),
-    ("OR2x2_ASAP7_75t_R    ub3", "AND2x2_ASAP7_75t_R    ub3", "not in the Liberty"),
+    ("// icmil-hold tie_lo 0\n", "", "input(s) tie_lo neither held nor a path input"),
+    ("// icmil-path a in_a out_a\n", "// icmil-path a in_a\n", "cannot read '// icmil-path a in_a'"),
+    ("// icmil-path a in_a out_a", "// icmil-path a in_a a3", "a3 is not an output"),
+    (".B(tie_hi), .Y(a2)", ".B(in_a), .Y(a2)", "path a: 2 chains of instances"),
+    ("OR2x2_ASAP7_75t_R    ua3", "ZZZ2x2_ASAP7_75t_R    ua3", "unknown cell 'ZZZ2x2_ASAP7_75t_R'"),
     ("// icmil-path a in_a out_a\n", "// icmil-path a in_a out_a\n// icmil-path a2 in_a out_a\n",
-     "starts two paths"),
+     "input in_a starts two paths"),
+    ("wire a1, a2, a3;", "wire a1, a2, a3;\n  assign a1 = a2;", "cannot read statement 'assign"),
+    ("wire a1, a2, a3;", "wire a1, a2;", "net a3 of ua3 is not declared"),
+    (".Y(out_a));", ".Y(out_a), .B(a1));", "connects pins ['A', 'B', 'Y']"),
 ])
-def test_design_errors(tmp_path, lib_cells, old, new, msg):
-    with pytest.raises(IcmilError, match=msg):
-        tp.load_design(_design_variant(tmp_path, old, new), lib_cells)
+def test_design_errors(tmp_path, old, new, msg):
+    with pytest.raises(IcmilError) as e:
+        rpath.load_design(_variant(tmp_path, DESIGN, old, new))
+    assert msg in str(e.value)
 
 
-def test_short_path_refused(tmp_path, lib_cells):
+@pytest.mark.parametrize("old,new,msg", [
+    # two chains from in_n to out_n once un2's fan-out INVx8 also feeds un4 (named path: refused)
+    ("un4  (.A(n3), .B(tie_lo)", "un4  (.A(n3), .B(fo3)",
+     "side input un4/B is on net fo3, not on a held primary input"),
+    # a fan-out receiver whose other input is not held
+    ("fn2a (.A(n2), .Y(fo3));", "fn2a (.A(n2), .Y(fo3));\n  NAND2xp5_ASAP7_75t_R fx (.A(n2), .B(in_m), .Y(fo12b));",
+     "fan-out receiver input fx/B is on net in_m"),
+    # a fan-out receiver whose output feeds a cell the run would not hold
+    ("fn3d (.A(n3), .Y(fo7));", "fn3d (.A(n3), .Y(fo7));\n  INVx8_ASAP7_75t_R fy (.A(fo7), .Y(fo12c));",
+     "net fo7 of fan-out receiver fn3d feeds fy"),
+    # the named instances are no chain
+    ("// icmil-path nand_a in_n out_n un1 un2 un3 un4", "// icmil-path nand_a in_n out_n un1 un3 un2 un4",
+     "the named instances un1 un3 un2 un4 are not a chain"),
+    ("// icmil-path nand_a in_n out_n un1 un2 un3 un4", "// icmil-path nand_a in_n out_n un1 un2 uX un4",
+     "names instance uX, which the module lacks"),
+])
+def test_fanout_design_errors(tmp_path, old, new, msg):
+    text = FANOUT.read_text().replace("output out_n, out_m,", "output out_n, out_m, fo12b, fo12c,") \
+        .replace("(in_n, in_m, tie_hi, tie_lo, out_n, out_m,", "(in_n, in_m, tie_hi, tie_lo, out_n, out_m, fo12b, fo12c,")
+    src = tmp_path / "src.v"
+    src.write_text(text)
+    with pytest.raises(IcmilError) as e:
+        rpath.load_design(_variant(tmp_path, src, old, new))
+    assert msg in str(e.value)
+
+
+def test_short_path_refused(tmp_path):
     p = tmp_path / "short.v"
     p.write_text("// icmil-path s i o\nmodule short (i, o);\n  input i;\n  output o;\n  wire n;\n"
                  "  INVx8_ASAP7_75t_R u1 (.A(i), .Y(n));\n  INVx8_ASAP7_75t_R u2 (.A(n), .Y(o));\n"
                  "endmodule\n")
-    with pytest.raises(IcmilError, match="2 stages"):
-        tp.load_design(p, lib_cells)
+    with pytest.raises(IcmilError, match="path s has 2 stages"):
+        rpath.load_design(p)
 
 
-def test_missing_design_fails(tmp_path, lib_cells):
-    with pytest.raises(IcmilError, match="not found"):
-        tp.load_design(tmp_path / "none.v", lib_cells)
+def test_missing_design_fails(tmp_path):
+    with pytest.raises(IcmilError, match="timed-path design not found"):
+        rpath.load_design(tmp_path / "none.v")
+
+
+def test_design_cases_are_the_default(fanout):
+    assert tp.default_designs() == sorted(CASES.glob("path_*.v"))
+    assert {d.name for d in tp.default_designs()} == {"path_fanout.v", "path_three_cells.v"}
 
 
 # ---------------------------------------------------------------- header ---------------------
 
-def test_header_of_made_up_library_fits_tt():
-    assert tp.check_header(liberty_io.read_file(LIB)["header"], "TT") == []
+def test_header_of_made_up_library_fits_tt(library):
+    assert tp.check_header(library["header"], "TT") == []
 
 
-def test_header_wrong_corner_or_threshold_refused():
-    h = liberty_io.read_file(LIB)["header"]
-    assert any("nom_voltage" in r for r in tp.check_header(h, "FF"))
-    bad = dict(h, slew_upper_threshold_pct_rise=80.0)
-    assert any("slew_upper_threshold_pct_rise" in r for r in tp.check_header(bad, "TT"))
+def test_header_wrong_corner_threshold_or_unit_refused(library):
+    h = library["header"]
+    assert any(r.startswith("nom_voltage = 0.7, corner FF has 0.77") for r in tp.check_header(h, "FF"))
     missing = {k: v for k, v in h.items() if k != "input_threshold_pct_fall"}
     assert any("input_threshold_pct_fall" in r for r in tp.check_header(missing, "TT"))
-
-
-# ---------------------------------------------------------------- measurement ----------------
-
-TIMING = {"vdd": 0.7, "t0": 50.0, "t1": 550.0, "ramp": 37.5, "tstop": 1050.0}
-
-
-def waves(out_rise_at, out_fall_at, glitch=False, end_low=False):
-    """Input ramps at t0 and t1 (37.5 ps full ramps); the output, inverted, ramps 20 ps wide
-    around the given 50 % times (ps)."""
-    t = np.arange(0.0, 1050.0 + 1e-9, 0.25)
-    vin = np.interp(t, [0, 50, 87.5, 550, 587.5, 1050], [0, 0, 0.7, 0.7, 0, 0])
-    vout = np.interp(t, [0, out_rise_at - 10, out_rise_at + 10, out_fall_at - 10,
-                         out_fall_at + 10, 1050], [0.7, 0.7, 0, 0, 0.7, 0.7])
-    if glitch:
-        vout = vout + np.where((t > 300) & (t < 310), 0.6, 0.0)
-    if end_low:
-        vout = np.where(t > 1000, 0.5, vout)     # above 50 %, short of the rail
-    return {"time": t * 1e-12, "vi": vin, "vo": vout}
-
-
-def test_measure_edges_exact():
-    r = tp.measure_edges(waves(120.0, 640.0), "vi", "vo", TIMING, "t")
-    assert r["rise"]["out_edge"] == "fall" and r["fall"]["out_edge"] == "rise"
-    assert r["rise"]["delay_ps"] == pytest.approx(120.0 - 68.75, abs=1e-6)
-    assert r["fall"]["delay_ps"] == pytest.approx(640.0 - 568.75, abs=1e-6)
-
-
-def test_measure_edges_glitch_fails():
-    with pytest.raises(IcmilError, match="once expected"):
-        tp.measure_edges(waves(120.0, 640.0, glitch=True), "vi", "vo", TIMING, "t")
-
-
-def test_measure_edges_unsettled_fails():
-    with pytest.raises(IcmilError, match="settled|rails"):
-        tp.measure_edges(waves(120.0, 640.0, end_low=True), "vi", "vo", TIMING, "t")
-
-
-def test_measure_edges_no_switch_fails():
-    d = waves(120.0, 640.0)
-    d["vo"] = np.full_like(d["vo"], 0.7)
-    with pytest.raises(IcmilError, match="0 time"):
-        tp.measure_edges(d, "vi", "vo", TIMING, "t")
+    bad = dict(h, time_unit="1 fortnight")
+    assert any("time_unit" in r for r in tp.check_header(bad, "TT"))
 
 
 # ---------------------------------------------------------------- deck -----------------------
 
-def test_deck_connects_by_name_and_uses_the_specification(design):
-    from icmil import kit, netlist
-    p = next(x for x in design.paths if x.name == "b")
-    deck, vectors, timing = tp.spice_deck(design, p, "TT", "extracted", "w.txt")
+def _deck(d, name, kind, rising=True):
+    env = sim.env_for("TT")
+    th = Thresholds.from_header(liberty_io.read_file(LIB)["header"])
+    p = next(x for x in d.paths if x.name == name)
+    return rpath.deck(d, p, kind, env, th, rising, 500.1e-12, "w.txt")
+
+
+def test_deck_connects_by_name_and_uses_the_specification(fanout):
+    from icmil import kit
+    deck, vectors = _deck(fanout, "or_b", "extracted")
     c = spec.corner("TT")
-    sv = spec.load()["sta"]
     assert f'.include "{kit.model_card("TT")}"' in deck
-    assert f".temp {c['temperature_C']}" in deck and f"VVDD vdd 0 {c['vdd_V']}" in deck
-    ramp = sv["input_transition_ps"] / 0.8
-    assert timing["ramp"] == ramp
-    assert f"{tp.T0_PS}p 0 {tp.T0_PS + ramp}p {c['vdd_V']}" in deck
-    assert f"CLOAD_out_b n_out_b 0 {sv['output_load_fF']}f" in deck
-    # OR2x2 extracted ports are (VSS, VDD, B, A, Y): ub3 has A=tie_lo, B=b2, Y=out_b
-    assert netlist.cell_netlist("OR2x2_ASAP7_75t_R", "extracted").ports == ["VSS", "VDD", "B", "A", "Y"]
-    assert "Xub3 0 vdd n_b2 n_tie_lo n_out_b OR2x2_ASAP7_75t_R" in deck
-    plain, _, _ = tp.spice_deck(design, p, "TT", "plain", "w.txt")
-    assert "Xub3 n_tie_lo n_b2 vdd 0 n_out_b OR2x2_ASAP7_75t_R" in plain
-    # only this path's cells; the held inputs it uses are DC sources
-    assert "Xua1" not in deck and "VHOLD_tie_hi n_tie_hi 0 0.7" in deck
-    assert vectors == ["v(n_in_b)", "v(n_out_b)"]
+    assert f".temp {c['temperature_C']:g}" in deck and f"VVDD vdd_r 0 {c['vdd_V']:g}" in deck
+    ramp = STA["input_transition_ps"] / 0.8 * 1e-12
+    assert f"VIN w_in_m 0 PWL(0 0 1e-11 0 {1e-11 + ramp:.9g} 0.7)" in deck
+    # OR2x2 extracted ports are (VSS, VDD, B, A, Y): um1 has A=tie_lo, B=in_m, Y=m1
+    assert "Xum1 vss_r vdd_r w_in_m w_tie_lo w_m1 OR2x2_ASAP7_75t_R" in deck
+    plain, _ = _deck(fanout, "or_b", "plain")
+    assert "Xum1 w_tie_lo w_in_m vdd_r vss_r w_m1 OR2x2_ASAP7_75t_R" in plain
+    # the path's stages and fan-out receivers, nothing of the other path; held inputs as sources
+    for inst in ("um1", "um2", "um3", "um4", "fm1a", "fm2a", "fm3a", "fm3b", "fm3c"):
+        assert f"\nX{inst} " in deck
+    assert "Xun1" not in deck and "Xfn1a" not in deck
+    assert "VHOLD_tie_hi w_tie_hi 0 0.7" in deck and "VHOLD_tie_lo w_tie_lo 0 0" in deck
+    # the [sta] output load on every primary output the run holds
+    load = f"{STA['output_load_fF'] * 1e-15:.9g}"
+    for out in ("out_m", "fo8", "fo9", "fo10", "fo11", "fo12"):
+        assert f"CLOAD_{out} w_{out} 0 {load}" in deck
+    assert "CLOAD_fo1 " not in deck
+    assert vectors == ["v(w_in_m)", "v(w_m1)", "v(w_m2)", "v(w_m3)", "v(w_out_m)"]
+    assert "tran 2e-13 5.001e-10 0 2e-13" in deck
+    falling, _ = _deck(fanout, "or_b", "extracted", rising=False)
+    assert f"VIN w_in_m 0 PWL(0 0.7 1e-11 0.7 {1e-11 + ramp:.9g} 0)" in falling
 
 
-# ---------------------------------------------------------------- OpenSTA --------------------
+def test_deck_reads_no_product_code():
+    import ast
+    src = (REPO / "icmil" / "reference" / "path.py").read_text()
+    names = {n.module or "" for n in ast.walk(ast.parse(src)) if isinstance(n, ast.ImportFrom)} | \
+        {a.name for n in ast.walk(ast.parse(src)) if isinstance(n, ast.Import) for a in n.names}
+    for bad in ("netlist", "characterise", "verilog", "calc", "gates"):
+        assert not any(bad in n for n in names), names
+    assert "char_" not in src and "path_tran" not in src
+
+
+@pytest.mark.parametrize("t,want", [(347.5e-12, 347.5e-12), (347.6e-12, 347.7e-12),
+                                    (695e-12, 695.1e-12), (694.95e-12, 695.1e-12)])
+def test_stop_time_is_half_way_between_steps(t, want):
+    assert rpath.stop_time(t) == pytest.approx(want, abs=1e-18)
+    assert (rpath.stop_time(t) / sim.TMAX_S) % 1 == pytest.approx(0.5)
+
+
+# ---------------------------------------------------------------- measurement ----------------
+
+class P3:
+    """A 2-stage stand-in path: in -> s1 -> n1 -> s2 -> out (measure_path needs names only)."""
+    inp, out = "in", "out"
+    stages = [rpath.Stage("u1", "INV", "A", "Y", "in", "n1"), rpath.Stage("u2", "BUF", "A", "Y", "n1", "out")]
+
+
+def ramp(t, t50, width, rising, vdd=0.7):
+    """A linear edge centred on t50, full swing in `width` (s)."""
+    a, b = (0.0, vdd) if rising else (vdd, 0.0)
+    return np.interp(t, [0, t50 - width / 2, t50 + width / 2, 1], [a, a, b, b])
+
+
+def test_measure_path_exact():
+    """in rises at 50 ps (40 ps full swing), n1 falls at 70 ps (20 ps), out falls at 100 ps
+    (60 ps): delays 20 and 30 ps, slews 10-90 % = 0.8 x width."""
+    th = Thresholds.from_header(liberty_io.read_file(LIB)["header"])
+    t = np.arange(0, 400e-12, 0.05e-12)
+    w = {"in": ramp(t, 50e-12, 40e-12, True), "n1": ramp(t, 70e-12, 20e-12, False),
+         "out": ramp(t, 100e-12, 60e-12, False)}
+    r = rpath.measure_path(t, w, P3, 0.7, th, "t")
+    s1, s2 = r["stages"]
+    assert (s1["in_edge"], s1["out_edge"], s2["in_edge"], s2["out_edge"]) == ("rise", "fall", "fall", "fall")
+    assert s1["delay_s"] == pytest.approx(20e-12, abs=1e-16)
+    assert s2["delay_s"] == pytest.approx(30e-12, abs=1e-16)
+    assert s1["in_slew_s"] == pytest.approx(32e-12, abs=1e-16)
+    assert s1["out_slew_s"] == s2["in_slew_s"] == pytest.approx(16e-12, abs=1e-16)
+    assert s2["out_slew_s"] == pytest.approx(48e-12, abs=1e-16)
+    assert r["delay_s"] == pytest.approx(50e-12, abs=1e-16) and r["out_rising"] is False
+
+
+def test_measure_path_reads_the_header_thresholds():
+    """Slew thresholds 30/70 % and slew_derate 0.5, delay thresholds 40 % (input) and 60 %
+    (output): the measured values follow the header."""
+    h = dict(liberty_io.read_file(LIB)["header"])
+    h.update(slew_lower_threshold_pct_rise=30.0, slew_lower_threshold_pct_fall=30.0,
+             slew_upper_threshold_pct_rise=70.0, slew_upper_threshold_pct_fall=70.0,
+             slew_derate_from_library=0.5, input_threshold_pct_rise=40.0,
+             input_threshold_pct_fall=40.0, output_threshold_pct_rise=60.0,
+             output_threshold_pct_fall=60.0)
+    th = Thresholds.from_header(h)
+    t = np.arange(0, 400e-12, 0.05e-12)
+    w = {"in": ramp(t, 50e-12, 40e-12, True), "n1": ramp(t, 70e-12, 20e-12, True),
+         "out": ramp(t, 100e-12, 60e-12, True)}
+    s1, s2 = rpath.measure_path(t, w, P3, 0.7, th, "t")["stages"]
+    # stage 1: input at 40 % of a rising 40 ps edge (46 ps), output at 60 % of a 20 ps edge (72 ps)
+    assert s1["delay_s"] == pytest.approx(26e-12, abs=1e-16)
+    # slews: 40 % of the full swing / derate 0.5
+    assert s1["in_slew_s"] == pytest.approx(32e-12, abs=1e-16)
+    assert s2["out_slew_s"] == pytest.approx(48e-12, abs=1e-16)
+
+
+def test_measure_path_glitch_unsettled_and_no_switch_fail():
+    th = Thresholds.from_header(liberty_io.read_file(LIB)["header"])
+    t = np.arange(0, 400e-12, 0.05e-12)
+    base = {"in": ramp(t, 50e-12, 40e-12, True), "n1": ramp(t, 70e-12, 20e-12, False),
+            "out": ramp(t, 100e-12, 60e-12, False)}
+    glitch = dict(base, out=base["out"] + np.where((t > 200e-12) & (t < 210e-12), 0.6, 0.0))
+    with pytest.raises(IcmilError, match="net out: 2 falling crossings"):
+        rpath.measure_path(t, glitch, P3, 0.7, th, "t")
+    late = dict(base, out=np.where(t > 390e-12, 0.2, base["out"]))
+    with pytest.raises(IcmilError, match="net out at the end: 0.2 V is not within 2% of a rail"):
+        rpath.measure_path(t, late, P3, 0.7, th, "t")
+    flat = dict(base, n1=np.full_like(t, 0.7))
+    with pytest.raises(IcmilError, match="net n1 does not switch"):
+        rpath.measure_path(t, flat, P3, 0.7, th, "t")
+
+
+# ---------------------------------------------------------------- OpenSTA report --------------
+
+REPORT = """Startpoint: in_b (input port)
+Endpoint: out_b (output port)
+Path Group: unconstrained
+Path Type: max
+
+        Cap        Slew       Delay        Time   Description
+---------------------------------------------------------------------------------------
+                           0.000000    0.000000 v input external delay
+   0.530000   30.000000    0.000000    0.000000 v in_b (in)
+              30.000000    0.000000    0.000000 v ub1/B (NAND2xp5_ASAP7_75t_R)
+   2.410000   61.782501   35.016602   35.016602 ^ ub1/Y (NAND2xp5_ASAP7_75t_R)
+              61.782501    0.000000   35.016602 ^ ub2/A (INVx8_ASAP7_75t_R)
+   0.460000   19.023726   11.325809   46.342411 v ub2/Y (INVx8_ASAP7_75t_R)
+              19.023726    0.000000   46.342411 v ub3/B (OR2x2_ASAP7_75t_R)
+   3.000000   21.722401   26.281845   72.624252 v ub3/Y (OR2x2_ASAP7_75t_R)
+              21.722401    0.000000   72.624252 v out_b (out)
+                                      72.624252   data arrival time
+---------------------------------------------------------------------------------------
+(Path is unconstrained)
+
+"""
+
+
+class PB:
+    name, inp, out = "b", "in_b", "out_b"
+    stages = [rpath.Stage("ub1", "NAND2xp5_ASAP7_75t_R", "B", "Y", "in_b", "b1"),
+              rpath.Stage("ub2", "INVx8_ASAP7_75t_R", "A", "Y", "b1", "b2"),
+              rpath.Stage("ub3", "OR2x2_ASAP7_75t_R", "B", "Y", "b2", "out_b")]
+
+
+def test_parse_report_and_stages():
+    rows, unread = tp.parse_report(REPORT.splitlines())
+    assert unread == [] and len(rows) == 8
+    assert rows[0] == {"pin": "in_b", "edge": "fall", "cap": 0.53, "slew": 30.0, "delay": 0.0, "time": 0.0}
+    assert rows[2]["cap"] == 2.41 and rows[1]["cap"] is None
+    st = tp.sta_stages(PB, rows, 1e-12, 1e-15, 72.624252)
+    assert [(s["in_edge"], s["out_edge"]) for s in st] == [("fall", "rise"), ("rise", "fall"), ("fall", "fall")]
+    assert [s["delay_ps"] for s in st] == pytest.approx([35.016602, 11.325809, 26.281845])
+    assert [s["in_slew_ps"] for s in st] == pytest.approx([30.0, 61.782501, 19.023726])
+    assert [s["out_slew_ps"] for s in st] == pytest.approx([61.782501, 19.023726, 21.722401])
+    assert [s["load_fF"] for s in st] == pytest.approx([2.41, 0.46, 3.0])
+    # a library in ns and pF: values are converted, the grid values stay in library units
+    st = tp.sta_stages(PB, rows, 1e-9, 1e-12, 72.624252e3)
+    assert st[0]["delay_ps"] == pytest.approx(35016.602) and st[0]["load_fF"] == pytest.approx(2410.0)
+    assert st[0]["load_lib"] == 2.41
+
+
+def test_parse_report_flags_unread_lines():
+    text = REPORT.replace("(Path is unconstrained)", "(Path is unconstrained)\nsomething else: 3")
+    rows, unread = tp.parse_report(text.splitlines())
+    assert unread == ["something else: 3"]
+    text = REPORT.replace("   2.410000   61.782501", "   2.410000   INF")
+    rows, unread = tp.parse_report(text.splitlines())
+    assert len(unread) == 1 and "INF" in unread[0] and len(rows) == 7
+
+
+def test_sta_stages_refuse_another_path_or_arrival():
+    rows, _ = tp.parse_report(REPORT.splitlines())
+    with pytest.raises(IcmilError, match="differs from the path arrival 72.700000 ps"):
+        tp.sta_stages(PB, rows, 1e-12, 1e-15, 72.7)
+    with pytest.raises(IcmilError, match="report_checks pins"):
+        tp.sta_stages(PB, rows[:4] + rows[6:], 1e-12, 1e-15, 72.624252)
+
+
+def test_parse_sta_output():
+    text = ("ICMIL PHASE timing\n"
+            "ICMIL ARRIVAL sta a rise 5.0e-11 v out_a u1/Y u1/A in_a\n"
+            "ICMIL REPORT a rise\n" + REPORT + "ICMIL REPORT_END\n"
+            "ICMIL PATHS sta b fall 0\n"
+            "ICMIL PHASE read_sdf\nWarning 7: something odd\nICMIL DONE\n")
+    out = tp.parse_sta_output(text)
+    assert out["arrivals"][("sta", "a", "rise")] == {"arrival_ps": pytest.approx(50.0), "end_edge": "fall",
+                                                     "pins": ["in_a", "u1/A", "u1/Y", "out_a"]}
+    assert len(out["reports"][("a", "rise")]) == 8
+    assert out["problems"] == [("read_sdf", "Warning 7: something odd")]
+    assert out["done"] and out["counts"] == ["ICMIL PATHS sta b fall 0"] and out["not_annotated"] is None
+    cut = tp.parse_sta_output("ICMIL PHASE timing\nICMIL REPORT a rise\n" + REPORT)
+    assert cut["problems"] == [("timing", "report of ('a', 'rise') has no end")] and not cut["done"]
+
+
+# ---------------------------------------------------------------- OpenSTA run ----------------
 
 @pytest.fixture(scope="module")
 def sta_result(design, tmp_path_factory):
     return tp.run_sta(LIB, design, tmp_path_factory.mktemp("sta"))
 
 
-def test_sta_arrivals_and_sdf_round_trip(sta_result, design):
+def test_sta_arrivals_stage_report_and_sdf_round_trip(sta_result, design):
     assert sta_result["reasons"] == [], sta_result
     arr = sta_result["arrivals"]
-    for p in design.paths:
-        for edge in ("rise", "fall"):
-            a, b = arr[("sta", p.name, edge)], arr[("sdf", p.name, edge)]
-            assert 1.0 < a["arrival_ps"] < 1000.0
-            assert abs(a["arrival_ps"] - b["arrival_ps"]) <= tp.SDF_MATCH_PS
-            assert a["pins"][0] == p.inp and a["pins"][-1] == p.out
-    # path a has three inversions: a rising input gives a falling output
+    (p,) = design.paths
+    for edge in ("rise", "fall"):
+        a, b = arr[("sta", p.name, edge)], arr[("sdf", p.name, edge)]
+        assert 1.0 < a["arrival_ps"] < 1000.0
+        assert abs(a["arrival_ps"] - b["arrival_ps"]) <= tp.SDF_MATCH_PS
+        assert a["pins"][0] == p.inp and a["pins"][-1] == p.out
+        st = tp.sta_stages(p, sta_result["reports"][(p.name, edge)], 1e-12, 1e-15, a["arrival_ps"])
+        assert sum(s["delay_ps"] for s in st) == pytest.approx(a["arrival_ps"], abs=1e-5)
+        assert st[0]["in_slew_ps"] == STA["input_transition_ps"]
+        assert st[-1]["load_fF"] == pytest.approx(STA["output_load_fF"])
+        # stage k's input slew is stage k-1's output slew (no wires)
+        assert [s["in_slew_ps"] for s in st[1:]] == [s["out_slew_ps"] for s in st[:-1]]
+    # three inversions: a rising input gives a falling output
     assert arr[("sta", "a", "rise")]["end_edge"] == "fall"
 
 
@@ -265,7 +604,7 @@ def test_sta_warning_fails(tmp_path, design):
     assert text != LIB.read_text()
     lib.write_text(text)
     r = tp.run_sta(lib, design, tmp_path)
-    assert any("warning" in x for x in r["reasons"])          # set_units in the SDC warns
+    assert any("warning" in x.lower() and "[read_sdc]" in x for x in r["reasons"]), r["reasons"]
 
 
 def test_sta_garbled_library_fails(tmp_path, design):
@@ -274,61 +613,186 @@ def test_sta_garbled_library_fails(tmp_path, design):
     assert text != LIB.read_text()
     lib.write_text(text)
     r = tp.run_sta(lib, design, tmp_path)
-    assert r["reasons"] and not r["arrivals"]
+    assert not r["arrivals"] and any("[read_liberty]" in x for x in r["reasons"]), r["reasons"]
 
 
-def test_parse_sta_output():
-    text = ("ICMIL PHASE timing\n"
-            "ICMIL ARRIVAL sta a rise 5.0e-11 v out_a u1/Y u1/A in_a\n"
-            "ICMIL PATHS sta b fall 0\n"
-            "ICMIL PHASE read_sdf\nWarning 7: something odd\nICMIL DONE\n")
-    arr, problems, phases, done, not_ann, counts = tp.parse_sta_output(text)
-    assert arr[("sta", "a", "rise")] == {"arrival_ps": pytest.approx(50.0), "end_edge": "fall",
-                                         "pins": ["in_a", "u1/A", "u1/Y", "out_a"]}
-    assert problems == [("read_sdf", "Warning 7: something odd")]
-    assert done and counts == ["ICMIL PATHS sta b fall 0"] and not_ann is None
+def test_sta_missing_sdc_fails(tmp_path, design, monkeypatch):
+    monkeypatch.setattr(tp, "SDC", tmp_path / "none.sdc")
+    with pytest.raises(IcmilError, match="OpenSTA input missing: .*none.sdc"):
+        tp.run_sta(LIB, design, tmp_path)
 
 
-# ---------------------------------------------------------------- one failing run -------------
+# ---------------------------------------------------------------- check with fakes -----------
 
-def test_one_failing_spice_run_is_that_path_failing(tmp_path, monkeypatch, design):
-    def fake_sta(lib, d, work_dir, timeout_s=0):
-        arr = {}
+def fake_sta(values):
+    """run_sta stand-in: values(path, edge) -> (per-stage (in_slew, delay, out_slew, load), error
+    added to the path arrival) in ps and fF; edges follow the cells' inversion."""
+    def run(lib, d, work_dir, timeout_s=0):
+        arr, reports = {}, {}
         for p in d.paths:
-            pins = [p.inp] + [x for n, _c, i, o in p.stages for x in (f"{n}/{i}", f"{n}/{o}")] + [p.out]
             for edge in ("rise", "fall"):
+                st, extra = values(p, edge)
+                rows = [{"pin": p.inp, "edge": edge, "cap": 1.0, "slew": 30.0, "delay": 0.0, "time": 0.0}]
+                e, t = edge, 0.0
+                for s, (si, dl, so, ld) in zip(p.stages, st):
+                    rows.append({"pin": f"{s.inst}/{s.in_pin}", "edge": e, "cap": None, "slew": si,
+                                 "delay": 0.0, "time": t})
+                    e = ({"rise": "fall", "fall": "rise"}[e] if INVERTING[s.cell] else e)
+                    t += dl
+                    rows.append({"pin": f"{s.inst}/{s.out_pin}", "edge": e, "cap": ld, "slew": so,
+                                 "delay": dl, "time": t})
+                rows.append({"pin": p.out, "edge": e, "cap": None, "slew": so, "delay": 0.0, "time": t})
+                pins = [r["pin"] for r in rows]
                 for stage in ("sta", "sdf"):
-                    arr[(stage, p.name, edge)] = {"arrival_ps": 60.0, "end_edge": "rise", "pins": pins}
-        return {"arrivals": arr, "reasons": [], "log": None, "seconds": 0, "sdf": None}
+                    arr[(stage, p.name, edge)] = {"arrival_ps": t + extra, "end_edge": e, "pins": pins}
+                rep = [dict(r) for r in rows]      # the added error goes to the last stage
+                rep[-2]["delay"] += extra
+                rep[-2]["time"] += extra
+                rep[-1]["time"] += extra
+                reports[(p.name, edge)] = rep
+        return {"arrivals": arr, "reports": reports, "reasons": [], "log": None, "seconds": 0, "sdf": None}
+    return run
 
-    def fake_spice(d, p, corner, kind, work_dir, timeout_s=0):
-        if p.name == "b":
-            raise IcmilError("ngspice exited with status 1")
-        return {"delays": {e: {"delay_ps": 61.0, "out_edge": "rise"} for e in ("rise", "fall")},
-                "log": None, "seconds": 0, "deck": None}
 
-    monkeypatch.setattr(tp, "run_sta", fake_sta)
-    monkeypatch.setattr(tp, "run_spice", fake_spice)
-    figure, passed, items, worst, _ = tp.check(LIB, [DESIGN], "TT", "extracted", tmp_path)
+def fake_spice(delay_ps=20.0, fail=None):
+    def run(d, p, kind, corner, header, run_root, rising):
+        if fail and p.name == fail:
+            raise IcmilError("ngspice failed in x: exit code 1")
+        e, rows = ("rise" if rising else "fall"), []
+        for k, s in enumerate(p.stages):
+            o = {"rise": "fall", "fall": "rise"}[e] if INVERTING[s.cell] else e
+            rows.append(dict(stage=k + 1, inst=s.inst, cell=s.cell, arc=f"{s.in_pin}->{s.out_pin}",
+                             in_edge=e, out_edge=o, in_slew_s=20e-12, delay_s=delay_ps * 1e-12,
+                             out_slew_s=20e-12))
+            e = o
+        return dict(stages=rows, delay_s=len(p.stages) * delay_ps * 1e-12, out_rising=e == "rise",
+                    in_slew_s=30e-12, deck=None)
+    return run
+
+
+def in_grid(p, edge):
+    return [(20.0, 20.0, 20.0, 2.0)] * len(p.stages), 0.0
+
+
+def test_check_single_failing_path_among_passing(tmp_path, monkeypatch, two):
+    """Path q's STA arrival is 12 % above SPICE (60 ps): only q's two edges fail, on that figure."""
+    def values(p, edge):
+        return [(20.0, 20.0, 20.0, 2.0)] * 3, (7.2 if p.name == "q" else 0.0)
+    monkeypatch.setattr(tp, "run_sta", fake_sta(values))
+    monkeypatch.setattr(rpath, "run_path", fake_spice())
+    figure, passed, items, worst, _ = tp.check(LIB, [two], "TT", "extracted", tmp_path)
+    assert not passed and figure == pytest.approx(0.12)
+    assert [(i["path"], i["input_edge"], i["passed"]) for i in items] == [
+        ("p", "rise", True), ("p", "fall", True), ("q", "rise", False), ("q", "fall", False)]
+    assert all(i["verdict"] == "STA slower than SPICE by 12.00% (limit 10%)" for i in items[2:])
+    assert all(i["in_scope"] is True for i in items)
+    st = items[0]["stages"]
+    assert [r["in_grid"] for r in st] == [True] * 3 and st[0]["slew_grid"] == [4.0, 250.0]
+    assert st[1]["sta_delay_ps"] == 20.0 and st[1]["spice_delay_ps"] == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("where,value,why", [
+    ("load", 0.49, "load 0.49 outside 0.5..25"),        # just below index_2
+    ("load", 25.01, "load 25.01 outside 0.5..25"),       # just above
+    ("slew", 3.99, "input slew 3.99 outside 4..250"),
+    ("slew", 250.5, "input slew 250.5 outside 4..250"),
+])
+def test_check_out_of_grid_path_listed_not_gating(tmp_path, monkeypatch, two, build, where, value, why):
+    """Path p has one stage just outside its grid and a 20 % error: listed with that error and
+    that stage, not failing; path q (in its grid, 2 %) passes and is the figure."""
+    def values(p, edge):
+        st = [(20.0, 20.0, 20.0, 2.0)] * 3
+        extra = 1.2
+        if p.name == "p":
+            st[1] = (value, 20.0, 20.0, 2.0) if where == "slew" else (20.0, 20.0, 20.0, value)
+            extra = 12.0
+        return st, extra
+    monkeypatch.setattr(tp, "run_sta", fake_sta(values))
+    monkeypatch.setattr(rpath, "run_path", fake_spice())
+    figure, passed, items, worst, _ = tp.check(LIB, [two], "TT", "extracted", tmp_path)
+    assert passed and figure == pytest.approx(0.02) and worst["path"] == "q"
+    p_items = [i for i in items if i["path"] == "p"]
+    assert all(i["in_scope"] is False and i["passed"] and i["value"] == pytest.approx(0.2) for i in p_items)
+    for i in p_items:
+        (o,) = i["outside"]
+        assert o.startswith("stage 2 up2 (NAND2xp5_ASAP7_75t_R A->Y") and why in o
+        assert [r["in_grid"] for r in i["stages"]] == [True, False, True]
+    listed = tp.listed_rows(items, "TT", "extracted")
+    assert [r["name"] for r in listed] == ["timed_path TT extracted two.v path p input rise",
+                                           "timed_path TT extracted two.v path p input fall"]
+    assert all(r["why"].startswith("error +20.00% (STA 72.00 ps, SPICE 60.00 ps)") and why in r["why"]
+               for r in listed)
+
+
+def test_check_grid_edges_are_inside(tmp_path, monkeypatch, two):
+    def values(p, edge):
+        return [(4.0, 20.0, 20.0, 0.5), (250.0, 20.0, 20.0, 25.0), (20.0, 20.0, 20.0, 2.0)], 0.0
+    monkeypatch.setattr(tp, "run_sta", fake_sta(values))
+    monkeypatch.setattr(rpath, "run_path", fake_spice())
+    _, passed, items, _, _ = tp.check(LIB, [two], "TT", "extracted", tmp_path)
+    assert passed and all(i["in_scope"] is True for i in items)
+
+
+def test_check_one_failing_spice_run_is_that_path_failing(tmp_path, monkeypatch, two):
+    monkeypatch.setattr(tp, "run_sta", fake_sta(in_grid))
+    monkeypatch.setattr(rpath, "run_path", fake_spice(fail="q"))
+    figure, passed, items, worst, _ = tp.check(LIB, [two], "TT", "extracted", tmp_path)
+    assert not passed and figure == 0.0
+    bad = [(i["path"], i["input_edge"]) for i in items if not i["passed"]]
+    assert bad == [("q", "rise"), ("q", "fall")]
+    for i in items[2:]:
+        assert "ngspice run: ngspice failed in x: exit code 1" in i["verdict"]
+        assert i["verdict"].startswith("no usable pair of delays")
+
+
+def test_check_stage_edge_disagreement_fails(tmp_path, monkeypatch, two):
+    real = fake_spice()
+
+    def swapped(d, p, *a):
+        r = real(d, p, *a)
+        r["stages"][1]["out_edge"] = {"rise": "fall", "fall": "rise"}[r["stages"][1]["out_edge"]]
+        return r
+    monkeypatch.setattr(tp, "run_sta", fake_sta(in_grid))
+    monkeypatch.setattr(rpath, "run_path", swapped)
+    _, passed, items, _, _ = tp.check(LIB, [two], "TT", "extracted", tmp_path)
     assert not passed
-    bad = sorted(i["item"] for i in items if not i["passed"])
-    assert bad == ["path_three_cells.v path b input fall", "path_three_cells.v path b input rise"]
-    assert all("ngspice" in i["verdict"] for i in items if not i["passed"])
+    assert all("stage 2 " in i["verdict"] and "edges STA" in i["verdict"] for i in items)
 
 
-def test_output_edge_disagreement_fails(tmp_path, monkeypatch, design):
-    real_sta = tp.run_sta
-
-    def fake_spice(d, p, corner, kind, work_dir, timeout_s=0):
-        return {"delays": {"rise": {"delay_ps": 60.0, "out_edge": "rise"},
-                           "fall": {"delay_ps": 60.0, "out_edge": "fall"}},
-                "log": None, "seconds": 0, "deck": None}
-
-    monkeypatch.setattr(tp, "run_spice", fake_spice)
+def test_output_edge_disagreement_with_real_sta(tmp_path, monkeypatch, design):
+    """Real OpenSTA on path a (three inversions), a SPICE stand-in whose output follows the
+    input: both edges fail on the output edge."""
+    def same_edge(d, p, kind, corner, header, run_root, rising):
+        r = fake_spice()(d, p, kind, corner, header, run_root, rising)
+        r["out_rising"] = rising
+        return r
+    monkeypatch.setattr(rpath, "run_path", same_edge)
     _, passed, items, _, _ = tp.check(LIB, [DESIGN], "TT", "extracted", tmp_path)
-    assert real_sta is tp.run_sta and not passed
-    # path b is non-inverting (NAND, INV, OR): its edges agree; a and c invert and disagree
-    assert {i["path"] for i in items if "output edge" in i["verdict"]} == {"a", "c"}
+    assert not passed
+    assert all("output edge: OpenSTA" in i["verdict"] for i in items)
+
+
+def test_check_missing_arc_in_library_fails(tmp_path, monkeypatch, two):
+    text = LIB.read_text()
+    lib = tmp_path / "no_b.lib"
+    start = text.index('related_pin : "B"', text.index("cell (NAND2xp5_ASAP7_75t_R)"))
+    tstart = text.rindex("timing", 0, start)
+    depth, k = 0, text.index("{", tstart)
+    while True:
+        depth += {"{": 1, "}": -1}.get(text[k], 0)
+        if depth == 0:
+            break
+        k += 1
+    lib.write_text(text[:tstart] + text[k + 1:])
+    with pytest.raises(IcmilError, match="NAND2xp5_ASAP7_75t_R has 0 timing groups B->Y"):
+        tp.check(lib, [two], "TT", "extracted", tmp_path)
+
+
+def test_check_cell_not_in_library_fails(tmp_path, two):
+    d = tmp_path / "and.v"
+    d.write_text(two.read_text().replace("NAND2xp5_ASAP7_75t_R uq2", "AND2x2_ASAP7_75t_R uq2"))
+    with pytest.raises(IcmilError, match="cell AND2x2_ASAP7_75t_R of uq2 is not in the Liberty"):
+        tp.check(LIB, [d], "TT", "extracted", tmp_path)
 
 
 # ---------------------------------------------------------------- whole gate ------------------
@@ -337,39 +801,50 @@ def test_output_edge_disagreement_fails(tmp_path, monkeypatch, design):
 def whole_run(tmp_path_factory):
     b = tmp_path_factory.mktemp("whole")
     r = subprocess.run([sys.executable, "-m", "icmil.gates.timed_path", "--liberty", str(LIB),
-                        "--netlist", "extracted", "--corner", "TT"], cwd=REPO,
-                       capture_output=True, text=True, env={**__import__("os").environ,
-                                                            "ICMIL_BUILD": str(b)})
+                        "--netlist", "extracted", "--corner", "TT", "--design", str(DESIGN)],
+                       cwd=REPO, capture_output=True, text=True, env={**os.environ, "ICMIL_BUILD": str(b)})
     return r, b
 
 
 def test_whole_gate_on_made_up_library(whole_run):
-    """The made-up library's numbers are invented: the verdict is whatever the judge says; what
-    is checked is that every path and edge got an STA and a SPICE delay and the figure is the
-    worst of them."""
+    """The made-up library's numbers are invented and path a has stages outside its grid: the
+    gate fails for want of a path in scope, after timing path a on both edges, writing its
+    per-stage table and listing it with its error."""
     r, b = whole_run
     doc = json.loads((b / "gates" / "timed_path_TT_extracted.json").read_text())
-    assert {"gate", "figure", "limit", "passed", "items"} <= set(doc)
-    assert doc["limit"] == REL and len(doc["items"]) == 6
+    assert {"gate", "figure", "limit", "passed", "items", "listed"} <= set(doc)
+    assert doc["limit"] == REL and len(doc["items"]) == 2
+    assert doc["passed"] is False and doc["figure"] is None and r.returncode == 1
+    assert "n/a (no path edge in scope)" in doc["summary"] and "0/1 paths in scope" in doc["summary"]
+    assert doc["summary"].endswith("failing: no path edge in scope, nothing judged")
     for it in doc["items"]:
-        assert it["sta_ps"] > 0 and it["spice_ps"] > 0
+        assert it["sta_ps"] > 0 and it["spice_ps"] > 0 and it["in_scope"] is False and it["passed"]
         assert it["value"] == pytest.approx((it["sta_ps"] - it["spice_ps"]) / it["spice_ps"])
-        assert it["passed"] == (abs(it["value"]) <= REL and it["verdict"] == "pass")
-    assert doc["figure"] == pytest.approx(max(abs(i["value"]) for i in doc["items"]))
-    assert r.returncode == (0 if doc["passed"] else 1)
+        assert len(it["stages"]) == 4 and it["outside"]
+        for s in it["stages"]:
+            for k in ("sta_delay_ps", "sta_out_slew_ps", "spice_delay_ps", "spice_out_slew_ps", "load_fF"):
+                assert s[k] > 0, (k, s)
+        assert sum(s["sta_delay_ps"] for s in it["stages"]) == pytest.approx(it["sta_ps"], abs=1e-4)
+        assert sum(s["spice_delay_ps"] for s in it["stages"]) == pytest.approx(it["spice_ps"], abs=1e-6)
+    assert [x["name"] for x in doc["listed"]] == [
+        "timed_path TT extracted path_three_cells.v path a input rise",
+        "timed_path TT extracted path_three_cells.v path a input fall"]
     assert len(r.stdout.strip().splitlines()) == 1
-    init = (b / "gates" / "timed_path_TT_extracted" / "icmil_paths_a_spice" / ".spiceinit").read_text()
+    text = (b / "reports" / "timed_path_TT_extracted.txt").read_text()
+    assert "path_three_cells.v path a input rise: OUTSIDE its grid (listed)" in text
+    assert text.count("  outside: stage 2 ua2 (NAND2xp5_ASAP7_75t_R A->Y, output ") == 2
+    assert text.count("      2 ua2      NAND2xp5_ASAP7_75t_R   A->Y  ") == 2
+    init = (b / "gates" / "timed_path_TT_extracted" / "spice" / "icmil_paths_a_rise" / ".spiceinit").read_text()
     assert "set num_threads=1" in init and "set ngbehavior=hsa" in init and "osdi " in init
 
 
 def test_missing_ngspice_fails_clearly(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", "/usr/local/bin/none")
-    with pytest.raises(IcmilError, match="not found on PATH"):
+    with pytest.raises(IcmilError, match="sta not found on PATH"):
         tp.check(LIB, [DESIGN], "TT", "extracted", tmp_path)
 
 
 def test_missing_ngspice_only(tmp_path, monkeypatch):
-    import shutil
     bin_ = tmp_path / "bin"
     bin_.mkdir()
     (bin_ / "sta").symlink_to(shutil.which("sta"))
@@ -387,12 +862,13 @@ def test_cli_garbled_library_fails(build, tmp_path):
     assert r.returncode == 1 and "FAIL" in r.stdout
     doc = json.loads((build / "gates" / "timed_path_TT_plain.json").read_text())
     assert doc["passed"] is False and doc["limit"] == REL
+    assert doc["summary"].startswith("cannot run: Liberty does not parse")
 
 
-def test_loads_outside_tables_named(design, lib_cells):
-    """Made-up library tables span 0.5..25 fF: on path a only ua2 (NAND2 driving OR2 A,
-    0.47 fF) is below its table."""
-    a = next(p for p in design.paths if p.name == "a")
-    notes = tp.loads_outside_tables(a, lib_cells, 3.0)
-    assert len(notes) == 1 and notes[0].startswith("ua2 ") and "0.47 fF" in notes[0]
-    assert len(tp.loads_outside_tables(a, lib_cells, 30.0)) == 2      # the output load too
+def test_cli_missing_design_fails(build, tmp_path):
+    r = subprocess.run([sys.executable, "-m", "icmil.gates.timed_path", "--liberty", str(LIB),
+                        "--netlist", "plain", "--corner", "TT", "--design", str(tmp_path / "none.v")],
+                       cwd=REPO, capture_output=True, text=True)
+    assert r.returncode == 1
+    doc = json.loads((build / "gates" / "timed_path_TT_plain.json").read_text())
+    assert doc["passed"] is False and "timed-path design not found" in doc["summary"]

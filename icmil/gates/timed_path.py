@@ -1,23 +1,30 @@
-"""Timed-path gate: whole paths of the cells timed by OpenSTA with the written library, against a
-transistor-level ngspice run of the same paths (Icmil specification, [accuracy] timed_path_rel).
+"""Timed-path gate: whole paths of the built cells timed by OpenSTA with the written library,
+against the independent reference's transistor-level run of the same paths (Icmil specification,
+[accuracy] timed_path_rel and timed_path_scope).
 
-The paths are structural Verilog (tests/cases/path_*.v) with two kinds of comment lines:
-  // icmil-hold PORT VALUE         a primary input held at 0 or 1 (its side inputs' value)
-  // icmil-path NAME INPUT OUTPUT  a timed path from a primary input to a primary output
-OpenSTA (sta/timed_path.tcl) reads the Liberty, the netlist and sta/icmil.sdc (input transition,
-output load, derates: Icmil specification, [sta]), holds the held inputs with set_case_analysis
-and reports the latest arrival at each path output for a rising and a falling input; it then
-writes SDF, reads it back and times the paths again (no warning allowed, every arc annotated,
-the same arrivals).
-ngspice runs each whole path at transistor level in its own run folder (one deck per path: its
-stages from the kit's cell netlists, connected by port name; one deck holding all three paths of
-tests/cases/path_three_cells.v took about 8 minutes here, one per path about 2-15 s): the path
-input is an ideal ramp whose 10-90 % time is the [sta] input transition (full ramp = slew / 0.8),
-held inputs are DC sources, the path output carries the [sta] output load; delay = input 50 % to
-output 50 %, for both input edges.
-Pass: |STA - SPICE| <= timed_path_rel * SPICE for every path and edge. Any run that fails, any
-warning or error of OpenSTA, a waveform that does not switch cleanly or settle, or a path whose
-output edge differs between STA and SPICE fails the gate.
+Designs: tests/cases/path_*.v, read by the reference (icmil.reference.path: `// icmil-hold PORT
+VALUE` and `// icmil-path NAME INPUT OUTPUT [INSTANCE ...]` comment lines, stages traced with the
+kit netlists' pin roles).
+OpenSTA (sta/timed_path.tcl) reads the Liberty, the design and sta/icmil.sdc (Icmil specification,
+[sta]: held inputs by set_case_analysis and without input transition, the input transition on the
+data inputs, the output load, the derates) and gives, for a rising and a falling path input, the
+latest arrival at the path output and the path's report_checks: per stage the input slew, the arc
+delay, the output slew and the load on the stage's output net. It then writes SDF, reads it back
+and times the paths again (no warning allowed, every arc annotated, the same arrivals).
+The reference (icmil.reference.path) runs each path and input edge in ngspice with its own
+netlist reading, deck and measurement, and gives per stage the delay, the input and output slews.
+Scope: a path and input edge is in scope when at every stage OpenSTA's input slew and load lie
+inside the index ranges (slew and load axes read through the table's lu_table_template,
+icmil.reference.judge.table_axes) of the stage arc's delay and transition tables of its output
+edge. In scope: pass when |STA - SPICE| <= timed_path_rel * SPICE for the path delay (path input
+at its input threshold to path output at its output threshold, both from the Liberty header).
+Out of scope: timed, reported and written to the result's "listed" rows with its error and the
+stages outside their grids; not judged against the limit.
+Any run that fails, any warning or error of OpenSTA, an unread report line, a waveform that does
+not switch cleanly or settle, a stage edge that differs between STA and SPICE, or a scope that
+cannot be decided fails the gate, in scope or not. No path in scope fails the gate.
+Writes build/gates/timed_path_<corner>_<kind>.json (items: one per path and input edge, each with
+its per-stage table) and build/reports/timed_path_<corner>_<kind>.txt (the per-stage tables).
 
 CLI: python -m icmil.gates.timed_path --liberty L --netlist extracted --corner TT [--design V ...]
 """
@@ -25,70 +32,24 @@ import math
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import IcmilError
-from .. import kit, liberty_io, netlist, ngspice, spec, verilog
-from ..reference import measure
+from .. import IcmilError, build_dir
+from .. import liberty_io, spec
+from ..reference import judge as rjudge
+from ..reference import path as rpath
+from ..reference.cell import Thresholds
 from . import tools
 
 GATE = "timed_path"
 SCRIPT = tools.repo_path("sta", "timed_path.tcl")
 SDC = tools.repo_path("sta", "icmil.sdc")
-TEMPLATE = tools.repo_path("templates", "path_tran.sp")
 DESIGN_GLOB = "path_*.v"
 STA_TIMEOUT_S = 600
-SPICE_TIMEOUT_S = 1800
-MIN_STAGES = 3
 MAX_WORKERS = 2             # OpenSTA and ngspice processes at once (each single-threaded)
-
-# Reference run timing (ps). The first input edge starts at T0, the second HALF later; each half
-# must hold the whole path's response (the output is checked to have settled before the next edge).
-T0_PS = 50.0
-HALF_PS = 500.0
-TSTEP_PS = 0.1
-TMAX_PS = 0.5
-SETTLE_FRAC = 0.05          # settled: within 5 % of the supply from the rail
 SDF_MATCH_PS = 1e-3         # SDF is written with 6 decimals in ps; read-back arrivals agree to this
-
-# The measurement above assumes these Liberty header values; a library stating others is refused.
-HEADER_EXPECTED = {
-    "input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0,
-    "output_threshold_pct_rise": 50.0, "output_threshold_pct_fall": 50.0,
-    "slew_lower_threshold_pct_rise": 10.0, "slew_lower_threshold_pct_fall": 10.0,
-    "slew_upper_threshold_pct_rise": 90.0, "slew_upper_threshold_pct_fall": 90.0,
-    "slew_derate_from_library": 1.0,
-}
-SLEW_FRACTION = 0.8         # (90 - 10) / 100 of the header above
-
-_HOLD_RE = re.compile(r"^\s*//\s*icmil-hold\s+([A-Za-z_]\w*)\s+([01])\s*$")
-_PATH_RE = re.compile(r"^\s*//\s*icmil-path\s+([A-Za-z_]\w*)\s+([A-Za-z_]\w*)\s+([A-Za-z_]\w*)\s*$")
-
-
-@dataclass
-class TimedPath:
-    name: str
-    inp: str
-    out: str
-    stages: list = field(default_factory=list)   # (instance, cell, input pin, output pin)
-
-
-@dataclass
-class Design:
-    file: str
-    top: str
-    module: object
-    holds: dict
-    paths: list
-
-
-def sta_values():
-    """[sta] of the Icmil specification (input transition, load, derates)."""
-    s = spec.load().get("sta")
-    if not s:
-        raise IcmilError("Icmil specification has no [sta] section")
-    return s
+REPORT_MATCH_PS = 1e-4      # report_checks' last arrival (6 decimals) against the path arrival
+EDGES = ("rise", "fall")
 
 
 def timed_path_rel():
@@ -98,141 +59,51 @@ def timed_path_rel():
     return float(acc["timed_path_rel"])
 
 
-# ---------------------------------------------------------------- design ---------------------
-
-def _pin_dir(lib_cells, cell, pin, where):
-    pins = lib_cells[cell]["pins"]
-    if pin not in pins:
-        raise IcmilError(f"{where}: cell {cell} has no pin {pin} in the Liberty")
-    d = pins[pin].get("direction")
-    if d not in ("input", "output"):
-        raise IcmilError(f"{where}: pin {cell}/{pin} has direction {d!r} (input or output expected)")
-    return d
-
-
-def trace(module, lib_cells, holds, p, where):
-    """The stages of path p from its input to its output: each net on the path drives exactly one
-    cell input, every other input of that cell is a held port, every cell has one output."""
-    net, stages, seen = p.inp, [], set()
-    while net != p.out:
-        sinks = [(inst, pin) for inst in module.instances for pin, n in inst.conns.items()
-                 if n == net and _pin_dir(lib_cells, inst.cell, pin, where) == "input"]
-        if len(sinks) != 1:
-            raise IcmilError(f"{where}: path {p.name}: net {net} drives {len(sinks)} cell inputs "
-                             f"(one expected)")
-        inst, pin = sinks[0]
-        if inst.name in seen:
-            raise IcmilError(f"{where}: path {p.name} loops through {inst.name}")
-        seen.add(inst.name)
-        outs = [q for q in lib_cells[inst.cell]["pins"]
-                if _pin_dir(lib_cells, inst.cell, q, where) == "output"]
-        if len(outs) != 1:
-            raise IcmilError(f"{where}: cell {inst.cell} has {len(outs)} outputs (one expected)")
-        for q, n in inst.conns.items():
-            if q != pin and q != outs[0] and n not in holds:
-                raise IcmilError(f"{where}: path {p.name}: side input {inst.name}/{q} is on net "
-                                 f"{n}, not on a held primary input")
-        if outs[0] not in inst.conns:
-            raise IcmilError(f"{where}: output {inst.name}/{outs[0]} is not connected")
-        stages.append((inst.name, inst.cell, pin, outs[0]))
-        net = inst.conns[outs[0]]
-    return stages
-
-
-def load_design(path, lib_cells):
-    path = Path(path)
-    if not path.is_file():
-        raise IcmilError(f"timed-path design not found: {path}")
-    text = path.read_text()
-    holds, paths = {}, []
-    for n, line in enumerate(text.splitlines(), 1):
-        if not re.match(r"^\s*//\s*icmil-", line):
-            continue
-        m = _HOLD_RE.match(line)
-        if m:
-            if m.group(1) in holds:
-                raise IcmilError(f"{path}:{n}: {m.group(1)} held twice")
-            holds[m.group(1)] = int(m.group(2))
-            continue
-        m = _PATH_RE.match(line)
-        if m:
-            paths.append(TimedPath(*m.groups()))
-            continue
-        raise IcmilError(f"{path}:{n}: cannot read {line.strip()!r} "
-                         f"(// icmil-hold PORT 0|1 or // icmil-path NAME INPUT OUTPUT)")
-    mods = verilog.parse_text(text, src=str(path))
-    if len(mods) != 1:
-        raise IcmilError(f"{path}: {len(mods)} modules (one expected)")
-    top, mod = next(iter(mods.items()))
-    if not paths:
-        raise IcmilError(f"{path}: no // icmil-path line")
-    names = [p.name for p in paths]
-    if len(set(names)) != len(names):
-        raise IcmilError(f"{path}: a path name is used twice")
-    for port in holds:
-        if port not in mod.inputs:
-            raise IcmilError(f"{path}: held port {port} is not an input of {top}")
-    path_inputs = set()
-    for p in paths:
-        if p.inp not in mod.inputs or p.inp in holds:
-            raise IcmilError(f"{path}: path {p.name}: {p.inp} is not a free input of {top}")
-        if p.out not in mod.outputs:
-            raise IcmilError(f"{path}: path {p.name}: {p.out} is not an output of {top}")
-        if p.inp in path_inputs:
-            raise IcmilError(f"{path}: input {p.inp} starts two paths")
-        path_inputs.add(p.inp)
-    loose = [i for i in mod.inputs if i not in holds and i not in path_inputs]
-    if loose:
-        raise IcmilError(f"{path}: input(s) {', '.join(loose)} neither held nor a path input")
-    for inst in mod.instances:
-        if inst.cell not in lib_cells:
-            raise IcmilError(f"{path}: cell {inst.cell} of {inst.name} is not in the Liberty")
-    for p in paths:
-        p.stages = trace(mod, lib_cells, holds, p, str(path))
-        if len(p.stages) < MIN_STAGES:
-            raise IcmilError(f"{path}: path {p.name} has {len(p.stages)} stages "
-                             f"(at least {MIN_STAGES})")
-    return Design(str(path), top, mod, holds, paths)
-
-
 def default_designs():
     return sorted(tools.repo_path("tests", "cases").glob(DESIGN_GLOB))
 
 
 def check_header(header, corner_name):
-    """Reasons why the library's header does not fit this gate's measurement and corner."""
+    """Reasons why the library's header does not fit this gate: the corner's supply and
+    temperature (Icmil specification, [corners]), readable thresholds and units."""
     c = spec.corner(corner_name)
     bad = []
-    for k, v in HEADER_EXPECTED.items():
-        got = header.get(k)
-        if not isinstance(got, float) or got != v:
-            bad.append(f"{k} = {got!r} (the measurement uses {v:g})")
     for k, v in (("nom_voltage", float(c["vdd_V"])), ("nom_temperature", float(c["temperature_C"]))):
         got = header.get(k)
         if not isinstance(got, float) or abs(got - v) > 1e-9:
             bad.append(f"{k} = {got!r}, corner {corner_name} has {v:g} (Icmil specification, [corners])")
+    for f in (Thresholds.from_header, rjudge.time_unit_s, rjudge.cap_unit_f):
+        try:
+            f(header)
+        except IcmilError as e:
+            bad.append(str(e))
     return bad
 
 
-def loads_outside_tables(path, lib_cells, output_load_fF):
-    """Information only (not a verdict): stages whose load, taken as the next input pin's
-    Liberty `capacitance` (the [sta] output load for the last stage), lies outside the index_2
-    range of the stage arc's cell_rise table, where OpenSTA extrapolates."""
-    notes = []
-    for k, (inst, cell, ip, op) in enumerate(path.stages):
-        if k + 1 < len(path.stages):
-            _n, ncell, nip, _o = path.stages[k + 1]
-            load = lib_cells[ncell]["pins"][nip].get("capacitance")
-        else:
-            load = output_load_fF
-        arcs = [a for a in lib_cells[cell]["arcs"] if a["pin"] == op and a["related_pin"] == ip]
-        idx = arcs[0]["tables"].get("cell_rise", {}).get("index_2") if arcs else None
-        if not isinstance(load, float) or not idx:
-            notes.append(f"{inst} ({cell} {ip}->{op}): load or table not read")
-        elif not idx[0] <= load <= idx[-1]:
-            notes.append(f"{inst} ({cell} {ip}->{op}): load {load:.4g} fF outside the table's "
-                         f"{idx[0]:g}..{idx[-1]:g} fF")
-    return notes
+def stage_arc(lib_cells, stage, where):
+    """The Liberty timing group of a stage (pin = its output, related_pin = its input)."""
+    cell = lib_cells.get(stage.cell)
+    if cell is None:
+        raise IcmilError(f"{where}: cell {stage.cell} of {stage.inst} is not in the Liberty")
+    arcs = [a for a in cell["arcs"] if a["pin"] == stage.out_pin and a["related_pin"] == stage.in_pin]
+    if len(arcs) != 1:
+        raise IcmilError(f"{where}: {stage.cell} has {len(arcs)} timing groups {stage.in_pin}->"
+                         f"{stage.out_pin} in the Liberty (one expected)")
+    return arcs[0]
+
+
+def grid_of(header, arc, out_edge):
+    """((slew lo, hi), (load lo, hi)) in library units: the ranges that hold for both tables of
+    the output edge (cell_<edge>, <edge>_transition), axes read through table_axes."""
+    slo, shi, llo, lhi = -math.inf, math.inf, -math.inf, math.inf
+    for t in (f"cell_{out_edge}", f"{out_edge}_transition"):
+        table = arc["tables"].get(t)
+        if table is None:
+            raise IcmilError(f"no {t} table")
+        s_idx, l_idx, _v = rjudge.table_axes(header, table)
+        slo, shi = max(slo, s_idx[0]), min(shi, s_idx[-1])
+        llo, lhi = max(llo, l_idx[0]), min(lhi, l_idx[-1])
+    return (slo, shi), (llo, lhi)
 
 
 # ---------------------------------------------------------------- OpenSTA --------------------
@@ -240,14 +111,53 @@ def loads_outside_tables(path, lib_cells, output_load_fF):
 _ARR_RE = re.compile(r"^ICMIL ARRIVAL (sta|sdf) (\S+) (rise|fall) (\S+) (\^|v) (.*)$")
 _NPATH_RE = re.compile(r"^ICMIL PATHS (sta|sdf) (\S+) (rise|fall) (\d+)\s*$")
 _PHASE_RE = re.compile(r"^ICMIL PHASE (\w+)\s*$")
+_REPORT_RE = re.compile(r"^ICMIL REPORT (\S+) (rise|fall)\s*$")
+_NUM = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
+_ROW_RE = re.compile(rf"^\s*((?:{_NUM}\s+){{3,4}})([\^v])\s+(\S+)\s+\(([^()]*)\)\s*$")
+_REPORT_OTHER_RE = re.compile(
+    rf"^\s*$|^(Startpoint|Endpoint|Path Group|Path Type): |^\s*Cap\s+Slew\s+Delay\s+Time\s+Description\s*$"
+    rf"|^-+$|^\s*{_NUM}\s+{_NUM}\s+[\^v] input external delay\s*$|^\s*{_NUM}\s+data arrival time\s*$"
+    rf"|^\(Path is unconstrained\)\s*$")
+
+
+def parse_report(lines):
+    """report_checks rows [{pin, edge, cap, slew, delay, time}] (cap None on input pins and the
+    output port); (rows, unread lines)."""
+    rows, unread = [], []
+    for line in lines:
+        m = _ROW_RE.match(line)
+        if m:
+            nums = [float(x) for x in m.group(1).split()]
+            cap = nums[0] if len(nums) == 4 else None
+            slew, delay, time = nums[-3:]
+            rows.append({"pin": m.group(3), "edge": "rise" if m.group(2) == "^" else "fall",
+                         "cap": cap, "slew": slew, "delay": delay, "time": time})
+        elif not _REPORT_OTHER_RE.match(line):
+            unread.append(line)
+    return rows, unread
 
 
 def parse_sta_output(text, redact=()):
-    """(arrivals {(stage, path, edge): {...}}, problems [(phase, line)], phases seen, done,
-    annotation not-annotated count or None, path-count lines)."""
-    arrivals, problems, phases, counts = {}, [], [], []
-    phase, done, ann_lines = "start", False, []
+    """dict(arrivals {(stage, path, edge): {...}}, reports {(path, edge): rows}, problems
+    [(phase, line)], phases, done, not_annotated (count or None), counts [lines])."""
+    arrivals, reports, problems, phases, counts = {}, {}, [], [], []
+    phase, done, ann_lines, report = "start", False, [], None
     for line in text.splitlines():
+        if report is not None:
+            if line.strip() == "ICMIL REPORT_END":
+                rows, unread = parse_report(report[1])
+                reports[report[0]] = rows
+                problems += [(phase, f"report_checks line not read: {u.strip()}") for u in unread]
+                report = None
+                continue
+            report[1].append(line)
+            for p in tools.problem_lines(line, redact):
+                problems.append((phase, p))
+            continue
+        m = _REPORT_RE.match(line)
+        if m:
+            report = ((m.group(1), m.group(2)), [])
+            continue
         m = _PHASE_RE.match(line)
         if m:
             phase = m.group(1)
@@ -279,9 +189,12 @@ def parse_sta_output(text, redact=()):
             ann_lines.append(line)
         for p in tools.problem_lines(line, redact):
             problems.append((phase, p))
+    if report is not None:
+        problems.append((phase, f"report of {report[0]} has no end"))
     rows = [l.split() for l in ann_lines if re.fullmatch(r"\s*\d+\s+\d+\s+\d+\s*", l)]
     not_annotated = int(rows[-1][2]) if rows else None
-    return arrivals, problems, phases, done, not_annotated, counts
+    return dict(arrivals=arrivals, reports=reports, problems=problems, phases=phases, done=done,
+                not_annotated=not_annotated, counts=counts)
 
 
 def run_sta(lib, design, work_dir, timeout_s=STA_TIMEOUT_S):
@@ -302,162 +215,61 @@ def run_sta(lib, design, work_dir, timeout_s=STA_TIMEOUT_S):
                          log_path=Path(work_dir) / f"{design.top}_sta.log")
     redact = [env["ICMIL_LIBERTY"], env["ICMIL_VERILOG"], env["ICMIL_SDF_OUT"], str(SCRIPT),
               str(SDC), str(lib), design.file, str(work_dir)]
-    arrivals, problems, phases, done, not_ann, counts = parse_sta_output(run.output, redact)
+    out = parse_sta_output(run.output, redact)
     reasons = []
     failure = tools.run_failure(run, "OpenSTA")
     if failure:
         reasons.append(failure)
-    if not done:
+    if not out["done"]:
         reasons.append("the script did not reach its end"
-                       + (f" (last step: {phases[-1]})" if phases else ""))
-    if problems:
-        reasons.append(f"{len(problems)} warning/error line(s): "
-                       + "; ".join(f"[{ph}] {ln}" for ph, ln in problems[:5]))
-    if counts:
-        reasons.append("path ends found not one: " + "; ".join(counts))
-    if done and not_ann != 0:
-        reasons.append("report_annotated_delay total not read" if not_ann is None
-                       else f"{not_ann} delay arc(s) not annotated from the SDF")
-    if done and not sdf.is_file():
+                       + (f" (last step: {out['phases'][-1]})" if out["phases"] else ""))
+    if out["problems"]:
+        reasons.append(f"{len(out['problems'])} warning/error/unread line(s): "
+                       + "; ".join(f"[{ph}] {ln}" for ph, ln in out["problems"][:5]))
+    if out["counts"]:
+        reasons.append("path ends found not one: " + "; ".join(out["counts"]))
+    if out["done"] and out["not_annotated"] != 0:
+        reasons.append("report_annotated_delay total not read" if out["not_annotated"] is None
+                       else f"{out['not_annotated']} delay arc(s) not annotated from the SDF")
+    if out["done"] and not sdf.is_file():
         reasons.append("write_sdf wrote no file")
-    return {"arrivals": arrivals, "reasons": reasons, "problems": problems,
-            "log": run.log_path, "seconds": round(run.seconds, 2), "sdf": str(sdf)}
+    return {"arrivals": out["arrivals"], "reports": out["reports"], "reasons": reasons,
+            "problems": out["problems"], "log": run.log_path, "seconds": round(run.seconds, 2),
+            "sdf": str(sdf)}
 
 
-# ---------------------------------------------------------------- ngspice --------------------
-
-def _node(net):
-    return "n_" + net
-
-
-def spice_deck(design, path, corner_name, kind, outfile):
-    """The reference deck of one path (its stages, the held inputs, the load) and its vectors."""
-    sv = sta_values()
-    c = spec.corner(corner_name)
-    vdd = float(c["vdd_V"])
-    slew = float(sv["input_transition_ps"])
-    ramp = slew / SLEW_FRACTION
-    load = float(sv["output_load_fF"])
-    if not (slew > 0 and load >= 0):
-        raise IcmilError(f"Icmil specification, [sta]: unusable input_transition_ps {slew} "
-                         f"or output_load_fF {load}")
-    if ramp >= HALF_PS / 4:
-        raise IcmilError(f"input ramp {ramp} ps too long for the {HALF_PS} ps half period")
-    on_path = {inst for inst, _c, _i, _o in path.stages}
-    insts = [i for i in design.module.instances if i.name in on_path]
-    cells = sorted({i.cell for i in insts})
-    nets = {cell: netlist.cell_netlist(cell, kind) for cell in cells}
-    inst_lines = []
-    for inst in insts:
-        nl = nets[inst.cell]
-        extra = set(inst.conns) - set(nl.ports)
-        if extra:
-            raise IcmilError(f"{design.file}: {inst.name} connects pin(s) {sorted(extra)} that the "
-                             f"{kind} netlist of {inst.cell} does not have")
-        nodes = []
-        for port in nl.ports:
-            if port == "VDD":
-                nodes.append("vdd")
-            elif port == "VSS":
-                nodes.append("0")
-            elif port in inst.conns:
-                nodes.append(_node(inst.conns[port]))
-            else:
-                raise IcmilError(f"{design.file}: port {port} of {inst.name} ({inst.cell}) "
-                                 f"is not connected")
-        inst_lines.append(f"X{inst.name} {' '.join(nodes)} {inst.cell}")
-    t1 = T0_PS + HALF_PS
-    used = {n for i in insts for n in i.conns.values()}
-    sources = [f"VIN_{path.inp} {_node(path.inp)} 0 PWL(0 0 {T0_PS}p 0 {T0_PS + ramp}p {vdd} "
-               f"{t1}p {vdd} {t1 + ramp}p 0)"]
-    for port, val in design.holds.items():
-        if port in used:
-            sources.append(f"VHOLD_{port} {_node(port)} 0 {vdd if val else 0}")
-    vectors = [f"v({_node(path.inp)})", f"v({_node(path.out)})"]
-    deck = TEMPLATE.read_text().format(
-        design=f"{Path(design.file).name} path {path.name}", corner=corner_name, kind=kind,
-        slew_ps=slew, ramp_ps=ramp, load_fF=load, model_card=kit.model_card(corner_name),
-        temp_c=c["temperature_C"], subckts="".join(nets[cell].text for cell in cells), vdd=vdd,
-        sources="\n".join(sources), instances="\n".join(inst_lines),
-        loads=f"CLOAD_{path.out} {_node(path.out)} 0 {load}f", tstep=f"{TSTEP_PS}p",
-        tstop=f"{T0_PS + 2 * HALF_PS}p", tmax=f"{TMAX_PS}p", outfile=outfile,
-        vectors=" ".join(vectors))
-    return deck, vectors, {"vdd": vdd, "t0": T0_PS, "t1": t1, "ramp": ramp,
-                           "tstop": T0_PS + 2 * HALF_PS}
-
-
-_SPICE_BAD_RE = re.compile(r"^\s*(error|fatal)\b|\berror\b|simulation interrupted|timestep too small|"
-                           r"singular matrix|no convergence|doAnalyses", re.I)
-
-
-def measure_edges(data, vin_name, vout_name, timing, what):
-    """{'rise': {...}, 'fall': {...}} keyed by the input edge: delay (ps) and output edge."""
-    t = data["time"] * 1e12
-    vin, vout = data[vin_name], data[vout_name]
-    vdd = timing["vdd"]
-    half, tol = vdd / 2, SETTLE_FRAC * vdd
-    out = {}
-    windows = {"rise": (timing["t0"], timing["t1"]), "fall": (timing["t1"], timing["tstop"])}
-    for edge, (a, b) in windows.items():
-        tin = measure.crossings(t, vin, half, edge == "rise")
-        tin = tin[(tin > a) & (tin < b)]
-        if len(tin) != 1:
-            raise IcmilError(f"{what}: input {edge}: {len(tin)} crossings of {half:g} V (one expected)")
-        up = measure.crossings(t, vout, half, True)
-        dn = measure.crossings(t, vout, half, False)
-        up, dn = up[(up > a) & (up < b)], dn[(dn > a) & (dn < b)]
-        if len(up) + len(dn) != 1:
-            raise IcmilError(f"{what}: input {edge}: output crosses {half:g} V {len(up)} time(s) "
-                             f"up and {len(dn)} time(s) down (once expected)")
-        oedge = "rise" if len(up) else "fall"
-        tout = float(up[0] if len(up) else dn[0])
-        before = float(vout[t <= a + 1e-9][-1])
-        end = float(vout[t <= b][-1])
-        start_rail, end_rail = (0.0, vdd) if oedge == "rise" else (vdd, 0.0)
-        if abs(before - start_rail) > tol or abs(end - end_rail) > tol:
-            raise IcmilError(f"{what}: input {edge}: output {before:.4g} V before and {end:.4g} V "
-                             f"at the end of its window (rails {start_rail:g} -> {end_rail:g} V "
-                             f"within {tol:.3g} V expected)")
-        if tout <= float(tin[0]):
-            raise IcmilError(f"{what}: input {edge}: output crosses before the input")
-        out[edge] = {"delay_ps": tout - float(tin[0]), "out_edge": oedge}
+def sta_stages(p, report, t_unit, c_unit, arrival_ps):
+    """Per-stage OpenSTA values from the path's report rows (ps, fF, library units kept for the
+    grid): [dict(in_edge, out_edge, in_slew, delay, out_slew, load, *_lib)], or IcmilError."""
+    pins = [r["pin"] for r in report]
+    expect = [p.inp] + [x for s in p.stages for x in (f"{s.inst}/{s.in_pin}", f"{s.inst}/{s.out_pin}")] \
+        + [p.out]
+    if pins != expect:
+        raise IcmilError(f"report_checks pins {pins} are not the path {expect}")
+    if abs(report[-1]["time"] * t_unit * 1e12 - arrival_ps) > REPORT_MATCH_PS:
+        raise IcmilError(f"report_checks arrival {report[-1]['time']} differs from the path arrival "
+                         f"{arrival_ps:.6f} ps")
+    out = []
+    for k, s in enumerate(p.stages):
+        ri, ro = report[1 + 2 * k], report[2 + 2 * k]
+        if ro["cap"] is None:
+            raise IcmilError(f"report_checks gives no load on {ro['pin']}")
+        out.append(dict(in_edge=ri["edge"], out_edge=ro["edge"], in_slew_lib=ri["slew"],
+                        load_lib=ro["cap"], in_slew_ps=ri["slew"] * t_unit * 1e12,
+                        delay_ps=ro["delay"] * t_unit * 1e12, out_slew_ps=ro["slew"] * t_unit * 1e12,
+                        load_fF=ro["cap"] * c_unit * 1e15))
     return out
-
-
-def run_spice(design, path, corner_name, kind, work_dir, timeout_s=SPICE_TIMEOUT_S):
-    """One ngspice run of one path in its own run folder; {'delays': {edge: {...}}, ...}."""
-    tools.require_tool("ngspice")
-    run_dir = Path(work_dir) / f"{design.top}_{path.name}_spice"
-    ngspice.prepare(run_dir)
-    outfile = "waves.txt"
-    if (run_dir / outfile).exists():
-        (run_dir / outfile).unlink()
-    deck, vectors, timing = spice_deck(design, path, corner_name, kind, outfile)
-    (run_dir / "deck.sp").write_text(deck)
-    run = tools.run_tool(["ngspice", "-b", "deck.sp"], cwd=run_dir, timeout_s=timeout_s,
-                         env={"OMP_NUM_THREADS": "1"}, log_path=run_dir / "ngspice.log")
-    failure = tools.run_failure(run, "ngspice")
-    bad = [l.strip() for l in run.output.splitlines() if _SPICE_BAD_RE.search(l)]
-    if failure or bad:
-        raise IcmilError(f"ngspice run of {design.file} path {path.name} failed: "
-                         + "; ".join(([failure] if failure else []) + bad[:3])
-                         + f" (log {run.log_path})")
-    if not (run_dir / outfile).is_file():
-        raise IcmilError(f"ngspice wrote no waveform for {design.file} path {path.name} "
-                         f"(log {run.log_path})")
-    data = measure.read_wrdata(run_dir / outfile, vectors)
-    delays = measure_edges(data, vectors[0], vectors[1], timing,
-                           f"{Path(design.file).name} path {path.name}")
-    return {"delays": delays, "seconds": round(run.seconds, 2), "log": run.log_path,
-            "deck": str(run_dir / "deck.sp")}
 
 
 # ---------------------------------------------------------------- judge ----------------------
 
 def judge(rows, rel):
-    """rows: dicts with 'item', 'sta_ps', 'spice_ps' (and anything else, kept). Each passes when
-    |sta - spice| <= rel * spice. Returns (figure = worst |sta - spice| / spice, passed, items,
-    worst item)."""
+    """rows: dicts with 'item', 'sta_ps', 'spice_ps', 'in_scope' (True, False or None when not
+    decided) and 'reasons' (anything else is kept). An in-scope row passes when it has no reason
+    and |sta - spice| <= rel * spice; a row out of scope passes when it has no reason (it is
+    listed, not judged against the limit); an undecided scope fails. Returns (figure = worst
+    |sta - spice| / spice over the in-scope rows or None, passed, items, worst in-scope item).
+    No in-scope row with a value: not passed."""
     if not rows:
         raise IcmilError("no timed path to judge")
     if not (isinstance(rel, float) and rel > 0):
@@ -465,25 +277,32 @@ def judge(rows, rel):
     items = []
     for r in rows:
         it = dict(r)
-        sta, ref = r.get("sta_ps"), r.get("spice_ps")
-        ok_nums = all(isinstance(x, (int, float)) and math.isfinite(x) for x in (sta, ref))
+        sta, ref, scope = r.get("sta_ps"), r.get("spice_ps"), r.get("in_scope")
+        reasons = list(r.get("reasons", []))
+        if scope not in (True, False):
+            reasons.append("scope not decided (stage slews and loads against the grids)")
+        ok_nums = all(isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
+                      for x in (sta, ref))
         if not ok_nums or ref <= 0:
-            reasons = [f"no usable pair of delays (STA {sta!r}, SPICE {ref!r})"]
-            it.update(value=None, passed=False, verdict="; ".join(reasons + r.get("reasons", [])))
+            it["value"] = None
+            reasons.insert(0, f"no usable pair of delays (STA {sta!r}, SPICE {ref!r})")
         else:
             err = (sta - ref) / ref
             it["value"] = err
-            reasons = list(r.get("reasons", []))
-            if abs(sta - ref) > rel * ref:
+            if scope is True and abs(sta - ref) > rel * ref:
                 reasons.insert(0, f"STA {'slower' if sta > ref else 'faster'} than SPICE by "
                                   f"{abs(err):.2%} (limit {rel:.0%})")
-            it["passed"] = not reasons
-            it["verdict"] = "pass" if not reasons else "; ".join(reasons)
+        it["passed"] = not reasons
+        it["verdict"] = ("pass" if scope is True else "listed: outside its grid, not judged") \
+            if not reasons else "; ".join(reasons)
         items.append(it)
-    judged = [i for i in items if i["value"] is not None]
-    worst = max(judged, key=lambda i: abs(i["value"])) if judged else None
+    judged = [i for i in items if i.get("in_scope") is True and i["value"] is not None]
+    worst = None
+    for i in judged:
+        if worst is None or abs(i["value"]) > abs(worst["value"]):
+            worst = i
     figure = abs(worst["value"]) if worst else None
-    passed = all(i["passed"] for i in items)
+    passed = worst is not None and all(i["passed"] for i in items)
     return figure, passed, items, worst
 
 
@@ -493,6 +312,8 @@ def parser():
     ap = tools.base_parser(GATE, __doc__.splitlines()[0])
     ap.add_argument("--design", nargs="+", type=Path,
                     help=f"path netlists (default: tests/cases/{DESIGN_GLOB})")
+    ap.add_argument("--workers", type=int, default=MAX_WORKERS,
+                    help="OpenSTA and ngspice processes at once")
     return ap
 
 
@@ -504,25 +325,75 @@ def _outcome(future):
         return {"error": str(e)}
 
 
-def check(lib, designs, corner_name, kind, work_dir):
-    """Run OpenSTA and ngspice on every design; returns (figure, passed, items, worst, extra)."""
+def _stage_rows(p, sta, spice, lib_cells, header, where):
+    """Per-stage table of one path and input edge, the stages outside their grids and reasons."""
+    rows, outside, reasons = [], [], []
+    for k, s in enumerate(p.stages):
+        r = {"stage": k + 1, "inst": s.inst, "cell": s.cell, "arc": f"{s.in_pin}->{s.out_pin}"}
+        a = sta[k] if sta else None
+        b = spice["stages"][k] if spice else None
+        if a:
+            r.update(in_edge=a["in_edge"], out_edge=a["out_edge"], sta_in_slew_ps=a["in_slew_ps"],
+                     sta_delay_ps=a["delay_ps"], sta_out_slew_ps=a["out_slew_ps"],
+                     load_fF=a["load_fF"])
+            try:
+                arc = stage_arc(lib_cells, s, where)
+                (slo, shi), (llo, lhi) = grid_of(header, arc, a["out_edge"])
+            except IcmilError as e:
+                r["in_grid"] = None
+                reasons.append(f"stage {k + 1} {s.inst}: grid not read: {e}")
+            else:
+                r["slew_grid"], r["load_grid"] = [slo, shi], [llo, lhi]
+                why = []
+                if not slo <= a["in_slew_lib"] <= shi:
+                    why.append(f"input slew {a['in_slew_lib']:g} outside {slo:g}..{shi:g}")
+                if not llo <= a["load_lib"] <= lhi:
+                    why.append(f"load {a['load_lib']:g} outside {llo:g}..{lhi:g}")
+                r["in_grid"] = not why
+                if why:
+                    outside.append(f"stage {k + 1} {s.inst} ({s.cell} {s.in_pin}->{s.out_pin}, "
+                                   f"output {a['out_edge']}): {', '.join(why)} (library units)")
+        if b:
+            r.update(spice_in_slew_ps=b["in_slew_s"] * 1e12, spice_delay_ps=b["delay_s"] * 1e12,
+                     spice_out_slew_ps=b["out_slew_s"] * 1e12)
+            if a and (a["in_edge"], a["out_edge"]) != (b["in_edge"], b["out_edge"]):
+                reasons.append(f"stage {k + 1} {s.inst}: edges STA {a['in_edge']}->{a['out_edge']}, "
+                               f"SPICE {b['in_edge']}->{b['out_edge']}")
+        if a and b:
+            r["delay_error"] = (r["sta_delay_ps"] - r["spice_delay_ps"]) / r["spice_delay_ps"]
+            r["slew_error"] = (r["sta_out_slew_ps"] - r["spice_out_slew_ps"]) / r["spice_out_slew_ps"]
+        rows.append(r)
+    return rows, outside, reasons
+
+
+def check(lib, designs, corner_name, kind, work_dir, workers=MAX_WORKERS):
+    """Run OpenSTA and the reference on every design; returns (figure, passed, items, worst, extra)."""
     rel = timed_path_rel()
     tools.require_tool("sta")
     tools.require_tool("ngspice")
     library = liberty_io.read_file(lib)
-    bad_header = check_header(library["header"], corner_name)
+    header, lib_cells = library["header"], library["cells"]
+    bad_header = check_header(header, corner_name)
     if bad_header:
         raise IcmilError(f"{lib}: library header does not fit: " + "; ".join(bad_header))
-    loaded = [load_design(d, library["cells"]) for d in designs]
+    t_unit, c_unit = rjudge.time_unit_s(header), rjudge.cap_unit_f(header)
+    loaded = [rpath.load_design(d) for d in designs]
     if not loaded:
         raise IcmilError("no timed-path design given or found")
+    for d in loaded:
+        for p in d.paths:
+            for s in p.stages:
+                stage_arc(lib_cells, s, f"{d.file} path {p.name}")
     work_dir = Path(work_dir)
     work_dir.mkdir(parents=True, exist_ok=True)
+    if not (isinstance(workers, int) and workers >= 1):
+        raise IcmilError(f"--workers {workers!r}: at least 1")
     rows, extra = [], {"sta": [], "spice": []}
-    with ThreadPoolExecutor(max_workers=MAX_WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         sta_jobs = {d.file: pool.submit(run_sta, lib, d, work_dir) for d in loaded}
-        spice_jobs = {(d.file, p.name): pool.submit(run_spice, d, p, corner_name, kind, work_dir)
-                      for d in loaded for p in d.paths}
+        spice_jobs = {(d.file, p.name, e): pool.submit(rpath.run_path, d, p, kind, corner_name,
+                                                       header, work_dir / "spice", e == "rise")
+                      for d in loaded for p in d.paths for e in EDGES}
         sta_res = {k: _outcome(f) for k, f in sta_jobs.items()}
         spice_res = {k: _outcome(f) for k, f in spice_jobs.items()}
     for d in loaded:
@@ -530,43 +401,113 @@ def check(lib, designs, corner_name, kind, work_dir):
         extra["sta"].append({"design": d.file, **{k: sres.get(k) for k in
                                                   ("log", "seconds", "sdf", "error")}})
         for p in d.paths:
-            pres = spice_res[(d.file, p.name)]
-            extra["spice"].append({"design": d.file, "path": p.name, **{
-                k: pres.get(k) for k in ("log", "seconds", "deck", "error")}})
-            outside = loads_outside_tables(p, library["cells"], float(sta_values()["output_load_fF"]))
-            expect = [p.inp] + [x for (inst, _c, ip, op) in p.stages
-                                for x in (f"{inst}/{ip}", f"{inst}/{op}")] + [p.out]
-            for edge in ("rise", "fall"):
+            expect = [p.inp] + [x for s in p.stages for x in (f"{s.inst}/{s.in_pin}",
+                                                               f"{s.inst}/{s.out_pin}")] + [p.out]
+            for edge in EDGES:
+                pres = spice_res[(d.file, p.name, edge)]
+                extra["spice"].append({"design": d.file, "path": p.name, "input_edge": edge,
+                                       **{k: pres.get(k) for k in ("deck", "error")}})
                 a = sres.get("arrivals", {}).get(("sta", p.name, edge))
                 b = sres.get("arrivals", {}).get(("sdf", p.name, edge))
-                sp = pres.get("delays", {}).get(edge)
+                rep = sres.get("reports", {}).get((p.name, edge))
                 reasons = list(sres.get("reasons", []))
                 if "error" in sres:
                     reasons.append(f"OpenSTA run: {sres['error']}")
-                if "error" in pres:
+                sp = None if "error" in pres else pres
+                if sp is None:
                     reasons.append(f"ngspice run: {pres['error']}")
+                sta_st = None
                 if a is None:
                     reasons.append("OpenSTA gave no arrival")
                 else:
                     if a["pins"] != expect:
                         reasons.append(f"OpenSTA path {a['pins']} is not the netlist path {expect}")
-                    if sp is not None and a["end_edge"] != sp["out_edge"]:
-                        reasons.append(f"output edge: OpenSTA {a['end_edge']}, SPICE {sp['out_edge']}")
+                    if sp is not None and a["end_edge"] != ("rise" if sp["out_rising"] else "fall"):
+                        reasons.append(f"output edge: OpenSTA {a['end_edge']}, SPICE "
+                                       f"{'rise' if sp['out_rising'] else 'fall'}")
+                    if rep is None:
+                        reasons.append("OpenSTA gave no path report")
+                    else:
+                        try:
+                            sta_st = sta_stages(p, rep, t_unit, c_unit, a["arrival_ps"])
+                        except IcmilError as e:
+                            reasons.append(f"OpenSTA path report: {e}")
                 if b is None:
                     reasons.append("no arrival after read_sdf")
                 elif a is not None and abs(b["arrival_ps"] - a["arrival_ps"]) > SDF_MATCH_PS:
                     reasons.append(f"arrival after read_sdf {b['arrival_ps']:.6f} ps differs from "
                                    f"{a['arrival_ps']:.6f} ps")
+                where = f"{d.file} path {p.name}"
+                stages, outside, st_reasons = _stage_rows(p, sta_st, sp, lib_cells, header, where)
+                reasons += st_reasons
+                if sta_st is None or any(r.get("in_grid") is None for r in stages):
+                    scope = None
+                else:
+                    scope = not outside
                 rows.append({"item": f"{Path(d.file).name} path {p.name} input {edge}",
                              "design": d.file, "path": p.name, "input_edge": edge,
-                             "output_edge": sp["out_edge"] if sp else None,
-                             "stages": [f"{inst}:{cell}.{ip}->{op}" for inst, cell, ip, op in p.stages],
+                             "output_edge": a["end_edge"] if a else None,
+                             "cells": [s.cell for s in p.stages],
                              "sta_ps": a["arrival_ps"] if a else None,
                              "sta_sdf_ps": b["arrival_ps"] if b else None,
-                             "spice_ps": sp["delay_ps"] if sp else None, "reasons": reasons,
-                             "loads_outside_tables": outside})
+                             "spice_ps": sp["delay_s"] * 1e12 if sp else None,
+                             "in_scope": scope, "outside": outside, "stages": stages,
+                             "receivers": [f"{i}/{q}" for i, q, _n in p.receivers],
+                             "reasons": reasons})
     figure, passed, items, worst = judge(rows, rel)
     return figure, passed, items, worst, extra
+
+
+def listed_rows(items, corner, kind):
+    """Contract rows {"name", "why"} of the path edges outside their grids."""
+    out = []
+    for i in items:
+        if i.get("in_scope") is not False:
+            continue
+        err = (f"error {i['value']:+.2%} (STA {i['sta_ps']:.2f} ps, SPICE {i['spice_ps']:.2f} ps)"
+               if i.get("value") is not None else "no error: " + i["verdict"])
+        out.append({"name": f"timed_path {corner} {kind} {i['item']}",
+                    "why": f"{err}; outside the grid (Icmil specification, [accuracy] "
+                           f"timed_path_scope, timed and reported, not gated): "
+                           + "; ".join(i["outside"])})
+    return out
+
+
+def _f(v, fmt="{:.2f}"):
+    return fmt.format(v) if isinstance(v, (int, float)) and not isinstance(v, bool) else "-"
+
+
+def report_text(lib, corner, kind, rel, items, summary):
+    lines = [f"Icmil timed paths, corner {corner}, {kind} netlists, library {lib}",
+             f"limit |STA - SPICE| <= {rel:g} * SPICE on paths in scope (Icmil specification, "
+             f"[accuracy] timed_path_rel, timed_path_scope); STA = OpenSTA with this library, "
+             f"SPICE = icmil.reference.path", summary, ""]
+    head = (f"{'stage':>5} {'instance':<8} {'cell':<22} {'arc':<5} {'in':<4} {'out':<4} "
+            f"{'STA in slew':>11} {'STA delay':>9} {'STA slew':>8} {'SPICE in slew':>13} "
+            f"{'SPICE delay':>11} {'SPICE slew':>10} {'delay err':>9} {'load fF':>8} grid")
+    for i in items:
+        scope = {True: "in scope", False: "OUTSIDE its grid (listed)", None: "scope undecided"}[
+            i.get("in_scope")]
+        lines.append(f"{i['item']}: {scope}; STA {_f(i.get('sta_ps'))} ps, SPICE "
+                     f"{_f(i.get('spice_ps'))} ps, error "
+                     f"{_f(i.get('value'), '{:+.2%}')}; {'PASS' if i['passed'] else 'FAIL'}: "
+                     f"{i['verdict']}")
+        if i.get("receivers"):
+            lines.append(f"  fan-out receivers: {' '.join(i['receivers'])}")
+        lines.append("  " + head)
+        for r in i.get("stages", []):
+            grid = {True: "in", False: "OUT", None: "?"}[r.get("in_grid")]
+            lines.append(f"  {r['stage']:>5} {r['inst']:<8} {r['cell']:<22} {r['arc']:<5} "
+                         f"{r.get('in_edge', '-'):<4} {r.get('out_edge', '-'):<4} "
+                         f"{_f(r.get('sta_in_slew_ps')):>11} {_f(r.get('sta_delay_ps')):>9} "
+                         f"{_f(r.get('sta_out_slew_ps')):>8} {_f(r.get('spice_in_slew_ps')):>13} "
+                         f"{_f(r.get('spice_delay_ps')):>11} {_f(r.get('spice_out_slew_ps')):>10} "
+                         f"{_f(r.get('delay_error'), '{:+.1%}'):>9} {_f(r.get('load_fF'), '{:.3f}'):>8} "
+                         f"{grid}")
+        for o in i.get("outside", []):
+            lines.append(f"  outside: {o}")
+        lines.append("")
+    return "\n".join(lines) + "\n"
 
 
 def run(args):
@@ -576,17 +517,31 @@ def run(args):
     designs = args.design or default_designs()
     work = tools.gates_dir() / f"{GATE}_{args.corner}_{args.netlist}"
     rel = timed_path_rel()
-    figure, passed, items, worst, extra = check(libs[0], designs, args.corner, args.netlist, work)
-    n_ok = sum(i["passed"] for i in items)
+    figure, passed, items, worst, extra = check(libs[0], designs, args.corner, args.netlist, work,
+                                                workers=args.workers)
+    n_in = sum(i.get("in_scope") is True for i in items)
+    paths = {(i["design"], i["path"]) for i in items}
+    paths_in = {k for k in paths if all(i.get("in_scope") is True for i in items
+                                        if (i["design"], i["path"]) == k)}
+    n_ok = sum(i["passed"] and i.get("in_scope") is True for i in items)
     w = (f" ({worst['item']}: STA {worst['sta_ps']:.2f} ps, SPICE {worst['spice_ps']:.2f} ps)"
          if worst else "")
-    summary = ("worst |STA - SPICE| / SPICE = "
-               + (f"{figure:.2%}" if figure is not None else "n/a") + w
+    summary = (f"{len(paths_in)}/{len(paths)} paths in scope ({n_in}/{len(items)} path edges); "
+               "worst in-scope |STA - SPICE| / SPICE = "
+               + (f"{figure:.2%}" if figure is not None else "n/a (no path edge in scope)") + w
                + f", limit {rel:.0%} (Icmil specification, [accuracy] timed_path_rel); "
-               f"{n_ok}/{len(items)} path edges pass")
+               f"{n_ok}/{n_in} in-scope path edges pass")
+    listed = listed_rows(items, args.corner, args.netlist)
+    if listed:
+        summary += f"; {len(listed)} path edge(s) outside their grids listed"
     if not passed:
         bad = [i for i in items if not i["passed"]]
-        summary += "; failing: " + "; ".join(f"{i['item']}: {i['verdict']}" for i in bad[:4])
+        summary += "; failing: " + ("; ".join(f"{i['item']}: {i['verdict']}" for i in bad[:4])
+                                    if bad else "no path edge in scope, nothing judged")
+    rep = build_dir() / "reports" / f"{GATE}_{args.corner}_{args.netlist}.txt"
+    rep.parent.mkdir(parents=True, exist_ok=True)
+    rep.write_text(report_text(libs[0], args.corner, args.netlist, rel, items, summary))
+    extra.update(listed=listed, report=str(rep))
     return figure, rel, passed, items, summary, extra
 
 
