@@ -15,8 +15,8 @@ propagates slews in topological order. The rules follow OpenSTA 3.1.0 (checked a
   non_unate both.
 - table look-up: bilinear in the grid cell holding the point; outside the grid the first or
   last two index points are used, i.e. linear extrapolation (OpenSTA TableModel behaviour).
-  Axis order follows the table's lu_table_template variable_1/variable_2. Negative output
-  slews are clipped to 0, as OpenSTA does.
+  Which index is slew and which is load is read from the table's lu_table_template
+  (icmil.reference.judge.table_axes). Negative output slews are clipped to 0, as OpenSTA does.
 - several arcs ending on one net: -max keeps the largest slew per edge, -min the smallest.
 - no wires: a receiver's input slew is its driver's output slew.
 
@@ -25,12 +25,11 @@ CLI: python -m icmil.calc --liberty L --verilog V --top TOP --out REPORT.csv [--
 import argparse
 import bisect
 import csv
-import re
 import sys
 from pathlib import Path
 
 from . import IcmilError, liberty_io, spec, verilog
-from .kit import _read_text
+from .reference import judge
 
 COLUMNS = ("instance", "cell", "from_pin", "to_pin", "in_edge", "out_edge", "in_slew_ps",
            "load_fF", "delay_ps", "out_slew_ps", "analysis")
@@ -107,48 +106,44 @@ def lookup(table, x1=None, x2=None):
                  + dx1 * dx2 * y11 + (1 - dx1) * dx2 * y01)
 
 
-def template_variables(text):
-    """{template name: [variable_1, variable_2, ...]} from the lu_table_template groups of a Liberty text."""
-    out = {}
-    for m in re.finditer(r"\blu_table_template\s*\(\s*\"?([^\s\")]+)\"?\s*\)\s*\{([^{}]*)\}", text):
-        body = m.group(2)
-        vs = []
-        for k in (1, 2, 3):
-            vm = re.search(rf"\bvariable_{k}\s*:\s*\"?([A-Za-z_]+)\"?\s*;", body)
-            if vm:
-                vs.append(vm.group(1))
-        out[m.group(1)] = vs
-    return out
+def template_variables(templates):
+    """{template name: [variable_1, variable_2, ...]} from the header's lu_table_template entries
+    as icmil.liberty_io reads them (header["templates"])."""
+    return {name: [t[k] for k in ("variable_1", "variable_2", "variable_3") if t.get(k) is not None]
+            for name, t in (templates or {}).items()}
 
 
 def table_value(table, slew, load, variables, templates=None):
     """Look a delay/transition table up at (input slew, output load), honouring the template's
     variable order. `variables` is template_variables(); `templates` the header templates
-    (indices used when the table itself writes none)."""
+    (indices used when the table itself writes none). A two-variable table is read through
+    icmil.reference.judge.table_axes (input_net_transition and total_output_net_capacitance in
+    either order, anything else refused), then looked up with slew on the first axis."""
     name = table.get("template")
     t = dict(table)
     if name in (None, "scalar") and "index_1" not in table:
         return lookup(t)
     if name not in variables:
         raise IcmilError(f"table template {name!r} is not defined by an lu_table_template")
-    for k in ("index_1", "index_2"):
-        if k not in t and templates and name in templates and k in templates[name]:
-            t[k] = templates[name][k]
     vs = variables[name]
-    xs = []
-    for v in vs:
-        if v in SLEW_VARS:
-            xs.append(slew)
-        elif v in LOAD_VARS:
-            xs.append(load)
-        else:
-            raise IcmilError(f"table template {name}: variable {v} is not a delay-table axis")
-    if len(vs) == 1:
-        t.pop("index_2", None)
-        return lookup(t, xs[0])
-    if len(vs) != 2:
+    if len(vs) == 2:
+        tm = dict((templates or {}).get(name, {}))
+        tm.update(variable_1=vs[0], variable_2=vs[1])
+        tm.pop("variable_3", None)
+        s_idx, l_idx, vals = judge.table_axes({"templates": {name: tm}}, table)
+        return lookup({"index_1": s_idx, "index_2": l_idx, "values": vals}, slew, load)
+    if len(vs) != 1:
         raise IcmilError(f"table template {name} has {len(vs)} variables; 1 or 2 are read")
-    return lookup(t, xs[0], xs[1])
+    if "index_1" not in t and templates and name in templates and "index_1" in templates[name]:
+        t["index_1"] = templates[name]["index_1"]
+    if vs[0] in SLEW_VARS:
+        x = slew
+    elif vs[0] in LOAD_VARS:
+        x = load
+    else:
+        raise IcmilError(f"table template {name}: variable {vs[0]} is not a delay-table axis")
+    t.pop("index_2", None)
+    return lookup(t, x)
 
 
 # ----------------------------------------------------------------------------- library
@@ -164,8 +159,8 @@ class Library:
         self.path = p
         self.header = lib["header"]
         self.cells = lib["cells"]
-        self.variables = template_variables(_read_text(p))
         self.templates = self.header.get("templates", {})
+        self.variables = template_variables(self.templates)
         tu = str(self.header.get("time_unit", "")).replace(" ", "").lower()
         if tu not in TIME_TO_PS:
             raise IcmilError(f"{p}: time_unit {self.header.get('time_unit')!r} not read "
@@ -369,25 +364,106 @@ def run(liberty, verilog_path, top, analyses=ANALYSES, **kw):
     return calculate(lib, mod, analyses, **kw)
 
 
-def write_csv(rows, path):
+def write_csv(rows, path, columns=COLUMNS):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as f:
-        w = csv.DictWriter(f, fieldnames=COLUMNS)
+        w = csv.DictWriter(f, fieldnames=columns)
         w.writeheader()
         for r in rows:
-            w.writerow({k: (f"{r[k]:.6g}" if isinstance(r[k], float) else r[k]) for k in COLUMNS})
+            w.writerow({k: (f"{r[k]:.6g}" if isinstance(r[k], float) else r[k]) for k in columns})
 
 
-def text_report(rows):
+# ----------------------------------------------------------------------------- report
+
+def axis_ranges(lib, table):
+    """{'slew': (least, greatest), 'load': (least, greatest)} of a delay or transition table's
+    indices, lib units, the axis named by its lu_table_template variables; an axis the table does
+    not have is absent."""
+    name = table.get("template")
+    if name in (None, "scalar") and "index_1" not in table:
+        return {}
+    if name not in lib.variables:
+        raise IcmilError(f"table template {name!r} is not defined by an lu_table_template")
+    tm = lib.templates.get(name, {})
+    out = {}
+    for k, v in enumerate(lib.variables[name][:2], start=1):
+        idx = table.get(f"index_{k}", tm.get(f"index_{k}"))
+        if not idx:
+            raise IcmilError(f"table of template {name}: index_{k} missing in the table and its template")
+        if v in SLEW_VARS:
+            out["slew"] = (min(idx), max(idx))
+        elif v in LOAD_VARS:
+            out["load"] = (min(idx), max(idx))
+        else:
+            raise IcmilError(f"table template {name}: variable {v} is not a delay-table axis")
+    return out
+
+
+def outside_grid(lib, row):
+    """Where a row's input slew or load lies outside the indices of the arc's delay and transition
+    tables (the look-up extrapolates there), as text such as 'load 0.52 fF < 5.76 fF'; '' when
+    both lie inside every table."""
+    cell = lib.cell(row["cell"])
+    tables = [a["tables"][t] for a in cell["arcs"]
+              if a["pin"] == row["to_pin"] and row["from_pin"] in str(a["related_pin"]).split()
+              for t in (f"cell_{row['out_edge']}", f"{row['out_edge']}_transition") if t in a["tables"]]
+    if not tables:
+        raise IcmilError(f"cell {row['cell']} arc {row['from_pin']}->{row['to_pin']}: no "
+                         f"{row['out_edge']} table to place the row on")
+    x = {"slew": row["in_slew_ps"] / lib.time_ps, "load": row["load_fF"] / lib.cap_fF}
+    unit = {"slew": (lib.time_ps, "ps"), "load": (lib.cap_fF, "fF")}
+    flags = []
+    for t in tables:
+        for axis, (lo, hi) in axis_ranges(lib, t).items():
+            f, u = unit[axis]
+            if x[axis] < lo:
+                flags.append(f"{axis} {x[axis] * f:.4g} {u} < {lo * f:.4g} {u}")
+            elif x[axis] > hi:
+                flags.append(f"{axis} {x[axis] * f:.4g} {u} > {hi * f:.4g} {u}")
+    return "; ".join(dict.fromkeys(flags))
+
+
+def report_header(lib, verilog_path, mod, analyses, input_transition_ps, output_load_fF):
+    """Lines naming what the report was computed from."""
+    clu = lib.header.get("capacitive_load_unit")
+    clu = f"{clu[0]:g}{clu[1]}" if isinstance(clu, (tuple, list)) and len(clu) == 2 else clu
+    counts = {}
+    for inst in mod.instances:
+        counts[inst.cell] = counts.get(inst.cell, 0) + 1
+    return [
+        "Icmil delay calculator report (python -m icmil.calc)",
+        f"library:          {lib.path} (time_unit {lib.header.get('time_unit')}, "
+        f"capacitive_load_unit {clu})",
+        f"netlist:          {verilog_path}, top {mod.name}",
+        f"cells used:       " + ", ".join(f"{c} x{n}" for c, n in sorted(counts.items())),
+        f"input transition: {input_transition_ps:g} ps on both edges of every primary input "
+        f"({', '.join(mod.inputs)}) (Icmil specification, [sta] input_transition_ps)",
+        f"output load:      {output_load_fF:g} fF on every primary output ({', '.join(mod.outputs)}) "
+        f"(Icmil specification, [sta] output_load_fF)",
+        f"analyses:         {', '.join(analyses)}",
+    ]
+
+
+def text_report(rows, header=None):
+    """The per-arc table; with `header` (report_header lines) those lines first, and rows carrying
+    'outside_grid' are marked and counted: an arc whose input slew or load lies outside its table
+    is extrapolated by the look-up."""
+    flagged = header is not None
     head = (f"{'analysis':8} {'arc':28} {'edges':11} {'in_slew_ps':>10} {'load_fF':>8} "
-            f"{'delay_ps':>9} {'out_slew_ps':>11}")
-    lines = [head, "-" * len(head)]
+            f"{'delay_ps':>9} {'out_slew_ps':>11}" + ("  outside its table (extrapolated)" if flagged else ""))
+    lines = []
+    if flagged:
+        n = sum(1 for r in rows if r.get("outside_grid"))
+        lines += header + [f"extrapolated:     {n} of {len(rows)} arc rows have an input slew or load "
+                           f"outside their table's indices (marked in the last column)", ""]
+    lines += [head, "-" * len(head)]
     for r in rows:
         arc = f"{r['instance']}/{r['from_pin']}->{r['to_pin']}"
         edges = f"{r['in_edge'][0]}->{r['out_edge'][0]}"
         lines.append(f"{r['analysis']:8} {arc:28} {edges:11} {r['in_slew_ps']:10.3f} "
-                     f"{r['load_fF']:8.4f} {r['delay_ps']:9.3f} {r['out_slew_ps']:11.3f}")
+                     f"{r['load_fF']:8.4f} {r['delay_ps']:9.3f} {r['out_slew_ps']:11.3f}"
+                     + (f"  {r.get('outside_grid', '')}" if flagged else "").rstrip())
     return "\n".join(lines) + "\n"
 
 
@@ -396,22 +472,31 @@ def main(argv=None):
     ap.add_argument("--liberty", required=True)
     ap.add_argument("--verilog", required=True)
     ap.add_argument("--top", required=True)
-    ap.add_argument("--out", required=True, help="report CSV; a .txt of the same stem is written too")
+    ap.add_argument("--out", required=True, help="report CSV; a .txt of the same stem (with a header "
+                    "naming the library, netlist, cells, input transition and output load) is written too")
     g = ap.add_mutually_exclusive_group()
     g.add_argument("--max", dest="analyses", action="store_const", const=("max",))
     g.add_argument("--min", dest="analyses", action="store_const", const=("min",))
     g.add_argument("--both", dest="analyses", action="store_const", const=ANALYSES)
     args = ap.parse_args(argv)
+    analyses = args.analyses or ANALYSES
     try:
-        rows = run(args.liberty, args.verilog, args.top, args.analyses or ANALYSES)
+        sta_spec = spec.load()["sta"]
+        tin, lout = float(sta_spec["input_transition_ps"]), float(sta_spec["output_load_fF"])
+        lib = Library(args.liberty)
+        mod = verilog.read_file(args.verilog, args.top)
+        rows = calculate(lib, mod, analyses, input_transition_ps=tin, output_load_fF=lout)
+        for r in rows:
+            r["outside_grid"] = outside_grid(lib, r)
+        header = report_header(lib, args.verilog, mod, analyses, tin, lout)
     except IcmilError as e:
         print(f"icmil.calc: error: {e}", file=sys.stderr)
         return 1
     out = Path(args.out)
-    write_csv(rows, out)
-    txt = text_report(rows)
-    out.with_suffix(".txt").write_text(txt)
-    print(f"icmil.calc: {len(rows)} arc rows -> {out} and {out.with_suffix('.txt')}")
+    write_csv(rows, out, COLUMNS + ("outside_grid",))
+    out.with_suffix(".txt").write_text(text_report(rows, header))
+    print(f"icmil.calc: {len(rows)} arc rows ({sum(1 for r in rows if r['outside_grid'])} outside "
+          f"their table) -> {out} and {out.with_suffix('.txt')}")
     return 0
 
 

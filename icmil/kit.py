@@ -86,7 +86,7 @@ def shipped_liberty_path(cell, corner_name):
     hits = [p for p in sorted(d.glob(pattern)) if f"cell ({cell})" in _read_text(p)]
     if not hits:
         raise IcmilError(f"unknown cell {cell!r}: no shipped {corner_name} Liberty in {d} holds it")
-    return hits[-1]     # sorted by name: the newest dated file that holds the cell
+    return hits[-1]     # the last by name (sorted as strings) of the files that hold the cell
 
 
 def lef_area(cell):

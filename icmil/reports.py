@@ -1,5 +1,6 @@
-"""Reports of one corner: the charge-split CSV, the calculator's per-arc delay and slew report on
-the small test netlist, and error histograms per class of arc and per class of pin (text + PNG).
+"""Reports of one corner: the charge-split CSV (per pin, input edge and pin-capacitance run), the
+Miller part against input slew (CSV and text; a report, not a gate), the calculator's per-arc
+delay and slew report on the small test netlist, and error histograms per class of arc and per class of pin (text + PNG).
 
 Inputs are the characterisation results (build/<corner>/<kind>/<cell>.json), the merged
 libraries and the gate results in build/gates (kit_median, unseen, pincap); a missing input is an
@@ -8,37 +9,95 @@ error, not an empty report.
 import argparse
 import csv
 import json
+import math
 import sys
+import textwrap
 from collections import defaultdict
 
 import numpy as np
 
-from . import REPO, IcmilError, build_dir
-from .unmet import BUILT_CELLS, NETLIST_KINDS
+from . import REPO, IcmilError, build_dir, spec
+from .characterise import held_output
+from .unmet import DEFAULT_CELLS, NETLIST_KINDS
 
 BINS = [0, 0.005, 0.01, 0.02, 0.03, 0.05, 0.1, 0.25, float("inf")]
 
 
+OUTPUT_IN_RUN = {"switching": "switches", "holding": "held by the side state",
+                 "source": "held at its starting level by the source capacitor CHOLD"}
+
+
 def charge_split_rows(results):
+    """One row per cell, pin, input edge and pin-capacitance run (every side state, and the run with
+    the output held at its starting level where no side state holds it): the run's value, the pin and
+    edge's held-output part (the least holding-state value, or the least source run where no side
+    state holds the output; Icmil specification, [pin_capacitance]), the Miller part (switching
+    runs only: value - held-output part; a run whose output does not move has none) and how the
+    output of the held-output part was held."""
     rows = []
     for r in results:
         for pin in r["inputs"]:
             for edge in ("rise", "fall"):
-                states = r["caps"][pin][edge]
-                hold = [s["C_fF"] for s in states if s["kind"] == "holding"]
-                sw = [s["C_fF"] for s in states if s["kind"] == "switching"]
-                if not sw:
+                runs = r["caps"][pin][edge]
+                if not any(s["kind"] == "switching" for s in runs):
                     raise IcmilError(f"{r['cell']} {pin} {edge}: no switching-state measurement")
-                held = min(hold) if hold else None
-                switching = max(sw)
-                rows.append(dict(corner=r["corner"], netlist=r["kind"], cell=r["cell"], pin=pin, edge=edge,
-                                 held_output_fF=_r(held), switching_fF=_r(switching),
-                                 miller_fF=_r(switching - held) if held is not None else "",
-                                 holding_states=";".join(s["state"] for s in states if s["kind"] == "holding")
-                                 or "none (no side input)",
-                                 switching_states=";".join(s["state"] for s in states if s["kind"] == "switching"),
-                                 slew_ps=r["pincap"]["slew_ps"], load_fF=r["pincap"]["load_fF"]))
+                try:
+                    held, how = held_output(runs, r["output"])
+                except IcmilError as e:
+                    raise IcmilError(f"{r['cell']} {pin} {edge}: {e}") from None
+                for s in runs:
+                    if s["kind"] not in OUTPUT_IN_RUN:
+                        raise IcmilError(f"{r['cell']} {pin} {edge} {s['state']}: unknown kind {s['kind']!r}")
+                    rows.append({
+                        "corner": r["corner"], "netlist": r["kind"], "cell": r["cell"], "pin": pin,
+                        "input_edge": edge, "side_state": s["state"], "run": s["kind"],
+                        "output_in_run": OUTPUT_IN_RUN[s["kind"]],
+                        "value_fF": _r(s["C_fF"]), "held_output_part_fF": _r(held),
+                        "miller_part_fF": _r(s["C_fF"] - held) if s["kind"] == "switching" else "",
+                        "held_output_part_from": how,
+                        "input_slew_ps": s["slew_ps"], "output_load_fF": s["load_fF"]})
     return rows
+
+
+def miller_vs_slew_rows(results):
+    """The characterisers' miller_vs_slew rows (per pin, input edge and switching side state, at the
+    smallest, middle and largest slew of index_1), one CSV row each."""
+    rows = []
+    for r in results:
+        if not r.get("miller_vs_slew"):
+            raise IcmilError(f"{r['cell']} ({r['kind']}): no miller_vs_slew rows in its result")
+        for m in r["miller_vs_slew"]:
+            rows.append({"corner": r["corner"], "netlist": r["kind"], "cell": r["cell"], "pin": m["pin"],
+                         "input_edge": m["edge"], "side_state": m["state"], "input_slew_ps": m["slew_ps"],
+                         "output_load_fF": r["pincap"]["load_fF"], "switching_fF": _r(m["C_fF"]),
+                         "held_output_part_fF": _r(m["held_fF"]), "miller_part_fF": _r(m["miller_fF"]),
+                         "held_output_part_from": m["held_by"]})
+    return rows
+
+
+def miller_vs_slew_text(rows):
+    """A short table: the Miller part (fF) per cell, pin, input edge and switching state, one
+    column per input slew."""
+    if not rows:
+        raise IcmilError("no Miller-vs-slew rows")
+    slews = sorted({float(x["input_slew_ps"]) for x in rows})
+    groups = {}
+    for x in rows:
+        key = (x["corner"], x["netlist"], x["cell"], x["pin"], x["input_edge"], x["side_state"])
+        groups.setdefault(key, {})[float(x["input_slew_ps"])] = x
+    c0 = rows[0]
+    L = [f"Miller part of the input capacitance against input slew, {c0['corner']} corner, "
+         f"{c0['netlist']} netlists (a report, not a gate)",
+         "Miller part = switching-state value - held-output part at the same slew; load = the smallest "
+         "index_2 of the cell (Icmil specification, [pin_capacitance]).",
+         "",
+         f"{'cell':24s} {'pin':4s} {'edge':5s} {'side state':11s} "
+         + " ".join(f"{f'{s:g} ps':>9s}" for s in slews) + "  held-output part from"]
+    for key, by in groups.items():
+        cells = " ".join(f"{by[s]['miller_part_fF']:9.4f}" if s in by else f"{'-':>9s}" for s in slews)
+        how = "; ".join(dict.fromkeys(x["held_output_part_from"] for x in by.values()))
+        L.append(f"{key[2]:24s} {key[3]:4s} {key[4]:5s} {key[5]:11s} {cells}  {how}")
+    return "\n".join(L) + "\n"
 
 
 def _r(x):
@@ -58,77 +117,261 @@ def histogram_line(errors):
     return " ".join(f"{c:4d}" for c in counts)
 
 
+# ----------------------------------------------------------------------------- error histograms
+# Three sources of error, each drawn per class (one class per panel) with the specification's
+# limits: written tables vs the kit's (per cell and table type; the limit is on the median),
+# tables vs fresh SPICE at off-grid points (unseen gate), pin capacitance vs fresh SPICE (pincap).
+SOURCES = ("arc vs kit", "arc vs SPICE", "pin vs SPICE")
+SOURCE_FILE = {"arc vs kit": "arc_vs_kit", "arc vs SPICE": "arc_vs_spice", "pin vs SPICE": "pin_vs_spice"}
+
+
+def source_limits(kind):
+    """Per source: the relative limit, the absolute floor and its unit (None where the
+    specification has none), and what the limit applies to (Icmil specification, [accuracy])."""
+    acc = spec.accuracy()
+    return {
+        "arc vs kit": dict(rel=float(acc[f"kit_median_rel_{kind}"]), abs=None, unit=None, on="median",
+                           cite=f"kit_median_rel_{kind}"),
+        "arc vs SPICE": dict(rel=float(acc["unseen_rel"]), abs=float(acc["unseen_abs_ps"]), unit="ps",
+                             on="worst", cite="unseen_rel, unseen_abs_ps"),
+        "pin vs SPICE": dict(rel=float(acc["pin_cap_rel"]), abs=float(acc["pin_cap_abs_fF"]), unit="fF",
+                             on="worst", cite="pin_cap_rel, pin_cap_abs_fF"),
+    }
+
+
 def _gate(name, corner, kind):
     p = build_dir() / "gates" / f"{name}_{corner}_{kind}.json"
     if not p.is_file():
         raise IcmilError(f"gate result missing: {p} (run the gate first)")
-    return json.loads(p.read_text())
+    try:
+        return json.loads(p.read_text())
+    except ValueError:
+        raise IcmilError(f"gate result does not parse: {p}") from None
+
+
+def _short(cell):
+    return cell.split("_ASAP7_")[0]
+
+
+def _num(x):
+    return isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
 
 
 def error_classes(corner, kind):
-    """{(source, class): [relative errors]} from the gate results."""
-    classes = defaultdict(list)
+    """{(source, class): {'rel': [|relative error|], 'abs': [|error|] (SPICE sources), 'ratio':
+    [error / allowed] (SPICE sources), 'unmeasured': n}} from the gate results of this corner and
+    netlist kind. Classes: cell and table type (arcs), cell and pin (pins)."""
+    classes = defaultdict(lambda: dict(rel=[], abs=[], ratio=[], unmeasured=0))
     km = _gate("kit_median", corner, kind)
+    if not isinstance(km.get("point_errors"), dict) or not km["point_errors"]:
+        raise IcmilError(f"kit_median {corner} {kind}: no point_errors in its result")
     for key, errs in km["point_errors"].items():
         cell, table = key.split(":")
-        edge = "rise" if "rise" in table else "fall"
-        classes[("arc vs kit", f"{cell} {table} ({edge})")].extend(errs)
+        classes[("arc vs kit", f"{_short(cell)} {table}")]["rel"].extend(abs(float(e)) for e in errs)
     for it in _gate("unseen", corner, kind)["items"]:
-        for pt in it.get("points", []):
-            edge = "rise" if "rise" in it["table"] else "fall"
-            classes[("arc vs SPICE", f"{it['cell']} {it['table']} ({edge})")].append(abs(pt["rel_error"]))
-    for it in _gate("pincap", corner, kind)["items"]:
-        if "rel_error" not in it:
+        if "table" not in it or "cell" not in it:
             continue
-        edge = "rise" if "rise" in it["attribute"] else "fall"
-        if it["attribute"].endswith("range[0]"):
-            state = "smaller state"
-        elif it["attribute"].endswith("range[1]") or it["attribute"] in ("rise_capacitance", "fall_capacitance"):
-            state = "larger state"
+        c = classes[("arc vs SPICE", f"{_short(it['cell'])} {it['table']}")]
+        for pt in it.get("points", []):
+            if _num(pt.get("rel_error")) and _num(pt.get("error_ps")):
+                c["rel"].append(abs(pt["rel_error"]))
+                c["abs"].append(abs(pt["error_ps"]))
+                c["ratio"].append(pt["ratio"] if _num(pt.get("ratio")) else float("nan"))
+            else:
+                c["unmeasured"] += 1
+    for it in _gate("pincap", corner, kind)["items"]:
+        if "pin" not in it or "cell" not in it or it.get("check") == "charge_split":
+            continue
+        c = classes[("pin vs SPICE", f"{_short(it['cell'])} {it['pin']}")]
+        if _num(it.get("rel_error")) and _num(it.get("error_fF")):
+            c["rel"].append(abs(it["rel_error"]))
+            c["abs"].append(abs(it["error_fF"]))
+            c["ratio"].append(it["ratio"] if _num(it.get("ratio")) else float("nan"))
         else:
-            state = "capacitance"
-        classes[("pin vs SPICE", f"{it['cell']} {it['pin']} {edge} {state}")].append(abs(it["rel_error"]))
-    return classes
+            c["unmeasured"] += 1
+    return dict(classes)
 
 
-def histograms(corner, out_dir):
-    lines = [f"Error histograms, {corner} corner: count of |relative error| per bin",
+def class_figure(source, c, lim):
+    """(figure, figure / limit) of one class: the median |relative error| against the kit median
+    limit, or the greatest error / allowed (5 % or the floor, whichever is larger) for SPICE."""
+    if not c["rel"]:
+        return None, None
+    if lim["on"] == "median":
+        m = float(np.median(c["rel"]))
+        return m, m / lim["rel"]
+    q = max(c["ratio"])
+    return max(c["rel"]), q
+
+
+def axis_range(values, limit):
+    """(0, upper) of an |error| axis: the limit and every value inside, never below zero."""
+    top = max([limit] + [float(v) for v in values])
+    return 0.0, top * 1.12
+
+
+def histogram_text(corner, all_classes):
+    lines = [f"Error histograms, {corner} corner: count of |relative error| per bin; max |rel| and "
+             f"max |abs| per class; limits: Icmil specification, [accuracy]",
              "bins: " + " ".join(f"<{b:g}" if b != float('inf') else ">=0.25" for b in BINS[1:])]
-    all_classes = {}
-    for kind in NETLIST_KINDS:
-        cl = error_classes(corner, kind)
-        all_classes[kind] = cl
-        lines.append(f"\n[{kind} netlists]")
-        for (src, name), errs in sorted(cl.items()):
-            lines.append(f"{src:13s} {name:55s} n={len(errs):4d} max={max(errs):.4f}  {histogram_line(errs)}")
-    (out_dir / f"error_histograms_{corner}.txt").write_text("\n".join(lines) + "\n")
+    for kind, cl in all_classes.items():
+        lims = source_limits(kind)
+        for src in SOURCES:
+            lim = lims[src]
+            lim_txt = (f"median |rel| <= {lim['rel']:.0%}" if lim["on"] == "median" else
+                       f"each |error| <= {lim['rel']:.0%} or {lim['abs']:g} {lim['unit']}, whichever is larger")
+            lines.append(f"\n[{kind} netlists, {src}: limit {lim_txt} ({lim['cite']})]")
+            for (s, name), c in sorted(cl.items()):
+                if s != src:
+                    continue
+                n = len(c["rel"])
+                fig, ratio = class_figure(src, c, lim)
+                head = f"{name:28s} n={n:4d}"
+                if n:
+                    head += f" max|rel|={max(c['rel']):.4f}"
+                    if c["abs"]:
+                        head += f" max|abs|={max(c['abs']):.4g} {lim['unit']}"
+                    if lim["on"] == "median":
+                        head += f" median={fig:.4f}"
+                    head += f" figure/limit={ratio:.3f}  {histogram_line(c['rel'])}"
+                if c["unmeasured"]:
+                    head += f"  unmeasured={c['unmeasured']}"
+                lines.append(head)
+    return "\n".join(lines) + "\n"
+
+
+def _limit_line(ax, x, label):
+    ax.axvline(x, color="tab:red", lw=1.4)
+    ax.text(x, 0.97, f" {label}", color="tab:red", fontsize=7, va="top", ha="left",
+            transform=ax.get_xaxis_transform())
+
+
+def _hist_panel(ax, values, limit, scale, xlabel, title, limit_label, median=None, unmeasured=0):
+    vals = np.asarray(values, float) * scale
+    lo, hi = axis_range(vals, limit * scale)
+    if len(vals):
+        ax.hist(vals, bins=np.linspace(lo, hi, 21), color="tab:blue", alpha=0.8)
+    else:
+        ax.text(0.5, 0.5, "no measured value", ha="center", va="center", transform=ax.transAxes, fontsize=8)
+    _limit_line(ax, limit * scale, limit_label)
+    if median is not None:
+        ax.axvline(median * scale, color="black", ls="--", lw=1)
+        ax.text(median * scale, 0.80, f" median {median * scale:.1f} %", fontsize=7, va="top",
+                transform=ax.get_xaxis_transform())
+    ax.set_xlim(lo, hi)
+    ax.yaxis.get_major_locator().set_params(integer=True)
+    unit = xlabel[xlabel.rindex("(") + 1:xlabel.rindex(")")]
+    most = f"max {max(vals):.3g} {unit}" if len(vals) else "none"
+    ax.set_title(f"{title}: {most}" + (f" ({unmeasured} unmeasured)" if unmeasured else ""), fontsize=8)
+    ax.set_xlabel(xlabel, fontsize=7)
+    ax.tick_params(labelsize=7)
+
+
+def _source_figure(plt, kind, src, cl, lim, path):
+    names = sorted(n for s, n in cl if s == src)
+    if not names:
+        raise IcmilError(f"{kind} {src}: no class in the gate results")
+    per_class = 1 if lim["abs"] is None else 2
+    cols = 4 * per_class if per_class == 2 else 4
+    per_row = cols // per_class
+    rows = math.ceil(len(names) / per_row)
+    height = 2.3 * rows + 0.6
+    fig, axes = plt.subplots(rows, cols, figsize=(2.6 * cols, height), squeeze=False)
+    for ax in axes.ravel():
+        ax.set_visible(False)
+    for k, name in enumerate(names):
+        c = cl[(src, name)]
+        r, col = divmod(k, per_row)
+        ax = axes[r][col * per_class]
+        ax.set_visible(True)
+        med = float(np.median(c["rel"])) if lim["on"] == "median" and c["rel"] else None
+        _hist_panel(ax, c["rel"], lim["rel"], 100, "|relative error| (%)", name,
+                    f"{lim['rel']:.0%}" + (" (median)" if lim["on"] == "median" else ""), median=med,
+                    unmeasured=c["unmeasured"])
+        ax.set_ylabel("points", fontsize=7)
+        if per_class == 2:
+            ax = axes[r][col * per_class + 1]
+            ax.set_visible(True)
+            _hist_panel(ax, c["abs"], lim["abs"], 1, f"|error| ({lim['unit']})", f"{name}, absolute",
+                        f"{lim['abs']:g} {lim['unit']}")
+    if lim["on"] == "median":
+        sub = (f"{kind} netlists, {src}: per point |written - shipped| / |shipped|; limit on each "
+               f"class's median: {lim['rel']:.0%} (Icmil specification, [accuracy] {lim['cite']})")
+    else:
+        sub = (f"{kind} netlists, {src}: each value passes within {lim['rel']:.0%} or {lim['abs']:g} "
+               f"{lim['unit']}, whichever is larger (Icmil specification, [accuracy] {lim['cite']}); "
+               f"left: relative, right: absolute")
+    fig.suptitle("\n".join(textwrap.wrap(sub, width=int(24 * cols))), fontsize=10)
+    fig.tight_layout(rect=(0, 0, 1, 1 - 0.55 / height))
+    fig.savefig(path, dpi=100)
+    plt.close(fig)
+
+
+def _overview_figure(plt, all_classes, path):
+    kinds = list(all_classes)
+    fig, axes = plt.subplots(len(kinds), len(SOURCES), figsize=(16, 5.5 * len(kinds)), squeeze=False)
+    for i, kind in enumerate(kinds):
+        lims = source_limits(kind)
+        for j, src in enumerate(SOURCES):
+            ax, lim = axes[i][j], lims[src]
+            names = sorted(n for s, n in all_classes[kind] if s == src)
+            ratios = [class_figure(src, all_classes[kind][(src, n)], lim)[1] for n in names]
+            vals = [r if r is not None else 0.0 for r in ratios]
+            colours = ["tab:gray" if r is None else ("tab:red" if r > 1 else "tab:blue") for r in ratios]
+            y = np.arange(len(names))
+            ax.barh(y, vals, color=colours)
+            for yy, r in zip(y, ratios):
+                if r is not None:
+                    ax.text(r, yy, f" {r:.2f}", va="center", fontsize=7)
+            ax.set_yticks(y, [n + (" (none)" if r is None else "") for n, r in zip(names, ratios)], fontsize=7)
+            ax.invert_yaxis()
+            _limit_line(ax, 1.0, "limit")
+            ax.set_xlim(*axis_range(vals, 1.0))
+            what = ("class median / median limit " + f"{lim['rel']:.0%}" if lim["on"] == "median" else
+                    f"worst error / allowed ({lim['rel']:.0%} or {lim['abs']:g} {lim['unit']})")
+            ax.set_xlabel(what, fontsize=8)
+            ax.set_title(f"{kind}: {src}", fontsize=10)
+            ax.tick_params(axis="x", labelsize=7)
+    fig.suptitle("Each class's figure as a fraction of its limit (Icmil specification, [accuracy]); "
+                 "red: over the limit. Per-class histograms: error_histograms_<corner>_<kind>_<source>.png",
+                 fontsize=10)
+    fig.tight_layout(rect=(0, 0, 1, 0.97))
+    fig.savefig(path, dpi=100)
+    plt.close(fig)
+
+
+def histograms(corner, out_dir, kinds=NETLIST_KINDS):
+    """error_histograms_<corner>.txt, the overview error_histograms_<corner>.png and one PNG per
+    netlist kind and source, error_histograms_<corner>_<kind>_<source>.png; returns their paths."""
+    all_classes = {kind: error_classes(corner, kind) for kind in kinds}
+    txt = out_dir / f"error_histograms_{corner}.txt"
+    txt.write_text(histogram_text(corner, all_classes))
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    fig, axes = plt.subplots(len(NETLIST_KINDS), 3, figsize=(15, 4 * len(NETLIST_KINDS)), squeeze=False)
-    for i, kind in enumerate(NETLIST_KINDS):
-        for j, src in enumerate(("arc vs kit", "arc vs SPICE", "pin vs SPICE")):
-            ax = axes[i][j]
-            for (s, name), errs in sorted(all_classes[kind].items()):
-                if s == src:
-                    ax.hist(np.asarray(errs) * 100, bins=20, histtype="step", label=name)
-            ax.set_title(f"{kind}: {src}")
-            ax.set_xlabel("|relative error| (%)")
-            ax.legend(fontsize=5)
-    fig.tight_layout()
-    fig.savefig(out_dir / f"error_histograms_{corner}.png", dpi=90)
-    plt.close(fig)
+    written = [txt, out_dir / f"error_histograms_{corner}.png"]
+    _overview_figure(plt, all_classes, written[1])
+    for kind, cl in all_classes.items():
+        lims = source_limits(kind)
+        for src in SOURCES:
+            p = out_dir / f"error_histograms_{corner}_{kind}_{SOURCE_FILE[src]}.png"
+            _source_figure(plt, kind, src, cl, lims[src], p)
+            written.append(p)
+    return written
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="TT")
-    ap.add_argument("--cells", nargs="+", default=list(BUILT_CELLS))
+    ap.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
+    ap.add_argument("--netlist", choices=NETLIST_KINDS, help="one netlist kind only (default: both)")
+    ap.add_argument("--charge-split-only", action="store_true",
+                    help="write the charge-split and Miller-vs-slew reports only (make gates: pincap reads them)")
     a = ap.parse_args(argv)
     out = build_dir() / "reports"
     out.mkdir(parents=True, exist_ok=True)
     try:
-        for kind in NETLIST_KINDS:
+        for kind in ([a.netlist] if a.netlist else NETLIST_KINDS):
             results = []
             for cell in a.cells:
                 p = build_dir() / a.corner / kind / f"{cell}.json"
@@ -136,13 +379,19 @@ def main(argv=None):
                     raise IcmilError(f"characterisation result missing: {p}")
                 results.append(json.loads(p.read_text()))
             write_csv(out / f"charge_split_{a.corner}_{kind}.csv", charge_split_rows(results))
+            mrows = miller_vs_slew_rows(results)
+            write_csv(out / f"miller_vs_slew_{a.corner}_{kind}.csv", mrows)
+            (out / f"miller_vs_slew_{a.corner}_{kind}.txt").write_text(miller_vs_slew_text(mrows))
+            if a.charge_split_only:
+                continue
             lib = build_dir() / f"icmil_{a.corner}_{kind}.lib"
             from . import calc
             rc = calc.main(["--liberty", str(lib), "--verilog", str(REPO / "tests/cases/dcalc_small.v"),
                             "--top", "dcalc_small", "--out", str(out / f"dcalc_{a.corner}_{kind}.csv")])
             if rc:
                 raise IcmilError(f"calculator failed on {lib}")
-        histograms(a.corner, out)
+        if not a.charge_split_only:
+            histograms(a.corner, out, [a.netlist] if a.netlist else NETLIST_KINDS)
     except IcmilError as e:
         print(f"icmil reports: {e}", file=sys.stderr)
         return 1

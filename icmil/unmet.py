@@ -1,5 +1,17 @@
 """The list of unmet figures: every figure not yet met and every cell, arc, corner, format and
 fault of the Icmil specification not yet built. Printed by CI on every run; empty only when all are.
+
+What was built is read from the build folder (build_dir(), or --build): a corner and netlist kind
+is built when its merged library build/icmil_<CORNER>_<kind>.lib (the default cell list) or
+build/icmil_<CORNER>_<kind>_<tag>.lib (another list, see the Makefile) exists, and a cell is built
+there when such a library holds it and build/<CORNER>/<kind>/<cell>.json (its characterisation
+result) exists. A cell or corner of the specification that no built library holds is "not built".
+
+A fault of the specification counts as planted only when build/gates/faults/<patch stem>.json of
+this build (written by tests/test_faults.py) has a non-empty "caught" list.
+
+Every gate result's "listed" rows (timed and reported, outside the gate's scope) are printed as
+[figure] rows.
 """
 import argparse
 import json
@@ -7,21 +19,13 @@ import re
 import sys
 from pathlib import Path
 
-from . import REPO, build_dir, spec
+from . import REPO, IcmilError, build_dir, liberty_io, spec
 
-# The issue's three cells, plus a buffer: without a buffer cell ABC (inside Yosys) warns that it
-# cannot detect the buffer gate, a warning about the library.
-BUILT_CELLS = ("NAND2xp5_ASAP7_75t_R", "OR2x2_ASAP7_75t_R", "INVx8_ASAP7_75t_R", "BUFx4_ASAP7_75t_SL")
-BUILT_CORNERS = ("TT",)
+MAKEFILE = REPO / "Makefile"
 NETLIST_KINDS = ("extracted", "plain")
-# Gates whose result JSON every CI run must leave, per built corner and netlist kind.
+# Gates whose result JSON every built corner and netlist kind must have.
 GATES = ("sta_read", "yosys_map", "unseen", "pincap", "kit_median", "timed_path", "dcalc")
 FAULT_DIR = REPO / "tests" / "faults"
-# Runs that are reported every time but gate nothing: a miss stays here as a listed miss.
-LISTED_MISS_NOTE = {
-    ("timed_path", "plain"): " (listed miss, not a CI gate: gate 7e times the product library, "
-                             "extracted netlists; the plain library is timed too and reported here)",
-}
 NOT_BUILT = [
     ("format", "SPEF", "no parasitic (SPEF) reading in the calculator or the timed paths yet"),
     ("study", "ferroelectric (Landau-Khalatnikov) gate-layer study",
@@ -29,6 +33,46 @@ NOT_BUILT = [
     ("output", "run_report (corners, thicknesses and zeta values run and not run)",
      "only the corner part exists (this list); thicknesses and zeta values belong to the ferroelectric study"),
 ]
+
+
+def default_cells(makefile=MAKEFILE):
+    """The Makefile's DEFAULT_CELLS: the one place that names the default cell list."""
+    text = Path(makefile).read_text()
+    m = re.search(r"^DEFAULT_CELLS\s*:?=[ \t]*(.*)$", text, re.M)
+    if not m or not m.group(1).split():
+        raise IcmilError(f"{makefile}: no DEFAULT_CELLS line with at least one cell")
+    return tuple(m.group(1).split())
+
+
+DEFAULT_CELLS = default_cells()
+
+
+def libraries(root, corner, kind):
+    """Merged libraries of one corner and netlist kind in the build folder: the default list's
+    first, then those of other cell lists."""
+    root = Path(root)
+    default = root / f"icmil_{corner}_{kind}.lib"
+    return ([default] if default.is_file() else []) + sorted(root.glob(f"icmil_{corner}_{kind}_*.lib"))
+
+
+def built(root=None):
+    """{(corner, kind): {'libraries': [paths], 'cells': [cells]}} for every corner of the
+    specification and netlist kind that has a merged library in the build folder; the cells are
+    those a library holds that have a characterisation result."""
+    root = Path(root) if root else build_dir()
+    out = {}
+    for corner in spec.load()["corners"]:
+        for kind in NETLIST_KINDS:
+            libs = libraries(root, corner, kind)
+            if not libs:
+                continue
+            cells = set()
+            for lib in libs:
+                for cell in liberty_io.cell_names(lib.read_text(errors="replace")):
+                    if (root / corner / kind / f"{cell}.json").is_file():
+                        cells.add(cell)
+            out[(corner, kind)] = {"libraries": libs, "cells": sorted(cells)}
+    return out
 
 
 def planted_faults():
@@ -42,67 +86,128 @@ def planted_faults():
     return out
 
 
-def gate_rows(gates_dir):
+def fault_record(gates_dir, patch):
+    """(caught: bool, why) from build/gates/faults/<patch stem>.json of this build."""
+    p = Path(gates_dir) / "faults" / f"{Path(patch).stem}.json"
+    if not p.is_file():
+        return False, f"patch {patch}: no catch recorded in this build ({p.name} missing: tests/test_faults.py did not run it)"
+    try:
+        doc = json.loads(p.read_text())
+    except ValueError:
+        return False, f"patch {patch}: catch record {p.name} does not parse"
+    caught = doc.get("caught") if isinstance(doc, dict) else None
+    if not isinstance(caught, list) or not caught:
+        return False, f"patch {patch}: not caught in this build ({p.name} has no caught item)"
+    return True, ""
+
+
+def cell_corner_rows(b):
+    s = spec.load()
+    out = []
+    for cell in s["cells"]["first_list"]:
+        where = [ck for ck, v in b.items() if cell in v["cells"]]
+        if not where:
+            out.append(("cell", cell, "not built: no merged library in the build folder holds it "
+                                      "with a characterisation result"))
+            continue
+        for corner in sorted({c for c, _ in where}):
+            missing = [k for k in NETLIST_KINDS if (corner, k) not in where]
+            if missing:
+                out.append(("cell", cell, f"built at {corner} for {', '.join(k for k in NETLIST_KINDS if k not in missing)}"
+                                          f" only; not built at {corner} for {', '.join(missing)}"))
+    for corner in s["corners"]:
+        kinds = [k for k in NETLIST_KINDS if (corner, k) in b]
+        if not kinds:
+            out.append(("corner", corner, "not built: no merged library of this corner in the build folder"))
+        elif len(kinds) < len(NETLIST_KINDS):
+            out.append(("corner", corner, f"built for {', '.join(kinds)} only; no "
+                                          f"{', '.join(k for k in NETLIST_KINDS if k not in kinds)} library"))
+    return out
+
+
+def fault_rows(gates_dir):
+    s = spec.load()
+    planted = planted_faults()
+    out = []
+    for group in ("ci", "study"):
+        for fault in s["faults"][group]:
+            if fault not in planted:
+                out.append(("fault", fault, f"not planted ({group} list): no patch in tests/faults"))
+                continue
+            caught, why = fault_record(gates_dir, planted[fault])
+            if not caught:
+                out.append(("fault", fault, f"not planted ({group} list): {why}"))
+    return out
+
+
+def listed_rows(doc, label):
+    """A gate result's "listed" rows (timed and reported, outside the gate's scope) as [figure]
+    rows; a "listed" key that does not read is itself a row."""
+    listed = doc.get("listed", [])
+    if not isinstance(listed, list) or not all(
+            isinstance(r, dict) and isinstance(r.get("name"), str) and isinstance(r.get("why"), str)
+            for r in listed):
+        return [("figure", label, "its \"listed\" rows do not read (a list of {name, why} expected)")]
+    return [("figure", r["name"] if r["name"].startswith(label) else f"{label}: {r['name']}", r["why"])
+            for r in listed]
+
+
+def gate_rows(gates_dir, b):
     rows = []
-    for corner in BUILT_CORNERS:
-        for kind in NETLIST_KINDS:
-            for gate in GATES:
-                p = gates_dir / f"{gate}_{corner}_{kind}.json"
-                if not p.is_file():
-                    rows.append(("figure", f"{gate} {corner} {kind}", "not run: no result in this build"))
-                    continue
-                try:
-                    doc = json.loads(p.read_text())
-                except ValueError:
-                    rows.append(("figure", f"{gate} {corner} {kind}", "result file does not parse"))
-                    continue
-                if doc.get("passed") is not True:
-                    note = LISTED_MISS_NOTE.get((gate, kind), "")
-                    rows.append(("figure", f"{gate} {corner} {kind}", f"missed: {doc.get('summary')}{note}"))
-                if gate == "yosys_map" and ("accepted no-buffer" in str(doc.get("summary"))):
-                    rows.append(("figure", f"{gate} {corner} {kind}",
-                                 "ABC prints 'genlib library reader cannot detect the buffer gate': the "
-                                 "library has no buffer cell; the gate accepts that one line only for a "
-                                 "buffer-less library whose mapping is proven equal; unmet until the "
-                                 "library holds a buffer cell"))
+    for corner, kind in sorted(b):
+        for gate in GATES:
+            label = f"{gate} {corner} {kind}"
+            p = Path(gates_dir) / f"{gate}_{corner}_{kind}.json"
+            if not p.is_file():
+                rows.append(("figure", label, "not run: no result in this build"))
+                continue
+            try:
+                doc = json.loads(p.read_text())
+            except ValueError:
+                rows.append(("figure", label, "result file does not parse"))
+                continue
+            if not isinstance(doc, dict):
+                rows.append(("figure", label, "result file does not parse"))
+                continue
+            if doc.get("passed") is not True:
+                rows.append(("figure", label, f"missed: {doc.get('summary')}"))
+            if gate == "yosys_map" and ("accepted no-buffer" in str(doc.get("summary"))):
+                rows.append(("figure", label,
+                             "ABC prints 'genlib library reader cannot detect the buffer gate': the "
+                             "library has no buffer cell; the gate accepts that one line only for a "
+                             "buffer-less library whose mapping is proven equal; unmet until the "
+                             "library holds a buffer cell"))
+            rows += listed_rows(doc, label)
     return rows
 
 
 def listed_misses(gates_dir):
     """Self-made test cases that fail and stay in as listed misses (written by the tests)."""
-    p = gates_dir / "listed_misses.json"
+    p = Path(gates_dir) / "listed_misses.json"
     if not p.is_file():
         return []
     return [("case", m["name"], m["why"]) for m in json.loads(p.read_text())]
 
 
-def rows(gates_dir=None):
-    gates_dir = Path(gates_dir) if gates_dir else build_dir() / "gates"
-    s = spec.load()
-    out = []
-    for cell in s["cells"]["first_list"]:
-        if cell not in BUILT_CELLS:
-            out.append(("cell", cell, "not built"))
-    for corner in s["corners"]:
-        if corner not in BUILT_CORNERS:
-            out.append(("corner", corner, "not built"))
-    planted = planted_faults()
-    for group in ("ci", "study"):
-        for fault in s["faults"][group]:
-            if fault not in planted:
-                out.append(("fault", fault, f"not planted ({group} list)"))
+def rows(root=None):
+    """Every row (kind, name, why) of the list for the build folder `root` (default build_dir())."""
+    root = Path(root) if root else build_dir()
+    gates_dir = root / "gates"
+    b = built(root)
+    out = cell_corner_rows(b)
+    out += fault_rows(gates_dir)
     out += [(k, n, w) for k, n, w in NOT_BUILT]
-    out += gate_rows(gates_dir)
+    out += gate_rows(gates_dir, b)
     out += listed_misses(gates_dir)
     return out
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--gates-dir", type=Path)
+    ap.add_argument("--build", type=Path, help="build folder (default: $ICMIL_BUILD or build/)")
     ap.add_argument("--json", type=Path)
     a = ap.parse_args(argv)
-    r = rows(a.gates_dir)
+    r = rows(a.build)
     print(f"UNMET LIST ({len(r)} rows)")
     for kind, name, why in r:
         print(f"  [{kind}] {name}: {why}")

@@ -1,5 +1,6 @@
-"""Shared fixtures. `fresh_libs` characterises the built cells from scratch (no cache) once per
-test session, as CI does; ICMIL_REUSE_BUILD=1 reuses an existing build while developing."""
+"""Shared fixtures. `fresh_libs` characterises the Makefile's default cell list (DEFAULT_CELLS)
+from scratch (no cache) once per test session, as CI does; ICMIL_REUSE_BUILD=1 reuses an existing
+build while developing."""
 import os
 import subprocess
 import sys
@@ -12,12 +13,12 @@ REPO = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(REPO))
 
 from icmil import build_dir  # noqa: E402
-from icmil.unmet import BUILT_CELLS, NETLIST_KINDS  # noqa: E402
+from icmil.unmet import DEFAULT_CELLS, NETLIST_KINDS  # noqa: E402
 
 
 @pytest.fixture(scope="session")
 def fresh_libs():
-    """{netlist kind: merged Liberty path} from a fresh characterisation of the built cells."""
+    """{netlist kind: merged Liberty path} from a fresh characterisation of the default cell list."""
     b = build_dir()
     libs = {k: b / f"icmil_TT_{k}.lib" for k in NETLIST_KINDS}
     if os.environ.get("ICMIL_REUSE_BUILD") == "1" and all(p.is_file() for p in libs.values()):
@@ -28,8 +29,8 @@ def fresh_libs():
     jobs = str(os.cpu_count() or 2)
     for kind in NETLIST_KINDS:
         r = subprocess.run(["make", "-s", f"-j{jobs}", "lib", "CORNER=TT", f"NETLIST={kind}",
-                            "NOCACHE=--no-cache", f"PY={sys.executable}", f"B={b}",
-                            "CELLS=" + " ".join(BUILT_CELLS)],
+                            "NOCACHE=1", f"PY={sys.executable}", f"B={b}",
+                            "CELLS=" + " ".join(DEFAULT_CELLS)],
                            cwd=REPO, capture_output=True, text=True)
         print(r.stdout)
         assert r.returncode == 0, f"characterisation ({kind}) failed:\n{r.stdout}\n{r.stderr}"

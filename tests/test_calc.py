@@ -339,9 +339,31 @@ def test_cli_writes_csv_and_text(tmp_path):
                        cwd=REPO, capture_output=True, text=True, timeout=120)
     assert p.returncode == 0, p.stderr
     rs = list(csv.DictReader(open(out)))
-    assert list(rs[0].keys()) == list(calc.COLUMNS)
+    assert list(rs[0].keys()) == list(calc.COLUMNS) + ["outside_grid"]
     assert len(rs) == 24 and {r["analysis"] for r in rs} == {"min"}
-    assert "u1/A->Y" in out.with_suffix(".txt").read_text()
+    txt = out.with_suffix(".txt").read_text()
+    assert "u1/A->Y" in txt
+    # the header names what the report was computed from
+    head = dict(l.split(":", 1) for l in txt.split("\n\n")[0].splitlines()[1:])
+    assert str(LIB) in head["library"] and "time_unit 1ps" in head["library"]
+    assert str(NET) in head["netlist"] and f"top {TOP}" in head["netlist"]
+    cells = {}
+    for m in verilog.read_file(NET, TOP).instances:
+        cells[m.cell] = cells.get(m.cell, 0) + 1
+    assert head["cells used"].strip() == ", ".join(f"{c} x{n}" for c, n in sorted(cells.items()))
+    s = spec.load()["sta"]
+    assert head["input transition"].strip().startswith(f"{s['input_transition_ps']:g} ps")
+    assert head["output load"].strip().startswith(f"{s['output_load_fF']:g} fF")
+    assert head["analyses"].strip() == "min"
+    # every extrapolated row is flagged in both files and counted in the header
+    flagged = [r for r in rs if r["outside_grid"]]
+    assert flagged and len(flagged) < len(rs)
+    assert head["extrapolated"].strip().startswith(f"{len(flagged)} of {len(rs)} arc rows")
+    u1 = [r for r in rs if r["instance"] == "u1"]
+    assert u1 and all("slew 30 ps < 40 ps" in r["outside_grid"] for r in u1)
+    for r in flagged:
+        assert any(l.startswith("min") and f"{r['instance']}/{r['from_pin']}->{r['to_pin']}" in l
+                   and l.endswith(r["outside_grid"]) for l in txt.splitlines())
 
 
 def test_cli_missing_liberty_fails(tmp_path):
@@ -349,3 +371,46 @@ def test_cli_missing_liberty_fails(tmp_path):
                         "--verilog", str(NET), "--top", TOP, "--out", str(tmp_path / "r.csv")],
                        cwd=REPO, capture_output=True, text=True, timeout=120)
     assert p.returncode == 1 and "Liberty not found" in p.stderr
+
+
+# ----------------------------------------------------------------------------- report: outside the grid
+
+def _row(cell, frm, out_edge, slew_ps, load_fF):
+    return dict(instance="x", cell=cell, from_pin=frm, to_pin="Y", in_edge="rise", out_edge=out_edge,
+                in_slew_ps=slew_ps, load_fF=load_fF)
+
+
+@pytest.mark.parametrize("slew, load, want", [
+    (100.0, 5.0, ""),                                        # inside both axes
+    (40.0, 0.8, ""),                                         # on the first index points
+    (360.0, 15.5, ""),                                       # on the last index points
+    (39.0, 5.0, "slew 39 ps < 40 ps"),
+    (361.0, 5.0, "slew 361 ps > 360 ps"),
+    (100.0, 0.7, "load 0.7 fF < 0.8 fF"),
+    (100.0, 16.0, "load 16 fF > 15.5 fF"),
+    (30.0, 20.0, "slew 30 ps < 40 ps; load 20 fF > 15.5 fF"),
+])
+def test_outside_grid_each_axis_and_side_slew_first_template(lib, slew, load, want):
+    assert calc.outside_grid(lib, _row(INV, "A", "fall", slew, load)) == want
+
+
+@pytest.mark.parametrize("slew, load, want", [
+    (50.0, 3.0, ""),
+    (6.0, 3.0, "slew 6 ps < 7 ps"),
+    (210.0, 3.0, "slew 210 ps > 205 ps"),
+    (50.0, 0.4, "load 0.4 fF < 0.5 fF"),
+    (50.0, 13.0, "load 13 fF > 12.7 fF"),
+])
+def test_outside_grid_reads_a_load_first_template(lib, slew, load, want):
+    # OR2x2's tables are (load, slew): index_1 0.5..12.7 fF is the load, index_2 7..205 ps the slew
+    assert calc.outside_grid(lib, _row(OR2, "A", "rise", slew, load)) == want
+
+
+def test_outside_grid_in_ns_pf_library_is_in_ps_and_ff():
+    lib_ns = calc.Library(LIB_NS)
+    assert calc.outside_grid(lib_ns, _row(INV, "A", "fall", 30.0, 5.0)) == "slew 30 ps < 40 ps"
+
+
+def test_outside_grid_of_an_arc_without_tables_is_an_error(lib):
+    with pytest.raises(IcmilError, match="no fall table"):
+        calc.outside_grid(lib, dict(_row(INV, "B", "fall", 50.0, 1.0)))

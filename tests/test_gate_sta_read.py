@@ -209,7 +209,8 @@ def test_cli_unknown_corner_fails(build):
     assert r.returncode == 1 and "corner" in r.stdout
 
 
-def test_problem_lines_redacts_paths():
-    text = "read /tmp/warning/x.lib\nWarning 1: /tmp/warning/x.lib line 3, odd\nok\nERROR: bad"
-    assert tools.problem_lines(text, ["/tmp/warning/x.lib"]) == [
+def test_problem_lines_redacts_paths(tmp_path):
+    lib = str(tmp_path / "warning" / "x.lib")
+    text = f"read {lib}\nWarning 1: {lib} line 3, odd\nok\nERROR: bad"
+    assert tools.problem_lines(text, [lib]) == [
         "Warning 1: <path> line 3, odd", "ERROR: bad"]

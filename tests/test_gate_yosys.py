@@ -59,12 +59,17 @@ def test_library_missing_a_cell_class_fails(tmp_path, cell):
     lib = lib_variant(tmp_path, "missing.lib", drop_cell(LIB.read_text(), cell))
     it = run_one(lib, tmp_path)
     assert not it["passed"], it
+    # the reason: ABC cannot map the design without that cell class, and no netlist comes out
+    assert "ABC: Error: Mapping has failed." in it["warnings_failing"], it["verdict"]
+    assert "no mapped netlist written" in it["verdict"] and it["cells"] == {}
 
 
 def test_truncated_library_fails(tmp_path):
     text = LIB.read_text()
     it = run_one(lib_variant(tmp_path, "cut.lib", text[: len(text) * 2 // 3]), tmp_path)
     assert not it["passed"]
+    assert "Liberty does not parse" in it["verdict"], it["verdict"]
+    assert any("Syntax error in liberty file" in l for l in it["warnings_failing"]), it["warnings_failing"]
 
 
 def test_garbled_library_fails(tmp_path):
@@ -72,6 +77,11 @@ def test_garbled_library_fails(tmp_path):
     assert text != LIB.read_text()
     it = run_one(lib_variant(tmp_path, "garbled.lib", text), tmp_path)
     assert not it["passed"]
+    # both readers stop at the garbled line (Yosys counts lines from 1, the Python parser from 0)
+    line = text[: text.index("area : 0.1;; {")].count("\n") + 1
+    assert f"Liberty does not parse: Error on line {line - 1}," in it["verdict"], it["verdict"]
+    assert any(f"Syntax error in liberty file on line {line}." in l for l in it["warnings_failing"]), \
+        it["warnings_failing"]
 
 
 def test_unrelated_yosys_warning_fails(tmp_path):
@@ -80,7 +90,9 @@ def test_unrelated_yosys_warning_fails(tmp_path):
                       "  wire w;\n  assign y = a & b;\n  assign z = w;\nendmodule\n")
     it = run_one(LIB, tmp_path, design)
     assert not it["passed"]
-    assert any("Warning" in l for l in it["warnings_failing"]), it
+    assert any("Wire icmil_undriven" in l and "is used but has no driver" in l
+               for l in it["warnings_failing"]), it["warnings_failing"]
+    assert "warning/error line(s): Warning: Wire icmil_undriven" in it["verdict"]
 
 
 def test_mapped_netlist_with_internal_cell_fails():
@@ -162,6 +174,12 @@ def test_cli_missing_cell_class_fails(build, tmp_path):
     r = subprocess.run([sys.executable, "-m", "icmil.gates.yosys_map", "--liberty", str(lib),
                         "--netlist", "plain", "--corner", "TT"],
                        cwd=REPO, capture_output=True, text=True)
-    assert r.returncode == 1 and "FAIL" in r.stdout
+    assert r.returncode == 1 and "yosys_map TT plain: FAIL" in r.stdout
     doc = json.loads((build / "gates" / "yosys_map_TT_plain.json").read_text())
     assert doc["passed"] is False
+    # every design fails for the missing cell class, and the summary says so per design
+    assert doc["items"] and all(not i["passed"] and "ABC: Error: Mapping has failed." in i["warnings_failing"]
+                                for i in doc["items"])
+    for i in doc["items"]:
+        assert f"{i['item']}: " in doc["summary"] and "Mapping has failed" in doc["summary"]
+    assert doc["figure"] > 0

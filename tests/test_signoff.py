@@ -36,37 +36,69 @@ def test_report_dcalc_agreement(fresh_libs, kind):
     assert r.returncode == 0
 
 
-def test_timed_path(fresh_libs):
-    """Gate 7e on the product library (extracted netlists)."""
-    r = gate("timed_path", "--liberty", fresh_libs["extracted"], "--netlist", "extracted", "--corner", "TT")
-    assert r.returncode == 0
-
-
-def test_timed_path_plain_is_run_and_reported(fresh_libs):
-    """The same paths with the plain-netlist library: run every time and reported; a miss stays in
-    as a listed miss on the unmet list (icmil/unmet.py), not a CI failure. It must run, though."""
+@pytest.mark.parametrize("kind", KINDS)
+def test_timed_path(fresh_libs, kind):
+    """The timed-path gate on both libraries, failing CI on a miss (Icmil specification,
+    [accuracy] timed_path_rel and timed_path_scope): both paths of tests/cases/path_fanout.v in
+    scope on both input edges (as OpenSTA computes each stage's slew and load) and within the
+    limit, every default cell driving and receiving on them; path a of
+    tests/cases/path_three_cells.v timed, reported per stage and listed with its error."""
     import json
     from icmil import build_dir
-    r = gate("timed_path", "--liberty", fresh_libs["plain"], "--netlist", "plain", "--corner", "TT")
-    doc = json.loads((build_dir() / "gates" / "timed_path_TT_plain.json").read_text())
-    assert isinstance(doc["figure"], (int, float)), f"timed path (plain) did not run: {doc['summary']}"
-    assert doc["items"] and all(isinstance(i["spice_ps"], (int, float)) for i in doc["items"])
-    assert (r.returncode == 0) == doc["passed"]
-
+    from icmil.unmet import DEFAULT_CELLS
+    r = gate("timed_path", "--liberty", fresh_libs[kind], "--netlist", kind, "--corner", "TT")
+    doc = json.loads((build_dir() / "gates" / f"timed_path_TT_{kind}.json").read_text())
+    assert r.returncode == 0 and doc["passed"] is True, doc["summary"]
+    items = doc["items"]
+    fan = [i for i in items if Path(i["design"]).name == "path_fanout.v"]
+    assert [(i["path"], i["input_edge"]) for i in fan] == [
+        ("nand_a", "rise"), ("nand_a", "fall"), ("or_b", "rise"), ("or_b", "fall")]
+    for i in fan:
+        assert i["in_scope"] is True and all(s["in_grid"] is True for s in i["stages"]), i["outside"]
+        assert abs(i["value"]) <= doc["limit"] and i["verdict"] == "pass"
+    drivers = {s["cell"] for i in fan for s in i["stages"][:-1]}
+    receivers = {s["cell"] for i in fan for s in i["stages"][1:]}
+    assert set(DEFAULT_CELLS) <= drivers and set(DEFAULT_CELLS) <= receivers
+    assert doc["figure"] == max(abs(i["value"]) for i in items if i["in_scope"] is True)
+    a = [i for i in items if i["path"] == "a"]
+    assert [i["in_scope"] for i in a] == [False, False] and all(isinstance(i["value"], float) for i in a)
+    assert [x["name"] for x in doc["listed"]] == [
+        f"timed_path TT {kind} path_three_cells.v path a input {e}" for e in ("rise", "fall")]
+    heads = [l for l in (build_dir() / "reports" / f"timed_path_TT_{kind}.txt").read_text().splitlines()
+             if l.startswith(("path_fanout.v path ", "path_three_cells.v path "))]
+    assert [h.split(":")[0] for h in heads] == [i["item"] for i in items]
 
 
 def test_reports_charge_split_dcalc_and_histograms(fresh_libs):
-    """Runs after every gate above (same file, later): the charge-split CSV, the calculator's
-    per-arc report and the error histograms are written from this run's results."""
+    """Runs after every gate above (same file, later): the charge-split CSV, the Miller-vs-slew
+    report, the calculator's per-arc report and the error histograms are written from this run's
+    results."""
     r = subprocess.run([sys.executable, "-m", "icmil.reports", "--corner", "TT"], cwd=REPO,
                        capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
+    import csv
     from icmil import build_dir
     out = build_dir() / "reports"
     for kind in KINDS:
-        rows = (out / f"charge_split_TT_{kind}.csv").read_text().splitlines()
-        assert rows[0].startswith("corner,netlist,cell,pin,edge,held_output_fF,switching_fF,miller_fF")
-        assert len(rows) == 1 + 2 * 6          # 6 input pins of the four cells, two edges each
+        with open(out / f"charge_split_TT_{kind}.csv") as f:
+            rows = list(csv.DictReader(f))
+        assert list(rows[0])[:12] == ["corner", "netlist", "cell", "pin", "input_edge", "side_state", "run",
+                                      "output_in_run", "value_fF", "held_output_part_fF", "miller_part_fF",
+                                      "held_output_part_from"]
+        # one row per pin, input edge and run: NAND2xp5 and OR2x2 2 pins x 2 side states, INVx8 and
+        # BUFx4 1 pin x (1 side state + 1 source run); two edges each
+        assert len(rows) == 2 * (2 * 2 * 2 + 2 * 1 * 2) == 24
+        runs = {(r["cell"], r["pin"], r["input_edge"], r["side_state"], r["run"]) for r in rows}
+        assert len(runs) == 24
+        assert {r["run"] for r in rows if r["cell"].startswith(("INVx8", "BUFx4"))} == {"switching", "source"}
+        assert {r["run"] for r in rows if r["cell"].startswith(("NAND2", "OR2"))} == {"switching", "holding"}
+        assert all(r["miller_part_fF"] != "" for r in rows if r["run"] == "switching")
+        with open(out / f"miller_vs_slew_TT_{kind}.csv") as f:
+            mrows = list(csv.DictReader(f))
+        # per pin, input edge and switching state (one per pin here), at 5, 40 and 320 ps
+        assert len(mrows) == 6 * 2 * 3
+        assert {float(r["input_slew_ps"]) for r in mrows} == {5.0, 40.0, 320.0}
+        assert "Miller part" in (out / f"miller_vs_slew_TT_{kind}.txt").read_text()
         assert (out / f"dcalc_TT_{kind}.csv").is_file()
     text = (out / "error_histograms_TT.txt").read_text()
     assert "arc vs kit" in text and "arc vs SPICE" in text and "pin vs SPICE" in text

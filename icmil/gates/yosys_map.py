@@ -2,12 +2,12 @@
 library, the mapped netlist uses only cells the library defines, Yosys proves it equal to the
 design, and Yosys (with its ABC) prints no warning and no error.
 
-Run per design (yosys/map.tcl, TMPDIR=/tmp): read_liberty -lib, synth -top T -noabc,
-abc -liberty L -script +strash;map;topo, write_json; then the equivalence proof (miter + sat)
-against the cell functions read with read_liberty. synth runs without its own ABC call, which
-prints "Warning: The network is combinational" for any combinational design; with -noabc the
-only ABC run is the one with the library, so every warning left concerns the library or the
-mapping.
+Run per design (yosys/map.tcl, with TMPDIR set to the short path /tmp: Yosys's abc hangs where TERM
+is unset or dumb and TMPDIR is long, as the developers' guide says): read_liberty -lib, synth -top T
+-noabc, abc -liberty L -script +strash;map;topo, write_json; then the equivalence proof (miter +
+sat) against the cell functions read with read_liberty. synth runs without its own ABC call, which
+prints "Warning: The network is combinational" for any combinational design; with -noabc the only
+ABC run is the one with the library, so every warning left concerns the library or the mapping.
 One ABC message is accepted, only under two conditions checked here: "genlib library reader
 cannot detect the buffer gate" (ABC says some parts of its supergate mapper may not work
 correctly) when the library truly has no buffer cell, and only when the equivalence proof of
@@ -118,8 +118,8 @@ def map_design(lib, design, info, work_dir, timeout_s=TIMEOUT_S):
             f.unlink()
     env = {"ICMIL_LIBERTY": str(Path(lib).resolve()), "ICMIL_DESIGN": str(design),
            "ICMIL_TOP": top, "ICMIL_MAPPED_V": str(mapped_v), "ICMIL_MAPPED_JSON": str(mapped_json),
-           # a short TMPDIR: Yosys's abc was reported to hang here where TERM is unset or dumb
-           # and TMPDIR is long
+           # a setting, not a file written by the project: Yosys's abc hangs where TERM is unset
+           # or dumb and TMPDIR is long (the developers' guide), so its runs get the short /tmp
            "TMPDIR": "/tmp"}
     run = tools.run_tool(["yosys", "-q", "-l", log, "-c", SCRIPT], cwd=work, timeout_s=timeout_s,
                          env=env, log_path=work / "yosys.run")

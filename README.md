@@ -7,25 +7,73 @@ writes NLDM Liberty (pin capacitance with its `_range`, delay and slew tables, `
 OpenSTA and Yosys. Every limit comes from the Icmil specification (`spec/icmil-spec.toml`, a `cp`
 of `../shared/spec/icmil-spec.toml`).
 
-Built so far: TT corner; NAND2xp5_ASAP7_75t_R, OR2x2_ASAP7_75t_R, INVx8_ASAP7_75t_R (the spine of
-issue 2) and BUFx4_ASAP7_75t_SL (a buffer: without one, ABC inside Yosys warns that the library
-has no buffer gate); both netlist kinds. Everything else of the specification is on the list of
-unmet figures.
+Built so far: the TT corner; the default cell list of the Makefile (`DEFAULT_CELLS`):
+NAND2xp5_ASAP7_75t_R, OR2x2_ASAP7_75t_R, INVx8_ASAP7_75t_R and BUFx4_ASAP7_75t_SL (a buffer:
+without one, ABC inside Yosys warns that the library has no buffer gate); both netlist kinds.
+Everything else of the specification stands on the unmet list (below).
 
 ## Two commands on a fresh machine
 
 ```sh
 make all      # set up (.venv, pip); the default cells at TT, both netlist kinds, libraries, every gate, reports, unmet list
-make check    # the tests: a fresh characterisation (no cache), every sign-off gate, every unit test
+make check    # the tests: a fresh characterisation (no cache), every sign-off gate, every unit test;
+              # then the gate figures and the unmet list
 ```
 
+Both make the Python environment first (`python3 -m venv .venv`, `pip install -r requirements.txt`).
+`make all` exits non-zero when a gate fails or cannot run (every gate runs first); `make check`
+exits with the tests' status.
+
 `.ci/run` installs what it uses (Debian packages when missing, the pip requirements), runs
-`make check` on an empty `build/`, and prints every gate's figure, the wall times, the ngspice
-seconds per simulated point and the list of unmet figures.
+`make check` on an empty `build/`, and then judges the whole run's wall time against the Icmil
+specification, [ci] `time_limit_min`, printing the limit and the wall time; a run over the limit
+fails.
 
 The machine must have `ngspice` (45, with OSDI), OpenSTA `sta`, `yosys`, `$PDK_ROOT/asap7` and
 `$FLOW_HOME/platforms/asap7` (the `chip` machine kind has them; they are not Debian packages).
 Python packages: numpy, scipy, pandas, matplotlib, liberty-parser, pytest (`requirements.txt`).
+
+## Netlist kinds: plain and extracted
+
+Each cell is characterised twice, once from each of the kit's netlists of it:
+
+* `plain`: the kit's schematic netlist (`.cdl`): transistors only, no wiring parasitics.
+* `extracted`: the kit's layout-extracted netlist (`.sp`): the same transistors with the resistance
+  and capacitance of the cell's own wiring (its `PM_<cell>%<net>` parasitic subcircuits). The
+  extracted library is the product; the plain one shows how much the parasitics matter.
+
+The kit-median limit differs by kind (Icmil specification, [accuracy]); every other limit is the
+same for both.
+
+## Make targets and variables
+
+| target | what |
+|---|---|
+| `make all` | `setup`, `libs`, `gates`, `reports`, then the unmet list; non-zero when a gate or report fails or cannot run |
+| `make setup` | the virtual environment `.venv` with `requirements.txt` (`all`, `lib`, `libs`, `gates`, `reports` and `check` depend on it; made only when `PY` is `.venv/bin/python`) |
+| `make lib` | one library: `CORNER`, `NETLIST`, `CELLS` |
+| `make libs` | both netlist kinds of `CORNER` |
+| `make gates` | the charge-split CSV, then every gate (sta_read yosys_map kit_median unseen pincap timed_path dcalc) on both libraries of `CORNER`; every gate runs, then the target fails when one failed or could not run |
+| `make reports` | charge-split and Miller-vs-slew CSVs, the calculator report, the error histograms |
+| `make check` | the test suite, then the gate figures and the unmet list (`python -m icmil.ci_summary`); exits with the tests' status |
+| `make clean` | removes the build folder |
+
+| variable | default | what |
+|---|---|---|
+| `CORNER` | `TT` | a corner of the specification's [corners] |
+| `NETLIST` | `extracted` | `extracted` or `plain` (for `make lib`) |
+| `CELLS` | `DEFAULT_CELLS` | the cells to characterise |
+| `JOBS` | the number of cores | how many cells `make all` characterises at once (one single-threaded ngspice session each); `make -jN lib` does the same for one library |
+| `NOCACHE` | empty | any value (`NOCACHE=1`) characterises afresh, without reading the result cache in `build/cache` |
+| `B` | `$ICMIL_BUILD` or `build` | the build folder |
+
+The library of the default cell list is `build/icmil_<CORNER>_<kind>.lib`. A library of any other
+list (`make lib CELLS="INVx8_ASAP7_75t_R"`) is written as `build/icmil_<CORNER>_<kind>_<tag>.lib`,
+`<tag>` the first 8 hex digits of the md5 of the sorted list, with a header comment naming its
+cells, so it never replaces the default library. Each step writes a temporary file and moves it
+into place when it succeeds: a failed characterisation or merge (an unknown cell, an unset
+`$PDK_ROOT` or `$FLOW_HOME`, no `ngspice` on `PATH`) prints what failed and leaves the last
+complete library as it was.
 
 ## What `make all` writes (under `build/`, never committed)
 
@@ -34,13 +82,13 @@ Python packages: numpy, scipy, pandas, matplotlib, liberty-parser, pytest (`requ
 | `build/TT/<kind>/<cell>.json` | characterisation result of one cell, corner and netlist kind |
 | `build/TT/<kind>/<cell>.lib` | the Liberty fragment of that cell |
 | `build/icmil_TT_extracted.lib`, `build/icmil_TT_plain.lib` | merged libraries (the extracted one is the product) |
-| `build/reports/charge_split_TT_<kind>.csv` | per pin and edge: held-output capacitance, switching capacitance, Miller part |
-| `build/reports/dcalc_TT_<kind>.csv/.txt` | the calculator's per-arc delay and slew on `tests/cases/dcalc_small.v` |
-| `build/reports/error_histograms_TT.txt/.png` | error histograms per class of arc and pin (from the gate results) |
-| `build/gates/<gate>_TT_<kind>.json` | each gate's figure, limit, verdict and items |
-
-`make lib CORNER=TT NETLIST=extracted` builds one library; `make -j` runs cells in parallel.
-`CELLS="..."` picks cells.
+| `build/reports/charge_split_TT_<kind>.csv` | per pin, input edge and pin-capacitance run: value, held-output part, Miller part, how the output was held |
+| `build/reports/miller_vs_slew_TT_<kind>.csv/.txt` | the Miller part at the smallest, middle and largest input slew of index_1 (a report, not a gate) |
+| `build/reports/dcalc_TT_<kind>.csv/.txt` | the calculator's per-arc delay and slew on `tests/cases/dcalc_small.v`; the `.txt` header names the library, netlist, top, cells, input transition and output load; arcs whose input slew or load lies outside their table are flagged (`outside_grid`) |
+| `build/reports/timed_path_TT_<kind>.txt` | each timed path's per-stage STA and SPICE delay and slew, and which stages lie outside their grids |
+| `build/reports/error_histograms_TT.txt/.png` | per class of arc and pin: each class's figure as a fraction of its limit (PNG), counts per error bin (text) |
+| `build/reports/error_histograms_TT_<kind>_<source>.png` | one panel per class (source: `arc_vs_kit`, `arc_vs_spice`, `pin_vs_spice`), the specification's limits drawn; relative and absolute error side by side for the SPICE sources |
+| `build/gates/<gate>_TT_<kind>.json` | each gate's figure, limit, verdict, items and `listed` rows |
 
 ## How a cell is characterised
 
@@ -48,8 +96,8 @@ One ngspice session per cell, corner and netlist kind (`icmil/characterise.py`, 
 `templates/char_*`). The session loads the OSDI model and model card once; its control script runs
 the DC truth table (from which `function` and `timing_sense` are derived), then for each input pin
 and side-input state: where the state lets the output switch, a loop over every input slew and
-output load of the cell's grid (one rising and one falling input ramp per run) and one
-pin-capacitance run; where the state holds the output, one pin-capacitance run.
+output load of the cell's grid (one rising and one falling input ramp per run) and the
+pin-capacitance runs; where the state holds the output, the pin-capacitance runs.
 
 * Header values, each cell's `index_1`/`index_2`, input `max_transition` and output
   `max_capacitance` are read from the shipped TT Liberty (`$FLOW_HOME/platforms/asap7/lib/NLDM`)
@@ -57,20 +105,19 @@ pin-capacitance run; where the state holds the output, one pin-capacitance run.
   checked against that header. No table value is taken from the shipped library.
 * Input ramps are linear; the time between the slew thresholds equals the table slew.
 * Pin capacitance (Icmil specification, [pin_capacitance]): input charge integrated while the
-  input crosses from the lower to the upper slew threshold, over that swing; input slew 20 ps,
-  output load = the 4th entry of the cell's `index_2`. Measured with side inputs holding the output
-  and letting it switch; `_range` = (smaller, larger), `rise/fall_capacitance` = larger,
-  `capacitance` = larger of rise and fall. An inverter input has no holding state and gets no
-  `_range`.
+  input crosses from the lower to the upper slew threshold, over that swing; input slew at the
+  geometric middle of the cell's `index_1`, load at the smallest entry of its `index_2`; each edge
+  a run of its own from the DC operating point, in every side state. Where no side state holds the
+  output (INV, BUF), the output is also held at its starting level (`source` runs). `_range` =
+  (least, greatest) over the side states, `rise/fall_capacitance` = the greatest, `capacitance` =
+  the larger of rise and fall.
 * Area from the cell's LEF `SIZE`.
-* Netlists: `plain` is the kit's schematic `.cdl`; `extracted` the kit's layout-extracted `.sp`
-  (with its `PM_<cell>%<net>` parasitic subckts). Devices are renamed to start with N and lose
-  `w=`; `l=` and `nfin=` stay.
+* Devices are renamed to start with N and lose `w=`; `l=` and `nfin=` stay.
 * Results are cached in `build/cache` by a key over the deck, model card, OSDI file, netlist text
   and ngspice version; a second run with nothing changed starts no ngspice. A failed or
   unsettled point fails the cell: no fragment, a non-zero exit naming the cell, deck and message.
 
-## Sign-off gates (`icmil/gates/`, run by `make check`)
+## Sign-off gates (`icmil/gates/`, run by `make check` and `make gates`)
 
 | gate | what | limit (Icmil specification, [accuracy]) |
 |---|---|---|
@@ -79,52 +126,79 @@ pin-capacitance run; where the state holds the output, one pin-capacitance run.
 | `unseen` | fixed-seed off-grid points vs an independent transistor-level reference (`icmil/reference`) | worst error 5 % or 2 ps |
 | `pincap` | pin capacitance per pin, edge and side state vs fresh SPICE | 5 % or 0.02 fF |
 | `kit_median` | per cell and table type, median error vs the shipped TT tables | 10 % extracted, 25 % plain |
-| `timed_path` | ≥3-stage paths timed by OpenSTA vs ngspice of the whole path; SDF written and read back | 10 % |
+| `timed_path` | paths of at least three stages timed by OpenSTA vs the reference's ngspice run of the whole path, both netlist kinds; SDF written and read back | 10 %, for paths whose every stage lies inside its grid (timed_path_scope) |
 | `dcalc` | the calculator vs OpenSTA `report_dcalc`, every arc, `-max` and `-min` | 1 % |
 
+unseen, pincap, kit_median and dcalc also fail a cell that lacks an arc its `function` needs.
+A timed path with a stage outside its grid is timed and reported on every run and stands on the
+unmet list with its error (the gate result's `listed` rows).
+
 Planted faults (`tests/faults/*.patch`) are applied to a copy of the project by
-`tests/test_faults.py`; each must be caught by a gate on a named arc or pin.
+`tests/test_faults.py`; each must be caught by a gate on a named arc or pin, and the catch is
+recorded in `build/gates/faults/<patch>.json`.
+
+## The unmet list
+
+`python -m icmil.unmet` (also printed by `make all`, `make check` and CI) lists every figure not
+yet met and everything of the specification not yet built, one row each:
+
+* `[cell]`, `[corner]`: a cell of [cells] `first_list` or a corner of [corners] that no merged
+  library in the build folder holds (read from `build/`, not typed in); also one built for one
+  netlist kind only.
+* `[fault]`: a fault of [faults] with no patch, or whose patch was not caught in this build (no
+  `build/gates/faults/<patch>.json` with a caught item).
+* `[figure]`: a gate not run, missed or unreadable for a built corner and netlist kind, and every
+  `listed` row a gate wrote (a timed path outside its grid, with its error).
+* `[format]`, `[study]`, `[output]`: SPEF reading, the ferroelectric study and the run report,
+  not built yet.
+* `[case]`: self-made test cases that fail and stay in as listed misses.
+
+The list is empty only when everything of the specification is built and met.
+
+## How to add a cell
+
+1. Check the name: an ASAP7 7.5-track cell (`<NAME>_ASAP7_75t_R`, `_L` or `_SL`) that the kit's
+   netlists, LEF and shipped TT Liberty hold.
+2. Try it alone: `make lib CELLS=<cell> NETLIST=extracted` and `NETLIST=plain`. This writes a
+   library of its own name (`build/icmil_TT_<kind>_<tag>.lib`); the default libraries stay.
+3. Add it to `DEFAULT_CELLS` in the Makefile (the one place naming the default list;
+   `icmil/unmet.py`, the tests and the reports read it from there).
+4. Put it on a timed path as driver and as receiver (`tests/cases/path_*.v`; every stage inside its
+   grid) and, where its pins can drive or load the calculator's netlist, in
+   `tests/cases/dcalc_small.v`.
+5. Run `make all`, then `make check`, and look at the unmet list: the cell's `[cell]` row goes,
+   and every gate must pass on it.
 
 ## Figures
 
-Every figure below was printed by `.ci/run` on a fresh clone with an empty HOME
-(`d=$(mktemp -d) && git clone -q . $d/icmil && cp -r ../shared $d/ && cd $d/icmil &&
-HOME=$(mktemp -d) CI=true bash .ci/run`), 8 cores, on 2026-12-17: 327 tests passed, whole run
-464 s. Each gate's line is that run's; rerun it for current values.
+TBD: the figures of this change's run go here (filled in from the run's output). They are printed
+by `.ci/run` on a fresh clone with an empty HOME:
+
+```sh
+d=$(mktemp -d) && git clone -q . $d/icmil && cp -r ../shared $d/ && cd $d/icmil && HOME=$(mktemp -d) CI=true bash .ci/run
+```
 
 | gate | extracted | plain |
 |---|---|---|
-| unseen (worst of 120 off-grid points) | 2.97 % / 2.63 ps | 3.14 % / 2.64 ps |
-| pincap (34 values) | 3.04 % / 0.012 fF | 3.43 % / 0.0075 fF |
-| kit_median (worst cell and table) | 4.62 % (NAND2xp5 cell_fall) | 21.63 % (OR2x2 cell_fall) |
-| timed_path (3 paths x 2 edges) | 7.28 % | 18.2 % (listed miss, below) |
-| dcalc vs report_dcalc (48 items) | 2.7e-5 % | 1.2e-5 % |
-| sta_read, yosys_map | pass | pass |
+| unseen (worst of the off-grid points) | TBD | TBD |
+| pincap | TBD | TBD |
+| kit_median (worst cell and table) | TBD | TBD |
+| timed_path (paths in scope; listed paths with their errors) | TBD | TBD |
+| dcalc vs report_dcalc | TBD | TBD |
+| sta_read, yosys_map | TBD | TBD |
 
-Characterisation (fresh, `make -j8`): 148.6 s wall for four cells and both netlist kinds;
-0.46 s of one-thread ngspice per simulated point (608 points). OR2x2 extracted is the longest
-session (121 s).
+Whole CI run: TBD s (limit: Icmil specification, [ci] time_limit_min). Characterisation wall time
+and ngspice seconds per simulated point: TBD.
 
 Known limits of what is built:
-* The plain-netlist library misses the timed-path figure on path a (INVx8 -> NAND2xp5 -> OR2x2 ->
-  INVx8) by 18.2 %: the first INVx8 drives 0.23 fF, far below its grid (index_2 starts at
-  5.76 fF, read from the shipped library), so OpenSTA extrapolates. Gate 7e times the product
-  library (extracted), which passes; the plain result is reported every run and stands on the
-  unmet list.
-* The pin-capacitance run's falling edge starts a settle time after its rising edge, while the
-  reference starts every edge from the DC operating point; one internal node of OR2x2's pMOS
-  stack settles over nanoseconds, which accounts for the 3.0-3.4 % worst pincap error
-  (OR2x2 A, fall, holding state).
 * The platform's RC set (`setRC.tcl`) is named in `sta/corners.tcl` only: its commands are
   OpenROAD's, and the timed paths have no wires.
-
-The list of unmet figures is printed by `python -m icmil.unmet` and by CI.
 
 ## Layout
 
 `icmil/` (spec, kit, netlist, characterise, libwrite, liberty_io, calc, verilog, reference/,
-gates/, reports, unmet), `templates/` (SPICE decks), `sta/` (OpenSTA Tcl and SDC), `yosys/`,
-`tests/` (`cases/` written by the project, `fixtures/` taken from elsewhere, `faults/`),
+gates/, reports, unmet, ci_summary), `templates/` (SPICE decks), `sta/` (OpenSTA Tcl and SDC),
+`yosys/`, `tests/` (`cases/` written by the project, `fixtures/` taken from elsewhere, `faults/`),
 `spec/icmil-spec.toml`, `docs/CONVENTIONS.md`.
 
 ## Registries

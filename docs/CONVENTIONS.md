@@ -8,16 +8,17 @@
   - `icmil/liberty_io.py`: `read_file(path, cells=None)` / `parse_text(text)` -> `{'header': {...}, 'cells': {name: {'area', 'pins': {pin: {direction, capacitance, rise_capacitance, fall_capacitance, rise_capacitance_range, fall_capacitance_range, max_transition, max_capacitance, function}}, 'arcs': [{'pin', 'related_pin', 'timing_sense', 'timing_type', 'tables': {'cell_rise': {'index_1', 'index_2', 'values'}, 'cell_fall', 'rise_transition', 'fall_transition'}}]}}}`; `shipped_cell(cell, corner)`.
   - `icmil/netlist.py`: `cell_netlist(cell, kind)` -> CellNetlist(ports, text, devices, source): the kit subckt ready for ngspice (devices renamed N..., no w=).
 - SPICE deck templates in `templates/`, OpenSTA Tcl and SDC in `sta/`, Yosys scripts in `yosys/`.
-- Tests: `tests/test_*.py` (pytest). Inputs the project writes: `tests/cases/`; files taken from elsewhere: `tests/fixtures/`. Fault patches: `tests/faults/`.
-- Generated output under `build_dir()` only: per corner and netlist kind `build/<CORNER>/<kind>/<cell>.lib` (fragment), `<cell>.json` (characterisation result), merged library `build/icmil_<CORNER>_<kind>.lib`. Gate results: `build/gates/<gate>_<CORNER>_<kind>.json` with keys gate, figure, limit, passed, items (one per arc/pin/path with its value and verdict), and a one-line summary printed to stdout.
+- Tests: `tests/test_*.py` (pytest). A test that expects a failure checks its reason (the named item and its figure), not only the exit code. Inputs the project writes: `tests/cases/`; files taken from elsewhere: `tests/fixtures/`. Fault patches: `tests/faults/`.
+- Generated output under `build_dir()` only: per corner and netlist kind `build/<CORNER>/<kind>/<cell>.lib` (fragment), `<cell>.json` (characterisation result), merged library `build/icmil_<CORNER>_<kind>.lib` for the Makefile's default cell list (`DEFAULT_CELLS`, the one place naming it; `icmil.unmet.DEFAULT_CELLS` reads it) and `build/icmil_<CORNER>_<kind>_<tag>.lib` for any other list. Gate results: `build/gates/<gate>_<CORNER>_<kind>.json` with keys gate, figure, limit, passed, items (one per arc/pin/path with its value and verdict), optionally `listed` (a list of {name, why}: things timed and reported outside the gate's scope; the unmet list prints each), and a one-line summary printed to stdout. Planted-fault records: `build/gates/faults/<patch stem>.json` (patch, fault, caught); a fault counts as planted only when caught is non-empty.
+- What was built is read from `build/` (libraries and results), never from a typed-in list.
 
 ## Tools
 - Python: `.venv/bin/python` (numpy, scipy, pandas, matplotlib, liberty-parser, pytest). No other packages.
 - ngspice 45: every run in its own run folder with a `.spiceinit` holding `set num_threads=1`, `set ngbehavior=hsa` and `osdi <kit.osdi()>`; `.include` the model card `kit.model_card(corner)`; device instance names start with N; `.temp` and supply from `spec.corner()`.
-- OpenSTA: `sta` (3.1.0) on PATH; Yosys: `yosys` on PATH (its `abc -liberty` needs `-script +strash;map;topo`; set TMPDIR=/tmp).
+- OpenSTA: `sta` (3.1.0) on PATH; Yosys: `yosys` on PATH (its `abc -liberty` needs `-script +strash;map;topo`; its runs get the environment setting TMPDIR=/tmp, because Yosys's abc hangs where TERM is unset or dumb and TMPDIR is long). No file the project writes goes to a fixed temporary path: code uses `tempfile` or `$TMPDIR`, tests use pytest's `tmp_path`.
 - Find the kit only through `$PDK_ROOT` and `$FLOW_HOME`; no machine path (/opt/...) in any committed file.
 
-## Rules every check follows (from DEVELOPERS.md)
+## Rules every check follows (from the developers' guide)
 - A check that cannot run fails (missing tool/file/section, unparsed line, crash, time-out, undecided result) — never a pass, zero or silent skip. Each gate has a test that removes or garbles its input and must fail.
 - Limits come from the Icmil specification (`spec.accuracy()` etc.), cited as "Icmil specification, [section]"; never widened or retyped.
 - Each gate has cases just past its limit on each side and term (relative term and absolute floor, too high and too low) that must fail, and a case where a single item (one pin / arc / path) fails among passing ones.
