@@ -46,7 +46,42 @@ TD_S = 20e-12                # time before the first input edge
 SETTLE_BASE_S = 250e-12
 SETTLE_AT_MAX_S = 2e-9
 TSTEP_S = 0.1e-12
-TMAX_S = 1e-12               # largest internal time step
+# The ngspice settings of the deck: its .options line (SPICE_OPTIONS), and per kind of run
+# ("timing": the two-edge timing runs; "cap": the pin-capacitance runs) the options that ngspice's
+# `option` command sets right before each transient run of that kind (RUN_OPTIONS) and the largest
+# internal time step of its `tran` (TMAX_S). icmil/bench.py (`make bench`) keeps the issue-5
+# settings as BASELINE and prints the two side by side.
+# Chosen by measurement (ngspice 45) on NAND2xp5_ASAP7_75t_R, OR2x2_ASAP7_75t_R, INVx8_ASAP7_75t_R,
+# BUFx4_ASAP7_75t_SL and AOI22xp5_ASAP7_75t_SL at TT, FF and SS on both netlist kinds (FAx1_ASAP7_75t_R
+# is refused before its deck is built). The bound of a figure (every delay, slew, pin capacitance and
+# Miller-vs-slew value): 0.5 % or 0.2 ps / 0.002 fF, whichever is larger, a tenth of the Icmil
+# specification's [accuracy] unseen_rel / unseen_abs_ps and pin_cap_rel / pin_cap_abs_fF. Against
+# the issue-5 deck no timing figure of these 30 decks moved by more than 0.81 of its bound. The
+# issue-5 deck's 1 ps step is itself up to 2.6 bounds off in the pin-capacitance runs at the 5 ps
+# slew (a 5 ps charge window): against the same deck run with klu at a 0.25 ps step (0.1 ps in the
+# pin-capacitance runs) these settings stay within 0.67 of the bound on every timing figure and
+# within 0.37 on every capacitance and Miller value, the issue-5 deck within 0.79 and 2.61.
+# - klu: with the default sparse solver the 1e-5 ohm resistor of OR2x2_ASAP7_75t_R's extracted
+#   netlist costs 7.9 Newton iterations per step and rejected steps (the timing study of issue 6);
+#   klu alone, at the 1 ps step, moved no timing figure of that cell (TT) by more than 0.05 bound.
+# - noopiter: the DC operating point of every run failed ngspice's direct Newton iteration (100
+#   iterations) before gmin stepping found it; noopiter starts with gmin stepping. Over the truth
+#   tables of the 30 decks: 10865 Newton iterations with it, 15247 without.
+# - chgtol / trtol: with the default chgtol (1e-14 C) the truncation-error control never limited
+#   the step, so every run stepped at the step bound. chgtol is the floor of the charge a node's
+#   tolerance is taken relative to: at 1e-18 C, nodes passing near zero charge held the timing runs
+#   at 0.1-0.2 ps steps through every edge. Timing runs at TT (figures against the 0.25 ps run,
+#   in bounds): chgtol 1e-15 with trtol 0.1 moved a slew by 1.40, chgtol 1e-16 with trtol 0.3 by
+#   1.12, with trtol 1 by 2.74; chgtol 3e-16 with trtol 0.05 by at most 0.50. The pin-capacitance
+#   runs with the timing runs' options moved a Miller value at the 320 ps slew by 1.45 (OR2x2,
+#   extracted); with chgtol 1e-18 and trtol 1 by at most 0.37.
+# - step bound: the truncation-error control sets the step through the edges; TMAX_S bounds it
+#   where the output is flat. 50 ps in the timing runs took 1-7 % fewer Newton iterations than
+#   20 ps (the eight TT decks) and moved no timing figure by more than 0.50 bound against the
+#   0.25 ps run.
+SPICE_OPTIONS = "reltol=1e-4 klu noopiter"
+RUN_OPTIONS = {"timing": "chgtol=3e-16 trtol=0.05", "cap": "chgtol=1e-18 trtol=1"}
+TMAX_S = {"timing": 50e-12, "cap": 20e-12}
 # The output hold of the "source" pin-capacitance runs (where no side state of the pin holds the
 # output): the capacitor CHOLD on the output is HOLD_CAP_F in those runs (0 in every other run, so
 # no other run's circuit differs). The transient run starts from the DC operating point, which
@@ -169,6 +204,11 @@ def _fmt(x):
     return f"{x:.6g}"
 
 
+def _run_settings(run):
+    """Template fields of one kind of run's simulation settings (RUN_OPTIONS, TMAX_S)."""
+    return dict(run_options=RUN_OPTIONS[run], tmax=_fmt(TMAX_S[run]))
+
+
 def build_deck(cell, corner_name, kind):
     c = spec.corner(corner_name)
     header, grid, shipped_pins, shipped_path = header_and_grid(cell, corner_name)
@@ -230,24 +270,26 @@ def build_deck(cell, corner_name, kind):
         for sv, state, i0, i1 in states:
             common = dict(pin=pin, state=state, out=out, vdd=_fmt(vdd), td=TD_S, settle_base=SETTLE_BASE_S,
                           settle_per_load=settle_per_load, ramp_per_slew=_fmt(ramp_per_slew),
-                          tstep=TSTEP_S, tmax=TMAX_S)
+                          tstep=TSTEP_S)
 
             def caps(kind):
                 runs = []
                 for edge, v0, v1, qa, qb in (("rise", 0, vdd, lo, hi), ("fall", vdd, 0, 1 - hi, 1 - lo)):
                     runs.append(cap_t.format(kind=kind, edge=edge, v0=_fmt(v0), v1=_fmt(v1),
-                                             qa_frac=_fmt(qa), qb_frac=_fmt(qb), load=cap_load, **common))
+                                             qa_frac=_fmt(qa), qb_frac=_fmt(qb), load=cap_load,
+                                             **_run_settings("cap"), **common))
                 return "".join(runs).rstrip("\n")
             timing = timing_t.format(pin=pin, out=out, **levels)
             ctl.append(state_t.format(
                 pin=pin, state=state, k=k, i0=i0, i1=i1, vhalf=_fmt(vdd / 2), slews=slews, loads=loads,
                 cap_slews=cap_slews, c_hold=c_hold,
                 alters="\n".join(static(p, _fmt(b * vdd)) for p, b in zip(side, sv)),
-                edge_switch=edge_t.format(timing_meas=timing, timing_echo=timing_echo, **common).rstrip("\n"),
+                edge_switch=edge_t.format(timing_meas=timing, timing_echo=timing_echo,
+                                          **_run_settings("timing"), **common).rstrip("\n"),
                 cap_switch=caps("switching"), cap_source=caps("source"), cap_hold=caps("holding")))
     deck = _tpl("char_cell.sp").format(
         cell=cell, kind=kind, corner=corner_name, model_card=kit.model_card(corner_name),
-        temperature=_fmt(c["temperature_C"]), vdd=_fmt(vdd), input_sources=sources,
+        temperature=_fmt(c["temperature_C"]), vdd=_fmt(vdd), options=SPICE_OPTIONS, input_sources=sources,
         port_nodes=port_nodes, out=out, c_hold=c_hold, control="\n".join(ctl))
     meta = dict(cell=cell, corner=corner_name, kind=kind, vdd=vdd, inputs=ins, output=out,
                 header={k: v for k, v in header.items() if k not in ("templates", "name")},
@@ -496,7 +538,7 @@ def characterise(cell, corner_name, kind, kit_name="asap7", use_cache=True, work
     key = cache_key(deck, nl_text, corner_name)
     root = Path(work) if work else build_dir() / "runs" / corner_name / kind / cell
     cached = build_dir() / "cache" / f"{cell}_{corner_name}_{kind}_{key}.out"
-    ran = False
+    ran, ngspice_s = False, None
     if use_cache and cached.is_file():
         stdout = cached.read_text()
     else:
@@ -505,7 +547,7 @@ def characterise(cell, corner_name, kind, kit_name="asap7", use_cache=True, work
         ngspice.prepare(root)
         (root / "cell.sp").write_text(nl_text)
         (root / "deck.sp").write_text(deck)
-        stdout, _ = ngspice.run(root)
+        stdout, _, ngspice_s = ngspice.run_timed(root)
         ran = True
     function, tt, caps, miller, arcs = parse_results(stdout, meta, root / "deck.sp")
     if ran:
@@ -514,7 +556,8 @@ def characterise(cell, corner_name, kind, kit_name="asap7", use_cache=True, work
     points = sum(1 for l in stdout.splitlines() if l.startswith(("ICMIL_TR", "ICMIL_CAP")))
     return dict(meta, function=function, truth_table={str(k): v for k, v in sorted(tt.items())},
                 caps=caps, miller_vs_slew=miller, arcs=arcs, area=kit.lef_area(cell), cache_key=key, ngspice=ngspice.version(),
-                ran_ngspice=ran, wall_s=round(time.time() - t0, 2), points=points)
+                ran_ngspice=ran, wall_s=round(time.time() - t0, 2),
+                ngspice_s=None if ngspice_s is None else round(ngspice_s, 2), points=points)
 
 
 def main(argv=None):

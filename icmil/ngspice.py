@@ -2,6 +2,7 @@
 import os
 import shutil
 import subprocess
+import time
 from functools import lru_cache
 from pathlib import Path
 
@@ -41,19 +42,28 @@ def prepare(run_dir):
 
 def run(run_dir, deck_name="deck.sp"):
     """Run one deck; returns (stdout, stderr). Raises IcmilError when ngspice fails to run."""
+    stdout, stderr, _ = run_timed(run_dir, deck_name)
+    return stdout, stderr
+
+
+def run_timed(run_dir, deck_name="deck.sp"):
+    """Run one deck; returns (stdout, stderr, wall seconds of the ngspice process). Raises
+    IcmilError when ngspice fails to run."""
     exe = binary()
     env = dict(os.environ, OMP_NUM_THREADS="1")
+    t0 = time.perf_counter()
     try:
         p = subprocess.run([exe, "-b", deck_name], cwd=run_dir, capture_output=True, text=True,
                            timeout=HANG_GUARD_S, env=env)
     except subprocess.TimeoutExpired as e:
-        raise IcmilError(f"ngspice did not finish {run_dir / deck_name} "
+        raise IcmilError(f"ngspice did not finish {Path(run_dir) / deck_name} "
                          f"within the hang guard of {HANG_GUARD_S} s") from e
+    wall = time.perf_counter() - t0
     (Path(run_dir) / "ngspice.out").write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
     if p.returncode != 0:
-        raise IcmilError(f"ngspice failed on {run_dir / deck_name} (exit {p.returncode}): "
+        raise IcmilError(f"ngspice failed on {Path(run_dir) / deck_name} (exit {p.returncode}): "
                          f"{first_error(p.stdout + p.stderr)}")
-    return p.stdout, p.stderr
+    return p.stdout, p.stderr, wall
 
 
 def first_error(text):

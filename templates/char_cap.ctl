@@ -8,6 +8,8 @@
     let tend = tstop - 1e-12
     alter CLOAD {load}
     alter @V{pin}[pulse] = [ {v0} {v1} {td} $&tr $&tr 1 2 ]
+    * this kind of run's simulation settings (icmil/characterise.py, RUN_OPTIONS and TMAX_S)
+    option {run_options}
     tran {tstep} $&tstop 0 {tmax}
     meas tran q integ i(V{pin}) from=$&qa to=$&qb
     meas tran y0 find v({out}) at={td}

@@ -9,6 +9,8 @@
       let eend = tstop - 1e-12
       alter CLOAD $cl
       alter @V{pin}[pulse] = [ 0 {vdd} $&e1 $&tr $&tr $&pw $&tstop ]
+      * this kind of run's simulation settings (icmil/characterise.py, RUN_OPTIONS and TMAX_S)
+      option {run_options}
       tran {tstep} $&tstop 0 {tmax}
       meas tran y0 find v({out}) at=$&e1
       meas tran y1 find v({out}) at=$&e2pre

@@ -19,6 +19,12 @@ TEMPLATE_DIR = REPO / "templates"
 RUN_TIMEOUT_S = 300
 MAX_WORKERS = 3            # ngspice processes at once (each single-threaded)
 TMAX_S = 0.2e-12           # largest time step of every transient run
+# Linear solver: ngspice's default sparse solver. KLU (`.options klu`) was measured on the same
+# timing and pin-capacitance runs of NAND2xp5_ASAP7_75t_R, OR2x2_ASAP7_75t_R, INVx8_ASAP7_75t_R and
+# BUFx4_ASAP7_75t_SL at TT (ngspice 45): on the plain netlists it moved no figure by more than
+# 3.8e-5 relative and took the same time (17.8 s against 17.9 s); on the extracted netlists the
+# BUFx4_ASAP7_75t_SL rising pin-capacitance run with its output held by a voltage source stopped
+# with "Timestep too small", so the reference keeps the default solver.
 T0_S = 10e-12              # the input ramp starts here, after the DC operating point at t=0
 
 
