@@ -1,8 +1,12 @@
-"""The project's SDC (sta/icmil.sdc) and corner table (sta/corners.tcl) against the Icmil
-specification, [sta] and [corners]. Both files are evaluated by a Tcl interpreter (Python's
-tkinter.Tcl) with the SDC commands replaced by recorders, so the values compared are the values
-Tcl sees; OpenSTA then reads the SDC to show the values in effect: the input transition on the
-data inputs only (a held input gets none), the output load on the outputs."""
+"""The project's SDC (sta/icmil.sdc), corner table (sta/corners.tcl) and the limits its STA gates
+use against the Icmil specification, [sta], [corners] and [accuracy]. Both files are evaluated by
+a Tcl interpreter (Python's tkinter.Tcl) with the SDC commands replaced by recorders, so the values
+compared are the values Tcl sees; OpenSTA then reads the SDC to show the values in effect: the
+input transition on the data inputs only (a held input gets none), the output load on the outputs.
+The comparisons are functions (sdc_mismatches, corner_mismatches, limit_mismatches) run on the
+project's files, which must give none, and on planted copies: one value too high or too low, or
+one corner wrong while the others are right, each of which must give exactly one mismatch naming
+the value or the corner."""
 import os
 import re
 import subprocess
@@ -11,7 +15,7 @@ import tkinter
 import pytest
 
 from icmil import REPO, spec
-from icmil.gates import timed_path, tools
+from icmil.gates import dcalc, multicorner, timed_path, tools
 
 SDC = REPO / "sta" / "icmil.sdc"
 CORNERS = REPO / "sta" / "corners.tcl"
@@ -38,15 +42,90 @@ def tcl():
     return tkinter.Tcl()
 
 
-@pytest.fixture(scope="module")
-def sdc_calls():
+def recorded_calls(sdc_text):
+    """The SDC commands an SDC text runs, as [command, arg, ...] lists."""
     t = tcl()
     t.eval(RECORDER)
-    t.eval(f"source {{{SDC}}}")
-    calls = []
-    for c in t.splitlist(t.eval("set ::calls")):
-        calls.append(list(t.splitlist(c)))
-    return calls
+    t.eval(sdc_text)
+    return [list(t.splitlist(c)) for c in t.splitlist(t.eval("set ::calls"))]
+
+
+@pytest.fixture(scope="module")
+def sdc_calls():
+    return recorded_calls(SDC.read_text())
+
+
+def sdc_mismatches(calls):
+    """Messages naming each SDC value that differs from the Icmil specification, [sta]: the input
+    transition, the output load and the four derates (each set exactly once)."""
+    bad = []
+    for cmd, key in (("set_input_transition", "input_transition_ps"), ("set_load", "output_load_fF")):
+        got = [c[1] for c in calls if c[0] == cmd]
+        if len(got) != 1:
+            bad.append(f"{cmd}: set {len(got)} times")
+        elif float(got[0]) != STA[key]:
+            bad.append(f"{cmd} {got[0]}, specification [sta] {key} = {STA[key]}")
+    seen = {}
+    for args in (c[1:] for c in calls if c[0] == "set_timing_derate"):
+        flags = [a for a in args if a.startswith("-")]
+        values = [a for a in args if not a.startswith("-")]
+        el = [f[1:] for f in flags if f in ("-early", "-late")]
+        what = [f[1:-6] for f in flags if f in ("-cell_delay", "-net_delay")]
+        if len(values) != 1 or len(el) != 1 or len(what) != 1 or len(flags) != 2:
+            bad.append(f"set_timing_derate {' '.join(args)}: not one of -early/-late, "
+                       f"-cell_delay/-net_delay and a value")
+            continue
+        seen.setdefault(f"derate_{what[0]}_{el[0]}", []).append(float(values[0]))
+    for key in ("derate_cell_early", "derate_cell_late", "derate_net_early", "derate_net_late"):
+        got = seen.get(key, [])
+        if len(got) != 1:
+            bad.append(f"{key}: set {len(got)} times")
+        elif got[0] != STA[key]:
+            bad.append(f"{key} {got[0]:g}, specification [sta] {key} = {STA[key]:g}")
+    return bad
+
+
+def test_sdc_values_match_the_specification(sdc_calls):
+    assert sdc_mismatches(sdc_calls) == []
+
+
+# (SDC line as written, key of the mismatch message, the specification's value)
+PLANT_SDC = [("set_input_transition 30.0 $icmil_data_inputs", "set_input_transition",
+              STA["input_transition_ps"]),
+             ("set_load 3.0 [all_outputs]", "set_load", STA["output_load_fF"])] + [
+    (f"set_timing_derate -{el} -{what}_delay 1.0", f"derate_{what}_{el}", STA[f"derate_{what}_{el}"])
+    for el in ("early", "late") for what in ("cell", "net")]
+
+
+@pytest.mark.parametrize("line, key, value", PLANT_SDC, ids=[k for _l, k, _v in PLANT_SDC])
+@pytest.mark.parametrize("side", ["too high", "too low"])
+def test_planted_sdc_value_fails_naming_it(line, key, value, side):
+    text = SDC.read_text()
+    assert text.count(line) == 1, f"{line!r} not once in {SDC}"
+    wrong = value * (1.01 if side == "too high" else 0.99)
+    head = line.rsplit(" ", 1)[0] if key.startswith("derate") else line.split(" ", 1)[0]
+    tail = "" if key.startswith("derate") else " " + line.split(" ", 2)[2]
+    planted = text.replace(line, f"{head} {wrong!r}{tail}")
+    bad = sdc_mismatches(recorded_calls(planted))
+    assert len(bad) == 1 and bad[0].startswith(f"{key} {wrong:g}" if key.startswith("derate")
+                                               else f"{key} {wrong!r}"), bad
+    assert f"= {value:g}" in bad[0] or f"= {value}" in bad[0]
+
+
+@pytest.mark.parametrize("extra, why", [
+    ("set_load 3.0 [all_outputs]", "set_load: set 2 times"),
+    ("set_timing_derate -late -net_delay 1.0", "derate_net_late: set 2 times"),
+    ("set_timing_derate -late 1.0", "not one of -early/-late"),
+])
+def test_planted_sdc_repeat_or_unreadable_derate_fails(extra, why):
+    bad = sdc_mismatches(recorded_calls(SDC.read_text() + extra + "\n"))
+    assert len(bad) == 1 and why in bad[0], bad
+
+
+def test_dcalc_gate_sdc_has_the_same_values():
+    """The calculator gate's SDC (written from the specification by icmil.gates.dcalc, read in
+    the multi-corner session too) gives the same values as sta/icmil.sdc."""
+    assert sdc_mismatches(recorded_calls(dcalc.sdc_text())) == []
 
 
 def only(calls, cmd):
@@ -119,14 +198,141 @@ def corners_tcl():
     return t
 
 
-def test_corner_table_matches_specification(corners_tcl):
+def corner_mismatches(t, build):
+    """Messages, each naming its corner, for every entry of the corner table (a Tcl interpreter
+    that sourced sta/corners.tcl) that differs from the Icmil specification, [corners]: supply,
+    temperature, RC set, and the library file, which must be the one the gates read by default
+    (tools.default_liberty under `build`) for both netlist kinds."""
+    bad = []
+    names = list(t.splitlist(t.eval("dict keys $::icmil_corners")))
+    for c in sorted(set(CORNER_SPEC) ^ set(names)):
+        bad.append(f"corner {c}: {'missing from' if c in CORNER_SPEC else 'not in the specification but in'} "
+                   f"the corner table")
+    for c in [c for c in CORNER_SPEC if c in names]:
+        want = spec.corner(c)
+        for key in ("vdd_V", "temperature_C"):
+            got = t.eval(f"icmil_corner {c} {key}")
+            try:
+                off = float(got) != want[key]
+            except ValueError:
+                off = True
+            if off:
+                bad.append(f"corner {c}: {key} {got}, specification {want[key]:g}")
+        got = t.eval(f"icmil_corner {c} rc")
+        if got != want["rc"]:
+            bad.append(f"corner {c}: rc {got}, specification {want['rc']}")
+        for kind in ("plain", "extracted"):
+            got = t.eval(f"icmil_liberty {{{build}}} {c} {kind}")
+            if got != str(tools.default_liberty(c, kind)):
+                bad.append(f"corner {c}: liberty {os.path.basename(got)} for {kind}, the gates read "
+                           f"{tools.default_liberty(c, kind).name}")
+    return bad
+
+
+@pytest.fixture
+def build(tmp_path, monkeypatch):
+    monkeypatch.setenv("ICMIL_BUILD", str(tmp_path))
+    return tmp_path
+
+
+def test_corner_table_matches_specification(corners_tcl, build):
     t = corners_tcl
     names = set(t.splitlist(t.eval("dict keys $::icmil_corners")))
-    assert names == set(CORNER_SPEC)
+    assert names == set(CORNER_SPEC) == {"TT", "FF", "SS"}
     for c, want in CORNER_SPEC.items():
         assert float(t.eval(f"icmil_corner {c} vdd_V")) == want["vdd_V"]
         assert float(t.eval(f"icmil_corner {c} temperature_C")) == want["temperature_C"]
         assert t.eval(f"icmil_corner {c} rc") == want["rc"]
+    assert corner_mismatches(t, build) == []
+
+
+def _other(c):
+    names = list(CORNER_SPEC)
+    return names[(names.index(c) + 1) % len(names)]
+
+
+# term -> {side: function(corner) -> the planted value}; vdd and temperature just off the
+# specification's value on each side, the RC set and the library file another corner's or a
+# made-up one.
+PLANTS = {
+    "vdd_V": {"too high": lambda c: CORNER_SPEC[c]["vdd_V"] + 0.01,
+              "too low": lambda c: CORNER_SPEC[c]["vdd_V"] - 0.01},
+    "temperature_C": {"too high": lambda c: CORNER_SPEC[c]["temperature_C"] + 1,
+                      "too low": lambda c: CORNER_SPEC[c]["temperature_C"] - 1},
+    "rc": {"made-up set": lambda c: "other_rc", "empty": lambda c: "{}"},
+    "liberty": {"another corner's file": lambda c: f"icmil_{_other(c)}_%s.lib",
+                "one kind for both": lambda c: f"icmil_{c}_extracted.lib"},
+}
+
+
+@pytest.mark.parametrize("corner", list(CORNER_SPEC))
+@pytest.mark.parametrize("term, side", [(t, s) for t, sides in PLANTS.items() for s in sides])
+def test_one_corner_planted_wrong_fails_naming_that_corner(build, corner, term, side):
+    """One corner's entry planted wrong (the other corners as written): exactly that corner is
+    named, with that term."""
+    t = tcl()
+    t.eval(f"source {{{CORNERS}}}")
+    value = PLANTS[term][side](corner)
+    t.eval(f"dict set ::icmil_corners {corner} {term} {value}")
+    bad = corner_mismatches(t, build)
+    assert bad, (corner, term, side)
+    assert all(b.startswith(f"corner {corner}: {'liberty' if term == 'liberty' else term} ")
+               for b in bad), bad
+    others = [c for c in CORNER_SPEC if c != corner]
+    assert not any(f"corner {c}:" in b for b in bad for c in others)
+    if term in ("vdd_V", "temperature_C"):
+        assert bad == [f"corner {corner}: {term} {value:g}, specification {CORNER_SPEC[corner][term]:g}"] \
+            or bad == [f"corner {corner}: {term} {value}, specification {CORNER_SPEC[corner][term]:g}"], bad
+
+
+@pytest.mark.parametrize("change, why", [
+    ("dict unset ::icmil_corners SS", "corner SS: missing from the corner table"),
+    ("dict set ::icmil_corners XX {liberty icmil_XX_%s.lib vdd_V 1 temperature_C 1 rc platform_rc}",
+     "corner XX: not in the specification but in the corner table"),
+])
+def test_corner_missing_or_extra_fails_naming_it(build, change, why):
+    t = tcl()
+    t.eval(f"source {{{CORNERS}}}")
+    t.eval(change)
+    assert corner_mismatches(t, build) == [why]
+
+
+# ---------------------------------------------------------------- limits ---------------------
+
+def project_limits():
+    """The limits the STA gates judge with, as they read them: {specification key: value}."""
+    return {"dcalc_vs_opensta_rel": multicorner.dcalc_limit(),
+            "timed_path_rel": timed_path.timed_path_rel()}
+
+
+def limit_mismatches(values):
+    acc = spec.accuracy()
+    return [f"{k} {v:g}, specification [accuracy] {k} = {acc[k]:g}"
+            for k, v in values.items() if v != acc[k]]
+
+
+def test_gate_limits_are_the_specification_values():
+    assert limit_mismatches(project_limits()) == []
+
+
+@pytest.mark.parametrize("key", ["dcalc_vs_opensta_rel", "timed_path_rel"])
+@pytest.mark.parametrize("factor", [1.001, 0.999])
+def test_planted_limit_fails_naming_it(key, factor):
+    values = project_limits()
+    values[key] *= factor
+    bad = limit_mismatches(values)
+    assert len(bad) == 1 and bad[0].startswith(f"{key} {values[key]:g}, specification"), bad
+
+
+@pytest.mark.parametrize("key, reader", [("dcalc_vs_opensta_rel", lambda: multicorner.dcalc_limit()),
+                                         ("timed_path_rel", lambda: timed_path.timed_path_rel())])
+@pytest.mark.parametrize("factor", [1.5, 0.5])
+def test_gate_limits_are_read_not_typed(monkeypatch, key, reader, factor):
+    """A specification with the limit changed (too high, too low): the gates judge with that."""
+    acc = dict(spec.accuracy())
+    acc[key] *= factor
+    monkeypatch.setattr(spec, "accuracy", lambda: acc)
+    assert reader() == acc[key] != spec.load()["accuracy"][key]
 
 
 def test_corner_liberty_naming_is_the_gates_default(corners_tcl, tmp_path, monkeypatch):
