@@ -1,17 +1,33 @@
 # Icmil: characterisation, Liberty merge, reports and sign-off checks.
-#   make all        set up, characterise the default cells at CORNER on both netlist kinds, merge
-#                   the libraries, run every gate, write the reports and print the unmet list;
-#                   exits non-zero when a gate fails or cannot run (every gate runs first)
+#   make all        set up, characterise the default cells at every corner of CORNERS on both
+#                   netlist kinds, merge the libraries, run every gate on each corner and kind and
+#                   the gates over all corners at once, write the reports of each corner and print
+#                   the unmet list; exits non-zero when a gate fails or cannot run (every gate runs
+#                   first)
+#   make release-check  what `make all` does, then writes B/release/icmil_<CORNER>_<kind>.lib with
+#                   only the cells whose gate items all passed (icmil.release) and fails while the
+#                   unmet list holds a row
 #   make lib CORNER=TT NETLIST=extracted [CELLS="..."] [JOBS=n] [NOCACHE=1]   one library
-#   make libs       both netlist kinds of CORNER
+#   make libs       both netlist kinds of CORNER (at once under -j)
+#   make libs-all   every corner of CORNERS, both netlist kinds (at once under -j)
 #   make gates      every gate on both libraries of CORNER; non-zero when one fails or cannot run
+#   make gates-multi  the gates over all corners at once, per netlist kind: OpenSTA reading the
+#                   corners' libraries in one session (sta_read --corner ALL) and the multi-corner
+#                   STA (icmil.gates.multicorner)
 #   make reports    charge-split CSV, calculator report, error histograms of CORNER
-#   make check      the test suite (fresh characterisation, every gate), then the gate figures
-#                   and the unmet list (icmil.ci_summary); exits with the tests' status
+#   make check      the test suite (fresh characterisation of the default cells at every corner,
+#                   both netlist kinds; every gate on each), then the gate figures and the unmet
+#                   list (icmil.ci_summary); exits with the tests' status
+#   make bench      a report, not a timed test (icmil.bench): ngspice seconds per simulated point of
+#                   the issue-5 deck settings, of the current ones and of one ngspice process per
+#                   point, on a fixed set of points of the default cells at CORNER, both netlist
+#                   kinds; and the largest figure change between them. Writes B/reports/bench.txt
 #   make clean      removes the build folder B
 VENV_PY := .venv/bin/python
 PY      ?= $(VENV_PY)
 CORNER  ?= TT
+# Every corner of the Icmil specification, [corners] (a test compares this line with it).
+CORNERS ?= TT FF SS
 NETLIST ?= extracted
 KINDS   := extracted plain
 # The default cell list. The one place that names it: icmil/unmet.py reads this line.
@@ -21,7 +37,8 @@ B       ?= $(if $(ICMIL_BUILD),$(ICMIL_BUILD),build)
 # NOCACHE=1 (or any non-empty value) characterises afresh: the cache in B/cache is not read.
 NOCACHE ?=
 export ICMIL_BUILD := $(abspath $(B))
-# JOBS: cells characterised at once by `make all` (one single-threaded ngspice session per cell).
+# JOBS: cells characterised at once by `make all` (one single-threaded ngspice session per cell);
+# nproc counts the cores this process may run on (a taskset limit included).
 JOBS    ?= $(shell nproc)
 
 # A library of the default cell list is B/icmil_<CORNER>_<kind>.lib. Any other list gets its own
@@ -38,17 +55,34 @@ JSON := $(foreach c,$(CELLS),$(D)/$(c).json)
 FRAG := $(JSON:.json=.lib)
 KEPT  = $(LIB) was not rewritten (an earlier one, if any, is kept)
 
-.PHONY: all setup preflight lib libs gates reports check clean FORCE
+# One target per corner and netlist kind: lib-<CORNER>-<kind> makes that library.
+LIB_TARGETS := $(foreach c,$(sort $(CORNERS) $(CORNER)),$(foreach k,$(KINDS),lib-$(c)-$(k)))
+
+.PHONY: all release-check setup preflight lib libs libs-all $(LIB_TARGETS) gates gates-multi reports \
+        check clean FORCE
 .DELETE_ON_ERROR:
 .SECONDARY:
 
+# Every corner's gates, then the gates over all corners, then every corner's reports: all run,
+# and rc=1 when any failed or could not run (a shell fragment of `all` and `release-check`).
+GATE_EVERY_CORNER = rc=0; \
+	for c in $(CORNERS); do $(MAKE) --no-print-directory gates CORNER=$$c || rc=1; done; \
+	$(MAKE) --no-print-directory gates-multi || rc=1; \
+	for c in $(CORNERS); do $(MAKE) --no-print-directory reports CORNER=$$c || rc=1; done
+
 all: setup
-	@$(MAKE) --no-print-directory -j$(JOBS) libs || exit 1; \
-	rc=0; \
-	$(MAKE) --no-print-directory gates || rc=1; \
-	$(MAKE) --no-print-directory reports || rc=1; \
+	@$(MAKE) --no-print-directory -j$(JOBS) libs-all || exit 1; \
+	$(GATE_EVERY_CORNER); \
 	$(PY) -m icmil.unmet || rc=1; \
 	if [ $$rc -ne 0 ]; then echo "make all: a gate or report failed or could not run (above)" >&2; fi; \
+	exit $$rc
+
+release-check: setup
+	@$(MAKE) --no-print-directory -j$(JOBS) libs-all || exit 1; \
+	$(GATE_EVERY_CORNER); \
+	$(PY) -m icmil.release || rc=1; \
+	$(PY) -m icmil.unmet --fail-on-rows || rc=1; \
+	if [ $$rc -ne 0 ]; then echo "make release-check: not released: a gate failed or could not run, a cell or corner was left out, or the unmet list holds a row (above)" >&2; fi; \
 	exit $$rc
 
 # The virtual environment is made only when PY is its python (a caller that passes its own PY,
@@ -66,9 +100,10 @@ preflight:
 	@[ -n "$$FLOW_HOME" ] || { echo "make lib: \$$FLOW_HOME is not set: the shipped Liberty and LEF are found through it; $(KEPT)" >&2; exit 1; }
 	@command -v ngspice >/dev/null 2>&1 || { echo "make lib: ngspice not found on PATH; $(KEPT)" >&2; exit 1; }
 
-libs: setup
-	@$(MAKE) --no-print-directory lib NETLIST=extracted
-	@$(MAKE) --no-print-directory lib NETLIST=plain
+libs: $(foreach k,$(KINDS),lib-$(CORNER)-$(k))
+libs-all: $(foreach c,$(CORNERS),$(foreach k,$(KINDS),lib-$(c)-$(k)))
+$(LIB_TARGETS): lib-%: setup
+	@$(MAKE) --no-print-directory lib CORNER=$(word 1,$(subst -, ,$*)) NETLIST=$(word 2,$(subst -, ,$*))
 
 lib: setup $(LIB)
 
@@ -114,6 +149,18 @@ gates: setup
 	done; \
 	if [ -n "$$fail" ]; then echo "make gates: failed or could not run:$$fail" >&2; exit 1; fi
 
+# The gates over every corner of CORNERS at once, per netlist kind; each writes
+# B/gates/<gate>_ALL_<kind>.json. Every one runs; then the target fails when any failed or could
+# not run.
+gates-multi: setup
+	@fail=""; \
+	for k in $(KINDS); do \
+	  $(PY) -m icmil.gates.sta_read --corner ALL --corners $(CORNERS) --netlist $$k \
+	    --liberty $(foreach c,$(CORNERS),$(B)/icmil_$(c)_$$k$(LIST_TAG).lib) || fail="$$fail sta_read_ALL($$k)"; \
+	  $(PY) -m icmil.gates.multicorner --netlist $$k --corners $(CORNERS) || fail="$$fail multicorner($$k)"; \
+	done; \
+	if [ -n "$$fail" ]; then echo "make gates-multi: failed or could not run:$$fail" >&2; exit 1; fi
+
 reports: setup
 	$(PY) -m icmil.reports --corner $(CORNER) --cells $(CELLS)
 
@@ -121,6 +168,11 @@ check: setup
 	@rc=0; $(PY) -m pytest -p no:cacheprovider tests || rc=$$?; \
 	$(PY) -m icmil.ci_summary || { [ $$rc -ne 0 ] || rc=1; }; \
 	exit $$rc
+
+# The deck-settings benchmark: one ngspice process at a time (a report, not a timed test).
+.PHONY: bench
+bench: setup
+	$(PY) -m icmil.bench --corners $(CORNER)
 
 clean:
 	rm -rf $(B)

@@ -1,13 +1,23 @@
-"""What `make check` prints after the tests: each gate's figure, the characterisation wall time per
-cell, the ngspice seconds per simulated point (a benchmark figure, not a timed test) and the unmet
-list. With --run-seconds (as .ci/run calls it) it judges the whole run's wall time against the
-Icmil specification, [ci] time_limit_min, and exits 1 when the run took longer."""
+"""What `make check` prints after the tests: each gate's figure per corner and netlist kind (and of
+the gates over all corners), the characterisation wall time per cell and per corner, the ngspice
+seconds per simulated point (a benchmark figure, not a timed test) and the unmet list. With
+--run-seconds (as .ci/run calls it) it judges the whole run's wall time against the Icmil
+specification, [ci] time_limit_min, and prints the cores the run could use; exits 1 when the run
+took longer."""
 import argparse
 import json
 import os
 import sys
 
 from . import IcmilError, build_dir, spec, unmet
+
+
+def usable_cores():
+    """Cores this process may run on (a taskset limit included; os.cpu_count() ignores it)."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count()
 
 
 def time_limit_s():
@@ -25,47 +35,89 @@ def judge_run_time(run_s, limit_s):
         return False, f"WHOLE CI RUN: wall time {run_s!r} does not read: FAIL"
     ok = run_s <= limit_s
     return ok, (f"WHOLE CI RUN: {run_s:.0f} s wall ({run_s / 60:.1f} min), limit {limit_s / 60:g} min "
-                f"(Icmil specification, [ci] time_limit_min), {os.cpu_count()} cores: "
+                f"(Icmil specification, [ci] time_limit_min), {usable_cores()} usable cores "
+                f"(of {os.cpu_count()}): "
                 f"{'within' if ok else 'FAIL: over'} the limit")
 
 
+def _gate_line(b, gate, corner, kind):
+    p = b / "gates" / f"{gate}_{corner}_{kind}.json"
+    if not p.is_file():
+        return f"  {gate:11s} {corner:3s} {kind:9s} NOT RUN"
+    try:
+        d = json.loads(p.read_text())
+    except ValueError:
+        return f"  {gate:11s} {corner:3s} {kind:9s} FAIL  result file does not parse"
+    if not isinstance(d, dict):
+        return f"  {gate:11s} {corner:3s} {kind:9s} FAIL  result file does not parse"
+    return (f"  {gate:11s} {corner:3s} {kind:9s} {'PASS' if d.get('passed') is True else 'FAIL'}  "
+            f"{d.get('summary')}")
+
+
 def gate_lines(b, built):
+    """Every per-corner gate of each built corner and kind (corners in the specification's order),
+    then the gates over all corners of each netlist kind built at any corner."""
     lines = []
-    for corner, kind in sorted(built):
-        for gate in unmet.GATES:
-            p = b / "gates" / f"{gate}_{corner}_{kind}.json"
-            if not p.is_file():
-                lines.append(f"  {gate:11s} {corner} {kind:9s} NOT RUN")
-                continue
-            try:
-                d = json.loads(p.read_text())
-            except ValueError:
-                lines.append(f"  {gate:11s} {corner} {kind:9s} FAIL  result file does not parse")
-                continue
-            lines.append(f"  {gate:11s} {corner} {kind:9s} {'PASS' if d.get('passed') is True else 'FAIL'}  "
-                         f"{d.get('summary')}")
+    for corner, kind in sorted(built, key=unmet._corner_order):
+        lines += [_gate_line(b, gate, corner, kind) for gate in unmet.GATES]
+    for kind in unmet.NETLIST_KINDS:
+        if any(k == kind for _, k in built):
+            lines += [_gate_line(b, gate, "ALL", kind) for gate in unmet.ALL_GATES]
     return lines
 
 
 def characterisation_lines(b, built):
+    """Per cell, corner and kind its wall time and points; per corner the fixture's wall time
+    (build/gates/characterisation_wall.json, both netlist kinds at once) and the ngspice seconds
+    of its cells; the ngspice seconds per simulated point over every cell that ran ngspice."""
     lines = []
-    tot_s = tot_pts = 0
-    for corner, kind in sorted(built):
+    tot_s = tot_pts = no_ng = 0
+    per_corner = {}
+    for corner, kind in sorted(built, key=unmet._corner_order):
         for cell in built[(corner, kind)]["cells"]:
             p = b / corner / kind / f"{cell}.json"
-            d = json.loads(p.read_text())
-            lines.append(f"  {cell:22s} {corner} {kind:9s} {d['wall_s']:7.1f} s wall, {d['points']} points"
-                         f"{'' if d['ran_ngspice'] else ' (from cache)'}")
-            if d["ran_ngspice"]:
-                tot_s += d["wall_s"]
-                tot_pts += d["points"]
-    wall = b / "gates" / "characterisation_wall_s.txt"
-    if wall.is_file():
-        lines.append(f"  characterisation wall time (all cells, both netlist kinds, make -j): "
-                     f"{float(wall.read_text()):.1f} s")
+            try:
+                d = json.loads(p.read_text())
+                wall_s, points, ran = float(d["wall_s"]), int(d["points"]), d["ran_ngspice"]
+            except (ValueError, KeyError, TypeError):
+                lines.append(f"  {cell:22s} {corner:3s} {kind:9s} result does not read")
+                continue
+            ng = d.get("ngspice_s")      # the ngspice process alone (icmil.characterise)
+            lines.append(f"  {cell:22s} {corner:3s} {kind:9s} {wall_s:7.1f} s wall"
+                         f"{'' if ng is None else f', {float(ng):.1f} s ngspice'}, {points} points"
+                         f"{'' if ran else ' (from cache)'}")
+            if ran:
+                sim_s = wall_s if ng is None else float(ng)
+                no_ng += ng is None
+                tot_s += sim_s
+                tot_pts += points
+                c = per_corner.setdefault(corner, [0.0, 0])
+                c[0] += sim_s
+                c[1] += points
+    wall, cores = {}, "?"
+    wf = b / "gates" / "characterisation_wall.json"
+    if wf.is_file():
+        try:
+            doc = json.loads(wf.read_text())
+            wall = {k: float(v) for k, v in doc["corners"].items()}
+            cores = doc.get("cores")
+        except (ValueError, KeyError, TypeError, AttributeError):
+            lines.append(f"  {wf.name} does not read")
+    for corner in spec.corner_names():
+        if corner not in wall and corner not in per_corner:
+            continue
+        s, n = per_corner.get(corner, (0.0, 0))
+        lines.append(f"  characterisation {corner}: "
+                     + (f"{wall[corner]:.1f} s wall (every cell, both netlist kinds, one make -j{cores}); "
+                        if corner in wall else "wall time not recorded (no fresh characterisation); ")
+                     + (f"{s:.0f} s in one-thread ngspice sessions, {n} points" if n else "no ngspice run"))
+    if wall:
+        lines.append(f"  characterisation wall time, all corners: {sum(wall.values()):.1f} s")
     if tot_pts:
         lines.append(f"  ngspice seconds per simulated point (benchmark): {tot_s / tot_pts:.3f} s "
-                     f"({tot_pts} points, {tot_s:.0f} s in one-thread ngspice sessions)")
+                     f"({tot_pts} points, {tot_s:.0f} s in one-thread ngspice sessions"
+                     + (f"; {no_ng} results hold no ngspice time: their characterisation wall time counted"
+                        if no_ng else "") + ")")
     return lines
 
 

@@ -44,11 +44,8 @@ def osdi():
 
 
 def model_card(corner_name):
-    c = spec.corner(corner_name)
-    p = spec.expand(_kit()["model_dir"]) / c["model"]
-    if not p.is_file():
-        raise IcmilError(f"model card for corner {corner_name} not found: {p}")
-    return p
+    """The model card of the corner (spec.Corner.model_card): [kit] model_dir / its model."""
+    return spec.corner(corner_name).model_card
 
 
 def netlist_path(cell, kind):

@@ -12,6 +12,15 @@ this build (written by tests/test_faults.py) has a non-empty "caught" list.
 
 Every gate result's "listed" rows (timed and reported, outside the gate's scope) are printed as
 [figure] rows.
+
+Per corner: every cell of the specification's [cells] first_list that a corner and netlist kind
+has not built is a row (naming whether the specification's [ci] sample holds it at that corner);
+every built corner and kind needs each per-corner gate's result (build/gates/<gate>_<CORNER>_<kind>.json),
+and each netlist kind with a built corner the results of the gates over all corners at once
+(build/gates/<gate>_ALL_<kind>.json). Every cell and corner that icmil.release leaves out of the
+release library stands as a row with the failing items' figures.
+
+--fail-on-rows (make release-check) exits 1 while the list holds a row.
 """
 import argparse
 import json
@@ -19,12 +28,15 @@ import re
 import sys
 from pathlib import Path
 
-from . import REPO, IcmilError, build_dir, liberty_io, spec
+from . import REPO, IcmilError, build_dir, liberty_io, release, spec
 
 MAKEFILE = REPO / "Makefile"
 NETLIST_KINDS = ("extracted", "plain")
 # Gates whose result JSON every built corner and netlist kind must have.
 GATES = ("sta_read", "yosys_map", "unseen", "pincap", "kit_median", "timed_path", "dcalc")
+# Gates over all corners at once: build/gates/<gate>_ALL_<kind>.json for every netlist kind built
+# at any corner.
+ALL_GATES = release.ALL_GATES
 FAULT_DIR = REPO / "tests" / "faults"
 NOT_BUILT = [
     ("format", "SPEF", "no parasitic (SPEF) reading in the calculator or the timed paths yet"),
@@ -61,7 +73,7 @@ def built(root=None):
     those a library holds that have a characterisation result."""
     root = Path(root) if root else build_dir()
     out = {}
-    for corner in spec.load()["corners"]:
+    for corner in spec.corner_names():
         for kind in NETLIST_KINDS:
             libs = libraries(root, corner, kind)
             if not libs:
@@ -101,21 +113,46 @@ def fault_record(gates_dir, patch):
     return True, ""
 
 
-def cell_corner_rows(b):
+def ci_sample():
+    """{corner: [cells]} of the specification's [ci] fresh samples: fresh_sample_<CORNER>[_<CORNER>...]
+    is a list of cells, or the text "every cell of [cells] first_list..."; IcmilError otherwise."""
     s = spec.load()
+    out = {}
+    for key, v in (s.get("ci") or {}).items():
+        if not key.startswith("fresh_sample_"):
+            continue
+        corners = key[len("fresh_sample_"):].split("_")
+        if isinstance(v, list) and all(isinstance(c, str) for c in v):
+            cells = list(v)
+        elif isinstance(v, str) and v.startswith("every cell of [cells] first_list"):
+            cells = list(s["cells"]["first_list"])
+        else:
+            raise IcmilError(f"Icmil specification, [ci] {key}: {v!r} does not read as a cell list")
+        for c in corners:
+            spec.corner(c)
+            out.setdefault(c, []).extend(x for x in cells if x not in out.get(c, []))
+    return out
+
+
+def cell_corner_rows(b):
+    """A row per cell of [cells] first_list and corner where a netlist kind has not built it, and
+    per corner with no library (or one netlist kind only)."""
+    s = spec.load()
+    sample = ci_sample()
     out = []
     for cell in s["cells"]["first_list"]:
-        where = [ck for ck, v in b.items() if cell in v["cells"]]
-        if not where:
-            out.append(("cell", cell, "not built: no merged library in the build folder holds it "
-                                      "with a characterisation result"))
-            continue
-        for corner in sorted({c for c, _ in where}):
-            missing = [k for k in NETLIST_KINDS if (corner, k) not in where]
-            if missing:
-                out.append(("cell", cell, f"built at {corner} for {', '.join(k for k in NETLIST_KINDS if k not in missing)}"
-                                          f" only; not built at {corner} for {', '.join(missing)}"))
-    for corner in s["corners"]:
+        for corner in spec.corner_names():
+            missing = [k for k in NETLIST_KINDS if cell not in b.get((corner, k), {}).get("cells", [])]
+            if not missing:
+                continue
+            why = ("not built at this corner: no merged library of this corner holds it with a characterisation result"
+                   if len(missing) == len(NETLIST_KINDS) else
+                   f"built for {', '.join(k for k in NETLIST_KINDS if k not in missing)} only; "
+                   f"not built for {', '.join(missing)}")
+            if cell in sample.get(corner, []):
+                why += f"; in the specification's [ci] sample at {corner}"
+            out.append(("cell", f"{cell} {corner}", why))
+    for corner in spec.corner_names():
         kinds = [k for k in NETLIST_KINDS if (corner, k) in b]
         if not kinds:
             out.append(("corner", corner, "not built: no merged library of this corner in the build folder"))
@@ -152,32 +189,44 @@ def listed_rows(doc, label):
             for r in listed]
 
 
+def result_rows(gates_dir, gate, tag):
+    """Rows of one gate result build/gates/<gate>_<tag>.json (tag: <CORNER>_<kind> or ALL_<kind>)."""
+    label = f"{gate} {tag.replace('_', ' ')}"
+    p = Path(gates_dir) / f"{gate}_{tag}.json"
+    if not p.is_file():
+        return [("figure", label, "not run: no result in this build")]
+    try:
+        doc = json.loads(p.read_text())
+    except ValueError:
+        return [("figure", label, "result file does not parse")]
+    if not isinstance(doc, dict):
+        return [("figure", label, "result file does not parse")]
+    rows = []
+    if doc.get("passed") is not True:
+        rows.append(("figure", label, f"missed: {doc.get('summary')}"))
+    if gate == "yosys_map" and ("accepted no-buffer" in str(doc.get("summary"))):
+        rows.append(("figure", label,
+                     "ABC prints 'genlib library reader cannot detect the buffer gate': the "
+                     "library has no buffer cell; the gate accepts that one line only for a "
+                     "buffer-less library whose mapping is proven equal; unmet until the "
+                     "library holds a buffer cell"))
+    return rows + listed_rows(doc, label)
+
+
+def _corner_order(ck):
+    names = spec.corner_names()
+    return (names.index(ck[0]) if ck[0] in names else len(names), ck[0], ck[1])
+
+
 def gate_rows(gates_dir, b):
     rows = []
-    for corner, kind in sorted(b):
+    for corner, kind in sorted(b, key=_corner_order):
         for gate in GATES:
-            label = f"{gate} {corner} {kind}"
-            p = Path(gates_dir) / f"{gate}_{corner}_{kind}.json"
-            if not p.is_file():
-                rows.append(("figure", label, "not run: no result in this build"))
-                continue
-            try:
-                doc = json.loads(p.read_text())
-            except ValueError:
-                rows.append(("figure", label, "result file does not parse"))
-                continue
-            if not isinstance(doc, dict):
-                rows.append(("figure", label, "result file does not parse"))
-                continue
-            if doc.get("passed") is not True:
-                rows.append(("figure", label, f"missed: {doc.get('summary')}"))
-            if gate == "yosys_map" and ("accepted no-buffer" in str(doc.get("summary"))):
-                rows.append(("figure", label,
-                             "ABC prints 'genlib library reader cannot detect the buffer gate': the "
-                             "library has no buffer cell; the gate accepts that one line only for a "
-                             "buffer-less library whose mapping is proven equal; unmet until the "
-                             "library holds a buffer cell"))
-            rows += listed_rows(doc, label)
+            rows += result_rows(gates_dir, gate, f"{corner}_{kind}")
+    for kind in NETLIST_KINDS:
+        if any(k == kind for _, k in b):
+            for gate in ALL_GATES:
+                rows += result_rows(gates_dir, gate, f"ALL_{kind}")
     return rows
 
 
@@ -198,6 +247,7 @@ def rows(root=None):
     out += fault_rows(gates_dir)
     out += [(k, n, w) for k, n, w in NOT_BUILT]
     out += gate_rows(gates_dir, b)
+    out += release.rows(root, b)
     out += listed_misses(gates_dir)
     return out
 
@@ -206,13 +256,22 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--build", type=Path, help="build folder (default: $ICMIL_BUILD or build/)")
     ap.add_argument("--json", type=Path)
+    ap.add_argument("--fail-on-rows", action="store_true",
+                    help="exit 1 while the list holds a row (make release-check)")
     a = ap.parse_args(argv)
-    r = rows(a.build)
+    try:
+        r = rows(a.build)
+    except IcmilError as e:
+        print(f"icmil unmet: the list cannot be made: {e}", file=sys.stderr)
+        return 1
     print(f"UNMET LIST ({len(r)} rows)")
     for kind, name, why in r:
         print(f"  [{kind}] {name}: {why}")
     if a.json:
         a.json.write_text(json.dumps([dict(kind=k, name=n, why=w) for k, n, w in r], indent=1))
+    if a.fail_on_rows and r:
+        print(f"unmet: {len(r)} row(s) on the list of unmet figures: not released", file=sys.stderr)
+        return 1
     return 0
 
 

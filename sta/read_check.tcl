@@ -5,6 +5,9 @@
 #   ICMIL_SDF      optional: SDF files, one path a line, read after linking ICMIL_VERILOG
 #   ICMIL_VERILOG  the netlist the SDF belongs to (needed with ICMIL_SDF)
 #   ICMIL_TOP      its top module
+#   ICMIL_CORNERS  optional: corner names, one per Liberty file in the same order; the session
+#                  defines them (define_corners) and reads each file for its corner
+#                  (read_liberty -corner), the way one session over every corner reads them
 # Every message OpenSTA prints between the marker lines belongs to the file read between them;
 # the Python side judges them. Marker lines start with "ICMIL " and carry no file path.
 
@@ -20,11 +23,22 @@ proc icmil_lines {name} {
   return $out
 }
 
+set icmil_corners [icmil_lines ICMIL_CORNERS]
+if {[llength $icmil_corners] > 0} {
+  puts "ICMIL BEGIN corners 0"
+  define_corners {*}$icmil_corners
+  puts "ICMIL END corners 0 corners [llength $icmil_corners]"
+}
+
 set icmil_k 0
 foreach lib [icmil_lines ICMIL_LIBERTY] {
   puts "ICMIL BEGIN liberty $icmil_k"
   set before [llength [get_lib_cells -quiet */*]]
-  read_liberty $lib
+  if {[llength $icmil_corners] > 0} {
+    read_liberty -corner [lindex $icmil_corners $icmil_k] $lib
+  } else {
+    read_liberty $lib
+  }
   set after [llength [get_lib_cells -quiet */*]]
   puts "ICMIL END liberty $icmil_k cells [expr {$after - $before}]"
   incr icmil_k

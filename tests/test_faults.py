@@ -180,7 +180,7 @@ def baseline(fresh_libs, tmp_path_factory):
     def get(gate, cell):
         if (gate, cell) not in done:
             b = tmp_path_factory.mktemp(f"base_{gate}")
-            done[(gate, cell)] = run_gate(gate, fresh_libs[KIND], cell, REPO, b)
+            done[(gate, cell)] = run_gate(gate, fresh_libs["TT", KIND], cell, REPO, b)
         return done[(gate, cell)]
     return get
 
@@ -233,7 +233,7 @@ def test_fault_is_caught(fault, fresh_libs, baseline, tmp_path):
     res = d / f"{cell}.json"
     if fault["stage"] == "calc":
         # the fault is in the calculator: the library is the unpatched fresh one
-        shutil.copy2(fresh_libs[KIND], lib)
+        shutil.copy2(fresh_libs["TT", KIND], lib)
     elif fault["stage"] == "libwrite":
         src = build_dir() / CORNER / KIND / f"{cell}.json"
         assert src.is_file(), f"fresh build has no characterisation result {src}"

@@ -263,7 +263,7 @@ def test_load_first_library_gives_the_same_verdicts(fresh_libs, tmp_path, kind):
     indices swapped, values transposed) against the kit's slew-first tables: same verdict,
     figure and items."""
     docs = []
-    text = fresh_libs[kind].read_text()
+    text = fresh_libs["TT", kind].read_text()
     load_first, n = liberty_edit.transpose_axes(text)
     assert n > 0 and "variable_1 : total_output_net_capacitance" in load_first
     for name, t in (("slew_first", text), ("load_first", load_first)):

@@ -7,7 +7,7 @@ import sys
 
 import pytest
 
-from icmil import REPO, IcmilError
+from icmil import REPO, IcmilError, spec
 from icmil.gates import sta_read, tools
 
 CASES = REPO / "tests" / "cases"
@@ -214,3 +214,145 @@ def test_problem_lines_redacts_paths(tmp_path):
     text = f"read {lib}\nWarning 1: {lib} line 3, odd\nok\nERROR: bad"
     assert tools.problem_lines(text, [lib]) == [
         "Warning 1: <path> line 3, odd", "ERROR: bad"]
+
+
+# ---------------------------------------------------------------------------- the corner of a library
+
+CORNERS = spec.corner_names()
+
+
+def corner_lib(tmp_path, corner, vdd=None, temp=None, name=None, extra=None):
+    """The made-up library declaring a corner's supply and temperature (or the values given),
+    under a library name of its own."""
+    c = spec.corner(corner)
+    vdd = c.vdd_V if vdd is None else vdd
+    temp = c.temperature_C if temp is None else temp
+    text = LIB.read_text()
+    for old, new in (("library (icmil_made_up_three_cells)", f"library (icmil_made_up_{name or corner})"),
+                     ("nom_temperature : 25;", f"nom_temperature : {temp:.9g};"),
+                     ("nom_voltage : 0.7;", f"nom_voltage : {vdd:.9g};")):
+        assert old in text
+        text = text.replace(old, new)
+    if extra:
+        text = text.replace(*extra)
+    p = tmp_path / f"{name or corner}.lib"
+    p.write_text(text)
+    return p
+
+
+def cli(*args):
+    return subprocess.run([sys.executable, "-m", "icmil.gates.sta_read", *map(str, args)], cwd=REPO,
+                          capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("key,delta", [("vdd", 1e-6), ("vdd", -1e-6), ("temp", 1e-6), ("temp", -1e-6)])
+@pytest.mark.parametrize("corner", CORNERS)
+def test_library_a_hair_off_its_corner_fails(build, tmp_path, corner, key, delta):
+    """Per corner: the library must declare the corner's supply and temperature (Icmil
+    specification, [corners]); just above or below either fails, naming the value and corner."""
+    c = spec.corner(corner)
+    good = corner_lib(tmp_path, corner, name=f"good_{corner}")
+    assert cli("--liberty", good, "--netlist", "plain", "--corner", corner).returncode == 0
+    vals = {"vdd": c.vdd_V + delta} if key == "vdd" else {"temp": c.temperature_C + delta}
+    bad = corner_lib(tmp_path, corner, name="off", **vals)
+    r = cli("--liberty", bad, "--netlist", "plain", "--corner", corner)
+    assert r.returncode == 1
+    doc = json.loads((build / "gates" / f"sta_read_{corner}_plain.json").read_text())
+    head = [i for i in doc["items"] if i["kind"] == "header"]
+    word = "nom_voltage" if key == "vdd" else "nom_temperature"
+    assert len(head) == 1 and not head[0]["passed"] and head[0]["corner"] == corner
+    assert f"{word} " in head[0]["verdict"] and f"is not corner {corner}'s" in head[0]["verdict"]
+    assert all(i["passed"] for i in doc["items"] if i["kind"] != "header")   # OpenSTA read it fine
+
+
+def test_library_of_another_corner_fails(build, tmp_path):
+    tt = corner_lib(tmp_path, "TT")
+    r = cli("--liberty", tt, "--netlist", "extracted", "--corner", "SS")
+    assert r.returncode == 1 and "nom_voltage 0.7 is not corner SS's 0.63" in r.stdout
+    assert "nom_temperature 25 is not corner SS's 100" in r.stdout
+
+
+def test_header_without_nom_voltage_fails(build, tmp_path):
+    p = corner_lib(tmp_path, "TT", extra=("nom_voltage : 0.7;", ""))
+    r = cli("--liberty", p, "--netlist", "extracted", "--corner", "TT")
+    assert r.returncode == 1 and "nom_voltage: 0 library-level value(s) found" in r.stdout
+
+
+# ---------------------------------------------------------------------------- every corner in one session
+
+def test_every_corner_in_one_session_passes(build, tmp_path):
+    libs = [corner_lib(tmp_path, c) for c in CORNERS]
+    r = cli("--corner", "ALL", "--corners", *CORNERS, "--netlist", "extracted", "--liberty", *libs)
+    assert r.returncode == 0, r.stdout + r.stderr
+    doc = json.loads((build / "gates" / "sta_read_ALL_extracted.json").read_text())
+    assert doc["corner"] == "ALL" and doc["passed"] is True and doc["figure"] == 0
+    assert [i["corner"] for i in doc["items"] if i["kind"] == "liberty"] == list(CORNERS)
+    assert [i["cells"] for i in doc["items"] if i["kind"] == "liberty"] == [3, 3, 3]
+    assert [i for i in doc["items"] if i["kind"] == "corners"][0]["corners"] == len(CORNERS)
+    assert "define_corners" in doc["summary"]
+    log = (build / "gates" / "sta_read_ALL_extracted" / "sta_read.log").read_text()
+    assert "ICMIL END corners 0 corners 3" in log
+
+
+@pytest.mark.parametrize("bad_corner", CORNERS)
+@pytest.mark.parametrize("key,delta", [("vdd", 0.01), ("vdd", -0.01), ("temp", 1.0), ("temp", -1.0)])
+def test_one_corner_off_in_one_session_fails_that_corner_only(build, tmp_path, bad_corner, key, delta):
+    c = spec.corner(bad_corner)
+    libs = []
+    for corner in CORNERS:
+        if corner == bad_corner:
+            vals = {"vdd": c.vdd_V + delta} if key == "vdd" else {"temp": c.temperature_C + delta}
+            libs.append(corner_lib(tmp_path, corner, **vals))
+        else:
+            libs.append(corner_lib(tmp_path, corner))
+    r = cli("--corner", "ALL", "--netlist", "plain", "--liberty", *libs)
+    assert r.returncode == 1
+    doc = json.loads((build / "gates" / "sta_read_ALL_plain.json").read_text())
+    bad = [i for i in doc["items"] if not i["passed"]]
+    assert [(i["kind"], i["corner"]) for i in bad] == [("header", bad_corner)]
+    assert f"is not corner {bad_corner}'s" in bad[0]["verdict"]
+
+
+def test_one_corner_warning_in_one_session_fails_that_library(build, tmp_path):
+    libs = [corner_lib(tmp_path, c, extra=(('timing_sense : positive_unate;', 'timing_sense : sideways_unate;')
+                                           if c == "FF" else None)) for c in CORNERS]
+    r = cli("--corner", "ALL", "--netlist", "plain", "--liberty", *libs)
+    assert r.returncode == 1
+    doc = json.loads((build / "gates" / "sta_read_ALL_plain.json").read_text())
+    bad = [i for i in doc["items"] if not i["passed"]]
+    assert [(i["kind"], i.get("corner")) for i in bad] == [("liberty", "FF")]
+
+
+def test_every_corner_session_with_a_library_missing_or_too_few_fails(build, tmp_path):
+    libs = [corner_lib(tmp_path, c) for c in CORNERS]
+    r = cli("--corner", "ALL", "--netlist", "plain", "--liberty", libs[0], tmp_path / "none.lib", libs[2])
+    assert r.returncode == 1 and f"Liberty file of corner {CORNERS[1]} not found" in r.stdout
+    r = cli("--corner", "ALL", "--netlist", "plain", "--liberty", *libs[:2])
+    assert r.returncode == 1 and "2 Liberty file(s) for 3 corner(s)" in r.stdout
+    r = cli("--corner", "ALL", "--corners", "TT", "TT", "--netlist", "plain", "--liberty", *libs[:2])
+    assert r.returncode == 1 and "a corner named twice" in r.stdout
+    r = cli("--corner", "ALL", "--corners", "TT", "XX", "--netlist", "plain", "--liberty", *libs[:2])
+    assert r.returncode == 1 and "corner 'XX'" in r.stdout
+    r = cli("--corner", "TT", "--corners", "TT", "--netlist", "plain", "--liberty", libs[0])
+    assert r.returncode == 1 and "--corners goes with --corner ALL only" in r.stdout
+
+
+def test_every_corner_session_defaults_to_the_build_libraries(build, tmp_path):
+    build.mkdir(parents=True, exist_ok=True)
+    for c in CORNERS:
+        corner_lib(tmp_path, c).replace(build / f"icmil_{c}_extracted.lib")
+    r = cli("--corner", "ALL", "--netlist", "extracted")
+    assert r.returncode == 0, r.stdout
+    doc = json.loads((build / "gates" / "sta_read_ALL_extracted.json").read_text())
+    assert [i["file"] for i in doc["items"] if i["kind"] == "liberty"] == [
+        str((build / f"icmil_{c}_extracted.lib").resolve()) for c in CORNERS]
+    (build / "icmil_SS_extracted.lib").unlink()
+    r = cli("--corner", "ALL", "--netlist", "extracted")
+    assert r.returncode == 1 and "Liberty file of corner SS not found" in r.stdout
+
+
+def test_corner_names_must_be_plain_and_one_per_file():
+    with pytest.raises(IcmilError, match="one corner per file"):
+        sta_read.check([LIB], corners=["TT", "FF"])
+    with pytest.raises(IcmilError, match="plain names"):
+        sta_read.check([LIB], corners=["T T"])

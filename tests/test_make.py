@@ -2,9 +2,11 @@
 ngspice runs here. The steps are run by a stand-in interpreter (PY=<script>) that logs each call
 and fails the steps it is told to, so what make does around a failure is checked without a
 characterisation: a failed characterisation or merge keeps the earlier library, another cell list
-gets another library name, `make gates` / `make all` run every gate and then fail, `make check`
-keeps the tests' status; and the real characteriser's messages for an unknown cell, an unset
-$PDK_ROOT and a missing ngspice."""
+gets another library name, `make gates` / `make all` run every gate and then fail, `make all`
+and `make release-check` build and gate every corner and kind and run the gates over all corners,
+`make release-check` writes the release libraries and fails while the unmet list holds a row,
+`make check` keeps the tests' status; and the real characteriser's messages for an unknown cell,
+an unset $PDK_ROOT and a missing ngspice."""
 import hashlib
 import os
 import shutil
@@ -13,8 +15,8 @@ import sys
 
 import pytest
 
-from icmil import REPO
-from icmil.unmet import DEFAULT_CELLS, GATES
+from icmil import REPO, spec
+from icmil.unmet import ALL_GATES, DEFAULT_CELLS, GATES
 
 MAKE = shutil.which("make") or "make"
 NAND2, INV = "NAND2xp5_ASAP7_75t_R", "INVx8_ASAP7_75t_R"
@@ -172,14 +174,119 @@ def test_gates_pass_when_every_gate_passes(fake):
     assert r.returncode == 0, r.stderr
 
 
+CORNERS = spec.corner_names()
+
+
+def test_makefile_corners_are_the_specifications():
+    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "CORNERS")}
+    r = subprocess.run([MAKE, "-s", "--no-print-directory", "-f", "Makefile", "-f", "-", "show"],
+                       input="show:\n\t@echo $(CORNERS)\n", cwd=REPO, capture_output=True, text=True,
+                       env=env)
+    assert r.returncode == 0, r.stderr
+    assert tuple(r.stdout.split()) == CORNERS
+
+
+def test_jobs_default_to_the_usable_cores():
+    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "JOBS")}
+    r = subprocess.run([MAKE, "-s", "--no-print-directory", "-f", "Makefile", "-f", "-", "show"],
+                       input="show:\n\t@echo $(JOBS)\n", cwd=REPO, capture_output=True, text=True,
+                       env=env)
+    assert r.returncode == 0, r.stderr
+    assert int(r.stdout) == len(os.sched_getaffinity(0))
+
+
+def _characterised(c):
+    """(corner, kind, cell) of every characterisation call."""
+    out = []
+    for x in c:
+        w = x.split()
+        if w[:2] == ["-m", "icmil.characterise"]:
+            out.append((w[w.index("--corner") + 1], w[w.index("--netlist") + 1], w[w.index("--cell") + 1]))
+    return out
+
+
+def test_libs_builds_both_kinds_of_the_corner_and_libs_all_every_corner(fake):
+    r = make(fake, "libs", "CORNER=SS")
+    assert r.returncode == 0, r.stderr
+    assert sorted(_characterised(calls(fake))) == sorted(
+        ("SS", k, c) for k in ("extracted", "plain") for c in DEFAULT_CELLS)
+    assert sorted(p.name for p in fake["b"].glob("icmil_*.lib")) == ["icmil_SS_extracted.lib", "icmil_SS_plain.lib"]
+    fake["log"].write_text("")
+    r = make(fake, "libs-all")
+    assert r.returncode == 0, r.stderr
+    assert sorted(_characterised(calls(fake))) == sorted(
+        (c, k, x) for c in CORNERS for k in ("extracted", "plain") for x in DEFAULT_CELLS)
+    assert sorted(p.name for p in fake["b"].glob("icmil_*.lib")) == sorted(
+        f"icmil_{c}_{k}.lib" for c in CORNERS for k in ("extracted", "plain"))
+
+
+def _gate_corners(c, gate):
+    out = []
+    for x in c:
+        w = x.split()
+        if w[:2] == ["-m", f"icmil.gates.{gate}"]:
+            corner = (w[w.index("--corner") + 1] if "--corner" in w else
+                      w[w.index("--tag") + 1].split("_")[0] if "--tag" in w else "ALL")
+            out.append((corner, w[w.index("--netlist") + 1] if "--netlist" in w else w[w.index("--tag") + 1].split("_")[1]))
+    return out
+
+
 def test_all_fails_after_a_gate_fails_and_still_reports_and_lists(fake):
-    r = make(fake, "all", fail="gate:dcalc")
+    r = make(fake, "all", "CORNER=FF", fail="gate:dcalc")
     assert r.returncode != 0
     c = calls(fake)
-    assert any(x.startswith("-m icmil.reports --corner TT --cells") for x in c)
+    # every corner and kind built, whatever CORNER says
+    assert sorted(_characterised(c)) == sorted(
+        (x, k, cell) for x in CORNERS for k in ("extracted", "plain") for cell in DEFAULT_CELLS)
+    # every gate on every corner and kind, then the gates over all corners per kind
+    for g in GATES:
+        want = [(x, k) for x in CORNERS for k in ("extracted", "plain")]
+        if g == "sta_read":
+            want += [("ALL", k) for k in ("extracted", "plain")]
+        assert sorted(_gate_corners(c, g)) == sorted(want), g
+    assert sorted(_gate_corners(c, "multicorner")) == [("ALL", "extracted"), ("ALL", "plain")]
+    for k in ("extracted", "plain"):
+        sta_all = next(x for x in c if x.startswith("-m icmil.gates.sta_read --corner ALL") and f"--netlist {k}" in x)
+        assert sta_all.endswith(" ".join(str(fake["b"] / f"icmil_{x}_{k}.lib") for x in CORNERS))
+        assert f"--corners {' '.join(CORNERS)}" in sta_all
+    for x in CORNERS:
+        assert any(y.startswith(f"-m icmil.reports --corner {x} --cells") for y in c)
     assert c[-1] == "-m icmil.unmet"
     assert "make all: a gate or report failed or could not run" in r.stderr
     assert make(fake, "all").returncode == 0
+
+
+def test_all_gates_list_names_both_gates_over_all_corners():
+    assert ALL_GATES == ("sta_read", "multicorner")
+
+
+def test_a_failing_gate_over_all_corners_fails_all_after_the_rest_ran(fake):
+    r = make(fake, "all", fail="gate:multicorner")
+    assert r.returncode != 0
+    assert "make gates-multi: failed or could not run: multicorner(extracted) multicorner(plain)" in r.stderr
+    c = calls(fake)
+    assert c[-1] == "-m icmil.unmet" and any(x.startswith("-m icmil.reports --corner SS") for x in c)
+
+
+def test_release_check_writes_the_release_then_fails_on_the_unmet_list(fake):
+    r = make(fake, "release-check")
+    assert r.returncode == 0, r.stderr
+    c = calls(fake)
+    assert c[-2:] == ["-m icmil.release", "-m icmil.unmet --fail-on-rows"]
+    assert len(_gate_corners(c, "unseen")) == len(CORNERS) * 2
+    fake["log"].write_text("")
+    r = make(fake, "release-check", fail="icmil.unmet")
+    assert r.returncode != 0 and "make release-check: not released" in r.stderr
+    fake["log"].write_text("")
+    r = make(fake, "release-check", fail="icmil.release gate:pincap")
+    assert r.returncode != 0
+    assert calls(fake)[-2:] == ["-m icmil.release", "-m icmil.unmet --fail-on-rows"]
+
+
+def test_release_check_stops_when_a_characterisation_fails(fake):
+    r = make(fake, "release-check", fail=f"characterise:{NAND2}")
+    assert r.returncode != 0
+    assert not any(x.startswith(("-m icmil.gates.", "-m icmil.release")) for x in calls(fake))
 
 
 def test_check_keeps_the_tests_status_and_prints_the_summary(fake):

@@ -58,7 +58,7 @@ def test_the_netlist_uses_the_cells_b_input():
 @pytest.mark.parametrize("gate", list(GATES))
 def test_gate_fails_on_a_missing_arc(fresh_libs, tmp_path, gate):
     kind = "extracted"
-    lib = _no_b(fresh_libs[kind], tmp_path / "no_b.lib")
+    lib = _no_b(fresh_libs["TT", kind], tmp_path / "no_b.lib")
     build = tmp_path / "build"
     r = _gate(build, gate, *GATES[gate](lib, kind))
     assert r.returncode == 1
@@ -73,7 +73,7 @@ def test_gate_fails_on_a_missing_arc(fresh_libs, tmp_path, gate):
 @pytest.mark.parametrize("gate", ["kit_median", "dcalc"])
 def test_gate_fails_on_a_missing_arc_plain(fresh_libs, tmp_path, gate):
     kind = "plain"
-    lib = _no_b(fresh_libs[kind], tmp_path / "no_b.lib")
+    lib = _no_b(fresh_libs["TT", kind], tmp_path / "no_b.lib")
     build = tmp_path / "build"
     r = _gate(build, gate, *GATES[gate](lib, kind))
     assert r.returncode == 1

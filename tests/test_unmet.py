@@ -1,6 +1,8 @@
 """The list of unmet figures (icmil/unmet.py) reads what was built from a build folder and the
-specification's lists: each kind of row appears with its cause and goes when the cause goes.
-Every build folder here is a throw-away one under tmp_path."""
+specification's lists: each kind of row appears with its cause and goes when the cause goes, per
+corner (cells of [cells] first_list not built at a corner, the [ci] sample named per corner, the
+per-corner gates and the gates over all corners). Every build folder here is a throw-away one
+under tmp_path."""
 import json
 import os
 import subprocess
@@ -12,6 +14,7 @@ from icmil import REPO, IcmilError, ci_summary, spec, unmet
 
 S = spec.load()
 FIRST = S["cells"]["first_list"]
+CORNERS = spec.corner_names()
 NAND2, INV = "NAND2xp5_ASAP7_75t_R", "INVx8_ASAP7_75t_R"
 
 
@@ -30,11 +33,16 @@ def put_lib(root, corner, kind, cells, tag="", results=True):
 
 
 def put_gates(root, corner, kind, passed=True, **extra):
+    """Every per-corner gate's result of the corner and kind, and every gate over all corners of
+    the kind (passing)."""
     g = root / "gates"
     g.mkdir(parents=True, exist_ok=True)
     for gate in unmet.GATES:
         (g / f"{gate}_{corner}_{kind}.json").write_text(
             json.dumps(dict(gate=gate, passed=passed, summary=f"{gate} figure", **extra)))
+    for gate in unmet.ALL_GATES:
+        (g / f"{gate}_ALL_{kind}.json").write_text(
+            json.dumps(dict(gate=gate, passed=True, summary=f"{gate} all figure", items=[])))
 
 
 def rows_of(root, kind):
@@ -75,52 +83,91 @@ def test_make_prints_the_same_default_list():
 
 # ---------------------------------------------------------------------------- cells and corners
 
-def test_empty_build_lists_every_cell_and_corner_not_built(tmp_path):
+def test_empty_build_lists_every_cell_at_every_corner_and_every_corner_not_built(tmp_path):
     cells, corners = names(tmp_path, "cell"), names(tmp_path, "corner")
-    assert cells == FIRST and corners == list(S["corners"])
+    assert cells == [f"{c} {k}" for c in FIRST for k in CORNERS] and corners == list(CORNERS)
     assert all(w.startswith("not built") for _, w in rows_of(tmp_path, "cell") + rows_of(tmp_path, "corner"))
     assert names(tmp_path, "figure") == []         # nothing built: no gate expected yet
+
+
+def test_ci_sample_is_read_per_corner_from_the_specification():
+    sample = unmet.ci_sample()
+    assert sample["TT"] == FIRST
+    assert sample["FF"] == sample["SS"] == S["ci"]["fresh_sample_FF_SS"]
+    assert set(sample) == set(CORNERS)
+
+
+def test_ci_sample_that_does_not_read_fails(monkeypatch):
+    bad = dict(S, ci=dict(S["ci"], fresh_sample_TT="some cells"))
+    monkeypatch.setattr(spec, "load", lambda path=None: bad)
+    with pytest.raises(IcmilError, match="fresh_sample_TT"):
+        unmet.ci_sample()
+    bad = dict(S, ci=dict(S["ci"], fresh_sample_XX=[NAND2]))
+    monkeypatch.setattr(spec, "load", lambda path=None: bad)
+    with pytest.raises(IcmilError, match="XX"):
+        unmet.ci_sample()
+
+
+def test_cell_rows_name_the_ci_sample_per_corner(tmp_path):
+    rows = dict(rows_of(tmp_path, "cell"))
+    aoi, nor3 = "AOI22xp5_ASAP7_75t_SL", "NOR3xp33_ASAP7_75t_L"
+    assert aoi in S["ci"]["fresh_sample_FF_SS"] and nor3 not in S["ci"]["fresh_sample_FF_SS"]
+    for corner in CORNERS:
+        assert f"[ci] sample at {corner}" in rows[f"{aoi} {corner}"]
+    assert "[ci] sample at TT" in rows[f"{nor3} TT"]
+    assert "[ci] sample" not in rows[f"{nor3} FF"] and "[ci] sample" not in rows[f"{nor3} SS"]
 
 
 def test_built_cells_and_corner_read_from_the_build(tmp_path):
     for kind in unmet.NETLIST_KINDS:
         put_lib(tmp_path, "TT", kind, [NAND2, INV])
     assert unmet.built(tmp_path)[("TT", "plain")]["cells"] == sorted([NAND2, INV])
-    assert NAND2 not in names(tmp_path, "cell") and INV not in names(tmp_path, "cell")
-    assert "OR2x2_ASAP7_75t_R" in names(tmp_path, "cell")
+    cells = names(tmp_path, "cell")
+    assert f"{NAND2} TT" not in cells and f"{INV} TT" not in cells
+    assert f"{NAND2} FF" in cells and f"{NAND2} SS" in cells and "OR2x2_ASAP7_75t_R TT" in cells
     assert "TT" not in names(tmp_path, "corner") and "FF" in names(tmp_path, "corner")
-    # FF built: its row goes, with no typed-in list of built corners
+    # FF built: its rows go, with no typed-in list of built corners; SS stays
     for kind in unmet.NETLIST_KINDS:
         put_lib(tmp_path, "FF", kind, [NAND2])
+    cells = names(tmp_path, "cell")
+    assert f"{NAND2} FF" not in cells and f"{INV} FF" in cells and f"{NAND2} SS" in cells
     assert "FF" not in names(tmp_path, "corner") and "SS" in names(tmp_path, "corner")
+    for kind in unmet.NETLIST_KINDS:
+        put_lib(tmp_path, "SS", kind, [NAND2])
+    assert not [n for n in names(tmp_path, "cell") if n.startswith(NAND2)]
+    # no corner row of the specification's corners; the gates not run leave each built corner
+    # and kind out of the release (icmil.release), a row each
+    assert [n for n in names(tmp_path, "corner") if n in CORNERS] == []
+    assert sorted(n for n in names(tmp_path, "corner") if n not in CORNERS) == \
+        sorted(f"{c} {k}" for c in CORNERS for k in unmet.NETLIST_KINDS)
 
 
 def test_one_netlist_kind_only_is_listed_for_the_cell_and_corner(tmp_path):
-    put_lib(tmp_path, "TT", "extracted", [NAND2])
-    cell = dict(rows_of(tmp_path, "cell"))[NAND2]
-    assert "not built at TT for plain" in cell
-    assert "no plain library" in dict(rows_of(tmp_path, "corner"))["TT"]
-    put_lib(tmp_path, "TT", "plain", [NAND2])
-    assert NAND2 not in names(tmp_path, "cell") and "TT" not in names(tmp_path, "corner")
+    put_lib(tmp_path, "FF", "extracted", [NAND2])
+    cell = dict(rows_of(tmp_path, "cell"))[f"{NAND2} FF"]
+    assert "built for extracted only; not built for plain" in cell and "[ci] sample at FF" in cell
+    assert "no plain library" in dict(rows_of(tmp_path, "corner"))["FF"]
+    put_lib(tmp_path, "FF", "plain", [NAND2])
+    assert f"{NAND2} FF" not in names(tmp_path, "cell") and "FF" not in names(tmp_path, "corner")
 
 
 def test_result_without_library_or_library_without_result_is_not_built(tmp_path):
     put_lib(tmp_path, "TT", "extracted", [NAND2], results=False)
     put_lib(tmp_path, "TT", "plain", [NAND2], results=False)
-    assert NAND2 in names(tmp_path, "cell")
+    assert f"{NAND2} TT" in names(tmp_path, "cell")
     (tmp_path / "icmil_TT_extracted.lib").unlink()
     (tmp_path / "icmil_TT_plain.lib").unlink()
     for kind in unmet.NETLIST_KINDS:
         d = tmp_path / "TT" / kind
         d.mkdir(parents=True)
         (d / f"{NAND2}.json").write_text("{}")
-    assert NAND2 in names(tmp_path, "cell") and "TT" in names(tmp_path, "corner")
+    assert f"{NAND2} TT" in names(tmp_path, "cell") and "TT" in names(tmp_path, "corner")
 
 
 def test_a_library_of_another_cell_list_counts(tmp_path):
     for kind in unmet.NETLIST_KINDS:
         put_lib(tmp_path, "TT", kind, [INV], tag="_cdea7548")
-    assert INV not in names(tmp_path, "cell")
+    assert f"{INV} TT" not in names(tmp_path, "cell")
     assert [str(p.name) for p in unmet.built(tmp_path)[("TT", "extracted")]["libraries"]] == \
         ["icmil_TT_extracted_cdea7548.lib"]
 
@@ -158,7 +205,7 @@ def test_fault_counts_as_planted_only_with_a_non_empty_caught_record(tmp_path):
 def test_gate_not_run_missed_or_garbled_is_listed(tmp_path):
     put_lib(tmp_path, "TT", "extracted", [NAND2])
     figs = names(tmp_path, "figure")
-    assert figs == [f"{g} TT extracted" for g in unmet.GATES]
+    assert figs == [f"{g} TT extracted" for g in unmet.GATES] + [f"{g} ALL extracted" for g in unmet.ALL_GATES]
     assert all(w.startswith("not run") for _, w in rows_of(tmp_path, "figure"))
     put_gates(tmp_path, "TT", "extracted")
     assert names(tmp_path, "figure") == []
@@ -243,5 +290,34 @@ def test_summary_lists_gates_of_built_kinds_only(tmp_path, monkeypatch, capsys):
     put_gates(tmp_path, "TT", "extracted")
     assert ci_summary.main([]) == 0
     out = capsys.readouterr().out
-    assert "unseen      TT extracted PASS" in out and "TT plain" not in out.split("UNMET LIST")[0]
-    assert f"{NAND2:22s} TT extracted" in out and "UNMET LIST" in out
+    assert "unseen      TT  extracted PASS" in out and "TT  plain" not in out.split("UNMET LIST")[0]
+    assert "multicorner ALL extracted PASS" in out and "ALL plain" not in out.split("UNMET LIST")[0]
+    assert f"{NAND2:22s} TT  extracted" in out and "UNMET LIST" in out
+
+
+def test_summary_prints_characterisation_per_corner(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("ICMIL_BUILD", str(tmp_path))
+    for corner in ("TT", "SS"):
+        put_lib(tmp_path, corner, "extracted", [NAND2, INV])
+    (tmp_path / "gates").mkdir()
+    (tmp_path / "gates" / "characterisation_wall.json").write_text(
+        json.dumps({"corners": {"TT": 12.5, "SS": 30.0}, "cores": 2, "jobs": 2}))
+    lines = ci_summary.characterisation_lines(tmp_path, unmet.built(tmp_path))
+    # two cells of 1.0 s and 2 points each per corner (put_lib)
+    assert "  characterisation TT: 12.5 s wall (every cell, both netlist kinds, one make -j2); " \
+           "2 s in one-thread ngspice sessions, 4 points" in lines
+    assert any(l.startswith("  characterisation SS: 30.0 s wall") for l in lines)
+    assert not any(l.startswith("  characterisation FF") for l in lines)
+    assert "  characterisation wall time, all corners: 42.5 s" in lines
+    assert any(l.startswith("  ngspice seconds per simulated point (benchmark): 0.500 s (8 points, 4 s in "
+                            "one-thread ngspice sessions") for l in lines)
+    (tmp_path / "gates" / "characterisation_wall.json").write_text("{garbled")
+    lines = ci_summary.characterisation_lines(tmp_path, unmet.built(tmp_path))
+    assert "  characterisation_wall.json does not read" in lines
+    assert any("TT: wall time not recorded" in l for l in lines)
+
+
+def test_run_time_line_names_the_usable_cores(monkeypatch):
+    monkeypatch.setattr(ci_summary.os, "sched_getaffinity", lambda pid: {0, 1})
+    _, line = ci_summary.judge_run_time(100, 3600)
+    assert "2 usable cores" in line

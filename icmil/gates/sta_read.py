@@ -1,6 +1,15 @@
 """OpenSTA read gate: OpenSTA reads every Liberty file given (and every SDF file given, with the
 netlist it belongs to) with no error and no warning.
 
+Per corner (--corner TT): the libraries given (default build/icmil_<CORNER>_<kind>.lib), each of
+which must declare the corner's supply and temperature (nom_voltage, nom_temperature; Icmil
+specification, [corners]). All corners at once (--corner ALL [--corners TT FF SS]): one library
+per corner, in the order of --corners (default: the specification's [corners], files
+build/icmil_<CORNER>_<kind>.lib), read into one OpenSTA session that defines the corners
+(define_corners) and reads each file for its own corner (read_liberty -corner); each library must
+declare its corner's supply and temperature; result build/gates/sta_read_ALL_<kind>.json, each
+library's items naming their corner.
+
 The whole output of one `sta` run (sta/read_check.tcl) is read: every line carrying the word
 warning or error fails the file it was printed for (between the script's marker lines), or the
 run when printed outside them. A crash, a non-zero exit, a time-out, a missing file, a file the
@@ -8,19 +17,22 @@ script never reached or a Liberty file that added no cell fails as well.
 
 CLI: python -m icmil.gates.sta_read --liberty L [L ...] [--sdf S --verilog V --top T]
                                     --netlist extracted --corner TT
+     python -m icmil.gates.sta_read --corner ALL [--corners TT FF SS] [--liberty L_TT L_FF L_SS]
+                                    --netlist extracted
 """
 import re
 import sys
 import tempfile
 from pathlib import Path
 
-from .. import IcmilError
+from .. import IcmilError, spec
 from . import tools
 
 GATE = "sta_read"
 SCRIPT = tools.repo_path("sta", "read_check.tcl")
 TIMEOUT_S = 600
-MARK_RE = re.compile(r"^ICMIL (BEGIN|END) (liberty|netlist|sdf|annotation) (\d+)(?: (\w+) (\d+))?\s*$")
+MARK_RE = re.compile(r"^ICMIL (BEGIN|END) (corners|liberty|netlist|sdf|annotation) (\d+)(?: (\w+) (\d+))?\s*$")
+ALL = "ALL"      # --corner ALL: every corner's library in one session
 
 
 def _split_blocks(text):
@@ -58,12 +70,18 @@ def _annotation_missing(lines):
     return int(rows[-1][2])
 
 
-def check(libs, sdfs=(), verilog=None, top=None, timeout_s=TIMEOUT_S, work_dir=None):
-    """Run OpenSTA on the files; returns (passed, items, run)."""
+def check(libs, sdfs=(), verilog=None, top=None, timeout_s=TIMEOUT_S, work_dir=None, corners=None):
+    """Run OpenSTA on the files; returns (passed, items, run). corners: one corner name per
+    Liberty file: the session defines them and reads each file for its corner."""
     libs = [Path(p) for p in libs]
     sdfs = [Path(p) for p in sdfs]
+    corners = list(corners or [])
     if not libs:
         raise IcmilError("no Liberty file given")
+    if corners and len(corners) != len(libs):
+        raise IcmilError(f"{len(corners)} corner(s) for {len(libs)} Liberty file(s): one corner per file")
+    if any(not re.fullmatch(r"[A-Za-z0-9_]+", c) for c in corners) or len(set(corners)) != len(corners):
+        raise IcmilError(f"corner names {corners} are not distinct plain names")
     if sdfs and not (verilog and top):
         raise IcmilError("an SDF file needs the netlist (--verilog) and its top module (--top)")
     files = libs + sdfs + ([Path(verilog)] if verilog else [])
@@ -78,7 +96,7 @@ def check(libs, sdfs=(), verilog=None, top=None, timeout_s=TIMEOUT_S, work_dir=N
     env = {"ICMIL_LIBERTY": "\n".join(str(p.resolve()) for p in libs),
            "ICMIL_SDF": "\n".join(str(p.resolve()) for p in sdfs),
            "ICMIL_VERILOG": str(Path(verilog).resolve()) if verilog else "",
-           "ICMIL_TOP": top or ""}
+           "ICMIL_TOP": top or "", "ICMIL_CORNERS": "\n".join(corners)}
     with tempfile.TemporaryDirectory(prefix="icmil_sta_read_") as tmp:
         cwd = work_dir or tmp
         log = Path(work_dir) / "sta_read.log" if work_dir else None
@@ -114,8 +132,13 @@ def check(libs, sdfs=(), verilog=None, top=None, timeout_s=TIMEOUT_S, work_dir=N
     def lib_cells(count, _lines):
         return None if count[1] > 0 else "no cell read from this Liberty file"
 
+    if corners:
+        item("corners", 0, "define_corners " + " ".join(corners),
+             lambda c, _l: None if c[1] == len(corners) else f"{c[1]} corner(s) defined")
     for k, p in enumerate(libs):
         item("liberty", k, p, lib_cells)
+        if corners:
+            items[-1]["corner"] = corners[k]
     if sdfs:
         item("netlist", 0, Path(verilog),
              lambda c, _l: None if c[1] > 0 else "netlist linked with no instance")
@@ -143,21 +166,81 @@ def check(libs, sdfs=(), verilog=None, top=None, timeout_s=TIMEOUT_S, work_dir=N
 
 def parser():
     ap = tools.base_parser(GATE, __doc__.splitlines()[0])
+    ap.add_argument("--corners", nargs="+",
+                    help="with --corner ALL: the corners, one per --liberty file in the same order "
+                         "(default: the specification's [corners])")
     ap.add_argument("--sdf", nargs="+", type=Path, default=[], help="SDF file(s) to read")
     ap.add_argument("--verilog", type=Path, help="netlist the SDF files belong to")
     ap.add_argument("--top", help="top module of --verilog")
     return ap
 
 
+HEADER_RE = {k: re.compile(rf"^\s*{k}\s*:\s*([^;]+?)\s*;", re.M) for k in ("nom_voltage", "nom_temperature")}
+
+
+def header_reasons(path, corner_name):
+    """Why the library's header is not the corner's: its nom_voltage and nom_temperature
+    (library level, before the first cell group) against the corner's vdd_V and temperature_C
+    (Icmil specification, [corners]); [] when both equal."""
+    c = spec.corner(corner_name)
+    text = Path(path).read_text(errors="replace")
+    m = re.search(r"^\s*cell\s*\(", text, re.M)
+    head = text[:m.start()] if m else text
+    out = []
+    for key, want in (("nom_voltage", c.vdd_V), ("nom_temperature", c.temperature_C)):
+        found = HEADER_RE[key].findall(head)
+        if len(found) != 1:
+            out.append(f"{key}: {len(found)} library-level value(s) found, one expected")
+            continue
+        try:
+            got = float(found[0].strip('"'))
+        except ValueError:
+            out.append(f"{key} {found[0]!r} is not a number")
+            continue
+        if abs(got - want) > 1e-9 * max(1.0, abs(want)):
+            out.append(f"{key} {got:g} is not corner {corner_name}'s {want:g} (Icmil specification, [corners])")
+    return out
+
+
+def resolve(args):
+    """(libraries, corners): corners is None per corner, the corner of each library with ALL."""
+    if args.corner != ALL:
+        if args.corners:
+            raise IcmilError("--corners goes with --corner ALL only")
+        return tools.check_inputs(args), None
+    corners = list(args.corners or spec.corner_names())
+    for c in corners:
+        spec.corner(c)
+    if len(set(corners)) != len(corners):
+        raise IcmilError(f"--corners {corners}: a corner named twice")
+    libs = args.liberty or [tools.default_liberty(c, args.netlist) for c in corners]
+    if len(libs) != len(corners):
+        raise IcmilError(f"--corner ALL: {len(libs)} Liberty file(s) for {len(corners)} corner(s) "
+                         f"({' '.join(corners)}): one per corner, in that order")
+    for c, lib in zip(corners, libs):
+        if not Path(lib).is_file():
+            raise IcmilError(f"Liberty file of corner {c} not found: {lib}")
+    return [Path(lib).resolve() for lib in libs], corners
+
+
 def run(args):
-    libs = tools.check_inputs(args)
+    libs, corners = resolve(args)
     work = tools.gates_dir() / f"{GATE}_{args.corner}_{args.netlist}"
     work.mkdir(parents=True, exist_ok=True)
-    passed, items, r = check(libs, args.sdf, args.verilog, args.top, work_dir=work)
+    passed, items, r = check(libs, args.sdf, args.verilog, args.top, work_dir=work, corners=corners)
+    for k, lib in enumerate(libs):
+        corner = corners[k] if corners else args.corner
+        why = header_reasons(lib, corner)
+        items.append({"item": f"header {lib} ({corner})", "file": str(lib), "kind": "header",
+                      "corner": corner, "value": len(why), "problems": why, "passed": not why,
+                      "verdict": "pass" if not why else "; ".join(why)})
+    passed = all(i["passed"] for i in items)
     figure = sum(i["value"] for i in items)
     bad = [i for i in items if not i["passed"]]
-    summary = (f"{len(libs)} Liberty and {len(args.sdf)} SDF file(s) read; "
-               f"{figure} warning/error line(s)"
+    n_head = sum(i["value"] for i in items if i["kind"] == "header")
+    summary = (f"{len(libs)} Liberty and {len(args.sdf)} SDF file(s) read"
+               + (f" in one session over corners {' '.join(corners)} (define_corners)" if corners else "")
+               + f"; {figure - n_head} warning/error line(s), {n_head} header value(s) not the corner's"
                + ("" if passed else "; failing: " + "; ".join(f"{i['item']}: {i['verdict']}"
                                                                for i in bad)))
     return figure, 0, passed, items, summary, {"sta_log": r.log_path}

@@ -7,31 +7,62 @@ writes NLDM Liberty (pin capacitance with its `_range`, delay and slew tables, `
 OpenSTA and Yosys. Every limit comes from the Icmil specification (`spec/icmil-spec.toml`, a `cp`
 of `../shared/spec/icmil-spec.toml`).
 
-Built so far: the TT corner; the default cell list of the Makefile (`DEFAULT_CELLS`):
-NAND2xp5_ASAP7_75t_R, OR2x2_ASAP7_75t_R, INVx8_ASAP7_75t_R and BUFx4_ASAP7_75t_SL (a buffer:
-without one, ABC inside Yosys warns that the library has no buffer gate); both netlist kinds.
-Everything else of the specification stands on the unmet list (below).
+Built so far: the three corners of the specification, TT, FF and SS; the default cell list of
+the Makefile (`DEFAULT_CELLS`): NAND2xp5_ASAP7_75t_R, OR2x2_ASAP7_75t_R, INVx8_ASAP7_75t_R and
+BUFx4_ASAP7_75t_SL (a buffer: without one, ABC inside Yosys warns that the library has no buffer
+gate); both netlist kinds at every corner. Everything else of the specification stands on the
+unmet list (below).
 
-## Two commands on a fresh machine
+## Commands on a fresh machine
 
 ```sh
-make all      # set up (.venv, pip); the default cells at TT, both netlist kinds, libraries, every gate, reports, unmet list
-make check    # the tests: a fresh characterisation (no cache), every sign-off gate, every unit test;
-              # then the gate figures and the unmet list
+make all            # set up (.venv, pip); the default cells at TT, FF and SS, both netlist kinds:
+                    # libraries, every gate per corner and kind, the gates over all corners,
+                    # the reports of each corner, the unmet list
+make release-check  # what `make all` does, then the release libraries build/release/icmil_<CORNER>_<kind>.lib
+                    # (only cells whose gate items all passed); fails while the unmet list holds a row
+make check          # the tests: a fresh characterisation (no cache) at every corner, every sign-off
+                    # gate per corner and kind, every unit test; then the gate figures and the unmet list
 ```
 
-Both make the Python environment first (`python3 -m venv .venv`, `pip install -r requirements.txt`).
+Each makes the Python environment first (`python3 -m venv .venv`, `pip install -r requirements.txt`).
 `make all` exits non-zero when a gate fails or cannot run (every gate runs first); `make check`
 exits with the tests' status.
 
 `.ci/run` installs what it uses (Debian packages when missing, the pip requirements), runs
 `make check` on an empty `build/`, and then judges the whole run's wall time against the Icmil
-specification, [ci] `time_limit_min`, printing the limit and the wall time; a run over the limit
-fails.
+specification, [ci] `time_limit_min`, printing the limit, the wall time and the cores the run could
+use; a run over the limit fails. Parallel jobs follow the usable cores (`nproc` and the tests'
+fixture count a `taskset` limit), so `taskset -c 0,1 .ci/run` runs it on two cores.
+
+What CI characterises: the specification's [ci] names a fixed fresh sample (every cell of
+`first_list` at TT; at FF and SS one cell of each arc kind, NAND2xp5, AOI22xp5, XOR2xp5, FAx1;
+both netlist kinds). CI characterises afresh every built cell (the Makefile's `DEFAULT_CELLS`) at
+all three corners on both kinds and runs every gate on each corner and kind: a superset of the
+sample's built cells (the multi-corner STA needs every path cell at every corner). The sample's
+cells not built yet (AOI22xp5, XOR2xp5, FAx1, and at TT NOR3xp33 and MAJIxp5) stay on the unmet
+list, per corner.
 
 The machine must have `ngspice` (45, with OSDI), OpenSTA `sta`, `yosys`, `$PDK_ROOT/asap7` and
 `$FLOW_HOME/platforms/asap7` (the `chip` machine kind has them; they are not Debian packages).
 Python packages: numpy, scipy, pandas, matplotlib, liberty-parser, pytest (`requirements.txt`).
+
+## Corners
+
+The corners are the specification's [corners] (`icmil.spec.corner(name)` resolves one to a
+`Corner`: name, model card, supply, temperature, RC set):
+
+| corner | model card | supply | temperature | shipped Liberty read |
+|---|---|---|---|---|
+| TT | `7nm_TT.pm` | 0.70 V | 25 C | `asap7sc7p5t_*_<VT>_TT_nldm_*.lib.gz` |
+| FF | `7nm_FF.pm` | 0.77 V | 0 C | `asap7sc7p5t_*_<VT>_FF_nldm_*.lib.gz` |
+| SS | `7nm_SS.pm` | 0.63 V | 100 C | `asap7sc7p5t_*_<VT>_SS_nldm_*.lib.gz` |
+
+Each corner's characterisation reads the header, each cell's grids (`index_1`, `index_2`), input
+`max_transition` and output `max_capacitance` from that corner's own shipped file, and stops when
+the file's `nom_voltage` or `nom_temperature` is not the corner's (tests/test_header.py plants a
+different grid in one corner's file and a header a hair off in each corner's). The OpenSTA read
+gate fails a library whose header is not its corner's.
 
 ## Netlist kinds: plain and extracted
 
@@ -49,21 +80,25 @@ same for both.
 
 | target | what |
 |---|---|
-| `make all` | `setup`, `libs`, `gates`, `reports`, then the unmet list; non-zero when a gate or report fails or cannot run |
+| `make all` | `setup`, `libs-all`, then `gates` for each corner of `CORNERS`, `gates-multi`, `reports` for each corner, then the unmet list; non-zero when a gate or report fails or cannot run (a failed characterisation stops it before the gates) |
+| `make release-check` | what `make all` does, then `python -m icmil.release` (the release libraries) and `python -m icmil.unmet --fail-on-rows`; non-zero when a gate failed, a cell or corner was left out, or the unmet list holds a row |
 | `make setup` | the virtual environment `.venv` with `requirements.txt` (`all`, `lib`, `libs`, `gates`, `reports` and `check` depend on it; made only when `PY` is `.venv/bin/python`) |
 | `make lib` | one library: `CORNER`, `NETLIST`, `CELLS` |
-| `make libs` | both netlist kinds of `CORNER` |
+| `make libs` | both netlist kinds of `CORNER` (at once under `-j`) |
+| `make libs-all` | every corner of `CORNERS`, both netlist kinds (one target `lib-<CORNER>-<kind>` each, at once under `-j`) |
 | `make gates` | the charge-split CSV, then every gate (sta_read yosys_map kit_median unseen pincap timed_path dcalc) on both libraries of `CORNER`; every gate runs, then the target fails when one failed or could not run |
-| `make reports` | charge-split and Miller-vs-slew CSVs, the calculator report, the error histograms |
+| `make gates-multi` | per netlist kind, the gates over every corner at once: `sta_read --corner ALL` (the corners' libraries in one OpenSTA session, `define_corners`, `read_liberty -corner`) and the multi-corner STA `icmil.gates.multicorner`; results `build/gates/<gate>_ALL_<kind>.json` |
+| `make reports` | charge-split and Miller-vs-slew CSVs, the calculator report, the error histograms of `CORNER` |
 | `make check` | the test suite, then the gate figures and the unmet list (`python -m icmil.ci_summary`); exits with the tests' status |
 | `make clean` | removes the build folder |
 
 | variable | default | what |
 |---|---|---|
-| `CORNER` | `TT` | a corner of the specification's [corners] |
+| `CORNER` | `TT` | a corner of the specification's [corners] (`lib`, `libs`, `gates`, `reports`) |
+| `CORNERS` | `TT FF SS` | the corners `all`, `release-check`, `libs-all` and `gates-multi` go over (the specification's [corners]; a test compares them) |
 | `NETLIST` | `extracted` | `extracted` or `plain` (for `make lib`) |
 | `CELLS` | `DEFAULT_CELLS` | the cells to characterise |
-| `JOBS` | the number of cores | how many cells `make all` characterises at once (one single-threaded ngspice session each); `make -jN lib` does the same for one library |
+| `JOBS` | `nproc` (the usable cores) | how many cells `make all` and `make release-check` characterise at once (one single-threaded ngspice session each); `make -jN lib` does the same for one library |
 | `NOCACHE` | empty | any value (`NOCACHE=1`) characterises afresh, without reading the result cache in `build/cache` |
 | `B` | `$ICMIL_BUILD` or `build` | the build folder |
 
@@ -77,18 +112,22 @@ complete library as it was.
 
 ## What `make all` writes (under `build/`, never committed)
 
+Per corner `<C>` (TT, FF, SS) and netlist kind:
+
 | file | what |
 |---|---|
-| `build/TT/<kind>/<cell>.json` | characterisation result of one cell, corner and netlist kind |
-| `build/TT/<kind>/<cell>.lib` | the Liberty fragment of that cell |
-| `build/icmil_TT_extracted.lib`, `build/icmil_TT_plain.lib` | merged libraries (the extracted one is the product) |
-| `build/reports/charge_split_TT_<kind>.csv` | per pin, input edge and pin-capacitance run: value, held-output part, Miller part, how the output was held |
-| `build/reports/miller_vs_slew_TT_<kind>.csv/.txt` | the Miller part at the smallest, middle and largest input slew of index_1 (a report, not a gate) |
-| `build/reports/dcalc_TT_<kind>.csv/.txt` | the calculator's per-arc delay and slew on `tests/cases/dcalc_small.v`; the `.txt` header names the library, netlist, top, cells, input transition and output load; arcs whose input slew or load lies outside their table are flagged (`outside_grid`) |
-| `build/reports/timed_path_TT_<kind>.txt` | each timed path's per-stage STA and SPICE delay and slew, and which stages lie outside their grids |
-| `build/reports/error_histograms_TT.txt/.png` | per class of arc and pin: each class's figure as a fraction of its limit (PNG), counts per error bin (text) |
-| `build/reports/error_histograms_TT_<kind>_<source>.png` | one panel per class (source: `arc_vs_kit`, `arc_vs_spice`, `pin_vs_spice`), the specification's limits drawn; relative and absolute error side by side for the SPICE sources |
-| `build/gates/<gate>_TT_<kind>.json` | each gate's figure, limit, verdict, items and `listed` rows |
+| `build/<C>/<kind>/<cell>.json` | characterisation result of one cell, corner and netlist kind |
+| `build/<C>/<kind>/<cell>.lib` | the Liberty fragment of that cell |
+| `build/icmil_<C>_extracted.lib`, `build/icmil_<C>_plain.lib` | merged libraries (the extracted one is the product) |
+| `build/reports/charge_split_<C>_<kind>.csv` | per pin, input edge and pin-capacitance run: value, held-output part, Miller part, how the output was held |
+| `build/reports/miller_vs_slew_<C>_<kind>.csv/.txt` | the Miller part at the smallest, middle and largest input slew of index_1 (a report, not a gate) |
+| `build/reports/dcalc_<C>_<kind>.csv/.txt` | the calculator's per-arc delay and slew on `tests/cases/dcalc_small.v`; the `.txt` header names the library, netlist, top, cells, input transition and output load; arcs whose input slew or load lies outside their table are flagged (`outside_grid`) |
+| `build/reports/timed_path_<C>_<kind>.txt` | each timed path's per-stage STA and SPICE delay and slew, and which stages lie outside their grids |
+| `build/reports/error_histograms_<C>.txt/.png` | per class of arc and pin: each class's figure as a fraction of its limit (PNG), counts per error bin (text) |
+| `build/reports/error_histograms_<C>_<kind>_<source>.png` | one panel per class (source: `arc_vs_kit`, `arc_vs_spice`, `pin_vs_spice`), the specification's limits drawn; relative and absolute error side by side for the SPICE sources |
+| `build/gates/<gate>_<C>_<kind>.json` | each gate's figure, limit, verdict, items and `listed` rows |
+| `build/gates/<gate>_ALL_<kind>.json` | the gates over all corners at once (`sta_read`, `multicorner`) |
+| `build/release/icmil_<C>_<kind>.lib` | `make release-check` only: the release library, the cells whose gate items all passed |
 
 ## How a cell is characterised
 
@@ -100,9 +139,10 @@ output load of the cell's grid (one rising and one falling input ramp per run) a
 pin-capacitance runs; where the state holds the output, the pin-capacitance runs.
 
 * Header values, each cell's `index_1`/`index_2`, input `max_transition` and output
-  `max_capacitance` are read from the shipped TT Liberty (`$FLOW_HOME/platforms/asap7/lib/NLDM`)
-  and written unchanged; supply and temperature come from the specification's [corners] and are
-  checked against that header. No table value is taken from the shipped library.
+  `max_capacitance` are read from the shipped Liberty of the same corner
+  (`$FLOW_HOME/platforms/asap7/lib/NLDM`) and written unchanged; the model card, supply and
+  temperature come from the specification's [corners] and the supply and temperature are checked
+  against that header. No table value is taken from the shipped library.
 * Input ramps are linear; the time between the slew thresholds equals the table slew.
 * Pin capacitance (Icmil specification, [pin_capacitance]): input charge integrated while the
   input crosses from the lower to the upper slew threshold, over that swing; input slew at the
@@ -119,17 +159,21 @@ pin-capacitance runs; where the state holds the output, the pin-capacitance runs
   and ngspice version; a second run with nothing changed starts no ngspice. A failed or
   unsettled point fails the cell: no fragment, a non-zero exit naming the cell, deck and message.
 
-## Sign-off gates (`icmil/gates/`, run by `make check` and `make gates`)
+## Sign-off gates (`icmil/gates/`, run by `make check`, `make gates` and `make gates-multi`)
+
+Every gate below runs on each corner and netlist kind (`--corner TT|FF|SS`), against that corner's
+reference runs and shipped tables.
 
 | gate | what | limit (Icmil specification, [accuracy]) |
 |---|---|---|
-| `sta_read` | OpenSTA reads every written Liberty (and SDF) with no warning or error | any Warning/Error line fails |
+| `sta_read` | OpenSTA reads every written Liberty (and SDF) with no warning or error; each library's `nom_voltage` and `nom_temperature` are its corner's ([corners]). `--corner ALL`: the three corners' libraries in one session (`define_corners`, `read_liberty -corner`) | any Warning/Error line or header value off its corner fails |
 | `yosys_map` | Yosys maps `tests/cases/map_*.v` with the library; only written cells used | any warning fails |
 | `unseen` | fixed-seed off-grid points vs an independent transistor-level reference (`icmil/reference`) | worst error 5 % or 2 ps |
 | `pincap` | pin capacitance per pin, edge and side state vs fresh SPICE | 5 % or 0.02 fF |
-| `kit_median` | per cell and table type, median error vs the shipped TT tables | 10 % extracted, 25 % plain |
+| `kit_median` | per cell and table type, median error vs the shipped tables of the same corner | 10 % extracted, 25 % plain |
 | `timed_path` | paths of at least three stages timed by OpenSTA vs the reference's ngspice run of the whole path, both netlist kinds; SDF written and read back | 10 %, for paths whose every stage lies inside its grid (timed_path_scope) |
 | `dcalc` | the calculator vs OpenSTA `report_dcalc`, every arc, `-max` and `-min` | 1 % |
+| `multicorner` (`ALL`) | one OpenSTA session over TT, FF and SS: the paths timed per corner, SDF per corner, the calculator per corner vs `report_dcalc -corner` (`icmil/gates/multicorner.py`) | 1 % (calculator); arrivals equal to each corner's timed-path gate |
 
 unseen, pincap, kit_median and dcalc also fail a cell that lacks an arc its `function` needs.
 A timed path with a stage outside its grid is timed and reported on every run and stands on the
@@ -139,18 +183,36 @@ Planted faults (`tests/faults/*.patch`) are applied to a copy of the project by
 `tests/test_faults.py`; each must be caught by a gate on a named arc or pin, and the catch is
 recorded in `build/gates/faults/<patch>.json`.
 
-## The unmet list
+## The release check and the unmet list
+
+`make release-check` runs what `make all` runs, then `python -m icmil.release` writes
+`build/release/icmil_<CORNER>_<kind>.lib` per corner and kind from the kept cells' results and
+fragments (the same merge as the libraries):
+
+* a cell with any failing item of `unseen`, `pincap`, `kit_median`, `timed_path` (every cell on a
+  failing path's stages) or `dcalc` is left out, and stands on the unmet list by name with the
+  item and its figure (`[cell] OR2x2_ASAP7_75t_R SS extracted: left out of the release library:
+  kit_median: ...`);
+* a corner and kind is left out whole (no release library) when `sta_read` or `yosys_map` failed,
+  a gate's result is missing or unreadable, a gate failed with no failing item or with an item no
+  cell can be charged with, or a gate over all corners (`sta_read ALL`, `multicorner`) failed on an
+  item naming that corner (on no corner: every corner of that kind);
+* then `python -m icmil.unmet --fail-on-rows` fails while the list holds a row.
 
 `python -m icmil.unmet` (also printed by `make all`, `make check` and CI) lists every figure not
 yet met and everything of the specification not yet built, one row each:
 
-* `[cell]`, `[corner]`: a cell of [cells] `first_list` or a corner of [corners] that no merged
-  library in the build folder holds (read from `build/`, not typed in); also one built for one
-  netlist kind only.
+* `[cell] <cell> <CORNER>`: a cell of [cells] `first_list` that a corner has not built (on either
+  netlist kind, or on one), per corner, naming where the specification's [ci] sample holds it
+  (read from `build/`, not typed in). `[corner] <CORNER>`: a corner of [corners] with no library,
+  or one netlist kind only.
+* `[cell] <cell> <CORNER> <kind>`, `[corner] <CORNER> <kind>`: a cell or corner the release check
+  leaves out, with the failing items' figures.
 * `[fault]`: a fault of [faults] with no patch, or whose patch was not caught in this build (no
   `build/gates/faults/<patch>.json` with a caught item).
-* `[figure]`: a gate not run, missed or unreadable for a built corner and netlist kind, and every
-  `listed` row a gate wrote (a timed path outside its grid, with its error).
+* `[figure]`: a gate not run, missed or unreadable for a built corner and netlist kind (and the
+  gates over all corners for each netlist kind built), and every `listed` row a gate wrote (a
+  timed path outside its grid, with its error).
 * `[format]`, `[study]`, `[output]`: SPEF reading, the ferroelectric study and the run report,
   not built yet.
 * `[case]`: self-made test cases that fail and stay in as listed misses.
@@ -160,7 +222,7 @@ The list is empty only when everything of the specification is built and met.
 ## How to add a cell
 
 1. Check the name: an ASAP7 7.5-track cell (`<NAME>_ASAP7_75t_R`, `_L` or `_SL`) that the kit's
-   netlists, LEF and shipped TT Liberty hold.
+   netlists, LEF and shipped TT, FF and SS Liberty hold.
 2. Try it alone: `make lib CELLS=<cell> NETLIST=extracted` and `NETLIST=plain`. This writes a
    library of its own name (`build/icmil_TT_<kind>_<tag>.lib`); the default libraries stay.
 3. Add it to `DEFAULT_CELLS` in the Makefile (the one place naming the default list;
@@ -168,13 +230,26 @@ The list is empty only when everything of the specification is built and met.
 4. Put it on a timed path as driver and as receiver (`tests/cases/path_*.v`; every stage inside its
    grid) and, where its pins can drive or load the calculator's netlist, in
    `tests/cases/dcalc_small.v`.
-5. Run `make all`, then `make check`, and look at the unmet list: the cell's `[cell]` row goes,
-   and every gate must pass on it.
+5. Run `make all`, then `make check`, and look at the unmet list: the cell's `[cell]` rows go at
+   every corner, and every gate must pass on it at every corner and kind (`make release-check`
+   keeps it in every release library).
 
 ## Figures
 
-Every figure below was printed by one `.ci/run` on a fresh clone with an empty HOME, 8 cores,
-2026-12-17 (643 tests passed, whole run 688 s; limit 60 min, Icmil specification, [ci]):
+Three corners (issue 6): TBD. Per corner, netlist kind, cell and table type the unseen worst and
+the kit median, the multi-corner STA, the CI wall time on 8 and on 2 cores, and `make all` on 8
+and on 2 cores, from:
+
+```sh
+d=$(mktemp -d) && git clone -q . $d/icmil && cp -r ../shared $d/ && cd $d/icmil && HOME=$(mktemp -d) CI=true bash .ci/run
+d=$(mktemp -d) && git clone -q . $d/icmil && cp -r ../shared $d/ && cd $d/icmil && HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run
+time make all                     # and: time taskset -c 0,1 make all
+make release-check                # the release libraries and the unmet list as printed
+```
+
+The TT figures below were printed by one `.ci/run` of issue 5 (TT only) on a fresh clone with an
+empty HOME, 8 cores, 2026-12-17 (643 tests passed, whole run 688 s; limit 60 min, Icmil
+specification, [ci]):
 
 ```sh
 d=$(mktemp -d) && git clone -q . $d/icmil && cp -r ../shared $d/ && cd $d/icmil && HOME=$(mktemp -d) CI=true bash .ci/run
@@ -203,7 +278,7 @@ Known limits of what is built:
 ## Layout
 
 `icmil/` (spec, kit, netlist, characterise, libwrite, liberty_io, calc, verilog, reference/,
-gates/, reports, unmet, ci_summary), `templates/` (SPICE decks), `sta/` (OpenSTA Tcl and SDC),
+gates/, reports, release, unmet, ci_summary), `templates/` (SPICE decks), `sta/` (OpenSTA Tcl and SDC),
 `yosys/`, `tests/` (`cases/` written by the project, `fixtures/` taken from elsewhere, `faults/`),
 `spec/icmil-spec.toml`, `docs/CONVENTIONS.md`.
 

@@ -3,13 +3,13 @@
 ## Layout
 - `icmil/` Python package. Existing foundation:
   - `icmil/__init__.py`: `REPO`, `IcmilError` (clear user-facing error), `build_dir()` (env `ICMIL_BUILD` overrides `build/`).
-  - `icmil/spec.py`: `load()` -> dict of `spec/icmil-spec.toml` (the Icmil specification); `corner(name)` -> dict(model, vdd_V, temperature_C, rc, name), raises IcmilError for unknown corners; `accuracy()`; `expand(template, **fields)` expands `$PDK_ROOT`/`$FLOW_HOME`.
+  - `icmil/spec.py`: `load()` -> dict of `spec/icmil-spec.toml` (the Icmil specification); `corner(name)` -> `Corner` (frozen: name, model, vdd_V, temperature_C, rc; `.model_card` its path; also read by key, `c["vdd_V"]`), raises IcmilError for an unknown corner or an entry that does not read; `corner_names()` the corners in the specification's order; `accuracy()`; `expand(template, **fields)` expands `$PDK_ROOT`/`$FLOW_HOME`. Code takes the corner by name (`--corner NAME`) and resolves it with `spec.corner` where it needs its values.
   - `icmil/kit.py`: `check_kit(name)`, `vt_suffix(cell)`, `osdi()`, `model_card(corner)`, `netlist_path(cell, kind)` (kind: plain | extracted), `lef_area(cell)`, `shipped_liberty_path(cell, corner)`.
   - `icmil/liberty_io.py`: `read_file(path, cells=None)` / `parse_text(text)` -> `{'header': {...}, 'cells': {name: {'area', 'pins': {pin: {direction, capacitance, rise_capacitance, fall_capacitance, rise_capacitance_range, fall_capacitance_range, max_transition, max_capacitance, function}}, 'arcs': [{'pin', 'related_pin', 'timing_sense', 'timing_type', 'tables': {'cell_rise': {'index_1', 'index_2', 'values'}, 'cell_fall', 'rise_transition', 'fall_transition'}}]}}}`; `shipped_cell(cell, corner)`.
   - `icmil/netlist.py`: `cell_netlist(cell, kind)` -> CellNetlist(ports, text, devices, source): the kit subckt ready for ngspice (devices renamed N..., no w=).
 - SPICE deck templates in `templates/`, OpenSTA Tcl and SDC in `sta/`, Yosys scripts in `yosys/`.
 - Tests: `tests/test_*.py` (pytest). A test that expects a failure checks its reason (the named item and its figure), not only the exit code. Inputs the project writes: `tests/cases/`; files taken from elsewhere: `tests/fixtures/`. Fault patches: `tests/faults/`.
-- Generated output under `build_dir()` only: per corner and netlist kind `build/<CORNER>/<kind>/<cell>.lib` (fragment), `<cell>.json` (characterisation result), merged library `build/icmil_<CORNER>_<kind>.lib` for the Makefile's default cell list (`DEFAULT_CELLS`, the one place naming it; `icmil.unmet.DEFAULT_CELLS` reads it) and `build/icmil_<CORNER>_<kind>_<tag>.lib` for any other list. Gate results: `build/gates/<gate>_<CORNER>_<kind>.json` with keys gate, figure, limit, passed, items (one per arc/pin/path with its value and verdict), optionally `listed` (a list of {name, why}: things timed and reported outside the gate's scope; the unmet list prints each), and a one-line summary printed to stdout. Planted-fault records: `build/gates/faults/<patch stem>.json` (patch, fault, caught); a fault counts as planted only when caught is non-empty.
+- Generated output under `build_dir()` only: per corner and netlist kind `build/<CORNER>/<kind>/<cell>.lib` (fragment), `<cell>.json` (characterisation result), merged library `build/icmil_<CORNER>_<kind>.lib` for the Makefile's default cell list (`DEFAULT_CELLS`, the one place naming it; `icmil.unmet.DEFAULT_CELLS` reads it) and `build/icmil_<CORNER>_<kind>_<tag>.lib` for any other list. The Makefile's `CORNERS` names the corners `make all` goes over (the specification's [corners]; a test compares them). Gate results: `build/gates/<gate>_<CORNER>_<kind>.json` with keys gate, figure, limit, passed, items (one per arc/pin/path with its value and verdict; an item of a per-cell gate names its `cell`, a timed path its `stages`' cells), optionally `listed` (a list of {name, why}: things timed and reported outside the gate's scope; the unmet list prints each), and a one-line summary printed to stdout. A gate over all corners at once writes `build/gates/<gate>_ALL_<kind>.json`, its items naming their `corner` where they belong to one. Release libraries (`make release-check`, `icmil/release.py`): `build/release/icmil_<CORNER>_<kind>.lib`, only the cells whose gate items all passed. Planted-fault records: `build/gates/faults/<patch stem>.json` (patch, fault, caught); a fault counts as planted only when caught is non-empty.
 - What was built is read from `build/` (libraries and results), never from a typed-in list.
 
 ## Tools
