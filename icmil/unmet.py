@@ -44,6 +44,9 @@ NOT_BUILT = [
      "not built: no LK layer, thickness, zeta or fin-scaling runs yet (Icmil specification, [ferroelectric])"),
     ("output", "run_report (corners, thicknesses and zeta values run and not run)",
      "only the corner part exists (this list); thicknesses and zeta values belong to the ferroelectric study"),
+    ("aim", "characterisation deck speed (issue 6 aim: ten times less ngspice time per point)",
+     "make bench on 2026-12-17 measured 6.2-8.2 times less (TT 6.45, FF 8.19, SS 6.23) with settings "
+     "that move no figure past a tenth of the specification's unseen and pin-cap limits; not ten"),
 ]
 
 

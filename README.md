@@ -13,17 +13,19 @@ BUFx4_ASAP7_75t_SL (a buffer: without one, ABC inside Yosys warns that the libra
 gate); both netlist kinds at every corner. Everything else of the specification stands on the
 unmet list (below).
 
-## Commands on a fresh machine
+## Two commands on a fresh machine
 
 ```sh
-make all            # set up (.venv, pip); the default cells at TT, FF and SS, both netlist kinds:
-                    # libraries, every gate per corner and kind, the gates over all corners,
-                    # the reports of each corner, the unmet list
-make release-check  # what `make all` does, then the release libraries build/release/icmil_<CORNER>_<kind>.lib
-                    # (only cells whose gate items all passed); fails while the unmet list holds a row
-make check          # the tests: a fresh characterisation (no cache) at every corner, every sign-off
-                    # gate per corner and kind, every unit test; then the gate figures and the unmet list
+make all      # set up (.venv, pip); the default cells at TT, FF and SS, both netlist kinds:
+              # libraries, every gate per corner and kind, the gates over all corners,
+              # the reports of each corner, the unmet list
+make check    # the tests: a fresh characterisation (no cache) at every corner, every sign-off
+              # gate per corner and kind, every unit test; then the gate figures and the unmet list
 ```
+
+`make release-check` does what `make all` does, then writes the release libraries
+`build/release/icmil_<CORNER>_<kind>.lib` (only cells whose gate items all passed) and fails while
+the unmet list holds a row.
 
 Each makes the Python environment first (`python3 -m venv .venv`, `pip install -r requirements.txt`).
 `make all` exits non-zero when a gate fails or cannot run (every gate runs first); `make check`
@@ -159,6 +161,24 @@ pin-capacitance runs; where the state holds the output, the pin-capacitance runs
   and ngspice version; a second run with nothing changed starts no ngspice. A failed or
   unsettled point fails the cell: no fragment, a non-zero exit naming the cell, deck and message.
 
+## Deck settings and `make bench`
+
+The characterisation deck runs with `.options reltol=1e-4 klu noopiter`; before each timing run
+`option chgtol=3e-16 trtol=0.05` with a 50 ps step bound, before each pin-capacitance run
+`option chgtol=1e-18 trtol=1` with a 20 ps bound. They were chosen by measurement on the four
+built cells and AOI22xp5 at TT, FF and SS on both netlist kinds: a setting was kept only where no
+delay, slew, pin capacitance or Miller value moved by more than 0.5 % or 0.2 ps / 0.002 fF (a
+tenth of the specification's unseen and pin-cap limits) against the same deck at a 0.25 ps fixed
+step; `icmil/characterise.py` records each measurement. `make bench` (`icmil/bench.py`) runs the
+same 252 points with the issue-5 settings (baseline), the new ones and one ngspice process per
+point, and prints seconds per point and the largest change of any figure between them
+(`build/reports/bench.txt`). On 2026-12-17, on a shared machine (about +-30 %): baseline : new :
+one process per point = 6.45 : 1 : 1.83 at TT, 8.19 : 1 : 1.68 at FF, 6.23 : 1 : 1.87 at SS
+(7-15x for the extracted OR2x2 and BUFx4 decks, 2-5x for the plain ones, which were already
+cheap). The issue's aim of ten times less is not reached on this set. The largest change between
+baseline and new is in the pin-capacitance runs at the 5 ps slew (up to 2.6 bounds), where the
+baseline's 1 ps step is itself that far from the 0.25 ps run and the new settings are within 0.37.
+
 ## Sign-off gates (`icmil/gates/`, run by `make check`, `make gates` and `make gates-multi`)
 
 Every gate below runs on each corner and netlist kind (`--corner TT|FF|SS`), against that corner's
@@ -215,6 +235,8 @@ yet met and everything of the specification not yet built, one row each:
   timed path outside its grid, with its error).
 * `[format]`, `[study]`, `[output]`: SPEF reading, the ferroelectric study and the run report,
   not built yet.
+* `[aim]`: an issue's aim not reached (today: ten times less ngspice time per point; `make bench`
+  measured 6.2-8.2 times).
 * `[case]`: self-made test cases that fail and stay in as listed misses.
 
 The list is empty only when everything of the specification is built and met.
