@@ -27,7 +27,6 @@ import contextlib
 import math
 import os
 import re
-import shutil
 import sys
 import time
 from pathlib import Path
@@ -240,12 +239,7 @@ def fmt_change(w):
 def run_session(deck, netlist_text, run_dir):
     """Run one deck in a fresh run folder; (stdout, ngspice wall seconds)."""
     run_dir = Path(run_dir)
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    ngspice.prepare(run_dir)
-    (run_dir / "cell.sp").write_text(netlist_text)
-    (run_dir / "deck.sp").write_text(deck)
-    stdout, _, wall = ngspice.run_timed(run_dir)
+    stdout, wall = ngspice.run_fresh(run_dir, deck, netlist_text)
     if "ICMIL_END" not in stdout:
         raise IcmilError(f"{run_dir / 'deck.sp'} did not run to its end ({ngspice.first_error(stdout)})")
     return stdout, wall

@@ -25,7 +25,6 @@ import argparse
 import hashlib
 import json
 import math
-import shutil
 import sys
 import time
 from itertools import product
@@ -542,12 +541,7 @@ def characterise(cell, corner_name, kind, kit_name="asap7", use_cache=True, work
     if use_cache and cached.is_file():
         stdout = cached.read_text()
     else:
-        if root.exists():
-            shutil.rmtree(root)
-        ngspice.prepare(root)
-        (root / "cell.sp").write_text(nl_text)
-        (root / "deck.sp").write_text(deck)
-        stdout, _, ngspice_s = ngspice.run_timed(root)
+        stdout, ngspice_s = ngspice.run_fresh(root, deck, nl_text)
         ran = True
     function, tt, caps, miller, arcs = parse_results(stdout, meta, root / "deck.sp")
     if ran:

@@ -66,6 +66,19 @@ def run_timed(run_dir, deck_name="deck.sp"):
     return p.stdout, p.stderr, wall
 
 
+def run_fresh(run_dir, deck, netlist_text):
+    """Run one deck (deck.sp, including cell.sp) in a fresh run folder with its .spiceinit;
+    returns (stdout, wall seconds of the ngspice process)."""
+    run_dir = Path(run_dir)
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    prepare(run_dir)
+    (run_dir / "cell.sp").write_text(netlist_text)
+    (run_dir / "deck.sp").write_text(deck)
+    stdout, _, wall = run_timed(run_dir)
+    return stdout, wall
+
+
 def first_error(text):
     for line in text.splitlines():
         low = line.lower()

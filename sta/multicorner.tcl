@@ -32,15 +32,7 @@
 
 fconfigure stdout -buffering line
 
-proc icmil_lines {name} {
-  set out {}
-  if {![info exists ::env($name)]} { return $out }
-  foreach line [split $::env($name) "\n"] {
-    set line [string trim $line]
-    if {$line ne ""} { lappend out $line }
-  }
-  return $out
-}
+source [file join [file dirname [info script]] env_lines.tcl]
 
 foreach v {CORNERS KIND LIBERTY_DIR SDC DESIGNS SDF_DIR DCALC_VERILOG DCALC_TOP DCALC_SDC} {
   if {![info exists ::env(ICMIL_MC_$v)] || [string trim $::env(ICMIL_MC_$v)] eq ""} {

@@ -13,15 +13,7 @@
 
 fconfigure stdout -buffering line
 
-proc icmil_lines {name} {
-  if {![info exists ::env($name)]} { return {} }
-  set out {}
-  foreach line [split $::env($name) "\n"] {
-    set line [string trim $line]
-    if {$line ne ""} { lappend out $line }
-  }
-  return $out
-}
+source [file join [file dirname [info script]] env_lines.tcl]
 
 set icmil_corners [icmil_lines ICMIL_CORNERS]
 if {[llength $icmil_corners] > 0} {

@@ -18,15 +18,7 @@
 
 fconfigure stdout -buffering line
 
-proc icmil_lines {name} {
-  set out {}
-  if {![info exists ::env($name)]} { return $out }
-  foreach line [split $::env($name) "\n"] {
-    set line [string trim $line]
-    if {$line ne ""} { lappend out $line }
-  }
-  return $out
-}
+source [file join [file dirname [info script]] env_lines.tcl]
 
 proc icmil_arrivals {stage} {
   foreach spec [icmil_lines ICMIL_PATHS] {

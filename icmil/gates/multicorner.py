@@ -263,21 +263,7 @@ def run_session(corners, kind, lib_dir, designs, work_dir, timeout_s=STA_TIMEOUT
     return out, session_reasons(out, run), run
 
 
-def session_reasons(out, run):
-    """Why the session as a whole fails: the run, its end, warning/error/unread lines, path counts."""
-    reasons = []
-    failure = tools.run_failure(run, "OpenSTA")
-    if failure:
-        reasons.append(failure)
-    if not out["done"]:
-        reasons.append("the script did not reach its end"
-                       + (f" (last step: {out['phases'][-1]})" if out["phases"] else ""))
-    if out["problems"]:
-        reasons.append(f"{len(out['problems'])} warning/error/unread line(s): "
-                       + "; ".join(f"[{ph}] {ln}" for ph, ln in out["problems"][:5]))
-    if out["counts"]:
-        reasons.append("path ends found not one: " + "; ".join(out["counts"]))
-    return reasons
+session_reasons = timed_path.session_reasons
 
 
 # ---------------------------------------------------------------- single-corner results ------

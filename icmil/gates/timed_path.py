@@ -197,6 +197,24 @@ def parse_sta_output(text, redact=()):
                 not_annotated=not_annotated, counts=counts)
 
 
+def session_reasons(out, run):
+    """Why an OpenSTA session as a whole fails: the run, its end, warning/error/unread lines, path
+    counts (the multi-corner gate judges its session with this too)."""
+    reasons = []
+    failure = tools.run_failure(run, "OpenSTA")
+    if failure:
+        reasons.append(failure)
+    if not out["done"]:
+        reasons.append("the script did not reach its end"
+                       + (f" (last step: {out['phases'][-1]})" if out["phases"] else ""))
+    if out["problems"]:
+        reasons.append(f"{len(out['problems'])} warning/error/unread line(s): "
+                       + "; ".join(f"[{ph}] {ln}" for ph, ln in out["problems"][:5]))
+    if out["counts"]:
+        reasons.append("path ends found not one: " + "; ".join(out["counts"]))
+    return reasons
+
+
 def run_sta(lib, design, work_dir, timeout_s=STA_TIMEOUT_S):
     tools.require_tool("sta")
     for f in (SCRIPT, SDC):
@@ -216,18 +234,7 @@ def run_sta(lib, design, work_dir, timeout_s=STA_TIMEOUT_S):
     redact = [env["ICMIL_LIBERTY"], env["ICMIL_VERILOG"], env["ICMIL_SDF_OUT"], str(SCRIPT),
               str(SDC), str(lib), design.file, str(work_dir)]
     out = parse_sta_output(run.output, redact)
-    reasons = []
-    failure = tools.run_failure(run, "OpenSTA")
-    if failure:
-        reasons.append(failure)
-    if not out["done"]:
-        reasons.append("the script did not reach its end"
-                       + (f" (last step: {out['phases'][-1]})" if out["phases"] else ""))
-    if out["problems"]:
-        reasons.append(f"{len(out['problems'])} warning/error/unread line(s): "
-                       + "; ".join(f"[{ph}] {ln}" for ph, ln in out["problems"][:5]))
-    if out["counts"]:
-        reasons.append("path ends found not one: " + "; ".join(out["counts"]))
+    reasons = session_reasons(out, run)
     if out["done"] and out["not_annotated"] != 0:
         reasons.append("report_annotated_delay total not read" if out["not_annotated"] is None
                        else f"{out['not_annotated']} delay arc(s) not annotated from the SDF")
