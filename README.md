@@ -258,40 +258,42 @@ The list is empty only when everything of the specification is built and met.
 
 ## Figures
 
-Three corners (issue 6): TBD. Per corner, netlist kind, cell and table type the unseen worst and
-the kit median, the multi-corner STA, the CI wall time on 8 and on 2 cores, and `make all` on 8
-and on 2 cores, from:
+Every gate figure below was printed by one `.ci/run` on a fresh clone with an empty HOME,
+2026-12-17, at commit f8437a1 (951 tests passed):
 
 ```sh
-d=$(mktemp -d) && git clone -q . $d/icmil && cp -r ../shared $d/ && cd $d/icmil && HOME=$(mktemp -d) CI=true bash .ci/run
 d=$(mktemp -d) && git clone -q . $d/icmil && cp -r ../shared $d/ && cd $d/icmil && HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run
-time make all                     # and: time taskset -c 0,1 make all
-make release-check                # the release libraries and the unmet list as printed
 ```
 
-The TT figures below were printed by one `.ci/run` of issue 5 (TT only) on a fresh clone with an
-empty HOME, 8 cores, 2026-12-17 (643 tests passed, whole run 688 s; limit 60 min, Icmil
-specification, [ci]):
+Two runs of it at once, one on cores 0-1 (`taskset -c 0,1`) and one on cores 2-7: whole CI run
+1068 s on 2 cores and 876 s on 6 cores (limit 60 min, Icmil specification, [ci] time_limit_min,
+on [ci] time_limit_cores = 2). Fresh characterisation of the four cells at three corners on both
+kinds: 110 s wall on 2 cores, 50 s on 6; 0.070 s of one-thread ngspice per simulated point
+(2196 points).
 
-```sh
-d=$(mktemp -d) && git clone -q . $d/icmil && cp -r ../shared $d/ && cd $d/icmil && HOME=$(mktemp -d) CI=true bash .ci/run
-```
+`make all` (set-up of `.venv` included; the four cells at three corners on both kinds, every gate,
+the reports, the unmet list) on a fresh clone, 2026-12-17, the machine otherwise idle: 8 min 55 s
+on 8 cores and 12 min 6 s on 2 cores (`taskset -c 0,1 make all`). Its gates run one after the
+other (each reference gate runs up to three ngspice processes at once), so more cores help little.
 
-| gate | extracted | plain |
-|---|---|---|
-| unseen (worst of 120 off-grid points) | 2.97 % / 2.63 ps | 3.14 % / 2.64 ps |
-| pincap (42 values, every side state) | 0.17 % / 0.0008 fF | 0.08 % / 0.0013 fF |
-| kit_median (worst cell and table) | 4.62 % (NAND2xp5 cell_fall) | 21.63 % (OR2x2 cell_fall) |
-| timed_path, paths in scope (2 paths x 2 edges) | 3.11 % | 6.40 % |
-| timed_path, path a (outside its grid, listed) | +11.2 % / +10.9 % | +22.1 % / +20.7 % |
-| dcalc vs report_dcalc (48 items) | 2.3e-5 % | 1.5e-5 % |
-| sta_read, yosys_map | pass | pass |
+| gate (worst item) | TT extracted | FF extracted | SS extracted | TT plain | FF plain | SS plain |
+|---|---|---|---|---|---|---|
+| unseen, 120 off-grid points (limit 5 % or 2 ps) | 3.00 % / 2.77 ps | 3.11 % / 2.69 ps | 2.77 % / 3.90 ps | 3.17 % / 2.88 ps | 3.28 % / 2.77 ps | 2.94 % / 3.89 ps |
+| pincap, 42 values + 60 charge-split values (5 % or 0.02 fF) | 0.09 % / 0.0015 fF | 0.46 % / 0.0021 fF | 0.08 % / 0.0012 fF | 0.06 % / 0.0006 fF | 0.32 % / 0.0007 fF | 0.03 % / 0.0005 fF |
+| kit_median, worst cell and table (10 % extracted, 25 % plain) | 4.64 % | 3.09 % | 6.98 % | 21.62 % | 20.38 % | 22.52 % |
+| timed_path, 2 in-scope paths x 2 edges (10 %) | 3.12 % | 6.84 % | 3.56 % | 6.35 % | 7.72 % | 0.68 % |
+| dcalc vs report_dcalc, 48 items (1 %) | 1.8e-5 % | 1.6e-5 % | 1.5e-5 % | 2.2e-5 % | 1.6e-5 % | 1.6e-5 % |
+| sta_read, yosys_map | pass | pass | pass | pass | pass | pass |
 
-Each gate's line is made alone by `python -m icmil.gates.<gate> --liberty build/icmil_TT_<kind>.lib
---netlist <kind> --corner TT` (dcalc: `--verilog tests/cases/dcalc_small.v --top dcalc_small --tag
-TT_<kind>`); the per-stage timed-path tables are in `build/reports/timed_path_TT_<kind>.txt`.
-Characterisation (fresh, `make -j8`, both kinds, four cells): 168 s wall; 0.43 s of one-thread
-ngspice per simulated point (732 points). OR2x2 extracted is the longest session (143 s).
+Unseen absolute errors above 2 ps (worst 3.90 ps, SS) pass on the relative term: each is within
+5 % of its own reference value. The three corners read together by OpenSTA
+(`sta_read --corner ALL`) and the multi-corner STA (`icmil.gates.multicorner`: arrivals equal to
+the single-corner runs to 0.000000 ps, SDF read-back within 0.000014 ps, calculator against
+`report_dcalc` per corner within 2.3e-5 %) pass on both kinds. Path a of
+`tests/cases/path_three_cells.v` (outside its grid, listed): +5.9 % to +22.4 % by corner and kind.
+Each gate's line is made alone by `python -m icmil.gates.<gate> --liberty build/icmil_<CORNER>_<kind>.lib
+--netlist <kind> --corner <CORNER>` (dcalc: `--verilog tests/cases/dcalc_small.v --top dcalc_small
+--tag <CORNER>_<kind>`); the per-stage timed-path tables are in `build/reports/timed_path_<CORNER>_<kind>.txt`.
 
 Known limits of what is built:
 * The platform's RC set (`setRC.tcl`) is named in `sta/corners.tcl` only: its commands are
