@@ -267,7 +267,8 @@ d=$(mktemp -d) && git clone -q . $d/icmil && cp -r ../shared $d/ && cd $d/icmil 
 
 Two runs of it at once, one on cores 0-1 (`taskset -c 0,1`) and one on cores 2-7: whole CI run
 1068 s on 2 cores and 876 s on 6 cores (limit 60 min, Icmil specification, [ci] time_limit_min,
-on [ci] time_limit_cores = 2). Fresh characterisation of the four cells at three corners on both
+on [ci] time_limit_cores = 2); alone on the machine, 8 cores, at commit c6eb4aa (only the README differs): 693 s.
+Fresh characterisation of the four cells at three corners on both
 kinds: 110 s wall on 2 cores, 50 s on 6; 0.070 s of one-thread ngspice per simulated point
 (2196 points).
 
