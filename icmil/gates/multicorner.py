@@ -187,19 +187,14 @@ def parse_output(text, redact=()):
         m = _ARR_RE.match(line)
         if m:
             stage, corner, top, name, edge, val, end, pins = m.groups()
-            try:
-                arr_ps = float(val) * 1e12
-            except ValueError:
-                problems.append((phase, f"arrival does not parse: {line}"))
-                continue
-            if not math.isfinite(arr_ps):
-                problems.append((phase, f"arrival not finite: {line}"))
+            arrival, problem = timed_path.arrival_record(val, end, pins, line)
+            if problem:
+                problems.append((phase, problem))
                 continue
             key = (stage, corner, top, name, edge)
             if key in arrivals:
                 problems.append((phase, f"arrival printed twice: {line}"))
-            arrivals[key] = {"arrival_ps": arr_ps, "end_edge": "rise" if end == "^" else "fall",
-                             "pins": list(reversed(pins.split()))}
+            arrivals[key] = arrival
             continue
         m = _NPATH_RE.match(line)
         if m:

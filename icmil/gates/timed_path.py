@@ -137,6 +137,20 @@ def parse_report(lines):
     return rows, unread
 
 
+def arrival_record(val, end, pins, line):
+    """({arrival_ps, end_edge, pins}, None) from the fields of an ICMIL ARRIVAL line (arrival in
+    seconds, end edge ^ or v, pins end first), or (None, why) when the arrival is not a finite
+    number. The multi-corner gate reads its arrival lines with this too."""
+    try:
+        arr_ps = float(val) * 1e12
+    except ValueError:
+        return None, f"arrival does not parse: {line}"
+    if not math.isfinite(arr_ps):
+        return None, f"arrival not finite: {line}"
+    return {"arrival_ps": arr_ps, "end_edge": "rise" if end == "^" else "fall",
+            "pins": list(reversed(pins.split()))}, None
+
+
 def parse_sta_output(text, redact=()):
     """dict(arrivals {(stage, path, edge): {...}}, reports {(path, edge): rows}, problems
     [(phase, line)], phases, done, not_annotated (count or None), counts [lines])."""
@@ -169,17 +183,11 @@ def parse_sta_output(text, redact=()):
         m = _ARR_RE.match(line)
         if m:
             stage, name, edge, val, end, pins = m.groups()
-            try:
-                arr_ps = float(val) * 1e12
-            except ValueError:
-                problems.append((phase, f"arrival does not parse: {line}"))
+            arrival, problem = arrival_record(val, end, pins, line)
+            if problem:
+                problems.append((phase, problem))
                 continue
-            if not math.isfinite(arr_ps):
-                problems.append((phase, f"arrival not finite: {line}"))
-                continue
-            arrivals[(stage, name, edge)] = {"arrival_ps": arr_ps,
-                                             "end_edge": "rise" if end == "^" else "fall",
-                                             "pins": list(reversed(pins.split()))}
+            arrivals[(stage, name, edge)] = arrival
             continue
         m = _NPATH_RE.match(line)
         if m:
