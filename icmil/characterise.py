@@ -1,25 +1,33 @@
 """Characterise one cell at one corner from one kind of kit netlist with ONE ngspice session.
 
 The deck (templates/char_*.sp/.ctl) loads the BSIM-CMG OSDI model and the corner's model card once;
-its control script runs the DC truth table, then for every input pin and side-input state:
-- where the state lets the output switch (it sensitises the pin): the timing runs, one per input
+its control script runs the DC truth table of every output, then for every input pin and side-input
+state:
+- where the state lets some output switch (it sensitises the pin): the timing runs, one per input
   slew and output load of the cell's shipped index grid, each one rising and one falling input
-  ramp; then the pin-capacitance runs;
-- where the state holds the output: the pin-capacitance runs.
+  ramp, with that load on EVERY output (FAx1: CON and SN alike, as the kit's tables assume); every
+  output that switches is measured, every other output is checked to hold; then the
+  pin-capacitance runs;
+- where no output switches: the pin-capacitance runs.
+The cell model (icmil/cellmodel.py) follows from the truth tables: per output and input pin, one
+arc without `when` where a single side state sensitises the pin, else one `when` arc per state
+(its own timing_sense) and a default arc (cellmodel.default_arc).
 Pin capacitance (Icmil specification, [pin_capacitance]): every pin-capacitance run is ONE input
 edge (rise or fall), a transient run that starts from the DC operating point of its initial state.
 Input slew = the geometric middle of the cell's index_1, sqrt(smallest * largest) (40 ps on the
 kit's 5..320 ps grid), used as computed when it is not a grid value; load = the smallest entry of
-the cell's index_2 on the output. C = |integral of the input source current| between the
+the cell's index_2 on every output. C = |integral of the input source current| between the
 input's crossings of the header's slew_lower and slew_upper thresholds / ((upper - lower) * VDD).
-Where no side state of a pin holds the output (INV, BUF, XOR2), each of its side states gets one
-more run per edge with the output held at its starting level (kind "source"): a 100 nF capacitor
-on the output, charged to that level by the run's DC operating point, stands in for an ideal
-voltage source, and the run checks that the output moved by at most 0.1 % of VDD. The same runs are repeated at the smallest and largest slew of index_1
-for the Miller-vs-slew report (result key "miller_vs_slew").
-Every run checks that the output settled at a rail and that it switched or held as the truth
-table says; a failed or missing run fails the cell. Results are cached by a key over the deck
-text, the model card, the OSDI file, the netlist text and the ngspice version.
+Where no side state of a pin holds the outputs (INV, BUF, XOR2, FAx1), each of its side states gets
+one more run per edge with every output held at its starting level (kind "source"): a voltage source
+at that level (from the DC truth table) through 1 ohm on each output, and the run checks that no
+output moved by more than 0.1 % of VDD. The same
+runs are repeated at the smallest and largest slew of index_1 for the Miller-vs-slew report
+(result key "miller_vs_slew").
+Every run checks that the outputs settled at a rail and that they switched or held as the truth
+tables say; a failed or missing run fails the cell, and so does an output off the rails in a DC
+state (named). Results are cached by a key over the deck text, the model card, the OSDI file, the
+netlist text and the ngspice version.
 """
 import argparse
 import hashlib
@@ -31,7 +39,7 @@ from itertools import product
 from pathlib import Path
 
 from . import REPO, IcmilError, build_dir
-from . import boolfn, kit, liberty_io, netlist, ngspice, spec
+from . import boolfn, cellmodel, kit, liberty_io, netlist, ngspice, spec
 
 TEMPLATES = REPO / "templates"
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
@@ -41,18 +49,22 @@ TABLE_KEYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 TD_S = 20e-12                # time before the first input edge
 # Time left after an input ramp for the output to settle: a base, the ramp again and a part that
 # grows with the load, reaching SETTLE_AT_MAX_S at the cell's max_capacitance. Every run checks
-# that the output did settle (SETTLE_TOL); a run that did not fails the cell.
+# that the output did settle (SETTLE_TOL); a run that did not fails the cell. SETTLE_AT_MAX_S was
+# 2 ns until issue 7: FAx1_ASAP7_75t_R's SN (SS, plain) had not settled 0.75 ns after an edge into
+# 11.52 fF (its max_capacitance is 46.08 fF, its output transitions reach 1.9 ns at SS). At 4 ns
+# AOI22xp5_ASAP7_75t_SL (TT, plain) took 2 % more ngspice seconds and no figure moved by more than
+# 0.25 of the bound below (the flat tail is stepped at TMAX_S).
 SETTLE_BASE_S = 250e-12
-SETTLE_AT_MAX_S = 2e-9
+SETTLE_AT_MAX_S = 5e-9
 TSTEP_S = 0.1e-12
 # The ngspice settings of the deck: its .options line (SPICE_OPTIONS), and per kind of run
 # ("timing": the two-edge timing runs; "cap": the pin-capacitance runs) the options that ngspice's
 # `option` command sets right before each transient run of that kind (RUN_OPTIONS) and the largest
 # internal time step of its `tran` (TMAX_S). icmil/bench.py (`make bench`) keeps the issue-5
 # settings as BASELINE and prints the two side by side.
-# Chosen by measurement (ngspice 45) on NAND2xp5_ASAP7_75t_R, OR2x2_ASAP7_75t_R, INVx8_ASAP7_75t_R,
-# BUFx4_ASAP7_75t_SL and AOI22xp5_ASAP7_75t_SL at TT, FF and SS on both netlist kinds (FAx1_ASAP7_75t_R
-# is refused before its deck is built). The bound of a figure (every delay, slew, pin capacitance and
+# Chosen by measurement (ngspice 45, issue 6) on NAND2xp5_ASAP7_75t_R, OR2x2_ASAP7_75t_R, INVx8_ASAP7_75t_R,
+# BUFx4_ASAP7_75t_SL and AOI22xp5_ASAP7_75t_SL at TT, FF and SS on both netlist kinds (before
+# FAx1_ASAP7_75t_R was built; rshunt was added for it in issue 7, see below). The bound of a figure (every delay, slew, pin capacitance and
 # Miller-vs-slew value): 0.5 % or 0.2 ps / 0.002 fF, whichever is larger, a tenth of the Icmil
 # specification's [accuracy] unseen_rel / unseen_abs_ps and pin_cap_rel / pin_cap_abs_fF. Against
 # the issue-5 deck no timing figure of these 30 decks moved by more than 0.81 of its bound. The
@@ -78,17 +90,45 @@ TSTEP_S = 0.1e-12
 #   where the output is flat. 50 ps in the timing runs took 1-7 % fewer Newton iterations than
 #   20 ps (the eight TT decks) and moved no timing figure by more than 0.50 bound against the
 #   0.25 ps run.
-SPICE_OPTIONS = "reltol=1e-4 klu noopiter"
+# - rshunt, OUTPUT_LEAK_OHM and the resistor floor of icmil/netlist.py (R_FLOOR_OHM), issue 7:
+#   ngspice 45 with KLU found no DC operating point of FAx1_ASAP7_75t_R (TT) in some input states:
+#   NaN node voltages after gmin and source stepping (plain: a singular Jacobian column at CON;
+#   extracted: at gate nodes behind the kit's two 1e-5 ohm resistors). A 1e12 ohm resistor from every
+#   node to ground (rshunt), a 1e10 ohm resistor from every output to ground and the 0.01 ohm floor
+#   together let all 1026 runs of both its TT decks converge. Refused by measurement: rshunt at 1e10
+#   ohm moved holding-state pin capacitances by up to 39 bounds (the nodes of an off transistor stack
+#   float, set by leakage); rshunt at 1e11 ohm still failed the extracted deck; without KLU (ngspice's
+#   default solver) every operating point converged but each point took 3 to 5 times the ngspice
+#   seconds. Against the issue-6 deck, the three moved no figure of the other eight cells of the first
+#   list (TT, both netlist kinds) by more than 0.32 of the bound above.
+# - OPTRAN (issue 7): ngspice's last resort for an operating point that Newton, gmin and source
+#   stepping did not find: a transient run from the supplies on, held for OPTRAN's time. With its
+#   default (100 ns steps for 10 us) FAx1_ASAP7_75t_R (plain, FF) still failed the DC operating point
+#   of A=B=CI=0 and 29 transient runs' operating points; at 1 ps steps for 1 ns every operating point
+#   converged but SN at 46.08 fF had not settled (0.7445 V of 0.77 V); at 2 ps steps for 4 ns all
+#   882 timing records and every pin-capacitance run of its FF plain deck passed, and no figure moved
+#   by more than 0.21 of the bound above against 1 ps steps for 5 ns (194 operating points of that
+#   deck came from it; 1.4 times less ngspice time). Operating points found that way are that
+#   transient's end state (the nodes of an off stack keep the charge the 4 ns left them); every
+#   operating point that the first three methods find is unchanged by it.
+SPICE_OPTIONS = "reltol=1e-4 klu noopiter rshunt=1e12"
+OUTPUT_LEAK_OHM = 1e10
+OPTRAN = "0 1 1 2p 4n 0"       # noopiter, gmin stepping, source stepping, step, time, no supply ramp
 RUN_OPTIONS = {"timing": "chgtol=3e-16 trtol=0.05", "cap": "chgtol=1e-18 trtol=1"}
 TMAX_S = {"timing": 50e-12, "cap": 20e-12}
 # The output hold of the "source" pin-capacitance runs (where no side state of the pin holds the
-# output): the capacitor CHOLD on the output is HOLD_CAP_F in those runs (0 in every other run, so
-# no other run's circuit differs). The transient run starts from the DC operating point, which
-# charges it to the output's starting level; it then holds the output there as a voltage source.
-# Each source run checks that its output moved by at most HOLD_TOL * VDD (a capacitor in place
-# of an added voltage source: a voltage source with a series switch resistor on the output made
-# the DC operating point of OR2x2_ASAP7_75t_R (extracted, A=0 B=0) fail to converge in ngspice 45).
-HOLD_CAP_F = 1e-7
+# outputs): every output is tied through RHOLD_<output> to a voltage source VHOLD_<output> set to its
+# starting level (the DC truth table's value of the run's initial state). RHOLD is HOLD_R_OHM in those
+# runs and OPEN_R_OHM (an open switch) in every other run. Each source run checks that every output
+# moved by at most HOLD_TOL * VDD. Until issue 7 a 100 nF capacitor charged by the run's DC operating
+# point held the output; where ngspice's operating point fell back to its 1 ns transient (OPTRAN,
+# FAx1_ASAP7_75t_R at FF) that capacitor was not charged and the output started at 0 V. (In issue 5
+# a voltage source behind a switched resistor had failed the DC operating point of OR2x2_ASAP7_75t_R,
+# extracted; that was before the resistor floor of icmil/netlist.py, and it converges now.) At 1 ohm
+# INVx8_ASAP7_75t_R's output moved 0.86 mV against its own driver (more than HOLD_TOL); at 0.1 ohm
+# a tenth of that.
+HOLD_R_OHM = 0.1
+OPEN_R_OHM = 1e12
 HOLD_TOL = 1e-3
 # Units the characteriser scales by (times in ps, capacitances in fF); a shipped header in other
 # units is refused.
@@ -150,11 +190,13 @@ def check_table_axes(header, lib_cell, where):
                                  f"as total_output_net_capacitance")
 
 
-def header_and_grid(cell, corner_name):
-    """Header values and the cell's grids, limits and pin set, read from the shipped Liberty."""
+def header_and_grid(cell, corner):
+    """Header values and the cell's grids, limits and pin set, read from the shipped Liberty of
+    the corner (a spec.Corner)."""
+    corner_name = corner.name
     header, shipped, path = liberty_io.shipped_cell(cell, corner_name)
     check_units(header, f"shipped {corner_name} Liberty {path}")
-    c = spec.corner(corner_name)
+    c = corner
     if abs(float(header["nom_voltage"]) - c["vdd_V"]) > 1e-9:
         raise IcmilError(f"shipped {corner_name} Liberty nom_voltage {header['nom_voltage']} "
                          f"differs from the specification's {c['vdd_V']} V")
@@ -208,19 +250,19 @@ def _run_settings(run):
     return dict(run_options=RUN_OPTIONS[run], tmax=_fmt(TMAX_S[run]))
 
 
-def build_deck(cell, corner_name, kind):
-    c = spec.corner(corner_name)
-    header, grid, shipped_pins, shipped_path = header_and_grid(cell, corner_name)
+def build_deck(cell, corner, kind):
+    """(deck text, netlist text, meta) of one cell at one corner (a spec.Corner) from one netlist kind."""
+    header, grid, shipped_pins, shipped_path = header_and_grid(cell, corner)
     nl = netlist.cell_netlist(cell, kind)
     ins, outs = pin_directions(cell)
     if set(ins) | set(outs) != set(shipped_pins):
         raise IcmilError(f"{cell}: netlist pins {sorted(ins + outs)} differ from the shipped "
                          f"Liberty's {sorted(shipped_pins)}")
-    if len(outs) != 1:
-        raise IcmilError(f"{cell}: cells with {len(outs)} outputs are not built yet")
-    out = outs[0]
-    max_cap = float(shipped_pins[out]["max_capacitance"])
-    vdd = c["vdd_V"]
+    if not outs:
+        raise IcmilError(f"{cell}: no output pin in the netlist")
+    # the output that settles slowest sets the settle time: the smallest max_capacitance
+    max_cap = min(float(shipped_pins[o]["max_capacitance"]) for o in outs)
+    vdd = corner.vdd_V
     in_th = header["input_threshold_pct_rise"] / 100
     out_th = header["output_threshold_pct_rise"] / 100
     lo = header["slew_lower_threshold_pct_rise"] / 100
@@ -232,15 +274,18 @@ def build_deck(cell, corner_name, kind):
     # run ended early (at a period boundary) when flat pulses of ns period were altered in the loop.
     sources = "\n".join(f"V{p} {p} 0 pulse(0 0 0 1p 1p 1 2)" for p in ins)
     static = lambda p, v: f"alter @V{p}[pulse] = [ {v} {v} 0 1p 1p 1 2 ]"
+    vhalf = _fmt(vdd / 2)
 
     ctl = []
     dc_t = _tpl("char_dc.ctl")
     n = len(ins)
     for idx in range(2 ** n):
         bits = [(idx >> (n - 1 - k)) & 1 for k in range(n)]
-        ctl.append(dc_t.format(index=idx, out=out,
-                               assign=" ".join(f"{p}={b}" for p, b in zip(ins, bits)),
-                               alters="\n".join(static(p, _fmt(b * vdd)) for p, b in zip(ins, bits))))
+        ctl.append(dc_t.format(
+            index=idx, assign=" ".join(f"{p}={b}" for p, b in zip(ins, bits)),
+            alters="\n".join(static(p, _fmt(b * vdd)) for p, b in zip(ins, bits)),
+            sets="\n".join(f'set tt{o}_{idx} = "$&v({out})"' for o, out in enumerate(outs)),
+            echo_outs="".join(f" {out}=$&v({out})" for out in outs)))
     edge_t, timing_t, state_t = _tpl("char_edge.ctl"), _tpl("char_timing.ctl"), _tpl("char_state.ctl")
     cap_t, pin_t = _tpl("char_cap.ctl"), _tpl("char_pin.ctl")
     slews = " ".join(f"{_fmt(s)}e-12" for s in grid["index_1"])
@@ -251,9 +296,17 @@ def build_deck(cell, corner_name, kind):
                          [s for s in pc["miller_slews_ps"] if s != pc["slew_ps"]])
     cap_load = f"{_fmt(pc['load_fF'])}e-15"
     settle_per_load = _fmt(SETTLE_AT_MAX_S / (max_cap * 1e-15))
-    timing_echo = "".join(f" {k}_{e}=$&{k}_{e}" for e in "rf" for k in ("ti", "to", "tl", "tu"))
     levels = dict(vin=_fmt(in_th * vdd), vout=_fmt(out_th * vdd), vlo=_fmt(lo * vdd), vhi=_fmt(hi * vdd))
-    c_hold = _fmt(HOLD_CAP_F)
+
+    def load_alters(value, ind):
+        return "\n".join(f"{ind}alter CLOAD_{out} {value}" for out in outs)
+
+    def hold_alters(value, ind):
+        return "\n".join(f"{ind}alter RHOLD_{out} {value}" for out in outs)
+
+    def differs(i0, i1, o):
+        return f"abs(($tt{o}_{i1}) - ($tt{o}_{i0})) gt {vhalf}"
+
     for k, pin in enumerate(ins):
         side = [p for p in ins if p != pin]
         states = []
@@ -263,44 +316,62 @@ def build_deck(cell, corner_name, kind):
                 val[pin] = v
                 return sum(val[p] << (n - 1 - j) for j, p in enumerate(ins))
             states.append((sv, ",".join(f"{p}={b}" for p, b in zip(side, sv)) or "-", index(0), index(1)))
-        counts = "\n".join(f"if abs(($tt_{i1}) - ($tt_{i0})) lt {_fmt(vdd / 2)}\n"
-                           f"  let nhold_{k} = nhold_{k} + 1\nend" for _, _, i0, i1 in states)
-        ctl.append(pin_t.format(pin=pin, k=k, counts=counts))
+        counts = []
+        for _, _, i0, i1 in states:
+            counts.append("let anysw = 0")
+            counts += [f"if {differs(i0, i1, o)}\n  let anysw = 1\nend" for o in range(len(outs))]
+            counts.append(f"if anysw eq 0\n  let nhold_{k} = nhold_{k} + 1\nend")
+        ctl.append(pin_t.format(pin=pin, k=k, counts="\n".join(counts)))
         for sv, state, i0, i1 in states:
-            common = dict(pin=pin, state=state, out=out, vdd=_fmt(vdd), td=TD_S, settle_base=SETTLE_BASE_S,
+            common = dict(pin=pin, state=state, vdd=_fmt(vdd), td=TD_S, settle_base=SETTLE_BASE_S,
                           settle_per_load=settle_per_load, ramp_per_slew=_fmt(ramp_per_slew),
                           tstep=TSTEP_S)
 
             def caps(kind):
                 runs = []
                 for edge, v0, v1, qa, qb in (("rise", 0, vdd, lo, hi), ("fall", vdd, 0, 1 - hi, 1 - lo)):
-                    runs.append(cap_t.format(kind=kind, edge=edge, v0=_fmt(v0), v1=_fmt(v1),
-                                             qa_frac=_fmt(qa), qb_frac=_fmt(qb), load=cap_load,
-                                             **_run_settings("cap"), **common))
+                    start = i0 if edge == "rise" else i1
+                    levels_ = ("\n".join(f"    alter @VHOLD_{out}[dc] = $tt{o}_{start}" for o, out in enumerate(outs))
+                               if kind == "source" else "    * (outputs not held)")
+                    runs.append(cap_t.format(hold_levels=levels_,
+                        kind=kind, edge=edge, v0=_fmt(v0), v1=_fmt(v1), qa_frac=_fmt(qa), qb_frac=_fmt(qb),
+                        load=cap_load, load_alters=load_alters(cap_load, "    "),
+                        out_meas="\n".join(f"    meas tran y0o{o} find v({out}) at={TD_S}\n"
+                                           f"    meas tran y1o{o} find v({out}) at=$&tend"
+                                           for o, out in enumerate(outs)),
+                        out_echo="".join(f" y0_{out}=$&y0o{o} y1_{out}=$&y1o{o}" for o, out in enumerate(outs)),
+                        **_run_settings("cap"), **common))
                 return "".join(runs).rstrip("\n")
-            timing = timing_t.format(pin=pin, out=out, **levels)
+            timing = "".join(timing_t.format(o=o, out=out, **levels, **common) for o, out in enumerate(outs))
+            flags = "\n".join(f"let sw{o} = 0\nif {differs(i0, i1, o)}\n  let sw{o} = 1\n  let nsw = nsw + 1\nend"
+                              for o in range(len(outs)))
             ctl.append(state_t.format(
-                pin=pin, state=state, k=k, i0=i0, i1=i1, vhalf=_fmt(vdd / 2), slews=slews, loads=loads,
-                cap_slews=cap_slews, c_hold=c_hold,
+                pin=pin, state=state, k=k, slews=slews, loads=loads, cap_slews=cap_slews, flags=flags,
                 alters="\n".join(static(p, _fmt(b * vdd)) for p, b in zip(side, sv)),
-                edge_switch=edge_t.format(timing_meas=timing, timing_echo=timing_echo,
+                edge_switch=edge_t.format(load_alters=load_alters("$cl", "      "), outputs=timing.rstrip("\n"),
                                           **_run_settings("timing"), **common).rstrip("\n"),
+                hold_on=hold_alters(_fmt(HOLD_R_OHM), "    "), hold_off=hold_alters(_fmt(OPEN_R_OHM), "    "),
                 cap_switch=caps("switching"), cap_source=caps("source"), cap_hold=caps("holding")))
     deck = _tpl("char_cell.sp").format(
-        cell=cell, kind=kind, corner=corner_name, model_card=kit.model_card(corner_name),
-        temperature=_fmt(c["temperature_C"]), vdd=_fmt(vdd), options=SPICE_OPTIONS, input_sources=sources,
-        port_nodes=port_nodes, out=out, c_hold=c_hold, control="\n".join(ctl))
-    meta = dict(cell=cell, corner=corner_name, kind=kind, vdd=vdd, inputs=ins, output=out,
+        cell=cell, kind=kind, corner=corner.name, model_card=corner.model_card,
+        temperature=_fmt(corner.temperature_C), vdd=_fmt(vdd), options=SPICE_OPTIONS, input_sources=sources,
+        port_nodes=port_nodes, control="\n".join(ctl), r_hold=_fmt(HOLD_R_OHM),
+        load_caps="\n".join(f"CLOAD_{out} {out} 0 1f" for out in outs),
+        leak_res="\n".join(f"RLEAK_{out} {out} 0 {OUTPUT_LEAK_OHM:g}" for out in outs), optran=OPTRAN,
+        hold_src="\n".join(f"RHOLD_{out} {out} hold_{out} {_fmt(OPEN_R_OHM)}\nVHOLD_{out} hold_{out} 0 0"
+                             for out in outs))
+    meta = dict(cell=cell, corner=corner.name, kind=kind, vdd=vdd, inputs=ins, outputs=outs,
                 header={k: v for k, v in header.items() if k not in ("templates", "name")},
                 shipped_liberty=shipped_path, grid=grid, shipped_pins=shipped_pins,
                 thresholds=dict(input=in_th, output=out_th, lower=lo, upper=hi, derate=derate),
-                netlist_source=nl.source, pincap=pc)
+                netlist_source=nl.source, pincap=pc,
+                resistors_raised=[list(r) for r in nl.raised])
     return deck, nl.text, meta
 
 
-def cache_key(deck, netlist_text, corner_name):
+def cache_key(deck, netlist_text, corner):
     h = hashlib.sha256()
-    for part in (deck.encode(), netlist_text.encode(), kit.model_card(corner_name).read_bytes(),
+    for part in (deck.encode(), netlist_text.encode(), corner.model_card.read_bytes(),
                  kit.osdi().read_bytes(), ngspice.version().encode()):
         h.update(hashlib.sha256(part).digest())
     return h.hexdigest()[:24]
@@ -334,47 +405,57 @@ def _rail(y, vdd):
     return min(abs(y), abs(y - vdd)) <= SETTLE_TOL * vdd
 
 
+
 def _state_bits(state, pin, ins, where):
     """Side state text ("A=1,B=0" or "-") -> {pin: bit} of every input but `pin`."""
-    vals = {}
-    if state != "-":
-        for item in state.split(","):
-            name, _, bit = item.partition("=")
-            if bit not in ("0", "1"):
-                raise IcmilError(f"{where}: side state {state!r} does not parse")
-            vals[name] = int(bit)
+    try:
+        vals = cellmodel.parse_state(state)
+    except IcmilError as e:
+        raise IcmilError(f"{where}: {e}") from None
     if set(vals) != set(ins) - {pin}:
         raise IcmilError(f"{where}: side state {state!r} does not set exactly the other inputs of {pin}")
     return vals
 
 
 def _row(vals, ins):
-    n = len(ins)
-    return sum(vals[p] << (n - 1 - j) for j, p in enumerate(ins))
+    return cellmodel.row_of(vals, ins)
 
 
-def held_output(entries, out):
+def held_output(entries, outputs):
     """Held-output part of one pin and input edge (Icmil specification, [pin_capacitance]) from its
-    measured runs [{state, kind, C_fF}...]: the least holding-state value; where no side state holds
-    the output, the least of the runs with the output held at its starting level (CHOLD, see HOLD_CAP_F).
-    Returns (value, how held)."""
+    measured runs [{state, kind, C_fF}...]: the least holding-state value (a state in which no
+    output switches); where no side state holds the outputs, the least of the runs with every output
+    held at its starting level by a source (VHOLD, see HOLD_R_OHM). Returns (value, how held)."""
+    outputs = [outputs] if isinstance(outputs, str) else list(outputs)
     for kind in ("holding", "source"):
         runs = [e for e in entries if e["kind"] == kind]
         if runs:
             least = min(runs, key=lambda e: e["C_fF"])
             how = (f"side state {least['state']}" if kind == "holding"
-                   else f"source ({HOLD_CAP_F * 1e9:g} nF on {out}, charged to its starting level)")
+                   else f"source ({', '.join(outputs)} held at the starting level by a voltage source "
+                        f"through {HOLD_R_OHM:g} ohm)")
             return least["C_fF"], how
     raise IcmilError("no holding or source run: the held-output part is unknown")
 
 
-def _cap_results(recs, meta, tt, where, errors):
+def _pin_state_kinds(tts, ins, pin):
+    """{state text: 'switching' | 'holding'} of every side state of `pin`: switching where some
+    output's truth table flips with the pin."""
+    kinds = {}
+    for st in cellmodel.side_states(ins, pin):
+        sw = any(tt[_row({**st, pin: 0}, ins)] != tt[_row({**st, pin: 1}, ins)] for tt in tts.values())
+        kinds[cellmodel.state_text(st)] = "switching" if sw else "holding"
+    return kinds
+
+
+def _cap_results(recs, meta, tts, where, errors):
     """caps[pin][edge] (runs at the pin-capacitance slew) and the miller_vs_slew rows from the
     ICMIL_CAP records; every expected run must be there exactly once, and no other."""
-    vdd, ins, out = meta["vdd"], meta["inputs"], meta["output"]
+    vdd, ins, outs = meta["vdd"], meta["inputs"], meta["outputs"]
     dq = (meta["thresholds"]["upper"] - meta["thresholds"]["lower"]) * vdd
     pc = meta["pincap"]
     slews = pc["miller_slews_ps"]
+    kinds_of = {pin: _pin_state_kinds(tts, ins, pin) for pin in ins}
     runs = {}
     for r in recs:
         pin, state, edge, kind = r.get("pin"), r.get("state"), r.get("edge"), r.get("kind")
@@ -382,33 +463,36 @@ def _cap_results(recs, meta, tt, where, errors):
         if pin not in ins or edge not in ("rise", "fall") or kind not in ("switching", "holding", "source"):
             raise IcmilError(f"{pw}: record does not name a known pin, edge and kind")
         side = _state_bits(state, pin, ins, pw)
-        v = {k: _num(r, k, pw, errors) for k in ("sl", "cl", "q", "y0", "y1")}
+        v = {k: _num(r, k, pw, errors) for k in ("sl", "cl", "q")}
         slew = v["sl"] * 1e12
         match = [s for s in slews if abs(s - slew) <= 1e-6 * s]
         if not match:
             raise IcmilError(f"{pw}: slew {slew:.6g} ps is none of the condition's {slews}")
         if abs(v["cl"] * 1e15 - pc["load_fF"]) > 1e-6 * pc["load_fF"]:
             raise IcmilError(f"{pw}: load {v['cl'] * 1e15:.6g} fF is not the condition's {pc['load_fF']} fF")
-        start = tt[_row({**side, pin: 0 if edge == "rise" else 1}, ins)]
-        end = tt[_row({**side, pin: 1 if edge == "rise" else 0}, ins)]
-        sensitised = start != end
-        if sensitised != (kind in ("switching", "source")):
-            raise IcmilError(f"{pw}: a {kind} run where the truth table says the output "
-                             f"{'switches' if sensitised else 'holds'}")
-        expect_end = end if kind == "switching" else start
-        for name, y, level in (("before the input edge", v["y0"], start), ("at the end", v["y1"], expect_end)):
-            if not _rail(y, vdd):
-                raise IcmilError(f"{pw}: output not settled {name} ({y:.4g} V)")
-            if int(y > vdd / 2) != level:
-                raise IcmilError(f"{pw}: output {y:.4g} V {name} where the truth table says "
-                                 f"{level * vdd:g} V ({'switch' if kind == 'switching' else 'hold'})")
-        if kind == "source" and abs(v["y1"] - v["y0"]) > HOLD_TOL * vdd:
-            raise IcmilError(f"{pw}: output moved {abs(v['y1'] - v['y0']) * 1e3:.3g} mV with the hold "
-                             f"capacitor on it (at most {HOLD_TOL * vdd * 1e3:.3g} mV)")
+        state_kind = kinds_of[pin][cellmodel.state_text(side)]
+        if (state_kind == "switching") != (kind in ("switching", "source")):
+            raise IcmilError(f"{pw}: a {kind} run where the truth table says the outputs "
+                             f"{'switch' if state_kind == 'switching' else 'hold'}")
+        for out in outs:
+            tt = tts[out]
+            start = tt[_row({**side, pin: 0 if edge == "rise" else 1}, ins)]
+            end = tt[_row({**side, pin: 1 if edge == "rise" else 0}, ins)]
+            expect_end = end if kind != "source" else start
+            y0, y1 = (_num(r, f"{k}_{out}", pw, errors) for k in ("y0", "y1"))
+            for name, y, level in (("before the input edge", y0, start), ("at the end", y1, expect_end)):
+                if not _rail(y, vdd):
+                    raise IcmilError(f"{pw}: output {out} not settled {name} ({y:.4g} V)")
+                if int(y > vdd / 2) != level:
+                    raise IcmilError(f"{pw}: output {out} {y:.4g} V {name} where the truth table says "
+                                     f"{level * vdd:g} V")
+            if kind == "source" and abs(y1 - y0) > HOLD_TOL * vdd:
+                raise IcmilError(f"{pw}: output {out} moved {abs(y1 - y0) * 1e3:.3g} mV with the hold "
+                                 f"source on it (at most {HOLD_TOL * vdd * 1e3:.3g} mV)")
         c = (-v["q"] if edge == "rise" else v["q"]) / dq * 1e15
         if c <= 0:
             raise IcmilError(f"{pw}: non-positive input charge ({c:.4g} fF)")
-        key = (pin, edge, state, kind, match[0])
+        key = (pin, edge, cellmodel.state_text(side), kind, match[0])
         if key in runs:
             raise IcmilError(f"{pw}: measured twice")
         runs[key] = c
@@ -416,12 +500,7 @@ def _cap_results(recs, meta, tt, where, errors):
     # for every side state of a pin that no side state holds
     want = set()
     for pin in ins:
-        kinds = {}
-        for bits in product((0, 1), repeat=len(ins) - 1):
-            side = dict(zip([p for p in ins if p != pin], bits))
-            state = ",".join(f"{p}={b}" for p, b in side.items()) or "-"
-            kinds[state] = "switching" if tt[_row({**side, pin: 0}, ins)] != tt[_row({**side, pin: 1}, ins)] \
-                else "holding"
+        kinds = kinds_of[pin]
         holds = "holding" in kinds.values()
         for state, kind in kinds.items():
             for edge in ("rise", "fall"):
@@ -440,7 +519,7 @@ def _cap_results(recs, meta, tt, where, errors):
                 entries = [dict(state=st, kind=kd, C_fF=c, slew_ps=sl, load_fF=pc["load_fF"])
                            for (p, e, st, kd, s), c in sorted(runs.items()) if (p, e, s) == (pin, edge, sl)]
                 try:
-                    held, how = held_output(entries, out)
+                    held, how = held_output(entries, outs)
                 except IcmilError as e:
                     raise IcmilError(f"{where}, pin {pin}, input {edge}, slew {sl:g} ps: {e}") from None
                 if sl == pc["slew_ps"]:
@@ -452,56 +531,71 @@ def _cap_results(recs, meta, tt, where, errors):
     return caps, miller
 
 
-def parse_results(stdout, meta, deck_path):
-    """(function, truth table, caps, miller_vs_slew rows, arcs) from the deck's ngspice output."""
-    vdd = meta["vdd"]
-    th = meta["thresholds"]
-    errors = "; ".join(dict.fromkeys(l.strip() for l in stdout.splitlines()
-                                     if l.strip().startswith("Error") or "failed" in l))[:500]
-    recs = _parse_lines(stdout)
-    tags = [r["tag"] for r in recs]
-    if "BEGIN" not in tags or "END" not in tags:
-        raise IcmilError(f"{meta['cell']}: deck {deck_path} did not run to its end "
-                         f"({errors or ngspice.first_error(stdout)})")
-    where = f"{meta['cell']} ({meta['kind']}, {meta['corner']}), deck {deck_path}"
-    tt = {}
+def _truth_tables(recs, meta, where, errors):
+    """{output: {row: 0/1}} from the ICMIL_DC records; an output not at a rail in some row fails,
+    naming the cell, the output and the input state."""
+    vdd, ins, outs = meta["vdd"], meta["inputs"], meta["outputs"]
+    tts = {o: {} for o in outs}
     for r in recs:
-        if r["tag"] == "DC":
-            v = _num(r, meta["output"], where, errors)
-            if not _rail(v, vdd):
-                raise IcmilError(f"{where}: DC output {v:.4g} V at row {r['index']} is not at a rail")
-            tt[int(r["index"])] = int(v > vdd / 2)
-    ins = meta["inputs"]
-    if sorted(tt) != list(range(2 ** len(ins))):
-        raise IcmilError(f"{where}: truth table incomplete ({len(tt)} of {2 ** len(ins)} rows)")
-    function = boolfn.function_string(ins, tt)
-    caps, miller = _cap_results([r for r in recs if r["tag"] == "CAP"], meta, tt, where, errors)
-    arcs = {}
-    i1, i2 = meta["grid"]["index_1"], meta["grid"]["index_2"]
-    for r in recs:
-        if r["tag"] != "TR":
+        if r["tag"] != "DC":
             continue
-        pin, state = r["pin"], r["state"]
-        pw = f"{where}, pin {pin}, side {state}, slew {r['sl']}, load {r['cl']}"
+        idx = int(r["index"])
+        state = " ".join(f"{p}={r.get(p, '?')}" for p in ins)
+        for o in outs:
+            v = _num(r, o, f"{where}, DC state {state}", errors)
+            if not _rail(v, vdd):
+                raise IcmilError(f"{where}: output {o} is {v:.4g} V in the DC state {state}, not at a "
+                                 f"rail (within {SETTLE_TOL * 100:g} % of VDD): the function cannot be read")
+            tts[o][idx] = int(v > vdd / 2)
+    for o, tt in tts.items():
+        if sorted(tt) != list(range(2 ** len(ins))):
+            raise IcmilError(f"{where}: truth table of {o} incomplete ({len(tt)} of {2 ** len(ins)} rows)")
+    return tts
+
+
+def _timing_arcs(recs, meta, tts, where, errors):
+    """The measured arcs: one per output, input pin and side state in which the pin switches that
+    output, keyed (output, pin, state text), each with its sense and four tables."""
+    vdd, ins, th = meta["vdd"], meta["inputs"], meta["thresholds"]
+    i1, i2 = meta["grid"]["index_1"], meta["grid"]["index_2"]
+    arcs = {}
+    for r in recs:
+        if r["tag"] not in ("TR", "TRH"):
+            continue
+        pin, state, out = r.get("pin"), r.get("state"), r.get("out")
+        pw = f"{where}, pin {pin}, side {state}, output {out}, slew {r.get('sl')}, load {r.get('cl')}"
+        if pin not in ins or out not in tts:
+            raise IcmilError(f"{pw}: record does not name a known pin and output")
         val = {k: _num(r, k, pw, errors) for k in ("y0", "y1", "y2")}
-        y_lo, y_hi = val["y0"], val["y1"]
         for name, y in (("before the rising input", val["y0"]), ("before the falling input", val["y1"]),
                         ("at the end", val["y2"])):
             if not _rail(y, vdd):
                 raise IcmilError(f"{pw}: output not settled {name} ({y:.4g} V)")
         side = _state_bits(state, pin, ins, pw)
-        if tt[_row({**side, pin: 0}, ins)] == tt[_row({**side, pin: 1}, ins)]:
-            raise IcmilError(f"{pw}: a timing run in a side state that holds the output")
+        tt = tts[out]
+        lo, hi = tt[_row({**side, pin: 0}, ins)], tt[_row({**side, pin: 1}, ins)]
+        y_lo, y_hi = val["y0"], val["y1"]
+        if r["tag"] == "TRH":
+            if lo != hi:
+                raise IcmilError(f"{pw}: a held-output record where the truth table says {out} switches")
+            if abs(y_hi - y_lo) > vdd / 2 or int(y_lo > vdd / 2) != lo:
+                raise IcmilError(f"{pw}: output {out} moved where the truth table says it holds")
+            continue
+        if lo == hi:
+            raise IcmilError(f"{pw}: a timing record in a side state that holds {out}")
         if abs(y_hi - y_lo) <= vdd / 2:
             raise IcmilError(f"{pw}: output held where the truth table says it switches")
         positive = y_hi > y_lo     # output follows the rising input
-        arc = arcs.setdefault((pin, state), {
-            "related_pin": pin, "pin": meta["output"], "state": state,
-            "timing_sense": "positive_unate" if positive else "negative_unate",
+        if positive != (hi == 1):
+            raise IcmilError(f"{pw}: output moved against the truth table")
+        arc = arcs.setdefault((out, pin, cellmodel.state_text(side)), {
+            "positive": positive, "side": side,
             **{k: [[None] * len(i2) for _ in i1] for k in TABLE_KEYS}})
         sl, cl = float(r["sl"]) * 1e12, float(r["cl"]) * 1e15
         a = min(range(len(i1)), key=lambda k: abs(i1[k] - sl))
         b = min(range(len(i2)), key=lambda k: abs(i2[k] - cl))
+        if abs(i1[a] - sl) > 1e-6 * i1[a] or abs(i2[b] - cl) > 1e-6 * i2[b]:
+            raise IcmilError(f"{pw}: slew or load is not a grid point")
         for e, in_edge in (("r", "rise"), ("f", "fall")):
             t = {k: _num(r, f"{k}_{e}", pw + f", input {in_edge}", errors) for k in ("ti", "to", "tl", "tu")}
             out_rise = positive == (in_edge == "rise")
@@ -511,47 +605,102 @@ def parse_results(stdout, meta, deck_path):
                 raise IcmilError(f"{pw}, input {in_edge}: output crossed its slew thresholds "
                                  f"in the wrong order")
             oe = "rise" if out_rise else "fall"
+            if arc[f"cell_{oe}"][a][b] is not None:
+                raise IcmilError(f"{pw}: measured twice")
             arc[f"cell_{oe}"][a][b] = round(delay, 5)
             arc[f"{oe}_transition"][a][b] = round(slew, 5)
-    for key, arc in arcs.items():
-        for k in TABLE_KEYS:
-            if any(v is None for row in arc[k] for v in row):
-                raise IcmilError(f"{where}: arc {key} table {k} has unmeasured points")
-    by_pin = {}
-    for (pin, state), arc in arcs.items():
-        by_pin.setdefault(pin, []).append(arc)
+    return arcs
+
+
+def cell_model(cell, meta, tts, measured):
+    """The CellModel of the measured cell: per output and input pin, the side states in which the
+    pin switches that output (from the truth table) must all have been measured; one such state
+    gives one arc without `when`, several give one `when` arc each plus the default arc
+    (cellmodel.default_arc). The function of each output comes from its truth table."""
+    ins, outs, grid = meta["inputs"], meta["outputs"], meta["grid"]
+    arcs = []
+    for out in outs:
+        for pin in ins:
+            want = cellmodel.sensitising(tts[out], ins, pin)
+            got = {k[2] for k in measured if k[:2] == (out, pin)}
+            names = [cellmodel.state_text(st) for st, _ in want]
+            if set(names) != got:
+                raise IcmilError(f"{cell}: {pin}->{out} measured in side states {sorted(got)}, "
+                                 f"the truth table sensitises {names}")
+            if not want:
+                continue
+            pin_arcs = []
+            for st, positive in want:
+                m = measured[(out, pin, cellmodel.state_text(st))]
+                for k in TABLE_KEYS:
+                    if any(v is None for row in m[k] for v in row):
+                        raise IcmilError(f"{cell}: {pin}->{out} side {cellmodel.state_text(st)} table {k} "
+                                         f"has unmeasured points")
+                key = cellmodel.ArcKey(out, pin, cellmodel.when_text(st) if len(want) > 1 else None,
+                                       "positive_unate" if positive else "negative_unate")
+                tables = {k: cellmodel.Table.make(grid["index_1"], grid["index_2"], m[k]) for k in TABLE_KEYS}
+                pin_arcs.append(cellmodel.Arc(key, tables, tuple(st.items())))
+            arcs += pin_arcs
+            if len(pin_arcs) > 1:
+                arcs.append(cellmodel.default_arc(pin_arcs))
     for pin in ins:
-        if pin not in by_pin:
-            raise IcmilError(f"{where}: input {pin} never switches the output")
-        if len(by_pin[pin]) > 1:
-            raise IcmilError(f"{where}: input {pin} switches the output in {len(by_pin[pin])} side "
-                             f"states; several-state arcs (when conditions) are not built yet")
-    return function, tt, caps, miller, [a for pin in ins for a in by_pin[pin]]
+        if not any(a.related_pin == pin for a in arcs):
+            raise IcmilError(f"{cell}: input {pin} never switches an output")
+    funcs = {o: boolfn.function_string(ins, tts[o]) for o in outs}
+    return cellmodel.CellModel(cell, tuple(ins), tuple(outs), funcs, tuple(arcs))
 
 
-def characterise(cell, corner_name, kind, kit_name="asap7", use_cache=True, work=None):
+def parse_results(stdout, meta, deck_path):
+    """(CellModel, truth tables, caps, miller_vs_slew rows) from the deck's ngspice output."""
+    errors = "; ".join(dict.fromkeys(l.strip() for l in stdout.splitlines()
+                                     if l.strip().startswith("Error") or "failed" in l))[:500]
+    recs = _parse_lines(stdout)
+    tags = [r["tag"] for r in recs]
+    if "BEGIN" not in tags or "END" not in tags:
+        raise IcmilError(f"{meta['cell']}: deck {deck_path} did not run to its end "
+                         f"({errors or ngspice.first_error(stdout)})")
+    where = f"{meta['cell']} ({meta['kind']}, {meta['corner']}), deck {deck_path}"
+    tts = _truth_tables(recs, meta, where, errors)
+    caps, miller = _cap_results([r for r in recs if r["tag"] == "CAP"], meta, tts, where, errors)
+    measured = _timing_arcs(recs, meta, tts, where, errors)
+    model = cell_model(meta["cell"], meta, tts, measured)
+    return model, tts, caps, miller
+
+
+def characterise(cell, corner, kind, kit_name="asap7", use_cache=True, work=None):
+    """Characterise `cell` at `corner` (a spec.Corner, or its name, resolved here once)."""
     kit.check_kit(kit_name)
-    spec.corner(corner_name)
+    if isinstance(corner, str):
+        corner = spec.corner(corner)
     t0 = time.time()
-    deck, nl_text, meta = build_deck(cell, corner_name, kind)
-    key = cache_key(deck, nl_text, corner_name)
-    root = Path(work) if work else build_dir() / "runs" / corner_name / kind / cell
-    cached = build_dir() / "cache" / f"{cell}_{corner_name}_{kind}_{key}.out"
+    deck, nl_text, meta = build_deck(cell, corner, kind)
+    key = cache_key(deck, nl_text, corner)
+    root = Path(work) if work else build_dir() / "runs" / corner.name / kind / cell
+    cached = build_dir() / "cache" / f"{cell}_{corner.name}_{kind}_{key}.out"
     ran, ngspice_s = False, None
     if use_cache and cached.is_file():
         stdout = cached.read_text()
     else:
         stdout, ngspice_s = ngspice.run_fresh(root, deck, nl_text)
         ran = True
-    function, tt, caps, miller, arcs = parse_results(stdout, meta, root / "deck.sp")
+    model, tts, caps, miller = parse_results(stdout, meta, root / "deck.sp")
     if ran:
         cached.parent.mkdir(parents=True, exist_ok=True)
         cached.write_text(stdout)
-    points = sum(1 for l in stdout.splitlines() if l.startswith(("ICMIL_TR", "ICMIL_CAP")))
-    return dict(meta, function=function, truth_table={str(k): v for k, v in sorted(tt.items())},
-                caps=caps, miller_vs_slew=miller, arcs=arcs, area=kit.lef_area(cell), cache_key=key, ngspice=ngspice.version(),
+    points = sum(1 for l in stdout.splitlines() if l.startswith(("ICMIL_TR ", "ICMIL_CAP")))
+    return dict(meta, functions=dict(model.functions),
+                truth_table={o: {str(k): v for k, v in sorted(tt.items())} for o, tt in tts.items()},
+                caps=caps, miller_vs_slew=miller, arcs=[a.to_json() for a in model.arcs],
+                area=kit.lef_area(cell), cache_key=key, ngspice=ngspice.version(),
                 ran_ngspice=ran, wall_s=round(time.time() - t0, 2),
                 ngspice_s=None if ngspice_s is None else round(ngspice_s, 2), points=points)
+
+
+def model_of(res):
+    """The CellModel of a characterisation result (dict from characterise or its JSON)."""
+    arcs = tuple(cellmodel.Arc.from_json(a, res["grid"]) for a in res["arcs"])
+    return cellmodel.CellModel(res["cell"], tuple(res["inputs"]), tuple(res["outputs"]),
+                               dict(res["functions"]), arcs)
 
 
 def main(argv=None):
@@ -565,7 +714,7 @@ def main(argv=None):
     a = ap.parse_args(argv)
     out = Path(a.out) if a.out else build_dir() / a.corner / a.netlist / f"{a.cell}.json"
     try:
-        res = characterise(a.cell, a.corner, a.netlist, a.kit, use_cache=not a.no_cache)
+        res = characterise(a.cell, spec.corner(a.corner), a.netlist, a.kit, use_cache=not a.no_cache)
     except IcmilError as e:
         out.unlink(missing_ok=True)
         print(f"icmil characterise: {a.cell} {a.corner} {a.netlist}: {e}", file=sys.stderr)

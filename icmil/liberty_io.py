@@ -116,6 +116,7 @@ def parse_text(text):
                 arc = {"pin": pname, "related_pin": _unquote(tg.get("related_pin")),
                        "timing_sense": _unquote(tg.get("timing_sense")),
                        "timing_type": _unquote(tg.get("timing_type") or "combinational"),
+                       "when": _unquote(tg.get("when")) if tg.get("when") is not None else None,
                        "tables": {}}
                 for tname in TABLES:
                     gs = tg.get_groups(tname)

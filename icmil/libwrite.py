@@ -5,6 +5,11 @@ measured in every side-input state (those that hold the output and those that le
 runs with the output held by the source capacitor are left out): <edge>_capacitance_range = (least,
 greatest) over those states, <edge>_capacitance = the greatest, capacitance = the larger of rise
 and fall. A pin with one side state (an inverter's input has no side input) gets (v, v).
+
+Timing: per output pin, one timing group per arc of the cell model (icmil/cellmodel.py): an arc
+without `when` where the pin switches that output in one side state; else one group per state with
+`when` and `sdf_cond` and its own timing_sense, and the default group without `when` (its source
+states named in a comment).
 """
 import argparse
 import json
@@ -12,7 +17,7 @@ import sys
 from pathlib import Path
 
 from . import IcmilError
-from .characterise import TABLE_KEYS
+from .characterise import TABLE_KEYS, model_of
 
 TEMPLATE = "delay_template_7x7"
 
@@ -51,18 +56,51 @@ def _table(name, grid, values, ind):
             f"{ind}  values ( \\\n{rows} \\\n{ind}  );\n{ind}}}\n")
 
 
+def sdf_cond(when):
+    """The Verilog-form SDF condition of a `when` written by cellmodel.when_text ("A2 & B1 & !B2"
+    -> "A2 && B1 && ~B2")."""
+    terms = [t.strip() for t in when.split("&")]
+    if not all(t and t.lstrip("!").isidentifier() for t in terms):
+        raise IcmilError(f"when {when!r}: not a product of pins")
+    return " && ".join("~" + t[1:] if t.startswith("!") else t for t in terms)
+
+
+def timing_group(arc, grid, ind="      "):
+    """One timing() group of an output pin from a cellmodel.Arc."""
+    k = arc.key
+    text = (f"{ind}timing () {{\n"
+            f'{ind}  related_pin : "{k.related_pin}";\n')
+    if k.when is not None:
+        text += (f'{ind}  when : "{k.when}";\n'
+                 f'{ind}  sdf_cond : "{sdf_cond(k.when)}";\n')
+    elif arc.is_default:
+        text += (f"{ind}  /* default arc: cell_rise and rise_transition from the state "
+                 f"{arc.default_from['rise']}, cell_fall and fall_transition from the state "
+                 f"{arc.default_from['fall']} (the largest delay at the largest slew and load) */\n")
+    text += (f"{ind}  timing_sense : {k.timing_sense};\n"
+             f"{ind}  timing_type : {k.timing_type};\n")
+    for t in TABLE_KEYS:
+        if t not in arc.tables:
+            raise IcmilError(f"arc {k.label()}: no {t} table")
+        text += _table(t, grid, arc.tables[t].values, ind + "  ")
+    return text + f"{ind}}}\n"
+
+
 def fragment(res):
     """The cell group of one characterisation result (dict from characterise)."""
     cell = res["cell"]
+    model = model_of(res)
     L = [f"  cell ({cell}) {{",
          f"    /* Icmil: {res['corner']} corner, {res['kind']} netlist, {res['ngspice']}, "
          f"deck key {res['cache_key']}; pin capacitance at input slew {_g(res['pincap']['slew_ps'])} "
          f"({res['pincap']['slew_rule']}), load {_g(res['pincap']['load_fF'])} "
-         f"({res['pincap']['load_rule']}) */",
+         f"({res['pincap']['load_rule']}) on every output"
+         + (f"; every timing table measured with the same load on {' and '.join(model.outputs)}"
+            if len(model.outputs) > 1 else "") + " */",
          f"    area : {_g(res['area'])};",
          "    pg_pin (VDD) {", "      pg_type : primary_power;", '      voltage_name : "VDD";', "    }",
          "    pg_pin (VSS) {", "      pg_type : primary_ground;", '      voltage_name : "VSS";', "    }"]
-    for pin in res["inputs"]:
+    for pin in model.inputs:
         caps = pin_caps(res["caps"][pin])
         L += [f"    pin ({pin}) {{", "      direction : input;",
               "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
@@ -72,20 +110,17 @@ def fragment(res):
             lo, hi = caps[f"{edge}_capacitance_range"]
             L.append(f"      {edge}_capacitance_range ({_g(lo)}, {_g(hi)});")
         L += [f"      max_transition : {_g(res['shipped_pins'][pin]['max_transition'])};", "    }"]
-    out = res["output"]
-    L += [f"    pin ({out}) {{", "      direction : output;", f'      function : "{res["function"]}";',
-          "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
-          f"      max_capacitance : {_g(res['shipped_pins'][out]['max_capacitance'])};"]
     text = "\n".join(L) + "\n"
-    for arc in res["arcs"]:
-        text += ("      timing () {\n"
-                 f'        related_pin : "{arc["related_pin"]}";\n'
-                 f"        timing_sense : {arc['timing_sense']};\n"
-                 "        timing_type : combinational;\n")
-        for k in TABLE_KEYS:
-            text += _table(k, res["grid"], arc[k], "        ")
-        text += "      }\n"
-    return text + "    }\n  }\n"
+    for out in model.outputs:
+        text += "\n".join([f"    pin ({out}) {{", "      direction : output;",
+                           f'      function : "{model.functions[out]}";',
+                           "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
+                           f"      max_capacitance : {_g(res['shipped_pins'][out]['max_capacitance'])};"]) + "\n"
+        for arc in model.arcs:
+            if arc.output == out:
+                text += timing_group(arc, res["grid"])
+        text += "    }\n"
+    return text + "  }\n"
 
 
 def header(results, corner, kind):

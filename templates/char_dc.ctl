@@ -1,6 +1,6 @@
 * truth-table row {index}: {assign}
 {alters}
 op
-set tt_{index} = "$&v({out})"
-echo "ICMIL_DC index={index} {assign} {out}=$&v({out})"
+{sets}
+echo "ICMIL_DC index={index} {assign}{echo_outs}"
 destroy all

@@ -1,8 +1,10 @@
 * input pin {pin}, side inputs {state}
 echo "ICMIL_STATE pin={pin} state={state}"
 {alters}
-let dy = ($tt_{i1}) - ($tt_{i0})
-if abs(dy) gt {vhalf}
+* which outputs switch when {pin} flips in this state (truth table above)
+let nsw = 0
+{flags}
+if nsw gt 0
   echo "ICMIL_SWITCH pin={pin} state={state}"
   foreach sl {slews}
     foreach cl {loads}
@@ -13,11 +15,11 @@ if abs(dy) gt {vhalf}
 {cap_switch}
   end
   if nhold_{k} eq 0
-    alter CHOLD {c_hold}
+{hold_on}
     foreach sl {cap_slews}
 {cap_source}
     end
-    alter CHOLD 0
+{hold_off}
   end
 else
   echo "ICMIL_HOLD pin={pin} state={state}"

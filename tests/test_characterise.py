@@ -14,7 +14,7 @@ from pathlib import Path
 
 import pytest
 
-from icmil import IcmilError, characterise as ch, liberty_io, netlist, spec
+from icmil import cellmodel, IcmilError, characterise as ch, liberty_io, libwrite, netlist, spec
 
 REPO = Path(__file__).resolve().parent.parent
 CASES = REPO / "tests" / "cases"
@@ -111,18 +111,19 @@ def test_ngspice_failing_names_cell_deck_and_message(tmp_path):
 
 # ---- the result parser, on made-up ngspice output of a one-input cell on a 2x2 grid ----------
 GRID = dict(index_1=[10.0, 20.0], index_2=[1.0, 2.0])
-META = dict(cell="TESTINV", kind="plain", corner="TT", vdd=0.7, inputs=["A"], output="Y",
+META = dict(cell="TESTINV", kind="plain", corner="TT", vdd=0.7, inputs=["A"], outputs=["Y"],
             thresholds=dict(input=0.5, output=0.5, lower=0.1, upper=0.9, derate=1.0),
             grid=GRID, pincap=ch.pincap_condition(GRID))
 SLEWS = META["pincap"]["miller_slews_ps"]          # 10, sqrt(10 * 20), 20 ps
 DQ = 0.8 * 0.7                                      # (upper - lower) * VDD
 
 
-def cap(kind, edge, sl, c_fF, y0, y1, pin="A", state="-", cl=1.0):
-    """One pin-capacitance record; c_fF is turned into the charge ngspice would integrate."""
+def cap(kind, edge, sl, c_fF, y0, y1, pin="A", state="-", cl=1.0, more=""):
+    """One pin-capacitance record; c_fF is turned into the charge ngspice would integrate; y0 and
+    y1 are output Y's levels (more: other outputs' levels, " y0_Z=.. y1_Z=..")."""
     q = (-c_fF if edge == "rise" else c_fF) * DQ * 1e-15
     return (f"ICMIL_CAP kind={kind} pin={pin} state={state} edge={edge} sl={sl:.6g}e-12 "
-            f"cl={cl:g}e-15 q={q:.6g} y0={y0} y1={y1}")
+            f"cl={cl:g}e-15 q={q:.6g} y0_Y={y0} y1_Y={y1}{more}")
 
 
 # inverter: rising input from Y=0.7 to 0, falling input from 0 to 0.7; value per slew index
@@ -156,7 +157,7 @@ def _out(points, caps=None, dc=True, end=True):
     return "\n".join(L)
 
 
-def _pt(sl, cl, d_r, d_f, s_r, s_f, pin="A", state="-", **over):
+def _pt(sl, cl, d_r, d_f, s_r, s_f, pin="A", state="-", out="Y", **over):
     """Input rises at 100 ps (output falls), falls at 1000 ps (output rises)."""
     v = dict(y0="0.7", y1="0", y2="0.7",
              ti_r=100e-12, to_r=(100 + d_r) * 1e-12,
@@ -164,7 +165,8 @@ def _pt(sl, cl, d_r, d_f, s_r, s_f, pin="A", state="-", **over):
              ti_f=1000e-12, to_f=(1000 + d_f) * 1e-12,
              tl_f=(1000 + d_f - s_f / 2) * 1e-12, tu_f=(1000 + d_f + s_f / 2) * 1e-12)
     v.update(over)
-    return f"ICMIL_TR pin={pin} state={state} sl={sl}e-12 cl={cl}e-15 " + " ".join(f"{k}={x}" for k, x in v.items())
+    return (f"ICMIL_TR pin={pin} state={state} out={out} sl={sl}e-12 cl={cl}e-15 "
+            + " ".join(f"{k}={x}" for k, x in v.items()))
 
 
 def _grid(pin="A", state="-", **over):
@@ -190,19 +192,19 @@ def test_pincap_condition_is_geometric_middle_and_smallest_load():
 
 
 def test_parser_puts_each_edge_in_its_table():
-    fn, tt, caps, miller, arcs = ch.parse_results(_out(_grid()), META, "deck.sp")
-    assert fn == "!A" and tt == {0: 1, 1: 0}
-    (arc,) = arcs
-    assert arc["timing_sense"] == "negative_unate"
+    model, tts, caps, miller = ch.parse_results(_out(_grid()), META, "deck.sp")
+    assert model.functions == {"Y": "!A"} and tts == {"Y": {0: 1, 1: 0}}
+    (arc,) = model.arcs
+    assert arc.key == cellmodel.ArcKey("Y", "A", None, "negative_unate")
     # rising input -> output falls: cell_fall holds d_r, fall_transition s_r
-    assert arc["cell_fall"] == [[10, 20], [11, 21]]
-    assert arc["cell_rise"] == [[20, 30], [21, 31]]
-    assert arc["fall_transition"] == [[30, 30], [31, 31]]
-    assert arc["rise_transition"] == [[40, 41], [40, 41]]
+    assert arc.tables["cell_fall"].as_lists() == [[10, 20], [11, 21]]
+    assert arc.tables["cell_rise"].as_lists() == [[20, 30], [21, 31]]
+    assert arc.tables["fall_transition"].as_lists() == [[30, 30], [31, 31]]
+    assert arc.tables["rise_transition"].as_lists() == [[40, 41], [40, 41]]
 
 
 def test_parser_caps_at_the_condition_slew_with_the_source_run():
-    _, _, caps, miller, _ = ch.parse_results(_out(_grid()), META, "deck.sp")
+    _, _, caps, miller = ch.parse_results(_out(_grid()), META, "deck.sp")
     mid = META["pincap"]["slew_ps"]
     for edge in ("rise", "fall"):
         got = {m["kind"]: m for m in caps["A"][edge]}
@@ -217,7 +219,7 @@ def test_parser_caps_at_the_condition_slew_with_the_source_run():
         assert m["C_fF"] == pytest.approx(INV_SW[m["edge"]][k], rel=1e-5)
         assert m["held_fF"] == pytest.approx(INV_SRC[m["edge"]][k], rel=1e-5)
         assert m["miller_fF"] == pytest.approx(INV_SW[m["edge"]][k] - INV_SRC[m["edge"]][k], rel=1e-4)
-        assert m["held_by"] == "source (100 nF on Y, charged to its starting level)" and m["state"] == "-"
+        assert m["held_by"] == "source (Y held at the starting level by a voltage source through 0.1 ohm)" and m["state"] == "-"
 
 
 @pytest.mark.parametrize("over,msg", [
@@ -235,12 +237,12 @@ def test_parser_fails_on_a_bad_timing_point(over, msg):
 @pytest.mark.parametrize("key,over,msg", [
     (("switching", "rise", 1), {"c_fF": -0.1}, "pin-capacitance run \\(switching\\), pin A, side -, input rise.*non-positive input charge"),
     (("source", "fall", 2), {"c_fF": 0.0}, "source.*input fall.*non-positive input charge"),
-    (("switching", "fall", 0), {"y1": "0.3"}, "input fall.*output not settled at the end"),
-    (("switching", "rise", 1), {"y0": "0.35"}, "input rise.*output not settled before the input edge"),
+    (("switching", "fall", 0), {"y1": "0.3"}, "input fall.*output Y not settled at the end"),
+    (("switching", "rise", 1), {"y0": "0.35"}, "input rise.*output Y not settled before the input edge"),
     (("switching", "rise", 1), {"y1": "0.7"}, "switching.*input rise.*where the truth table says 0 V"),
     (("source", "rise", 1), {"y1": "0"}, "source.*input rise.*where the truth table says 0.7 V"),
-    (("source", "fall", 1), {"y1": "0.00071"}, "source.*input fall.*output moved 0.71 mV with the hold capacitor on it \\(at most 0.7 mV\\)"),
-    (("switching", "rise", 1), {"kind": "holding"}, "a holding run where the truth table says the output switches"),
+    (("source", "fall", 1), {"y1": "0.00071"}, "source.*input fall.*output Y moved 0.71 mV with the hold source on it \\(at most 0.7 mV\\)"),
+    (("switching", "rise", 1), {"kind": "holding"}, "a holding run where the truth table says the outputs switch"),
     (("switching", "rise", 1), {"sl": 30.0}, "slew 30 ps is none of the condition's"),
     (("switching", "rise", 1), {"cl": 2.0}, "load 2 fF is not the condition's 1.0 fF"),
     (("switching", "rise", 1), {"state": "B=1"}, "does not set exactly the other inputs"),
@@ -252,7 +254,7 @@ def test_parser_fails_on_a_bad_pin_capacitance_run(key, over, msg):
 
 def test_source_run_output_moving_just_under_the_hold_tolerance_passes():
     caps = _inv_caps(over={("source", "fall", 1): {"y1": "0.00069"}, ("source", "rise", 1): {"y1": "0.69931"}})
-    _, _, got, _, _ = ch.parse_results(_out(_grid(), caps=caps), META, "deck.sp")
+    _, _, got, _ = ch.parse_results(_out(_grid(), caps=caps), META, "deck.sp")
     assert {m["kind"] for m in got["A"]["fall"]} == {"switching", "source"}
 
 
@@ -274,7 +276,7 @@ def test_parser_fails_on_missing_point_truncated_run_or_missing_truth_table():
         ch.parse_results(_out(_grid()[:-1]), META, "deck.sp")
     with pytest.raises(IcmilError, match="did not run to its end"):
         ch.parse_results(_out(_grid(), end=False), META, "deck.sp")
-    with pytest.raises(IcmilError, match="truth table incomplete"):
+    with pytest.raises(IcmilError, match="truth table of Y incomplete"):
         ch.parse_results(_out(_grid(), dc=False), META, "deck.sp")
     with pytest.raises(IcmilError, match="unparsed"):
         ch.parse_results(_out(_grid()) .replace("ICMIL_END", "ICMIL_END junk"), META, "deck.sp")
@@ -303,14 +305,16 @@ def _nand_out(extra=(), values=None):
 
 def test_parser_two_input_cell_uses_holding_states_and_wants_no_source_run():
     vals = {("A", "rise", "switching"): [0.40, 0.45, 0.47], ("A", "rise", "holding"): [0.30, 0.31, 0.32]}
-    fn, tt, caps, miller, arcs = ch.parse_results(_nand_out(values=vals), META2, "deck.sp")
-    assert tt == NAND_TT and len(arcs) == 2
+    model, tts, caps, miller = ch.parse_results(_nand_out(values=vals), META2, "deck.sp")
+    assert tts == {"Y": NAND_TT} and len(model.arcs) == 2
+    # one sensitising state per pin: one arc without `when` each
+    assert {a.key for a in model.arcs} == {cellmodel.ArcKey("Y", p, None, "negative_unate") for p in "AB"}
     kinds = {(m["state"], m["kind"]) for m in caps["A"]["rise"]}
     assert kinds == {("B=0", "holding"), ("B=1", "switching")}
     rows = [m for m in miller if (m["pin"], m["edge"]) == ("A", "rise")]
     assert [round(m["miller_fF"], 4) for m in sorted(rows, key=lambda m: m["slew_ps"])] == [0.10, 0.14, 0.15]
     assert all(m["held_by"] == "side state B=0" and m["state"] == "B=1" for m in rows)
-    with pytest.raises(IcmilError, match="a source run where the truth table says the output holds|unexpected"):
+    with pytest.raises(IcmilError, match="a source run where the truth table says the outputs hold|unexpected"):
         ch.parse_results(_nand_out(extra=[cap("source", "rise", SLEWS[1], 0.2, "0.7", "0.7", state="B=0")]),
                          META2, "deck.sp")
     with pytest.raises(IcmilError, match="unexpected \\[\\('A', 'rise', 'B=1', 'source'"):
@@ -332,7 +336,7 @@ def test_held_output_without_holding_state_is_the_least_source_run_in_both_order
     runs = [{"state": "B=0", "kind": "source", "C_fF": 0.52},
             {"state": "B=1", "kind": "source", "C_fF": 0.48},
             {"state": "B=0", "kind": "switching", "C_fF": 0.40}][::order]
-    assert ch.held_output(runs, "Y") == (0.48, "source (100 nF on Y, charged to its starting level)")
+    assert ch.held_output(runs, "Y") == (0.48, "source (Y held at the starting level by a voltage source through 0.1 ohm)")
     with pytest.raises(IcmilError, match="no holding or source run"):
         ch.held_output([r for r in runs if r["kind"] == "switching"], "Y")
 
@@ -357,10 +361,12 @@ def test_units_other_than_ps_and_ff_are_refused():
 
 
 def test_cache_key_covers_netlist_and_deck():
-    k = ch.cache_key("deck", "netlist", "TT")
-    assert k != ch.cache_key("deck", "netlist2", "TT")
-    assert k != ch.cache_key("deck2", "netlist", "TT")
-    assert k == ch.cache_key("deck", "netlist", "TT")
+    tt, ff = spec.corner("TT"), spec.corner("FF")
+    k = ch.cache_key("deck", "netlist", tt)
+    assert k != ch.cache_key("deck", "netlist2", tt)
+    assert k != ch.cache_key("deck2", "netlist", tt)
+    assert k != ch.cache_key("deck", "netlist", ff)        # another model card
+    assert k == ch.cache_key("deck", "netlist", tt)
 
 
 def test_second_run_starts_no_ngspice(tmp_path):
@@ -392,20 +398,24 @@ def test_second_run_starts_no_ngspice(tmp_path):
 
 
 def test_deck_runs_each_pin_capacitance_edge_alone_at_the_condition():
-    deck, _, meta = ch.build_deck(NAND, "TT", "plain")
+    deck, _, meta = ch.build_deck(NAND, spec.corner("TT"), "plain")
     assert meta["pincap"]["slew_ps"] == 40.0 and meta["pincap"]["load_fF"] == 0.36
-    assert "CHOLD Y 0 0" in deck
+    assert "RHOLD_Y Y hold_Y 1e+12" in deck and "VHOLD_Y hold_Y 0 0" in deck
     blocks = [b.split("destroy all")[0] for b in deck.split("* pin-capacitance run (")[1:]]
     # the control script picks the branch from the DC truth table: every one of the 2 pins x 2 side
     # states carries switching, source (guarded by nhold) and holding runs, 2 edges each
     assert len(blocks) == 4 * 3 * 2
     for b in blocks:
-        assert "alter CLOAD 0.36e-15" in b
-        (edge,) = [l for l in b.splitlines() if "alter @V" in l]
+        assert "alter CLOAD_Y 0.36e-15" in b
+        (edge,) = [l for l in b.splitlines() if "alter @V" in l and "@VHOLD" not in l]
         # one edge: a 1 s pulse width and 2 s period, from the DC operating point (no uic)
         assert edge.strip().endswith("$&tr $&tr 1 2 ]") and "uic" not in b
     assert deck.count("foreach sl 40e-12 5e-12 320e-12") == 4 * 3
-    assert deck.count("if nhold_0 eq 0") == 2 and deck.count("alter CHOLD 1e-07") == 4
+    assert deck.count("if nhold_0 eq 0") == 2 and deck.count("alter RHOLD_Y 0.1") == 4
+    # a source run sets the hold source to the output's level in the run's initial state: for pin A
+    # with B=1 (rows A=0,B=1 = 1 and A=1,B=1 = 3), rise starts in row 1 and fall in row 3
+    src = [b for b in deck.split("* pin-capacitance run (source)")[1:]]
+    assert len(src) == 8 and all("alter @VHOLD_Y[dc] = $tt0_" in b.split("destroy all")[0] for b in src)
 
 
 def test_pin_directions_from_the_schematic():
@@ -427,3 +437,176 @@ def test_tables_indexed_load_first_are_refused():
     with pytest.raises(IcmilError, match="OR2x2_ASAP7_75t_R A->Y cell_rise uses template 'syn_load_slew_4x5' "
                                          "with variables \\('total_output_net_capacitance', 'input_net_transition'\\)"):
         ch.check_table_axes(lib["header"], lib["cells"]["OR2x2_ASAP7_75t_R"], "calc_synthetic.lib")
+
+
+def test_two_output_deck_loads_and_holds_every_output():
+    deck, _, meta = ch.build_deck("FAx1_ASAP7_75t_R", spec.corner("TT"), "plain")
+    assert meta["outputs"] == ["CON", "SN"] and meta["inputs"] == ["A", "B", "CI"]
+    for out in ("CON", "SN"):
+        assert f"CLOAD_{out} {out} 0 1f" in deck and f"RHOLD_{out} {out} hold_{out} 1e+12" in deck
+        assert deck.count(f"alter CLOAD_{out} $cl") == 3 * 4       # every timing run, every state
+        # pin capacitance: the smallest index_2 entry of FAx1's own grid on both outputs
+        assert deck.count(f"alter CLOAD_{out} {meta['pincap']['load_fF']:g}e-15") == 3 * 4 * 3 * 2
+        assert deck.count(f"alter RHOLD_{out} 0.1") == 3 * 4
+    assert deck.count("ICMIL_TR pin=") == 2 * 3 * 4 and deck.count("ICMIL_TRH pin=") == 2 * 3 * 4
+
+
+# ---- several sensitising states: an XOR (when arcs, default arc, no holding state) --------------
+XOR_TT = {0: 0, 1: 1, 2: 1, 3: 0}        # row = 2 * A + B
+
+
+def _xor_out(delays=None, dc=None):
+    """Made-up output of a 2-input XOR on the 2x2 grid: per pin two states (other input 0: the
+    output follows; 1: it inverts); delays: {(pin, state): offset added to every delay}."""
+    delays = delays or {}
+    L = ["ICMIL_BEGIN"] + [f"ICMIL_DC index={i} A={i >> 1} B={i & 1} Y={0.7 * v}"
+                           for i, v in (dc or XOR_TT).items()]
+    for pin, other in (("A", "B"), ("B", "A")):
+        for bit in (0, 1):
+            st = f"{other}={bit}"
+            off = delays.get((pin, st), 0)
+            for a, sl in enumerate((10, 20)):
+                for b, cl in enumerate((1, 2)):
+                    d_r, d_f = 10 + a + 10 * b + off, 20 + a + 10 * b + off
+                    if bit == 0:     # positive: the output rises with the rising input
+                        L.append(_pt(sl, cl, d_r, d_f, 30 + a, 40 + b, pin=pin, state=st,
+                                     y0="0", y1="0.7", y2="0",
+                                     tl_r=(100 + d_r - 15) * 1e-12, tu_r=(100 + d_r + 15) * 1e-12,
+                                     tu_f=(1000 + d_f - 20) * 1e-12, tl_f=(1000 + d_f + 20) * 1e-12))
+                    else:
+                        L.append(_pt(sl, cl, d_r, d_f, 30 + a, 40 + b, pin=pin, state=st))
+            for k, sl in enumerate(SLEWS):
+                for edge in ("rise", "fall"):
+                    y_start = bit if edge == "rise" else 1 - bit
+                    y0 = "0.7" if y_start else "0"
+                    y1 = "0" if y_start else "0.7"
+                    L.append(cap("switching", edge, sl, 0.4, y0, y1, pin=pin, state=st))
+                    L.append(cap("source", edge, sl, 0.3 + 0.1 * bit, y0, y0, pin=pin, state=st))
+    return "\n".join(L + ["ICMIL_END"])
+
+
+def test_xor_gets_one_when_arc_per_state_and_a_non_unate_default():
+    model, tts, caps, miller = ch.parse_results(_xor_out(), META2, "deck.sp")
+    assert model.functions == {"Y": "(A & !B) | (!A & B)"}
+    keys = {a.key for a in model.arcs}
+    assert keys == {cellmodel.ArcKey("Y", "A", "!B", "positive_unate"),
+                    cellmodel.ArcKey("Y", "A", "B", "negative_unate"),
+                    cellmodel.ArcKey("Y", "A", None, "non_unate"),
+                    cellmodel.ArcKey("Y", "B", "!A", "positive_unate"),
+                    cellmodel.ArcKey("Y", "B", "A", "negative_unate"),
+                    cellmodel.ArcKey("Y", "B", None, "non_unate")}
+    assert [a.key.label() for a in model.default_arcs()] == ["A->Y", "B->Y"]
+    # no side state holds an XOR's output: the held part comes from the source runs (least: B=0)
+    rows = [m for m in miller if (m["pin"], m["edge"], m["slew_ps"]) == ("A", "rise", SLEWS[1])]
+    assert {m["state"] for m in rows} == {"B=0", "B=1"}
+    assert all(m["held_fF"] == pytest.approx(0.3, rel=1e-5) and m["held_by"].startswith("source") for m in rows)
+
+
+@pytest.mark.parametrize("slow", ["B=0", "B=1"])
+def test_default_arc_takes_the_state_with_the_largest_delay_at_the_grid_corner(slow):
+    """Either state may be the slower one: the default's tables follow it (min for max is caught
+    in both orders)."""
+    model, _, _, _ = ch.parse_results(_xor_out(delays={("A", slow): 30}), META2, "deck.sp")
+    (d,) = [a for a in model.default_arcs() if a.related_pin == "A"]
+    src = {a.when: a for a in model.arcs if a.related_pin == "A" and a.when}
+    when = "!B" if slow == "B=0" else "B"
+    assert d.default_from == {"rise": when, "fall": when}
+    for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        assert d.tables[t] == src[when].tables[t]
+
+
+def test_default_arc_rule_per_output_edge_in_both_orders():
+    """cell_rise/rise_transition and cell_fall/fall_transition may come from different states;
+    the one with the larger delay at the largest slew and load wins, whatever the order."""
+    T = lambda v: cellmodel.Table.make([1, 2], [1, 2], [[v, v], [v, v + 1]])
+    s1 = cellmodel.Arc(cellmodel.ArcKey("Y", "A", "B", "negative_unate"),
+                       {"cell_rise": T(10), "rise_transition": T(1), "cell_fall": T(30), "fall_transition": T(3)})
+    s2 = cellmodel.Arc(cellmodel.ArcKey("Y", "A", "!B", "negative_unate"),
+                       {"cell_rise": T(20), "rise_transition": T(2), "cell_fall": T(5), "fall_transition": T(4)})
+    for arcs in ([s1, s2], [s2, s1]):
+        d = cellmodel.default_arc(arcs)
+        assert d.key == cellmodel.ArcKey("Y", "A", None, "negative_unate")
+        assert d.default_from == {"rise": "!B", "fall": "B"}
+        assert d.tables["cell_rise"] == T(20) and d.tables["rise_transition"] == T(2)
+        assert d.tables["cell_fall"] == T(30) and d.tables["fall_transition"] == T(3)
+    pos = cellmodel.Arc(cellmodel.ArcKey("Y", "A", "!B", "positive_unate"), s2.tables)
+    assert cellmodel.default_arc([s1, pos]).timing_sense == "non_unate"
+    with pytest.raises(IcmilError, match="two or more"):
+        cellmodel.default_arc([s1])
+
+
+def test_xor_fragment_writes_when_groups_and_a_default_that_read_back():
+    model, tts, caps, miller = ch.parse_results(_xor_out(), META2, "deck.sp")
+    res = dict(META2, functions=model.functions, arcs=[a.to_json() for a in model.arcs], caps=caps,
+               area=0.1, ngspice="ngspice-45", cache_key="k", header={},
+               shipped_pins={"A": {"max_transition": 320}, "B": {"max_transition": 320},
+                             "Y": {"max_capacitance": 23.04}})
+    text = libwrite.fragment(res)
+    assert text.count("timing ()") == 6 and text.count('when : "') == 4
+    assert 'when : "!B";' in text and 'sdf_cond : "~B";' in text
+    lib = liberty_io.parse_text("library (x) {\n" + text + "}\n")
+    back = cellmodel.CellModel.from_liberty(lib["cells"]["TESTNAND"])
+    assert {a.key for a in back.arcs} == {a.key for a in model.arcs}
+    assert {a.key for a in back.default_arcs()} == {a.key for a in model.default_arcs()}
+
+
+def test_a_dc_output_off_the_rails_fails_naming_cell_output_and_state():
+    """A netlist whose output floats in some state: the function cannot be read."""
+    bad = dict(XOR_TT)
+    out = _xor_out().replace("ICMIL_DC index=2 A=1 B=0 Y=0.7", "ICMIL_DC index=2 A=1 B=0 Y=0.35")
+    with pytest.raises(IcmilError, match="TESTNAND .*output Y is 0.35 V in the DC state A=1 B=0, not at a rail"):
+        ch.parse_results(out, META2, "deck.sp")
+
+
+def test_a_state_the_truth_table_sensitises_but_never_measured_fails():
+    out = "\n".join(l for l in _xor_out().splitlines() if not l.startswith("ICMIL_TR pin=A state=B=1"))
+    with pytest.raises(IcmilError, match="A->Y measured in side states \\['B=0'\\], the truth table sensitises \\['B=0', 'B=1'\\]"):
+        ch.parse_results(out, META2, "deck.sp")
+
+
+# ---- two outputs: the other output's levels are checked, source runs hold both -----------------
+META_2OUT = dict(META, cell="TESTTWO", outputs=["Y", "Z"])
+
+
+def _two_out(z_moves=False):
+    """Y = !A, Z = A (a made-up two-output cell)."""
+    L = ["ICMIL_BEGIN", "ICMIL_DC index=0 A=0 Y=0.7 Z=0", "ICMIL_DC index=1 A=1 Y=1e-7 Z=0.7"]
+    L += _grid()
+    for a, sl in enumerate((10, 20)):
+        for b, cl in enumerate((1, 2)):
+            d_r, d_f = 5 + a + b, 6 + a + b
+            L.append(_pt(sl, cl, d_r, d_f, 7, 8, out="Z", y0="0", y1="0.7", y2="0",
+                         tl_r=(100 + d_r - 3.5) * 1e-12, tu_r=(100 + d_r + 3.5) * 1e-12,
+                         tu_f=(1000 + d_f - 4) * 1e-12, tl_f=(1000 + d_f + 4) * 1e-12))
+    for k, sl in enumerate(SLEWS):
+        for edge in ("rise", "fall"):
+            y, z = (("0.7", "0"), ("0", "0.7")) if edge == "rise" else (("0", "0.7"), ("0.7", "0"))
+            L.append(cap("switching", edge, sl, 0.5, y[0], y[1], more=f" y0_Z={z[0]} y1_Z={z[1]}"))
+            zend = z[1] if z_moves else z[0]
+            L.append(cap("source", edge, sl, 0.4, y[0], y[0], more=f" y0_Z={z[0]} y1_Z={zend}"))
+    return "\n".join(L + ["ICMIL_END"])
+
+
+def test_two_output_cell_gets_arcs_to_both_outputs_and_holds_both_in_source_runs():
+    model, tts, caps, miller = ch.parse_results(_two_out(), META_2OUT, "deck.sp")
+    assert model.functions == {"Y": "!A", "Z": "A"}
+    assert {a.key for a in model.arcs} == {cellmodel.ArcKey("Y", "A", None, "negative_unate"),
+                                           cellmodel.ArcKey("Z", "A", None, "positive_unate")}
+    z = [a for a in model.arcs if a.output == "Z"][0]
+    assert z.tables["cell_rise"].as_lists() == [[5, 6], [6, 7]]
+    assert all(m["held_by"] == "source (Y, Z held at the starting level by a voltage source through 0.1 ohm)" for m in miller)
+    with pytest.raises(IcmilError, match="source.*output Z .*where the truth table says"):
+        ch.parse_results(_two_out(z_moves=True), META_2OUT, "deck.sp")
+
+
+def test_resistors_below_the_floor_are_raised_and_named():
+    nl = netlist.cell_netlist("FAx1_ASAP7_75t_R", "extracted")
+    assert sorted((sub, r, v) for sub, r, v in nl.raised) == [
+        ("PM_FAx1_ASAP7_75t_R%7", "r16", "1e-05"), ("PM_FAx1_ASAP7_75t_R%8", "r19", "1e-05")]
+    for line in nl.text.splitlines():
+        if line[:1] in "Rr":
+            assert netlist._spice_number(line.split()[3]) >= netlist.R_FLOOR_OHM
+    assert netlist.cell_netlist(NAND, "extracted").raised == []
+    assert [netlist._spice_number(t) for t in ("1e-05", "2.5k", "10meg", "3m", "0.0308642")] == \
+        pytest.approx([1e-5, 2500.0, 1e7, 3e-3, 0.0308642])
+    assert netlist._spice_number("abc") is None

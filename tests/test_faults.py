@@ -35,6 +35,7 @@ LIMITS = {"dcalc": spec.accuracy()["dcalc_vs_opensta_rel"],
           "timed_path": spec.accuracy()["timed_path_rel"]}
 CORNER, KIND = "TT", "extracted"
 NAND2 = "NAND2xp5_ASAP7_75t_R"
+XOR2 = "XOR2xp5_ASAP7_75t_R"
 TIMEOUT_S = 900
 BUG_STATEMENT = "# DELIBERATE TEST BUG"
 
@@ -64,6 +65,11 @@ FAULTS = [
     # pin-capacitance tolerance (extracted); u2 drives u4/A in tests/cases/dcalc_small.v.
     dict(patch="06_receiver_edge_fall_for_rise.patch", stage="calc", cell=NAND2,
          expect=[("dcalc", NAND2, dict(instance="u2", from_pin="A", out_edge="rise", analysis="max"))]),
+    # Study fault (Icmil specification, [faults] study): XOR2xp5 has no side state that holds its
+    # output, so its held-output part comes from the source runs; writing that in place of the
+    # measured values drops the Miller part (B: about -20 % on its rise value, plain, TT).
+    dict(patch="07_xor2_miller_dropped.patch", stage="libwrite", cell=XOR2,
+         expect=[("pincap", XOR2, dict(pin="B", attribute="capacitance"))]),
 ]
 DCALC_NETLIST = REPO / "tests" / "cases" / "dcalc_small.v"
 

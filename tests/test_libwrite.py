@@ -65,7 +65,7 @@ def _result(cell="TESTNAND", corner="TT", kind="plain"):
     g = {"index_1": [5.0, 10.0], "index_2": [1.0, 2.0]}
     tab = lambda base: [[base + 1, base + 2], [base + 3, base + 4]]
     return dict(cell=cell, corner=corner, kind=kind, ngspice="ngspice-45", cache_key="k", area=0.05,
-                vdd=0.7, inputs=["A", "B"], output="Y", function="(!A) | (!B)", grid=g,
+                vdd=0.7, inputs=["A", "B"], outputs=["Y"], functions={"Y": "(!A) | (!B)"}, grid=g,
                 pincap={"slew_ps": 7.07107, "slew_rule": "sqrt(smallest * largest index_1), geometric middle",
                         "load_fF": 1.0, "load_rule": "smallest index_2", "miller_slews_ps": [5.0, 7.07107, 10.0]},
                 header={"time_unit": "1ps", "voltage_unit": "1V", "capacitive_load_unit": [1.0, "ff"],
@@ -78,9 +78,11 @@ def _result(cell="TESTNAND", corner="TT", kind="plain"):
                 shipped_pins={"A": {"max_transition": 320.0}, "B": {"max_transition": 320.0},
                               "Y": {"max_capacitance": 23.04}},
                 caps={p: {"rise": states(0.3, 0.4), "fall": states(0.35, 0.25)} for p in "AB"},
-                arcs=[{"related_pin": p, "pin": "Y", "timing_sense": "negative_unate",
-                       "cell_rise": tab(10), "cell_fall": tab(20), "rise_transition": tab(30),
-                       "fall_transition": tab(40)} for p in "AB"])
+                arcs=[{"related_pin": p, "output": "Y", "when": None, "timing_sense": "negative_unate",
+                       "timing_type": "combinational", "state": "B=1" if p == "A" else "A=1",
+                       "default_from": None,
+                       "tables": {"cell_rise": tab(10), "cell_fall": tab(20), "rise_transition": tab(30),
+                                  "fall_transition": tab(40)}} for p in "AB"])
 
 
 def test_fragment_and_merge_read_back(tmp_path):
@@ -95,7 +97,8 @@ def test_fragment_and_merge_read_back(tmp_path):
     assert cell["pins"]["A"]["capacitance"] == 0.4
     assert cell["pins"]["A"]["rise_capacitance"] == 0.4 and cell["pins"]["A"]["fall_capacitance"] == 0.35
     assert "pin capacitance at input slew 7.07107 (sqrt(smallest * largest index_1), geometric middle), " \
-           "load 1 (smallest index_2)" in text
+           "load 1 (smallest index_2) on every output" in text
+    assert "when" not in text        # one sensitising state per pin: unconditional arcs
     assert cell["pins"]["Y"]["function"] == "(!A) | (!B)"
     arc = cell["arcs"][1]
     assert arc["related_pin"] == "B" and arc["timing_sense"] == "negative_unate"
@@ -118,3 +121,29 @@ def test_merge_refuses_other_corner_or_header(tmp_path):
     with pytest.raises(IcmilError, match="header differs"):
         libwrite.merge([tmp_path / "C1.json", tmp_path / "C2.json"],
                        [tmp_path / "C1.lib", tmp_path / "C2.lib"], "TT", "plain")
+
+
+def test_fragment_of_a_two_output_cell_writes_each_output_with_its_own_arcs(tmp_path):
+    r = _result()
+    r["outputs"], r["functions"] = ["Y", "Z"], {"Y": "(!A) | (!B)", "Z": "A & B"}
+    r["shipped_pins"]["Z"] = {"max_capacitance": 11.52}
+    z = json.loads(json.dumps(r["arcs"][0]))
+    z.update(output="Z", timing_sense="positive_unate")
+    z["tables"]["cell_rise"] = [[91, 92], [93, 94]]
+    r["arcs"].append(z)
+    text = libwrite.fragment(r)
+    lib = liberty_io.parse_text("library (x) {\n" + text + "}\n")
+    cell = lib["cells"]["TESTNAND"]
+    assert cell["pins"]["Z"]["function"] == "A & B" and cell["pins"]["Z"]["max_capacitance"] == 11.52
+    (za,) = [a for a in cell["arcs"] if a["pin"] == "Z"]
+    assert za["related_pin"] == "A" and za["timing_sense"] == "positive_unate"
+    assert za["tables"]["cell_rise"]["values"] == [[91, 92], [93, 94]]
+    assert len([a for a in cell["arcs"] if a["pin"] == "Y"]) == 2
+    assert "every timing table measured with the same load on Y and Z" in text
+
+
+def test_sdf_cond_of_a_when():
+    assert libwrite.sdf_cond("A2 & B1 & !B2") == "A2 && B1 && ~B2"
+    assert libwrite.sdf_cond("!B") == "~B"
+    with pytest.raises(IcmilError, match="not a product"):
+        libwrite.sdf_cond("A | B")

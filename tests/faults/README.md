@@ -23,6 +23,7 @@ Patches are made with `diff -u` against pristine copies, paths `a/...` and `b/..
 | 03_wrong_timing_sense | a wrong timing sense | icmil/libwrite.py | unseen: NAND2xp5_ASAP7_75t_R A->Y cell_rise |
 | 04_length_doubled | one transistor's length doubled | icmil/netlist.py | unseen: A->Y cell_rise; pincap: A capacitance (NAND2xp5_ASAP7_75t_R); timed_path: path nand_a of tests/cases/path_fanout.v, input fall |
 | 05_nfin_doubled_nand2_nmos | nfin doubled on one NAND2 nMOS | icmil/netlist.py | pincap: A capacitance; unseen: A->Y cell_fall (NAND2xp5_ASAP7_75t_R) |
+| 07_xor2_miller_dropped | Miller charge dropped on XOR2 inputs (study list) | icmil/libwrite.py | pincap: XOR2xp5_ASAP7_75t_R B capacitance |
 | 06_receiver_edge_fall_for_rise | fall_capacitance read for a rising receiver on a pin where the two differ by more than the tolerance | icmil/calc.py | dcalc: u2 (NAND2xp5) A->Y, output rise, -max, on tests/cases/dcalc_small.v |
 
 A new patch must also be added to `FAULTS` in `tests/test_faults.py`; the test fails when the
