@@ -1,5 +1,6 @@
-* Icmil reference deck (icmil.reference): DC operating point of one copy of the cell per input
-* combination, output voltages written with wrdata. Filled by icmil/reference/sim.py.
+* Icmil reference deck (icmil.reference): DC operating point of the cell per input combination
+* (one copy each, or two with every output pulled to VSS in one and to VDD in the other),
+* output voltages written with wrdata. Filled by icmil/reference/sim.py (op_deck).
 .include "{model_card}"
 .temp {temp_c}
 .options rshunt=1e12

@@ -14,6 +14,7 @@ XDUT {ports} {cell}
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
+{stop}
 tran {tstep} {tstop} 0 {tmax}
 wrdata {outfile} {vectors}
 quit

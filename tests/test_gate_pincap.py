@@ -3,8 +3,10 @@ mapping of every side state onto the Liberty attributes (least and greatest in b
 source runs excluded), the judge on both sides of both terms, the required arcs, the charge-split
 CSV, and whole-gate runs: against a stub reference (tests/cases/pincap_stub_TT.lib and FAKE_CAPS
 below) where only the judge is exercised, and against ngspice on the small Liberty written from
-the reference's own runs (tests/cases/ref_small_TT_plain.lib). Every test that expects a failure
-checks the failing item and its figure or reason."""
+the reference's own runs (tests/cases/ref_small_TT_plain.lib). A two-output cell: a stub full
+adder (tests/cases/pincap_stub_fa_TT.lib: every output loaded, or every output held) and FAx1 on
+ngspice (tests/cases/unseen_when_TT_plain.lib). Every test that expects a failure checks the
+failing item and its figure or reason."""
 import csv
 import json
 import math
@@ -742,9 +744,13 @@ def test_charge_split_reads_the_product_writer(stub, tmp_path):
 
     def results(caps):
         out = []
-        for cell, (ins, _) in FUNCS.items():
+        for cell, (ins, fn) in FUNCS.items():
             slew, load = STUB_COND[cell]
+            import itertools
+            tt = {str(int("".join(map(str, bits)), 2)): fn(dict(zip(ins, bits)))
+                  for bits in itertools.product((0, 1), repeat=len(ins))}
             out.append(dict(corner="TT", kind="plain", cell=cell, inputs=ins, output="Y",
+                            outputs=["Y"], truth_table={"Y": tt},
                             caps={p: {e: [dict(state=s, kind=k, C_fF=v, slew_ps=slew, load_fF=load)
                                           for (c, pp, ee, s, k), v in caps.items()
                                           if (c, pp, ee) == (cell, p, e)]
@@ -793,7 +799,7 @@ def _run(tmp_path, monkeypatch, lib_text=None, cells=(NAND2, INV8)):
     monkeypatch.setenv("ICMIL_BUILD", str(tmp_path / "build"))
     lib_path = tmp_path / "under_test.lib"
     lib_path.write_text(lib_text if lib_text is not None else SMALL.read_text())
-    rc = pincap.main(["--liberty", str(lib_path), "--netlist", "plain", "--corner", "TT",
+    rc = pincap.main(["--liberty", str(lib_path), "--netlist", "plain", "--corner", "TT", "--workers", "2",
                       "--cells", *cells])
     doc = json.loads((tmp_path / "build" / "gates" / "pincap_TT_plain.json").read_text())
     assert (rc == 0) == doc["passed"]
@@ -848,3 +854,175 @@ def test_ngspice_missing_fails(tmp_path, monkeypatch):
     rc, doc = _run(tmp_path, monkeypatch, cells=(INV8,))
     assert rc == 1
     assert _failed(doc)[INV8]["error"].startswith("ngspice not found")
+
+
+# ---- a cell with two outputs (stub and ngspice) ----------------------------------------------
+STUB_FA = CASES / "pincap_stub_fa_TT.lib"
+FA_BASE = {"A": 0.9, "B": 1.0, "CI": 0.7}
+
+
+def fa_cap(pin, edge, k, kind):
+    """The stub's value (fF) of side state number k (binary count of the other inputs): rising
+    values grow with k, falling ones shrink, source runs 0.25 fF below; written in STUB_FA."""
+    return round(FA_BASE[pin] + 0.03 * k * (1 if edge == "rise" else -1)
+                 + (0 if kind == "switching" else -0.25), 6)
+
+
+class FakeFA(refcell.CellRef):
+    """Full adder truth table (CON = !maj, SN = !sum): no side state holds both outputs, so every
+    state switches and every pin has source runs; each run returns fa_cap and is recorded."""
+    calls = []
+
+    def __init__(self, cell, kind, corner, run_root):
+        import itertools
+        self.cell, self.kind = cell, kind
+        self.inputs, self.outputs = ["A", "B", "CI"], ["CON", "SN"]
+        self._truth = {c: {"CON": int(sum(c) < 2), "SN": 1 - (c[0] ^ c[1] ^ c[2])}
+                       for c in itertools.product((0, 1), repeat=3)}
+
+    def pin_cap_run(self, pin, rising, side, slew_s, th, loads=None, held=(), key=None):
+        kind = "source" if held else "switching"
+        k = int("".join(str(side[p]) for p in self.inputs if p != pin), 2)
+        edge = "rise" if rising else "fall"
+        FakeFA.calls.append(dict(pin=pin, edge=edge, state=self.state_label(pin, side), kind=kind,
+                                 loads=dict(loads or {}), held=list(held)))
+        return fa_cap(pin, edge, k, kind) * 1e-15
+
+
+@pytest.fixture
+def stub_fa(monkeypatch, tmp_path):
+    monkeypatch.setattr(pincap, "new_ref", FakeFA)
+    monkeypatch.setattr(FakeFA, "calls", [])
+    monkeypatch.setenv("ICMIL_BUILD", str(tmp_path / "build"))
+    return FakeFA
+
+
+def _fa_rows():
+    rows = []
+    for pin in ("A", "B", "CI"):
+        others = [p for p in ("A", "B", "CI") if p != pin]
+        for edge in ("rise", "fall"):
+            held = min(fa_cap(pin, edge, k, "source") for k in range(4))
+            for k in range(4):
+                state = f"{others[0]}={k >> 1},{others[1]}={k & 1}"
+                for kind in ("switching", "source"):
+                    v = fa_cap(pin, edge, k, kind)
+                    rows.append({"corner": "TT", "netlist": "plain", "cell": "STUBFA", "pin": pin,
+                                 "input_edge": edge, "side_state": state, "run": kind,
+                                 "output_in_run": "-", "value_fF": v, "held_output_part_fF": held,
+                                 "miller_part_fF": round(v - held, 9) if kind == "switching" else "",
+                                 "held_output_part_from": "source (1 nF on CON, SN, charged to its "
+                                                          "starting level)",
+                                 "input_slew_ps": math.sqrt(800), "output_load_fF": 0.72})
+    return rows
+
+
+def test_stub_two_outputs_every_state_every_output_loaded_or_held(stub_fa, tmp_path):
+    rc, doc = _gate(tmp_path, STUB_FA.read_text(), cells=("STUBFA",))
+    assert rc == 0, doc["summary"]
+    assert _item(doc, "STUBFA arcs")["required"] == [f"{p}->{o}" for o in ("CON", "SN")
+                                                     for p in ("A", "B", "CI")]
+    calls = stub_fa.calls
+    assert len(calls) == 3 * 2 * 4 * 2                    # pin, edge, 4 switching states, + source
+    for c in calls:
+        if c["kind"] == "source":
+            assert c["held"] == ["CON", "SN"] and c["loads"] == {}
+        else:
+            assert c["held"] == [] and c["loads"] == {"CON": ap(0.72e-15), "SN": ap(0.72e-15)}
+    assert {c["state"] for c in calls if c["pin"] == "B"} == {"A=0,CI=0", "A=0,CI=1", "A=1,CI=0",
+                                                              "A=1,CI=1"}
+    # least and greatest over the four states, source runs excluded
+    it = _item(doc, "STUBFA B rise_capacitance_range[0]")
+    assert (it["state"], it["ref_fF"]) == ("A=0,CI=0", pytest.approx(1.0))
+    it = _item(doc, "STUBFA B fall_capacitance_range[0]")
+    assert (it["state"], it["ref_fF"]) == ("A=1,CI=1", pytest.approx(0.91))
+    assert doc["figure"]["condition"]["STUBFA"]["loads_fF"] == {"CON": 0.72, "SN": 0.72}
+
+
+def test_stub_two_outputs_one_value_off_fails_alone(stub_fa, tmp_path):
+    text = _set_attr(STUB_FA.read_text(), "STUBFA", "CI", "fall_capacitance_range[0]", 0.61 - 0.05)
+    rc, doc = _gate(tmp_path, text, cells=("STUBFA",))
+    f = _failed(doc)
+    assert rc == 1 and set(f) == {"STUBFA CI fall_capacitance_range[0]"}
+    assert f["STUBFA CI fall_capacitance_range[0]"]["state"] == "A=1,B=1"
+    assert f["STUBFA CI fall_capacitance_range[0]"]["error_fF"] == pytest.approx(0.05)
+
+
+def test_stub_two_outputs_charge_split_rows(stub_fa, tmp_path):
+    rows = _fa_rows()
+    p = _write_csv(tmp_path / "charge_split_TT_plain.csv", rows)
+    rc, doc = _gate(tmp_path, STUB_FA.read_text(), cells=("STUBFA",), extra=("--charge-split", str(p)))
+    assert rc == 0, doc["summary"]
+    assert doc["figure"]["charge_split"]["n_rows"] == 48
+    m = _item(doc, "charge split STUBFA A rise B=1,CI=1 (switching) miller")
+    assert m["ref_fF"] == pytest.approx(0.09 + 0.25) and m["held_from"] == "source"
+    # one load column for two outputs whose loads differ: that column cannot be judged
+    text = STUB_FA.read_text()
+    c = text.index("pin (SN)")
+    text = text[:c] + text[c:].replace('index_2 ("0.72, 1.44, 2.88, 5.76")',
+                                       'index_2 ("1.44, 2.88, 5.76, 11.52")')
+    rc, doc = _gate(tmp_path, text, cells=("STUBFA",), extra=("--charge-split", str(p)))
+    f = _failed(doc)
+    assert rc == 1 and f and all(n.endswith(" load_fF") for n in f) and len(f) == 48
+    assert "whose loads differ" in next(iter(f.values()))["error"]
+
+
+def test_fax1_every_state_runs_with_both_outputs_loaded_or_held(tmp_path, monkeypatch):
+    """ngspice: FAx1 (plain) of tests/cases/unseen_when_TT_plain.lib, whose pin values the
+    reference wrote: the gate passes; its loaded runs load CON and SN with the least load, its
+    source runs hold both with a voltage source at their DC level."""
+    when_lib = CASES / "unseen_when_TT_plain.lib"
+    rc, doc = _run(tmp_path, monkeypatch, when_lib.read_text(), cells=("FAx1_ASAP7_75t_R",))
+    assert rc == 0, doc["summary"]
+    runs = tmp_path / "build" / "reference_runs" / "pincap" / "TT" / "plain" / "FAx1_ASAP7_75t_R" / "plain"
+    decks = {p.parent.name: p.read_text() for p in runs.glob("cap_*/deck.sp")}
+    assert len(decks) == 3 * 2 * 4 * 2
+    for name, deck in decks.items():
+        if "_source_" in name:
+            assert re.search(r"^V_CON p_con 0 \S+$", deck, re.M) and re.search(r"^V_SN p_sn 0 \S+$", deck, re.M)
+            assert "C_CON" not in deck and "C_SN" not in deck
+        else:
+            assert re.search(r"^C_CON p_con 0 7.2e-16$", deck, re.M)
+            assert re.search(r"^C_SN p_sn 0 7.2e-16$", deck, re.M)
+    # A=1,B=0 at the start of a rising CI: CON = 1 and SN = 0 (truth table) held there
+    d = decks["cap_CI_rise_source_A_1_B_0"]
+    assert re.search(r"^V_CON p_con 0 0.7$", d, re.M) and re.search(r"^V_SN p_sn 0 0$", d, re.M)
+
+
+# ---- "held by" naming a holding state tied with the least one ---------------------------------
+def _tie_rows(named):
+    meas = {e: _m(("A=1,C=1", "switching", 0.80e-15), ("A=0,C=0", "holding", 0.425e-15),
+                  ("A=0,C=1", "holding", 0.415e-15), ("A=1,C=0", "holding", 0.40e-15))
+            for e in ("rise", "fall")}
+    sp = pincap.split(meas)
+    rows = []
+    for n, ((edge, state, kind), v) in enumerate(sorted(sp.items()), 2):
+        rows.append(dict(cell="C3", pin="B", edge=edge, state=state, kind=kind, line=n,
+                         side=pincap.parse_state(state, "t"), value=v["value"] / 1e-15,
+                         held=v["held"] / 1e-15,
+                         miller=None if v["miller"] is None else v["miller"] / 1e-15,
+                         held_by=f"side state {named}"))
+    return pincap.judge_charge_split(rows, {("C3", "B"): sp}, {"C3": dict(slew_ps=40.0, loads_fF={"Y": 1.0})},
+                                     {"C3": {}}, {"C3"}, "TT", "plain", LIM)
+
+
+@pytest.mark.parametrize("named,ok", [("A=1,C=0", True),      # the least (0.40 fF)
+                                      ("A=0,C=1", True),      # 0.015 fF above: inside 0.02 fF
+                                      ("A=0,C=0", False)])    # 0.025 fF above: outside
+def test_charge_split_held_by_may_name_a_tied_holding_state(named, ok):
+    items = [i for i in _tie_rows(named) if i.get("part") == "held_by"]
+    assert len(items) == 8 and all(i["passed"] is ok for i in items)
+    assert all(i["tied"] == ["A=0,C=1"] for i in items)
+    if not ok:
+        assert all("(tied: A=0,C=1)" in i["error"] for i in items)
+
+
+def test_held_by_text_forms():
+    assert pincap._held_by_matches("side state A=0", "A=0")
+    assert pincap._held_by_matches("A=0", "A=0")
+    assert not pincap._held_by_matches("side state A=1", "A=0")
+    assert pincap._held_by_matches("side state A=1", "A=0", tied=["A=1"])
+    assert pincap._held_by_matches("source (CON, SN held at the starting level by a voltage source "
+                                   "through 0.1 ohm)", "source")
+    assert not pincap._held_by_matches("side state A=0", "source")
+    assert not pincap._held_by_matches("garbled", "A=0", tied=["A=1"])

@@ -2,7 +2,11 @@
 the reference's bilinear interpolation, the point draw, and whole-gate runs against the small
 Liberty written from the reference's own runs (tests/cases/ref_small_TT_plain.lib), intact, with
 its tables written load-first, and with faults planted in copies of it (each failure checked for
-the item it names and its figure)."""
+the item it names and its figure). `when` and default arcs: the reference's reading of `when`
+(equal by logic, resolved to one sensitising state), the arcs required per state, the default's
+state (largest delay at the grid corner, ties within the tolerance) without ngspice, and whole-gate
+runs on tests/cases/unseen_when_TT_plain.lib (XOR2 and FAx1 from the reference's own runs, written
+by tests/cases/unseen_make_h1.py), intact and edited."""
 import json
 import re
 from pathlib import Path
@@ -11,7 +15,7 @@ import pytest
 
 from icmil import IcmilError
 from icmil.gates import unseen
-from icmil.reference import judge, sim
+from icmil.reference import judge, logic, sim
 
 import liberty_edit
 
@@ -157,7 +161,7 @@ def _run(tmp_path, monkeypatch, lib_text=None, lib_path=None, cells=(NAND2, INV8
     if lib_path is None:
         lib_path = tmp_path / "under_test.lib"
         lib_path.write_text(lib_text if lib_text is not None else SMALL.read_text())
-    args = ["--liberty", str(lib_path), "--netlist", "plain", "--corner", "TT", "--points",
+    args = ["--liberty", str(lib_path), "--netlist", "plain", "--corner", "TT", "--workers", "2", "--points",
             str(points), "--cells", *cells]
     rc = unseen.main(args)
     doc = json.loads((tmp_path / "build" / "gates" / "unseen_TT_plain.json").read_text())
@@ -384,3 +388,496 @@ def test_unknown_table_variable_fails(tmp_path, monkeypatch):
     assert rc == 1
     failed = _failed(doc)
     assert len(failed) == 4 and all("output_net_length" in i["error"] for i in failed.values())
+
+
+# ---- `when` arcs and default arcs: the reference's own reading (no ngspice) -------------------
+def _stand_in(cell, inputs, outputs, fn):
+    """A reference with a given truth table (no netlist, no run): the state logic of CellRef."""
+    import itertools
+    from icmil.reference import cell as refcell
+    ref = refcell.CellRef.__new__(refcell.CellRef)
+    ref.cell, ref.kind, ref.inputs, ref.outputs = cell, "test", list(inputs), list(outputs)
+    ref._truth = {c: fn(dict(zip(inputs, c))) for c in itertools.product((0, 1), repeat=len(inputs))}
+    return ref
+
+
+AOI22 = _stand_in("AOI22", ["A1", "A2", "B1", "B2"], ["Y"],
+                  lambda v: {"Y": 1 - ((v["A1"] & v["A2"]) | (v["B1"] & v["B2"]))})
+FA = _stand_in("FA", ["A", "B", "CI"], ["CON", "SN"],
+               lambda v: {"CON": 1 - int(v["A"] + v["B"] + v["CI"] >= 2),
+                          "SN": 1 - (v["A"] ^ v["B"] ^ v["CI"])})
+XOR = _stand_in("XOR", ["A", "B"], ["Y"], lambda v: {"Y": v["A"] ^ v["B"]})
+
+
+@pytest.mark.parametrize("text,equal", [
+    ("A2 & B1 & !B2", True), ("(A2 * B1 * !B2)", True), ("B1 A2 !B2", True),
+    ("!(!A2 | !B1 | B2)", True), ("A2 & B1 & B2'", True),
+    ("A2 & B1", False),              # holds in A2=1,B1=1,B2=1 too
+    ("A2 & B1 & !B2 & A1", False),   # names the arc's own pin
+    ("A2 & B1 & !B2 & Q", False),    # names a pin that is no input
+])
+def test_when_equals_a_state_by_logic_not_text(text, equal):
+    state = {"A2": 1, "B1": 1, "B2": 0}
+    assert unseen.when_equals_state(logic.parse_function(text), AOI22.inputs, "A1", state) is equal
+
+
+def test_when_is_resolved_to_one_sensitising_state():
+    sw, _ = AOI22.side_states("A1", "Y")
+    assert sw == [{"A2": 1, "B1": 0, "B2": 0}, {"A2": 1, "B1": 0, "B2": 1}, {"A2": 1, "B1": 1, "B2": 0}]
+    assert unseen.resolve_when("(A2 * B1 * !B2)", "A1", sw) == {"A2": 1, "B1": 1, "B2": 0}
+    # not equal to the state by logic, but true in exactly one sensitising state: that one
+    assert unseen.resolve_when("A2 & B1", "A1", sw) == {"A2": 1, "B1": 1, "B2": 0}
+
+
+@pytest.mark.parametrize("text,why", [
+    ("A2", "holds in 3 of the reference's sensitising states of A1"),
+    ("1", "holds in 3 of the reference's sensitising states"),
+    ("!A2", "holds in none of the reference's sensitising states of A1"),
+    ("A2 & B1 & B2", "holds in none"),
+    ("A1 & A2", "names the arc's own pin A1"),
+    ("A2 & Q", "names Q, not a side input of A1"),
+    ("A2 & & B1", "an operand is missing"),
+    ("", "empty"),
+])
+def test_when_that_names_no_single_state_fails_naming_why(text, why):
+    sw, _ = AOI22.side_states("A1", "Y")
+    with pytest.raises(IcmilError, match=re.escape(why)):
+        unseen.resolve_when(text, "A1", sw)
+
+
+def _arc(rel, out, when, sense="negative_unate"):
+    return dict(key=None, rel=rel, out=out, when=when, sense=sense, tables={}, label="",
+                timing_type="combinational", error=None)
+
+
+def test_required_when_arcs_by_logic_and_the_default():
+    sw, _ = AOI22.side_states("A1", "Y")
+    whens = [_arc("A1", "Y", t) for t in ("(A2 * B1 * !B2)", "A2 !B1 B2", "!(!A2 | B1 | B2)")]
+    items = unseen.required_items(AOI22, "A1", "Y", sw, whens, [_arc("A1", "Y", None)])
+    assert [i["item"] for i in items] == [
+        "AOI22 A1->Y when A2 & !B1 & !B2 (required)", "AOI22 A1->Y when A2 & !B1 & B2 (required)",
+        "AOI22 A1->Y when A2 & B1 & !B2 (required)"]
+    assert all(i["passed"] for i in items)
+    assert items[0]["found"] == ["!(!A2 | B1 | B2)"]
+
+
+def test_missing_when_arc_fails_naming_it():
+    sw, _ = AOI22.side_states("A1", "Y")
+    whens = [_arc("A1", "Y", t) for t in ("A2 & B1 & !B2", "A2 & !B1 & B2",
+                                            "A2 & !B1")]     # A2 & !B1: not the state A2,!B1,!B2
+    items = unseen.required_items(AOI22, "A1", "Y", sw, whens, [_arc("A1", "Y", None)])
+    bad = [i for i in items if not i["passed"]]
+    assert [i["item"] for i in bad] == ["AOI22 A1->Y when A2 & !B1 & !B2 (required)"]
+    assert "required when arc missing" in bad[0]["error"] and "A2=1,B1=0,B2=0" in bad[0]["error"]
+
+
+def test_missing_default_arc_fails_naming_it():
+    sw, _ = XOR.side_states("A", "Y")
+    items = unseen.required_items(XOR, "A", "Y", sw, [_arc("A", "Y", "B"), _arc("A", "Y", "!B")], [])
+    bad = [i for i in items if not i["passed"]]
+    assert [i["item"] for i in bad] == ["XOR A->Y (default)"]
+    assert "default arc missing" in bad[0]["error"] and "B=0; B=1" in bad[0]["error"]
+
+
+def test_one_state_pin_needs_an_arc_without_when():
+    nand = _stand_in("N", ["A", "B"], ["Y"], lambda v: {"Y": 1 - (v["A"] & v["B"])})
+    sw, _ = nand.side_states("A", "Y")
+    assert unseen.required_items(nand, "A", "Y", sw, [], [_arc("A", "Y", None)]) == []
+    (bad,) = unseen.required_items(nand, "A", "Y", sw, [_arc("A", "Y", "B")], [])
+    assert bad["item"] == "N A->Y" and "an arc without when is required" in bad["error"]
+
+
+def test_two_outputs_have_their_own_states_and_senses():
+    """FAx1: A switches CON in two side states (negative), SN in all four (two each way)."""
+    con, _ = FA.side_states("A", "CON")
+    sn, _ = FA.side_states("A", "SN")
+    assert con == [{"B": 0, "CI": 1}, {"B": 1, "CI": 0}]
+    assert [FA.sense("A", "SN", s) for s in sn] == ["negative_unate", "positive_unate",
+                                                      "positive_unate", "negative_unate"]
+    assert unseen.common_sense(FA, "A", "CON", con) == "negative_unate"
+    assert unseen.common_sense(FA, "A", "SN", sn) == "non_unate"
+    assert unseen.resolve_when("(B * !CI)", "A", sn) == {"B": 1, "CI": 0}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_default_state_is_the_largest_delay_both_orders(order):
+    cands = [(80e-12, "B=0", True, {}), (95e-12, "B=1", False, {}), (95e-12 - 1e-15, "B=1", True, {})]
+    if order:
+        cands = cands[::-1]
+    assert unseen.worst_delay(cands)[1:3] == ("B=1", False)
+    with pytest.raises(IcmilError):
+        unseen.worst_delay([])
+
+
+def test_liberty_arcs_keys_and_unreadable_groups():
+    lc = {"arcs": [
+        {"pin": "Y", "related_pin": "A B", "timing_sense": "negative_unate", "when": None, "tables": {}},
+        {"pin": "Y", "related_pin": "A", "timing_sense": "positive_unate", "when": "!B", "tables": {}},
+        {"pin": "Y", "related_pin": "B", "timing_sense": None, "when": None, "tables": {}},
+        {"pin": "Y", "related_pin": None, "timing_sense": "negative_unate", "tables": {}}]}
+    arcs = unseen.liberty_arcs(lc)
+    assert [a["label"] for a in arcs] == ["A->Y", "B->Y", "A->Y when !B", "B->Y", "?->Y"]
+    assert [a["error"] is None for a in arcs] == [True, True, True, False, False]
+    assert "timing_sense" in arcs[3]["error"]
+
+
+def test_points_first_three_do_not_depend_on_the_count():
+    """A default arc's points in its chosen state are drawn with the when arc's key: with 5 points
+    its first three are the when arc's 3 (so their runs are shared)."""
+    i1, i2 = [5.0, 10.0, 20.0, 40.0], [0.5, 1.0, 2.0, 4.0]
+    assert unseen.draw_points(i1, i2, 5, "k")[:3] == unseen.draw_points(i1, i2, 3, "k")
+
+
+# ---- whole gate on `when` and default arcs (ngspice) -----------------------------------------
+# tests/cases/unseen_when_TT_plain.lib (written by tests/cases/unseen_make_h1.py from the
+# reference's own runs): XOR2 (two `when` arcs per pin and a non_unate default) and FAx1 (CON: two
+# `when` arcs and a default per pin; SN: four `when` arcs and a non_unate default per pin).
+WHEN = CASES / "unseen_when_TT_plain.lib"
+XOR2 = "XOR2xp5_ASAP7_75t_R"
+FAX1 = "FAx1_ASAP7_75t_R"
+
+
+def _timing_span(text, cell, out, rel, when):
+    """(start, end) of the timing group rel -> out of that cell with that `when` (None: none)."""
+    c0, c1 = liberty_edit.cell_span(text, cell)
+    p0 = text.index(f"pin ({out})", c0)
+    p1 = liberty_edit.group_end(text, p0)
+    pos = p0
+    while True:
+        t0 = text.index("timing () {", pos, p1)
+        t1 = liberty_edit.group_end(text, t0)
+        body = text[t0:t1]
+        m = re.search(r'when : "([^"]*)";', body)
+        if f'related_pin : "{rel}";' in body and (m.group(1) if m else None) == when:
+            return t0, t1 + 1
+        pos = t1
+
+
+def _edit_group(text, cell, out, rel, when, fn):
+    a, b = _timing_span(text, cell, out, rel, when)
+    return text[:a] + fn(text[a:b]) + text[b:]
+
+
+def _scale_group_table(seg, table, factor):
+    t = seg.index(f"{table} (")
+    v = seg.index("values (", t)
+    e = seg.index(");", v)
+    return seg[:v] + re.sub(r"\d+\.\d+", lambda m: f"{float(m.group(0)) * factor:.6f}",
+                            seg[v:e]) + seg[e:]
+
+
+def _when_run(tmp_path, monkeypatch, text=None, cells=(XOR2,)):
+    return _run(tmp_path, monkeypatch, text if text is not None else WHEN.read_text(), cells=cells)
+
+
+def test_when_library_passes_and_judges_every_arc(tmp_path, monkeypatch):
+    rc, doc = _when_run(tmp_path, monkeypatch)
+    assert rc == 0, doc["summary"]
+    kinds = {}
+    for i in doc["items"]:
+        if "table" in i:
+            kinds.setdefault(i["arc_kind"], set()).add(i["item"].split(" cell_")[0].split(" rise_")[0]
+                                                       .split(" fall_")[0])
+    assert kinds["when"] == {f"{XOR2} A->Y when !B", f"{XOR2} A->Y when B",
+                             f"{XOR2} B->Y when !A", f"{XOR2} B->Y when A"}
+    assert kinds["default"] == {f"{XOR2} A->Y (default)", f"{XOR2} B->Y (default)"}
+    d = _item(doc, f"{XOR2} A->Y (default)")
+    assert d["reference_sense"] == d["timing_sense"] == "non_unate"
+    # per output edge the state with the largest delay at the grid corner (80 ps, 4 fF), and its runs
+    for e, c in d["chosen"].items():
+        same = [v["delay_ps"] for k, v in d["corner_runs"].items()
+                if k.startswith(f"{e}:") and v["out_edge"] == e]
+        assert len(same) == 2 and c["delay_ps"] == max(same) and (c["slew"], c["load"]) == (80, 4)
+    w = _item(doc, f"{XOR2} A->Y when B")
+    assert (w["state"], w["reference_sense"]) == ("B=1", "negative_unate")
+    assert {i["n_points"] for i in doc["items"] if i.get("arc_kind") == "when" and "table" in i} == {3}
+    assert {i["n_points"] for i in doc["items"] if i.get("arc_kind") == "default" and "table" in i} == {3}
+    assert doc["figure"]["per_cell_table"][XOR2]["cell_rise"]["n_points"] > 0
+    assert doc["figure"]["ngspice_cpu_s"] >= 0
+
+
+def _item(doc, name):
+    hits = [i for i in doc["items"] if i["item"] == name]
+    assert len(hits) == 1, (name, [i["item"] for i in doc["items"]])
+    return hits[0]
+
+
+def test_one_when_arc_table_off_fails_that_item_only(tmp_path, monkeypatch):
+    text = _edit_group(WHEN.read_text(), XOR2, "Y", "A", "B",
+                       lambda s: _scale_group_table(s, "cell_fall", 1.2))
+    rc, doc = _when_run(tmp_path, monkeypatch, text)
+    f = _failed(doc)
+    name = f"{XOR2} A->Y when B cell_fall (input rise)"
+    assert rc == 1 and set(f) == {name}
+    assert 0.12 < f[name]["worst_rel"]["value"] < 0.28
+    assert doc["figure"]["worst_ratio_point"]["item"] == name
+
+
+def test_default_arc_table_off_fails_that_item_only(tmp_path, monkeypatch):
+    text = _edit_group(WHEN.read_text(), XOR2, "Y", "B", None,
+                       lambda s: _scale_group_table(s, "rise_transition", 0.8))
+    rc, doc = _when_run(tmp_path, monkeypatch, text)
+    f = _failed(doc)
+    assert rc == 1 and len(f) == 1
+    (name,) = f
+    assert name.startswith(f"{XOR2} B->Y (default) rise_transition (input ")
+
+
+def test_when_written_otherwise_with_equal_logic_passes(tmp_path, monkeypatch):
+    text = WHEN.read_text()
+    for rel, old, new in (("A", "!B", "B'"), ("A", "B", "(B * 1)"), ("B", "!A", "!(A | 0)")):
+        text = _edit_group(text, XOR2, "Y", rel, old,
+                           lambda s: s.replace(f'when : "{old}";', f'when : "{new}";'))
+    rc, doc = _when_run(tmp_path, monkeypatch, text)
+    assert rc == 0, doc["summary"]
+    assert _item(doc, f"{XOR2} A->Y when B'")["state"] == "B=0"
+    assert _item(doc, f"{XOR2} A->Y when !B (required)")["found"] == ["B'"]
+
+
+def test_missing_when_arc_fails_naming_it(tmp_path, monkeypatch):
+    a, b = _timing_span(WHEN.read_text(), XOR2, "Y", "B", "A")
+    text = WHEN.read_text()
+    rc, doc = _when_run(tmp_path, monkeypatch, text[:a] + text[b:])
+    f = _failed(doc)
+    assert rc == 1 and set(f) == {f"{XOR2} B->Y when A (required)"}
+    assert "no timing group B->Y has a when equal to A by logic" in f[f"{XOR2} B->Y when A (required)"]["error"]
+
+
+def test_missing_default_arc_fails_naming_it(tmp_path, monkeypatch):
+    a, b = _timing_span(WHEN.read_text(), XOR2, "Y", "A", None)
+    text = WHEN.read_text()
+    rc, doc = _when_run(tmp_path, monkeypatch, text[:a] + text[b:])
+    f = _failed(doc)
+    assert rc == 1 and set(f) == {f"{XOR2} A->Y (default)"}
+    assert "default arc missing" in f[f"{XOR2} A->Y (default)"]["error"]
+
+
+@pytest.mark.parametrize("when,why", [
+    ("1", "holds in 2 of the reference's sensitising states"),
+    ("A & B", "names the arc's own pin A"),
+    ("B &", "an operand is missing"),
+])
+def test_when_naming_no_single_state_fails_that_arc(tmp_path, monkeypatch, when, why):
+    text = _edit_group(WHEN.read_text(), XOR2, "Y", "A", "B",
+                       lambda s: s.replace('when : "B";', f'when : "{when}";'))
+    rc, doc = _when_run(tmp_path, monkeypatch, text)
+    f = _failed(doc)
+    assert rc == 1
+    assert set(f) == {f"{XOR2} A->Y when {when}", f"{XOR2} A->Y when B (required)"}
+    assert why in f[f"{XOR2} A->Y when {when}"]["error"]
+
+
+def test_when_arc_of_the_wrong_sense_fails(tmp_path, monkeypatch):
+    text = _edit_group(WHEN.read_text(), XOR2, "Y", "B", "!A",
+                       lambda s: s.replace("positive_unate", "negative_unate"))
+    rc, doc = _when_run(tmp_path, monkeypatch, text)
+    f = _failed(doc)
+    arc = f[f"{XOR2} B->Y when !A"]
+    assert rc == 1 and arc["reference_sense"] == "positive_unate"
+    assert "follows B" in arc["error"]
+    bad = [n for n in f if n.startswith(f"{XOR2} B->Y when !A ")]
+    assert len(bad) == 4 and all(p["error"].startswith("reference output")
+                                 for n in bad for p in f[n]["points"])
+    assert {i["cell"] for i in f.values()} == {XOR2} and all("B->Y when !A" in n for n in f)
+
+
+def test_default_arc_of_the_wrong_sense_fails(tmp_path, monkeypatch):
+    text = _edit_group(WHEN.read_text(), XOR2, "Y", "A", None,
+                       lambda s: s.replace("non_unate", "positive_unate"))
+    rc, doc = _when_run(tmp_path, monkeypatch, text)
+    f = _failed(doc)
+    d = f[f"{XOR2} A->Y (default)"]
+    assert rc == 1 and "timing_sense positive_unate" in d["error"] and "non_unate" in d["error"]
+
+
+def test_arc_from_an_output_pin_fails():
+    """An arc CON -> SN (the kit's FAx1 has them) is no arc of the reference's inputs: its item
+    fails, the other arcs of the cell are planned as before (no ngspice: the plan only)."""
+    from icmil import liberty_io
+    text = WHEN.read_text()
+    a, b = _timing_span(text, FAX1, "SN", "A", None)
+    text = text[:b] + text[a:b].replace('related_pin : "A";', 'related_pin : "CON";') + text[b:]
+    lib = liberty_io.parse_text(text)
+    plan = unseen._Plan(lib["header"], dict(unconditional=3, when=3, default=3))
+    plan.cell(FA_NAMED, lib["cells"][FAX1])
+    bad = [i for i in plan.items if not i["passed"]]
+    assert [i["item"] for i in bad] == [f"{FAX1} CON->SN"]
+    assert "arc CON->SN does not fit" in bad[0]["error"]
+    assert len(plan.defaults) == 6 and plan.slots
+
+
+FA_NAMED = _stand_in(FAX1, ["A", "B", "CI"], ["CON", "SN"],
+                     lambda v: {"CON": 1 - int(v["A"] + v["B"] + v["CI"] >= 2),
+                                "SN": 1 - (v["A"] ^ v["B"] ^ v["CI"])})
+
+
+def test_fax1_every_output_judged_one_sn_when_arc_off_fails_alone(tmp_path, monkeypatch):
+    """FAx1 from the reference's runs with CON loaded while SN is measured (and the reverse):
+    every arc of both outputs is judged; one SN when arc's table moved 15 % fails alone. Each
+    SN run's deck loads CON with the same capacitor."""
+    text = _edit_group(WHEN.read_text(), FAX1, "SN", "CI", "A & !B",
+                       lambda s: _scale_group_table(s, "cell_rise", 1.15))
+    rc, doc = _when_run(tmp_path, monkeypatch, text, cells=(FAX1,))
+    f = _failed(doc)
+    name = f"{FAX1} CI->SN when A & !B cell_rise (input rise)"
+    assert rc == 1 and set(f) == {name}, doc["summary"]
+    items = {i["item"] for i in doc["items"]}
+    for out, n_when in (("CON", 2), ("SN", 4)):
+        for pin in ("A", "B", "CI"):
+            assert f"{FAX1} {pin}->{out} (default)" in items
+            assert sum(i.startswith(f"{FAX1} {pin}->{out} when ") and i.endswith("(required)")
+                       for i in items) == n_when
+    assert _item(doc, f"{FAX1} A->SN (default)")["reference_sense"] == "non_unate"
+    assert _item(doc, f"{FAX1} A->CON (default)")["reference_sense"] == "negative_unate"
+    runs = tmp_path / "build" / "reference_runs" / "unseen" / "TT" / "plain" / FAX1 / "plain"
+    decks = [p.read_text() for p in runs.glob("*/deck.sp") if p.parent.name != "truth"]
+    assert len(decks) == doc["figure"]["n_runs"]
+    for deck in decks:
+        c_con = re.search(r"^C_CON p_con 0 (\S+)$", deck, re.M)
+        c_sn = re.search(r"^C_SN p_sn 0 (\S+)$", deck, re.M)
+        assert c_con and c_sn and c_con.group(1) == c_sn.group(1)
+
+
+def test_arc_the_truth_table_needs_is_required_even_where_the_function_hides_it():
+    """A NAND2 whose written function is !A (wrong) and which has no B->Y group: the function
+    item fails (elsewhere), and the reference's own truth table requires B->Y (no ngspice)."""
+    from icmil import liberty_io
+    text = liberty_edit.delete_timing(SMALL.read_text(), NAND2, "Y", "B")
+    text = text.replace('function : "!(A&B)";', 'function : "!A";')
+    lib = liberty_io.parse_text(text)
+    nand = _stand_in(NAND2, ["A", "B"], ["Y"], lambda v: {"Y": 1 - (v["A"] & v["B"])})
+    assert unseen.missing_arc_items(NAND2, lib["cells"][NAND2]) == []
+    plan = unseen._Plan(lib["header"], dict(unconditional=3, when=3, default=3))
+    plan.cell(nand, lib["cells"][NAND2])
+    bad = [i for i in plan.items if not i["passed"]]
+    assert [i["item"] for i in bad] == [f"{NAND2} B->Y"]
+    assert "no timing group B->Y" in bad[0]["error"]
+
+
+# ---- the default arc's state: the largest delay at the grid corner, ties within the tolerance --
+def _table_block(seg, table):
+    a = seg.index(f"        {table} (")
+    return a, liberty_edit.group_end(seg, a)
+
+
+def _copy_tables(text, cell, out, rel, src_when, dst_when, tables):
+    """The text with the tables of the group (rel, src_when) written into the group (rel, dst_when)."""
+    a, b = _timing_span(text, cell, out, rel, src_when)
+    src = text[a:b]
+    for t in tables:
+        s0, s1 = _table_block(src, t)
+
+        def put(seg, block=src[s0:s1], t=t):
+            d0, d1 = _table_block(seg, t)
+            return seg[:d0] + block + seg[d1:]
+        text = _edit_group(text, cell, out, rel, dst_when, put)
+    return text
+
+
+def _cand(delay_ps, state, rising=True):
+    return (delay_ps * 1e-12, state, rising, {})
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_tied_states_are_those_within_the_tolerance_of_the_largest(order):
+    """Relative term: 100 ps largest, 5 % = 5 ps: 95.1 ps is tied, 94.9 ps is not. Absolute floor:
+    20 ps largest, 2 ps floor: 18.1 is tied, 17.9 is not."""
+    for top, inside, outside in ((100.0, 95.1, 94.9), (20.0, 18.1, 17.9)):
+        cands = [_cand(inside, "in"), _cand(top, "top"), _cand(outside, "out")]
+        if order:
+            cands = cands[::-1]
+        tied = unseen.tied_candidates(cands, LIM)
+        assert [c[1] for c in tied] == ["top", "in"]
+
+
+def test_default_candidate_that_passes_is_chosen():
+    def slot(cand, table, ok):
+        return (dict(group=("X A->Y (default)", True), candidate=cand, side=f"B={cand}",
+                     input_edge="rise"), dict(item=f"X A->Y (default) {table} (input rise)",
+                                              passed=ok, points=[]))
+    ev = [slot(0, "cell_rise", True), slot(0, "rise_transition", False),
+          slot(1, "cell_rise", True), slot(1, "rise_transition", True)]
+    out = unseen.choose_candidates(ev)
+    assert [sl["candidate"] for sl, _ in out] == [1, 1]
+    assert out[0][1]["tied_states"] == [dict(state="B=0", input_edge="rise", passed=False),
+                                        dict(state="B=1", input_edge="rise", passed=True)]
+    ev = [slot(0, "cell_rise", False), slot(0, "rise_transition", True),
+          slot(1, "cell_rise", True), slot(1, "rise_transition", False)]
+    out = unseen.choose_candidates(ev)            # none passes: the largest delay's, failing
+    assert [sl["candidate"] for sl, _ in out] == [0, 0] and not out[0][1]["passed"]
+
+
+def test_default_from_a_state_that_is_not_the_slowest_fails(tmp_path, monkeypatch):
+    """XOR2 A->Y: falling Y is slowest at the grid corner with B=1 (A rising, about 46 ps); B=0
+    (A falling, about 35 ps) lies outside the tolerance. A default whose fall tables are the
+    B=0 arc's fails."""
+    text = _copy_tables(WHEN.read_text(), XOR2, "Y", "A", "!B", None, ("cell_fall", "fall_transition"))
+    rc, doc = _when_run(tmp_path, monkeypatch, text)
+    f = _failed(doc)
+    assert rc == 1 and f and all(n.startswith(f"{XOR2} A->Y (default) ") for n in f)
+    assert f"{XOR2} A->Y (default) cell_fall (input rise)" in f
+    d = _item(doc, f"{XOR2} A->Y (default)")
+    assert d["chosen"]["fall"]["state"] == "B=1" and "tied" not in d["chosen"]["fall"]
+
+
+def test_default_from_a_tied_state_passes(tmp_path, monkeypatch):
+    """XOR2 A->Y: rising Y at the grid corner, B=1 (A falling, about 56 ps) and B=0 (A rising,
+    about 54 ps) lie within the tolerance: a default whose rise tables are the B=0 arc's passes,
+    judged against B=0's runs."""
+    text = _copy_tables(WHEN.read_text(), XOR2, "Y", "A", "!B", None, ("cell_rise", "rise_transition"))
+    rc, doc = _when_run(tmp_path, monkeypatch, text)
+    assert rc == 0, doc["summary"]
+    it = _item(doc, f"{XOR2} A->Y (default) cell_rise (input rise)")
+    assert it["side_inputs"] == "B=0"
+    assert it["tied_states"] == [dict(state="B=1", input_edge="fall", passed=False),
+                                 dict(state="B=0", input_edge="rise", passed=True)]
+
+
+# ---- a `when` arc's table slot on each side of each limit term (no ngspice) -------------------
+def _slot_item(lib_ps, ref_ps, transition=False, predicted="fall", ref_rising=False):
+    """evaluate_slot on a table that is lib_ps everywhere, against one reference run per point."""
+    plan = unseen._Plan({"time_unit": "1ps", "capacitive_load_unit": (1.0, "ff"), "templates": {}},
+                        dict(unconditional=3, when=3, default=3), LIM)
+    pts = [(15.0, 1.5), (30.0, 3.0), (12.0, 2.5)]
+    results = {k: dict(delay_s=ref_ps * 1e-12, transition_s=ref_ps * 1e-12, out_rising=ref_rising)
+               for k in range(3)}
+    slot = dict(item="X A->Y when B cell_fall (input rise)", cell="X", arc="A->Y", arc_kind="when",
+                table="cell_fall", input_edge="rise", side="B=1",
+                tab=dict(slew=[10.0, 40.0], load=[1.0, 4.0], values=[[lib_ps, lib_ps], [lib_ps, lib_ps]]),
+                transition=transition, predicted_out_edge=predicted,
+                points=[(x, y, k) for k, (x, y) in enumerate(pts)])
+    return unseen.evaluate_slot(slot, results, plan, LIM)
+
+
+@pytest.mark.parametrize("ref,allowed", [(_ref_rel(), LIM["rel"] * _ref_rel()),
+                                         (_ref_abs(), LIM["abs_ps"])], ids=["relative", "floor"])
+@pytest.mark.parametrize("sign", [+1, -1], ids=["high", "low"])
+def test_when_slot_each_side_and_term(ref, allowed, sign):
+    eps = 1e-3 * allowed
+    past = _slot_item(ref + sign * (allowed + eps), ref)
+    inside = _slot_item(ref + sign * (allowed - eps), ref)
+    assert past["passed"] is False and all(not p["passed"] for p in past["points"])
+    assert past["worst_abs"]["value"] == pytest.approx(allowed + eps)
+    assert inside["passed"] is True
+    assert _slot_item(ref, ref, transition=True)["passed"] is True
+
+
+def test_when_slot_of_the_wrong_output_edge_fails():
+    it = _slot_item(10.0, 10.0, predicted="fall", ref_rising=True)
+    assert it["passed"] is False
+    assert all("the Liberty's timing_sense predicts fall" in p["error"] for p in it["points"])
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_per_cell_table_worst_both_orders(order):
+    pts = [dict(item="a", cell="C", table="cell_rise", rel_error=0.01, error_ps=3.0, ratio=0.4, passed=True),
+           dict(item="b", cell="C", table="cell_rise", rel_error=0.04, error_ps=0.5, ratio=0.8, passed=True),
+           dict(item="c", cell="C", table="cell_fall", rel_error=0.02, error_ps=1.0, ratio=0.5, passed=True)]
+    if order:
+        pts = pts[::-1]
+    per = unseen._per(pts, ("cell", "table"))
+    assert per["C"]["cell_rise"]["worst_rel"] == 0.04 and per["C"]["cell_rise"]["worst_rel_item"] == "b"
+    assert per["C"]["cell_rise"]["worst_abs_ps"] == 3.0 and per["C"]["cell_rise"]["worst_abs_item"] == "a"
+    assert per["C"]["cell_rise"]["worst_ratio_to_limit"] == 0.8
+    assert per["C"]["cell_rise"]["worst_ratio_item"] == "b"
+    assert per["C"]["cell_fall"]["n_points"] == 1

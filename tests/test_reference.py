@@ -279,10 +279,11 @@ def test_doubled_transistor_length_in_the_netlist_shows_in_the_reference(tmp_pat
 
 def test_reference_is_independent_of_the_product_code():
     """Importing the reference and both gates loads no icmil module besides icmil, spec, kit,
-    liberty_io and the reference/gates packages."""
+    liberty_io, cellmodel (the arc keys of a Liberty cell) and the reference/gates packages."""
     code = ("import sys, icmil.reference.cell, icmil.reference.judge, icmil.gates.unseen, "
             "icmil.gates.pincap\n"
-            "allowed = {'icmil', 'icmil.spec', 'icmil.kit', 'icmil.liberty_io', 'icmil.gates'}\n"
+            "allowed = {'icmil', 'icmil.spec', 'icmil.kit', 'icmil.liberty_io', 'icmil.cellmodel',\n"
+            "           'icmil.gates'}\n"
             "bad = [m for m in sys.modules if m.startswith('icmil') and m not in allowed\n"
             "       and not m.startswith('icmil.reference') and m not in "
             "('icmil.gates.unseen', 'icmil.gates.pincap')]\n"
@@ -296,3 +297,169 @@ def test_reference_is_independent_of_the_product_code():
         for name in ("icmil.netlist", "from .. import netlist", "from ..netlist", "icmil.ngspice",
                      "from ..ngspice", "from .. import ngspice", "icmil.calc", "from ..calc"):
             assert name not in src, f"{f} mentions {name}"
+
+
+# ---- cells with several outputs, floating outputs, the deck's settings -----------------------
+FAX1 = "FAx1_ASAP7_75t_R"
+
+
+def _nand2_plain_text():
+    text = kit.netlist_path(NAND2, "plain").read_text()
+    start = text.index(f".SUBCKT {NAND2} ")
+    return text, start, text.index(".ENDS", start)
+
+
+def test_floating_output_fails_naming_the_cell_and_the_state(tmp_path):
+    """NAND2 without the pMOS of B: at A=1,B=0 nothing drives Y. The DC runs pull every output
+    down in one copy and up in another; Y follows the pull there, and the reference says so."""
+    text, start, end = _nand2_plain_text()
+    body = text[start:end]
+    line = next(l for l in body.splitlines() if l.startswith("MM1 "))
+    assert "pmos" in line and " B " in line
+    bad = tmp_path / "floating.cdl"
+    bad.write_text(text[:start] + body.replace(line + "\n", "") + text[end:])
+    ref = refcell.CellRef(NAND2, "plain", "TT", tmp_path / "runs", netlist_path=bad)
+    with pytest.raises(IcmilError) as e:
+        ref.truth()
+    msg = str(e.value)
+    assert NAND2 in msg and "inputs A=1,B=0" in msg and "floats" in msg and "output Y" in msg
+
+
+def test_output_off_both_rails_fails_naming_the_cell_and_the_state(tmp_path):
+    """A 5 kOhm resistor from Y to VSS: Y = 1 reads between the rails in the first state."""
+    text, start, end = _nand2_plain_text()
+    bad = tmp_path / "contention.cdl"
+    bad.write_text(text[:end] + "RBAD Y VSS 5k\n" + text[end:])
+    ref = refcell.CellRef(NAND2, "plain", "TT", tmp_path / "runs", netlist_path=bad)
+    with pytest.raises(IcmilError) as e:
+        ref.truth()
+    msg = str(e.value)
+    assert NAND2 in msg and "inputs A=0,B=0" in msg and "not a logic level" in msg
+
+
+def test_driven_outputs_hold_their_level_under_the_pull(tmp_path):
+    """The intact NOR3 (three-high pMOS stack) and FAx1 read the same in both copies."""
+    nor3 = refcell.CellRef("NOR3xp33_ASAP7_75t_L", "plain", "TT", tmp_path)
+    assert [v["Y"] for v in nor3.truth().values()] == [1, 0, 0, 0, 0, 0, 0, 0]
+    fa = refcell.CellRef(FAX1, "extracted", "TT", tmp_path)
+    for (a, b, ci), row in fa.truth().items():
+        assert row == {"CON": int(a + b + ci < 2), "SN": 1 - (a ^ b ^ ci)}
+
+
+def test_every_output_carries_the_load_and_an_unloaded_con_would_be_far_off(tmp_path):
+    """FAx1 A -> SN at B=1, CI=0: every output carries the load in the reference's run (CON too);
+    the same run with CON unloaded gives an SN delay off by far more than the unseen limit."""
+    from icmil import spec
+    ref = refcell.CellRef(FAX1, "plain", "TT", tmp_path)
+    load, slew = 23.04e-15, 20e-12
+    r = ref.timing_point("A", True, {"B": 1, "CI": 0}, "SN", slew, load, TH, key="both")
+    deck = (tmp_path / FAX1 / "plain" / "both" / "deck.sp").read_text()
+    assert re.search(rf"^C_CON p_con 0 {load:.9g}$", deck, re.M)
+    assert re.search(rf"^C_SN p_sn 0 {load:.9g}$", deck, re.M)
+    w, _ = ref._tran("sn_only", "A", True, {"B": 1, "CI": 0}, {"SN": load},
+                     TH.ramp_time(slew, True), 2e-9, tmax=refcell.TIMING_TMAX_S)
+    t_in = measure.edge_time(w["time"], w["v(p_a)"], 0.35, True, "in")
+    t_out = measure.edge_time(w["time"], w["v(p_sn)"], 0.35, True, "out")
+    unloaded = t_out - t_in
+    rel = float(spec.accuracy()["unseen_rel"])
+    assert r["out_rising"] is True and abs(r["delay_s"] - unloaded) > 3 * rel * r["delay_s"]
+    with pytest.raises(IcmilError, match="not an output"):
+        ref.timing_point("A", True, {"B": 1, "CI": 0}, "Y", slew, load, TH)
+
+
+def test_held_run_holds_every_output(tmp_path):
+    ref = refcell.CellRef.__new__(refcell.CellRef)
+    ref.cell, ref.inputs, ref.outputs = "T", ["A"], ["Y", "Z"]
+    ref._truth = {(0,): {"Y": 0, "Z": 1}, (1,): {"Y": 1, "Z": 0}}
+    with pytest.raises(IcmilError, match="holds every output"):
+        ref.pin_cap_run("A", True, {}, 20e-12, TH, loads={"Z": 1e-15}, held=["Y"])
+
+
+def test_tiny_resistors_are_written_as_shorts():
+    net = kitread.RefNetlist("X", "extracted", "", ["A", "VDD", "VSS"],
+                             ".subckt P a b c\nr1 a b 1e-05\nr2 b c 0.0308642\nR3 a c 2k\n"
+                             "r4 a c 0\n.ends\n")
+    out = refcell.short_tiny_resistors(net).text.splitlines()
+    assert out[1:5] == ["VSHORT_r1 a b 0", "r2 b c 0.0308642", "R3 a c 2k", "VSHORT_r4 a c 0"]
+    fa = refcell.CellRef(FAX1, "extracted", "TT", "/nonexistent").netlist.text
+    assert len(re.findall(r"^VSHORT_", fa, re.M)) == 2
+    nand = kitread.read_cell(NAND2, "extracted")
+    assert refcell.short_tiny_resistors(nand) is nand          # nothing below 1 mOhm there
+
+
+def test_failed_operating_point_is_run_again_with_other_options(tmp_path, monkeypatch):
+    """The retry of sim.run_deck: each attempt's .options line, the logs kept, and a failure of
+    every attempt named with the options tried (no ngspice: the run itself is replaced)."""
+    seen = []
+
+    def fake(text, run_dir, outfile, timeout, env, stop_expected):
+        seen.append(re.search(r"^\.options .*$", text, re.M).group(0))
+        (tmp_path / "ngspice.log").write_text(f"attempt {len(seen)}\n")
+        if len(seen) < 3:
+            raise sim._OpFailed("ngspice failed: transient op failed")
+        return tmp_path / outfile
+    monkeypatch.setattr(sim, "_run_once", fake)
+    deck = "* x\n.options reltol=1e-4 rshunt=1e12\n.end\n"
+    assert sim.run_deck(deck, tmp_path, "w.txt") == tmp_path / "w.txt"
+    assert seen == [".options reltol=1e-4 rshunt=1e12", ".options reltol=1e-4 rshunt=1e12 klu",
+                    ".options reltol=1e-4 rshunt=1e12 vntol=1e-5"]
+    assert (tmp_path / "solver.txt").read_text().strip() == ".options reltol=1e-4 rshunt=1e12 vntol=1e-5"
+    assert (tmp_path / "ngspice_1.log").read_text().startswith("attempt 2\n")
+    seen.clear()
+
+    def never(text, *a, **k):
+        seen.append(text)
+        (tmp_path / "ngspice.log").write_text("x\n")
+        raise sim._OpFailed("ngspice failed: transient op failed")
+    monkeypatch.setattr(sim, "_run_once", never)
+    with pytest.raises(IcmilError, match="options tried: as written; klu; vntol=1e-5; klu vntol=1e-5; "
+                                         "vntol=3e-5; klu vntol=3e-5; vntol=1e-4; klu vntol=1e-4"):
+        sim.run_deck(deck, tmp_path, "w.txt")
+    assert len(seen) == 8
+    assert all("rshunt=1e12" in re.search(r"^\.options .*$", t, re.M).group(0) for t in seen)
+
+
+def test_timing_run_stops_once_the_output_has_settled(tmp_path):
+    """An RC (10 kOhm, 1 fF): with the stop the run ends after the ramp, once Y is within 2 % of
+    VDD, long before its time bound; ngspice's "interrupted" line is an error only where no stop
+    was set."""
+    env = sim.env_for("TT")
+    net = _generic("RCDUT", "R1 A Y 10k")
+    t_ramp, tstop = 20e-12, 2e-9
+    level = 0.98 * env.vdd
+    text, vecs = sim.tran_deck(env, net, "A", 0, env.vdd, t_ramp, {}, {"Y": 1e-15}, tstop,
+                               "wave.txt", tmax=1e-12, stop=(sim.T0_S + t_ramp, "Y", True, level))
+    assert "stop when time > 3e-11 when v(p_y) > " in text
+    w = measure.read_wrdata(sim.run_deck(text, tmp_path / "a", "wave.txt", env=env,
+                                         stop_expected=True), vecs)
+    assert w["v(p_y)"][-1] > level and w["v(p_y)"][-2] <= level
+    assert sim.T0_S + t_ramp < w["time"][-1] < 0.2 * tstop
+    with pytest.raises(IcmilError, match="simulation interrupted"):
+        sim.run_deck(text, tmp_path / "b", "wave.txt", env=env)
+
+
+def test_an_operating_point_that_is_none_counts_as_failed(tmp_path, monkeypatch):
+    """check_start: node voltages within [-0.1, 1.1] x VDD and a leakage-sized supply current at
+    the start (the FF NAND2 case: an internal node at -5305 V, 1.1e7 A); run_deck runs a deck whose
+    start fails it again with the next options."""
+    ok = {"v(p_y)": np.array([0.77]), "i(vvdd)": np.array([-7.7e-8])}
+    sim.check_start(ok, 0.77, ["v(p_y)"])
+    for bad, why in (({"v(p_y)": np.array([0.435]), "i(vvdd)": np.array([-1.05e7])}, "i(vvdd) = -1.05e+07 A"),
+                     ({"v(p_y)": np.array([-5305.0]), "i(vvdd)": np.array([1e-9])}, "v(p_y) = -5305 V"),
+                     ({"v(p_y)": np.array([0.86]), "i(vvdd)": np.array([1e-9])}, "v(p_y) = 0.86 V")):
+        with pytest.raises(IcmilError, match=re.escape(why)):
+            sim.check_start(bad, 0.77, ["v(p_y)"])
+    seen = []
+
+    def fake(text, run_dir, outfile, timeout, env, stop_expected):
+        seen.append(re.search(r"^\.options .*$", text, re.M).group(0))
+        (tmp_path / "ngspice.log").write_text("ok\n")
+        return tmp_path / outfile
+
+    def validate(path):
+        if len(seen) == 1:
+            sim.check_start({"v(p_y)": np.array([0.435]), "i(vvdd)": np.array([-1e7])}, 0.77, ["v(p_y)"])
+    monkeypatch.setattr(sim, "_run_once", fake)
+    sim.run_deck("* x\n.options rshunt=1e12\n.end\n", tmp_path, "w.txt", validate=validate)
+    assert seen == [".options rshunt=1e12", ".options rshunt=1e12 klu"]
+    assert "no solution of a static cell" in (tmp_path / "ngspice_0.log").read_text()

@@ -8,13 +8,14 @@ never from the product's code:
   table is slew and which is load is read from its lu_table_template (judge.table_axes); every
   table of the cell must have the same slew axis.
 - load = the smallest entry of the load axis of each output's tables (all tables of one output
-  must share their load axis); every output carries its own load.
+  must share their load axis); every output carries its own load, so a cell with several outputs
+  (FAx1_ASAP7_75t_R: CON and SN) has every output loaded in every loaded run.
 Runs (icmil.reference.cell.CellRef.pin_cap_run), per input pin and edge (rise, fall), each from
 the DC operating point of its initial state:
-- every sensitising side state (some output changes when the pin toggles) and every holding side
-  state (no output changes), kinds "switching" and "holding";
-- where the pin has no holding side state (inverter, buffer, XOR), every sensitising state once
-  more with the outputs held at their starting level by ideal voltage sources, kind "source".
+- every side state of the pin, over all outputs: "switching" where some output changes when the
+  pin toggles, "holding" where no output does (icmil.reference.cell.CellRef.pin_states);
+- where the pin has no holding side state (inverter, buffer, XOR2, FAx1), every sensitising state
+  once more with EVERY output held at its starting level by an ideal voltage source, kind "source".
 C = |integral of the input source current| between the input's crossings of the header's
 slew_lower and slew_upper thresholds / ((upper - lower) * VDD).
 
@@ -44,9 +45,13 @@ above; the Miller part: |row - reference| against max(pin_cap_rel * |reference v
 run|, pin_cap_abs_fF), i.e. the same absolute floor and the relative term taken of the switching
 value the part is split from (a difference can be near zero or negative, where a relative term of
 itself would vanish). A Miller part written for a run that does not switch fails. Where written:
-the "held by" column must name the state the reference's held part came from ("side state A=0")
-or an ideal source ("ideal source on Y"); the slew and load columns must equal the gate's
-condition (to a relative 1e-6).
+the "held by" column must name the state the reference's held part came from ("side state A=0"),
+or a holding state whose reference value lies within the pin-capacitance tolerance of that least
+one (tied: the product's runs and the reference's agree only to that tolerance, so either may
+find the other least; seen on the product's TT libraries at AOI22xp5 A2), or a source ("ideal
+source on Y", "source (CON, SN held at the starting level by a voltage source ...)"); the slew
+and load columns must equal the gate's condition (to a relative 1e-6; one load column: the
+outputs' loads must be equal, as they are where every output has the same load axis).
 
 CLI: python -m icmil.gates.pincap --liberty L --netlist extracted --corner TT [--cells ...]
      [--charge-split build/reports/charge_split_TT_extracted.csv]
@@ -416,14 +421,20 @@ def judge_charge_split(rows, refs, conds, lib_cells, selected, corner, kind, lim
                               ratio=err / allowed, passed=err <= allowed))
         if "held_by" in r:
             hb, want = r["held_by"].strip(), ref["held_state"]
-            ok = _held_by_matches(hb, want)
+            band = max(lim["rel"] * abs(ref["held"]), lim["abs_fF"] * 1e-15)
+            tied = [v["state"] for (c2, p2, e2, _, k2), v in ref_rows.items()
+                    if (c2, p2, e2, k2) == (cell, pin, edge, "holding")
+                    and v["value"] - ref["held"] <= band and v["state"] != want]
+            ok = _held_by_matches(hb, want, tied)
+            extra = {} if ok else {"error": f"held by {hb!r}; the reference's held part comes "
+                                            f"from {want!r}" + (f" (tied: {', '.join(tied)})"
+                                                                 if tied else "")}
             items.append(dict(common, item=f"{base} held_by", part="held_by", lib=hb, ref=want,
-                              passed=ok, **({} if ok else {"error": f"held by {hb!r}; the "
-                                                         f"reference's held part comes from {want!r}"})))
+                              tied=tied, passed=ok, **extra))
         c = conds[cell]
+        loads = set(c["loads_fF"].values())
         for col, want in (("slew_ps", c["slew_ps"]),
-                          ("load_fF", next(iter(c["loads_fF"].values())) if len(c["loads_fF"]) == 1
-                           else None)):
+                          ("load_fF", next(iter(loads)) if len(loads) == 1 else None)):
             if col not in r:
                 continue
             ok = want is not None and abs(r[col] - want) <= CONDITION_REL * abs(want)
@@ -431,21 +442,25 @@ def judge_charge_split(rows, refs, conds, lib_cells, selected, corner, kind, lim
                               passed=ok, **({} if ok else {"error": (
                                   f"line {r['line']}: {col} {r[col]:g} is not the condition's "
                                   f"{want:g} read from the Liberty" if want is not None else
-                                  f"line {r['line']}: one {col} for outputs {sorted(c['loads_fF'])}")})))
+                                  f"line {r['line']}: one {col} for outputs "
+                                  f"{sorted(c['loads_fF'])}, whose loads differ")})))
     return items
 
 
-def _held_by_matches(text, want):
+def _held_by_matches(text, want, tied=()):
     """The CSV's "held by" text names the reference's held-output source: want 'source' ->
-    the text names an ideal source ("source", "ideal source on Y"); want a side state 'A=0' ->
-    the text is that state, with or without the words "side state" before it."""
+    the text names a source ("source", "ideal source on Y"); want a side state 'A=0' -> the text
+    is that state or one of `tied` (holding states whose reference value lies within the
+    pin-capacitance tolerance of the least, so the product may find either least), with or
+    without the words "side state" before it."""
     t = text.strip()
     if want == "source":
         return "source" in t.lower().split()
     if t.lower().startswith("side state"):
         t = t[len("side state"):]
     try:
-        return parse_state(t, "held by") == parse_state(want, "reference")
+        named = parse_state(t, "held by")
+        return any(named == parse_state(w, "reference") for w in [want, *tied])
     except IcmilError:
         return False
 

@@ -5,21 +5,32 @@ Its own reading of the path designs (tests/cases/path_*.v), of the kit's cell ne
 and its own measurement (icmil.reference.measure); nothing of the characteriser, icmil/netlist.py,
 icmil/verilog.py or the characteriser's templates.
 
-A design is one flat structural Verilog module (scalar ports, `CELL inst (.PIN(net), ...);`) with
-comment lines
+A design is one flat structural Verilog module (scalar ports, `CELL inst (.PIN(net), ...);`, a
+pin tied to a constant by `.PIN(1'b0)` or `.PIN(1'b1)`) with comment lines
   // icmil-hold PORT VALUE                  a primary input held at 0 or 1
   // icmil-path NAME INPUT OUTPUT [INST ...] a timed path from a primary input to a primary output
 A path's stages are the chain of cell instances from INPUT to OUTPUT, each entered on one input pin
-and left on its output pin. When the netlist holds one such chain it is found; with fan-out that
-leads to OUTPUT along several chains, the INST list names the path's instances in order. Which pin
-of a cell is an input and which is its output is read from the kit's plain netlist
-(kitread.port_roles). Every other input of a stage is a held port. Nets of a path: its input and
-every stage's output. Fan-out receivers (instances with an input on a path net that are not
-stages) have every other input on a held port.
+and left on one of its output pins. When the netlist holds one such chain it is found; with
+fan-out that leads to OUTPUT along several chains, the INST list names the path's instances in
+order. Which pin of a cell is an input and which is an output is read from the kit's plain
+netlist (kitread.port_roles). Every other input of a stage is a held port or tied to a constant
+(both "held" below): the stage's side state
+(Stage.side, pin -> 0/1), which selects the `when` arc of a pin that switches its output in
+several side states (the gate reads which; OpenSTA gets the same values, by set_case_analysis on
+a held port and from the constant on a tied pin).
+A stage's other outputs (a cell with several outputs, e.g. FAx1's CON and SN) are its side
+outputs (Stage.side_outputs, pin -> net): their nets are simulated with every instance input they
+drive, as the design connects them. Nets of a path: its input and every stage's output; loaded
+nets: those and the side-output nets. Fan-out receivers (instances with an input on a loaded net
+that are not stages) have every other input on a held port. Each net is driven by one instance
+output at most, never a primary input; a side-output net is no path net and feeds no stage.
 
-The SPICE run of a path holds every instance that has a pin on a path net (stages and fan-out
-receivers, so each path net carries the load the netlist gives it), the held ports as DC sources,
-the Icmil specification [sta] output_load_fF on every primary output among the simulated nets, and
+The SPICE run of a path holds every instance that has a pin on a loaded net (stages and fan-out
+receivers, so each such net carries the load the netlist gives it; their netlists with the
+resistors below 1e-3 ohm written as shorts, as the reference's cell runs have them,
+cell.short_tiny_resistors), the held ports as DC sources, pins tied to 1'b0 or 1'b1 on the
+supply's ground or VDD node, the Icmil specification [sta] output_load_fF on every primary output
+among the simulated nets, and
 on the path input an ideal linear ramp whose time between the slew thresholds of its edge is the
 [sta] input_transition_ps times slew_derate_from_library. A net driven by a simulated receiver may
 be a primary output or go nowhere; one that feeds another cell is refused (its load would not be
@@ -30,18 +41,19 @@ delay, from the stage input crossing input_threshold_pct_<its edge> to the stage
 output_threshold_pct_<its edge>; the stage output slew, the time between the slew thresholds of
 the output edge divided by slew_derate_from_library; the stage input slew likewise; the path
 delay, from the path input to the path output. Every path net must start and end on a rail
-(within SETTLE_TOL_FRAC of the supply) and cross each threshold once; anything else is an
-IcmilError, never a value.
+(within SETTLE_TOL_FRAC of the supply) and cross each threshold once, and every side-output net
+must end on a rail; anything else is an IcmilError, never a value.
 """
 import math
 import re
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import IcmilError
 from .. import spec
 from . import kitread, measure, sim
-from .cell import Thresholds
+from .cell import Thresholds, short_tiny_resistors
 
 MIN_STAGES = 3
 SETTLE_TOL_FRAC = 0.02          # a net counts as on its rail within 2 % of VDD
@@ -51,6 +63,7 @@ MAX_TSTOP_DOUBLINGS = 4
 TEMPLATE = "reference_path.sp"
 
 _ID = r"[A-Za-z_][A-Za-z0-9_]*"
+CONSTANTS = {"1'b0": 0, "1'b1": 1}     # Verilog constants a pin may be tied to
 _HOLD_RE = re.compile(rf"^\s*//\s*icmil-hold\s+({_ID})\s+([01])\s*$")
 _PATH_RE = re.compile(rf"^\s*//\s*icmil-path\s+({_ID})\s+({_ID})\s+({_ID})((?:\s+{_ID})*)\s*$")
 
@@ -79,6 +92,8 @@ class Stage:
     out_pin: str
     in_net: str
     out_net: str
+    side: dict = field(default_factory=dict)            # other input pin -> held value 0/1
+    side_outputs: dict = field(default_factory=dict)    # other output pin -> its net
 
 
 @dataclass
@@ -129,10 +144,10 @@ def read_verilog(text, src):
             raise IcmilError(f"{src}: cannot read statement {s[:100]!r}")
         conns = {}
         for part in c.group(3).split(","):
-            pm = re.fullmatch(rf"\s*\.({_ID})\s*\(\s*({_ID})\s*\)\s*", part)
+            pm = re.fullmatch(rf"\s*\.({_ID})\s*\(\s*({_ID}|1'b[01])\s*\)\s*", part)
             if not pm:
                 raise IcmilError(f"{src}: cannot read connection {part.strip()!r} of {c.group(2)} "
-                                 f"(.PIN(net) with a plain net name)")
+                                 f"(.PIN(net) with a plain net name, 1'b0 or 1'b1)")
             if pm.group(1) in conns:
                 raise IcmilError(f"{src}: pin {pm.group(1)} of {c.group(2)} connected twice")
             conns[pm.group(1)] = pm.group(2)
@@ -146,7 +161,7 @@ def read_verilog(text, src):
     declared = set(inputs) | set(outputs) | set(wires)
     for i in insts:
         for n in i.conns.values():
-            if n not in declared:
+            if n not in declared and n not in CONSTANTS:
                 raise IcmilError(f"{src}: net {n} of {i.name} is not declared")
     lower = {}
     for n in declared:
@@ -193,20 +208,22 @@ def trace(mod, holds, p, roles, where):
             for pin in sorted(ins):
                 if inst.conns.get(pin) != net or inst.name in seen:
                     continue
-                if len(outs) != 1:
-                    raise IcmilError(f"{where}: {inst.cell} has {len(outs)} outputs (one expected)")
-                (out_pin,) = outs
-                onet = inst.conns[out_pin]
-                chain.append(Stage(inst.name, inst.cell, pin, out_pin, net, onet))
-                walk(onet, chain, seen | {inst.name})
-                chain.pop()
+                for out_pin in sorted(outs):
+                    onet = inst.conns[out_pin]
+                    chain.append(Stage(inst.name, inst.cell, pin, out_pin, net, onet))
+                    walk(onet, chain, seen | {inst.name})
+                    chain.pop()
 
     walk(p.inp, [], frozenset())
     if p.via:
         chains = [c for c in chains if [s.inst for s in c] == p.via]
-        if len(chains) != 1:
+        if not chains:
             raise IcmilError(f"{where}: path {p.name}: the named instances {' '.join(p.via)} are "
                              f"not a chain from {p.inp} to {p.out}")
+        if len(chains) > 1:
+            raise IcmilError(f"{where}: path {p.name}: {len(chains)} chains through the named "
+                             f"instances {' '.join(p.via)} lead from {p.inp} to {p.out} on other "
+                             f"pins (reconvergence is not timed here)")
     elif len(chains) != 1:
         raise IcmilError(f"{where}: path {p.name}: {len(chains)} chains of instances lead from "
                          f"{p.inp} to {p.out} (one expected; name the path's instances on its "
@@ -214,45 +231,63 @@ def trace(mod, holds, p, roles, where):
     stages = chains[0]
     for s in stages:
         inst = inst_by[s.inst]
-        for q, n in inst.conns.items():
-            if q not in (s.in_pin, s.out_pin) and n not in holds:
+        ins, outs = roles(inst.cell)
+        for q in sorted(ins):
+            n = inst.conns[q]
+            if q == s.in_pin:
+                continue
+            if n not in holds:
                 raise IcmilError(f"{where}: path {p.name}: side input {s.inst}/{q} is on net {n}, "
-                                 f"not on a held primary input")
+                                 f"not on a held primary input or a constant")
+            s.side[q] = holds[n]
+        s.side_outputs = {q: inst.conns[q] for q in sorted(outs) if q != s.out_pin}
     return stages
 
 
+def side_nets(p):
+    """The side-output nets of p's stages, in stage order."""
+    return [n for s in p.stages for n in s.side_outputs.values()]
+
+
 def receivers(mod, holds, p, roles, where):
-    """(instance, pin, net) of every instance input on a path net that is not the path's own
-    stage input; such an instance's other inputs must be held ports, and its output must be a
-    primary output or feed no cell."""
+    """(instance, pin, net) of every instance input on a loaded net (a path net or a stage's
+    side-output net) that is not the path's own stage input; such an instance's other inputs must
+    be held ports, and its outputs must be primary outputs or feed no cell."""
     path_nets = [p.inp] + [s.out_net for s in p.stages]
+    for s in p.stages:
+        for q, n in s.side_outputs.items():
+            if n in path_nets:
+                raise IcmilError(f"{where}: path {p.name}: side output {s.inst}/{q} is on path net "
+                                 f"{n} (reconvergence is not timed here)")
+    loaded = path_nets + side_nets(p)
     on_path = {s.inst for s in p.stages}
     out = []
     for inst in mod.instances:
         ins, outs = roles(inst.cell)
-        hits = [(q, inst.conns[q]) for q in sorted(ins) if inst.conns.get(q) in path_nets]
+        hits = [(q, inst.conns[q]) for q in sorted(ins) if inst.conns.get(q) in loaded]
         if inst.name in on_path:
             stage = next(s for s in p.stages if s.inst == inst.name)
             extra = [(q, n) for q, n in hits if q != stage.in_pin]
             if extra:
-                raise IcmilError(f"{where}: path {p.name}: {inst.name}/{extra[0][0]} is on path "
+                what = "path" if extra[0][1] in path_nets else "side-output"
+                raise IcmilError(f"{where}: path {p.name}: {inst.name}/{extra[0][0]} is on {what} "
                                  f"net {extra[0][1]} too (reconvergence is not timed here)")
             continue
         if not hits:
             continue
         if len(hits) > 1:
             raise IcmilError(f"{where}: path {p.name}: fan-out receiver {inst.name} has "
-                             f"{len(hits)} inputs on path nets (one expected)")
+                             f"{len(hits)} inputs on path or side-output nets (one expected)")
         q, n = hits[0]
         for q2, n2 in inst.conns.items():
             if q2 in ins and q2 != q and n2 not in holds:
                 raise IcmilError(f"{where}: path {p.name}: fan-out receiver input {inst.name}/{q2} "
-                                 f"is on net {n2}, not on a held primary input")
-        for q2 in outs:
+                                 f"is on net {n2}, not on a held primary input or a constant")
+        for q2 in sorted(outs):
             n2 = inst.conns[q2]
-            if n2 in path_nets:
+            if n2 in loaded:
                 raise IcmilError(f"{where}: path {p.name}: fan-out receiver {inst.name} drives "
-                                 f"path net {n2}")
+                                 f"path or side-output net {n2}")
             fed = [i.name for i in mod.instances if any(
                 i.conns.get(x) == n2 for x in roles(i.cell)[0])]
             if fed:
@@ -261,6 +296,21 @@ def receivers(mod, holds, p, roles, where):
                                  f"would not hold (make it a primary output or leave it open)")
         out.append((inst.name, q, n))
     return out
+
+
+def _check_drivers(mod, roles, where):
+    """Each net driven by one instance output at most, and no primary input or constant driven."""
+    driver = {}
+    for inst in mod.instances:
+        for q in sorted(roles(inst.cell)[1]):
+            n = inst.conns[q]
+            if n in CONSTANTS:
+                raise IcmilError(f"{where}: output {inst.name}/{q} is tied to {n}")
+            if n in mod.inputs:
+                raise IcmilError(f"{where}: output {inst.name}/{q} drives primary input {n}")
+            if n in driver:
+                raise IcmilError(f"{where}: net {n} is driven by {driver[n]} and {inst.name}/{q}")
+            driver[n] = f"{inst.name}/{q}"
 
 
 def load_design(path):
@@ -313,18 +363,23 @@ def load_design(path):
 
     for inst in mod.instances:
         _check_pins(inst, roles(inst.cell), str(path))
+    _check_drivers(mod, roles, str(path))
+    held = {**holds, **CONSTANTS}
     for p in paths:
-        p.stages = trace(mod, holds, p, roles, str(path))
+        p.stages = trace(mod, held, p, roles, str(path))
         if len(p.stages) < MIN_STAGES:
             raise IcmilError(f"{path}: path {p.name} has {len(p.stages)} stages "
                              f"(at least {MIN_STAGES})")
-        p.receivers = receivers(mod, holds, p, roles, str(path))
+        p.receivers = receivers(mod, held, p, roles, str(path))
     return Design(str(path), mod.name, mod, holds, paths)
 
 
 # ---------------------------------------------------------------- deck -----------------------
 
 def node(net):
+    """The SPICE node of a net; a pin tied to 1'b1 or 1'b0 is on the VDD or ground node."""
+    if net in CONSTANTS:
+        return "vdd_r" if CONSTANTS[net] else "vss_r"
     return "w_" + net.lower()
 
 
@@ -349,13 +404,14 @@ def simulated(design, p):
 
 
 def deck(design, p, kind, env, th, rising, tstop, outfile):
-    """(deck text, vectors) of one run of path p: the path input ramps up (rising) or down."""
+    """(deck text, vectors) of one run of path p: the path input ramps up (rising) or down.
+    vectors: the path nets, then the side-output nets."""
     slew_s, load_f = sta_values()
     insts = simulated(design, p)
     nets = {}
     for inst in insts:
         if inst.cell not in nets:
-            nets[inst.cell] = kitread.read_cell(inst.cell, kind)
+            nets[inst.cell] = short_tiny_resistors(kitread.read_cell(inst.cell, kind))
     lines, used = [], set()
     for inst in insts:
         nl = nets[inst.cell]
@@ -383,7 +439,7 @@ def deck(design, p, kind, env, th, rising, tstop, outfile):
     v0, v1 = (0.0, env.vdd) if rising else (env.vdd, 0.0)
     ramp = th.ramp_time(slew_s, rising)
     path_nets = [p.inp] + [s.out_net for s in p.stages]
-    vectors = [f"v({node(n)})" for n in path_nets]
+    vectors = [f"v({node(n)})" for n in path_nets + side_nets(p)]
     text = sim.template(TEMPLATE).format(
         design=Path(design.file).name, path=p.name, kind=kind, edge="rise" if rising else "fall",
         model_card=env.model_card, temp_c=f"{env.temp_c:g}",
@@ -437,7 +493,7 @@ def measure_path(t, waves, p, vdd, th, what):
         t_in = cross(s.in_net, in_pct(s.in_net))
         t_out = cross(s.out_net, out_pct(s.out_net))
         rows.append(dict(stage=k + 1, inst=s.inst, cell=s.cell, arc=f"{s.in_pin}->{s.out_pin}",
-                         in_edge="rise" if rising[s.in_net] else "fall",
+                         side=dict(s.side), in_edge="rise" if rising[s.in_net] else "fall",
                          out_edge="rise" if rising[s.out_net] else "fall",
                          in_slew_s=slew(s.in_net), delay_s=t_out - t_in, out_slew_s=slew(s.out_net)))
     t0 = cross(p.inp, in_pct(p.inp))
@@ -456,6 +512,7 @@ def run_path(design, p, kind, corner, header, run_root, rising):
     """One ngspice run of path p for one input edge, in run_root/<top>_<path>_<edge>/.
     header: the Liberty header (thresholds, nom_voltage, nom_temperature)."""
     from . import judge
+    t_start = time.monotonic()
     env = sim.env_for(corner)
     judge.check_corner(header, env)
     th = Thresholds.from_header(header)
@@ -470,14 +527,17 @@ def run_path(design, p, kind, corner, header, run_root, rising):
         text, vectors = deck(design, p, kind, env, th, rising, tstop, "wave.txt")
         out = sim.run_deck(text, run_dir, "wave.txt", env=env)
         data = measure.read_wrdata(out, vectors)
-        nets = [p.inp] + [s.out_net for s in p.stages]
+        nets = [p.inp] + [s.out_net for s in p.stages] + side_nets(p)
         waves = {n: data[v] for n, v in zip(nets, vectors)}
         if all(abs(w[-1] - round(w[-1] / env.vdd) * env.vdd) <= SETTLE_TOL_FRAC * env.vdd
                for w in waves.values()):
             break
         tstop *= 2
     else:
-        raise IcmilError(f"{what}: path nets not settled by {tstop * 1e12:.4g} ps")
+        raise IcmilError(f"{what}: path and side-output nets not settled by {tstop * 1e12:.4g} ps")
+    for n in side_nets(p):
+        _level(waves[n][-1], env.vdd, f"{what}: side-output net {n} at the end")
     r = measure_path(data["time"], waves, p, env.vdd, th, what)
-    r.update(deck=str(run_dir / "deck.sp"), tstop_s=tstop)
+    r.update(deck=str(run_dir / "deck.sp"), tstop_s=tstop,
+             seconds=round(time.monotonic() - t_start, 2))
     return r
