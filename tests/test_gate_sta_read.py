@@ -356,3 +356,138 @@ def test_corner_names_must_be_plain_and_one_per_file():
         sta_read.check([LIB], corners=["TT", "FF"])
     with pytest.raises(IcmilError, match="plain names"):
         sta_read.check([LIB], corners=["T T"])
+
+
+# ------------------------------------------------------------------- `when` arcs and a two-output cell
+INDEX_1 = "4, 12, 30, 60, 120, 250"
+INDEX_2 = "0.5, 1.5, 3, 6, 12, 25"
+
+
+def _table(name, d0):
+    """A made-up table of template icmil_demo_6x6 (invented numbers: d0 + slew/4 + 3*load)."""
+    s = [float(x) for x in INDEX_1.split(",")]
+    c = [float(x) for x in INDEX_2.split(",")]
+    rows = ", \\\n".join('            "' + ", ".join(f"{d0 + a / 4 + 3 * b:.3f}" for b in c) + '"'
+                         for a in s)
+    return (f"        {name} (icmil_demo_6x6) {{\n          index_1 (\"{INDEX_1}\");\n"
+            f"          index_2 (\"{INDEX_2}\");\n          values ( \\\n{rows} \\\n          );\n"
+            f"        }}\n")
+
+
+def _timing(rel, sense, when=None, d0=10.0, ttype="combinational",
+            tables=("cell_rise", "rise_transition", "cell_fall", "fall_transition")):
+    t = f'      timing () {{\n        related_pin : "{rel}";\n'
+    if when:
+        cond = " && ".join("~" + x.strip()[1:] if x.strip().startswith("!") else x.strip()
+                           for x in when.split("&"))
+        t += f'        when : "{when}";\n        sdf_cond : "{cond}";\n'
+    else:
+        t += "        /* default arc */\n"
+    t += f"        timing_sense : {sense};\n        timing_type : {ttype};\n"
+    for k, name in enumerate(tables):
+        t += _table(name, d0 + k)
+    return t + "      }\n"
+
+
+FA_CON = {"A": (("B & !CI", "!B & CI"), "negative_unate"),
+          "B": (("A & !CI", "!A & CI"), "negative_unate"),
+          "CI": (("A & !B", "!A & B"), "negative_unate")}
+FA_SN = {"A": (("B & !CI", "positive_unate"), ("!B & CI", "positive_unate"),
+               ("B & CI", "negative_unate"), ("!B & !CI", "negative_unate")),
+         "B": (("A & !CI", "positive_unate"), ("!A & CI", "positive_unate"),
+               ("A & CI", "negative_unate"), ("!A & !CI", "negative_unate")),
+         "CI": (("A & !B", "positive_unate"), ("!A & B", "positive_unate"),
+                ("A & B", "negative_unate"), ("!A & !B", "negative_unate"))}
+
+
+def fax1_cell(from_output=False):
+    """A made-up FAx1_ASAP7_75t_R in the product's form (invented numbers): outputs CON and SN,
+    per pin `when` arcs with sdf_cond and a default arc; from_output adds a kit-like arc
+    CON->SN (combinational_fall, when A & B & !CI)."""
+    pins = "".join(f"    pin ({p}) {{\n      direction : input;\n      capacitance : 0.6;\n"
+                   f"      rise_capacitance : 0.6;\n      fall_capacitance : 0.58;\n"
+                   f"      rise_capacitance_range (0.55, 0.6);\n      fall_capacitance_range (0.5, 0.58);\n"
+                   f"      max_transition : 320;\n    }}\n" for p in ("A", "B", "CI"))
+    con = ('    pin (CON) {\n      direction : output;\n'
+           '      function : "(!A & !B) | (!A & !CI) | (!B & !CI)";\n      max_capacitance : 40;\n')
+    for rel, (whens, sense) in FA_CON.items():
+        for w in whens:
+            con += _timing(rel, sense, w)
+        con += _timing(rel, sense)
+    con += "    }\n"
+    sn = ('    pin (SN) {\n      direction : output;\n'
+          '      function : "(A & B & !CI) | (A & !B & CI) | (!A & B & CI) | (!A & !B & !CI)";\n'
+          '      max_capacitance : 40;\n')
+    for rel, states in FA_SN.items():
+        for w, sense in states:
+            sn += _timing(rel, sense, w, d0=20.0)
+        sn += _timing(rel, "non_unate", d0=20.0)
+    if from_output:
+        sn += _timing("CON", "negative_unate", "A & B & !CI", ttype="combinational_fall",
+                      tables=("cell_fall", "fall_transition"))
+    sn += "    }\n"
+    return f"  cell (FAx1_ASAP7_75t_R) {{\n    area : 0.2;\n{pins}{con}{sn}  }}\n"
+
+
+def with_fax1(tmp_path, name="with_fax1.lib", **kw):
+    """The made-up three-cell library with the made-up FAx1 added."""
+    text = LIB.read_text()
+    k = text.rindex("}")
+    p = tmp_path / name
+    p.write_text(text[:k] + fax1_cell(**kw) + "}\n")
+    return p
+
+
+def test_when_arcs_sdf_cond_and_two_outputs_read_clean(tmp_path):
+    passed, items, _ = sta_read.check([with_fax1(tmp_path)])
+    assert passed, items
+    assert items[0]["cells"] == 4 and items[0]["value"] == 0
+
+
+def test_arc_from_an_output_pin_warns_and_fails_naming_it(tmp_path):
+    passed, items, _ = sta_read.check([with_fax1(tmp_path, from_output=True)])
+    assert not passed
+    assert items[0]["problems"] and all("timing group from output port" in p
+                                        for p in items[0]["problems"])
+    assert "Warning 1212: <path> line" in items[0]["verdict"]
+
+
+@pytest.mark.parametrize("old,new,msg", [
+    ('when : "B & !CI";', 'when : "B & & CI";', "when syntax error"),
+    ('when : "B & !CI";', 'when : "B & !CJ";', "when references unknown port CJ"),
+    ('timing_sense : non_unate;', 'timing_sense : nonunate;', "unknown timing_sense nonunate"),
+])
+def test_garbled_when_arc_fails_naming_the_message(tmp_path, old, new, msg):
+    text = with_fax1(tmp_path).read_text()
+    assert old in text
+    p = tmp_path / "garbled.lib"
+    p.write_text(text.replace(old, new, 1))
+    passed, items, _ = sta_read.check([p])
+    assert not passed and any(msg in x for x in items[0]["problems"]), items[0]["problems"]
+
+
+def test_any_other_line_while_reading_a_liberty_file_fails(monkeypatch, tmp_path):
+    """A clean read prints nothing: a line without the words warning or error fails as well."""
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    (fake / "sta").write_text("#!/bin/sh\necho 'ICMIL BEGIN liberty 0'\necho 'note: odd group'\n"
+                              "echo 'ICMIL END liberty 0 cells 3'\necho 'ICMIL DONE'\n")
+    (fake / "sta").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake}:/usr/bin:/bin")
+    passed, items, _ = sta_read.check([LIB])
+    assert not passed
+    assert items[0]["problems"] == ["note: odd group"]
+    assert "1 other output line(s) (a clean read prints none): note: odd group" in items[0]["verdict"]
+
+
+@pytest.mark.parametrize("kind", ["extracted", "plain"])
+def test_built_libraries_read_with_no_message(fresh_libs, build, kind):
+    """The product's TT library (every cell of the default list, `when` and default arcs) per
+    corner, and the libraries of every corner in one session."""
+    r = cli("--liberty", fresh_libs["TT", kind], "--corner", "TT", "--netlist", kind)
+    doc = json.loads((build / "gates" / f"sta_read_TT_{kind}.json").read_text())
+    assert r.returncode == 0 and doc["passed"] is True and doc["figure"] == 0, doc["summary"]
+    r = cli("--corner", "ALL", "--corners", *CORNERS, "--netlist", kind,
+            "--liberty", *[fresh_libs[c, kind] for c in CORNERS])
+    doc = json.loads((build / "gates" / f"sta_read_ALL_{kind}.json").read_text())
+    assert r.returncode == 0 and doc["passed"] is True and doc["figure"] == 0, doc["summary"]

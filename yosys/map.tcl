@@ -5,33 +5,32 @@
 #   ICMIL_DESIGN       the Verilog design, ICMIL_TOP its top module
 #   ICMIL_MAPPED_V     where the mapped netlist is written (Verilog)
 #   ICMIL_MAPPED_JSON  the same as JSON (the Python side lists its cell types)
+#   ICMIL_DONT_USE     cells ABC must not use, separated by spaces (the gate names the library's
+#                      cells with more than one output: ABC's mapper takes single-output cells and
+#                      warns "Detected N multi-output cells" where the library given to it has one)
 # The ABC script is +strash;map;topo: ABC's default script stopped with "ABC failed with status B"
 # on ASAP7 Liberty here. synth runs with -noabc, so the only ABC run is the one with the library.
+
+source [file join [file dirname [info script]] prove.tcl]
 
 set lib    $::env(ICMIL_LIBERTY)
 set design $::env(ICMIL_DESIGN)
 set top    $::env(ICMIL_TOP)
+set abc_cmd [list abc -liberty $lib]
+foreach c [split [string trim $::env(ICMIL_DONT_USE)]] {
+  if {$c ne ""} { lappend abc_cmd -dont_use $c }
+}
+lappend abc_cmd -script {+strash;map;topo}
 
 yosys log "ICMIL PHASE map"
 yosys read_liberty -lib $lib
 yosys read_verilog $design
 yosys synth -top $top -noabc
-yosys abc -liberty $lib -script {+strash;map;topo}
+yosys {*}$abc_cmd
 yosys opt_clean
 yosys stat -liberty $lib
 yosys write_verilog -noattr $::env(ICMIL_MAPPED_V)
 yosys write_json $::env(ICMIL_MAPPED_JSON)
 
-yosys log "ICMIL PHASE equivalence"
-yosys design -reset
-yosys read_verilog $design
-yosys hierarchy -top $top
-yosys proc
-yosys rename $top icmil_gold
-yosys read_liberty $lib
-yosys read_verilog $::env(ICMIL_MAPPED_V)
-yosys rename $top icmil_gate
-yosys miter -equiv -flatten -make_assert icmil_gold icmil_gate icmil_miter
-yosys hierarchy -top icmil_miter
-yosys sat -verify -prove-asserts icmil_miter
+icmil_prove $lib $design $top $::env(ICMIL_MAPPED_V)
 yosys log "ICMIL DONE"

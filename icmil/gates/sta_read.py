@@ -12,7 +12,9 @@ library's items naming their corner.
 
 The whole output of one `sta` run (sta/read_check.tcl) is read: every line carrying the word
 warning or error fails the file it was printed for (between the script's marker lines), or the
-run when printed outside them. A crash, a non-zero exit, a time-out, a missing file, a file the
+run when printed outside them; no message is accepted. Reading a clean Liberty file prints
+nothing, so any other line printed while a Liberty file is read fails it as well. Each failing
+item and the summary name the lines (paths replaced by <path>). A crash, a non-zero exit, a time-out, a missing file, a file the
 script never reached or a Liberty file that added no cell fails as well.
 
 CLI: python -m icmil.gates.sta_read --liberty L [L ...] [--sdf S --verilog V --top T]
@@ -70,6 +72,23 @@ def _annotation_missing(lines):
     return int(rows[-1][2])
 
 
+# Blocks in which OpenSTA prints nothing when all is well: reading a Liberty file (read_liberty
+# prints no line for a clean file), so any line there is a message and fails, with or without the
+# word warning or error.
+SILENT_KINDS = ("liberty",)
+
+
+def _redacted(lines, redact):
+    """The lines with every path in `redact` replaced by <path>, stripped."""
+    keys = sorted((str(r) for r in redact if r), key=len, reverse=True)
+    out = []
+    for line in lines:
+        for k in keys:
+            line = line.replace(k, "<path>")
+        out.append(line.strip())
+    return out
+
+
 def check(libs, sdfs=(), verilog=None, top=None, timeout_s=TIMEOUT_S, work_dir=None, corners=None):
     """Run OpenSTA on the files; returns (passed, items, run). corners: one corner name per
     Liberty file: the session defines them and reads each file for its corner."""
@@ -117,7 +136,15 @@ def check(libs, sdfs=(), verilog=None, top=None, timeout_s=TIMEOUT_S, work_dir=N
         elif key not in counts:
             reasons.append("reading did not complete")
         if problems:
-            reasons.append(f"{len(problems)} warning/error line(s)")
+            reasons.append(f"{len(problems)} warning/error line(s): " + " | ".join(problems[:3])
+                           + (" | ..." if len(problems) > 3 else ""))
+        if kind in SILENT_KINDS:
+            other = [l for l in _redacted(lines or [], redact) if l.strip()
+                     and l.strip() not in problems]
+            if other:
+                problems = problems + other
+                reasons.append(f"{len(other)} other output line(s) (a clean read prints "
+                               f"none): " + " | ".join(other[:3]))
         if extra_check and lines is not None and key in counts:
             r = extra_check(counts[key], lines)
             if r:
@@ -157,7 +184,8 @@ def check(libs, sdfs=(), verilog=None, top=None, timeout_s=TIMEOUT_S, work_dir=N
     if not done:
         reasons.append("the script did not reach its end")
     if run_problems:
-        reasons.append(f"{len(run_problems)} warning/error line(s) outside any file")
+        reasons.append(f"{len(run_problems)} warning/error line(s) outside any file: "
+                       + " | ".join(run_problems[:3]))
     items.append({"item": "OpenSTA run", "kind": "run", "value": len(run_problems),
                   "problems": run_problems, "exit": run.returncode, "seconds": round(run.seconds, 2),
                   "passed": not reasons, "verdict": "pass" if not reasons else "; ".join(reasons)})
@@ -240,7 +268,8 @@ def run(args):
     n_head = sum(i["value"] for i in items if i["kind"] == "header")
     summary = (f"{len(libs)} Liberty and {len(args.sdf)} SDF file(s) read"
                + (f" in one session over corners {' '.join(corners)} (define_corners)" if corners else "")
-               + f"; {figure - n_head} warning/error line(s), {n_head} header value(s) not the corner's"
+               + f"; {figure - n_head} message line(s) (warning, error or other output while reading), "
+                 f"{n_head} header value(s) not the corner's"
                + ("" if passed else "; failing: " + "; ".join(f"{i['item']}: {i['verdict']}"
                                                                for i in bad)))
     return figure, 0, passed, items, summary, {"sta_log": r.log_path}
