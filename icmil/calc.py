@@ -1,23 +1,34 @@
 """The Icmil delay calculator: NLDM table look-up over a flat gate-level netlist.
 
-For every timing arc (instance, related input pin -> output pin, input edge) and analysis
-(max | min) it computes the load of the driven net, the arc delay and the output slew, and
-propagates slews in topological order. The rules follow OpenSTA 3.1.0 (checked against
-`report_dcalc` by icmil/gates/dcalc.py):
+The calculator works on the typed cell model (icmil.cellmodel.CellModel.from_liberty): every
+timing arc of a cell, keyed by output, related pin, `when`, timing sense and type. For every arc
+of every instance, input edge and analysis (max | min) it computes the load of the driven net,
+the arc delay and the output slew, and propagates slews in topological order. The rules follow
+OpenSTA 3.1.0 (checked against `report_dcalc` by icmil/gates/dcalc.py):
 
+- every arc is calculated: an unconditional arc, each `when` arc and the default arc (no `when`
+  next to `when` arcs of the same pins). OpenSTA makes one timing edge per Liberty timing group
+  and, with its variable sta_cond_default_arcs_enabled at its default 1, uses the default arc as
+  well as the `when` arcs; report_dcalc -from -to prints one block per timing group. No `when` is
+  evaluated: the netlist has no constant, so every condition may hold.
+- a row is named by its instance and the arc's label, arc.key.label(), with " (default)" after
+  the label of a default arc: "u4/A1->Y when A2 & B1 & !B2", "u4/A1->Y (default)", "u2/A->Y"
+  (an unconditional arc); then the edges and the analysis (ARC_NAME_RULE, row_name()).
 - load = sum over the pins on the net of the pin capacitance for the driver's OUTPUT edge
   (rise -> rise_capacitance, fall -> fall_capacitance), -max taking the upper and -min the lower
   end of rise/fall_capacitance_range where one is written; without a range rise/fall_capacitance,
   else capacitance. The driver's own output-pin capacitance is included the same way (OpenSTA
-  adds it). A primary output adds the Icmil specification [sta] output_load_fF.
+  adds it). A primary output adds the Icmil specification [sta] output_load_fF. A cell with two
+  outputs (FAx1: CON and SN) drives two nets; each output's arcs see the load of its own net.
 - primary inputs carry the Icmil specification [sta] input_transition_ps on both edges.
 - timing_sense picks the output edge(s): positive_unate same, negative_unate opposite,
-  non_unate both.
+  non_unate both (XOR2's and FAx1 SN's default arcs).
 - table look-up: bilinear in the grid cell holding the point; outside the grid the first or
   last two index points are used, i.e. linear extrapolation (OpenSTA TableModel behaviour).
   Which index is slew and which is load is read from the table's lu_table_template
   (icmil.reference.judge.table_axes). Negative output slews are clipped to 0, as OpenSTA does.
-- several arcs ending on one net: -max keeps the largest slew per edge, -min the smallest.
+- several arcs ending on one net (other input pins, and the `when` and default arcs of one pin):
+  -max keeps the largest slew per edge, -min the smallest.
 - no wires: a receiver's input slew is its driver's output slew.
 
 CLI: python -m icmil.calc --liberty L --verilog V --top TOP --out REPORT.csv [--min|--max|--both]
@@ -29,10 +40,13 @@ import sys
 from pathlib import Path
 
 from . import IcmilError, liberty_io, spec, verilog
+from .cellmodel import TABLE_TYPES, CellModel
 from .reference import judge
 
-COLUMNS = ("instance", "cell", "from_pin", "to_pin", "in_edge", "out_edge", "in_slew_ps",
-           "load_fF", "delay_ps", "out_slew_ps", "analysis")
+COLUMNS = ("instance", "cell", "from_pin", "to_pin", "when", "default", "timing_sense", "arc",
+           "in_edge", "out_edge", "in_slew_ps", "load_fF", "delay_ps", "out_slew_ps", "analysis")
+ARC_NAME_RULE = ("<instance>/<arc.key.label()>[ (default)]: 'u4/A1->Y when A2 & B1 & !B2', "
+                 "'u4/A1->Y (default)', 'u2/A->Y'")
 EDGES = ("rise", "fall")
 ANALYSES = ("max", "min")
 SLEW_VARS = ("input_net_transition", "input_transition_time")
@@ -176,6 +190,45 @@ class Library:
             raise IcmilError(f"cell {name} is not in the Liberty {self.path}")
         return self.cells[name]
 
+    def model(self, name):
+        """The typed model of a cell (icmil.cellmodel.CellModel.from_liberty), built from the cell
+        as it is now (tests edit self.cells). A table that writes no index takes its template's;
+        a delay or transition table that still lacks index_1 or index_2 is an error naming the
+        arc, so that no table is dropped unseen."""
+        cell = self.cell(name)
+        arcs = []
+        for a in cell.get("arcs", []):
+            tabs = {}
+            for tn, t in a.get("tables", {}).items():
+                tm = self.templates.get(t.get("template"), {})
+                t = dict(t)
+                for k in ("index_1", "index_2"):
+                    if k not in t and k in tm:
+                        t[k] = tm[k]
+                if tn in TABLE_TYPES and not ("index_1" in t and "index_2" in t):
+                    raise IcmilError(f"cell {name} arc {a.get('related_pin')}->{a.get('pin')}: "
+                                     f"{tn} has no index_1 and index_2 (in the table or its "
+                                     f"template): one-dimensional delay tables are not read")
+                tabs[tn] = t
+            arcs.append(dict(a, tables=tabs))
+        m = CellModel.from_liberty(dict(cell, name=name, arcs=arcs))
+        return m
+
+
+def arc_label(arc):
+    """A row's arc name: arc.key.label(), with " (default)" after a default arc's label."""
+    return arc.key.label() + (" (default)" if arc.is_default else "")
+
+
+def row_name(r):
+    """'<instance>/<arc> <in_edge>-><out_edge> <analysis>' of a calculator row."""
+    return f"{r['instance']}/{r['arc']} {r['in_edge']}->{r['out_edge']} {r['analysis']}"
+
+
+def _table_dict(t):
+    return {"index_1": list(t.index_1), "index_2": list(t.index_2), "values": t.as_lists(),
+            "template": t.template}
+
 
 def pin_cap(pin, edge, analysis, pin_name="?", required=True):
     """Capacitance of a pin for a signal edge ('rise'|'fall') and analysis ('max'|'min'), lib units.
@@ -312,48 +365,55 @@ def calculate(lib, mod, analyses=ANALYSES, input_transition_ps=None, output_load
     design = Design(lib, mod)
     in_slew_lib = input_transition_ps / lib.time_ps
     out_load_lib = output_load_fF / lib.cap_fF
+    models = {name: lib.model(name) for name in sorted({i.cell for i in mod.instances})}
     rows = []
     for analysis in analyses:
         pick = max if analysis == "max" else min
         slew = {(p, e): in_slew_lib for p in mod.inputs for e in EDGES}
         for inst in design.order:
             cell = lib.cell(inst.cell)
+            model = models[inst.cell]
             new = {}
-            for arc in cell["arcs"]:
-                to_pin = arc["pin"]
+            for arc in model.arcs:
+                from_pin, to_pin = arc.related_pin, arc.output
+                if from_pin not in cell["pins"]:
+                    raise IcmilError(f"cell {inst.cell}: arc related_pin {from_pin} is not a pin")
+                if from_pin not in inst.conns:
+                    raise IcmilError(f"instance {inst.name}: pin {from_pin} of arc "
+                                     f"{arc_label(arc)} is not connected")
                 out_net = inst.conns.get(to_pin)
-                for from_pin in str(arc["related_pin"]).split():
-                    if from_pin not in cell["pins"]:
-                        raise IcmilError(f"cell {inst.cell}: arc related_pin {from_pin} is not a pin")
-                    in_net = inst.conns[from_pin]
-                    for in_edge in EDGES:
-                        if (in_net, in_edge) not in slew:
-                            raise IcmilError(f"no slew reaches {inst.name}/{from_pin} ({in_edge})")
-                        s_in = slew[(in_net, in_edge)]
-                        for oe in out_edges(arc["timing_sense"], arc["timing_type"], in_edge):
-                            if out_net is None:
-                                own = cell["pins"][to_pin]
-                                load = pin_cap(own, oe, analysis, required=False)
-                            else:
-                                load = design.load(out_net, oe, analysis, out_load_lib)
-                            tabs = arc["tables"]
-                            dname, sname = f"cell_{oe}", f"{oe}_transition"
-                            for tn in (dname, sname):
-                                if tn not in tabs:
-                                    raise IcmilError(f"cell {inst.cell} arc {from_pin}->{to_pin} "
-                                                     f"has no {tn} table")
-                            d = table_value(tabs[dname], s_in, load, lib.variables, lib.templates)
-                            s = table_value(tabs[sname], s_in, load, lib.variables, lib.templates)
-                            s = max(s, 0.0)
-                            rows.append(dict(
-                                instance=inst.name, cell=inst.cell, from_pin=from_pin,
-                                to_pin=to_pin, in_edge=in_edge, out_edge=oe,
-                                in_slew_ps=s_in * lib.time_ps, load_fF=load * lib.cap_fF,
-                                delay_ps=d * lib.time_ps, out_slew_ps=s * lib.time_ps,
-                                analysis=analysis))
-                            if out_net is not None:
-                                key = (out_net, oe)
-                                new[key] = pick(new[key], s) if key in new else s
+                in_net = inst.conns[from_pin]
+                for in_edge in EDGES:
+                    if (in_net, in_edge) not in slew:
+                        raise IcmilError(f"no slew reaches {inst.name}/{from_pin} ({in_edge})")
+                    s_in = slew[(in_net, in_edge)]
+                    for oe in out_edges(arc.timing_sense, arc.timing_type, in_edge):
+                        if out_net is None:
+                            own = cell["pins"][to_pin]
+                            load = pin_cap(own, oe, analysis, required=False)
+                        else:
+                            load = design.load(out_net, oe, analysis, out_load_lib)
+                        dname, sname = f"cell_{oe}", f"{oe}_transition"
+                        for tn in (dname, sname):
+                            if tn not in arc.tables:
+                                raise IcmilError(f"cell {inst.cell} arc {arc_label(arc)} "
+                                                 f"has no {tn} table")
+                        d = table_value(_table_dict(arc.tables[dname]), s_in, load,
+                                        lib.variables, lib.templates)
+                        s = table_value(_table_dict(arc.tables[sname]), s_in, load,
+                                        lib.variables, lib.templates)
+                        s = max(s, 0.0)
+                        rows.append(dict(
+                            instance=inst.name, cell=inst.cell, from_pin=from_pin,
+                            to_pin=to_pin, when=arc.when or "", default=arc.is_default,
+                            timing_sense=arc.timing_sense, arc=arc_label(arc),
+                            in_edge=in_edge, out_edge=oe,
+                            in_slew_ps=s_in * lib.time_ps, load_fF=load * lib.cap_fF,
+                            delay_ps=d * lib.time_ps, out_slew_ps=s * lib.time_ps,
+                            analysis=analysis))
+                        if out_net is not None:
+                            key = (out_net, oe)
+                            new[key] = pick(new[key], s) if key in new else s
             slew.update(new)
     return rows
 
@@ -403,14 +463,18 @@ def axis_ranges(lib, table):
 def outside_grid(lib, row):
     """Where a row's input slew or load lies outside the indices of the arc's delay and transition
     tables (the look-up extrapolates there), as text such as 'load 0.52 fF < 5.76 fF'; '' when
-    both lie inside every table."""
+    both lie inside every table. The arc is the row's own: its pins and its `when` (a row without
+    "when" stands for an arc without one)."""
     cell = lib.cell(row["cell"])
+    when = row.get("when") or ""
     tables = [a["tables"][t] for a in cell["arcs"]
               if a["pin"] == row["to_pin"] and row["from_pin"] in str(a["related_pin"]).split()
+              and (a.get("when") or "") == when
               for t in (f"cell_{row['out_edge']}", f"{row['out_edge']}_transition") if t in a["tables"]]
     if not tables:
-        raise IcmilError(f"cell {row['cell']} arc {row['from_pin']}->{row['to_pin']}: no "
-                         f"{row['out_edge']} table to place the row on")
+        raise IcmilError(f"cell {row['cell']} arc {row['from_pin']}->{row['to_pin']}"
+                         + (f" when {when}" if when else "")
+                         + f": no {row['out_edge']} table to place the row on")
     x = {"slew": row["in_slew_ps"] / lib.time_ps, "load": row["load_fF"] / lib.cap_fF}
     unit = {"slew": (lib.time_ps, "ps"), "load": (lib.cap_fF, "fF")}
     flags = []
@@ -442,6 +506,8 @@ def report_header(lib, verilog_path, mod, analyses, input_transition_ps, output_
         f"output load:      {output_load_fF:g} fF on every primary output ({', '.join(mod.outputs)}) "
         f"(Icmil specification, [sta] output_load_fF)",
         f"analyses:         {', '.join(analyses)}",
+        f"arcs:             every timing arc: unconditional, each `when` arc and the default arc "
+        f"(no `when` next to `when` arcs of the same pins); a row is named {ARC_NAME_RULE}",
     ]
 
 
@@ -450,7 +516,7 @@ def text_report(rows, header=None):
     'outside_grid' are marked and counted: an arc whose input slew or load lies outside its table
     is extrapolated by the look-up."""
     flagged = header is not None
-    head = (f"{'analysis':8} {'arc':28} {'edges':11} {'in_slew_ps':>10} {'load_fF':>8} "
+    head = (f"{'analysis':8} {'arc':44} {'edges':11} {'in_slew_ps':>10} {'load_fF':>8} "
             f"{'delay_ps':>9} {'out_slew_ps':>11}" + ("  outside its table (extrapolated)" if flagged else ""))
     lines = []
     if flagged:
@@ -459,9 +525,9 @@ def text_report(rows, header=None):
                            f"outside their table's indices (marked in the last column)", ""]
     lines += [head, "-" * len(head)]
     for r in rows:
-        arc = f"{r['instance']}/{r['from_pin']}->{r['to_pin']}"
+        arc = f"{r['instance']}/{r.get('arc') or (r['from_pin'] + '->' + r['to_pin'])}"
         edges = f"{r['in_edge'][0]}->{r['out_edge'][0]}"
-        lines.append(f"{r['analysis']:8} {arc:28} {edges:11} {r['in_slew_ps']:10.3f} "
+        lines.append(f"{r['analysis']:8} {arc:44} {edges:11} {r['in_slew_ps']:10.3f} "
                      f"{r['load_fF']:8.4f} {r['delay_ps']:9.3f} {r['out_slew_ps']:11.3f}"
                      + (f"  {r.get('outside_grid', '')}" if flagged else "").rstrip())
     return "\n".join(lines) + "\n"

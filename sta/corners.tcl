@@ -1,6 +1,7 @@
 # Icmil corner table (Icmil specification, [corners]).
-# corner -> Liberty file Icmil writes (under the build folder; %s is the netlist kind, plain or
-# extracted), supply in V, temperature in C, and the RC set the corner pairs with.
+# corner -> Liberty file Icmil writes for the default cell list (under the build folder; %s is the
+# netlist kind, plain or extracted; icmil_liberty below also finds a library of another cell
+# list), supply in V, temperature in C, and the RC set the corner pairs with.
 # tests/test_sdc_spec.py compares every value here with the specification.
 set icmil_corners {
   TT {liberty icmil_TT_%s.lib vdd_V 0.70 temperature_C 25  rc platform_rc}
@@ -22,8 +23,32 @@ proc icmil_corner {corner key} {
   return [dict get $::icmil_corners $corner $key]
 }
 
+# The library of a corner and netlist kind in build_dir: the file the table names (the Makefile's
+# default cell list, icmil_<CORNER>_<kind>.lib) where it exists; else the one library of another
+# cell list, named icmil_<CORNER>_<kind>_<tag>.lib by the Makefile (tag: 8 hex digits), e.g. the
+# FF and SS libraries of the CI sample (Icmil specification, [ci] fresh_sample_FF_SS); several such
+# libraries and none of the default list is an error naming them. Where none exists the table's
+# file is returned (its reader reports it missing).
 proc icmil_liberty {build_dir corner kind} {
-  return [file join $build_dir [format [icmil_corner $corner liberty] $kind]]
+  set name [format [icmil_corner $corner liberty] $kind]
+  set file [file join $build_dir $name]
+  if {[file exists $file]} {
+    return $file
+  }
+  set tagged {}
+  foreach f [lsort [glob -nocomplain -directory $build_dir -- "[file rootname $name]_*.lib"]] {
+    if {[regexp {_[0-9a-f]{8}\.lib$} $f]} {
+      lappend tagged $f
+    }
+  }
+  if {[llength $tagged] == 1} {
+    return [lindex $tagged 0]
+  }
+  if {[llength $tagged] > 1} {
+    error "corner $corner: no library $name of the default cell list and [llength $tagged] of\
+      other cell lists: [join [lmap f $tagged {file tail $f}] {, }]"
+  }
+  return $file
 }
 
 proc icmil_rc_file {corner} {

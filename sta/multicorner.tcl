@@ -26,8 +26,11 @@
 #   ICMIL SDF <corner> <top> <file>                 written by write_sdf -scene <corner>
 #   report_annotated_delay -scene <corner> after the PHASE line "annotation <top> <corner>"
 #   ICMIL_UNITS ... ICMIL_UNITS_END                 report_units, printed before set_cmd_units
-#   ICMIL DCALC <corner> ... ICMIL DCALC_END <corner>   the dcalc gate's report (sta/dcalc.tcl,
-#       ICMIL_ARC blocks and ICMIL_END <edges>) with report_dcalc -scene <corner>
+#   ICMIL DCALC <corner> ... ICMIL DCALC_END <corner>   the dcalc gate's report (sta/dcalc.tcl:
+#       ICMIL_COND_DEFAULT, per pin pair ICMIL_ARC with its ICMIL_EDGE lines and one report_dcalc
+#       block per timing edge, `when` and default arcs each their own; ICMIL_END <edges>) with
+#       report_dcalc -scene <corner>. The calculator's netlist is one whose cells are in every
+#       corner's library (icmil/gates/multicorner.py chooses it).
 #   ICMIL DONE
 
 fconfigure stdout -buffering line

@@ -14,11 +14,36 @@
 # "ICMIL PATHS <stage> <path> <edge> <count>" when the number of path ends found is not one;
 # and, for stage "sta", the path's report_checks (fields cap, slew, input pins; values in the
 # library's units, 6 decimals) between "ICMIL REPORT <path> <edge>" and "ICMIL REPORT_END":
-# per pin the load on an output pin's net (cap), the slew, the arc delay and the arrival.
+# per pin the load on an output pin's net (cap), the slew, the arc delay and the arrival; and per
+# cell stage of the path (an instance input pin followed by an output pin of the same instance)
+# one line per timing arc set (Liberty timing group) between the two pins:
+#   ICMIL EDGE <path> <edge> <from pin> <to pin> <sense> <disabled 0|1> <cond default 0|1> <when>
+# disabled: is_disabled_constant, which holds when the held inputs (set_case_analysis on a port,
+# or a pin tied to 1'b0 / 1'b1 in the Verilog) make the group's `when` false, or, for a group without `when`, make another group's `when` true (the
+# group OpenSTA times the stage with is the one not disabled); cond default: the group is
+# disabled by sta_cond_default_arcs_enabled; <when> is OpenSTA's text of the group's `when`,
+# empty for none (the rest of the line).
 
 fconfigure stdout -buffering line
 
 source [file join [file dirname [info script]] env_lines.tcl]
+
+# The timing arc sets of every cell stage of a path (pins: path pins, start first).
+proc icmil_stage_edges {name edge pins} {
+  for {set k 0} {$k + 1 < [llength $pins]} {incr k} {
+    set from [lindex $pins $k]
+    set to [lindex $pins [expr {$k + 1}]]
+    set fi [string last / $from]
+    set ti [string last / $to]
+    if {$fi < 0 || $ti < 0 || [string range $from 0 $fi] ne [string range $to 0 $ti]} {
+      continue
+    }
+    foreach e [get_timing_edges -from [get_pins $from] -to [get_pins $to]] {
+      puts "ICMIL EDGE $name $edge $from $to [$e sense] [$e is_disabled_constant]\
+ [$e is_disabled_cond_default] [$e cond]"
+    }
+  }
+}
 
 proc icmil_arrivals {stage} {
   foreach spec [icmil_lines ICMIL_PATHS] {
@@ -35,6 +60,7 @@ proc icmil_arrivals {stage} {
       foreach pin [$path pins] { lappend pins [get_full_name $pin] }
       puts "ICMIL ARRIVAL $stage $name $edge [format %.9e [$path arrival]] [$path edge] $pins"
       if {$stage eq "sta"} {
+        icmil_stage_edges $name $edge [lreverse $pins]
         puts "ICMIL REPORT $name $edge"
         report_checks -unconstrained -path_delay max -${edge}_from [get_ports $in] \
           -to [get_ports $out] -fields {cap slew input_pins} -digits 6 -no_line_splits

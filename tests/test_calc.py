@@ -4,6 +4,9 @@ Hand-computed numbers only; the comparison with OpenSTA is in tests/test_gate_dc
 """
 import copy
 import csv
+import hashlib
+import itertools
+import math
 import subprocess
 import sys
 
@@ -414,3 +417,392 @@ def test_outside_grid_in_ns_pf_library_is_in_ps_and_ff():
 def test_outside_grid_of_an_arc_without_tables_is_an_error(lib):
     with pytest.raises(IcmilError, match="no fall table"):
         calc.outside_grid(lib, dict(_row(INV, "B", "fall", 50.0, 1.0)))
+
+
+# ----------------------------------------------------------------------------- `when` arcs
+# A made-up library of the nine cells of the Icmil specification's first list, written by
+# synthetic_library() below (no table from a shipped library, no ngspice number): the arcs the
+# product's Liberty writer makes (icmil.cellmodel): a pin that switches an output in one side
+# state gets one arc without `when`; one that switches it in several gets one `when` arc per
+# state (its own sense, `sdf_cond` without outer parentheses) and then one default arc without
+# `when` (per output edge the tables of the state with the largest delay at the largest slew and
+# load; sense non_unate where the states disagree). Every table value comes from a smooth made-up
+# formula whose coefficients differ per cell, output, pin, state and table, so that no two arcs
+# share a number and no table is bilinear.
+
+FIRST_LIST = {
+    "NAND2xp5_ASAP7_75t_R": (("A", "B"), {"Y": ("!(A & B)", lambda v: not (v["A"] and v["B"]))}),
+    "NOR3xp33_ASAP7_75t_L": (("A", "B", "C"), {"Y": ("!(A | B | C)",
+                                                     lambda v: not (v["A"] or v["B"] or v["C"]))}),
+    "OR2x2_ASAP7_75t_R": (("A", "B"), {"Y": ("A | B", lambda v: v["A"] or v["B"])}),
+    "AOI22xp5_ASAP7_75t_SL": (("A1", "A2", "B1", "B2"),
+                              {"Y": ("!((A1 & A2) | (B1 & B2))",
+                                     lambda v: not ((v["A1"] and v["A2"]) or (v["B1"] and v["B2"])))}),
+    "XOR2xp5_ASAP7_75t_R": (("A", "B"), {"Y": ("A ^ B", lambda v: v["A"] != v["B"])}),
+    "MAJIxp5_ASAP7_75t_L": (("A", "B", "C"),
+                            {"Y": ("!((A & B) | (A & C) | (B & C))",
+                                   lambda v: (v["A"] + v["B"] + v["C"]) < 2)}),
+    "FAx1_ASAP7_75t_R": (("A", "B", "CI"),
+                         {"CON": ("!((A & B) | (A & CI) | (B & CI))",
+                                  lambda v: (v["A"] + v["B"] + v["CI"]) < 2),
+                          "SN": ("!(A ^ B ^ CI)", lambda v: (v["A"] + v["B"] + v["CI"]) % 2 == 0)}),
+    "BUFx4_ASAP7_75t_SL": (("A",), {"Y": ("A", lambda v: bool(v["A"]))}),
+    "INVx8_ASAP7_75t_R": (("A",), {"Y": ("!A", lambda v: not v["A"])}),
+}
+# The cells CI builds at FF and SS: the Icmil specification's [ci] fresh_sample_FF_SS and the
+# inverter and buffer Yosys's ABC needs to map (icmil.unmet.ci_build).
+from icmil.unmet import ci_build  # noqa: E402
+SAMPLE_FF_SS = tuple(ci_build()["FF"])
+SLEW_IDX = (8.0, 20.0, 45.0, 100.0, 220.0)
+LOAD_IDX = (0.4, 1.1, 2.6, 5.5, 12.0)
+
+
+def _coef(*key):
+    """Four made-up coefficients in [0.5, 1.5) from a hash of the key."""
+    h = hashlib.sha256("/".join(map(str, key)).encode()).digest()
+    return [0.5 + h[k] / 256 for k in range(4)]
+
+
+def _table(kind, *key, factor=1.0):
+    a, b, c, d = _coef(kind, *key)
+    delay = kind.startswith("cell_")
+    rows = []
+    for s in SLEW_IDX:
+        row = []
+        for l in LOAD_IDX:
+            v = (6 * a + (0.18 if delay else 0.35) * b * s + (4.0 if delay else 7.5) * c * l
+                 + 0.9 * d * math.sqrt(s * l))
+            row.append(f"{factor * v:.5f}")
+        rows.append(", ".join(row))
+    return rows
+
+
+def _states(inputs, fn, pin):
+    side = [q for q in inputs if q != pin]
+    out = []
+    for bits in itertools.product((0, 1), repeat=len(side)):
+        st = dict(zip(side, bits))
+        lo, hi = fn({**st, pin: 0}), fn({**st, pin: 1})
+        if bool(lo) != bool(hi):
+            out.append((st, bool(hi)))
+    return out
+
+
+def _group(rel, sense, tables, when=None, sdf=None):
+    lines = ["      timing () {", f'        related_pin : "{rel}";']
+    if when:
+        lines += [f'        when : "{when}";', f'        sdf_cond : "{sdf}";']
+    lines += [f"        timing_sense : {sense};", "        timing_type : combinational;"]
+    for kind, rows in tables.items():
+        lines.append(f"        {kind} (syn_7) {{")
+        lines.append("          values ( \\")
+        lines.append(",\\\n".join(f'            "{r}"' for r in rows) + " \\")
+        lines.append("          );")
+        lines.append("        }")
+    lines.append("      }")
+    return "\n".join(lines)
+
+
+def synthetic_arcs(cell, out, pin, factor=1.0, corner="TT"):
+    """[(when text or None, sense, {table: rows})] of one pin pair, in the order written."""
+    inputs, funcs = FIRST_LIST[cell]
+    fn = funcs[out][1]
+    states = _states(inputs, fn, pin)
+    kinds = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+    if len(states) == 1:
+        sense = "positive_unate" if states[0][1] else "negative_unate"
+        return [(None, sense, {k: _table(k, cell, out, pin, corner, factor=factor) for k in kinds})]
+    arcs = []
+    for st, pos in states:
+        when = " & ".join(q if b else f"!{q}" for q, b in st.items())
+        arcs.append((when, "positive_unate" if pos else "negative_unate",
+                     {k: _table(k, cell, out, pin, when, corner, factor=factor) for k in kinds}))
+    senses = {a[1] for a in arcs}
+    default = {}
+    for delay, slew in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
+        worst = max(arcs, key=lambda a: float(a[2][delay][-1].split(",")[-1]))
+        default[delay], default[slew] = worst[2][delay], worst[2][slew]
+    arcs.append((None, senses.pop() if len(senses) == 1 else "non_unate", default))
+    return arcs
+
+
+def synthetic_library(cells=tuple(FIRST_LIST), corner="TT", factor=1.0, name=None,
+                      cell_list_comment=False):
+    """The made-up Liberty text of these cells at the corner's supply and temperature (Icmil
+    specification, [corners]), every table value times factor. cell_list_comment: the header
+    comment the Makefile writes into a library of another cell list than its default."""
+    c = spec.corner(corner)
+    v, t = float(c["vdd_V"]), float(c["temperature_C"])
+    name = name or f"calc_when_{corner}"
+    out = [f"library ({name}) {{"]
+    if cell_list_comment:
+        out.append("  /* Icmil: cells of this library (CELLS, not the default list of the Makefile): "
+                   + " ".join(sorted(cells)) + " */")
+    out.append(f"""  delay_model : table_lookup;
+  capacitive_load_unit (1,ff);
+  time_unit : "1ps";
+  voltage_unit : "1V";
+  current_unit : "1mA";
+  leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
+  nom_process : 1;
+  nom_temperature : {t:g};
+  nom_voltage : {v:g};
+  voltage_map (VDD, {v:g});
+  voltage_map (VSS, 0);
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_derate_from_library : 1;
+  slew_lower_threshold_pct_fall : 10;
+  slew_lower_threshold_pct_rise : 10;
+  slew_upper_threshold_pct_fall : 90;
+  slew_upper_threshold_pct_rise : 90;
+  operating_conditions (PVT_SYN) {{
+    process : 1;
+    temperature : {t:g};
+    voltage : {v:g};
+  }}
+  default_operating_conditions : PVT_SYN;
+  lu_table_template (syn_7) {{
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("{', '.join(f'{x:g}' for x in SLEW_IDX)}");
+    index_2 ("{', '.join(f'{x:g}' for x in LOAD_IDX)}");
+  }}""")
+    for cell in cells:
+        inputs, funcs = FIRST_LIST[cell]
+        out.append(f"  cell ({cell}) {{\n    area : 0.1;")
+        for k, pin in enumerate(inputs):
+            a, b, cc, d = _coef("cap", cell, pin)
+            rlo, rhi, flo, fhi = 0.3 * a, 0.3 * a + 0.1 * b, 0.3 * cc, 0.3 * cc + 0.1 * d
+            out.append(f"""    pin ({pin}) {{
+      direction : input;
+      capacitance : {max(rhi, fhi):.5f};
+      rise_capacitance : {rhi:.5f};
+      rise_capacitance_range ({rlo:.5f}, {rhi:.5f});
+      fall_capacitance : {fhi:.5f};
+      fall_capacitance_range ({flo:.5f}, {fhi:.5f});
+    }}""")
+        for o, (text, _fn) in funcs.items():
+            out.append(f'    pin ({o}) {{\n      direction : output;\n      function : "{text}";')
+            if len(funcs) > 1:
+                out.append(f"      capacitance : {0.05 * (1 + list(funcs).index(o)):.3f};")
+            for pin in inputs:
+                for when, sense, tables in synthetic_arcs(cell, o, pin, factor, corner):
+                    sdf = when.replace("!", "~") if when else None
+                    out.append(_group(pin, sense, tables, when, sdf))
+            out.append("    }")
+        out.append("  }")
+    out.append("}")
+    return "\n".join(out) + "\n"
+
+
+@pytest.fixture(scope="module")
+def when_lib(tmp_path_factory):
+    p = tmp_path_factory.mktemp("when") / "calc_when_TT.lib"
+    p.write_text(synthetic_library())
+    return calc.Library(p)
+
+
+ALL_NET = CASES / "dcalc_all_cells.v"
+ALL_TOP = "dcalc_all_cells"
+AOI22, XOR2, FAX1 = "AOI22xp5_ASAP7_75t_SL", "XOR2xp5_ASAP7_75t_R", "FAx1_ASAP7_75t_R"
+
+
+@pytest.fixture(scope="module")
+def all_mod():
+    return verilog.read_file(ALL_NET, ALL_TOP)
+
+
+@pytest.fixture(scope="module")
+def when_rows(when_lib, all_mod):
+    return calc.calculate(when_lib, all_mod)
+
+
+def _arc_of(lib, r):
+    m = lib.model(r["cell"])
+    hits = [a for a in m.arcs if (a.related_pin, a.output) == (r["from_pin"], r["to_pin"])
+            and (a.when or "") == r["when"]]
+    assert len(hits) == 1, (r, hits)
+    return hits[0]
+
+
+def test_synthetic_when_library_has_every_arc_kind(when_lib):
+    m = when_lib.model(AOI22)
+    a1 = m.arcs_between("A1", "Y")
+    assert sorted(a.when or "" for a in a1) == ["", "A2 & !B1 & !B2", "A2 & !B1 & B2", "A2 & B1 & !B2"]
+    assert [a.is_default for a in a1] == [False, False, False, True]
+    x = when_lib.model(XOR2)
+    assert {(a.when, a.timing_sense) for a in x.arcs_between("A", "Y")} == {
+        ("!B", "positive_unate"), ("B", "negative_unate"), (None, "non_unate")}
+    f = when_lib.model(FAX1)
+    assert f.outputs == ("CON", "SN")
+    assert len(f.arcs_between("A", "CON")) == 3 and len(f.arcs_between("A", "SN")) == 5
+    assert [a.timing_sense for a in f.arcs_between("A", "SN") if a.is_default] == ["non_unate"]
+    assert len(when_lib.model("NOR3xp33_ASAP7_75t_L").arcs_between("A", "Y")) == 1
+
+
+def test_every_arc_of_every_instance_is_calculated(when_lib, all_mod, when_rows):
+    """One row per arc (each `when` arc and the default arc on their own), input edge, output edge
+    of its sense and analysis; nothing more."""
+    want = set()
+    for inst in all_mod.instances:
+        for a in when_lib.model(inst.cell).arcs:
+            for e in calc.EDGES:
+                for oe in calc.out_edges(a.timing_sense, a.timing_type, e):
+                    for an in calc.ANALYSES:
+                        want.add((inst.name, calc.arc_label(a), e, oe, an))
+    got = [(r["instance"], r["arc"], r["in_edge"], r["out_edge"], r["analysis"]) for r in when_rows]
+    assert len(got) == len(set(got))
+    assert set(got) == want
+    assert len({(r["instance"], r["arc"]) for r in when_rows}) == 66
+
+
+def test_arc_rows_are_named_by_the_arc_label(when_rows):
+    names = {calc.row_name(r) for r in when_rows}
+    for n in ("u4/A1->Y when A2 & !B1 & B2 rise->fall max", "u4/A1->Y (default) fall->rise min",
+              "u2/A->Y rise->fall max", "u5/A->Y (default) rise->rise max",
+              "u5/A->Y (default) rise->fall max", "u7/CI->SN when A & B fall->rise min",
+              "u7/CI->CON (default) rise->fall max"):
+        assert n in names, n
+    d = [r for r in when_rows if r["instance"] == "u4" and r["arc"] == "A1->Y (default)"]
+    assert d and all(r["default"] is True and r["when"] == "" for r in d)
+    w = [r for r in when_rows if r["instance"] == "u4" and r["when"] == "A2 & !B1 & B2"]
+    assert w and all(r["default"] is False and r["arc"] == "A1->Y when A2 & !B1 & B2" for r in w)
+
+
+def test_non_unate_default_arc_gives_both_output_edges(when_lib, when_rows):
+    for inst, frm, to in (("u5", "A", "Y"), ("u5", "B", "Y"), ("u7", "A", "SN")):
+        rows = [r for r in when_rows if (r["instance"], r["from_pin"], r["to_pin"]) == (inst, frm, to)
+                and r["default"] and r["analysis"] == "max"]
+        assert sorted((r["in_edge"], r["out_edge"]) for r in rows) == [
+            ("fall", "fall"), ("fall", "rise"), ("rise", "fall"), ("rise", "rise")]
+        assert all(r["timing_sense"] == "non_unate" for r in rows)
+
+
+def test_each_row_is_looked_up_in_its_own_arcs_tables(when_lib, when_rows):
+    """No row takes another arc's tables: each delay and slew is its own arc's table at the
+    row's input slew and load (the `when` arcs of one pin differ at every point)."""
+    for r in when_rows:
+        a = _arc_of(when_lib, r)
+        oe = r["out_edge"]
+        d = calc.lookup(calc._table_dict(a.tables[f"cell_{oe}"]), r["in_slew_ps"], r["load_fF"])
+        s = calc.lookup(calc._table_dict(a.tables[f"{oe}_transition"]), r["in_slew_ps"], r["load_fF"])
+        assert r["delay_ps"] == pytest.approx(d, rel=1e-12)
+        assert r["out_slew_ps"] == pytest.approx(max(s, 0.0), rel=1e-12)
+    u4 = {r["arc"]: r["delay_ps"] for r in when_rows if r["instance"] == "u4" and r["from_pin"] == "A1"
+          and (r["in_edge"], r["analysis"]) == ("rise", "max")}
+    whens = [v for k, v in u4.items() if " when " in k]
+    assert len(whens) == 3 and len({round(v, 9) for v in whens}) == 3
+    # the default arc's fall tables are those of the state with the largest delay at the corner
+    assert u4["A1->Y (default)"] in whens
+
+
+def test_two_output_cell_loads_each_own_net(when_lib, when_rows):
+    """FAx1 u7 drives n7 (CON: u8/A, u10/B) and n8 (SN: u8/B, u10/A): each output's rows carry the
+    load of its own net, the output's own pin capacitance included."""
+    cells = when_lib.cells
+    or2, nand2 = cells[OR2]["pins"], cells[NAND2]["pins"]
+    fa = cells[FAX1]["pins"]
+    for out, recv in (("CON", [(or2, "A"), (nand2, "B")]), ("SN", [(or2, "B"), (nand2, "A")])):
+        for edge in calc.EDGES:
+            for an in calc.ANALYSES:
+                want = sum(calc.pin_cap(p[pin], edge, an) for p, pin in recv) + float(fa[out]["capacitance"])
+                rows = [r for r in when_rows if r["instance"] == "u7" and r["to_pin"] == out
+                        and r["out_edge"] == edge and r["analysis"] == an]
+                assert rows and all(r["load_fF"] == pytest.approx(want, abs=1e-12) for r in rows)
+    loads = {r["to_pin"]: r["load_fF"] for r in when_rows
+             if r["instance"] == "u7" and r["out_edge"] == "rise" and r["analysis"] == "max"}
+    assert loads["CON"] != pytest.approx(loads["SN"])
+    # each output's slew reaches its own receivers: u8/A (n7) and u8/B (n8)
+    for pin, out in (("A", "CON"), ("B", "SN")):
+        for an, pick in (("max", max), ("min", min)):
+            for e in calc.EDGES:
+                got = row(when_rows, "u8", pin, e, an)["in_slew_ps"]
+                src = [r["out_slew_ps"] for r in when_rows if r["instance"] == "u7" and r["to_pin"] == out
+                       and r["out_edge"] == e and r["analysis"] == an]
+                assert got == pytest.approx(pick(src))
+
+
+def _scaled(lib, cell, pin, when, factor, tables=("rise_transition", "fall_transition")):
+    """A copy of lib with one arc's transition tables times factor (when None: the default arc)."""
+    lib2 = copy.deepcopy(lib)
+    hits = [a for a in lib2.cells[cell]["arcs"] if a["related_pin"] == pin and a.get("when") == when]
+    assert len(hits) == 1
+    for t in tables:
+        hits[0]["tables"][t]["values"] = [[v * factor for v in r] for r in hits[0]["tables"][t]["values"]]
+    return lib2
+
+
+@pytest.mark.parametrize("when, factor", [
+    (None, 3.0), (None, 0.2),                       # the default arc far above / below the rest
+    ("A2 & !B1 & B2", 3.0), ("A2 & !B1 & B2", 0.2),  # a `when` arc far above / below the rest
+])
+def test_slew_merge_over_when_and_default_arcs_in_both_orders(when_lib, all_mod, when, factor):
+    """n4 (u4/Y) feeds u5/A: -max keeps the largest slew of every u4 arc (each `when` arc and the
+    default arc, every pin), -min the smallest; the planted arc is the largest (factor 3) or the
+    smallest (0.2) and is the one kept by max or min accordingly (OpenSTA with
+    sta_cond_default_arcs_enabled 1, tests/test_gate_dcalc.py)."""
+    lib2 = _scaled(when_lib, AOI22, "A1", when, factor)
+    rs = calc.calculate(lib2, all_mod)
+    planted = "A1->Y (default)" if when is None else f"A1->Y when {when}"
+    for an, pick in (("max", max), ("min", min)):
+        for e in calc.EDGES:
+            src = [r for r in rs if r["instance"] == "u4" and r["out_edge"] == e and r["analysis"] == an]
+            assert len(src) == 16        # 16 negative-unate arcs, one input edge each
+            got = {r["in_slew_ps"] for r in rs if r["instance"] == "u5" and r["from_pin"] == "A"
+                   and r["in_edge"] == e and r["analysis"] == an}
+            assert len(got) == 1
+            got = got.pop()
+            kept = pick(src, key=lambda r: r["out_slew_ps"])
+            assert got == pytest.approx(kept["out_slew_ps"])
+            assert got != pytest.approx((min if an == "max" else max)(r["out_slew_ps"] for r in src))
+            if (an == "max") == (factor > 1):
+                assert kept["arc"] == planted
+
+
+def test_outside_grid_uses_the_rows_own_arc(when_lib):
+    r = dict(instance="x", cell=AOI22, from_pin="A1", to_pin="Y", in_edge="rise", out_edge="fall",
+             when="A2 & !B1 & B2", in_slew_ps=300.0, load_fF=1.0)
+    assert calc.outside_grid(when_lib, r) == "slew 300 ps > 220 ps"
+    with pytest.raises(IcmilError, match="A1->Y when A2 & B1 & B2: no fall table"):
+        calc.outside_grid(when_lib, dict(r, when="A2 & B1 & B2"))
+
+
+def test_table_without_indices_is_an_error_naming_the_arc(when_lib, all_mod):
+    """The synthetic tables write no index (their template holds both): with the template's
+    indices gone, the calculator names the arc whose table cannot be placed."""
+    lib2 = copy.deepcopy(when_lib)
+    assert all("index_1" not in t for a in lib2.cells[AOI22]["arcs"] for t in a["tables"].values())
+    lib2.templates = {k: {kk: vv for kk, vv in t.items() if not kk.startswith("index")}
+                      for k, t in lib2.templates.items()}
+    with pytest.raises(IcmilError, match=r"arc \S+->\S+: cell_rise has no index_1 and index_2"):
+        calc.calculate(lib2, all_mod)
+
+
+def test_table_indices_in_the_table_or_its_template_give_the_same_rows(when_lib, all_mod, when_rows):
+    """Indices written into every table (the template's numbers) give the rows the template's
+    indices give."""
+    lib2 = copy.deepcopy(when_lib)
+    tm = lib2.templates["syn_7"]
+    for c in lib2.cells.values():
+        for a in c["arcs"]:
+            for t in a["tables"].values():
+                t["index_1"], t["index_2"] = list(tm["index_1"]), list(tm["index_2"])
+    assert calc.calculate(lib2, all_mod) == when_rows
+
+
+def test_cli_report_names_when_and_default_arcs(tmp_path, when_lib):
+    out = tmp_path / "rep.csv"
+    p = subprocess.run([sys.executable, "-m", "icmil.calc", "--liberty", str(when_lib.path),
+                        "--verilog", str(ALL_NET), "--top", ALL_TOP, "--out", str(out), "--max"],
+                       cwd=REPO, capture_output=True, text=True, timeout=120)
+    assert p.returncode == 0, p.stderr
+    rs = list(csv.DictReader(open(out)))
+    assert {"u4/" + r["arc"] for r in rs if r["instance"] == "u4"} >= {
+        "u4/A1->Y when A2 & B1 & !B2", "u4/A1->Y (default)"}
+    txt = out.with_suffix(".txt").read_text()
+    assert "u4/A1->Y when A2 & B1 & !B2" in txt and "u5/A->Y (default)" in txt
+    assert "a row is named <instance>/<arc.key.label()>[ (default)]" in txt

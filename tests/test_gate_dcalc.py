@@ -5,6 +5,7 @@ import json
 import os
 import re
 import stat
+from pathlib import Path
 
 import pytest
 
@@ -127,26 +128,26 @@ def test_end_to_end_negative_extrapolated_slew_is_clipped(tmp_path, build):
 
 def test_opensta_uses_receiver_cap_of_the_output_edge_and_range_ends(sta):
     # u1 drives u2/A, u3/B, u7/B (calc_synthetic.lib values)
-    assert sta[("u1", "A", "Y", "fall", "rise", "max")]["load_fF"] == pytest.approx(0.533 + 0.561 + 0.571)
-    assert sta[("u1", "A", "Y", "rise", "fall", "max")]["load_fF"] == pytest.approx(0.478 + 0.588 + 0.602)
-    assert sta[("u1", "A", "Y", "fall", "rise", "min")]["load_fF"] == pytest.approx(0.412 + 0.489 + 0.447)
-    assert sta[("u1", "A", "Y", "rise", "fall", "min")]["load_fF"] == pytest.approx(0.391 + 0.466 + 0.463)
+    assert sta[("u1", "A", "Y", "", "fall", "rise", "max")]["load_fF"] == pytest.approx(0.533 + 0.561 + 0.571)
+    assert sta[("u1", "A", "Y", "", "rise", "fall", "max")]["load_fF"] == pytest.approx(0.478 + 0.588 + 0.602)
+    assert sta[("u1", "A", "Y", "", "fall", "rise", "min")]["load_fF"] == pytest.approx(0.412 + 0.489 + 0.447)
+    assert sta[("u1", "A", "Y", "", "rise", "fall", "min")]["load_fF"] == pytest.approx(0.391 + 0.466 + 0.463)
 
 
 def test_opensta_keeps_max_slew_for_max_and_min_slew_for_min(sta):
     for an, pick in (("max", max), ("min", min)):
         for e_in, e_out in (("rise", "fall"), ("fall", "rise")):
-            a = sta[("u2", "A", "Y", e_in, e_out, an)]["out_slew_ps"]
-            b = sta[("u2", "B", "Y", e_in, e_out, an)]["out_slew_ps"]
+            a = sta[("u2", "A", "Y", "", e_in, e_out, an)]["out_slew_ps"]
+            b = sta[("u2", "B", "Y", "", e_in, e_out, an)]["out_slew_ps"]
             assert a != pytest.approx(b)
-            got = sta[("u4", "A", "Y", e_out, "rise" if e_out == "fall" else "fall", an)]["in_slew_ps"]
+            got = sta[("u4", "A", "Y", "", e_out, "rise" if e_out == "fall" else "fall", an)]["in_slew_ps"]
             assert got == pytest.approx(pick(a, b), rel=1e-6)
 
 
 def test_opensta_extrapolates_linearly_below_the_slew_axis(sta):
     lib = calc.Library(LIB)
     t = lib.cells["INVx8_ASAP7_75t_R"]["arcs"][0]["tables"]["cell_fall"]
-    s = sta[("u1", "A", "Y", "rise", "fall", "max")]
+    s = sta[("u1", "A", "Y", "", "rise", "fall", "max")]
     c = s["load_fF"]
     at40, at75 = calc.lookup(t, 40.0, c), calc.lookup(t, 75.0, c)
     assert s["in_slew_ps"] == 30.0
@@ -178,10 +179,10 @@ def test_judge_zero_reference_is_undecided():
 @pytest.mark.parametrize("factor", [1 + 1.001 * LIMIT, 1 - 1.001 * LIMIT])
 def test_one_arc_off_fails_for_that_arc_only(calc_rows, sta, quantity, factor):
     rows = [dict(r) for r in calc_rows]
-    target = ("u4", "B", "Y", "fall", "rise", "min")
+    target = ("u4", "B", "Y", "", "fall", "rise", "min")
     n = 0
     for r in rows:
-        if dcalc.row_key(r)[:3] == target[:3] and (r["in_edge"], r["out_edge"], r["analysis"]) == target[3:]:
+        if dcalc.row_key(r) == target:
             r[quantity] = sta[target][quantity] * factor
             n += 1
     assert n == 1
@@ -236,7 +237,13 @@ def test_parse_reads_real_output(sta_text, sta):
     lambda t: t + "\nsomething after\n",                             # text after the end
     lambda t: "",                                                     # nothing
     lambda t: t.replace("A ^ -> Y v", "B ^ -> Y v", 1),               # edge of another arc
-    lambda t: t.replace("ICMIL_ARC u2/A u2/Y min", "ICMIL_ARC u2/A u2/Y min\nICMIL_ARC u2/B u2/Y max"),
+    lambda t: t.replace("ICMIL_ARC u2/A u2/Y min 1", "ICMIL_ARC u2/A u2/Y min 1\nICMIL_ARC u2/B u2/Y max 1"),
+    lambda t: t.replace("ICMIL_ARC u2/A u2/Y min 1", "ICMIL_ARC u2/A u2/Y min 2"),   # one block for two edges
+    lambda t: t.replace("ICMIL_EDGE 1 negative_unate", "ICMIL_EDGE 2 negative_unate", 1),  # out of order
+    lambda t: "\n".join(l for l in t.splitlines() if not l.startswith("ICMIL_EDGE")),    # edges not listed
+    lambda t: t.replace("Arc sense: negative_unate", "Arc sense: positive_unate", 1),   # block of another edge
+    lambda t: t.replace("ICMIL_COND_DEFAULT 1", "ICMIL_COND_DEFAULT 0"),              # default arcs disabled
+    lambda t: t.replace("ICMIL_COND_DEFAULT 1\n", ""),                                # setting not printed
 ])
 def test_parse_garbled_output_fails(sta_text, garble):
     bad = garble(sta_text)
@@ -382,3 +389,393 @@ def test_sdc_values_come_from_spec():
         el = "early" if "early" in k else "late"
         what = "cell_delay" if "cell" in k else "net_delay"
         assert f"set_timing_derate -{el} -{what} {float(s[k])}" in text
+
+
+# ----------------------------------------------------------------------------- `when` arcs
+# The nine cells of the specification's first list in a made-up library (tests/test_calc.py,
+# synthetic_library: the arcs the product writes, made-up tables), on the netlists the gate
+# chooses: tests/cases/dcalc_all_cells.v for nine cells, dcalc_sample_ff_ss.v for the six CI cells at FF/SS.
+
+from test_calc import FIRST_LIST, SAMPLE_FF_SS, synthetic_library  # noqa: E402
+
+ALL_NET = CASES / "dcalc_all_cells.v"
+SAMPLE_NET = CASES / "dcalc_sample_ff_ss.v"
+AOI22, XOR2, FAX1 = "AOI22xp5_ASAP7_75t_SL", "XOR2xp5_ASAP7_75t_R", "FAx1_ASAP7_75t_R"
+
+
+@pytest.fixture(scope="module")
+def when_lib(tmp_path_factory):
+    p = tmp_path_factory.mktemp("when") / "calc_when_TT.lib"
+    p.write_text(synthetic_library())
+    return p
+
+
+@pytest.fixture(scope="module")
+def when_sta_text(when_lib, tmp_path_factory):
+    return dcalc.sta_output(when_lib, ALL_NET, "dcalc_all_cells", tmp_path_factory.mktemp("sta_when"))
+
+
+@pytest.fixture(scope="module")
+def when_sta(when_sta_text):
+    return dcalc.parse_report(when_sta_text)
+
+
+@pytest.fixture(scope="module")
+def when_rows(when_lib):
+    return calc.run(when_lib, ALL_NET, "dcalc_all_cells")
+
+
+@pytest.fixture(scope="module")
+def canon(when_lib):
+    from icmil import liberty_io, verilog
+    return dcalc.cond_resolver(liberty_io.read_file(when_lib)["cells"],
+                               verilog.read_file(ALL_NET, "dcalc_all_cells"))
+
+
+def auto_gate(liberty, tag=TAG, extra=()):
+    """The gate as make runs it: no netlist given, the gate chooses one for the library."""
+    return dcalc.main(["--liberty", str(liberty), "--tag", tag, *extra])
+
+
+def delete_when(text, cell, out_pin, related_pin, when):
+    """The text without the timing group of that cell, pins and `when` (None: the group without)."""
+    c0, c1 = liberty_edit.cell_span(text, cell)
+    pm = re.compile(rf"^\s*pin\s*\(\s*\"?{re.escape(out_pin)}\"?\s*\)", re.M).search(text, c0, c1)
+    p1 = liberty_edit.group_end(text, pm.start())
+    for tm in re.compile(r"^[ \t]*timing\s*\(\s*\)", re.M).finditer(text, pm.start(), p1):
+        t1 = liberty_edit.group_end(text, tm.start())
+        g = text[tm.start():t1]
+        w = re.search(r'when\s*:\s*"([^"]*)"', g)
+        if re.search(rf'related_pin\s*:\s*"{re.escape(related_pin)}"', g) and \
+                (w.group(1) if w else None) == when:
+            return text[:tm.start()] + text[t1 + 1:]
+    raise ValueError(f"{cell}: no timing group {related_pin}->{out_pin} when {when}")
+
+
+def test_when_library_passes_on_the_netlist_of_every_cell(when_lib, build, capsys):
+    """Every arc of every cell of the first list, each `when` arc and each default arc its own
+    item, non_unate default arcs (XOR2, FAx1 SN) with both output edges, both FAx1 outputs:
+    calculator and report_dcalc agree within the Icmil specification [accuracy] limit."""
+    assert auto_gate(when_lib) == 0
+    assert "PASS" in capsys.readouterr().out
+    r = result(build)
+    assert r["passed"] is True and r["figure"] <= LIMIT
+    assert Path(r["verilog"]).name == "dcalc_all_cells.v" and r["netlist_chosen"] is True
+    assert r["cells"] == sorted(FIRST_LIST) and r["cells_not_in_netlist"] == [] and r["arcs"] == 66
+    items = r["items"]
+    names = {i["item"] for i in items}
+    for n in ("u4/A1->Y when A2 & !B1 & B2 fall->rise max", "u4/A1->Y (default) rise->fall min",
+              "u5/A->Y (default) rise->rise max", "u5/A->Y (default) rise->fall max",
+              "u5/B->Y when A fall->rise min", "u7/A->CON when !B & CI rise->fall max",
+              "u7/A->SN (default) fall->fall max", "u7/CI->SN when A & B rise->fall min",
+              "u3/C->Y rise->fall max"):
+        assert n in names, n
+    # per arc: 16 on AOI22, 6 on XOR2 (2 `when` + 1 default per pin), 9 on MAJI, 24 on FAx1
+    per = {}
+    for i in items:
+        per.setdefault(i["instance"], set()).add(i["arc"])
+    assert {k: len(v) for k, v in per.items()} == {
+        "u1": 1, "u2": 2, "u3": 3, "u4": 16, "u5": 6, "u6": 9, "u7": 24, "u8": 2, "u9": 1, "u10": 2}
+    assert all(i["passed"] for i in items)
+
+
+def test_when_arcs_pair_by_logic_not_text(when_sta, canon):
+    """OpenSTA prints the `when` of an edge in its own form ("(A2*!B1)*B2"); the gate pairs it with
+    the Liberty text "A2 & !B1 & B2" by the reference's reading of both."""
+    conds = {k[3] for k in when_sta if k[:3] == ("u4", "A1", "Y")}
+    assert len(conds) == 4 and "" in conds
+    assert all("&" not in c for c in conds)          # not the Liberty text
+    lib_whens = {"A2 & !B1 & !B2", "A2 & !B1 & B2", "A2 & B1 & !B2"}
+    assert {canon("u4", c) for c in conds if c} == {canon("u4", w) for w in lib_whens}
+    assert canon("u4", "") == () and canon("u4", "A2 & !B1 & B2") != canon("u4", "A2 & B1 & !B2")
+    with pytest.raises(IcmilError, match="names Q, not an input pin"):
+        canon("u4", "A2 & Q")
+
+
+def test_opensta_reports_one_block_per_timing_group_and_counts_default_arcs(when_sta, when_sta_text, when_rows):
+    """report_dcalc -from -to prints one block per Liberty timing group of the pin pair (three
+    `when` arcs and the default arc of AOI22 A1); sta_cond_default_arcs_enabled is 1 (OpenSTA's
+    default), so the slew OpenSTA propagates on n4 is the largest (max) / smallest (min) of every
+    u4 arc, the default arc included, as the calculator takes it."""
+    assert "ICMIL_COND_DEFAULT 1" in when_sta_text
+    assert "ICMIL_ARC u4/A1 u4/Y max 4" in when_sta_text
+    for an, pick in (("max", max), ("min", min)):
+        for e in ("rise", "fall"):
+            src = [v["out_slew_ps"] for k, v in when_sta.items() if k[0] == "u4" and k[5] == e and k[6] == an]
+            assert len(src) == 16
+            got = {v["in_slew_ps"] for k, v in when_sta.items()
+                   if k[:2] == ("u5", "A") and k[4] == e and k[6] == an}
+            assert len(got) == 1 and got.pop() == pytest.approx(pick(src), rel=1e-6)
+
+
+def test_default_arc_with_the_largest_slew_sets_the_slew(when_lib, tmp_path, build):
+    """The default arc of AOI22 A1 with its transition tables tripled: OpenSTA and the calculator
+    both carry its slew on to u5 (-max), so the gate passes and the receiver's slew is the
+    default arc's."""
+    text = when_lib.read_text()
+    c0, c1 = liberty_edit.cell_span(text, AOI22)
+    cell = text[c0:c1]
+    groups = [m.start() for m in re.finditer(r"^[ \t]*timing\s*\(\s*\)", cell, re.M)]
+    g0 = [g for g in groups if 'related_pin : "A1"' in cell[g:liberty_edit.group_end(cell, g)]
+          and "when" not in cell[g:liberty_edit.group_end(cell, g)]][0]
+    g1 = liberty_edit.group_end(cell, g0)
+
+    def triple(m):
+        return re.sub(r"\d+\.\d+", lambda x: f"{3 * float(x.group(0)):.5f}", m.group(0))
+    new = re.sub(r"(rise|fall)_transition \(syn_7\) \{.*?\);", triple, cell[g0:g1], flags=re.S)
+    lib = tmp_path / "big_default.lib"
+    lib.write_text(text[:c0] + cell[:g0] + new + cell[g1:] + text[c1:])
+    assert auto_gate(lib) == 0
+    items = {i["item"]: i for i in result(build)["items"]}
+    d = items["u4/A1->Y (default) fall->rise max"]["out_slew_ps"]["sta"]
+    assert items["u5/A->Y (default) rise->rise max"]["in_slew_ps"]["sta"] == pytest.approx(d, rel=1e-6)
+    assert items["u5/A->Y (default) rise->rise max"]["in_slew_ps"]["calc"] == pytest.approx(d, rel=1e-6)
+
+
+@pytest.mark.parametrize("target", [
+    ("u4", "A1", "Y", "A2 & !B1 & B2", "fall", "rise", "max"),     # a `when` arc
+    ("u4", "B2", "Y", "", "rise", "fall", "min"),                   # a default arc
+    ("u5", "A", "Y", "", "rise", "rise", "max"),                    # non_unate default, same edge
+    ("u7", "CI", "SN", "!A & B", "fall", "fall", "min"),            # the second FAx1 output
+])
+@pytest.mark.parametrize("factor", [1 + 1.001 * LIMIT, 1 - 1.001 * LIMIT])
+def test_one_when_or_default_arc_off_fails_for_that_arc_only(when_rows, when_sta, canon, target, factor):
+    rows = [dict(r) for r in when_rows]
+    skey = [k for k in when_sta if k[:3] == target[:3] and k[4:] == target[4:]
+            and canon(k[0], k[3]) == canon(target[0], target[3])]
+    assert len(skey) == 1
+    (hit,) = [r for r in rows if dcalc.row_key(r) == target]
+    hit["delay_ps"] = when_sta[skey[0]]["delay_ps"] * factor
+    items, worst, passed = dcalc.compare(rows, when_sta, LIMIT, canon)
+    assert passed is False
+    bad = [i for i in items if not i["passed"]]
+    label = f"{target[1]}->{target[2]}" + (f" when {target[3]}" if target[3] else " (default)")
+    assert [i["item"] for i in bad] == [f"{target[0]}/{label} {target[4]}->{target[5]} {target[6]}"]
+    assert bad[0]["delay_ps"]["rel"] == pytest.approx(1.001 * LIMIT, rel=1e-3)
+    assert worst == pytest.approx(1.001 * LIMIT, rel=1e-3)
+    assert sum(i["passed"] for i in items) == len(items) - 1
+
+
+@pytest.mark.parametrize("order", [(1.5, 0.5), (0.5, 1.5)])
+def test_worst_is_the_largest_error_in_either_order(when_rows, when_sta, canon, order):
+    """Two `when` arcs off by different amounts (within the limit), in both orders: the figure is
+    the larger one."""
+    rows = [dict(r) for r in when_rows]
+    ta = ("u4", "A1", "Y", "A2 & B1 & !B2", "rise", "fall", "max")
+    tb = ("u7", "B", "SN", "A & CI", "fall", "rise", "max")
+    for t, f in zip((ta, tb), order):
+        (hit,) = [r for r in rows if dcalc.row_key(r) == t]
+        hit["out_slew_ps"] *= 1 + f * LIMIT * 0.5
+    items, worst, passed = dcalc.compare(rows, when_sta, LIMIT, canon)
+    assert passed is True
+    assert worst == pytest.approx(0.75 * LIMIT, rel=1e-3)
+
+
+def test_missing_when_arc_fails_naming_it(when_lib, tmp_path, build):
+    """AOI22 A1's `when A2 & !B1 & B2` group deleted: calculator and OpenSTA agree on its absence,
+    but the function needs an arc in that state, so the gate fails on that arc, and only on it."""
+    lib = tmp_path / "no_when.lib"
+    lib.write_text(delete_when(when_lib.read_text(), AOI22, "Y", "A1", "A2 & !B1 & B2"))
+    assert auto_gate(lib) == 1
+    r = result(build)
+    bad = [i for i in r["items"] if not i["passed"]]
+    assert [i["item"] for i in bad] == [f"{AOI22} A1->Y when A2 & !B1 & B2"]
+    assert "no `when` arc holds in exactly the state A2 & !B1 & B2" in bad[0]["reason"]
+    assert f"{AOI22} A1->Y when A2 & !B1 & B2" in r["summary"]
+
+
+@pytest.mark.parametrize("cell, out, pin, when, item", [
+    (AOI22, "Y", "B1", None, "B1->Y (default)"),                  # default arc missing
+    (XOR2, "Y", "A", "B", "A->Y when B"),                         # one of two `when` arcs
+    (FAX1, "SN", "CI", "!A & !B", "CI->SN when !A & !B"),         # the second output
+    (FAX1, "CON", "B", None, "B->CON (default)"),
+])
+def test_missing_arc_of_each_kind_fails_naming_it(when_lib, tmp_path, cell, out, pin, when, item):
+    lib = tmp_path / "missing.lib"
+    lib.write_text(delete_when(when_lib.read_text(), cell, out, pin, when))
+    items = dcalc.required_arc_items(lib, ALL_NET, "dcalc_all_cells")
+    assert [i["item"] for i in items] == [f"{cell} {item}"]
+
+
+def test_required_arcs_of_the_when_library_are_all_there(when_lib):
+    assert dcalc.required_arc_items(when_lib, ALL_NET, "dcalc_all_cells") == []
+
+
+def _lib_cell(arcs, func="A ^ B"):
+    return {"name": XOR2, "pins": {"A": {"direction": "input"}, "B": {"direction": "input"},
+                                   "Y": {"direction": "output", "function": func}},
+            "arcs": [dict(pin="Y", related_pin=p, when=w, timing_sense=s) for p, w, s in arcs]}
+
+
+XOR_OK = [("A", "!B", "positive_unate"), ("A", "B", "negative_unate"), ("A", None, "non_unate"),
+          ("B", "!A", "positive_unate"), ("B", "A", "negative_unate"), ("B", None, "non_unate")]
+
+
+@pytest.mark.parametrize("change, item, why", [
+    ({0: ("A", "!B", "negative_unate")}, "A->Y when !B", "in that state the output follows A"),
+    ({2: ("A", None, "positive_unate")}, "A->Y (default)", "the states' senses give non_unate"),
+    ({1: ("A", "B & A", "negative_unate")}, "A->Y when B", "no `when` arc holds in exactly the state B"),
+    ({4: ("B", "A & (", "negative_unate")}, "B->Y when A & (", "does not read"),
+])
+def test_required_arc_sense_and_state_by_logic(change, item, why):
+    """The state and sense a `when` arc must have come from the function: a wrong sense, a default
+    arc that is not non_unate where the states disagree, a `when` that holds in other states
+    (compared by logic) and a `when` that does not read each fail naming the arc."""
+    arcs = [change.get(k, a) for k, a in enumerate(XOR_OK)]
+    items = dcalc.cell_arc_items(XOR2, _lib_cell(arcs))
+    names = [i["item"] for i in items]
+    assert f"{XOR2} {item}" in names, names
+    assert why in next(i["reason"] for i in items if i["item"] == f"{XOR2} {item}")
+    assert dcalc.cell_arc_items(XOR2, _lib_cell(XOR_OK)) == []
+
+
+def test_when_written_in_another_form_is_the_same_state():
+    arcs = [("A", "(!B)", "positive_unate"), ("A", "B*1", "negative_unate"), ("A", None, "non_unate"),
+            ("B", "A'", "positive_unate"), ("B", "A", "negative_unate"), ("B", None, "non_unate")]
+    assert dcalc.cell_arc_items(XOR2, _lib_cell(arcs)) == []
+
+
+def test_single_state_pin_needs_an_arc_without_when():
+    cell = {"name": "NAND2xp5_ASAP7_75t_R",
+            "pins": {"A": {"direction": "input"}, "B": {"direction": "input"},
+                     "Y": {"direction": "output", "function": "!(A & B)"}},
+            "arcs": [dict(pin="Y", related_pin="A", when="B", timing_sense="negative_unate"),
+                     dict(pin="Y", related_pin="B", when=None, timing_sense="positive_unate")]}
+    items = {i["item"]: i["reason"] for i in dcalc.cell_arc_items("NAND2xp5_ASAP7_75t_R", cell)}
+    assert set(items) == {"NAND2xp5_ASAP7_75t_R A->Y", "NAND2xp5_ASAP7_75t_R B->Y"}
+    assert "needs a timing group without `when`" in items["NAND2xp5_ASAP7_75t_R A->Y"]
+    assert "the function gives negative_unate" in items["NAND2xp5_ASAP7_75t_R B->Y"]
+
+
+@pytest.mark.parametrize("garble, why", [
+    (lambda t: t.replace("ICMIL_ARC u4/A1 u4/Y max 4", "ICMIL_ARC u4/A1 u4/Y max 3"),
+     "edge 4 out of order"),
+    (lambda t: t.replace("ICMIL_ARC u4/A1 u4/Y max 4", "ICMIL_ARC u4/A1 u4/Y max 5"),
+     "report before all 5 edges"),
+    (lambda t: t.replace("Arc sense: non_unate", "Arc sense: negative_unate", 1), "has sense negative_unate"),
+])
+def test_garbled_when_report_fails(when_sta_text, garble, why):
+    bad = garble(when_sta_text)
+    assert bad != when_sta_text
+    with pytest.raises(IcmilError, match=why):
+        dcalc.parse_report(bad)
+
+
+def test_two_edges_given_the_same_condition_fail(when_rows, when_sta, canon):
+    """A condition OpenSTA printed in another form for an edge already paired (two edges of one
+    condition): the comparison cannot pair them and stops."""
+    sta = dict(when_sta)
+    k = next(k for k in sta if k[:3] == ("u4", "A1", "Y") and k[3])
+    other = next(kk for kk in sta if kk[:3] == k[:3] and kk[3] and kk[3] != k[3] and kk[4:] == k[4:])
+    sta[other[:3] + (k[3].replace("*", " * "),) + other[4:]] = sta.pop(other)
+    with pytest.raises(IcmilError, match="OpenSTA gave .* twice"):
+        dcalc.compare(when_rows, sta, LIMIT, canon)
+
+
+def test_garbled_when_in_the_liberty_fails(when_lib, tmp_path, build):
+    lib = tmp_path / "bad_when.lib"
+    text = when_lib.read_text()
+    assert text.count('when : "A2 & !B1 & B2";') == 1
+    lib.write_text(text.replace('when : "A2 & !B1 & B2";', 'when : "A2 & !B1 & & B2";'))
+    assert auto_gate(lib) == 1
+    r = result(build)
+    assert r["passed"] is False and "when syntax error" in r["error"]
+    # the gate's own reading names the arc too
+    items = dcalc.required_arc_items(lib, ALL_NET, "dcalc_all_cells")
+    assert f"{AOI22} A1->Y when A2 & !B1 & & B2" in [i["item"] for i in items]
+    assert f"{AOI22} A1->Y when A2 & !B1 & B2" in [i["item"] for i in items]
+
+
+# ----------------------------------------------------------------------------- netlist choice
+
+def test_the_netlists_use_what_they_are_for():
+    """dcalc_all_cells.v: every cell of the first list, both FAx1 outputs driving a load;
+    dcalc_sample_ff_ss.v: the cells CI builds at FF and SS, both FAx1 outputs loaded."""
+    from icmil import verilog
+    first = spec.load()["cells"]["first_list"]
+    assert dcalc.netlist_cells(ALL_NET, "dcalc_all_cells") == sorted(first)
+    assert dcalc.netlist_cells(SAMPLE_NET, "dcalc_sample_ff_ss") == sorted(SAMPLE_FF_SS)
+    assert set(spec.load()["ci"]["fresh_sample_FF_SS"]) <= set(SAMPLE_FF_SS)
+    for path, top in ((ALL_NET, "dcalc_all_cells"), (SAMPLE_NET, "dcalc_sample_ff_ss")):
+        mod = verilog.read_file(path, top)
+        fa = [i for i in mod.instances if i.cell == FAX1]
+        assert len(fa) == 1
+        for out in ("CON", "SN"):
+            net = fa[0].conns[out]
+            assert any(net in i.conns.values() for i in mod.instances if i is not fa[0]), out
+    assert [n for n, _ in dcalc.NETLISTS] == ["dcalc_all_cells.v", "dcalc_sample_ff_ss.v", "dcalc_small.v"]
+
+
+@pytest.mark.parametrize("cells, want", [
+    (set(FIRST_LIST), "dcalc_all_cells.v"),
+    (set(SAMPLE_FF_SS), "dcalc_sample_ff_ss.v"),
+    (set(SAMPLE_FF_SS) | {"OR2x2_ASAP7_75t_R"}, "dcalc_sample_ff_ss.v"),
+    ({"NAND2xp5_ASAP7_75t_R", "OR2x2_ASAP7_75t_R", "INVx8_ASAP7_75t_R"}, "dcalc_small.v"),
+])
+def test_choose_netlist_per_library(cells, want):
+    assert dcalc.choose_netlist([cells])[0].name == want
+    # every library of a session must hold the cells: nine at TT, six at FF and SS -> the sample
+    assert dcalc.choose_netlist([set(FIRST_LIST), set(SAMPLE_FF_SS), set(SAMPLE_FF_SS)])[0].name == \
+        "dcalc_sample_ff_ss.v"
+
+
+def test_choose_netlist_without_a_fitting_one_cannot_run():
+    with pytest.raises(IcmilError, match="no dcalc netlist has its cells in the library"):
+        dcalc.choose_netlist([{"NAND2xp5_ASAP7_75t_R", "INVx8_ASAP7_75t_R"}])
+
+
+def test_sample_library_uses_the_sample_netlist(tmp_path, build):
+    lib = tmp_path / "icmil_FF_extracted_x.lib"
+    lib.write_text(synthetic_library(SAMPLE_FF_SS, "FF", 0.8, cell_list_comment=True))
+    assert auto_gate(lib, "FF_extracted") == 0
+    r = json.loads((build / "gates" / "dcalc_FF_extracted.json").read_text())
+    assert r["passed"] is True and Path(r["verilog"]).name == "dcalc_sample_ff_ss.v"
+    assert r["cells"] == sorted(SAMPLE_FF_SS) and r["arcs"] == 74
+
+
+def test_library_cell_the_chosen_netlist_leaves_out_fails(tmp_path, build):
+    """The FF/SS CI cells and OR2x2 (declared by the library's comment): the sample netlist is
+    chosen and OR2x2, whose arcs it would not check, fails by name."""
+    cells = SAMPLE_FF_SS + ("OR2x2_ASAP7_75t_R",)
+    lib = tmp_path / "five.lib"
+    lib.write_text(synthetic_library(cells, cell_list_comment=True))
+    assert auto_gate(lib) == 1
+    bad = [i for i in result(build)["items"] if not i["passed"]]
+    assert [i["item"] for i in bad] == ["OR2x2_ASAP7_75t_R not in the dcalc netlist"]
+
+
+def test_declared_cell_missing_from_the_library_fails(tmp_path, build):
+    """A library whose header comment names one cell more than the FF/SS CI cells it holds: the cell
+    it lacks fails by name (never a silent skip)."""
+    text = synthetic_library(SAMPLE_FF_SS, cell_list_comment=True)
+    text = text.replace("XOR2xp5_ASAP7_75t_R */", "XOR2xp5_ASAP7_75t_R NOR3xp33_ASAP7_75t_L */", 1)
+    lib = tmp_path / "declared.lib"
+    lib.write_text(text)
+    assert auto_gate(lib) == 1
+    bad = [i for i in result(build)["items"] if not i["passed"]]
+    assert [i["item"] for i in bad] == ["NOR3xp33_ASAP7_75t_L not in the Liberty"]
+
+
+def test_netlist_given_without_top_cannot_run(build):
+    assert dcalc.main(["--liberty", str(LIB), "--verilog", str(NET), "--tag", TAG]) == 1
+    assert "--verilog and --top go together" in result(build)["error"]
+
+
+# ----------------------------------------------------------------------------- built libraries
+
+@pytest.mark.parametrize("kind", ["extracted", "plain"])
+def test_gate_on_the_built_libraries(fresh_libs, kind, build, capsys):
+    """The gate as make runs it (netlist chosen for the library) on every built library of the
+    [ci] sample: nine cells at TT on dcalc_all_cells.v, six at FF and SS on
+    dcalc_sample_ff_ss.v; every arc within the Icmil specification [accuracy] limit."""
+    for (corner, k), lib in sorted(fresh_libs.items()):
+        if k != kind:
+            continue
+        rc = auto_gate(lib, f"{corner}_{kind}")
+        print(capsys.readouterr().out)
+        r = json.loads((build / "gates" / f"dcalc_{corner}_{kind}.json").read_text())
+        assert rc == 0 and r["passed"] is True, r["summary"]
+        from icmil import liberty_io
+        cells = set(liberty_io.read_file(lib)["cells"])
+        assert r["cells"] == sorted(cells) and r["cells_not_in_netlist"] == []
+        assert Path(r["verilog"]).name == dcalc.choose_netlist([cells])[0].name

@@ -12,6 +12,7 @@ import os
 import re
 import shutil
 import stat
+from pathlib import Path
 
 import pytest
 
@@ -27,7 +28,7 @@ KINDS = ("extracted", "plain")
 CORNERS = list(spec.load()["corners"])
 FACTOR = {"TT": 1.0, "FF": 0.8, "SS": 1.3}      # made-up scaling of every table value per corner
 LIMIT = spec.accuracy()["dcalc_vs_opensta_rel"]
-TARGET = ("u4", "B", "Y", "fall", "rise", "min")     # a calculator item of tests/cases/dcalc_small.v
+TARGET = ("u4", "B", "Y", "", "fall", "rise", "min")     # a calculator row of tests/cases/dcalc_small.v
 
 
 def corner_text(corner, factor):
@@ -468,14 +469,16 @@ def test_summary_gives_each_corners_worst(order):
 
 @pytest.mark.parametrize("kind", KINDS)
 def test_real_session_on_the_built_libraries(fresh_libs, kind, tmp_path, monkeypatch, capsys):
-    """The session on the built libraries of every corner (the build folder fresh_libs made):
-    every path edge equal to the timed-path gate's single-corner OpenSTA arrival of the same
-    library, SDF per corner read back, the calculator within the Icmil specification, [accuracy]
-    dcalc_vs_opensta_rel at every corner, no OpenSTA warning."""
+    """The session on the built libraries of every corner (the build folder fresh_libs made: the
+    [ci] sample, nine cells at TT, six at FF and SS): every path edge of the default designs
+    whose cells every corner holds equal to the timed-path gate's single-corner OpenSTA arrival of
+    the same library, SDF per corner read back, the calculator (on the netlist whose cells every
+    corner holds) within the Icmil specification, [accuracy] dcalc_vs_opensta_rel at every corner,
+    each `when` and default arc its own item, no OpenSTA warning."""
     lib_dir = fresh_libs[(CORNERS[0], kind)].parent
     paths = mc.liberty_paths(lib_dir, CORNERS, kind)
     assert paths == {c: fresh_libs[(c, kind)] for c in CORNERS}
-    designs = [rpath.load_design(d) for d in tp.default_designs()]
+    _, libraries, designs = mc.prepare(CORNERS, kind, lib_dir, tp.default_designs(), pick=True)
     for c in CORNERS:
         items = []
         (tmp_path / f"single_{c}").mkdir()
@@ -493,7 +496,191 @@ def test_real_session_on_the_built_libraries(fresh_libs, kind, tmp_path, monkeyp
     assert rc == 0 and r["passed"] is True, r["summary"]
     log = (build_dir() / "gates" / f"multicorner_ALL_{kind}" / "sta.log").read_text()
     assert tools.problem_lines(log.split("--- stdout ---", 1)[1], [str(lib_dir), str(REPO), str(build_dir())]) == []
+    assert Path(r["dcalc_netlist"]).name == mc.dcalc_netlist(libraries)[0].name
+    assert any(" when " in i["item"] for i in r["items"] if i.get("kind") == "dcalc")
     for c in CORNERS:
         v = r["per_corner"][c]
         assert v["path_edges"] == 2 * sum(len(d.paths) for d in designs)
         assert v["arrival_worst_ps"] <= mc.MATCH_PS and v["dcalc_worst_rel"] <= LIMIT
+
+
+# ---------------------------------------------------------------- the CI sample --------------
+# The libraries CI builds (Icmil specification, [ci]): TT holds the nine cells of the first list
+# (icmil_TT_<kind>.lib, the Makefile's default list), FF and SS the six CI cells (fresh_sample_FF_SS, INVx8, BUFx4)
+# (icmil_<CORNER>_<kind>_<tag>.lib with the Makefile's cell-list comment). Made-up tables
+# (tests/test_calc.py synthetic_library); one timed path through the four sample cells, `when`
+# arcs held by set_case_analysis, written here.
+
+from test_calc import FIRST_LIST, SAMPLE_FF_SS, synthetic_library  # noqa: E402
+
+SAMPLE_TAG = "_0123abcd"
+WHEN_DESIGN = """\
+// icmil-hold tie_hi 1
+// icmil-hold tie_lo 0
+// icmil-path w in_w out_w
+module icmil_when_small (in_w, tie_hi, tie_lo, out_w, fo1);
+  input in_w, tie_hi, tie_lo;
+  output out_w, fo1;
+  wire w1, w2, w3, w4;
+  NAND2xp5_ASAP7_75t_R  u1 (.A(in_w), .B(tie_hi), .Y(w1));
+  XOR2xp5_ASAP7_75t_R   u2 (.A(w1), .B(tie_lo), .Y(w2));
+  AOI22xp5_ASAP7_75t_SL u3 (.A1(w2), .A2(tie_hi), .B1(tie_lo), .B2(tie_hi), .Y(w3));
+  FAx1_ASAP7_75t_R      u4 (.A(w3), .B(tie_hi), .CI(tie_lo), .CON(w4), .SN(fo1));
+  NAND2xp5_ASAP7_75t_R  u5 (.A(w4), .B(tie_hi), .Y(out_w));
+endmodule
+"""
+
+
+def sample_text(corner):
+    if corner == "TT":
+        return synthetic_library(corner="TT", factor=FACTOR["TT"])
+    return synthetic_library(SAMPLE_FF_SS, corner, FACTOR[corner], cell_list_comment=True)
+
+
+def sample_file(lib_dir, corner, kind=KIND):
+    return Path(lib_dir) / (f"icmil_{corner}_{kind}.lib" if corner == "TT"
+                            else f"icmil_{corner}_{kind}{SAMPLE_TAG}.lib")
+
+
+@pytest.fixture(scope="module")
+def sample(tmp_path_factory):
+    root = tmp_path_factory.mktemp("sample")
+    lib_dir = root / "libs"
+    lib_dir.mkdir()
+    for c in CORNERS:
+        sample_file(lib_dir, c).write_text(sample_text(c))
+    design_file = root / "path_when_small.v"
+    design_file.write_text(WHEN_DESIGN)
+    design = rpath.load_design(design_file)
+    single = {}
+    for c in CORNERS:
+        (root / f"single_{c}").mkdir()
+        r = tp.run_sta(sample_file(lib_dir, c), design, root / f"single_{c}")
+        assert r["reasons"] == [], r["reasons"]
+        single[c] = [{"item": f"{design_file.name} path {p.name} input {e}",
+                      "sta_ps": r["arrivals"][("sta", p.name, e)]["arrival_ps"],
+                      "output_edge": r["arrivals"][("sta", p.name, e)]["end_edge"]}
+                     for p in design.paths for e in tp.EDGES]
+    return {"root": root, "lib_dir": lib_dir, "design": design_file, "single": single}
+
+
+def sample_gate(sample, lib_dir=None):
+    for c in CORNERS:
+        write_single(c, sample["single"][c])
+    return mc.main(["--netlist", KIND, "--liberty-dir", str(lib_dir or sample["lib_dir"]),
+                    "--design", str(sample["design"])])
+
+
+def test_corner_table_finds_the_sample_libraries(sample):
+    """TT's library of the default list, FF's and SS's of the sample's tagged list."""
+    got = mc.liberty_paths(sample["lib_dir"], CORNERS, KIND)
+    assert got == {c: sample_file(sample["lib_dir"], c) for c in CORNERS}
+    assert got["FF"].name == f"icmil_FF_{KIND}{SAMPLE_TAG}.lib"
+
+
+def test_corner_table_library_choice(tmp_path):
+    """The default list's library where it exists; else the one of another list; two of other
+    lists and none of the default is an error naming both; none at all gives the table's name."""
+    for name in ("icmil_TT_plain.lib", "icmil_TT_plain_11111111.lib", "icmil_FF_plain_22222222.lib",
+                 "icmil_SS_plain_33333333.lib", "icmil_SS_plain_44444444.lib", "icmil_FF_plain_x.lib"):
+        (tmp_path / name).write_text("")
+    got = mc.liberty_paths(tmp_path, ["TT", "FF"], "plain")
+    assert got == {"TT": tmp_path / "icmil_TT_plain.lib", "FF": tmp_path / "icmil_FF_plain_22222222.lib"}
+    with pytest.raises(IcmilError, match="corner SS: no library icmil_SS_plain.lib of the default cell "
+                                         "list and 2 of other cell lists: icmil_SS_plain_33333333.lib, "
+                                         "icmil_SS_plain_44444444.lib"):
+        mc.liberty_paths(tmp_path, ["SS"], "plain")
+    assert mc.liberty_paths(tmp_path, ["TT"], "extracted") == {"TT": tmp_path / "icmil_TT_extracted.lib"}
+
+
+def test_session_on_the_ci_sample_passes(sample, build, capsys):
+    """One session over TT (nine cells) and FF, SS (six): the calculator's netlist is the one
+    whose cells every corner holds (dcalc_sample_ff_ss.v); every `when` arc, default arc and
+    non_unate arc of it agrees with report_dcalc -scene at every corner; the timed path through
+    `when` arcs agrees with the single-corner runs and its SDF reads back."""
+    assert sample_gate(sample) == 0, capsys.readouterr().out
+    r = result()
+    assert r["passed"] is True and Path(r["dcalc_netlist"]).name == "dcalc_sample_ff_ss.v"
+    assert r["dcalc_cells"] == sorted(SAMPLE_FF_SS)
+    names = {i["item"] for i in r["items"]}
+    for c in CORNERS:
+        v = r["per_corner"][c]
+        assert v["dcalc_items"] == 324 and v["dcalc_worst_rel"] <= LIMIT
+        assert v["arrival_worst_ps"] <= mc.MATCH_PS and v["sdf_worst_ps"] <= mc.SDF_MATCH_PS
+        for n in ("u2/A1->Y when A2 & !B1 & B2 fall->rise max", "u3/A->Y (default) rise->rise min",
+                  "u4/B->SN when A & CI fall->rise max", "u4/CI->CON (default) rise->fall min"):
+            assert f"{c} dcalc {n}" in names, (c, n)
+    # each corner's calculator used its own library: the made-up factors order the delays
+    d = {c: next(i for i in r["items"] if i["item"] == f"{c} dcalc u2/A1->Y (default) fall->rise max")
+         ["delay_ps"]["calc"] for c in CORNERS}
+    assert sorted(CORNERS, key=d.get) == sorted(CORNERS, key=FACTOR.get)
+
+
+def test_missing_when_arc_at_one_corner_fails_there(sample, tmp_path, build):
+    """AOI22 A1's `when A2 & !B1 & B2` group deleted from the FF library only: that FF arc fails by
+    name; TT and SS pass. (OpenSTA 3.1.0 warns that FF's cell lacks a timing group of the linked
+    TT cell and times that FF cell with the TT library, so the session and FF's other items fail
+    too; none of TT or SS.)"""
+    from test_gate_dcalc import delete_when
+    libs = tmp_path / "libs"
+    shutil.copytree(sample["lib_dir"], libs)
+    ff = sample_file(libs, "FF")
+    ff.write_text(delete_when(ff.read_text(), "AOI22xp5_ASAP7_75t_SL", "Y", "A1", "A2 & !B1 & B2"))
+    assert sample_gate(sample, libs) == 1
+    bad = failing(result()["items"])
+    assert "FF dcalc AOI22xp5_ASAP7_75t_SL A1->Y when A2 & !B1 & B2" in bad
+    assert not any(b.startswith(("TT ", "SS ", "ALL ")) for b in bad), bad
+    session = by_name(result()["items"])["OpenSTA session"]["verdict"]
+    assert "[read_liberty FF] Warning 1111" in session
+
+
+def test_sample_cell_missing_at_one_corner_cannot_run(sample, tmp_path, build):
+    """XOR2 left out of the SS library (its comment still names it): no calculator netlist has
+    its cells in every corner's library, and the design needs XOR2: the gate cannot run."""
+    libs = tmp_path / "libs"
+    shutil.copytree(sample["lib_dir"], libs)
+    ss = sample_file(libs, "SS")
+    ss.write_text(synthetic_library(("NAND2xp5_ASAP7_75t_R", "AOI22xp5_ASAP7_75t_SL", "FAx1_ASAP7_75t_R"),
+                                    "SS", FACTOR["SS"], cell_list_comment=True)
+                  .replace("FAx1_ASAP7_75t_R NAND2xp5_ASAP7_75t_R */",
+                           "FAx1_ASAP7_75t_R NAND2xp5_ASAP7_75t_R XOR2xp5_ASAP7_75t_R */"))
+    assert sample_gate(sample, libs) == 1
+    r = result()
+    assert r["passed"] is False and "XOR2xp5_ASAP7_75t_R" in r["error"]
+
+
+def test_default_designs_are_picked_per_corner_library(sample):
+    """The default timed-path designs (tests/cases/path_*.v) on the sample: a design is timed when
+    every corner's library holds its cells; the others are listed with the corner and cells."""
+    designs = tp.default_designs()
+    paths, libraries, loaded = mc.prepare(CORNERS, KIND, sample["lib_dir"], designs, pick=True)
+    timed = {Path(d.file).name for d in loaded}
+    for f in designs:
+        cells = {i.cell for i in rpath.load_design(f).module.instances}
+        assert (f.name in timed) == cells.issubset(SAMPLE_FF_SS), f.name
+    listed = mc.listed_designs(loaded)
+    for row in listed:
+        assert Path(row["name"].split()[0]).name not in timed
+        assert "not timed in the multi-corner session" in row["why"] and "library" in row["why"]
+    assert {r["name"].split()[0] for r in listed} == {f.name for f in designs} - timed
+    # by name, every design must fit every corner
+    if len(timed) < len(designs):
+        with pytest.raises(IcmilError, match="not in the Liberty"):
+            mc.prepare(CORNERS, KIND, sample["lib_dir"], designs, pick=False)
+
+
+def test_cell_every_corner_holds_outside_the_netlist_fails(sample, tmp_path):
+    """OR2x2 added to FF and SS (all corners then hold seven cells): the sample netlist is still the
+    one chosen, and OR2x2, which it leaves unchecked, fails as an ALL item."""
+    libs = tmp_path / "libs"
+    shutil.copytree(sample["lib_dir"], libs)
+    for c in ("FF", "SS"):
+        sample_file(libs, c).write_text(synthetic_library(SAMPLE_FF_SS + ("OR2x2_ASAP7_75t_R",), c,
+                                                          FACTOR[c], cell_list_comment=True))
+    paths, libraries, loaded = mc.prepare(CORNERS, KIND, libs, [sample["design"]])
+    out = mc.parse_output("")
+    figure, limit, passed, items, per_corner = mc.judge(CORNERS, KIND, paths, libraries, loaded, out,
+                                                        ["no session"], tmp_path)
+    names = by_name(items)
+    it = names["ALL dcalc OR2x2_ASAP7_75t_R not in the dcalc netlist"]
+    assert it["passed"] is False and "dcalc_sample_ff_ss.v" in it["verdict"]

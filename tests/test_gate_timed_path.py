@@ -3,15 +3,25 @@ reference's whole-path harness (icmil/reference/path.py, templates/reference_pat
 tests/cases/path_*.v: the judge at the Icmil specification [accuracy] timed_path_rel limit on both
 sides, worst-path selection in both orders, one failing path among passing ones, an out-of-grid
 path listed and not gating (timed_path_scope), the grid read through lu_table_template, the design
-reader and trace with fan-out, the deck, the per-stage measurement, the OpenSTA run (stage report,
-SDF written and read back) and a whole run on the made-up library; missing tools, files and
-garbled input fail, and each failure test checks the reason it names."""
+reader and trace with fan-out and with the two outputs of FAx1 (side states, side outputs), the
+deck, the per-stage measurement, the OpenSTA run (stage report, the arc OpenSTA times each stage
+with, SDF written and read back) and a whole run on the made-up library; the `when` arc the held
+side state selects (read from the cell's function by the reference's parser), OpenSTA using it
+(a planted table on that arc fails the path through it, one on another `when` arc of the same pin
+does not), the per-stage report naming it; designs picked by the library's cell list (a path not
+timed is listed, a cell the library is built for and lacks fails); missing tools, files and
+garbled input fail, and each failure test checks the reason it names. Tests marked with the
+`fresh_libs` fixture run on the product's libraries (tests/conftest.py)."""
+import dataclasses
+import itertools
 import json
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -349,7 +359,8 @@ def test_missing_design_fails(tmp_path):
 
 def test_design_cases_are_the_default(fanout):
     assert tp.default_designs() == sorted(CASES.glob("path_*.v"))
-    assert {d.name for d in tp.default_designs()} == {"path_fanout.v", "path_three_cells.v"}
+    assert {d.name for d in tp.default_designs()} == {"path_fanout.v", "path_three_cells.v",
+                                                      "path_when_arcs.v", "path_maji.v"}
 
 
 # ---------------------------------------------------------------- header ---------------------
@@ -624,6 +635,24 @@ def test_sta_missing_sdc_fails(tmp_path, design, monkeypatch):
 
 # ---------------------------------------------------------------- check with fakes -----------
 
+def fake_edges(lib, d):
+    """ICMIL EDGE records of every stage of d's paths as OpenSTA gives them: one per Liberty
+    timing group between the stage's pins, enabled only for the arc the held state selects."""
+    models = tp.cell_models(liberty_io.read_file(lib)["cells"])
+    out = {}
+    for p in d.paths:
+        rows = []
+        for s in p.stages:
+            want = tp.stage_arc(models, s)[0]
+            for a in models[s.cell].arcs_between(s.in_pin, s.out_pin):
+                rows.append({"from": f"{s.inst}/{s.in_pin}", "to": f"{s.inst}/{s.out_pin}",
+                             "sense": a.timing_sense, "disabled": a is not want,
+                             "cond_default": False, "when": a.when or ""})
+        for edge in ("rise", "fall"):
+            out[(p.name, edge)] = [dict(r) for r in rows]
+    return out
+
+
 def fake_sta(values):
     """run_sta stand-in: values(path, edge) -> (per-stage (in_slew, delay, out_slew, load), error
     added to the path arrival) in ps and fF; edges follow the cells' inversion."""
@@ -650,7 +679,8 @@ def fake_sta(values):
                 rep[-2]["time"] += extra
                 rep[-1]["time"] += extra
                 reports[(p.name, edge)] = rep
-        return {"arrivals": arr, "reports": reports, "reasons": [], "log": None, "seconds": 0, "sdf": None}
+        return {"arrivals": arr, "reports": reports, "edges": fake_edges(lib, d), "reasons": [],
+                "log": None, "seconds": 0, "sdf": None}
     return run
 
 
@@ -773,6 +803,8 @@ def test_output_edge_disagreement_with_real_sta(tmp_path, monkeypatch, design):
 
 
 def test_check_missing_arc_in_library_fails(tmp_path, monkeypatch, two):
+    """NAND2's B->Y timing group removed: path q (through uq2/B) fails on both edges naming the
+    missing arc; path p passes."""
     text = LIB.read_text()
     lib = tmp_path / "no_b.lib"
     start = text.index('related_pin : "B"', text.index("cell (NAND2xp5_ASAP7_75t_R)"))
@@ -784,8 +816,16 @@ def test_check_missing_arc_in_library_fails(tmp_path, monkeypatch, two):
             break
         k += 1
     lib.write_text(text[:tstart] + text[k + 1:])
-    with pytest.raises(IcmilError, match="NAND2xp5_ASAP7_75t_R has 0 timing groups B->Y"):
-        tp.check(lib, [two], "TT", "extracted", tmp_path)
+    monkeypatch.setattr(tp, "run_sta", fake_sta(in_grid))
+    monkeypatch.setattr(rpath, "run_path", fake_spice())
+    _, passed, items, _, _ = tp.check(lib, [two], "TT", "extracted", tmp_path)
+    assert not passed
+    assert [(i["path"], i["passed"]) for i in items] == [("p", True), ("p", True), ("q", False),
+                                                         ("q", False)]
+    for i in items[2:]:
+        assert ("stage 2 uq2: NAND2xp5_ASAP7_75t_R has 0 timing groups B->Y without `when` (one "
+                "expected: B switches Y in one side state)") in i["verdict"]
+        assert i["stages"][1]["arc"] == "B->Y (no arc)" and i["in_scope"] is None
 
 
 def test_check_cell_not_in_library_fails(tmp_path, two):
@@ -833,7 +873,11 @@ def test_whole_gate_on_made_up_library(whole_run):
     text = (b / "reports" / "timed_path_TT_extracted.txt").read_text()
     assert "path_three_cells.v path a input rise: OUTSIDE its grid (listed)" in text
     assert text.count("  outside: stage 2 ua2 (NAND2xp5_ASAP7_75t_R A->Y, output ") == 2
-    assert text.count("      2 ua2      NAND2xp5_ASAP7_75t_R   A->Y  ") == 2
+    assert len(re.findall(r"^ {6}2 ua2 {6}NAND2xp5_ASAP7_75t_R {3}A->Y +B=1 +(rise|fall) ", text,
+                          re.M)) == 2
+    # OpenSTA's arc per stage: ua1, ua2 and ua4 negative_unate, ua3 (OR2) positive_unate
+    assert text.count(" A->Y (negative_unate)\n") == 6 and text.count(" A->Y (positive_unate)\n") == 2
+    assert "OpenSTA arc" in text
     init = (b / "gates" / "timed_path_TT_extracted" / "spice" / "icmil_paths_a_rise" / ".spiceinit").read_text()
     assert "set num_threads=1" in init and "set ngbehavior=hsa" in init and "osdi " in init
 
@@ -872,3 +916,636 @@ def test_cli_missing_design_fails(build, tmp_path):
     assert r.returncode == 1
     doc = json.loads((build / "gates" / "timed_path_TT_plain.json").read_text())
     assert doc["passed"] is False and "timed-path design not found" in doc["summary"]
+
+
+# ---------------------------------------------------------------- `when` arcs ----------------
+# A made-up library of the first list's cells with `when` arcs in the product's form (one `when`
+# arc per side state in which a pin switches an output, a default arc without `when`, a single
+# unconditional arc for a pin with one such state; `when` over the side inputs in the cell's
+# input order with & and !, sdf_cond in Verilog form). Its header is made_up_three_cells.lib's;
+# every number is invented (delay = d0 + a*slew + r*load, d0 different per state), nothing is
+# taken from a shipped library or a simulation.
+
+from icmil.reference import logic as rlogic      # noqa: E402
+
+WHEN_CELLS = {
+    "NAND2xp5_ASAP7_75t_R": (("A", "B"), {"Y": "!(A & B)"}),
+    "AOI22xp5_ASAP7_75t_SL": (("A1", "A2", "B1", "B2"), {"Y": "!((A1 & A2) | (B1 & B2))"}),
+    "XOR2xp5_ASAP7_75t_R": (("A", "B"), {"Y": "A ^ B"}),
+    "FAx1_ASAP7_75t_R": (("A", "B", "CI"), {"CON": "!((A & B) | (A & CI) | (B & CI))",
+                                            "SN": "!(A ^ B ^ CI)"}),
+    "MAJIxp5_ASAP7_75t_L": (("A", "B", "C"), {"Y": "!((A & B) | (A & C) | (B & C))"}),
+    "NOR3xp33_ASAP7_75t_L": (("A", "B", "C"), {"Y": "!(A | B | C)"}),
+}
+FF_SS_CELLS = ("NAND2xp5_ASAP7_75t_R", "AOI22xp5_ASAP7_75t_SL", "XOR2xp5_ASAP7_75t_R",
+               "FAx1_ASAP7_75t_R")
+WHEN_DESIGN = CASES / "path_when_arcs.v"
+MAJI_DESIGN = CASES / "path_maji.v"
+MADE_UP_HEADER = LIB.read_text()[:LIB.read_text().index("  cell (")]
+_I1 = (4, 12, 30, 60, 120, 250)
+_I2 = (0.5, 1.5, 3, 6, 12, 25)
+
+
+def _when_values(d0, a, r):
+    return ", \\\n".join('"' + ", ".join(f"{d0 + a * x + r * y:.4f}" for y in _I2) + '"' for x in _I1)
+
+
+def _when_table(kind, d0, a, r):
+    return (f"        {kind} (icmil_demo_6x6) {{\n"
+            f"          index_1 (\"{', '.join(map(str, _I1))}\");\n"
+            f"          index_2 (\"{', '.join(map(str, _I2))}\");\n"
+            f"          values ( \\\n{_when_values(d0, a, r)} \\\n          );\n        }}\n")
+
+
+def _states(inputs, func, pin):
+    """[(state dict, positive)] in which pin switches func (the reference's own parser)."""
+    e = rlogic.parse_function(func)
+    side = [q for q in inputs if q != pin]
+    out = []
+    for bits in itertools.product((0, 1), repeat=len(side)):
+        st = dict(zip(side, bits))
+        lo, hi = e.evaluate({**st, pin: 0}), e.evaluate({**st, pin: 1})
+        if lo != hi:
+            out.append((st, hi == 1))
+    return out
+
+
+def when_lib_text(cells=FF_SS_CELLS, plant=None, drop=None, flip=None, list_comment=None):
+    """Liberty text of the made-up `when` library. plant {(cell, pin, out, when or None): factor}
+    multiplies that arc's cell_rise and cell_fall; drop {(cell, pin, out, when or None)} leaves
+    those timing groups out; flip {...} writes the other unate sense; list_comment: the cells
+    named in the Makefile's header comment of a library of another cell list."""
+    plant, drop, flip = plant or {}, drop or set(), flip or set()
+    parts = [MADE_UP_HEADER]
+    if list_comment is not None:
+        parts.insert(0, "/* Icmil: cells of this library (CELLS, not the default list of the "
+                        f"Makefile): {' '.join(sorted(list_comment))} */\n")
+    for ci, cell in enumerate(cells):
+        inputs, funcs = WHEN_CELLS[cell]
+        body = [f"  cell ({cell}) {{\n    area : 0.1;\n"
+                "    pg_pin (VDD) {\n      voltage_name : VDD;\n      pg_type : primary_power;\n    }\n"
+                "    pg_pin (VSS) {\n      voltage_name : VSS;\n      pg_type : primary_ground;\n    }\n"]
+        for q in inputs:
+            body.append(f"    pin ({q}) {{\n      direction : input;\n      capacitance : 0.9;\n"
+                        f"      rise_capacitance : 0.9;\n      fall_capacitance : 0.85;\n    }}\n")
+        for out, func in funcs.items():
+            body.append(f"    pin ({out}) {{\n      direction : output;\n      function : \"{func}\";\n"
+                        f"      max_capacitance : 25;\n")
+            for pi, pin in enumerate(inputs):
+                states = _states(inputs, func, pin)
+                groups = []
+                for si, (st, pos) in enumerate(states):
+                    when = None if len(states) == 1 else \
+                        " & ".join(q if b else f"!{q}" for q, b in st.items())
+                    groups.append((when, "positive_unate" if pos else "negative_unate",
+                                   3.0 + ci + 0.5 * pi + 2.0 * si))
+                if len(states) > 1:
+                    senses = {g[1] for g in groups}
+                    groups.append((None, senses.pop() if len(senses) == 1 else "non_unate",
+                                   max(g[2] for g in groups)))
+                for when, sense, d0 in groups:
+                    key = (cell, pin, out, when)
+                    if key in drop:
+                        continue
+                    if key in flip:
+                        sense = {"positive_unate": "negative_unate",
+                                 "negative_unate": "positive_unate"}.get(sense, sense)
+                    k = plant.get(key, 1.0)
+                    body.append(f"      timing () {{\n        related_pin : \"{pin}\";\n")
+                    if when is not None:
+                        body.append(f"        when : \"{when}\";\n        sdf_cond : "
+                                    f"\"{when.replace('!', '~')}\";\n")
+                    body.append(f"        timing_sense : {sense};\n        timing_type : combinational;\n")
+                    body.append(_when_table("cell_rise", k * d0, k * 0.30, k * 2.0))
+                    body.append(_when_table("cell_fall", k * (d0 - 0.5), k * 0.25, k * 1.6))
+                    body.append(_when_table("rise_transition", 2.0, 0.20, 3.0))
+                    body.append(_when_table("fall_transition", 1.5, 0.18, 2.4))
+                    body.append("      }\n")
+            body.append("    }\n")
+        body.append("  }\n")
+        parts.append("".join(body))
+    return "".join(parts) + "}\n"
+
+
+@pytest.fixture
+def when_lib(tmp_path):
+    """make(**kw) -> the path of a new file holding when_lib_text(**kw)."""
+    count = itertools.count()
+
+    def make(**kw):
+        p = tmp_path / f"when_{next(count)}.lib"
+        p.write_text(when_lib_text(**kw))
+        return p
+    return make
+
+
+@pytest.fixture(scope="module")
+def when_design():
+    return rpath.load_design(WHEN_DESIGN)
+
+
+def _models(path):
+    return tp.cell_models(liberty_io.read_file(path)["cells"])
+
+
+def test_when_lib_is_read_by_opensta_without_warning(tmp_path):
+    lib = tmp_path / "w.lib"
+    lib.write_text(when_lib_text(cells=tuple(WHEN_CELLS)))
+    script = tmp_path / "r.tcl"
+    script.write_text(f"read_liberty {lib}\n")
+    r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
+                       text=True, timeout=120)
+    assert r.returncode == 0 and r.stdout.strip() == "" and r.stderr.strip() == "", r.stdout + r.stderr
+
+
+def test_when_design_stages_side_states_and_side_outputs(when_design):
+    con, sn = when_design.paths
+    assert [(s.inst, s.cell, s.in_pin, s.out_pin) for s in con.stages] == [
+        ("uc1", "XOR2xp5_ASAP7_75t_R", "A", "Y"), ("uc2", "AOI22xp5_ASAP7_75t_SL", "A1", "Y"),
+        ("uc3", "FAx1_ASAP7_75t_R", "A", "CON"), ("uc4", "NAND2xp5_ASAP7_75t_R", "A", "Y")]
+    assert [s.side for s in con.stages] == [{"B": 0}, {"A2": 1, "B1": 0, "B2": 1},
+                                            {"B": 1, "CI": 0}, {"B": 1}]
+    assert [s.side_outputs for s in con.stages] == [{}, {}, {"SN": "c3s"}, {}]
+    assert [(s.inst, s.out_pin) for s in sn.stages] == [("us1", "Y"), ("us2", "SN"), ("us3", "Y"),
+                                                        ("us4", "Y")]
+    assert sn.stages[1].side_outputs == {"CON": "s2c"} and sn.stages[1].side == {"B": 0, "CI": 1}
+    # the receivers of the side outputs are simulated as the design connects them
+    assert [r[0] for r in con.receivers if r[2] == "c3s"] == ["fc3c", "fc3d", "fc3e", "fc3g"]
+    assert [r[0] for r in sn.receivers if r[2] == "s2c"] == ["fs2c", "fs2d", "fs2e", "fs2g"]
+    assert when_design.holds == {}        # side inputs tied to 1'b0 / 1'b1
+    assert rpath.side_nets(con) == ["c3s"] and rpath.side_nets(sn) == ["s2c"]
+
+
+def test_fax1_output_is_chosen_by_the_path(tmp_path):
+    """Without instance names the trace follows FAx1's output that leads to the path output."""
+    text = WHEN_DESIGN.read_text().replace(" uc1 uc2 uc3 uc4\n", "\n").replace(" us1 us2 us3 us4\n", "\n")
+    p = tmp_path / "unnamed.v"
+    p.write_text(text)
+    d = rpath.load_design(p)
+    assert [s.out_pin for s in d.paths[0].stages] == ["Y", "Y", "CON", "Y"]
+    assert [s.out_pin for s in d.paths[1].stages] == ["Y", "SN", "Y", "Y"]
+
+
+@pytest.mark.parametrize("old,new,msg", [
+    # the side output feeds a later stage: reconvergence
+    ("uc4  (.A(c3), .B(1'b1)", "uc4  (.A(c3), .B(c3s)",
+     "path con: 2 chains through the named instances uc1 uc2 uc3 uc4 lead from in_c to out_c on "
+     "other pins (reconvergence is not timed here)"),
+    ("fc3a (.A(c3), .B(1'b1)", "fc3a (.A(c3), .B(c3s)",
+     "path con: fan-out receiver fc3a has 2 inputs on path or side-output nets (one expected)"),
+    # a receiver of the side output whose other input is not held
+    ("fc3c (.A(c3s), .B(1'b1)", "fc3c (.A(c3s), .B(in_s)",
+     "fan-out receiver input fc3c/B is on net in_s, not on a held primary input or a constant"),
+    # a side input neither held nor tied
+    ("uc2  (.A1(c1), .A2(1'b1)", "uc2  (.A1(c1), .A2(s1)",
+     "side input uc2/A2 is on net s1, not on a held primary input or a constant"),
+    # a side output that is the path net of the same path
+    (".CON(c3), .SN(c3s));", ".CON(c3), .SN(c3));", "net c3 is driven by uc3/CON and uc3/SN"),
+    # an output on a primary input or a constant
+    (".CON(s2c), .SN(s2));", ".CON(in_c), .SN(s2));", "output us2/CON drives primary input in_c"),
+    (".CON(s2c), .SN(s2));", ".CON(1'b0), .SN(s2));", "output us2/CON is tied to 1'b0"),
+    # a constant the reader does not take
+    (".B(1'b0), .Y(c1)", ".B(1'bx), .Y(c1)", "cannot read connection \".B(1'bx)\" of uc1"),
+    (".B(1'b0), .Y(c1)", ".B(2'b00), .Y(c1)", "cannot read connection \".B(2'b00)\" of uc1"),
+])
+def test_when_design_errors(tmp_path, old, new, msg):
+    with pytest.raises(IcmilError) as e:
+        rpath.load_design(_variant(tmp_path, WHEN_DESIGN, old, new))
+    assert msg in str(e.value)
+
+
+@pytest.mark.parametrize("kind,ports", [
+    # FAx1 uc3: A=c2, B=1'b1 (on the supply node), CI=1'b0 (on ground), CON=c3, SN=c3s
+    ("extracted", "Xuc3 vss_r vdd_r w_c2 vdd_r vss_r w_c3 w_c3s FAx1_ASAP7_75t_R"),
+    ("plain", "Xuc3 w_c2 vdd_r vss_r w_c3 w_c3s vdd_r vss_r FAx1_ASAP7_75t_R"),
+])
+def test_deck_holds_both_fax1_outputs_and_their_loads(when_design, kind, ports):
+    deck, vectors = _deck(when_design, "con", kind)
+    assert ports in deck
+    for inst in ("fc3c", "fc3d", "fc3e", "fc3g", "fc3a", "fc3b", "fc3f", "fc1"):
+        assert f"\nX{inst} " in deck
+    assert "Xus2 " not in deck and "Xfs2c " not in deck
+    # the [sta] output load on the path output; the receivers' outputs go nowhere
+    load = f"{STA['output_load_fF'] * 1e-15:.9g}"
+    assert [l for l in deck.splitlines() if l.startswith("CLOAD_")] == [f"CLOAD_out_c w_out_c 0 {load}"]
+    assert "VHOLD_" not in deck and "1'b" not in deck
+    # path nets, then the side-output net (for the settling check)
+    assert vectors == ["v(w_in_c)", "v(w_c1)", "v(w_c2)", "v(w_c3)", "v(w_out_c)", "v(w_c3s)"]
+    assert ".options reltol=1e-4 rshunt=1e12 abstol=1e-10 vntol=1e-5 noopiter" in deck
+
+
+# --- the arc the held state selects
+
+@pytest.mark.parametrize("inst,label,sense,states", [
+    ("uc1", "A->Y when !B", "positive_unate", 2),
+    ("uc2", "A1->Y when A2 & !B1 & B2", "negative_unate", 3),
+    ("uc3", "A->CON when B & !CI", "negative_unate", 2),
+    ("uc4", "A->Y", "negative_unate", 1),
+    ("us1", "A->Y when B", "negative_unate", 2),
+    ("us2", "A->SN when !B & CI", "positive_unate", 4),
+    ("us3", "B1->Y when !A1 & !A2 & B2", "negative_unate", 3),
+    ("us4", "B->Y", "negative_unate", 1),
+])
+def test_stage_arc_is_the_when_arc_of_the_held_state(when_lib, when_design, inst, label, sense, states):
+    models = _models(when_lib())
+    stage = next(s for p in when_design.paths for s in p.stages if s.inst == inst)
+    arc, reasons, facts = tp.stage_arc(models, stage)
+    assert reasons == [] and tp.arc_label(arc) == label and arc.timing_sense == sense
+    assert facts["states"] == states and facts["sense"] == sense
+
+
+def test_stage_arc_faults_are_named(when_lib, when_design):
+    uc2 = when_design.paths[0].stages[1]
+    key = ("AOI22xp5_ASAP7_75t_SL", "A1", "Y", "A2 & !B1 & B2")
+    arc, reasons, _ = tp.stage_arc(_models(when_lib(drop={key})), uc2)
+    assert arc is None and reasons == [
+        "AOI22xp5_ASAP7_75t_SL has 0 `when` arcs A1->Y true in the held side state A2=1,B1=0,B2=1 "
+        "(one expected: A1 switches Y in 3 side states, one `when` arc each)"]
+    arc, reasons, _ = tp.stage_arc(_models(when_lib(flip={key})), uc2)
+    assert reasons == ["AOI22xp5_ASAP7_75t_SL arc A1->Y when A2 & !B1 & B2: timing_sense "
+                       "positive_unate, the function gives negative_unate in the held side state "
+                       "A2=1,B1=0,B2=1"]
+    uc4 = when_design.paths[0].stages[3]
+    arc, reasons, _ = tp.stage_arc(_models(when_lib(drop={("NAND2xp5_ASAP7_75t_R", "A", "Y", None)})), uc4)
+    assert arc is None and reasons == ["NAND2xp5_ASAP7_75t_R has 0 timing groups A->Y without "
+                                       "`when` (one expected: A switches Y in one side state)"]
+
+
+def test_stage_arc_refuses_a_state_that_does_not_switch(when_lib, when_design):
+    s = dataclasses.replace(when_design.paths[0].stages[1], side={"A2": 1, "B1": 1, "B2": 1})
+    with pytest.raises(IcmilError, match=r"held side state A2=1,B1=1,B2=1 A1 does not switch Y"):
+        tp.stage_arc(_models(when_lib()), s)
+    s = dataclasses.replace(when_design.paths[0].stages[1], side={"A2": 1, "B1": 0})
+    with pytest.raises(IcmilError, match=r"side inputs \['A2', 'B1'\]; the Liberty cell has inputs"):
+        tp.stage_arc(_models(when_lib()), s)
+
+
+@pytest.mark.parametrize("a,b,same", [
+    ("(A2*!B1)*B2", "A2 & !B1 & B2", True),       # OpenSTA's text against the Liberty's
+    ("A2 & !B1 & B2", "(A2*!B1)*B2", True),
+    ("(A2*B1)*!B2", "A2 & !B1 & B2", False),
+    ("!B*CI", "CI & !B", True),
+    (None, None, True), (None, "B", False), ("B", None, False),
+])
+def test_same_logic(a, b, same):
+    assert tp.same_logic(a, b, ("A1", "A2", "B1", "B2", "B", "CI")) is same
+
+
+# --- OpenSTA selects the arc by the case analysis
+
+@pytest.fixture(scope="module")
+def when_sta(tmp_path_factory):
+    d = tmp_path_factory.mktemp("when_sta")
+    lib = d / "w.lib"
+    lib.write_text(when_lib_text())
+    design = rpath.load_design(WHEN_DESIGN)
+    return lib, design, tp.run_sta(lib, design, d)
+
+
+def test_opensta_enables_only_the_when_arc_of_the_held_state(when_sta):
+    """OpenSTA 3.1.0 with set_case_analysis on the side inputs: per stage exactly one timing
+    group enabled, the `when` group true in the held state (the default group disabled), and the
+    SDF round trip without warning."""
+    lib, design, res = when_sta
+    assert res["reasons"] == [], res["reasons"]
+    models = _models(lib)
+    for p in design.paths:
+        for edge in ("rise", "fall"):
+            edges = res["edges"][(p.name, edge)]
+            for s in p.stages:
+                arc, _, _ = tp.stage_arc(models, s)
+                reasons, used = tp.sta_arc_reasons(models[s.cell], s, arc, edges)
+                assert reasons == [], (s.inst, reasons)
+                mine = [x for x in edges if x["from"] == f"{s.inst}/{s.in_pin}"]
+                assert len(mine) == len(models[s.cell].arcs_between(s.in_pin, s.out_pin))
+                on = [x for x in mine if not x["disabled"]]
+                assert len(on) == 1 and tp.same_logic(on[0]["when"] or None, arc.when, models[s.cell].inputs)
+    uc2 = [x for x in res["edges"][("con", "rise")] if x["from"] == "uc2/A1"]
+    assert sorted((x["when"], x["disabled"]) for x in uc2) == [
+        ("", True), ("(A2*!B1)*!B2", True), ("(A2*!B1)*B2", False), ("(A2*B1)*!B2", True)]
+
+
+def test_sta_arc_reasons_name_the_arc_opensta_used(when_lib, when_design):
+    models = _models(when_lib())
+    uc2 = when_design.paths[0].stages[1]
+    arc = tp.stage_arc(models, uc2)[0]
+    rows = [{"from": "uc2/A1", "to": "uc2/Y", "sense": "negative_unate", "disabled": w != "",
+             "cond_default": False, "when": w} for w in ("", "A2 & !B1 & !B2", "A2 & !B1 & B2",
+                                                       "A2 & B1 & !B2")]
+    reasons, used = tp.sta_arc_reasons(models[uc2.cell], uc2, arc, rows)
+    assert reasons == ["OpenSTA timed it with A1->Y (negative_unate), the held side state selects "
+                       "A1->Y when A2 & !B1 & B2 (negative_unate)"] and used == "A1->Y (negative_unate)"
+    reasons, _ = tp.sta_arc_reasons(models[uc2.cell], uc2, arc, rows[:2])
+    assert reasons[0] == "OpenSTA has 2 timing arcs A1->Y, the Liberty 4"
+    reasons, _ = tp.sta_arc_reasons(models[uc2.cell], uc2, arc, [dict(r, disabled=False) for r in rows])
+    assert reasons == ["OpenSTA left 4 timing arcs of the stage enabled (one expected)"]
+    assert tp.sta_arc_reasons(models[uc2.cell], uc2, arc, []) == (
+        ["OpenSTA listed no timing arc of the stage"], None)
+
+
+def _spice_like(sta_result, design, t_unit=1e-12):
+    """A run_path stand-in whose per-stage values are OpenSTA's own on sta_result (so the unplanted
+    library agrees with it exactly)."""
+    def run(d, p, kind, corner, header, run_root, rising):
+        edge = "rise" if rising else "fall"
+        arr = sta_result["arrivals"][("sta", p.name, edge)]
+        st = tp.sta_stages(p, sta_result["reports"][(p.name, edge)], t_unit, 1e-15, arr["arrival_ps"])
+        rows = [dict(stage=k + 1, inst=s.inst, cell=s.cell, arc=f"{s.in_pin}->{s.out_pin}",
+                     in_edge=x["in_edge"], out_edge=x["out_edge"], in_slew_s=x["in_slew_ps"] * 1e-12,
+                     delay_s=x["delay_ps"] * 1e-12, out_slew_s=x["out_slew_ps"] * 1e-12)
+                for k, (s, x) in enumerate(zip(p.stages, st))]
+        return dict(stages=rows, delay_s=arr["arrival_ps"] * 1e-12,
+                    out_rising=arr["end_edge"] == "rise", in_slew_s=30e-12, deck=None)
+    return run
+
+
+@pytest.mark.parametrize("when,fails", [
+    ("A2 & !B1 & B2", True),        # the arc the held state selects: path con fails
+    ("A2 & B1 & !B2", False),       # another `when` arc of the same pin: nothing moves
+    (None, False),                  # the default arc: disabled by the case analysis
+])
+def test_planted_table_on_a_when_arc(when_lib, when_sta, monkeypatch, tmp_path, when, fails):
+    """cell_rise and cell_fall of one AOI22 A1->Y timing group doubled, SPICE values = OpenSTA's
+    on the unplanted library: planted on the `when` arc of uc2's held state, path con fails on
+    both edges with its error and path sn passes; planted on another arc, everything passes."""
+    _lib, design, base = when_sta
+    monkeypatch.setattr(rpath, "run_path", _spice_like(base, design))
+    lib = when_lib(plant={("AOI22xp5_ASAP7_75t_SL", "A1", "Y", when): 2.0})
+    figure, passed, items, worst, _ = tp.check(lib, [WHEN_DESIGN], "TT", "extracted", tmp_path)
+    assert all(i["in_scope"] is True for i in items)
+    con = [i for i in items if i["path"] == "con"]
+    sn = [i for i in items if i["path"] == "sn"]
+    assert all(i["passed"] and abs(i["value"]) < 1e-6 for i in sn)
+    if fails:
+        assert not passed and all(not i["passed"] for i in con)
+        for i in con:
+            st = i["stages"][1]
+            assert st["arc"] == "A1->Y when A2 & !B1 & B2" and st["delay_error"] == pytest.approx(1.0)
+            assert i["verdict"] == f"STA slower than SPICE by {i['value']:.2%} (limit 10%)"
+            assert i["value"] > REL
+    else:
+        assert passed and figure < 1e-6 and all(abs(i["value"]) < 1e-6 for i in con)
+
+
+def test_report_names_the_when_arc_per_stage(when_lib, when_sta, monkeypatch, build, tmp_path):
+    """The gate's per-stage report names, per stage, the arc the held state selects
+    (arc.key.label()) and the arc OpenSTA timed it with."""
+    _lib, design, base = when_sta
+    monkeypatch.setattr(rpath, "run_path", _spice_like(base, design))
+    lib = when_lib()
+    r = tp.main(["--liberty", str(lib), "--netlist", "plain", "--corner", "TT", "--design",
+                 str(WHEN_DESIGN)])
+    doc = json.loads((build / "gates" / "timed_path_TT_plain.json").read_text())
+    assert r == 0 and doc["passed"] is True, doc["summary"]
+    text = (build / "reports" / "timed_path_TT_plain.txt").read_text()
+    for inst, arc, side, sta_arc in [
+            ("uc1", "A->Y when !B", "B=0", "A->Y when !B (positive_unate)"),
+            ("uc2", "A1->Y when A2 & !B1 & B2", "A2=1,B1=0,B2=1", "A1->Y when (A2*!B1)*B2 (negative_unate)"),
+            ("uc3", "A->CON when B & !CI", "B=1,CI=0", "A->CON when B*!CI (negative_unate)"),
+            ("us2", "A->SN when !B & CI", "B=0,CI=1", "A->SN when !B*CI (positive_unate)")]:
+        rows = [l for l in text.splitlines() if re.match(rf"^ +\d {inst} ", l)]
+        assert len(rows) == 2, rows
+        assert all(f" {arc} " in l and f" {side} " in l and l.endswith(" " + sta_arc) for l in rows), rows
+    item = doc["items"][0]
+    assert item["arcs"] == ["A->Y when !B", "A1->Y when A2 & !B1 & B2", "A->CON when B & !CI", "A->Y"]
+    assert item["stages"][2]["sta_arc"] == "A->CON when B*!CI (negative_unate)"
+
+
+def test_missing_when_arc_fails_the_path_through_it(when_lib, when_sta, monkeypatch, tmp_path):
+    """The `when` arc of uc2's held state left out of the library: OpenSTA times uc2 with the
+    default arc; path con fails naming the missing arc, path sn passes."""
+    _lib, design, base = when_sta
+    monkeypatch.setattr(rpath, "run_path", _spice_like(base, design))
+    lib = when_lib(drop={("AOI22xp5_ASAP7_75t_SL", "A1", "Y", "A2 & !B1 & B2")})
+    _, passed, items, _, _ = tp.check(lib, [WHEN_DESIGN], "TT", "extracted", tmp_path)
+    assert not passed
+    assert [(i["path"], i["passed"]) for i in items] == [("con", False), ("con", False), ("sn", True),
+                                                         ("sn", True)]
+    for i in items[:2]:
+        assert "stage 2 uc2: AOI22xp5_ASAP7_75t_SL has 0 `when` arcs A1->Y true in the held side " \
+               "state A2=1,B1=0,B2=1" in i["verdict"]
+        assert i["stages"][1]["sta_arc"] == "A1->Y (negative_unate)" and i["in_scope"] is None
+
+
+# --- designs picked by the library's cell list
+
+def test_design_cell_missing_from_the_library_fails(when_lib, tmp_path):
+    """A design given by name whose cell the library lacks fails (never skipped)."""
+    lib = when_lib(cells=("NAND2xp5_ASAP7_75t_R", "AOI22xp5_ASAP7_75t_SL", "XOR2xp5_ASAP7_75t_R"))
+    with pytest.raises(IcmilError, match=r"path_when_arcs.v: cell FAx1_ASAP7_75t_R of uc3 is not in "
+                                         r"the Liberty"):
+        tp.check(lib, [WHEN_DESIGN], "TT", "extracted", tmp_path)
+
+
+def test_default_designs_missing_a_cell_the_library_is_built_for_fail(when_lib, tmp_path, monkeypatch):
+    """Default designs: a library whose cell list names FAx1 but lacks it fails naming FAx1."""
+    lib = when_lib(cells=("NAND2xp5_ASAP7_75t_R", "AOI22xp5_ASAP7_75t_SL", "XOR2xp5_ASAP7_75t_R"),
+                   list_comment=FF_SS_CELLS)
+    with pytest.raises(IcmilError, match=r"cell\(s\) FAx1_ASAP7_75t_R not in the Liberty, which is "
+                                         r"built for them \(its header comment\)"):
+        tp.check(lib, tp.default_designs(), "TT", "extracted", tmp_path, pick=True)
+
+
+def test_default_designs_pick_by_the_cell_list_and_list_the_others(when_lib, when_sta, monkeypatch,
+                                                                  build, tmp_path):
+    """A library built for the four cells of the CI's FF/SS sample: path_when_arcs.v is timed, the
+    paths of the other designs are listed as not timed, naming the cells the library lacks."""
+    _lib, design, base = when_sta
+    monkeypatch.setattr(rpath, "run_path", _spice_like(base, design))
+    lib = when_lib(list_comment=FF_SS_CELLS)
+    r = tp.main(["--liberty", str(lib), "--netlist", "extracted", "--corner", "TT"])
+    doc = json.loads((build / "gates" / "timed_path_TT_extracted.json").read_text())
+    assert r == 0 and doc["passed"] is True, doc["summary"]
+    assert {Path(i["design"]).name for i in doc["items"]} == {"path_when_arcs.v"}
+    assert doc["declared_cells"] == sorted(FF_SS_CELLS)
+    lib_name = Path(lib).name
+    assert doc["listed"] == [
+        {"name": "timed_path TT extracted path_fanout.v path nand_a",
+         "why": f"not timed: the library {lib_name} holds no BUFx4_ASAP7_75t_SL, INVx8_ASAP7_75t_R, "
+                "OR2x2_ASAP7_75t_R (of its design; not in the cell list it was built for); stages "
+                "BUFx4_ASAP7_75t_SL -> NAND2xp5_ASAP7_75t_R -> INVx8_ASAP7_75t_R -> OR2x2_ASAP7_75t_R"},
+        {"name": "timed_path TT extracted path_fanout.v path or_b",
+         "why": f"not timed: the library {lib_name} holds no BUFx4_ASAP7_75t_SL, INVx8_ASAP7_75t_R, "
+                "OR2x2_ASAP7_75t_R (of its design; not in the cell list it was built for); stages "
+                "OR2x2_ASAP7_75t_R -> BUFx4_ASAP7_75t_SL -> INVx8_ASAP7_75t_R -> NAND2xp5_ASAP7_75t_R"},
+        {"name": "timed_path TT extracted path_maji.v path maji",
+         "why": f"not timed: the library {lib_name} holds no MAJIxp5_ASAP7_75t_L, NOR3xp33_ASAP7_75t_L "
+                "(of its design; not in the cell list it was built for); stages NOR3xp33_ASAP7_75t_L "
+                "-> MAJIxp5_ASAP7_75t_L -> XOR2xp5_ASAP7_75t_R -> MAJIxp5_ASAP7_75t_L"},
+        {"name": "timed_path TT extracted path_three_cells.v path a",
+         "why": f"not timed: the library {lib_name} holds no INVx8_ASAP7_75t_R, OR2x2_ASAP7_75t_R (of "
+                "its design; not in the cell list it was built for); stages INVx8_ASAP7_75t_R -> "
+                "NAND2xp5_ASAP7_75t_R -> OR2x2_ASAP7_75t_R -> INVx8_ASAP7_75t_R"}]
+    assert "4 path(s) not timed, listed" in doc["summary"]
+    text = (build / "reports" / "timed_path_TT_extracted.txt").read_text()
+    assert "path_maji.v path maji: NOT TIMED (listed): the library holds no MAJIxp5_ASAP7_75t_L, " \
+           "NOR3xp33_ASAP7_75t_L" in text
+
+
+def test_no_design_of_the_library_fails(when_lib, tmp_path):
+    lib = when_lib(cells=("NAND2xp5_ASAP7_75t_R",), list_comment=("NAND2xp5_ASAP7_75t_R",))
+    with pytest.raises(IcmilError, match="no timed-path design uses only cells of the library"):
+        tp.check(lib, tp.default_designs(), "TT", "extracted", tmp_path, pick=True)
+
+
+def test_declared_cells_read_the_makefile_comment():
+    """The comment the Makefile writes into a library of another cell list (its sed line, with
+    the list filled in) is what declared_cells reads; without it, the Makefile's default list."""
+    mk = (REPO / "Makefile").read_text()
+    m = re.search(r"sed -i '1a\\(.*?)' \$@\.tmp", mk)
+    assert m, "the Makefile's cell-list comment line is not found"
+    line = re.sub(r"\$\(sort \$\(\w+\)\)", " ".join(sorted(FF_SS_CELLS)), m.group(1))
+    assert "$(" not in line, line
+    text = "library (x) {\n" + line + "\n}\n"
+    assert tp.declared_cells(text) == (tuple(sorted(FF_SS_CELLS)), "its header comment")
+    from icmil.unmet import DEFAULT_CELLS
+    assert tp.declared_cells("library (x) {\n}\n") == (tuple(DEFAULT_CELLS), "the Makefile's DEFAULT_CELLS")
+    with pytest.raises(IcmilError, match="names its cell list twice"):
+        tp.declared_cells(text + line)
+
+
+# ---------------------------------------------------------------- product libraries ----------
+# The gate on a fresh characterisation (fixture fresh_libs) at every corner and on both netlist
+# kinds, as `make gates` runs it (default designs, picked by the library's cell list).
+
+PRODUCT_CASES = [(c, k) for c in spec.corner_names() for k in ("extracted", "plain")]
+# (instance, pins, the held side state's `when` over the side inputs or None for a pin with one
+# sensitising state): the stages of tests/cases/path_when_arcs.v and path_maji.v
+EXPECTED_ARCS = {
+    "uc1": ("A->Y", "!B"), "uc2": ("A1->Y", "A2 & !B1 & B2"), "uc3": ("A->CON", "B & !CI"),
+    "uc4": ("A->Y", None), "us1": ("A->Y", "B"), "us2": ("A->SN", "!B & CI"),
+    "us3": ("B1->Y", "!A1 & !A2 & B2"), "us4": ("B->Y", None),
+    "uj1": ("A->Y", None), "uj2": ("A->Y", "B & !C"), "uj3": ("B->Y", "A"), "uj4": ("C->Y", "!A & B"),
+}
+
+
+@pytest.fixture(scope="module")
+def product_runs(fresh_libs):
+    """{(corner, kind): (exit code, result document, report text, library)} of the whole gate."""
+    from icmil import build_dir
+    out = {}
+    for corner, kind in PRODUCT_CASES:
+        lib = fresh_libs[corner, kind]
+        r = subprocess.run([sys.executable, "-m", "icmil.gates.timed_path", "--liberty", str(lib),
+                            "--netlist", kind, "--corner", corner], cwd=REPO, capture_output=True,
+                           text=True)
+        print(r.stdout[-3000:], r.stderr[-3000:])
+        doc = json.loads((build_dir() / "gates" / f"timed_path_{corner}_{kind}.json").read_text())
+        text = (build_dir() / "reports" / f"timed_path_{corner}_{kind}.txt").read_text()
+        out[corner, kind] = (r.returncode, doc, text, lib)
+    return out
+
+
+@pytest.mark.parametrize("corner,kind", PRODUCT_CASES)
+def test_new_paths_pass_on_the_product_library(product_runs, corner, kind):
+    """Paths through XOR2 (both senses), AOI22, FAx1 (CON and SN) and, where the library holds
+    them, MAJI and NOR3: in scope on both input edges, within the Icmil specification, [accuracy]
+    timed_path_rel, each stage timed by OpenSTA with the `when` arc of its held side state (the
+    per-stage rows name it). The earlier paths are timed where the library holds their cells
+    (nand_a, or_b in scope; a listed outside its grid) and listed as not timed elsewhere."""
+    code, doc, text, lib = product_runs[corner, kind]
+    models = tp.cell_models(liberty_io.read_file(lib)["cells"])
+    cells = set(models)
+    items = doc["items"]
+    assert code == 0 and doc["passed"] is True, doc["summary"]
+    when = [i for i in items if Path(i["design"]).name in ("path_when_arcs.v", "path_maji.v")]
+    want = [("path_when_arcs.v", "con"), ("path_when_arcs.v", "sn")]
+    if {"MAJIxp5_ASAP7_75t_L", "NOR3xp33_ASAP7_75t_L"} <= cells:
+        want.append(("path_maji.v", "maji"))
+    else:
+        assert f"timed_path {corner} {kind} path_maji.v path maji" in [x["name"] for x in doc["listed"]]
+    assert sorted((Path(i["design"]).name, i["path"], i["input_edge"]) for i in when) == \
+        sorted((d, p, e) for d, p in want for e in ("rise", "fall"))
+    for i in when:
+        assert i["in_scope"] is True and i["verdict"] == "pass" and abs(i["value"]) <= REL, i
+        for st in i["stages"]:
+            pins, w = EXPECTED_ARCS[st["inst"]]
+            assert st["in_grid"] is True and st["arc"] == pins + (f" when {w}" if w else ""), st
+            model_inputs = models[st["cell"]].inputs
+            used = st["sta_arc"]
+            assert used.startswith(pins) and used.endswith(f"({st['sense']})"), st
+            text_when = used[len(pins):-len(f" ({st['sense']})")].removeprefix(" when ") or None
+            assert tp.same_logic(text_when, w, model_inputs), st
+    fan = [i for i in items if Path(i["design"]).name == "path_fanout.v"]
+    a = [i for i in items if Path(i["design"]).name == "path_three_cells.v"]
+    if {"BUFx4_ASAP7_75t_SL", "INVx8_ASAP7_75t_R", "OR2x2_ASAP7_75t_R"} <= cells:
+        assert [(i["path"], i["in_scope"], i["verdict"]) for i in fan] == [
+            ("nand_a", True, "pass"), ("nand_a", True, "pass"), ("or_b", True, "pass"), ("or_b", True, "pass")]
+        assert [(i["path"], i["in_scope"]) for i in a] == [("a", False), ("a", False)]
+    else:
+        names = [x["name"] for x in doc["listed"]]
+        assert not fan and not a
+        for p in ("path_fanout.v path nand_a", "path_fanout.v path or_b", "path_three_cells.v path a"):
+            assert f"timed_path {corner} {kind} {p}" in names
+    assert isinstance(doc.get("wall_s"), float) and doc["wall_s"] > 0
+
+
+def plant_when_arc(text, cell, pin, out, when, factor):
+    """Liberty text with the cell_rise and cell_fall values of cell's timing group pin->out whose
+    `when` is the function `when` (compared by logic) multiplied by factor."""
+    cs = re.search(rf"^\s*cell\s*\(\s*\"?{cell}\"?\s*\)", text, re.M).start()
+    ce = liberty_io._group_end(text, cs)
+    inputs = WHEN_CELLS[cell][0]
+    ps = re.search(rf"^\s*pin\s*\(\s*\"?{out}\"?\s*\)", text[cs:ce], re.M).start() + cs
+    pe = liberty_io._group_end(text, ps)
+    hits = []
+    for m in re.finditer(r"timing\s*\(\s*\)\s*\{", text[ps:pe]):
+        ts = ps + m.start()
+        te = liberty_io._group_end(text, ts)
+        body = text[ts:te]
+        rel = re.search(r'related_pin\s*:\s*"?(\w+)"?', body).group(1)
+        w = re.search(r'when\s*:\s*"([^"]*)"', body)
+        if rel == pin and w and tp.same_logic(w.group(1), when, inputs):
+            hits.append((ts, te))
+    assert len(hits) == 1, hits
+    ts, te = hits[0]
+    body = text[ts:te]
+
+    def scale(m):
+        g = m.group(0)
+        vs = re.search(r"values\s*\((.*?)\)\s*;", g, re.S)
+        new = re.sub(r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?", lambda n: f"{float(n.group(0)) * factor:.6g}",
+                     vs.group(1))
+        return g[:vs.start(1)] + new + g[vs.end(1):]
+    for kind in ("cell_rise", "cell_fall"):
+        k = re.search(rf"{kind}\s*\(", body).start()
+        e = liberty_io._group_end(body, k)
+        body = body[:k] + scale(re.match(r".*", body[k:e], re.S)) + body[e:]
+    return text[:ts] + body + text[te:]
+
+
+def _spice_from_items(items):
+    """A run_path stand-in giving the SPICE values a gate run wrote per path and input edge."""
+    by = {(Path(i["design"]).name, i["path"], i["input_edge"]): i for i in items}
+
+    def run(d, p, kind, corner, header, run_root, rising):
+        i = by[(Path(d.file).name, p.name, "rise" if rising else "fall")]
+        rows = [dict(stage=s["stage"], inst=s["inst"], cell=s["cell"], arc=s["pins"],
+                     in_edge=s["in_edge"], out_edge=s["out_edge"],
+                     in_slew_s=s["spice_in_slew_ps"] * 1e-12, delay_s=s["spice_delay_ps"] * 1e-12,
+                     out_slew_s=s["spice_out_slew_ps"] * 1e-12) for s in i["stages"]]
+        return dict(stages=rows, delay_s=i["spice_ps"] * 1e-12, out_rising=i["output_edge"] == "rise",
+                    in_slew_s=30e-12, deck=None)
+    return run
+
+
+@pytest.mark.parametrize("corner,kind", PRODUCT_CASES)
+def test_planted_when_table_fails_the_path_through_it_on_the_product_library(
+        product_runs, corner, kind, tmp_path, monkeypatch):
+    """The product library with the cell_rise and cell_fall tables of AOI22 A1->Y when
+    A2 & !B1 & B2 (uc2's held state) doubled, OpenSTA run afresh, the SPICE values of the gate's
+    run above: path con fails on both edges naming that arc's stage, path sn passes."""
+    code, doc, text, lib = product_runs[corner, kind]
+    lib_text = Path(lib).read_text()
+    planted = tmp_path / "planted.lib"
+    planted.write_text(plant_when_arc(lib_text, "AOI22xp5_ASAP7_75t_SL", "A1", "Y", "A2 & !B1 & B2", 2.0))
+    assert planted.read_text() != lib_text
+    monkeypatch.setattr(rpath, "run_path", _spice_from_items(doc["items"]))
+    _, passed, items, _, _ = tp.check(planted, [WHEN_DESIGN], corner, kind, tmp_path)
+    assert not passed
+    assert [(i["path"], i["passed"]) for i in items] == [("con", False), ("con", False), ("sn", True),
+                                                         ("sn", True)]
+    for i in items[:2]:
+        st = i["stages"][1]
+        assert st["arc"] == "A1->Y when A2 & !B1 & B2" and st["delay_error"] > 0.5, st
+        assert i["verdict"].startswith("STA slower than SPICE by") and i["value"] > REL

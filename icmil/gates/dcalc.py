@@ -7,17 +7,44 @@ compared with OpenSTA's: |calc - sta| / |sta| <= dcalc_vs_opensta_rel (Icmil spe
 [accuracy]). The gate fails on any OpenSTA Warning/Error line, any output line the parser does
 not know, any stderr output, an arc present on one side only, a crash or a time-out.
 
-Arcs: for every cell the netlist instantiates, the arcs its functions require are derived by
-icmil.reference.logic (each input an output's function depends on); each one without a timing
-group in the Liberty fails as an item "<cell> <input>-><output>" (both sides would otherwise
-agree on the arc's absence), as does a function that is missing or does not parse. The
-calculator reads which table index is slew and which is load through judge.table_axes.
+`when` and default arcs (OpenSTA 3.1.0, read in its source and run here): OpenSTA makes one timing
+edge per Liberty timing group, so a pin pair with `when` arcs and a default arc has several edges
+(LibertyCell::findDefaultCondArcs marks the group without `when` "cond default"). With its Tcl
+variable sta_cond_default_arcs_enabled at the default 1 every edge, the default one included,
+takes part in the delay calculation and slew propagation (set to 0, the default edge's slew no
+longer reaches the next stage). `report_dcalc -from P -to Q` prints one block per edge of the pair
+(the loop of sta::report_dcalc_cmd over the from-vertex's out edges), each headed "Library:",
+"Cell:", "Arc sense:", "Arc type:", and does not print the edge's `when`. sta/dcalc.tcl therefore
+lists each pair's edges, in that loop's order, with OpenSTA's text of their `when` ($edge cond),
+before its report_dcalc, and prints sta_cond_default_arcs_enabled (the gate requires 1: the
+calculator counts every default arc). A `when` is compared by logic, not by text: the Liberty's
+"A2 & !B1 & B2" and OpenSTA's "(A2*!B1)*B2" are read by the reference's parser
+(icmil.reference.logic.parse_function) into the rows of the cell's truth table where they hold
+(cond_resolver). An item is named "<instance>/<arc> <in_edge>-><out_edge> <analysis>", the arc as
+the calculator names it (icmil.calc.ARC_NAME_RULE: "u4/A1->Y when A2 & B1 & !B2",
+"u4/A1->Y (default)", "u2/A->Y").
+
+Arcs a cell must have (cell_arc_items), derived from its functions by the reference's own logic,
+per side state: an input that flips an output in one state of the other inputs needs one timing
+group without `when` (item "<cell> <in>-><out>"); one that flips it in several states needs per
+state a `when` arc holding in exactly that state with the state's sense ("<cell> <in>-><out>
+when <state>") and a default arc whose sense is the states' common one or non_unate ("<cell>
+<in>-><out> (default)"). Each missing or wrong one fails by name (both sides would otherwise agree
+on its absence), as does a function or `when` that is missing or does not parse. The calculator
+reads which table index is slew and which is load through judge.table_axes.
+
+Netlist: given by --verilog/--top, or chosen for the library (choose_netlist, NETLISTS): the
+first of tests/cases/dcalc_all_cells.v (every cell of the first list: the TT libraries),
+dcalc_sample_ff_ss.v (NAND2, AOI22, XOR2, FAx1, INVx8, BUFx4: the FF and SS libraries CI builds) and
+dcalc_small.v (INVx8, NAND2, OR2) whose cells are all in the library; a chosen netlist must then
+instantiate every cell of the library, and the library must hold every cell it is built for.
 
 Result: build_dir()/gates/dcalc_<CORNER>_<kind>.json; run folder build_dir()/gates/dcalc_<tag>/
 (SDC, OpenSTA log, the calculator's report CSV and text).
-CLI: python -m icmil.gates.dcalc --liberty L --verilog V --top T --tag TT_extracted
+CLI: python -m icmil.gates.dcalc --liberty L [--verilog V --top T] --tag TT_extracted
 """
 import argparse
+import itertools
 import math
 import re
 import sys
@@ -25,7 +52,7 @@ from pathlib import Path
 
 from .. import REPO, IcmilError, calc, kit, liberty_io, spec, verilog
 from ..reference import logic
-from . import tools
+from . import timed_path, tools
 
 GATE = "dcalc"
 TCL = REPO / "sta" / "dcalc.tcl"
@@ -92,18 +119,24 @@ def _unit_scale(text, base, line_no):
 def parse_report(text):
     """Parse the output of sta/dcalc.tcl.
 
-    Returns {(instance, from_pin, to_pin, in_edge, out_edge, analysis): {'delay_ps', 'out_slew_ps',
-    'in_slew_ps', 'load_fF'}}, scaled from the library units OpenSTA's report_units printed to
-    ps and fF. Raises IcmilError on any line it does not know, a block without delay, slew, input
-    slew or load, a repeated block, missing units, or a missing/contradicting end marker."""
+    Returns {(instance, from_pin, to_pin, cond, in_edge, out_edge, analysis): {'delay_ps',
+    'out_slew_ps', 'in_slew_ps', 'load_fF'}}, scaled from the library units OpenSTA's report_units
+    printed to ps and fF; cond is the edge's condition as OpenSTA prints it ("" for an edge without
+    `when`). The blocks report_dcalc prints for one pin pair are given, in order, to the edges the
+    script listed before it (ICMIL_EDGE lines); each block's "Arc sense:" must be its edge's sense.
+    Raises IcmilError on any line it does not know, a block without delay, slew, input slew or
+    load, a repeated block, more or fewer blocks than listed edges, missing units, a
+    sta_cond_default_arcs_enabled other than 1, or a missing/contradicting end marker."""
     res = {}
-    arcs_seen = set()
-    arc = None            # (inst, from_pin, to_pin, analysis)
+    edges_seen = set()
+    arc = None            # dict(inst, from, to, mm, n, edges [(sense, cond)], blocks, line)
+    edge = None           # (sense, cond) of the block being read
     sub = None            # dict of the current edge block
     end = None
     units = None          # None before ICMIL_UNITS, dict while/after reading them
     in_units = False
     scale = {}
+    cond_default = None
 
     def close_sub():
         nonlocal sub
@@ -125,9 +158,20 @@ def parse_report(text):
                              f"given earlier for {sub['key']}")
         sub["v"][name] = val
 
-    def check_block_had_edges():
-        if arc is not None and not any(k[:3] == arc[:3] and k[5] == arc[3] for k in res):
-            raise IcmilError(f"OpenSTA printed no edge for {arc[0]}/{arc[1]} -> {arc[2]} {arc[3]}")
+    def close_arc():
+        if arc is None:
+            return
+        where = f"{arc['inst']}/{arc['from']} -> {arc['to']} {arc['mm']}"
+        if len(arc["edges"]) != arc["n"]:
+            raise IcmilError(f"OpenSTA listed {len(arc['edges'])} of {arc['n']} edges of {where}")
+        if arc["blocks"] != arc["n"]:
+            raise IcmilError(f"report_dcalc printed {arc['blocks']} blocks for the {arc['n']} "
+                             f"timing edges of {where}")
+        for k, (sense, cond) in enumerate(arc["edges"]):
+            if not any(key[:4] == (arc["inst"], arc["from"], arc["to"], cond) and key[6] == arc["mm"]
+                       for key in res):
+                raise IcmilError(f"OpenSTA printed no edge for {where}"
+                                 + (f" when {cond}" if cond else ""))
 
     for n, line in enumerate(text.splitlines(), 1):
         if end is not None:
@@ -154,39 +198,77 @@ def parse_report(text):
             elif m.group(1) == "capacitance":
                 units["capacitance"] = _unit_scale(m.group(2), 1e-15, n)
             continue
-        m = re.fullmatch(r"ICMIL_ARC (\S+)/(\S+) (\S+)/(\S+) (max|min)", line)
+        m = re.fullmatch(r"ICMIL_COND_DEFAULT (\S+)", line)
+        if m and cond_default is None and arc is None:
+            cond_default = m.group(1)
+            if cond_default != "1":
+                raise IcmilError(f"OpenSTA's sta_cond_default_arcs_enabled is {cond_default}: the "
+                                 f"calculator counts every default arc as OpenSTA does at 1")
+            continue
+        m = re.fullmatch(r"ICMIL_ARC (\S+)/(\S+) (\S+)/(\S+) (max|min) (\d+)", line)
         if m:
             close_sub()
-            check_block_had_edges()
+            close_arc()
             if not scale:
                 raise IcmilError(f"OpenSTA output line {n}: arc report before the units")
-            i1, fp, i2, tp, mm = m.groups()
+            if cond_default is None:
+                raise IcmilError(f"OpenSTA output line {n}: arc report before ICMIL_COND_DEFAULT")
+            i1, fp, i2, tp, mm, count = m.groups()
             if i1 != i2:
                 raise IcmilError(f"OpenSTA output line {n}: arc between two instances: {line!r}")
-            arc = (i1, fp, tp, mm)
-            arcs_seen.add((i1, fp, tp))
+            if int(count) < 1:
+                raise IcmilError(f"OpenSTA output line {n}: a pin pair without edges: {line!r}")
+            arc = dict(inst=i1, **{"from": fp}, to=tp, mm=mm, n=int(count), edges=[], blocks=0)
+            edge = None
+            continue
+        m = re.fullmatch(r"ICMIL_EDGE (\d+) (\S+) ?(.*)", line)
+        if m and arc is not None and arc["blocks"] == 0:
+            k, sense, cond = int(m.group(1)), m.group(2), m.group(3).strip()
+            if k != len(arc["edges"]) + 1 or k > arc["n"]:
+                raise IcmilError(f"OpenSTA output line {n}: edge {k} out of order: {line!r}")
+            arc["edges"].append((sense, cond))
+            edges_seen.add((arc["inst"], arc["from"], arc["to"], k))
             continue
         m = re.fullmatch(r"ICMIL_END (\d+)", line)
         if m:
             close_sub()
-            check_block_had_edges()
+            close_arc()
             end = int(m.group(1))
             continue
         if arc is None:
             if line.strip():
                 raise IcmilError(f"OpenSTA output line {n} not read: {line!r}")
             continue
-        m = re.fullmatch(r"(Library|Cell|Arc sense|Arc type): \S+", line)
-        if m and sub is None:
+        m = re.fullmatch(r"Library: \S+", line)
+        if m:
+            close_sub()
+            if len(arc["edges"]) != arc["n"]:
+                raise IcmilError(f"OpenSTA output line {n}: report before all {arc['n']} edges "
+                                 f"of {arc['inst']}/{arc['from']} -> {arc['to']} were listed")
+            arc["blocks"] += 1
+            if arc["blocks"] > arc["n"]:
+                raise IcmilError(f"OpenSTA output line {n}: more report_dcalc blocks than the "
+                                 f"{arc['n']} edges of {arc['inst']}/{arc['from']} -> {arc['to']}")
+            edge = arc["edges"][arc["blocks"] - 1]
+            continue
+        m = re.fullmatch(r"Arc sense: (\S+)", line)
+        if m and sub is None and edge is not None:
+            if m.group(1) != edge[0]:
+                raise IcmilError(f"OpenSTA output line {n}: block {arc['blocks']} of "
+                                 f"{arc['inst']}/{arc['from']} -> {arc['to']} has sense "
+                                 f"{m.group(1)}, its listed edge {edge[0]}")
+            continue
+        m = re.fullmatch(r"(Cell|Arc type): \S+", line)
+        if m and sub is None and edge is not None:
             continue
         m = re.fullmatch(r"(\S+) ([\^v]) -> (\S+) ([\^v])", line)
         if m:
             close_sub()
             fp, fe, tp, te = m.groups()
-            if (fp, tp) != (arc[1], arc[2]):
+            if (fp, tp) != (arc["from"], arc["to"]) or edge is None:
                 raise IcmilError(f"OpenSTA output line {n}: {line!r} inside the block of "
-                                 f"{arc[0]}/{arc[1]} -> {arc[2]}")
-            key = (arc[0], arc[1], arc[2], _EDGE[fe], _EDGE[te], arc[3])
+                                 f"{arc['inst']}/{arc['from']} -> {arc['to']}")
+            key = (arc["inst"], arc["from"], arc["to"], edge[1], _EDGE[fe], _EDGE[te], arc["mm"])
             sub = {"key": key, "v": {}}
             continue
         if sub is not None:
@@ -217,8 +299,8 @@ def parse_report(text):
     close_sub()
     if end is None:
         raise IcmilError("OpenSTA output has no end marker (ICMIL_END): cut short")
-    if end != len(arcs_seen):
-        raise IcmilError(f"OpenSTA counted {end} timing edges but reported {len(arcs_seen)}")
+    if end != len(edges_seen):
+        raise IcmilError(f"OpenSTA counted {end} timing edges but reported {len(edges_seen)}")
     if not res:
         raise IcmilError("OpenSTA reported no arc")
     return res
@@ -272,31 +354,96 @@ def judge(calc_v, sta_v, limit):
 
 
 def row_key(r):
-    return (r["instance"], r["from_pin"], r["to_pin"], r["in_edge"], r["out_edge"], r["analysis"])
+    """(instance, from_pin, to_pin, when text or "", in_edge, out_edge, analysis) of a row."""
+    return (r["instance"], r["from_pin"], r["to_pin"], r.get("when") or "", r["in_edge"],
+            r["out_edge"], r["analysis"])
 
 
-def compare(calc_rows, sta, limit):
-    """Items (one per arc, edge pair and analysis), worst relative error, passed."""
+def cond_resolver(lib_cells, mod):
+    """canon(instance, text): a condition compared by logic, not by text. "" (no `when`) gives
+    (); a `when` gives ("when", rows...) with the rows of the instance's cell's input truth table
+    (first input most significant) where it holds, read by the reference's own parser
+    (icmil.reference.logic.parse_function): the Liberty text "A2 & B1 & !B2" and OpenSTA's
+    "(A2*B1)*!B2" are the same condition. IcmilError for a text that does not parse or names a
+    pin that is no input of the cell."""
+    cell_of = {i.name: i.cell for i in mod.instances}
+    memo = {}
+
+    def canon(instance, text):
+        text = (text or "").strip()
+        if not text:
+            return ()
+        cname = cell_of.get(instance)
+        if cname is None or cname not in lib_cells:
+            raise IcmilError(f"condition {text!r} of instance {instance}: its cell is unknown")
+        if (cname, text) in memo:
+            return memo[(cname, text)]
+        ins = [q for q, d in lib_cells[cname]["pins"].items() if d.get("direction") == "input"]
+        e = logic.parse_function(text)
+        stray = [q for q in e.pins() if q not in ins]
+        if stray:
+            raise IcmilError(f"{cname}: condition {text!r} names {', '.join(stray)}, not an "
+                             f"input pin of the cell")
+        rows = tuple(k for k, bits in enumerate(itertools.product((0, 1), repeat=len(ins)))
+                     if e.evaluate(dict(zip(ins, bits))))
+        memo[(cname, text)] = ("when",) + rows
+        return memo[(cname, text)]
+    return canon
+
+
+def _label(k, calc_row=None):
+    if calc_row is not None and calc_row.get("arc"):
+        return calc_row["arc"]
+    return f"{k[1]}->{k[2]}" + (f" when {k[3]}" if k[3] else "")
+
+
+def compare(calc_rows, sta, limit, canon=None):
+    """Items (one per arc, edge pair and analysis), worst relative error, passed.
+
+    Rows and OpenSTA blocks are paired by instance, pins, condition, edges and analysis; the
+    condition through canon(instance, text) (cond_resolver: by logic), or by its text where canon
+    is None. An item is named "<instance>/<arc> <in_edge>-><out_edge> <analysis>", the arc as the
+    calculator names it (icmil.calc.ARC_NAME_RULE)."""
+    canon = canon or (lambda inst, text: text or "")
     items = []
-    calc_by = {}
+    calc_by, calc_raw = {}, {}
     for r in calc_rows:
-        k = row_key(r)
+        raw = row_key(r)
+        k = raw[:3] + (canon(raw[0], raw[3]),) + raw[4:]
         if k in calc_by:
-            raise IcmilError(f"calculator gave {k} twice")
-        calc_by[k] = r
+            raise IcmilError(f"calculator gave {calc_raw[k]} twice"
+                             + (f" (and {raw})" if raw != calc_raw[k] else ""))
+        calc_by[k], calc_raw[k] = r, raw
+    sta_by, sta_raw = {}, {}
+    for raw, v in sta.items():
+        k = raw[:3] + (canon(raw[0], raw[3]),) + raw[4:]
+        if k in sta_by:
+            raise IcmilError(f"OpenSTA gave {sta_raw[k]} twice"
+                             + (f" (and {raw})" if raw != sta_raw[k] else ""))
+        sta_by[k], sta_raw[k] = v, raw
     worst = 0.0
-    for k in sorted(set(calc_by) | set(sta)):
-        name = f"{k[0]}/{k[1]}->{k[2]} {k[3]}->{k[4]} {k[5]}"
+
+    def order(k):
+        return (k[0], k[1], k[2], str(k[3]), k[4], k[5], k[6])
+    for k in sorted(set(calc_by) | set(sta_by), key=order):
+        c = calc_by.get(k)
+        raw = calc_raw.get(k) or sta_raw.get(k)
+        label = _label(raw, c)
+        name = f"{k[0]}/{label} {k[4]}->{k[5]} {k[6]}"
         item = {"item": name, "instance": k[0], "from_pin": k[1], "to_pin": k[2],
-                "in_edge": k[3], "out_edge": k[4], "analysis": k[5]}
-        if k not in sta or k not in calc_by:
+                "when": raw[3], "arc": label, "in_edge": k[4], "out_edge": k[5], "analysis": k[6]}
+        if c is not None:
+            for f in ("cell", "timing_sense", "default"):
+                if f in c:
+                    item[f] = c[f]
+        if k in sta_raw:
+            item["sta_cond"] = sta_raw[k][3]
+        if k not in sta_by or k not in calc_by:
             item.update(value=None, passed=False,
-                        reason="missing in OpenSTA report" if k not in sta else "missing in calculator")
+                        reason="missing in OpenSTA report" if k not in sta_by else "missing in calculator")
             items.append(item)
             continue
-        c, s = calc_by[k], sta[k]
-        if "cell" in c:
-            item["cell"] = c["cell"]
+        s = sta_by[k]
         ok_all, vals = True, []
         for q in QUANTITIES:
             r, ok = judge(c[q], s[q], limit)
@@ -315,31 +462,206 @@ def compare(calc_rows, sta, limit):
     return items, (None if math.isinf(worst) else worst), passed
 
 
-# ----------------------------------------------------------------------------- gate
+# ----------------------------------------------------------------------------- required arcs
+
+def _state_text(state):
+    """{pin: bit} -> 'A2 & B1 & !B2' (the pins in the cell's input order)."""
+    return " & ".join(q if b else f"!{q}" for q, b in state.items())
+
+
+def _truth(expr, pins):
+    """The rows (first pin most significant) where expr holds, over every assignment of pins."""
+    return frozenset(k for k, bits in enumerate(itertools.product((0, 1), repeat=len(pins)))
+                     if expr.evaluate(dict(zip(pins, bits))))
+
+
+def required_arcs_of(cname, lib_cell):
+    """What the cell's functions require, read by the reference's own logic
+    (icmil.reference.logic.parse_function): [(output, input, states, function text)] for every
+    output and every input whose flip flips it in some state of the other inputs; states =
+    [(state {side pin: bit}, positive)] in binary count order (the first side input most
+    significant), positive when the output follows the input. IcmilError for a cell without an
+    output, an output without a function, or a function that does not parse or names a pin that
+    is no input of the cell."""
+    pins = lib_cell.get("pins", {})
+    ins = [q for q, d in pins.items() if d.get("direction") == "input"]
+    outs = [q for q, d in pins.items() if d.get("direction") in ("output", "inout")]
+    if not outs:
+        raise IcmilError(f"{cname}: no output pin: the arcs it must have are unknown")
+    req = []
+    for out in outs:
+        func = pins[out].get("function")
+        if func is None or str(func).strip() == "":
+            raise IcmilError(f"{cname}: output {out} has no function: the arcs it must have are unknown")
+        e = logic.parse_function(str(func))
+        stray = [q for q in e.pins() if q not in ins]
+        if stray:
+            raise IcmilError(f"{cname}: function of {out} ({func}) names {', '.join(stray)}, "
+                             f"not an input pin of the cell")
+        for pin in ins:
+            side = [q for q in ins if q != pin]
+            states = []
+            for bits in itertools.product((0, 1), repeat=len(side)):
+                st = dict(zip(side, bits))
+                lo, hi = e.evaluate({**st, pin: 0}), e.evaluate({**st, pin: 1})
+                if lo != hi:
+                    states.append((st, hi == 1))
+            if states:
+                req.append((out, pin, states, str(func)))
+    return req
+
+
+def cell_arc_items(cname, lib_cell):
+    """Failed items, one per arc the cell's functions require that the cell does not have:
+    - an input that flips an output in ONE side state: one timing group without `when`
+      (item "<cell> <in>-><out>");
+    - an input that flips it in several states: per state a `when` arc whose condition holds in
+      exactly that state (compared by logic: icmil.reference.logic reads the `when`) and whose
+      timing_sense is the state's (positive_unate where the output follows the input), item
+      "<cell> <in>-><out> when <state>"; and one default arc without `when`, whose sense is the
+      states' common sense or non_unate where they differ, item "<cell> <in>-><out> (default)".
+    A `when` that does not parse or names a pin that is no input fails its pin pair."""
+    items = []
+    try:
+        req = required_arcs_of(cname, lib_cell)
+    except IcmilError as e:
+        return [{"item": f"{cname} required arcs", "cell": cname, "value": None,
+                 "passed": False, "reason": str(e)}]
+    ins = [q for q, d in lib_cell["pins"].items() if d.get("direction") == "input"]
+    for out, pin, states, func in req:
+        arcs = [a for a in lib_cell.get("arcs", [])
+                if a.get("pin") == out and pin in str(a.get("related_pin") or "").split()]
+        dep = f"arc {pin}->{out} (function {out} = {func} depends on {pin})"
+
+        def fail(label, reason, **kw):
+            items.append({"item": f"{cname} {label}", "cell": cname, "from_pin": pin, "to_pin": out,
+                          "value": None, "passed": False, "reason": reason, **kw})
+        sense_of = {True: "positive_unate", False: "negative_unate"}
+        if not arcs:
+            if len(states) == 1:
+                fail(f"{pin}->{out}", f"{dep} has no timing group")
+            else:
+                for st, pos in states:
+                    fail(f"{pin}->{out} when {_state_text(st)}",
+                         f"{dep} has no timing group: no `when` arc for the state "
+                         f"{_state_text(st)}", when=_state_text(st))
+                fail(f"{pin}->{out} (default)", f"{dep} has no timing group: no default arc")
+            continue
+        plain = [a for a in arcs if a.get("when") is None]
+        if len(states) == 1:
+            st, pos = states[0]
+            if not plain:
+                fail(f"{pin}->{out}", f"{dep} in one state ({_state_text(st) or 'no side input'}): "
+                     f"it needs a timing group without `when`; the cell has only `when` arcs")
+            elif all(a.get("timing_sense") != sense_of[pos] for a in plain):
+                fail(f"{pin}->{out}", f"{dep}: timing_sense "
+                     f"{', '.join(sorted({str(a.get('timing_sense')) for a in plain}))}; the "
+                     f"function gives {sense_of[pos]}")
+            continue
+        truths = []
+        for a in arcs:
+            if a.get("when") is None:
+                continue
+            try:
+                e = logic.parse_function(str(a["when"]))
+                stray = [q for q in e.pins() if q not in ins]
+                if stray:
+                    raise IcmilError(f"names {', '.join(stray)}, not an input pin")
+                truths.append((_truth(e, ins), a))
+            except IcmilError as err:
+                fail(f"{pin}->{out} when {a['when']}", f"`when` {a['when']!r} of arc {pin}->{out} "
+                     f"does not read: {err}", when=a["when"])
+        for st, pos in states:
+            want = _truth(logic.parse_function(_state_text(st)), ins)
+            hits = [a for t, a in truths if t == want]
+            label = f"{pin}->{out} when {_state_text(st)}"
+            if not hits:
+                fail(label, f"{dep} in {len(states)} states; no `when` arc holds in exactly the "
+                            f"state {_state_text(st)}", when=_state_text(st))
+            elif all(a.get("timing_sense") != sense_of[pos] for a in hits):
+                fail(label, f"`when` arc {hits[0]['when']!r}: timing_sense "
+                            f"{hits[0].get('timing_sense')}; in that state the output "
+                            f"{'follows' if pos else 'inverts'} {pin} ({sense_of[pos]})",
+                     when=_state_text(st))
+        senses = {sense_of[pos] for _, pos in states}
+        want_sense = senses.pop() if len(senses) == 1 else "non_unate"
+        if not plain:
+            fail(f"{pin}->{out} (default)", f"{dep} in {len(states)} states; no default arc "
+                                            f"(a timing group without `when`)")
+        elif all(a.get("timing_sense") != want_sense for a in plain):
+            fail(f"{pin}->{out} (default)", f"default arc: timing_sense "
+                 f"{', '.join(sorted({str(a.get('timing_sense')) for a in plain}))}; the states' "
+                 f"senses give {want_sense}")
+    return items
+
 
 def required_arc_items(liberty, verilog_path, top):
-    """Failed items, one per arc a cell of the netlist must have (icmil.reference.logic) that has
-    no timing group in the Liberty, or per cell whose functions cannot be read."""
+    """Failed items, one per arc a cell of the netlist must have (cell_arc_items) that the
+    Liberty lacks, or per cell whose functions cannot be read."""
     lib = liberty_io.read_file(liberty)
     mod = verilog.read_file(verilog_path, top)
     items = []
     for cname in sorted({i.cell for i in mod.instances}):
         if cname not in lib["cells"]:
             continue                    # the calculator names a cell missing from the Liberty
-        lc = lib["cells"][cname]
-        try:
-            missing = logic.missing_arcs(lc)
-            required = logic.required_arcs(lc)
-        except IcmilError as e:
-            items.append({"item": f"{cname} required arcs", "cell": cname, "value": None,
-                          "passed": False, "reason": str(e)})
-            continue
-        for rel, out in required:
-            msg = [m for m in missing if f" arc {rel}->{out} " in m]
-            if msg:
-                items.append({"item": f"{cname} {rel}->{out}", "cell": cname, "from_pin": rel,
-                              "to_pin": out, "value": None, "passed": False, "reason": msg[0]})
+        items += cell_arc_items(cname, lib["cells"][cname])
     return items
+
+
+# ----------------------------------------------------------------------------- netlists
+
+# The calculator's netlists, (file under tests/cases, top), in the order they are tried; each
+# instantiates only cells of the specification's first list. The gate uses the first whose cells
+# are all in the library (every library the gate reads: one here, every corner's in the
+# multi-corner session):
+#   dcalc_all_cells.v     every cell of the first list (the TT libraries: nine cells)
+#   dcalc_sample_ff_ss.v  NAND2, AOI22, XOR2, FAx1, INVx8, BUFx4 (what CI builds at FF and SS: the Icmil
+#                         specification's [ci] fresh_sample_FF_SS and icmil.unmet.MAPPING_CELLS; also
+#                         the multi-corner session over TT, FF, SS)
+#   dcalc_small.v         INVx8, NAND2, OR2 (the older three-cell libraries and test libraries)
+NETLISTS = (("dcalc_all_cells.v", "dcalc_all_cells"),
+            ("dcalc_sample_ff_ss.v", "dcalc_sample_ff_ss"),
+            ("dcalc_small.v", "dcalc_small"))
+
+
+def netlist_cells(path, top):
+    return sorted({i.cell for i in verilog.read_file(path, top).instances})
+
+
+def choose_netlist(cell_sets, cases_dir=None):
+    """(path, top, cells) of the first netlist of NETLISTS whose cells are in every one of
+    cell_sets (the cells of each library read); IcmilError naming the cells when none is."""
+    cases = Path(cases_dir) if cases_dir else REPO / "tests" / "cases"
+    common = set.intersection(*[set(c) for c in cell_sets]) if cell_sets else set()
+    tried = []
+    for name, top in NETLISTS:
+        path = cases / name
+        if not path.is_file():
+            raise IcmilError(f"dcalc netlist not found: {path}")
+        cells = netlist_cells(path, top)
+        if set(cells) <= common:
+            return path, top, cells
+        tried.append(f"{name} (needs {', '.join(sorted(set(cells) - common))})")
+    raise IcmilError(f"no dcalc netlist has its cells in the library ({', '.join(sorted(common)) or 'none'}):"
+                     f" {'; '.join(tried)}")
+
+
+def declared_items(liberty, lib_cells):
+    """Failed items, one per cell the library is built for (its Makefile header comment, else the
+    Makefile's default list: icmil.gates.timed_path.declared_cells) that it does not hold."""
+    declared, where = timed_path.declared_cells(Path(liberty).read_text())
+    return [{"item": f"{c} not in the Liberty", "cell": c, "value": None, "passed": False,
+             "reason": f"the library is built for {c} ({where}) but holds no cell {c}"}
+            for c in declared if c not in lib_cells]
+
+
+def coverage_items(lib_cells, used, netlist_name):
+    """Failed items, one per cell of the library that the chosen netlist does not instantiate
+    (its arcs would go unchecked)."""
+    return [{"item": f"{c} not in the dcalc netlist", "cell": c, "value": None, "passed": False,
+             "reason": f"cell {c} of the library is instantiated by no instance of {netlist_name}: "
+                       f"its arcs are not compared"}
+            for c in sorted(set(lib_cells) - set(used))]
 
 
 def parse_tag(tag):
@@ -354,31 +676,51 @@ def parse_tag(tag):
 
 
 def evaluate(liberty, verilog_path, top, tag, timeout_s=DEFAULT_TIMEOUT_S):
-    """Run both sides and compare. Returns (figure, limit, passed, items, summary, extra)."""
+    """Run both sides and compare. Returns (figure, limit, passed, items, summary, extra).
+
+    verilog_path None: the netlist is chosen by choose_netlist from the library's cells; every
+    cell of the library that it does not instantiate fails (coverage_items), as does every cell
+    the library is built for and lacks (declared_items). A netlist given is used as it is; the
+    library's cells it leaves out are named in extra["cells_not_in_netlist"]."""
     limit = float(spec.accuracy()["dcalc_vs_opensta_rel"])
     check_derates()
-    for what, p in (("Liberty", liberty), ("Verilog netlist", verilog_path)):
-        if not Path(p).is_file():
-            raise IcmilError(f"{what} not found: {p}")
+    if not Path(liberty).is_file():
+        raise IcmilError(f"Liberty not found: {liberty}")
+    lib = liberty_io.read_file(liberty)
+    chosen = verilog_path is None
+    if chosen:
+        verilog_path, top, _ = choose_netlist([set(lib["cells"])])
+    if not Path(verilog_path).is_file():
+        raise IcmilError(f"Verilog netlist not found: {verilog_path}")
+    if top is None:
+        raise IcmilError("a netlist given needs its top module (--top)")
+    mod = verilog.read_file(verilog_path, top)
+    used = sorted({i.cell for i in mod.instances})
     run_dir = tools.gates_dir() / f"{GATE}_{tag}"
     run_dir.mkdir(parents=True, exist_ok=True)
     rows = calc.run(liberty, verilog_path, top)
     calc.write_csv(rows, run_dir / "calc.csv")
     (run_dir / "calc.txt").write_text(calc.text_report(rows))
     sta = run_sta(liberty, verilog_path, top, run_dir, timeout_s)
-    items, worst, passed = compare(rows, sta, limit)
+    items, worst, passed = compare(rows, sta, limit, cond_resolver(lib["cells"], mod))
     arc_items = required_arc_items(liberty, verilog_path, top)
-    items = arc_items + items
-    passed = passed and not arc_items
+    cover = (declared_items(liberty, lib["cells"])
+             + coverage_items(lib["cells"], used, Path(verilog_path).name)) if chosen else []
+    items = cover + arc_items + items
+    passed = passed and not arc_items and not cover
     n_bad = sum(not i["passed"] for i in items)
     worst_txt = "undecided" if worst is None else f"{100 * worst:.3g} %"
     first_bad = next((i for i in items if not i["passed"]), None)
+    n_arcs = len({(r["instance"], r["arc"]) for r in rows})
     summary = (f"worst |calc-sta|/|sta| {worst_txt} over {len(items)} arc/edge/analysis items "
-               f"(limit {100 * limit:g} %, Icmil specification [accuracy] dcalc_vs_opensta_rel); "
-               f"{n_bad} failing" + (f", first {first_bad['item']}: {first_bad.get('reason')}"
-                                     if first_bad else ""))
+               f"({n_arcs} arcs of {len(used)} cells, netlist {Path(verilog_path).name}"
+               f"{' chosen for the library' if chosen else ''}; limit {100 * limit:g} %, Icmil "
+               f"specification [accuracy] dcalc_vs_opensta_rel); {n_bad} failing"
+               + (f", first {first_bad['item']}: {first_bad.get('reason')}" if first_bad else ""))
     extra = {"liberty": str(Path(liberty).resolve()), "verilog": str(Path(verilog_path).resolve()),
-             "top": top, "run_dir": str(run_dir)}
+             "top": top, "netlist_chosen": chosen, "cells": used,
+             "cells_not_in_netlist": sorted(set(lib["cells"]) - set(used)),
+             "arcs": n_arcs, "run_dir": str(run_dir)}
     return worst, limit, passed, items, summary, extra
 
 
@@ -386,8 +728,10 @@ def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m icmil.gates.dcalc",
                                  description="Icmil delay calculator vs OpenSTA report_dcalc")
     ap.add_argument("--liberty", required=True)
-    ap.add_argument("--verilog", required=True)
-    ap.add_argument("--top", required=True)
+    ap.add_argument("--verilog", default=None,
+                    help="flat gate-level netlist (default: the first of tests/cases/"
+                         + ", ".join(n for n, _ in NETLISTS) + " whose cells are all in the library)")
+    ap.add_argument("--top", default=None, help="top module of --verilog")
     ap.add_argument("--tag", required=True, help="<CORNER>_<kind>, names the result file")
     ap.add_argument("--timeout", type=float, default=DEFAULT_TIMEOUT_S,
                     help="OpenSTA time-out in seconds (a time-out fails the gate)")
@@ -400,6 +744,9 @@ def main(argv=None):
     limit = None
     try:
         limit = float(spec.accuracy()["dcalc_vs_opensta_rel"])
+        if (args.verilog is None) != (args.top is None):
+            raise IcmilError("--verilog and --top go together (neither: the netlist is chosen "
+                             "for the library)")
         figure, limit, passed, items, summary, extra = evaluate(
             args.liberty, args.verilog, args.top, args.tag, args.timeout)
     except IcmilError as e:

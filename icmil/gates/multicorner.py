@@ -3,14 +3,21 @@ timed paths and SDF per corner, and the delay calculator per corner against repo
 
 Session (sta/multicorner.tcl, run once): define_corners with the corners given; each corner's
 library, named by the corner table sta/corners.tcl (icmil_<CORNER>_<kind>.lib in the library
-folder), read with read_liberty -corner. Then each timed-path design (tests/cases/path_*.v, loaded
-by the timed-path gate's design reading, icmil.reference.path, with the timed-path gate's SDC
-sta/icmil.sdc and held inputs) is linked in turn and timed at every corner (the latest arrival at
+folder, or the one library of another cell list, icmil_<CORNER>_<kind>_<tag>.lib, where the
+default list's is not there: the FF and SS libraries of the CI sample), read with read_liberty
+-corner. Then each timed-path design (tests/cases/path_*.v whose cells every corner's library
+holds; a design with a cell some corner's library lacks and was not built for is listed, not
+timed; loaded by the timed-path gate's design reading, icmil.reference.path, with the timed-path
+gate's SDC sta/icmil.sdc and held inputs) is linked in turn and timed at every corner (the latest arrival at
 the path output for a rising and a falling path input), SDF is written per corner (write_sdf
 -scene), every corner's SDF is read back (read_sdf -scene), every arc must be annotated
 (report_annotated_delay -scene) and every path is timed again. Last the calculator's netlist
-(tests/cases/dcalc_small.v) is linked with the dcalc gate's SDC (icmil.gates.dcalc.sdc_text) and
-report_dcalc is printed per corner (-scene), in the dcalc gate's format.
+(the first of the dcalc gate's netlists, icmil.gates.dcalc.NETLISTS, whose cells are in every
+corner's library: tests/cases/dcalc_sample_ff_ss.v when TT holds the nine cells of the first list
+and FF and SS the four of the CI sample, dcalc_all_cells.v when every corner holds all nine) is
+linked with the dcalc gate's SDC (icmil.gates.dcalc.sdc_text) and report_dcalc is printed per
+corner (-scene), in the dcalc gate's format: one block per timing edge, `when` and default arcs
+each their own (sta/dcalc.tcl).
 
 Items, every corner:
 - "<corner> library": the library file the session read is the one the corner table names, its
@@ -28,8 +35,11 @@ Items, every corner:
 - "<corner> dcalc <arc>": icmil.calc on the corner's library against report_dcalc -scene <corner>
   of the session, every arc, edge pair, -max and -min, parsed and compared by the dcalc gate
   (icmil.gates.dcalc.parse_report, compare) within the Icmil specification, [accuracy]
-  dcalc_vs_opensta_rel; an arc the cell's function needs without a timing group fails
-  (icmil.gates.dcalc.required_arc_items).
+  dcalc_vs_opensta_rel, each `when` arc and default arc its own item (conditions compared by
+  logic, icmil.gates.dcalc.cond_resolver); an arc the cell's function needs (per side state) that
+  the corner's library lacks fails (icmil.gates.dcalc.required_arc_items).
+- "ALL dcalc <cell> not in the dcalc netlist": a cell every corner's library holds that the
+  chosen netlist does not instantiate fails (its arcs would go unchecked at every corner).
 - "OpenSTA session": any warning or error line, an output line not read, a non-zero exit, a
   time-out or a script that stops before its end fails it.
 Figure: the worst calculator relative error over every corner (limit dcalc_vs_opensta_rel).
@@ -47,15 +57,13 @@ import sys
 import traceback
 from pathlib import Path
 
-from .. import IcmilError, build_dir, calc, kit, liberty_io, spec
+from .. import IcmilError, build_dir, calc, kit, liberty_io, spec, verilog
 from ..reference import path as rpath
 from . import dcalc, timed_path, tools
 
 GATE = "multicorner"
 SCRIPT = tools.repo_path("sta", "multicorner.tcl")
 CORNERS_TCL = tools.repo_path("sta", "corners.tcl")
-DCALC_VERILOG = tools.repo_path("tests", "cases", "dcalc_small.v")
-DCALC_TOP = "dcalc_small"
 STA_TIMEOUT_S = 900
 # The session's arrival against the single-corner timed-path gate's arrival of the same library:
 # both are OpenSTA's arrival of the same path, library and SDC, printed with 10 significant
@@ -224,10 +232,21 @@ def parse_output(text, redact=()):
                 phases=phases, done=done)
 
 
-def run_session(corners, kind, lib_dir, designs, work_dir, timeout_s=STA_TIMEOUT_S):
-    """Run sta/multicorner.tcl once. Returns (parsed output, session reasons, ToolRun)."""
+def dcalc_netlist(libraries):
+    """(path, top, cells) of the calculator's netlist of the session: the first of the dcalc
+    gate's netlists whose cells are in every corner's library (icmil.gates.dcalc.choose_netlist)."""
+    return dcalc.choose_netlist([set(l["cells"]) for l in libraries.values()])
+
+
+def run_session(corners, kind, lib_dir, designs, work_dir, timeout_s=STA_TIMEOUT_S,
+                dcalc_net=None):
+    """Run sta/multicorner.tcl once. dcalc_net: (netlist, top) of the calculator's design
+    (dcalc_netlist). Returns (parsed output, session reasons, ToolRun)."""
     tools.require_tool("sta")
-    for f in (SCRIPT, CORNERS_TCL, timed_path.SDC, dcalc.TCL, DCALC_VERILOG):
+    if dcalc_net is None:
+        raise IcmilError("no calculator netlist given for the session")
+    dcalc_verilog, dcalc_top = Path(dcalc_net[0]), dcalc_net[1]
+    for f in (SCRIPT, CORNERS_TCL, timed_path.SDC, dcalc.TCL, dcalc_verilog):
         if not Path(f).is_file():
             raise IcmilError(f"OpenSTA input missing: {f}")
     work_dir = Path(work_dir)
@@ -246,13 +265,13 @@ def run_session(corners, kind, lib_dir, designs, work_dir, timeout_s=STA_TIMEOUT
            "ICMIL_MC_PATHS": "\n".join(f"{k} {p.name} {p.inp} {p.out}" for k, d in enumerate(designs)
                                        for p in d.paths),
            "ICMIL_MC_SDF_DIR": str(sdf_dir.resolve()),
-           "ICMIL_MC_DCALC_VERILOG": str(DCALC_VERILOG), "ICMIL_MC_DCALC_TOP": DCALC_TOP,
+           "ICMIL_MC_DCALC_VERILOG": str(dcalc_verilog), "ICMIL_MC_DCALC_TOP": dcalc_top,
            "ICMIL_MC_DCALC_SDC": str(dcalc_sdc.resolve())}
     run = tools.run_tool(["sta", "-no_init", "-no_splash", "-exit", SCRIPT], cwd=work_dir,
                          timeout_s=timeout_s, env=env, merge=True, log_path=work_dir / "sta.log")
     redact = [env["ICMIL_MC_LIBERTY_DIR"], str(lib_dir), env["ICMIL_MC_SDC"], str(SCRIPT),
               str(tools.repo_path("sta")), str(dcalc_sdc), str(sdf_dir), str(work_dir),
-              str(DCALC_VERILOG)] + [d.file for d in designs] + [str(Path(d.file).resolve())
+              str(dcalc_verilog)] + [d.file for d in designs] + [str(Path(d.file).resolve())
                                                                  for d in designs]
     out = parse_output(run.output, redact)
     return out, session_reasons(out, run), run
@@ -384,10 +403,11 @@ def library_item(corner, lib_path, library, out, sdf_files):
             "verdict": "pass" if not reasons else "; ".join(reasons)}
 
 
-def dcalc_items(corner, lib_path, out, limit, run_dir):
-    """Items of the calculator against report_dcalc -scene <corner>, names prefixed by the corner;
-    (items, worst relative error or None)."""
-    rows = calc.run(lib_path, DCALC_VERILOG, DCALC_TOP)
+def dcalc_items(corner, lib_path, out, limit, run_dir, net, library):
+    """Items of the calculator against report_dcalc -scene <corner> on the netlist net (path,
+    top), names prefixed by the corner; (items, worst relative error or None)."""
+    verilog_path, top = net[0], net[1]
+    rows = calc.run(lib_path, verilog_path, top)
     calc.write_csv(rows, Path(run_dir) / f"calc_{corner}.csv")
     text = out["dcalc"].get(corner)
     try:
@@ -397,8 +417,9 @@ def dcalc_items(corner, lib_path, out, limit, run_dir):
     except IcmilError as e:
         return [{"item": f"{corner} dcalc report", "kind": "dcalc", "corner": corner, "value": None,
                  "passed": False, "verdict": f"report_dcalc -scene {corner} not read: {e}"}], None
-    items, worst, _passed = dcalc.compare(rows, sta, limit)
-    items = dcalc.required_arc_items(lib_path, DCALC_VERILOG, DCALC_TOP) + items
+    canon = dcalc.cond_resolver(library["cells"], verilog.read_file(verilog_path, top))
+    items, worst, _passed = dcalc.compare(rows, sta, limit, canon)
+    items = dcalc.required_arc_items(lib_path, verilog_path, top) + items
     for i in items:
         i["item"] = f"{corner} dcalc {i['item']}"
         i["kind"], i["corner"] = "dcalc", corner
@@ -423,8 +444,14 @@ def worst_abs(values):
     return max(abs(v) for v in values)
 
 
-def prepare(corners, kind, lib_dir, designs):
-    """Everything the session needs, checked: (paths {corner: file}, libraries, loaded designs)."""
+def prepare(corners, kind, lib_dir, designs, pick=False):
+    """Everything the session needs, checked: (paths {corner: file}, libraries, loaded designs).
+
+    pick False (designs given by name): every design's cells must be in every corner's library.
+    pick True (the default designs): a design is timed when every corner's library holds its
+    cells; one that a corner's library lacks a cell of, and that library was not built for, is
+    left out (listed_designs names it); a cell missing from a library built for it is an
+    IcmilError (icmil.gates.timed_path.select_designs, per corner)."""
     dcalc.check_derates()
     if not corners:
         raise IcmilError("no corner given")
@@ -439,10 +466,40 @@ def prepare(corners, kind, lib_dir, designs):
     loaded = [rpath.load_design(d) for d in designs]
     if not loaded:
         raise IcmilError("no timed-path design given or found")
-    tops = [d.top for d in loaded] + [DCALC_TOP]
+    listed = []
+    for c in corners:
+        declared = timed_path.declared_cells(Path(paths[c]).read_text()) if pick else None
+        try:
+            timed, rows = timed_path.select_designs(loaded, libraries[c]["cells"], declared)
+        except IcmilError as e:
+            raise IcmilError(f"corner {c}: {e}") from e
+        keep = {d.file for d in timed}
+        for r in rows:
+            listed.append({"name": f"{Path(r['design']).name} path {r['path']}",
+                           "why": f"not timed in the multi-corner session: cell(s) "
+                                  f"{', '.join(r['missing'])} not in the {c} library "
+                                  f"{Path(paths[c]).name} (not built for them)"})
+        loaded = [d for d in loaded if d.file in keep]
+    if not loaded:
+        raise IcmilError("no timed-path design has its cells in every corner's library"
+                         + (": " + "; ".join(f"{r['name']}: {r['why']}" for r in listed) if listed else ""))
+    tops = [d.top for d in loaded] + [dcalc_netlist(libraries)[1]]
     if len(set(tops)) != len(tops):
         raise IcmilError(f"two designs of the session have the same top module ({tops})")
-    return paths, libraries, loaded
+    return paths, libraries, Designs(loaded, listed)
+
+
+class Designs(list):
+    """The designs of a session (a list), with .listed: {name, why} of each path left out."""
+
+    def __init__(self, designs, listed=()):
+        super().__init__(designs)
+        self.listed = list(listed)
+
+
+def listed_designs(loaded):
+    """The {name, why} rows of the paths prepare() left out of the session of `loaded`."""
+    return list(getattr(loaded, "listed", []))
 
 
 def judge(corners, kind, paths, libraries, loaded, out, reasons, work_dir):
@@ -451,6 +508,11 @@ def judge(corners, kind, paths, libraries, loaded, out, reasons, work_dir):
     items = [{"item": "OpenSTA session", "kind": "session", "corner": "ALL", "value": None,
               "passed": not reasons, "verdict": "pass" if not reasons else "; ".join(reasons)}]
     per_corner = {}
+    net = dcalc_netlist(libraries)
+    common = set.intersection(*[set(libraries[c]["cells"]) for c in corners])
+    for i in dcalc.coverage_items(common, net[2], Path(net[0]).name):
+        i.update(item=f"ALL dcalc {i['item']}", kind="dcalc", corner="ALL", verdict=i["reason"])
+        items.append(i)
     for c in corners:
         sdf_files = [out["sdf"][(c, d.top)] for d in loaded if (c, d.top) in out["sdf"]
                      and Path(out["sdf"][(c, d.top)]).is_file()]
@@ -464,7 +526,7 @@ def judge(corners, kind, paths, libraries, loaded, out, reasons, work_dir):
                     arr.append(arrival_item(c, d, p, e, out, single, why,
                                             out["annotation"].get((d.top, c)), written))
         items += arr
-        dc, worst = dcalc_items(c, paths[c], out, limit, work_dir)
+        dc, worst = dcalc_items(c, paths[c], out, limit, work_dir, net, libraries[c])
         items += dc
         per_corner[c] = {
             "liberty": str(paths[c]), "path_edges": len(arr),
@@ -478,15 +540,19 @@ def judge(corners, kind, paths, libraries, loaded, out, reasons, work_dir):
     return figure, limit, passed, items, per_corner
 
 
-def check(corners, kind, lib_dir, designs, work_dir, timeout_s=STA_TIMEOUT_S):
-    """Run the session and judge it. Returns (figure, limit, passed, items, per_corner, extra)."""
+def check(corners, kind, lib_dir, designs, work_dir, timeout_s=STA_TIMEOUT_S, pick=False):
+    """Run the session and judge it. Returns (figure, limit, passed, items, per_corner, extra).
+    pick: the designs are the defaults (see prepare)."""
     dcalc_limit()
-    paths, libraries, loaded = prepare(corners, kind, lib_dir, designs)
-    out, reasons, run = run_session(corners, kind, lib_dir, loaded, work_dir, timeout_s)
+    paths, libraries, loaded = prepare(corners, kind, lib_dir, designs, pick)
+    net = dcalc_netlist(libraries)
+    out, reasons, run = run_session(corners, kind, lib_dir, loaded, work_dir, timeout_s, net[:2])
     figure, limit, passed, items, per_corner = judge(corners, kind, paths, libraries, loaded, out,
                                                      reasons, work_dir)
     extra = {"corners": list(corners), "per_corner": per_corner, "log": run.log_path,
-             "seconds": round(run.seconds, 2), "run_dir": str(work_dir)}
+             "seconds": round(run.seconds, 2), "run_dir": str(work_dir),
+             "dcalc_netlist": str(net[0]), "dcalc_cells": list(net[2]),
+             "designs": [d.file for d in loaded], "listed": listed_designs(loaded)}
     return figure, limit, passed, items, per_corner, extra
 
 
@@ -539,7 +605,8 @@ def main(argv=None):
         designs = args.design or timed_path.default_designs()
         work = tools.gates_dir() / f"{GATE}_{tag}_{kind}"
         figure, limit, passed, items, per_corner, extra = check(corners, kind, lib_dir, designs,
-                                                                work, args.timeout)
+                                                                work, args.timeout,
+                                                                pick=not args.design)
     except IcmilError as e:
         tools.write_result(GATE, tag, kind, None, limit, False, [], f"cannot run: {e}",
                            error=str(e), corners=corners)

@@ -4,7 +4,27 @@ against the independent reference's transistor-level run of the same paths (Icmi
 
 Designs: tests/cases/path_*.v, read by the reference (icmil.reference.path: `// icmil-hold PORT
 VALUE` and `// icmil-path NAME INPUT OUTPUT [INSTANCE ...]` comment lines, stages traced with the
-kit netlists' pin roles).
+kit netlists' pin roles; a stage of a cell with several outputs leaves on one, the others are its
+side outputs, loaded as the design connects them). Designs given by name (--design) are all timed:
+a cell the library lacks fails. The default designs are picked by the library's cell list: a
+design whose cells the library all holds is timed; one with a cell the library was not built for
+(declared_cells: the Makefile's header comment of a library of another cell list, else its
+default list) is not timed and each of its paths is written to the "listed" rows with the cells
+it lacks; a missing cell the library was built for fails.
+Arcs: per stage, the arc the held side state selects is found from the cell's function with the
+reference's own parser (icmil.reference.logic), not from the arcs the library wrote (stage_arc):
+a pin that switches its output in one side state must have one timing group without `when`, one
+that switches it in several must have one `when` group true in the held state, with the sense of
+the function there. OpenSTA gets the same held values by set_case_analysis; OpenSTA 3.1.0 then
+disables every `when` group that is false and the group without `when` when another is true, and
+times the stage with the one left (sta/timed_path.tcl prints each group with its state; the gate
+requires exactly one enabled, the same by logic and sense, sta_arc_reasons). Each per-stage row
+names that arc (arc.key.label(), " (default)" for a default arc) and the one OpenSTA used. The
+output slew OpenSTA 3.1.0 gives such a stage is the largest over every timing group from the
+stage's input pin to its output pin, the disabled ones too (seen on XOR2xp5 held at B=0: the
+rising output slew was the `when B` group's), and over the groups of a side input held by
+set_case_analysis on a port, at input slew 0; side inputs tied to 1'b0 / 1'b1 in the Verilog
+have no groups in its timing graph. The per-stage rows show the slews against SPICE's.
 OpenSTA (sta/timed_path.tcl) reads the Liberty, the design and sta/icmil.sdc (Icmil specification,
 [sta]: held inputs by set_case_analysis and without input transition, the input transition on the
 data inputs, the output load, the derates) and gives, for a rising and a falling path input, the
@@ -15,28 +35,36 @@ The reference (icmil.reference.path) runs each path and input edge in ngspice wi
 netlist reading, deck and measurement, and gives per stage the delay, the input and output slews.
 Scope: a path and input edge is in scope when at every stage OpenSTA's input slew and load lie
 inside the index ranges (slew and load axes read through the table's lu_table_template,
-icmil.reference.judge.table_axes) of the stage arc's delay and transition tables of its output
-edge. In scope: pass when |STA - SPICE| <= timed_path_rel * SPICE for the path delay (path input
-at its input threshold to path output at its output threshold, both from the Liberty header).
+icmil.reference.judge.table_axes) of the delay and transition tables of its output edge of the
+arc the held state selects. In scope: pass when |STA - SPICE| <= timed_path_rel * SPICE for the
+path delay (path input at its input threshold to path output at its output threshold, both from
+the Liberty header).
 Out of scope: timed, reported and written to the result's "listed" rows with its error and the
 stages outside their grids; not judged against the limit.
 Any run that fails, any warning or error of OpenSTA, an unread report line, a waveform that does
-not switch cleanly or settle, a stage edge that differs between STA and SPICE, or a scope that
-cannot be decided fails the gate, in scope or not. No path in scope fails the gate.
+not switch cleanly or settle, a stage edge that differs between STA and SPICE, a stage whose arc
+is missing or is not the one OpenSTA used, or a scope that cannot be decided fails the gate, in
+scope or not. No path in scope fails the gate.
 Writes build/gates/timed_path_<corner>_<kind>.json (items: one per path and input edge, each with
-its per-stage table) and build/reports/timed_path_<corner>_<kind>.txt (the per-stage tables).
+its per-stage table; not_timed; wall_s, the gate's wall time) and
+build/reports/timed_path_<corner>_<kind>.txt (the per-stage tables).
 
 CLI: python -m icmil.gates.timed_path --liberty L --netlist extracted --corner TT [--design V ...]
 """
 import math
 import re
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from itertools import product
+
 from .. import IcmilError, build_dir
 from .. import liberty_io, spec
+from ..cellmodel import CellModel
 from ..reference import judge as rjudge
+from ..reference import logic as rlogic
 from ..reference import path as rpath
 from ..reference.cell import Thresholds
 from . import tools
@@ -80,16 +108,144 @@ def check_header(header, corner_name):
     return bad
 
 
-def stage_arc(lib_cells, stage, where):
-    """The Liberty timing group of a stage (pin = its output, related_pin = its input)."""
-    cell = lib_cells.get(stage.cell)
-    if cell is None:
-        raise IcmilError(f"{where}: cell {stage.cell} of {stage.inst} is not in the Liberty")
-    arcs = [a for a in cell["arcs"] if a["pin"] == stage.out_pin and a["related_pin"] == stage.in_pin]
-    if len(arcs) != 1:
-        raise IcmilError(f"{where}: {stage.cell} has {len(arcs)} timing groups {stage.in_pin}->"
-                         f"{stage.out_pin} in the Liberty (one expected)")
-    return arcs[0]
+def cell_models(lib_cells):
+    """{cell: CellModel} of every cell of the library (icmil.cellmodel.CellModel.from_liberty)."""
+    return {name: CellModel.from_liberty(dict(c, name=name)) for name, c in lib_cells.items()}
+
+
+def _side_states(pins):
+    return [dict(zip(pins, bits)) for bits in product((0, 1), repeat=len(pins))]
+
+
+def same_logic(a, b, pins):
+    """True when the `when` texts a and b (None: no `when`) are the same function of pins (read
+    with the reference's own parser, icmil.reference.logic)."""
+    if a is None or b is None:
+        return a is None and b is None
+    ea, eb = rlogic.parse_function(a), rlogic.parse_function(b)
+    return all(ea.evaluate(st) == eb.evaluate(st) for st in _side_states(list(pins)))
+
+
+def arc_label(arc):
+    """The per-stage name of an arc: arc.key.label(), with " (default)" for a default arc."""
+    return arc.key.label() + (" (default)" if arc.is_default else "")
+
+
+def stage_arc(models, stage):
+    """The Liberty arc the stage's held side state selects, found from the cell's function (read
+    with the reference's own parser) and not from the arcs the library wrote:
+    (arc or None, reasons, facts). A pin that switches the output in one side state must have one
+    timing group without `when`; one that switches it in several must have one `when` group that
+    is true in the held state (OpenSTA then times the stage with it and disables the others). The
+    arc's timing_sense must be the sense of the function in the held state. facts: states (the
+    number of side states in which the pin switches the output), sense (positive_unate or
+    negative_unate in the held state). A cell not in the library, an output without a function or
+    a design whose side inputs are not the cell's is an IcmilError (the path cannot be timed)."""
+    model = models.get(stage.cell)
+    if model is None:
+        raise IcmilError(f"cell {stage.cell} of {stage.inst} is not in the Liberty")
+    func = model.functions.get(stage.out_pin)
+    if func is None:
+        raise IcmilError(f"{stage.cell}: output {stage.out_pin} has no function in the Liberty")
+    inputs = list(model.inputs)
+    side = [q for q in inputs if q != stage.in_pin]
+    if stage.in_pin not in inputs or set(side) != set(stage.side):
+        raise IcmilError(f"{stage.inst} ({stage.cell}): enters on {stage.in_pin} with side inputs "
+                         f"{sorted(stage.side)}; the Liberty cell has inputs {inputs}")
+    e = rlogic.parse_function(func)
+    stray = [q for q in e.pins() if q not in inputs]
+    if stray:
+        raise IcmilError(f"{stage.cell}: function of {stage.out_pin} ({func}) names "
+                         f"{', '.join(stray)}, not an input pin")
+
+    def out(state, v):
+        return e.evaluate({**state, stage.in_pin: v})
+
+    held = dict(stage.side)
+    held_text = ",".join(f"{q}={held[q]}" for q in side) or "-"
+    if out(held, 0) == out(held, 1):
+        raise IcmilError(f"{stage.inst} ({stage.cell}): in the held side state {held_text} "
+                         f"{stage.in_pin} does not switch {stage.out_pin} ({stage.out_pin} = {func})")
+    sense = "positive_unate" if out(held, 1) == 1 else "negative_unate"
+    n_states = sum(out(st, 0) != out(st, 1) for st in _side_states(side))
+    facts = {"states": n_states, "sense": sense, "side": held_text}
+    reasons = []
+    arcs = [a for a in model.arcs_between(stage.in_pin, stage.out_pin)
+            if a.timing_type == "combinational"]
+    pair = f"{stage.in_pin}->{stage.out_pin}"
+    true_when = []
+    for a in arcs:
+        if a.when is None:
+            continue
+        try:
+            if rlogic.parse_function(a.when).evaluate(held) == 1:
+                true_when.append(a)
+        except IcmilError as err:
+            reasons.append(f"{stage.cell} arc {a.key.label()}: `when` not read: {err}")
+    plain = [a for a in arcs if a.when is None]
+    arc = None
+    if n_states == 1:
+        if true_when:
+            reasons.append(f"{stage.cell} {pair} switches in one side state, but `when` arc(s) "
+                           f"{'; '.join(a.key.label() for a in true_when)} hold in it (one timing "
+                           f"group without `when` expected)")
+        elif len(plain) != 1:
+            reasons.append(f"{stage.cell} has {len(plain)} timing groups {pair} without `when` "
+                           f"(one expected: {stage.in_pin} switches {stage.out_pin} in one side "
+                           f"state)")
+        else:
+            arc = plain[0]
+    elif len(true_when) != 1:
+        reasons.append(f"{stage.cell} has {len(true_when)} `when` arcs {pair} true in the held "
+                       f"side state {held_text} (one expected: {stage.in_pin} switches "
+                       f"{stage.out_pin} in {n_states} side states, one `when` arc each)")
+    else:
+        arc = true_when[0]
+    if arc is not None and arc.timing_sense != sense:
+        reasons.append(f"{stage.cell} arc {arc_label(arc)}: timing_sense {arc.timing_sense}, the "
+                       f"function gives {sense} in the held side state {held_text}")
+    return arc, reasons, facts
+
+
+def sta_arc_reasons(model, stage, arc, edges):
+    """Why OpenSTA's timing of the stage does not use `arc` (the arc the held side state
+    selects): edges are OpenSTA's arc sets of the stage (ICMIL EDGE lines); exactly one must be
+    enabled, with the same `when` (compared by logic over the cell's inputs) and sense.
+    Returns (reasons, text naming the arc OpenSTA used or None)."""
+    mine = [x for x in edges if (x["from"], x["to"]) == (f"{stage.inst}/{stage.in_pin}",
+                                                          f"{stage.inst}/{stage.out_pin}")]
+    if not mine:
+        return ["OpenSTA listed no timing arc of the stage"], None
+    n_lib = len([a for a in model.arcs_between(stage.in_pin, stage.out_pin)
+                 if a.timing_type == "combinational"])
+    reasons = []
+    if len(mine) != n_lib:
+        reasons.append(f"OpenSTA has {len(mine)} timing arcs {stage.in_pin}->{stage.out_pin}, the "
+                       f"Liberty {n_lib}")
+    on = [x for x in mine if not x["disabled"] and not x["cond_default"]]
+    if len(on) != 1:
+        return reasons + [f"OpenSTA left {len(on)} timing arcs of the stage enabled (one "
+                          f"expected)"], None
+    used = on[0]
+    used_text = (f"{stage.in_pin}->{stage.out_pin}" + (f" when {used['when']}" if used["when"] else "")
+                 + f" ({used['sense']})")
+    if arc is not None:
+        try:
+            same = same_logic(used["when"] or None, arc.when, model.inputs)
+        except IcmilError as err:
+            same = False
+            reasons.append(f"OpenSTA's `when` {used['when']!r} not read: {err}")
+        if not same or used["sense"] != arc.timing_sense:
+            reasons.append(f"OpenSTA timed it with {used_text}, the held side state selects "
+                           f"{arc_label(arc)} ({arc.timing_sense})")
+    return reasons, used_text
+
+
+def arc_grid_tables(arc):
+    """The arc's tables as the dicts grid_of reads (template, index_1, index_2, values)."""
+    return {"tables": {k: {"template": t.template, "index_1": list(t.index_1),
+                           "index_2": list(t.index_2), "values": t.as_lists()}
+                       for k, t in arc.tables.items()}}
 
 
 def grid_of(header, arc, out_edge):
@@ -112,6 +268,7 @@ _ARR_RE = re.compile(r"^ICMIL ARRIVAL (sta|sdf) (\S+) (rise|fall) (\S+) (\^|v) (
 _NPATH_RE = re.compile(r"^ICMIL PATHS (sta|sdf) (\S+) (rise|fall) (\d+)\s*$")
 _PHASE_RE = re.compile(r"^ICMIL PHASE (\w+)\s*$")
 _REPORT_RE = re.compile(r"^ICMIL REPORT (\S+) (rise|fall)\s*$")
+_EDGE_RE = re.compile(r"^ICMIL EDGE (\S+) (rise|fall) (\S+) (\S+) (\S+) ([01]) ([01]) ?(.*)$")
 _NUM = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 _ROW_RE = re.compile(rf"^\s*((?:{_NUM}\s+){{3,4}})([\^v])\s+(\S+)\s+\(([^()]*)\)\s*$")
 _REPORT_OTHER_RE = re.compile(
@@ -152,9 +309,11 @@ def arrival_record(val, end, pins, line):
 
 
 def parse_sta_output(text, redact=()):
-    """dict(arrivals {(stage, path, edge): {...}}, reports {(path, edge): rows}, problems
-    [(phase, line)], phases, done, not_annotated (count or None), counts [lines])."""
-    arrivals, reports, problems, phases, counts = {}, {}, [], [], []
+    """dict(arrivals {(stage, path, edge): {...}}, reports {(path, edge): rows}, edges
+    {(path, edge): [{from, to, sense, disabled, cond_default, when}]} (OpenSTA's arc sets of each
+    cell stage), problems [(phase, line)], phases, done, not_annotated (count or None), counts
+    [lines])."""
+    arrivals, reports, problems, phases, counts, edges = {}, {}, [], [], [], {}
     phase, done, ann_lines, report = "start", False, [], None
     for line in text.splitlines():
         if report is not None:
@@ -193,6 +352,13 @@ def parse_sta_output(text, redact=()):
         if m:
             counts.append(line)
             continue
+        m = _EDGE_RE.match(line)
+        if m:
+            name, edge, frm, to, sense, dis, cdef, when = m.groups()
+            edges.setdefault((name, edge), []).append(
+                {"from": frm, "to": to, "sense": sense, "disabled": dis == "1",
+                 "cond_default": cdef == "1", "when": when.strip()})
+            continue
         if phase == "annotation":
             ann_lines.append(line)
         for p in tools.problem_lines(line, redact):
@@ -201,8 +367,8 @@ def parse_sta_output(text, redact=()):
         problems.append((phase, f"report of {report[0]} has no end"))
     rows = [l.split() for l in ann_lines if re.fullmatch(r"\s*\d+\s+\d+\s+\d+\s*", l)]
     not_annotated = int(rows[-1][2]) if rows else None
-    return dict(arrivals=arrivals, reports=reports, problems=problems, phases=phases, done=done,
-                not_annotated=not_annotated, counts=counts)
+    return dict(arrivals=arrivals, reports=reports, edges=edges, problems=problems, phases=phases,
+                done=done, not_annotated=not_annotated, counts=counts)
 
 
 def session_reasons(out, run):
@@ -248,7 +414,8 @@ def run_sta(lib, design, work_dir, timeout_s=STA_TIMEOUT_S):
                        else f"{out['not_annotated']} delay arc(s) not annotated from the SDF")
     if out["done"] and not sdf.is_file():
         reasons.append("write_sdf wrote no file")
-    return {"arrivals": out["arrivals"], "reports": out["reports"], "reasons": reasons,
+    return {"arrivals": out["arrivals"], "reports": out["reports"], "edges": out["edges"],
+            "reasons": reasons,
             "problems": out["problems"], "log": run.log_path, "seconds": round(run.seconds, 2),
             "sdf": str(sdf)}
 
@@ -340,11 +507,21 @@ def _outcome(future):
         return {"error": str(e)}
 
 
-def _stage_rows(p, sta, spice, lib_cells, header, where):
-    """Per-stage table of one path and input edge, the stages outside their grids and reasons."""
+def _stage_rows(p, sta, spice, models, header, sta_edges):
+    """Per-stage table of one path and input edge, the stages outside their grids and reasons.
+    Each row names the arc the held side state selects (arc, arc.key.label(), " (default)" for a
+    default arc) and the arc OpenSTA timed the stage with (sta_arc); the grid is that arc's."""
     rows, outside, reasons = [], [], []
     for k, s in enumerate(p.stages):
-        r = {"stage": k + 1, "inst": s.inst, "cell": s.cell, "arc": f"{s.in_pin}->{s.out_pin}"}
+        r = {"stage": k + 1, "inst": s.inst, "cell": s.cell, "pins": f"{s.in_pin}->{s.out_pin}"}
+        arc, arc_reasons, facts = stage_arc(models, s)
+        r.update(arc=arc_label(arc) if arc is not None else f"{s.in_pin}->{s.out_pin} (no arc)",
+                 side=facts["side"], states=facts["states"], sense=facts["sense"])
+        reasons += [f"stage {k + 1} {s.inst}: {x}" for x in arc_reasons]
+        if sta is not None:
+            st_reasons, used = sta_arc_reasons(models[s.cell], s, arc, sta_edges or [])
+            r["sta_arc"] = used
+            reasons += [f"stage {k + 1} {s.inst}: {x}" for x in st_reasons]
         a = sta[k] if sta else None
         b = spice["stages"][k] if spice else None
         if a:
@@ -352,8 +529,9 @@ def _stage_rows(p, sta, spice, lib_cells, header, where):
                      sta_delay_ps=a["delay_ps"], sta_out_slew_ps=a["out_slew_ps"],
                      load_fF=a["load_fF"])
             try:
-                arc = stage_arc(lib_cells, s, where)
-                (slo, shi), (llo, lhi) = grid_of(header, arc, a["out_edge"])
+                if arc is None:
+                    raise IcmilError("no arc selected (above)")
+                (slo, shi), (llo, lhi) = grid_of(header, arc_grid_tables(arc), a["out_edge"])
             except IcmilError as e:
                 r["in_grid"] = None
                 reasons.append(f"stage {k + 1} {s.inst}: grid not read: {e}")
@@ -366,7 +544,7 @@ def _stage_rows(p, sta, spice, lib_cells, header, where):
                     why.append(f"load {a['load_lib']:g} outside {llo:g}..{lhi:g}")
                 r["in_grid"] = not why
                 if why:
-                    outside.append(f"stage {k + 1} {s.inst} ({s.cell} {s.in_pin}->{s.out_pin}, "
+                    outside.append(f"stage {k + 1} {s.inst} ({s.cell} {r['arc']}, "
                                    f"output {a['out_edge']}): {', '.join(why)} (library units)")
         if b:
             r.update(spice_in_slew_ps=b["in_slew_s"] * 1e12, spice_delay_ps=b["delay_s"] * 1e12,
@@ -381,8 +559,57 @@ def _stage_rows(p, sta, spice, lib_cells, header, where):
     return rows, outside, reasons
 
 
-def check(lib, designs, corner_name, kind, work_dir, workers=MAX_WORKERS):
-    """Run OpenSTA and the reference on every design; returns (figure, passed, items, worst, extra)."""
+# The header comment the Makefile writes into a library of another cell list than its default
+# one (its LIST_TAG / tag_of rule; tests/test_gate_timed_path.py reads the Makefile's line).
+_CELL_LIST_RE = re.compile(r"/\*\s*Icmil: cells of this library \(CELLS, not the default list of "
+                           r"the Makefile\):([^*]*)\*/")
+
+
+def declared_cells(lib_text):
+    """The cells a library is built for: the names of its Makefile header comment (a library of
+    another cell list than the default), else the Makefile's default cell list
+    (icmil.unmet.DEFAULT_CELLS); (cells, where the list was read)."""
+    found = _CELL_LIST_RE.findall(lib_text)
+    if len(found) > 1:
+        raise IcmilError("the library names its cell list twice")
+    if found:
+        cells = tuple(found[0].split())
+        if not cells:
+            raise IcmilError("the library's cell-list comment names no cell")
+        return cells, "its header comment"
+    from ..unmet import DEFAULT_CELLS
+    return tuple(DEFAULT_CELLS), "the Makefile's DEFAULT_CELLS"
+
+
+def select_designs(loaded, lib_cells, declared=None):
+    """(timed designs, not-timed rows). Every design is timed when declared is None (designs
+    given by name): a cell the library lacks is an IcmilError. With declared = (cells, where)
+    (the default designs), a design whose cells the library all holds is timed; one with a cell
+    the library lacks and was not built for is not timed: one row {design, path, stages, missing}
+    per path; a missing cell the library was built for is an IcmilError (never a silent skip)."""
+    timed, rows = [], []
+    for d in loaded:
+        missing = sorted({i.cell for i in d.module.instances} - set(lib_cells))
+        if not missing:
+            timed.append(d)
+            continue
+        first = next(i for i in d.module.instances if i.cell == missing[0])
+        if declared is None:
+            raise IcmilError(f"{d.file}: cell {missing[0]} of {first.name} is not in the Liberty")
+        should = [c for c in missing if c in declared[0]]
+        if should:
+            raise IcmilError(f"{d.file}: cell(s) {', '.join(should)} not in the Liberty, which "
+                             f"is built for them ({declared[1]})")
+        for p in d.paths:
+            rows.append({"design": d.file, "path": p.name, "missing": missing,
+                         "cells": [s.cell for s in p.stages]})
+    return timed, rows
+
+
+def check(lib, designs, corner_name, kind, work_dir, workers=MAX_WORKERS, pick=False):
+    """Run OpenSTA and the reference on every design; returns (figure, passed, items, worst,
+    extra). pick: the designs are the defaults and the library's cell list picks those timed
+    (select_designs); extra["not_timed"] lists the others."""
     rel = timed_path_rel()
     tools.require_tool("sta")
     tools.require_tool("ngspice")
@@ -392,18 +619,25 @@ def check(lib, designs, corner_name, kind, work_dir, workers=MAX_WORKERS):
     if bad_header:
         raise IcmilError(f"{lib}: library header does not fit: " + "; ".join(bad_header))
     t_unit, c_unit = rjudge.time_unit_s(header), rjudge.cap_unit_f(header)
+    models = cell_models(lib_cells)
     loaded = [rpath.load_design(d) for d in designs]
     if not loaded:
         raise IcmilError("no timed-path design given or found")
+    declared = declared_cells(Path(lib).read_text()) if pick else None
+    loaded, not_timed = select_designs(loaded, lib_cells, declared)
+    if not loaded:
+        raise IcmilError(f"no timed-path design uses only cells of the library (cells "
+                         f"{', '.join(sorted(lib_cells))})")
     for d in loaded:
         for p in d.paths:
             for s in p.stages:
-                stage_arc(lib_cells, s, f"{d.file} path {p.name}")
+                stage_arc(models, s)        # the path can be timed: cells, functions, states
     work_dir = Path(work_dir)
     work_dir.mkdir(parents=True, exist_ok=True)
     if not (isinstance(workers, int) and workers >= 1):
         raise IcmilError(f"--workers {workers!r}: at least 1")
-    rows, extra = [], {"sta": [], "spice": []}
+    rows, extra = [], {"sta": [], "spice": [], "not_timed": not_timed,
+                       "declared_cells": list(declared[0]) if declared else None}
     with ThreadPoolExecutor(max_workers=workers) as pool:
         sta_jobs = {d.file: pool.submit(run_sta, lib, d, work_dir) for d in loaded}
         spice_jobs = {(d.file, p.name, e): pool.submit(rpath.run_path, d, p, kind, corner_name,
@@ -421,7 +655,7 @@ def check(lib, designs, corner_name, kind, work_dir, workers=MAX_WORKERS):
             for edge in EDGES:
                 pres = spice_res[(d.file, p.name, edge)]
                 extra["spice"].append({"design": d.file, "path": p.name, "input_edge": edge,
-                                       **{k: pres.get(k) for k in ("deck", "error")}})
+                                       **{k: pres.get(k) for k in ("deck", "error", "seconds")}})
                 a = sres.get("arrivals", {}).get(("sta", p.name, edge))
                 b = sres.get("arrivals", {}).get(("sdf", p.name, edge))
                 rep = sres.get("reports", {}).get((p.name, edge))
@@ -452,8 +686,8 @@ def check(lib, designs, corner_name, kind, work_dir, workers=MAX_WORKERS):
                 elif a is not None and abs(b["arrival_ps"] - a["arrival_ps"]) > SDF_MATCH_PS:
                     reasons.append(f"arrival after read_sdf {b['arrival_ps']:.6f} ps differs from "
                                    f"{a['arrival_ps']:.6f} ps")
-                where = f"{d.file} path {p.name}"
-                stages, outside, st_reasons = _stage_rows(p, sta_st, sp, lib_cells, header, where)
+                edges = sres.get("edges", {}).get((p.name, edge))
+                stages, outside, st_reasons = _stage_rows(p, sta_st, sp, models, header, edges)
                 reasons += st_reasons
                 if sta_st is None or any(r.get("in_grid") is None for r in stages):
                     scope = None
@@ -463,6 +697,7 @@ def check(lib, designs, corner_name, kind, work_dir, workers=MAX_WORKERS):
                              "design": d.file, "path": p.name, "input_edge": edge,
                              "output_edge": a["end_edge"] if a else None,
                              "cells": [s.cell for s in p.stages],
+                             "arcs": [r["arc"] for r in stages],
                              "sta_ps": a["arrival_ps"] if a else None,
                              "sta_sdf_ps": b["arrival_ps"] if b else None,
                              "spice_ps": sp["delay_s"] * 1e12 if sp else None,
@@ -471,6 +706,16 @@ def check(lib, designs, corner_name, kind, work_dir, workers=MAX_WORKERS):
                              "reasons": reasons})
     figure, passed, items, worst = judge(rows, rel)
     return figure, passed, items, worst, extra
+
+
+def not_timed_rows(not_timed, corner, kind, lib):
+    """Contract rows {"name", "why"} of the paths not timed because the library, built for
+    another cell list, lacks a cell of their design (select_designs)."""
+    return [{"name": f"timed_path {corner} {kind} {Path(r['design']).name} path {r['path']}",
+             "why": f"not timed: the library {Path(lib).name} holds no {', '.join(r['missing'])} "
+                    f"(of its design; not in the cell list it was built for); stages "
+                    f"{' -> '.join(r['cells'])}"}
+            for r in not_timed]
 
 
 def listed_rows(items, corner, kind):
@@ -492,14 +737,22 @@ def _f(v, fmt="{:.2f}"):
     return fmt.format(v) if isinstance(v, (int, float)) and not isinstance(v, bool) else "-"
 
 
-def report_text(lib, corner, kind, rel, items, summary):
+def report_text(lib, corner, kind, rel, items, summary, not_timed=()):
+    """The per-stage tables: per stage the arc the held side state selects (its label, " (default)"
+    for a default arc), the side state, the edges, STA and SPICE slews and delays, the load, the
+    grid verdict and the arc OpenSTA timed the stage with."""
     lines = [f"Icmil timed paths, corner {corner}, {kind} netlists, library {lib}",
              f"limit |STA - SPICE| <= {rel:g} * SPICE on paths in scope (Icmil specification, "
              f"[accuracy] timed_path_rel, timed_path_scope); STA = OpenSTA with this library, "
              f"SPICE = icmil.reference.path", summary, ""]
-    head = (f"{'stage':>5} {'instance':<8} {'cell':<22} {'arc':<5} {'in':<4} {'out':<4} "
+    rows = [r for i in items for r in i.get("stages", [])]
+    aw = max([len("arc")] + [len(str(r.get("arc", ""))) for r in rows])
+    sw = max([len("side state")] + [len(str(r.get("side", ""))) for r in rows])
+    head = (f"{'stage':>5} {'instance':<8} {'cell':<22} {'arc':<{aw}} {'side state':<{sw}} "
+            f"{'in':<4} {'out':<4} "
             f"{'STA in slew':>11} {'STA delay':>9} {'STA slew':>8} {'SPICE in slew':>13} "
-            f"{'SPICE delay':>11} {'SPICE slew':>10} {'delay err':>9} {'load fF':>8} grid")
+            f"{'SPICE delay':>11} {'SPICE slew':>10} {'delay err':>9} {'load fF':>8} grid "
+            f"OpenSTA arc")
     for i in items:
         scope = {True: "in scope", False: "OUTSIDE its grid (listed)", None: "scope undecided"}[
             i.get("in_scope")]
@@ -512,20 +765,25 @@ def report_text(lib, corner, kind, rel, items, summary):
         lines.append("  " + head)
         for r in i.get("stages", []):
             grid = {True: "in", False: "OUT", None: "?"}[r.get("in_grid")]
-            lines.append(f"  {r['stage']:>5} {r['inst']:<8} {r['cell']:<22} {r['arc']:<5} "
+            lines.append(f"  {r['stage']:>5} {r['inst']:<8} {r['cell']:<22} {r['arc']:<{aw}} "
+                         f"{r.get('side', '-'):<{sw}} "
                          f"{r.get('in_edge', '-'):<4} {r.get('out_edge', '-'):<4} "
                          f"{_f(r.get('sta_in_slew_ps')):>11} {_f(r.get('sta_delay_ps')):>9} "
                          f"{_f(r.get('sta_out_slew_ps')):>8} {_f(r.get('spice_in_slew_ps')):>13} "
                          f"{_f(r.get('spice_delay_ps')):>11} {_f(r.get('spice_out_slew_ps')):>10} "
                          f"{_f(r.get('delay_error'), '{:+.1%}'):>9} {_f(r.get('load_fF'), '{:.3f}'):>8} "
-                         f"{grid}")
+                         f"{grid:<4} {r.get('sta_arc') or '-'}")
         for o in i.get("outside", []):
             lines.append(f"  outside: {o}")
         lines.append("")
+    for r in not_timed:
+        lines.append(f"{Path(r['design']).name} path {r['path']}: NOT TIMED (listed): the library "
+                     f"holds no {', '.join(r['missing'])}")
     return "\n".join(lines) + "\n"
 
 
 def run(args):
+    t_start = time.monotonic()
     libs = tools.check_inputs(args)
     if len(libs) != 1:
         raise IcmilError("the timed-path gate takes one Liberty file")
@@ -533,7 +791,7 @@ def run(args):
     work = tools.gates_dir() / f"{GATE}_{args.corner}_{args.netlist}"
     rel = timed_path_rel()
     figure, passed, items, worst, extra = check(libs[0], designs, args.corner, args.netlist, work,
-                                                workers=args.workers)
+                                                workers=args.workers, pick=not args.design)
     n_in = sum(i.get("in_scope") is True for i in items)
     paths = {(i["design"], i["path"]) for i in items}
     paths_in = {k for k in paths if all(i.get("in_scope") is True for i in items
@@ -549,14 +807,21 @@ def run(args):
     listed = listed_rows(items, args.corner, args.netlist)
     if listed:
         summary += f"; {len(listed)} path edge(s) outside their grids listed"
+    skipped = not_timed_rows(extra["not_timed"], args.corner, args.netlist, libs[0])
+    if skipped:
+        summary += (f"; {len(skipped)} path(s) not timed, listed (their designs use cells the "
+                    f"library was not built for: "
+                    + ", ".join(sorted({c for r in extra["not_timed"] for c in r["missing"]})) + ")")
+        listed += skipped
     if not passed:
         bad = [i for i in items if not i["passed"]]
         summary += "; failing: " + ("; ".join(f"{i['item']}: {i['verdict']}" for i in bad[:4])
                                     if bad else "no path edge in scope, nothing judged")
     rep = build_dir() / "reports" / f"{GATE}_{args.corner}_{args.netlist}.txt"
     rep.parent.mkdir(parents=True, exist_ok=True)
-    rep.write_text(report_text(libs[0], args.corner, args.netlist, rel, items, summary))
-    extra.update(listed=listed, report=str(rep))
+    rep.write_text(report_text(libs[0], args.corner, args.netlist, rel, items, summary,
+                               extra["not_timed"]))
+    extra.update(listed=listed, report=str(rep), wall_s=round(time.monotonic() - t_start, 1))
     return figure, rel, passed, items, summary, extra
 
 
