@@ -10,14 +10,18 @@
 #   make lib CORNER=TT NETLIST=extracted [CELLS="..."] [JOBS=n] [NOCACHE=1]   one library
 #   make libs       both netlist kinds of CORNER (at once under -j)
 #   make libs-all   every corner of CORNERS, both netlist kinds (at once under -j)
+#   CELLS_<CORNER>="..." (any target): the cells of that corner where they differ from CELLS. The
+#                   CI sample (Icmil specification, [ci]; tests/conftest.py) is one
+#                   `make -j<n> libs-all NOCACHE=1 CELLS_FF="<4 cells>" CELLS_SS="<4 cells>"`
 #   make gates      every gate on both libraries of CORNER; non-zero when one fails or cannot run
 #   make gates-multi  the gates over all corners at once, per netlist kind: OpenSTA reading the
 #                   corners' libraries in one session (sta_read --corner ALL) and the multi-corner
 #                   STA (icmil.gates.multicorner)
 #   make reports    charge-split CSV, calculator report, error histograms of CORNER
-#   make check      the test suite (fresh characterisation of the default cells at every corner,
-#                   both netlist kinds; every gate on each), then the gate figures and the unmet
-#                   list (icmil.ci_summary); exits with the tests' status
+#   make check      the test suite (fresh characterisation of the specification's [ci] sample:
+#                   every default cell at TT, the [ci] fresh_sample_FF_SS cells at FF and SS, both
+#                   netlist kinds; every gate on each), then the gate figures and the unmet list
+#                   (icmil.ci_summary); exits with the tests' status
 #   make bench      a report, not a timed test (icmil.bench): ngspice seconds per simulated point of
 #                   the issue-5 deck settings, of the current ones and of one ngspice process per
 #                   point, on a fixed set of points of the default cells at CORNER, both netlist
@@ -30,9 +34,13 @@ CORNER  ?= TT
 CORNERS ?= TT FF SS
 NETLIST ?= extracted
 KINDS   := extracted plain
-# The default cell list. The one place that names it: icmil/unmet.py reads this line.
-DEFAULT_CELLS := NAND2xp5_ASAP7_75t_R OR2x2_ASAP7_75t_R INVx8_ASAP7_75t_R BUFx4_ASAP7_75t_SL
+# The default cell list: the Icmil specification's [cells] first_list (a test compares them). The
+# one place in the project that names it: icmil/unmet.py reads this line.
+DEFAULT_CELLS := NAND2xp5_ASAP7_75t_R NOR3xp33_ASAP7_75t_L OR2x2_ASAP7_75t_R AOI22xp5_ASAP7_75t_SL XOR2xp5_ASAP7_75t_R MAJIxp5_ASAP7_75t_L FAx1_ASAP7_75t_R BUFx4_ASAP7_75t_SL INVx8_ASAP7_75t_R
 CELLS   ?= $(DEFAULT_CELLS)
+# The cells of corner $(1): CELLS_<corner> where it is given, else CELLS.
+cells_of = $(if $(strip $(CELLS_$(1))),$(CELLS_$(1)),$(CELLS))
+CORNER_CELLS := $(call cells_of,$(CORNER))
 B       ?= $(if $(ICMIL_BUILD),$(ICMIL_BUILD),build)
 # NOCACHE=1 (or any non-empty value) characterises afresh: the cache in B/cache is not read.
 NOCACHE ?=
@@ -42,16 +50,16 @@ export ICMIL_BUILD := $(abspath $(B))
 JOBS    ?= $(shell nproc)
 
 # A library of the default cell list is B/icmil_<CORNER>_<kind>.lib. Any other list gets its own
-# name, tagged with the first 8 hex digits of the md5 of the sorted list, and a header comment
-# naming its cells, so it never replaces the default library.
-ifeq ($(sort $(CELLS)),$(sort $(DEFAULT_CELLS)))
-LIST_TAG :=
-else
-LIST_TAG := _$(shell printf '%s\n' $(sort $(CELLS)) | md5sum | cut -c1-8)
-endif
+# name, tagged with the first 8 hex digits of the md5 of the sorted list (one name a line, each
+# ending in a newline), and a header comment naming its cells, so it never replaces the default
+# library (icmil.unmet.list_tag computes the same tag; a test compares them).
+# tag_of: the tag of corner $(1)'s cell list (empty for the default list).
+same_list = $(if $(subst $(sort $(1)),,$(sort $(2)))$(subst $(sort $(2)),,$(sort $(1))),,same)
+tag_of = $(if $(call same_list,$(call cells_of,$(1)),$(DEFAULT_CELLS)),,_$(shell printf '%s\n' $(sort $(call cells_of,$(1))) | md5sum | cut -c1-8))
+LIST_TAG := $(call tag_of,$(CORNER))
 D    := $(B)/$(CORNER)/$(NETLIST)
 LIB  := $(B)/icmil_$(CORNER)_$(NETLIST)$(LIST_TAG).lib
-JSON := $(foreach c,$(CELLS),$(D)/$(c).json)
+JSON := $(foreach c,$(CORNER_CELLS),$(D)/$(c).json)
 FRAG := $(JSON:.json=.lib)
 KEPT  = $(LIB) was not rewritten (an earlier one, if any, is kept)
 
@@ -95,7 +103,7 @@ setup: $(if $(filter $(VENV_PY),$(PY)),.venv/.done)
 
 # What characterisation needs, checked once before any cell starts.
 preflight:
-	@[ -n "$(strip $(CELLS))" ] || { echo "make lib: CELLS is empty; $(KEPT)" >&2; exit 1; }
+	@[ -n "$(strip $(CORNER_CELLS))" ] || { echo "make lib: CELLS is empty; $(KEPT)" >&2; exit 1; }
 	@[ -n "$$PDK_ROOT" ] || { echo "make lib: \$$PDK_ROOT is not set: the ASAP7 kit is found through it; $(KEPT)" >&2; exit 1; }
 	@[ -n "$$FLOW_HOME" ] || { echo "make lib: \$$FLOW_HOME is not set: the shipped Liberty and LEF are found through it; $(KEPT)" >&2; exit 1; }
 	@command -v ngspice >/dev/null 2>&1 || { echo "make lib: ngspice not found on PATH; $(KEPT)" >&2; exit 1; }
@@ -123,24 +131,26 @@ $(D)/%.lib: $(D)/%.json
 $(LIB): $(FRAG)
 	@$(PY) -m icmil.libwrite merge --corner $(CORNER) --netlist $(NETLIST) --out $@.tmp $(JSON) \
 	  || { rm -f $@.tmp; echo "make lib: merge failed; $(KEPT)" >&2; exit 1; }
-	$(if $(LIST_TAG),@sed -i '1a\  /* Icmil: cells of this library (CELLS, not the default list of the Makefile): $(sort $(CELLS)) */' $@.tmp)
+	$(if $(LIST_TAG),@sed -i '1a\  /* Icmil: cells of this library (CELLS, not the default list of the Makefile): $(sort $(CORNER_CELLS)) */' $@.tmp)
 	@mv -f $@.tmp $@
-	@echo "wrote $@ ($(words $(CELLS)) cells$(if $(LIST_TAG),: $(sort $(CELLS)),, the default list))"
+	@echo "wrote $@ ($(words $(CORNER_CELLS)) cells$(if $(LIST_TAG),: $(sort $(CORNER_CELLS)),, the default list))"
 
 # Every sign-off gate on both libraries of the corner; each prints PASS or FAIL and writes
 # B/gates/<gate>_<corner>_<kind>.json. The charge-split CSV is written first (pincap reads it).
 # Every gate runs; then the target fails when any failed or could not run.
+# The dcalc gate and the calculator report (make reports) choose their netlist for the library
+# (icmil.gates.dcalc.choose_netlist).
 GATES := sta_read yosys_map kit_median unseen pincap timed_path dcalc
 gates: setup
 	@fail=""; \
 	for k in $(KINDS); do \
-	  lib=$(B)/icmil_$(CORNER)_$$k$(LIST_TAG).lib; \
+	  lib=$(B)/icmil_$(CORNER)_$${k}$(LIST_TAG).lib; \
 	  csv=$(B)/reports/charge_split_$(CORNER)_$$k.csv; \
-	  $(PY) -m icmil.reports --corner $(CORNER) --netlist $$k --cells $(CELLS) --charge-split-only \
+	  $(PY) -m icmil.reports --corner $(CORNER) --netlist $$k --cells $(CORNER_CELLS) --charge-split-only \
 	    || fail="$$fail charge-split($$k)"; \
 	  for g in $(GATES); do \
 	    case $$g in \
-	      dcalc)  args="--verilog tests/cases/dcalc_small.v --top dcalc_small --tag $(CORNER)_$$k" ;; \
+	      dcalc)  args="--tag $(CORNER)_$$k" ;; \
 	      pincap) args="--netlist $$k --corner $(CORNER) --charge-split $$csv" ;; \
 	      *)      args="--netlist $$k --corner $(CORNER)" ;; \
 	    esac; \
@@ -156,13 +166,13 @@ gates-multi: setup
 	@fail=""; \
 	for k in $(KINDS); do \
 	  $(PY) -m icmil.gates.sta_read --corner ALL --corners $(CORNERS) --netlist $$k \
-	    --liberty $(foreach c,$(CORNERS),$(B)/icmil_$(c)_$$k$(LIST_TAG).lib) || fail="$$fail sta_read_ALL($$k)"; \
+	    --liberty $(foreach c,$(CORNERS),$(B)/icmil_$(c)_$${k}$(call tag_of,$(c)).lib) || fail="$$fail sta_read_ALL($$k)"; \
 	  $(PY) -m icmil.gates.multicorner --netlist $$k --corners $(CORNERS) || fail="$$fail multicorner($$k)"; \
 	done; \
 	if [ -n "$$fail" ]; then echo "make gates-multi: failed or could not run:$$fail" >&2; exit 1; fi
 
 reports: setup
-	$(PY) -m icmil.reports --corner $(CORNER) --cells $(CELLS)
+	$(PY) -m icmil.reports --corner $(CORNER) --cells $(CORNER_CELLS)
 
 check: setup
 	@rc=0; $(PY) -m pytest -p no:cacheprovider tests || rc=$$?; \

@@ -87,8 +87,8 @@ def grid_subset():
     """build_deck reads the cell's grid through characterise.header_and_grid: cut it to subset()."""
     orig = ch.header_and_grid
 
-    def cut(cell, corner_name):
-        header, grid, pins, path = orig(cell, corner_name)
+    def cut(cell, corner):
+        header, grid, pins, path = orig(cell, corner)
         return header, {"index_1": subset(grid["index_1"]), "index_2": subset(grid["index_2"])}, pins, path
     ch.header_and_grid = cut
     try:
@@ -98,35 +98,48 @@ def grid_subset():
 
 
 def build(cell, corner, kind, profile):
+    """The characterisation deck of one cell, corner (a name of the specification's [corners]) and
+    netlist kind with the settings `profile`, on the subset grid."""
     with settings(profile), grid_subset():
-        return ch.build_deck(cell, corner, kind)
+        return ch.build_deck(cell, spec.corner(corner), kind)
 
 
 # ---- one deck per point ----------------------------------------------------------------------
-_DC_RE = re.compile(r'^op\nset tt_(\d+) = "\$&v\((\w+)\)"\necho "ICMIL_DC [^\n]*"\ndestroy all$', re.M)
+# One truth-table row of the deck: its operating point, one `set tt<o>_<row>` per output and the
+# ICMIL_DC record (templates/char_dc.ctl).
+_DC_RE = re.compile(r'^op\n((?:set tt\d*_\d+ = "\$&v\(\w+\)"\n)+)echo "ICMIL_DC [^\n]*"\ndestroy all$', re.M)
+_SET_RE = re.compile(r'^set (tt\d*)_(\d+) = "\$&v\((\w+)\)"$')
 _RUN_RE = re.compile(r"^([ \t]*)option [^\n]*\n\1tran [^\n]*\n(?:.*\n)*?\1destroy all\n", re.M)
 
 
-def dc_levels(stdout, out):
-    """{truth-table row: output volts as printed} from the ICMIL_DC records of a session."""
+def dc_levels(stdout, outputs):
+    """{truth-table row: {output: volts as printed}} from the ICMIL_DC records of a session; a
+    record without its index or an output is an IcmilError."""
+    outputs = [outputs] if isinstance(outputs, str) else list(outputs)
     levels = {}
     for r in ch._parse_lines(stdout):
         if r["tag"] == "DC":
-            if out not in r or "index" not in r:
-                raise IcmilError(f"DC record without index or {out}: {r}")
-            levels[int(r["index"])] = r[out]
+            missing = [o for o in outputs if o not in r]
+            if missing or "index" not in r:
+                raise IcmilError(f"DC record without index or {', '.join(missing) or 'index'}: {r}")
+            levels[int(r["index"])] = {o: r[o] for o in outputs}
     return levels
 
 
 def point_deck(deck, n, levels):
     """The deck that runs only its n-th simulated point (1-based, in the order the session runs
-    them): the truth-table operating points are replaced by the session's levels, and every
-    transient run (its `option` line to its `destroy all`) runs only when a counter reaches n."""
+    them): the truth-table operating points are replaced by the session's levels of every output,
+    and every transient run (its `option` line to its `destroy all`) runs only when a counter
+    reaches n."""
     def dc(m):
-        i = int(m.group(1))
-        if i not in levels:
-            raise IcmilError(f"no DC level of truth-table row {i} for the one-point decks")
-        return f'set tt_{i} = "{levels[i]}"'
+        lines = []
+        for line in m.group(1).splitlines():
+            var, i, out = _SET_RE.match(line).groups()
+            i = int(i)
+            if out not in levels.get(i, {}):
+                raise IcmilError(f"no DC level of {out} at truth-table row {i} for the one-point decks")
+            lines.append(f'set {var}_{i} = "{levels[i][out]}"')
+        return "\n".join(lines)
     text, k = _DC_RE.subn(dc, deck)
     if k != len(levels):
         raise IcmilError(f"one-point deck: {k} truth-table blocks in the deck, {len(levels)} DC levels")
@@ -168,8 +181,9 @@ def figures(stdout, meta):
     for r in ch._parse_lines(stdout):
         if r["tag"] == "TR":
             sl, cl = num(r, "sl") * 1e12, num(r, "cl") * 1e15
+            out = r.get("out") or meta["outputs"][0]
             for e, edge in (("r", "rise"), ("f", "fall")):
-                key = ("timing", r["pin"], r["state"], round(sl, 6), round(cl, 6), edge)
+                key = ("timing", r["pin"], r["state"], out, round(sl, 6), round(cl, 6), edge)
                 add(key + ("delay",), "ps", (num(r, f"to_{e}") - num(r, f"ti_{e}")) * 1e12)
                 add(key + ("slew",), "ps", abs(num(r, f"tu_{e}") - num(r, f"tl_{e}")) * 1e12 / th["derate"])
         elif r["tag"] == "CAP":
@@ -215,8 +229,8 @@ def largest_change(a, b, tenth):
 
 def fmt_key(key):
     if key[0] == "timing":
-        _, pin, state, sl, cl, edge, what = key
-        return f"{what} of pin {pin} (side {state}), input {edge}, slew {sl:g} ps, load {cl:g} fF"
+        _, pin, state, out, sl, cl, edge, what = key
+        return f"{what} of pin {pin} to {out} (side {state}), input {edge}, slew {sl:g} ps, load {cl:g} fF"
     if key[0] == "cap":
         _, kind, pin, state, edge, sl = key
         return f"pin capacitance ({kind} run) of pin {pin} (side {state}), input {edge}, slew {sl:g} ps"
@@ -245,8 +259,28 @@ def run_session(deck, netlist_text, run_dir):
     return stdout, wall
 
 
+def run_of(r):
+    """The transient run a record belongs to: a pin-capacitance record is a run of its own; the
+    timing records of one run (ICMIL_TR where an output switches, ICMIL_TRH where it holds, one
+    per output) share its pin, side state, slew and load."""
+    if r["tag"] == "CAP":
+        return ("CAP", r.get("kind"), r.get("pin"), r.get("state"), r.get("edge"), r.get("sl"))
+    return ("TR", r.get("pin"), r.get("state"), r.get("sl"), r.get("cl"))
+
+
+def run_records(stdout):
+    """{run: [records]} of the transient runs of a session's records, in their order."""
+    runs = {}
+    for r in ch._parse_lines(stdout):
+        if r["tag"] in ("TR", "TRH", "CAP"):
+            runs.setdefault(run_of(r), []).append(r)
+    return runs
+
+
 def count_points(stdout):
-    return sum(1 for r in ch._parse_lines(stdout) if r["tag"] in ("TR", "CAP"))
+    """Simulated points of a session: its transient runs (a timing run of a two-output cell prints
+    one record per output and counts once)."""
+    return len(run_records(stdout))
 
 
 def bench_one(cell, corner, kind, root, log=print):
@@ -259,15 +293,19 @@ def bench_one(cell, corner, kind, root, log=print):
     points = count_points(new_out)
     if count_points(base_out) != points or points == 0:
         raise IcmilError(f"{where}: baseline ran {count_points(base_out)} points, new {points}")
-    levels = dc_levels(new_out, meta_n["output"])
+    levels = dc_levels(new_out, meta_n["outputs"])
     pp_s, pp_out = 0.0, []
     for n in range(1, points + 1):
         out, s = run_session(point_deck(deck_n, n, levels), nl_n, root / "per_point" / f"{cell}_{corner}_{kind}")
-        got = [l for l in out.splitlines() if l.startswith(("ICMIL_TR", "ICMIL_CAP"))]
-        if len(got) != 1:
-            raise IcmilError(f"{where}: one-point deck {n} of {points} gave {len(got)} records")
+        runs = run_records(out)
+        if len(runs) != 1:
+            raise IcmilError(f"{where}: one-point deck {n} of {points} ran {len(runs)} points")
+        (recs,) = runs.values()
+        if recs[0]["tag"] != "CAP" and len(recs) != len(meta_n["outputs"]):
+            raise IcmilError(f"{where}: one-point deck {n} of {points} gave {len(recs)} timing records "
+                             f"for {len(meta_n['outputs'])} outputs")
         pp_s += s
-        pp_out += got
+        pp_out += [l for l in out.splitlines() if l.startswith(("ICMIL_TR", "ICMIL_CAP"))]
     row = dict(cell=cell, corner=corner, kind=kind, points=points, baseline_s=base_s, new_s=new_s,
                per_point_s=pp_s, fig_baseline=figures(base_out, meta), fig_new=figures(new_out, meta),
                fig_per_point=figures("\n".join(pp_out), meta))

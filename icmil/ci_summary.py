@@ -1,6 +1,7 @@
 """What `make check` prints after the tests: each gate's figure per corner and netlist kind (and of
-the gates over all corners), the characterisation wall time per cell and per corner, the ngspice
-seconds per simulated point (a benchmark figure, not a timed test) and the unmet list. With
+the gates over all corners), the characterisation wall time per cell, per corner and of the whole
+[ci] sample, the ngspice seconds per simulated point (a benchmark figure, not a timed test) and
+the unmet list. With
 --run-seconds (as .ci/run calls it) it judges the whole run's wall time against the Icmil
 specification, [ci] time_limit_min, and prints the cores the run could use; exits 1 when the run
 took longer."""
@@ -59,6 +60,9 @@ def gate_lines(b, built):
     then the gates over all corners of each netlist kind built at any corner."""
     lines = []
     for corner, kind in sorted(built, key=unmet._corner_order):
+        x = built[(corner, kind)]
+        lines.append(f"  {corner} {kind}: {len(x['cells'])} cells built "
+                     f"({', '.join(p.name for p in x['libraries'])})")
         lines += [_gate_line(b, gate, corner, kind) for gate in unmet.GATES]
     for kind in unmet.NETLIST_KINDS:
         if any(k == kind for _, k in built):
@@ -67,9 +71,10 @@ def gate_lines(b, built):
 
 
 def characterisation_lines(b, built):
-    """Per cell, corner and kind its wall time and points; per corner the fixture's wall time
-    (build/gates/characterisation_wall.json, both netlist kinds at once) and the ngspice seconds
-    of its cells; the ngspice seconds per simulated point over every cell that ran ngspice."""
+    """Per cell, corner and kind its wall time and points; per corner the cells built, the summed
+    wall time of its cells and the ngspice seconds of those that ran ngspice; the wall time of the
+    fixture's one make over every corner and kind (build/gates/characterisation_wall.json); the
+    ngspice seconds per simulated point over every cell that ran ngspice."""
     lines = []
     tot_s = tot_pts = no_ng = 0
     per_corner = {}
@@ -86,33 +91,37 @@ def characterisation_lines(b, built):
             lines.append(f"  {cell:22s} {corner:3s} {kind:9s} {wall_s:7.1f} s wall"
                          f"{'' if ng is None else f', {float(ng):.1f} s ngspice'}, {points} points"
                          f"{'' if ran else ' (from cache)'}")
+            c = per_corner.setdefault(corner, dict(cells=set(), wall=0.0, sim=0.0, points=0))
+            c["cells"].add(cell)
+            c["wall"] += wall_s
             if ran:
                 sim_s = wall_s if ng is None else float(ng)
                 no_ng += ng is None
                 tot_s += sim_s
                 tot_pts += points
-                c = per_corner.setdefault(corner, [0.0, 0])
-                c[0] += sim_s
-                c[1] += points
-    wall, cores = {}, "?"
+                c["sim"] += sim_s
+                c["points"] += points
+    for corner in spec.corner_names():
+        if corner not in per_corner:
+            continue
+        c = per_corner[corner]
+        lines.append(f"  characterisation {corner}: {len(c['cells'])} cells, {c['wall']:.0f} s of cell wall "
+                     f"time (summed over cells and kinds); "
+                     + (f"{c['sim']:.0f} s in one-thread ngspice sessions, {c['points']} points"
+                        if c["points"] else "no ngspice run"))
     wf = b / "gates" / "characterisation_wall.json"
     if wf.is_file():
         try:
             doc = json.loads(wf.read_text())
-            wall = {k: float(v) for k, v in doc["corners"].items()}
-            cores = doc.get("cores")
+            wall, cores = float(doc["wall_s"]), doc.get("cores")
+            sample = {k: list(v) for k, v in doc["cells"].items()}
+            lines.append(f"  characterisation wall time, the [ci] sample ("
+                         + ", ".join(f"{c} {len(v)} cells" for c, v in sample.items())
+                         + f", both netlist kinds): {wall:.1f} s (one make -j{cores} over every corner and kind)")
         except (ValueError, KeyError, TypeError, AttributeError):
             lines.append(f"  {wf.name} does not read")
-    for corner in spec.corner_names():
-        if corner not in wall and corner not in per_corner:
-            continue
-        s, n = per_corner.get(corner, (0.0, 0))
-        lines.append(f"  characterisation {corner}: "
-                     + (f"{wall[corner]:.1f} s wall (every cell, both netlist kinds, one make -j{cores}); "
-                        if corner in wall else "wall time not recorded (no fresh characterisation); ")
-                     + (f"{s:.0f} s in one-thread ngspice sessions, {n} points" if n else "no ngspice run"))
-    if wall:
-        lines.append(f"  characterisation wall time, all corners: {sum(wall.values()):.1f} s")
+    else:
+        lines.append("  characterisation wall time not recorded (no fresh characterisation in this build)")
     if tot_pts:
         lines.append(f"  ngspice seconds per simulated point (benchmark): {tot_s / tot_pts:.3f} s "
                      f"({tot_pts} points, {tot_s:.0f} s in one-thread ngspice sessions"

@@ -22,7 +22,7 @@ import math
 import sys
 from pathlib import Path
 
-from . import IcmilError, build_dir, liberty_io
+from . import IcmilError, build_dir, liberty_io, spec
 
 CELL_GATES = ("unseen", "pincap", "kit_median", "timed_path", "dcalc")
 CORNER_GATES = ("sta_read", "yosys_map")
@@ -57,10 +57,20 @@ def _pct(x):
     return f"{100 * x:.3g} %"
 
 
-def item_figure(gate, item):
-    """One line naming a failing item and its figure, as the gate wrote them."""
-    name = item.get("item") or " ".join(str(item[k]) for k in ("cell", "arc", "pin", "table")
-                                        if item.get(k)) or "item"
+def item_name(item):
+    """The name of an item as its gate wrote it ("item"), else its cell, arc (and `when`), pin and
+    table joined."""
+    name = item.get("item")
+    if isinstance(name, str) and name:
+        return name
+    parts = [str(item[k]) for k in ("cell", "arc", "pin", "table") if item.get(k)]
+    if item.get("when") and item.get("arc") and f" when " not in str(item["arc"]):
+        parts.insert(2, f"when {item['when']}")
+    return " ".join(parts) or "item"
+
+
+def item_figs(gate, item):
+    """The figure(s) of a failing item, as the gate wrote them ("failed" where it wrote none)."""
     figs = []
     if _num(item.get("median_rel")):
         figs.append(f"median |rel| {_pct(item['median_rel'])}"
@@ -72,6 +82,9 @@ def item_figure(gate, item):
                                                        else f"{w['value']:.4g} {unit}"))
     if _num(item.get("rel_error")):
         figs.append(f"rel error {_pct(item['rel_error'])}")
+    if _num(item.get("error_ps")):
+        figs.append(f"error {item['error_ps']:.4g} ps"
+                    + (f" (allowed {item['allowed_ps']:.4g} ps)" if _num(item.get("allowed_ps")) else ""))
     if _num(item.get("error_fF")):
         figs.append(f"error {item['error_fF']:.4g} fF"
                     + (f" (allowed {item['allowed_fF']:.4g} fF)" if _num(item.get("allowed_fF")) else ""))
@@ -82,7 +95,12 @@ def item_figure(gate, item):
         if isinstance(v, str) and v and v != "pass":
             figs.append(v)
             break
-    return f"{gate}: {name}" + (f": {'; '.join(figs)}" if figs else ": failed")
+    return "; ".join(figs) if figs else "failed"
+
+
+def item_figure(gate, item):
+    """One line naming a failing item and its figure, as the gate wrote them."""
+    return f"{gate}: {item_name(item)}: {item_figs(gate, item)}"
 
 
 def charged_cells(gate, item, cells):
@@ -156,7 +174,9 @@ def verdicts(root, built):
     every built corner and kind (built: unmet.built(root))."""
     gates_dir = Path(root) / "gates"
     out = {}
-    for (corner, kind), b in sorted(built.items()):
+    order = spec.corner_names()
+    for (corner, kind), b in sorted(built.items(), key=lambda x: (
+            order.index(x[0][0]) if x[0][0] in order else len(order), x[0])):
         out[(corner, kind)] = judge_corner(gates_dir, corner, kind, b["cells"])
     for kind in sorted({k for _, k in built}):
         corners = [c for c, k in built if k == kind]

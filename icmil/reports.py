@@ -1,6 +1,9 @@
 """Reports of one corner: the charge-split CSV (per pin, input edge and pin-capacitance run), the
 Miller part against input slew (CSV and text; a report, not a gate), the calculator's per-arc
-delay and slew report on the small test netlist, and error histograms per class of arc and per class of pin (text + PNG).
+delay and slew report on the dcalc gate's netlist, and error histograms per class of arc and per
+class of pin (text + PNG): per cell, per kind of arc (one-state, `when`, default and non_unate
+arcs, arcs of two-output cells) and per kind of pin (held by a side state or by a source, pins
+of two-output cells).
 
 Inputs are the characterisation results (build/<corner>/<kind>/<cell>.json), the merged
 libraries and the gate results in build/gates (kit_median, unseen, pincap); a missing input is an
@@ -16,46 +19,95 @@ from collections import defaultdict
 
 import numpy as np
 
-from . import REPO, IcmilError, build_dir, spec
+from . import IcmilError, build_dir, spec
+from .cellmodel import ArcKey, parse_state, row_of
 from .characterise import held_output
-from .unmet import DEFAULT_CELLS, NETLIST_KINDS
+from .unmet import DEFAULT_CELLS, NETLIST_KINDS, library_path
 
 BINS = [0, 0.005, 0.01, 0.02, 0.03, 0.05, 0.1, 0.25, float("inf")]
 
 
-OUTPUT_IN_RUN = {"switching": "switches", "holding": "held by the side state",
-                 "source": "held at its starting level by the source capacitor CHOLD"}
+RUN_KINDS = ("switching", "holding", "source")
+
+
+def _switching_outputs(r, pin, state):
+    """The outputs of result r that flip when `pin` flips in side state `state` ("A=1,B=0"),
+    read from the result's own truth table {output: {row: 0/1}} (the first input most
+    significant); IcmilError when the state or the table does not read."""
+    try:
+        side = parse_state(state)
+    except IcmilError as e:
+        raise IcmilError(f"{r['cell']} {pin}: {e}") from None
+    ins = list(r["inputs"])
+    if set(side) != set(ins) - {pin}:
+        raise IcmilError(f"{r['cell']} {pin}: side state {state!r} does not set exactly the other inputs")
+    out = []
+    for o in r["outputs"]:
+        tt = r["truth_table"].get(o)
+        try:
+            lo, hi = (tt[str(row_of({**side, pin: b}, ins))] for b in (0, 1))
+        except (KeyError, TypeError, AttributeError):
+            raise IcmilError(f"{r['cell']}: truth table of {o} does not read") from None
+        if lo != hi:
+            out.append(o)
+    return out
+
+
+def output_in_run(r, pin, state, kind):
+    """What every output of the cell does in one pin-capacitance run: for a switching run, each
+    output that switches in that side state and each that the side state holds; for a holding run,
+    every output held by the side state; for a source run, every output held at its starting level
+    by a source (how: the held_output text of icmil.characterise). IcmilError when the run's kind disagrees with the truth table."""
+    outs = list(r["outputs"])
+    sw = _switching_outputs(r, pin, state)
+    where = f"{r['cell']} {pin} {state} ({kind} run)"
+    if kind == "switching" and not sw:
+        raise IcmilError(f"{where}: no output switches in this state by the result's truth table")
+    if kind in ("holding", "source") and (kind == "holding") == bool(sw):
+        raise IcmilError(f"{where}: {', '.join(sw) or 'no output'} switches in this state by the result's "
+                         f"truth table")
+    if kind == "source":
+        return (f"{outs[0]} held at its starting level by a source" if len(outs) == 1 else
+                f"{', '.join(outs)} held at their starting level by sources")
+    held = [o for o in outs if o not in sw]
+    parts = ([f"{', '.join(sw)} switch{'es' if len(sw) == 1 else ''}"] if sw else []) + \
+        ([f"{', '.join(held)} held by the side state"] if held else [])
+    return "; ".join(parts)
 
 
 def charge_split_rows(results):
-    """One row per cell, pin, input edge and pin-capacitance run (every side state, and the run with
-    the output held at its starting level where no side state holds it): the run's value, the pin and
-    edge's held-output part (the least holding-state value, or the least source run where no side
-    state holds the output; Icmil specification, [pin_capacitance]), the Miller part (switching
-    runs only: value - held-output part; a run whose output does not move has none) and how the
-    output of the held-output part was held."""
+    """One row per cell, pin, input edge and pin-capacitance run (every side state, and the runs
+    with every output held at its starting level where no side state holds them): the run's value,
+    the pin and edge's held-output part (the least holding-state value, or the least source run
+    where no side state holds the outputs, e.g. XOR2 and FAx1; Icmil specification,
+    [pin_capacitance]), the Miller part (switching runs only: value - held-output part; a run whose
+    outputs do not move has none), how the outputs of the held-output part were held, and what
+    every output does in the run (two-output cells: which output switches, which is held)."""
     rows = []
     for r in results:
         for pin in r["inputs"]:
             for edge in ("rise", "fall"):
-                runs = r["caps"][pin][edge]
+                runs = (r["caps"].get(pin) or {}).get(edge)
+                if not runs:
+                    raise IcmilError(f"{r['cell']} {pin} {edge}: no pin-capacitance run in the result")
                 if not any(s["kind"] == "switching" for s in runs):
                     raise IcmilError(f"{r['cell']} {pin} {edge}: no switching-state measurement")
                 try:
-                    held, how = held_output(runs, r["output"])
+                    held, how = held_output(runs, r["outputs"])
                 except IcmilError as e:
                     raise IcmilError(f"{r['cell']} {pin} {edge}: {e}") from None
                 for s in runs:
-                    if s["kind"] not in OUTPUT_IN_RUN:
+                    if s["kind"] not in RUN_KINDS:
                         raise IcmilError(f"{r['cell']} {pin} {edge} {s['state']}: unknown kind {s['kind']!r}")
                     rows.append({
                         "corner": r["corner"], "netlist": r["kind"], "cell": r["cell"], "pin": pin,
                         "input_edge": edge, "side_state": s["state"], "run": s["kind"],
-                        "output_in_run": OUTPUT_IN_RUN[s["kind"]],
+                        "output_in_run": output_in_run(r, pin, s["state"], s["kind"]),
                         "value_fF": _r(s["C_fF"]), "held_output_part_fF": _r(held),
                         "miller_part_fF": _r(s["C_fF"] - held) if s["kind"] == "switching" else "",
                         "held_output_part_from": how,
-                        "input_slew_ps": s["slew_ps"], "output_load_fF": s["load_fF"]})
+                        "input_slew_ps": s["slew_ps"], "output_load_fF": s["load_fF"],
+                        "outputs": " ".join(r["outputs"])})
     return rows
 
 
@@ -157,38 +209,164 @@ def _num(x):
     return isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
 
 
-def error_classes(corner, kind):
+# Classes of arc beyond the per-cell ones (an arc may belong to several): its kind of arc and
+# whether its cell has two outputs. Classes of pin beyond the per-cell ones: how the held-output
+# part of the pin is held, and pins of two-output cells.
+ARC_KINDS = {"one-state": "one-state arcs (no when)", "when": "when arcs", "default": "default arcs",
+             "non_unate": "non_unate arcs", "two-output": "arcs of two-output cells"}
+PIN_KINDS = {"holding": "pins with a holding side state", "source": "pins held by a source",
+             "two-output": "pins of two-output cells"}
+
+
+class Results:
+    """The characterisation results of one corner and netlist kind, read once per cell from
+    build/<corner>/<kind>/<cell>.json (or given): its arcs and pins as the report classes them."""
+
+    def __init__(self, corner, kind, given=None):
+        self.corner, self.kind = corner, kind
+        self.cache = {r["cell"]: r for r in (given or [])}
+
+    def get(self, cell):
+        if cell not in self.cache:
+            p = build_dir() / self.corner / self.kind / f"{cell}.json"
+            if not p.is_file():
+                raise IcmilError(f"characterisation result missing: {p} (the gate results name {cell})")
+            try:
+                self.cache[cell] = json.loads(p.read_text())
+            except ValueError:
+                raise IcmilError(f"characterisation result does not parse: {p}") from None
+        return self.cache[cell]
+
+    def arc_kinds(self, cell, item):
+        """The ARC_KINDS keys of the arc a gate item names: by its output, related_pin, when and
+        timing_sense where the item carries them; else by its "arc" label matched against each
+        result arc's label (ArcKey.label() or that label with " (default)"), narrowed by the item's
+        "arc_kind" (when | default | unconditional) and, for a `when` arc, its side state
+        ("side_inputs" or "state"); where that leaves none, the same narrowing of every arc of the
+        pins a bare "<pin>-><output>" names. The item must name exactly one arc of the result."""
+        r = self.get(cell)
+        arcs = r.get("arcs")
+        if not isinstance(arcs, list) or not arcs:
+            raise IcmilError(f"{cell} ({self.corner} {self.kind}): no arcs in its result")
+        keyed = {k: item[k] for k in ("output", "related_pin", "when", "timing_sense") if k in item}
+        if {"output", "related_pin"} <= set(keyed):
+            hits = [a for a in arcs if all(a.get(k) == v for k, v in keyed.items())]
+        else:
+            label = str(item.get("arc") or "")
+            full = {id(a): ArcKey(a["output"], a["related_pin"], a.get("when"), a["timing_sense"]).label()
+                    for a in arcs}
+            exact = [a for a in arcs if label in (full[id(a)], f"{full[id(a)]} (default)")]
+            bare = [a for a in arcs if label == f"{a['related_pin']}->{a['output']}"]
+            hits = self._of_kind(cell, item, exact) or self._of_kind(cell, item, bare)
+        if len(hits) != 1:
+            raise IcmilError(f"{cell} ({self.corner} {self.kind}): item {item.get('item')!r} names "
+                             f"{len(hits)} arcs of the characterisation result")
+        a = hits[0]
+        out = ["when" if a.get("when") else "default" if a.get("default_from") is not None else "one-state"]
+        if a["timing_sense"] == "non_unate":
+            out.append("non_unate")
+        if len(r.get("outputs", [])) > 1:
+            out.append("two-output")
+        return out
+
+    @staticmethod
+    def _of_kind(cell, item, arcs):
+        """The arcs of the item's "arc_kind" (all where it has none), a `when` arc narrowed to
+        the item's side state."""
+        kind = item.get("arc_kind")
+        if kind == "when":
+            arcs = [a for a in arcs if a.get("when")]
+            state = item.get("side_inputs") or item.get("state")
+            if state is not None:
+                want = parse_state(state)
+                arcs = [a for a in arcs if a.get("state") is not None and parse_state(a["state"]) == want]
+        elif kind == "default":
+            arcs = [a for a in arcs if not a.get("when") and a.get("default_from") is not None]
+        elif kind in ("unconditional", "one-state"):
+            arcs = [a for a in arcs if not a.get("when") and a.get("default_from") is None]
+        elif kind is not None:
+            raise IcmilError(f"{cell}: item {item.get('item')!r}: arc_kind {kind!r} is none of when, "
+                             f"default, unconditional")
+        return arcs
+
+    def pin_kinds(self, cell, pin):
+        r = self.get(cell)
+        try:
+            runs = [s["kind"] for e in ("rise", "fall") for s in r["caps"][pin][e]]
+        except (KeyError, TypeError):
+            raise IcmilError(f"{cell} ({self.corner} {self.kind}): no pin-capacitance runs of {pin} "
+                             f"in its result") from None
+        out = ["holding" if "holding" in runs else "source"]
+        if len(r.get("outputs", [])) > 1:
+            out.append("two-output")
+        return out
+
+
+def error_classes(corner, kind, results=None):
     """{(source, class): {'rel': [|relative error|], 'abs': [|error|] (SPICE sources), 'ratio':
     [error / allowed] (SPICE sources), 'unmeasured': n}} from the gate results of this corner and
-    netlist kind. Classes: cell and table type (arcs), cell and pin (pins)."""
+    netlist kind. Classes: per cell and table type (arcs) and per cell and pin (pins); and, read
+    from the characterisation results (results: a Results, else read from the build), per kind of
+    arc and table type (ARC_KINDS: one-state, when, default and non_unate arcs, arcs of two-output
+    cells) and per kind of pin (PIN_KINDS). Against the kit, the kinds of arc hold the kit_median
+    gate's per-arc medians ("arc_medians"; classes "... (arc medians)"), or its point errors where
+    a point_errors key names the arc (cell:arc:table)."""
+    res = results or Results(corner, kind)
     classes = defaultdict(lambda: dict(rel=[], abs=[], ratio=[], unmeasured=0))
     km = _gate("kit_median", corner, kind)
     if not isinstance(km.get("point_errors"), dict) or not km["point_errors"]:
         raise IcmilError(f"kit_median {corner} {kind}: no point_errors in its result")
     for key, errs in km["point_errors"].items():
-        cell, table = key.split(":")
-        classes[("arc vs kit", f"{_short(cell)} {table}")]["rel"].extend(abs(float(e)) for e in errs)
+        parts = key.split(":")
+        if len(parts) == 2:
+            (cell, table), kinds = parts, []
+        elif len(parts) == 3:
+            cell, arc, table = parts
+            kinds = res.arc_kinds(cell, {"item": key, "arc": arc})
+        else:
+            raise IcmilError(f"kit_median {corner} {kind}: point_errors key {key!r} is not "
+                             f"cell:table or cell:arc:table")
+        vals = [abs(float(e)) for e in errs]
+        for name in [_short(cell)] + [ARC_KINDS[k] for k in kinds]:
+            classes[("arc vs kit", f"{name} {table}")]["rel"].extend(vals)
+    # per-arc medians ("<cell> <arc label>": {table type: median}), where the gate writes them:
+    # one value per arc in the classes of its kind of arc
+    arc_medians = km.get("arc_medians", {})
+    if not isinstance(arc_medians, dict):
+        raise IcmilError(f"kit_median {corner} {kind}: arc_medians does not read")
+    for key, ms in arc_medians.items():
+        cell, _, label = key.partition(" ")
+        if not isinstance(ms, dict):
+            raise IcmilError(f"kit_median {corner} {kind}: arc_medians[{key!r}] does not read")
+        for k in res.arc_kinds(cell, {"item": key, "arc": label}):
+            for table, m in ms.items():
+                classes[("arc vs kit", f"{ARC_KINDS[k]} {table} (arc medians)")]["rel"].append(abs(float(m)))
     for it in _gate("unseen", corner, kind)["items"]:
-        if "table" not in it or "cell" not in it:
+        if "table" not in it or "cell" not in it or "points" not in it:
             continue
-        c = classes[("arc vs SPICE", f"{_short(it['cell'])} {it['table']}")]
-        for pt in it.get("points", []):
-            if _num(pt.get("rel_error")) and _num(pt.get("error_ps")):
-                c["rel"].append(abs(pt["rel_error"]))
-                c["abs"].append(abs(pt["error_ps"]))
-                c["ratio"].append(pt["ratio"] if _num(pt.get("ratio")) else float("nan"))
-            else:
-                c["unmeasured"] += 1
+        names = [_short(it["cell"])] + [ARC_KINDS[k] for k in res.arc_kinds(it["cell"], it)]
+        for name in names:
+            c = classes[("arc vs SPICE", f"{name} {it['table']}")]
+            for pt in it.get("points", []):
+                if _num(pt.get("rel_error")) and _num(pt.get("error_ps")):
+                    c["rel"].append(abs(pt["rel_error"]))
+                    c["abs"].append(abs(pt["error_ps"]))
+                    c["ratio"].append(pt["ratio"] if _num(pt.get("ratio")) else float("nan"))
+                else:
+                    c["unmeasured"] += 1
     for it in _gate("pincap", corner, kind)["items"]:
         if "pin" not in it or "cell" not in it or it.get("check") == "charge_split":
             continue
-        c = classes[("pin vs SPICE", f"{_short(it['cell'])} {it['pin']}")]
-        if _num(it.get("rel_error")) and _num(it.get("error_fF")):
-            c["rel"].append(abs(it["rel_error"]))
-            c["abs"].append(abs(it["error_fF"]))
-            c["ratio"].append(it["ratio"] if _num(it.get("ratio")) else float("nan"))
-        else:
-            c["unmeasured"] += 1
+        names = [f"{_short(it['cell'])} {it['pin']}"] + \
+            [PIN_KINDS[k] for k in res.pin_kinds(it["cell"], it["pin"])]
+        for name in names:
+            c = classes[("pin vs SPICE", name)]
+            if _num(it.get("rel_error")) and _num(it.get("error_fF")):
+                c["rel"].append(abs(it["rel_error"]))
+                c["abs"].append(abs(it["error_fF"]))
+                c["ratio"].append(it["ratio"] if _num(it.get("ratio")) else float("nan"))
+            else:
+                c["unmeasured"] += 1
     return dict(classes)
 
 
@@ -309,7 +487,9 @@ def _source_figure(plt, kind, src, cl, lim, path):
 
 def _overview_figure(plt, all_classes, path):
     kinds = list(all_classes)
-    fig, axes = plt.subplots(len(kinds), len(SOURCES), figsize=(16, 5.5 * len(kinds)), squeeze=False)
+    most = max([len([n for s, n in all_classes[k] if s == src]) for k in kinds for src in SOURCES] + [1])
+    per_kind = max(5.5, 0.17 * most + 1.5)      # a readable row per class in the fullest panel
+    fig, axes = plt.subplots(len(kinds), len(SOURCES), figsize=(18, per_kind * len(kinds)), squeeze=False)
     for i, kind in enumerate(kinds):
         lims = source_limits(kind)
         for j, src in enumerate(SOURCES):
@@ -335,15 +515,16 @@ def _overview_figure(plt, all_classes, path):
     fig.suptitle("Each class's figure as a fraction of its limit (Icmil specification, [accuracy]); "
                  "red: over the limit. Per-class histograms: error_histograms_<corner>_<kind>_<source>.png",
                  fontsize=10)
-    fig.tight_layout(rect=(0, 0, 1, 0.97))
+    fig.tight_layout(rect=(0, 0, 1, 1 - 0.4 / (per_kind * len(kinds))))
     fig.savefig(path, dpi=100)
     plt.close(fig)
 
 
-def histograms(corner, out_dir, kinds=NETLIST_KINDS):
+def histograms(corner, out_dir, kinds=NETLIST_KINDS, results=None):
     """error_histograms_<corner>.txt, the overview error_histograms_<corner>.png and one PNG per
-    netlist kind and source, error_histograms_<corner>_<kind>_<source>.png; returns their paths."""
-    all_classes = {kind: error_classes(corner, kind) for kind in kinds}
+    netlist kind and source, error_histograms_<corner>_<kind>_<source>.png; returns their paths.
+    results: {kind: Results} (default: read from the build)."""
+    all_classes = {kind: error_classes(corner, kind, (results or {}).get(kind)) for kind in kinds}
     txt = out_dir / f"error_histograms_{corner}.txt"
     txt.write_text(histogram_text(corner, all_classes))
     import matplotlib
@@ -360,40 +541,64 @@ def histograms(corner, out_dir, kinds=NETLIST_KINDS):
     return written
 
 
+def calculator_report(corner, kind, cells, out, verilog=None, top=None):
+    """The calculator's per-arc delay and slew report (icmil.calc) of the corner's library on the
+    given netlist, or on the one the dcalc gate chooses for the library's cells
+    (icmil.gates.dcalc.choose_netlist): build/reports/dcalc_<corner>_<kind>.csv and .txt."""
+    from . import calc, liberty_io
+    lib = library_path(build_dir(), corner, kind, cells)
+    if not lib.is_file():
+        raise IcmilError(f"library missing: {lib} (the merged library of these cells)")
+    if verilog is None:
+        from .gates import dcalc
+        verilog, top, _ = dcalc.choose_netlist([set(liberty_io.cell_names(lib.read_text()))])
+    rc = calc.main(["--liberty", str(lib), "--verilog", str(verilog), "--top", top,
+                    "--out", str(out / f"dcalc_{corner}_{kind}.csv")])
+    if rc:
+        raise IcmilError(f"calculator failed on {lib} with {verilog}")
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="TT")
-    ap.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
+    ap.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS),
+                    help="the corner's cells (default: the Makefile's default list); the merged "
+                         "library of this list is the one reported on")
     ap.add_argument("--netlist", choices=NETLIST_KINDS, help="one netlist kind only (default: both)")
+    ap.add_argument("--verilog", help="netlist of the calculator report (default: the one the dcalc "
+                                      "gate chooses for the library)")
+    ap.add_argument("--top", help="top module of --verilog")
     ap.add_argument("--charge-split-only", action="store_true",
                     help="write the charge-split and Miller-vs-slew reports only (make gates: pincap reads them)")
     a = ap.parse_args(argv)
     out = build_dir() / "reports"
     out.mkdir(parents=True, exist_ok=True)
+    kinds = [a.netlist] if a.netlist else list(NETLIST_KINDS)
     try:
-        for kind in ([a.netlist] if a.netlist else NETLIST_KINDS):
+        spec.corner(a.corner)
+        all_results = {}
+        for kind in kinds:
             results = []
             for cell in a.cells:
                 p = build_dir() / a.corner / kind / f"{cell}.json"
                 if not p.is_file():
                     raise IcmilError(f"characterisation result missing: {p}")
-                results.append(json.loads(p.read_text()))
+                try:
+                    results.append(json.loads(p.read_text()))
+                except ValueError:
+                    raise IcmilError(f"characterisation result does not parse: {p}") from None
+            all_results[kind] = Results(a.corner, kind, results)
             write_csv(out / f"charge_split_{a.corner}_{kind}.csv", charge_split_rows(results))
             mrows = miller_vs_slew_rows(results)
             write_csv(out / f"miller_vs_slew_{a.corner}_{kind}.csv", mrows)
             (out / f"miller_vs_slew_{a.corner}_{kind}.txt").write_text(miller_vs_slew_text(mrows))
-            if a.charge_split_only:
-                continue
-            lib = build_dir() / f"icmil_{a.corner}_{kind}.lib"
-            from . import calc
-            rc = calc.main(["--liberty", str(lib), "--verilog", str(REPO / "tests/cases/dcalc_small.v"),
-                            "--top", "dcalc_small", "--out", str(out / f"dcalc_{a.corner}_{kind}.csv")])
-            if rc:
-                raise IcmilError(f"calculator failed on {lib}")
+            if not a.charge_split_only:
+                calculator_report(a.corner, kind, a.cells, out, a.verilog, a.top)
         if not a.charge_split_only:
-            histograms(a.corner, out, [a.netlist] if a.netlist else NETLIST_KINDS)
-    except IcmilError as e:
-        print(f"icmil reports: {e}", file=sys.stderr)
+            histograms(a.corner, out, kinds, all_results)
+    except (IcmilError, KeyError, TypeError) as e:
+        what = f"a result lacks {e}" if isinstance(e, KeyError) else str(e)
+        print(f"icmil reports: {what}", file=sys.stderr)
         return 1
     print(f"reports written to {out}")
     return 0

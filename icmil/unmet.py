@@ -7,22 +7,28 @@ build/icmil_<CORNER>_<kind>_<tag>.lib (another list, see the Makefile) exists, a
 there when such a library holds it and build/<CORNER>/<kind>/<cell>.json (its characterisation
 result) exists. A cell or corner of the specification that no built library holds is "not built".
 
-A fault of the specification counts as planted only when build/gates/faults/<patch stem>.json of
-this build (written by tests/test_faults.py) has a non-empty "caught" list.
-
-Every gate result's "listed" rows (timed and reported, outside the gate's scope) are printed as
-[figure] rows.
-
 Per corner: every cell of the specification's [cells] first_list that a corner and netlist kind
-has not built is a row (naming whether the specification's [ci] sample holds it at that corner);
-every built corner and kind needs each per-corner gate's result (build/gates/<gate>_<CORNER>_<kind>.json),
-and each netlist kind with a built corner the results of the gates over all corners at once
-(build/gates/<gate>_ALL_<kind>.json). Every cell and corner that icmil.release leaves out of the
-release library stands as a row with the failing items' figures.
+has not built in this run is a row, saying why: a cell outside that corner's [ci] sample (CI
+characterises only its [ci] fresh_sample_* cells there; `make all` builds every default cell) or
+a cell of the sample that the build holds no result of. Every built corner and kind needs each
+per-corner gate's result (build/gates/<gate>_<CORNER>_<kind>.json), and each netlist kind with a
+built corner the results of the gates over all corners at once (build/gates/<gate>_ALL_<kind>.json).
+A gate that missed stands as a row with its summary, and each of its failing items (an arc, a pin,
+a path, a cell) as a row of its own with the item's figure; every gate result's "listed" rows
+(timed and reported, outside the gate's scope) are printed as [figure] rows too. Every cell and
+corner that icmil.release leaves out of the release library stands as a row with the failing
+items' figures.
+
+A fault of the specification counts as planted only when build/gates/faults/<patch stem>.json of
+this build (written by tests/test_faults.py) has a non-empty "caught" list. The XOR2 study fault
+("Miller charge dropped on XOR2 inputs") stays on the list, while not caught, with the XOR2 Miller
+parts measured in this build (the characterisation results' miller_vs_slew rows at the
+pin-capacitance condition).
 
 --fail-on-rows (make release-check) exits 1 while the list holds a row.
 """
 import argparse
+import hashlib
 import json
 import re
 import sys
@@ -46,7 +52,9 @@ NOT_BUILT = [
      "only the corner part exists (this list); thicknesses and zeta values belong to the ferroelectric study"),
     ("aim", "characterisation deck speed (issue 6 aim: ten times less ngspice time per point)",
      "make bench on 2026-12-17 measured 6.2-8.2 times less (TT 6.45, FF 8.19, SS 6.23) with settings "
-     "that move no figure past a tenth of the specification's unseen and pin-cap limits; not ten"),
+     "that move no figure past a tenth of the specification's unseen and pin-cap limits; not ten. That "
+     "bench ran the four cells of issue 6 (NAND2xp5, OR2x2, INVx8, BUFx4); the five cells of issue 7 "
+     "were not in it"),
 ]
 
 
@@ -60,6 +68,21 @@ def default_cells(makefile=MAKEFILE):
 
 
 DEFAULT_CELLS = default_cells()
+
+
+def list_tag(cells, default=None):
+    """The Makefile's tag of a cell list (its LIST_TAG / tag_of): "" for the default list in any
+    order, else "_" and the first 8 hex digits of the md5 of the sorted names, one a line."""
+    default = DEFAULT_CELLS if default is None else default
+    names = sorted(set(cells))
+    if names == sorted(set(default)):
+        return ""
+    return "_" + hashlib.md5("".join(f"{c}\n" for c in names).encode()).hexdigest()[:8]
+
+
+def library_path(root, corner, kind, cells):
+    """The merged library the Makefile writes for this cell list at this corner and netlist kind."""
+    return Path(root) / f"icmil_{corner}_{kind}{list_tag(cells)}.lib"
 
 
 def libraries(root, corner, kind):
@@ -116,44 +139,86 @@ def fault_record(gates_dir, patch):
     return True, ""
 
 
-def ci_sample():
-    """{corner: [cells]} of the specification's [ci] fresh samples: fresh_sample_<CORNER>[_<CORNER>...]
-    is a list of cells, or the text "every cell of [cells] first_list..."; IcmilError otherwise."""
+def ci_samples():
+    """{corner: (key, [cells])} of the specification's [ci] fresh samples: fresh_sample_<CORNER>[_<CORNER>...]
+    is a list of cells, or the text "every cell of [cells] first_list..."; IcmilError otherwise
+    (a corner of none of [corners], a cell of no [cells] list, a corner in two keys)."""
     s = spec.load()
+    first = list(s["cells"]["first_list"])
     out = {}
     for key, v in (s.get("ci") or {}).items():
         if not key.startswith("fresh_sample_"):
             continue
         corners = key[len("fresh_sample_"):].split("_")
-        if isinstance(v, list) and all(isinstance(c, str) for c in v):
-            cells = list(v)
+        if isinstance(v, list) and v and all(isinstance(c, str) for c in v):
+            cells = list(dict.fromkeys(v))
         elif isinstance(v, str) and v.startswith("every cell of [cells] first_list"):
-            cells = list(s["cells"]["first_list"])
+            cells = first
         else:
             raise IcmilError(f"Icmil specification, [ci] {key}: {v!r} does not read as a cell list")
+        strange = [c for c in cells if c not in first]
+        if strange:
+            raise IcmilError(f"Icmil specification, [ci] {key}: {', '.join(strange)} not in [cells] first_list")
         for c in corners:
             spec.corner(c)
-            out.setdefault(c, []).extend(x for x in cells if x not in out.get(c, []))
+            if c in out:
+                raise IcmilError(f"Icmil specification, [ci]: corner {c} in both {out[c][0]} and {key}")
+            out[c] = (key, cells)
     return out
 
 
+def ci_sample():
+    """{corner: [cells]} of the specification's [ci] fresh samples (see ci_samples)."""
+    return {c: cells for c, (_, cells) in ci_samples().items()}
+
+
+# The inverter and buffer Yosys's ABC needs to map a design onto a library ("cannot detect the
+# invertor gate"; without a buffer it warns that the library has none): CI builds them at every
+# corner next to the specification's [ci] sample, so that the Yosys gate can run on every library
+# CI writes. Cells of [cells] first_list.
+MAPPING_CELLS = ("INVx8_ASAP7_75t_R", "BUFx4_ASAP7_75t_SL")
+
+
+def ci_build():
+    """{corner: [cells]} that CI characterises afresh: the specification's [ci] sample of the corner
+    (ci_sample) and MAPPING_CELLS where the sample lacks them, in first_list order."""
+    first = list(spec.load()["cells"]["first_list"])
+    missing = [c for c in MAPPING_CELLS if c not in first]
+    if missing:
+        raise IcmilError(f"{', '.join(missing)}: not in the Icmil specification's [cells] first_list")
+    return {c: [x for x in first if x in set(cells) | set(MAPPING_CELLS)] for c, cells in ci_sample().items()}
+
+
 def cell_corner_rows(b):
-    """A row per cell of [cells] first_list and corner where a netlist kind has not built it, and
-    per corner with no library (or one netlist kind only)."""
+    """A row per cell of [cells] first_list and corner where a netlist kind has not built it in
+    this run, saying why, and per corner with no library (or one netlist kind only)."""
     s = spec.load()
-    sample = ci_sample()
+    samples = ci_samples()
     out = []
     for cell in s["cells"]["first_list"]:
         for corner in spec.corner_names():
             missing = [k for k in NETLIST_KINDS if cell not in b.get((corner, k), {}).get("cells", [])]
             if not missing:
                 continue
-            why = ("not built at this corner: no merged library of this corner holds it with a characterisation result"
-                   if len(missing) == len(NETLIST_KINDS) else
-                   f"built for {', '.join(k for k in NETLIST_KINDS if k not in missing)} only; "
-                   f"not built for {', '.join(missing)}")
-            if cell in sample.get(corner, []):
-                why += f"; in the specification's [ci] sample at {corner}"
+            key, sample = samples.get(corner, (None, []))
+            partly = len(missing) < len(NETLIST_KINDS)
+            where = (f"built for {', '.join(k for k in NETLIST_KINDS if k not in missing)} only; "
+                     f"not built for {', '.join(missing)}" if partly else
+                     "not built at this corner: no merged library of this corner holds it with a "
+                     "characterisation result")
+            if cell in sample:
+                why = (f"{where}; it is in the specification's [ci] {key} (the [ci] sample at {corner}), "
+                       f"which CI characterises afresh: this build holds no result of it there")
+            elif key is None:
+                why = (f"{where}; the specification's [ci] names no sample at {corner}; make all builds it")
+            elif partly:
+                why = f"{where}; make all builds it"
+            else:
+                extra = [c.split("_")[0] for c in MAPPING_CELLS if c not in sample]
+                why = (f"not characterised at {corner} in this run: CI builds the [ci] {key} "
+                       f"({len(sample)} cells)"
+                       + (f" and {', '.join(extra)} (the inverter and buffer Yosys's ABC needs)" if extra else "")
+                       + f" at {corner}; make all builds it")
             out.append(("cell", f"{cell} {corner}", why))
     for corner in spec.corner_names():
         kinds = [k for k in NETLIST_KINDS if (corner, k) in b]
@@ -165,18 +230,62 @@ def cell_corner_rows(b):
     return out
 
 
-def fault_rows(gates_dir):
+XOR2_FAULT = "Miller charge dropped on XOR2 inputs"
+
+
+def xor2_miller(root, b):
+    """The XOR2 Miller parts measured in this build: per built corner and kind, per pin and input
+    edge, the least and greatest Miller part (fF) over the switching side states at the
+    pin-capacitance condition's slew (the results' miller_vs_slew rows). One line; a result that
+    does not read is named."""
+    cells = [c for c in spec.load()["cells"]["first_list"] if c.startswith("XOR2")]
+    parts = []
+    for corner, kind in sorted(b, key=_corner_order):
+        for cell in cells:
+            if cell not in b[(corner, kind)]["cells"]:
+                continue
+            p = Path(root) / corner / kind / f"{cell}.json"
+            try:
+                d = json.loads(p.read_text())
+                slew = float(d["pincap"]["slew_ps"])
+                rows = [m for m in d["miller_vs_slew"] if abs(float(m["slew_ps"]) - slew) <= 1e-6 * slew]
+                by = {}
+                for m in rows:
+                    by.setdefault((m["pin"], m["edge"]), []).append(float(m["miller_fF"]))
+            except (OSError, ValueError, KeyError, TypeError):
+                parts.append(f"{cell} {corner} {kind}: its result holds no readable miller_vs_slew rows")
+                continue
+            if not by:
+                parts.append(f"{cell} {corner} {kind}: no Miller row at {slew:g} ps")
+                continue
+            parts.append(f"{cell} {corner} {kind} at {slew:g} ps: " + ", ".join(
+                f"{pin} {edge} {min(v):+.4f}" + (f"..{max(v):+.4f}" if max(v) != min(v) else "") + " fF"
+                for (pin, edge), v in sorted(by.items())))
+    if not parts:
+        return "no XOR2 cell built in this run: its Miller part was not measured"
+    return "Miller part measured in this build (switching - held-output part, least..greatest over side states): " \
+        + "; ".join(parts)
+
+
+def fault_rows(gates_dir, root=None, b=None):
+    """A row per fault of the specification's [faults] lists not planted in this build; the XOR2
+    Miller fault's row carries the XOR2 Miller parts measured in this build (root, b: the build
+    folder and built())."""
     s = spec.load()
     planted = planted_faults()
     out = []
     for group in ("ci", "study"):
         for fault in s["faults"][group]:
             if fault not in planted:
-                out.append(("fault", fault, f"not planted ({group} list): no patch in tests/faults"))
-                continue
-            caught, why = fault_record(gates_dir, planted[fault])
-            if not caught:
-                out.append(("fault", fault, f"not planted ({group} list): {why}"))
+                why = f"not planted ({group} list): no patch in tests/faults"
+            else:
+                caught, why = fault_record(gates_dir, planted[fault])
+                if caught:
+                    continue
+                why = f"not planted ({group} list): {why}"
+            if fault == XOR2_FAULT and root is not None:
+                why += f"; {xor2_miller(root, b or {})}"
+            out.append(("fault", fault, why))
     return out
 
 
@@ -190,6 +299,21 @@ def listed_rows(doc, label):
         return [("figure", label, "its \"listed\" rows do not read (a list of {name, why} expected)")]
     return [("figure", r["name"] if r["name"].startswith(label) else f"{label}: {r['name']}", r["why"])
             for r in listed]
+
+
+def item_rows(doc, gate, label):
+    """A row per failing item of a gate result (an arc, pin, path or cell), named as the gate
+    names it, with its figure; items that do not read are a row."""
+    items = doc.get("items", [])
+    if not isinstance(items, list):
+        return [("figure", label, "its \"items\" do not read (a list expected)")]
+    out = []
+    for it in items:
+        if not isinstance(it, dict):
+            out.append(("figure", label, f"an item does not read: {it!r}"))
+        elif it.get("passed") is not True:
+            out.append(("figure", f"{label}: {release.item_name(it)}", release.item_figs(gate, it)))
+    return out
 
 
 def result_rows(gates_dir, gate, tag):
@@ -207,6 +331,7 @@ def result_rows(gates_dir, gate, tag):
     rows = []
     if doc.get("passed") is not True:
         rows.append(("figure", label, f"missed: {doc.get('summary')}"))
+    rows += item_rows(doc, gate, label)
     if gate == "yosys_map" and ("accepted no-buffer" in str(doc.get("summary"))):
         rows.append(("figure", label,
                      "ABC prints 'genlib library reader cannot detect the buffer gate': the "
@@ -247,7 +372,7 @@ def rows(root=None):
     gates_dir = root / "gates"
     b = built(root)
     out = cell_corner_rows(b)
-    out += fault_rows(gates_dir)
+    out += fault_rows(gates_dir, root, b)
     out += [(k, n, w) for k, n, w in NOT_BUILT]
     out += gate_rows(gates_dir, b)
     out += release.rows(root, b)

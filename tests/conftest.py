@@ -1,6 +1,8 @@
-"""Shared fixtures. `fresh_libs` characterises the Makefile's default cell list (DEFAULT_CELLS)
-from scratch (no cache) once per test session at every corner of the specification and on both
-netlist kinds, as CI does; ICMIL_REUSE_BUILD=1 reuses an existing build while developing."""
+"""Shared fixtures. `fresh_libs` characterises the specification's CI sample (Icmil specification,
+[ci]: fresh_sample_TT, every cell of [cells] first_list, and fresh_sample_FF_SS with INVx8 and
+BUFx4, the inverter and buffer Yosys's ABC needs: icmil.unmet.ci_build; both netlist kinds) from
+scratch (no cache) once per test session, as CI does; ICMIL_REUSE_BUILD=1 reuses an existing build
+of that sample while developing."""
 import json
 import os
 import subprocess
@@ -14,7 +16,7 @@ REPO = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(REPO))
 
 from icmil import build_dir, spec  # noqa: E402
-from icmil.unmet import DEFAULT_CELLS, NETLIST_KINDS  # noqa: E402
+from icmil.unmet import NETLIST_KINDS, ci_build, library_path  # noqa: E402
 
 CORNERS = spec.corner_names()
 WALL_FILE = "characterisation_wall.json"
@@ -28,29 +30,54 @@ def usable_cores():
         return os.cpu_count() or 2
 
 
+def sample_cells():
+    """{corner: [cells]} of the specification's [ci] sample, every corner of [corners] included
+    (a corner without a sample fails: CI would build nothing there)."""
+    sample = ci_build()
+    missing = [c for c in CORNERS if not sample.get(c)]
+    assert not missing, f"Icmil specification, [ci]: no fresh sample for corner(s) {', '.join(missing)}"
+    return {c: sample[c] for c in CORNERS}
+
+
+def sample_make_args(sample):
+    """The make variables of the sample: CELLS_<CORNER> per corner (the Makefile's per-corner list)."""
+    return [f"CELLS_{c}=" + " ".join(cells) for c, cells in sample.items()]
+
+
+def sample_libraries(b, sample):
+    """{(corner, kind): the merged library the Makefile writes for the corner's sample}."""
+    return {(c, k): library_path(b, c, k, cells) for c, cells in sample.items() for k in NETLIST_KINDS}
+
+
 @pytest.fixture(scope="session")
 def fresh_libs():
-    """{(corner, netlist kind): merged Liberty path} from a fresh characterisation of the default
-    cell list at every corner: one make per corner, both netlist kinds at once, with as many jobs
-    as usable cores. The wall time of each corner goes to build/gates/characterisation_wall.json."""
+    """{(corner, netlist kind): merged Liberty path} from a fresh characterisation of the [ci]
+    sample: one `make libs-all` over every corner, both netlist kinds, each corner's cells given as
+    CELLS_<CORNER> (so the FF and SS libraries carry the Makefile's list tag), with as many jobs as
+    usable cores. Every merged library of the build folder is removed first, so that what the
+    build holds afterwards is this run's. The make's wall time and the sample go to
+    build/gates/characterisation_wall.json."""
     b = build_dir()
-    libs = {(c, k): b / f"icmil_{c}_{k}.lib" for c in CORNERS for k in NETLIST_KINDS}
+    sample = sample_cells()
+    libs = sample_libraries(b, sample)
     if os.environ.get("ICMIL_REUSE_BUILD") == "1" and all(p.is_file() for p in libs.values()):
         return libs
-    for p in libs.values():
-        p.unlink(missing_ok=True)
+    for c in CORNERS:
+        for k in NETLIST_KINDS:
+            for p in list(b.glob(f"icmil_{c}_{k}.lib")) + list(b.glob(f"icmil_{c}_{k}_*.lib")):
+                p.unlink()
     jobs = usable_cores()
-    walls = {}
-    for corner in CORNERS:
-        t0 = time.time()
-        r = subprocess.run(["make", "-s", f"-j{jobs}", "libs", f"CORNER={corner}", "NOCACHE=1",
-                            f"PY={sys.executable}", f"B={b}", "CELLS=" + " ".join(DEFAULT_CELLS)],
-                           cwd=REPO, capture_output=True, text=True)
-        walls[corner] = round(time.time() - t0, 1)
-        print(r.stdout)
-        assert r.returncode == 0, f"characterisation ({corner}) failed:\n{r.stdout}\n{r.stderr}"
+    t0 = time.time()
+    r = subprocess.run(["make", "-s", f"-j{jobs}", "libs-all", "NOCACHE=1", f"PY={sys.executable}",
+                        f"B={b}", "CORNERS=" + " ".join(CORNERS), *sample_make_args(sample)],
+                       cwd=REPO, capture_output=True, text=True)
+    wall = round(time.time() - t0, 1)
+    print(r.stdout)
+    assert r.returncode == 0, f"characterisation of the [ci] sample failed:\n{r.stdout}\n{r.stderr}"
+    missing = [str(p) for p in libs.values() if not p.is_file()]
+    assert not missing, f"make wrote no library {', '.join(missing)}:\n{r.stdout}"
     (b / "gates").mkdir(parents=True, exist_ok=True)
     (b / "gates" / WALL_FILE).write_text(json.dumps(
-        {"corners": walls, "cores": jobs, "jobs": jobs, "cells": list(DEFAULT_CELLS),
+        {"wall_s": wall, "cores": jobs, "jobs": jobs, "cells": sample,
          "kinds": list(NETLIST_KINDS)}, indent=1) + "\n")
     return libs

@@ -7,15 +7,19 @@ from icmil import IcmilError, bench, spec
 from icmil import characterise as ch
 
 TENTH = (0.005, 0.2, 0.002)
-META = dict(cell="TESTNAND", kind="plain", corner="TT", vdd=0.7, inputs=["A", "B"], output="Y",
+META = dict(cell="TESTNAND", kind="plain", corner="TT", vdd=0.7, inputs=["A", "B"], outputs=["Y"],
             thresholds=dict(input=0.5, output=0.5, lower=0.1, upper=0.9, derate=1.0))
 DQ = 0.8 * 0.7
 
 
 def _tr(pin="A", state="B=1", sl="5e-12", cl="1e-15", ti_r=10e-12, to_r=30e-12, tl_r=35e-12, tu_r=25e-12,
-        ti_f=500e-12, to_f=512e-12, tl_f=505e-12, tu_f=525e-12):
-    return (f"ICMIL_TR pin={pin} state={state} sl={sl} cl={cl} y0=0.7 y1=0 y2=0.7 ti_r={ti_r} to_r={to_r} "
-            f"tl_r={tl_r} tu_r={tu_r} ti_f={ti_f} to_f={to_f} tl_f={tl_f} tu_f={tu_f}")
+        ti_f=500e-12, to_f=512e-12, tl_f=505e-12, tu_f=525e-12, out="Y"):
+    return (f"ICMIL_TR pin={pin} state={state} out={out} sl={sl} cl={cl} y0=0.7 y1=0 y2=0.7 ti_r={ti_r} "
+            f"to_r={to_r} tl_r={tl_r} tu_r={tu_r} ti_f={ti_f} to_f={to_f} tl_f={tl_f} tu_f={tu_f}")
+
+
+def _trh(pin="A", state="B=1", sl="5e-12", cl="1e-15", out="CON"):
+    return f"ICMIL_TRH pin={pin} state={state} out={out} sl={sl} cl={cl} y0=0.7 y1=0.7 y2=0.7"
 
 
 def _cap(kind, c_ff, pin="A", state="B=1", edge="rise", sl="40e-12"):
@@ -27,7 +31,7 @@ def test_figures_from_records():
     out = "\n".join(["ICMIL_BEGIN", _tr(), _cap("switching", 0.5), _cap("holding", 0.3, state="B=0"),
                      "ICMIL_END"])
     f = bench.figures(out, META)
-    key = ("timing", "A", "B=1", 5.0, 1.0)
+    key = ("timing", "A", "B=1", "Y", 5.0, 1.0)
     assert f[key + ("rise", "delay")] == ("ps", pytest.approx(20.0))
     assert f[key + ("rise", "slew")] == ("ps", pytest.approx(10.0))
     assert f[key + ("fall", "delay")] == ("ps", pytest.approx(12.0))
@@ -74,7 +78,7 @@ def test_bound_is_a_tenth_of_the_specification():
     assert bench.tenth_of_spec() == pytest.approx(TENTH)
 
 
-K1 = ("timing", "A", "-", 5.0, 1.0, "rise", "delay")
+K1 = ("timing", "A", "-", "Y", 5.0, 1.0, "rise", "delay")
 K2 = ("cap", "switching", "A", "-", "rise", 40.0)
 
 
@@ -162,14 +166,16 @@ DECK = """* made-up deck
 echo "ICMIL_BEGIN"
 * truth-table row 0: A=0
 op
-set tt_0 = "$&v(Y)"
-echo "ICMIL_DC index=0 A=0 Y=$&v(Y)"
+set tt0_0 = "$&v(Y)"
+set tt1_0 = "$&v(Z)"
+echo "ICMIL_DC index=0 A=0 Y=$&v(Y) Z=$&v(Z)"
 destroy all
 
 * truth-table row 1: A=1
 op
-set tt_1 = "$&v(Y)"
-echo "ICMIL_DC index=1 A=1 Y=$&v(Y)"
+set tt0_1 = "$&v(Y)"
+set tt1_1 = "$&v(Z)"
+echo "ICMIL_DC index=1 A=1 Y=$&v(Y) Z=$&v(Z)"
 destroy all
   foreach sl 5e-12 10e-12
       let tmx = 1e-12
@@ -189,25 +195,45 @@ echo "ICMIL_END"
 
 
 def test_point_deck_guards_every_run_and_takes_the_dc_levels():
-    d = bench.point_deck(DECK, 2, {0: "0.7", 1: "1.2E-07"})
-    assert "\nop\n" not in d and 'set tt_0 = "0.7"' in d and 'set tt_1 = "1.2E-07"' in d
+    d = bench.point_deck(DECK, 2, {0: {"Y": "0.7", "Z": "0"}, 1: {"Y": "1.2E-07", "Z": "0.69"}})
+    assert "\nop\n" not in d and 'set tt0_0 = "0.7"\nset tt1_0 = "0"\n' in d
+    assert 'set tt0_1 = "1.2E-07"\nset tt1_1 = "0.69"\n' in d and "ICMIL_DC" not in d
     assert d.count("let ipt = 0") == 1 and d.count("let ipt = ipt + 1") == 2
     assert d.count("if ipt eq 2") == 2
     # the runs sit inside their guards, the guards close after `destroy all`
     assert ("      let ipt = ipt + 1\n      if ipt eq 2\n        option chgtol=1e-18\n"
             "        tran 1e-13 1e-9 0 $&tmx\n        echo \"ICMIL_TR pin=A\"\n        destroy all\n      end\n") in d
     assert "    if ipt eq 2\n      option chgtol=1e-17\n" in d and "      destroy all\n    end\n" in d
-    with pytest.raises(IcmilError, match="no DC level of truth-table row 1"):
-        bench.point_deck(DECK, 1, {0: "0.7"})
+    with pytest.raises(IcmilError, match="no DC level of Y at truth-table row 1"):
+        bench.point_deck(DECK, 1, {0: {"Y": "0.7", "Z": "0"}})
+    with pytest.raises(IcmilError, match="no DC level of Z at truth-table row 0"):
+        bench.point_deck(DECK, 1, {0: {"Y": "0.7"}, 1: {"Y": "0", "Z": "0"}})
     with pytest.raises(IcmilError, match="no transient run"):
-        bench.point_deck(DECK.replace("option", "opt"), 1, {0: "0.7", 1: "0"})
+        bench.point_deck(DECK.replace("option", "opt"), 1, {i: {"Y": "0", "Z": "0"} for i in (0, 1)})
 
 
-def test_dc_levels():
-    out = 'ICMIL_DC index=0 A=0 Y=0.7\nICMIL_DC index=1 A=1 Y=1.2E-07\n'
-    assert bench.dc_levels(out, "Y") == {0: "0.7", 1: "1.2E-07"}
+def test_dc_levels_of_every_output():
+    out = 'ICMIL_DC index=0 A=0 Y=0.7 Z=0\nICMIL_DC index=1 A=1 Y=1.2E-07 Z=0.7\n'
+    assert bench.dc_levels(out, ["Y", "Z"]) == {0: {"Y": "0.7", "Z": "0"}, 1: {"Y": "1.2E-07", "Z": "0.7"}}
+    assert bench.dc_levels(out, "Y") == {0: {"Y": "0.7"}, 1: {"Y": "1.2E-07"}}
     with pytest.raises(IcmilError, match="without index or Y"):
-        bench.dc_levels("ICMIL_DC index=0 A=0 Z=0.7\n", "Y")
+        bench.dc_levels("ICMIL_DC index=0 A=0 Z=0.7\n", ["Y", "Z"])
+
+
+def test_a_timing_run_of_a_two_output_cell_is_one_point_with_a_figure_per_switching_output():
+    """FAx1-like: a timing run prints one record per output (TR where it switches, TRH where it
+    holds); the run counts once, and only the switching output gives delays and slews."""
+    meta = dict(META, outputs=["CON", "SN"])
+    out = "\n".join(["ICMIL_BEGIN", _tr(out="SN"), _trh(out="CON"),
+                     _tr(sl="10e-12", out="SN"), _tr(sl="10e-12", out="CON"),
+                     _cap("switching", 0.5), _cap("source", 0.4), "ICMIL_END"])
+    assert bench.count_points(out) == 4
+    f = bench.figures(out, meta)
+    assert sorted({k[3] for k in f if k[0] == "timing" and k[4] == 5.0}) == ["SN"]
+    assert sorted({k[3] for k in f if k[0] == "timing" and k[4] == 10.0}) == ["CON", "SN"]
+    assert ("miller", "A", "B=1", "rise", 40.0) in f
+    key = ("timing", "A", "B=1", "CON", 10.0, 1.0, "fall", "slew")
+    assert bench.fmt_key(key) == "slew of pin A to CON (side B=1), input fall, slew 10 ps, load 1 fF"
 
 
 def test_settings_profile_is_set_for_the_block_and_restored():

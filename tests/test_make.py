@@ -118,7 +118,7 @@ def test_successful_run_replaces_library(fake):
     r = make(fake, "lib")
     assert r.returncode == 0, r.stderr
     assert lib.read_text() == "library (new) {\n}\n"
-    assert f"wrote {lib} (4 cells, the default list)" in r.stdout
+    assert f"wrote {lib} ({len(DEFAULT_CELLS)} cells, the default list)" in r.stdout
     merge = [c for c in calls(fake) if "merge" in c]
     assert len(merge) == 1 and merge[0].endswith(" ".join(str(fake["b"] / "TT" / "extracted" / f"{c}.json")
                                                           for c in DEFAULT_CELLS))
@@ -143,6 +143,53 @@ def test_default_list_in_another_order_keeps_the_default_name(fake):
     assert r.returncode == 0, r.stderr
     assert lib.read_text() == "library (new) {\n}\n"
     assert not list(fake["b"].glob("icmil_TT_extracted_*.lib"))
+
+
+# ---------------------------------------------------------------------------- a cell list per corner
+
+SAMPLE_FF_SS = spec.load()["ci"]["fresh_sample_FF_SS"]
+
+
+def test_a_cell_list_per_corner_builds_the_ci_sample_in_one_make(fake):
+    """CELLS_<CORNER> gives one corner its own cell list (the [ci] sample: every default cell at
+    TT, the four of fresh_sample_FF_SS at FF and SS): one `make libs-all` characterises exactly
+    those, and the FF and SS libraries carry the list's tag."""
+    args = [f"CELLS_{c}=" + " ".join(SAMPLE_FF_SS) for c in ("FF", "SS")]
+    r = make(fake, "libs-all", *args)
+    assert r.returncode == 0, r.stderr
+    assert sorted(_characterised(calls(fake))) == sorted(
+        [("TT", k, c) for k in ("extracted", "plain") for c in DEFAULT_CELLS]
+        + [(x, k, c) for x in ("FF", "SS") for k in ("extracted", "plain") for c in SAMPLE_FF_SS])
+    t = tag(SAMPLE_FF_SS)
+    assert sorted(p.name for p in fake["b"].glob("icmil_*.lib")) == sorted(
+        [f"icmil_TT_{k}.lib" for k in ("extracted", "plain")]
+        + [f"icmil_{x}_{k}_{t}.lib" for x in ("FF", "SS") for k in ("extracted", "plain")])
+    merge = [c for c in calls(fake) if " merge " in f" {c} " and "--corner FF --netlist plain" in c]
+    assert len(merge) == 1 and merge[0].endswith(" ".join(str(fake["b"] / "FF" / "plain" / f"{c}.json")
+                                                          for c in SAMPLE_FF_SS))
+    assert f"(4 cells: {' '.join(sorted(SAMPLE_FF_SS))})" in r.stdout
+
+
+def test_gates_reports_and_gates_multi_use_each_corners_library(fake):
+    args = [f"CELLS_{c}=" + " ".join(SAMPLE_FF_SS) for c in ("FF", "SS")]
+    t = tag(SAMPLE_FF_SS)
+    assert make(fake, "gates", "CORNER=FF", *args).returncode == 0
+    c = calls(fake)
+    libs = [x.split("--liberty ")[1].split()[0] for x in c if x.startswith("-m icmil.gates.")]
+    assert libs == [f"{fake['b']}/icmil_FF_{k}_{t}.lib" for k in ("extracted", "plain") for _ in GATES_ORDER]
+    split = [x for x in c if "--charge-split-only" in x]
+    assert len(split) == 2 and all(x.split("--cells ")[1].split(" --")[0].split() == SAMPLE_FF_SS for x in split)
+    fake["log"].write_text("")
+    assert make(fake, "gates-multi", *args).returncode == 0
+    sta_all = [x for x in calls(fake) if x.startswith("-m icmil.gates.sta_read --corner ALL")]
+    assert len(sta_all) == 2
+    for k, x in zip(("extracted", "plain"), sta_all):
+        assert x.endswith(f"--liberty {fake['b']}/icmil_TT_{k}.lib {fake['b']}/icmil_FF_{k}_{t}.lib "
+                          f"{fake['b']}/icmil_SS_{k}_{t}.lib")
+    fake["log"].write_text("")
+    assert make(fake, "reports", "CORNER=SS", *args).returncode == 0
+    (rep,) = calls(fake)
+    assert rep == "-m icmil.reports --corner SS --cells " + " ".join(SAMPLE_FF_SS)
 
 
 # ---------------------------------------------------------------------------- gates and all

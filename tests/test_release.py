@@ -285,3 +285,78 @@ def test_item_figure_names_the_item_and_its_figure():
     assert release.item_figure("unseen", failing_item("unseen", OR2)) == \
         f"unseen: {OR2} A->Y cell_rise (input rise): worst rel 6.12 %; worst abs 3.25 ps"
     assert release.item_figure("sta_read", {"item": "x", "passed": False}) == "sta_read: x: failed"
+
+
+# ---------------------------------------------------------------------------- when arcs, two-output cells
+
+AOI22, XOR2, FA = "AOI22xp5_ASAP7_75t_SL", "XOR2xp5_ASAP7_75t_R", "FAx1_ASAP7_75t_R"
+SAMPLE = [NAND2, AOI22, XOR2, FA]
+WHENS = ["A2 & B1 & !B2", "A2 & !B1 & B2", "A2 & !B1 & !B2"]
+
+
+def sample_passing(root, corner="FF", kind="plain"):
+    """Every gate of one corner and kind passing on the four cells of the FF/SS sample, with an
+    unseen item per `when` arc and default arc of AOI22's A1 and of FAx1's A to both outputs."""
+    put_corner(root, corner, kind, SAMPLE)
+    for gate in release.CORNER_GATES + release.CELL_GATES:
+        put_result(root, gate, f"{corner}_{kind}", items=passing_items(gate, SAMPLE))
+    for k in KINDS:
+        for gate in release.ALL_GATES:
+            put_result(root, gate, f"ALL_{k}", items=[{"item": corner, "corner": corner, "passed": True}])
+    items = [{"item": f"{AOI22} A1->Y when {w} cell_rise", "cell": AOI22, "arc": f"A1->Y when {w}",
+              "when": w, "table": "cell_rise", "passed": True} for w in WHENS]
+    items += [{"item": f"{AOI22} A1->Y (default) cell_rise", "cell": AOI22, "arc": "A1->Y (default)",
+               "table": "cell_rise", "passed": True}]
+    items += [{"item": f"{FA} A->{o} (default) cell_fall", "cell": FA, "arc": f"A->{o} (default)",
+               "table": "cell_fall", "passed": True} for o in ("CON", "SN")]
+    return items
+
+
+@pytest.mark.parametrize("bad", [0, 1, 2])
+def test_one_failing_when_arc_leaves_its_cell_out_named_with_the_arc(tmp_path, bad):
+    """One `when` arc of AOI22 fails among passing ones: AOI22 alone is left out, named with that
+    arc's `when` and its figure; the other three cells stay in the written release library."""
+    items = sample_passing(tmp_path)
+    items[bad] = dict(items[bad], passed=False, worst_rel={"value": 0.0612}, worst_abs={"value": 3.25})
+    put_result(tmp_path, "unseen", "FF_plain", passed=False, items=items + passing_items("unseen", SAMPLE))
+    v = verdicts(tmp_path)[("FF", "plain")]
+    assert v["corner"] == [] and list(v["cells"]) == [AOI22]
+    assert v["cells"][AOI22] == [f"unseen: {AOI22} A1->Y when {WHENS[bad]} cell_rise: worst rel 6.12 %; "
+                                 f"worst abs 3.25 ps"]
+    assert v["kept"] == [NAND2, XOR2, FA]
+    release.write(tmp_path, "FF", "plain", v["kept"])
+    assert liberty_io.cell_names(release.release_path(tmp_path, "FF", "plain").read_text()) == [NAND2, XOR2, FA]
+    rows = release.rows(tmp_path, unmet.built(tmp_path))
+    assert rows == [("cell", f"{AOI22} FF plain", "left out of the release library: " + v["cells"][AOI22][0])]
+
+
+def test_failing_arc_to_one_output_of_a_two_output_cell_leaves_the_cell_out(tmp_path):
+    items = sample_passing(tmp_path)
+    items[-1] = dict(items[-1], passed=False, error_ps=4.5, allowed_ps=2.0)     # FAx1 A->SN default
+    put_result(tmp_path, "unseen", "FF_plain", passed=False, items=items)
+    v = verdicts(tmp_path)[("FF", "plain")]
+    assert list(v["cells"]) == [FA] and v["kept"] == [NAND2, AOI22, XOR2]
+    assert v["cells"][FA] == [f"unseen: {FA} A->SN (default) cell_fall: error 4.5 ps (allowed 2 ps)"]
+
+
+def test_item_without_a_name_is_named_by_its_cell_arc_when_and_table(tmp_path):
+    sample_passing(tmp_path)
+    bad = {"cell": FA, "arc": "B->CON", "when": "A & !CI", "table": "cell_rise", "passed": False,
+           "error": "reference run failed"}
+    put_result(tmp_path, "kit_median", "FF_plain", passed=False, items=passing_items("kit_median", SAMPLE) + [bad])
+    v = verdicts(tmp_path)[("FF", "plain")]
+    assert v["cells"] == {FA: [f"kit_median: {FA} B->CON when A & !CI cell_rise: reference run failed"]}
+
+
+def test_dcalc_item_on_a_two_output_instance_and_a_path_through_xor2_and_fax1(tmp_path):
+    sample_passing(tmp_path)
+    put_result(tmp_path, "dcalc", "FF_plain", passed=False, items=passing_items("dcalc", SAMPLE) + [
+        {"item": "u9/A->CON rise->fall max", "cell": FA, "passed": False, "value": 0.0123}])
+    path = failing_item("timed_path", XOR2)
+    path["stages"] = [{"cell": XOR2}, {"cell": FA}]
+    path["cells"] = [XOR2, FA]
+    put_result(tmp_path, "timed_path", "FF_plain", passed=False, items=passing_items("timed_path", SAMPLE) + [path])
+    v = verdicts(tmp_path)[("FF", "plain")]
+    assert sorted(v["cells"]) == sorted([XOR2, FA]) and v["kept"] == [NAND2, AOI22]
+    assert "dcalc: u9/A->CON rise->fall max: error 1.23 %" in v["cells"][FA]
+    assert [f.split(":")[0] for f in v["cells"][FA]] == ["timed_path", "dcalc"]

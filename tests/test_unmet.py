@@ -55,9 +55,26 @@ def names(root, kind):
 
 # ---------------------------------------------------------------------------- the default list
 
-def test_default_cells_are_the_makefiles_one_line():
+def test_default_cells_are_the_makefiles_one_line_and_the_specifications_first_list():
     assert unmet.DEFAULT_CELLS == unmet.default_cells(REPO / "Makefile")
-    assert len(unmet.DEFAULT_CELLS) == 4 and NAND2 in unmet.DEFAULT_CELLS
+    assert unmet.DEFAULT_CELLS == tuple(FIRST)
+
+
+def _make_lib_name(corner, kind, cells):
+    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "CELLS", "CORNER", "NETLIST")}
+    r = subprocess.run(["make", "-s", "--no-print-directory", "-f", "Makefile", "-f", "-", "show", "B=b",
+                        f"CORNER={corner}", f"NETLIST={kind}", "CELLS=" + " ".join(cells)],
+                       input="show:\n\t@echo $(LIB)\n", cwd=REPO, capture_output=True, text=True, env=env)
+    assert r.returncode == 0, r.stderr
+    return r.stdout.strip()
+
+
+@pytest.mark.parametrize("cells", [FIRST, FIRST[::-1], S["ci"]["fresh_sample_FF_SS"],
+                                   S["ci"]["fresh_sample_FF_SS"][::-1], [INV], FIRST[:-1]])
+def test_library_name_is_the_makefiles(cells):
+    """icmil.unmet.library_path names the library the Makefile writes for a cell list (its tag)."""
+    assert str(unmet.library_path("b", "FF", "plain", cells)) == _make_lib_name("FF", "plain", cells)
+    assert (unmet.list_tag(cells) == "") == (sorted(cells) == sorted(FIRST))
 
 
 def test_default_cells_read_from_a_given_makefile_and_missing_line_fails(tmp_path):
@@ -86,7 +103,8 @@ def test_make_prints_the_same_default_list():
 def test_empty_build_lists_every_cell_at_every_corner_and_every_corner_not_built(tmp_path):
     cells, corners = names(tmp_path, "cell"), names(tmp_path, "corner")
     assert cells == [f"{c} {k}" for c in FIRST for k in CORNERS] and corners == list(CORNERS)
-    assert all(w.startswith("not built") for _, w in rows_of(tmp_path, "cell") + rows_of(tmp_path, "corner"))
+    assert all(w.startswith(("not built", "not characterised"))
+               for _, w in rows_of(tmp_path, "cell") + rows_of(tmp_path, "corner"))
     assert names(tmp_path, "figure") == []         # nothing built: no gate expected yet
 
 
@@ -108,14 +126,77 @@ def test_ci_sample_that_does_not_read_fails(monkeypatch):
         unmet.ci_sample()
 
 
-def test_cell_rows_name_the_ci_sample_per_corner(tmp_path):
+def test_ci_sample_refuses_a_cell_outside_the_first_list_and_a_corner_twice(monkeypatch):
+    bad = dict(S, ci=dict(S["ci"], fresh_sample_FF_SS=[NAND2, "XYZ_ASAP7_75t_R"]))
+    monkeypatch.setattr(spec, "load", lambda path=None: bad)
+    with pytest.raises(IcmilError, match="XYZ_ASAP7_75t_R not in"):
+        unmet.ci_sample()
+    bad = dict(S, ci=dict(S["ci"], fresh_sample_FF=[NAND2]))
+    monkeypatch.setattr(spec, "load", lambda path=None: bad)
+    with pytest.raises(IcmilError, match="corner FF in both"):
+        unmet.ci_sample()
+
+
+def test_cell_rows_of_an_empty_build_name_the_ci_sample_per_corner(tmp_path):
     rows = dict(rows_of(tmp_path, "cell"))
     aoi, nor3 = "AOI22xp5_ASAP7_75t_SL", "NOR3xp33_ASAP7_75t_L"
     assert aoi in S["ci"]["fresh_sample_FF_SS"] and nor3 not in S["ci"]["fresh_sample_FF_SS"]
     for corner in CORNERS:
         assert f"[ci] sample at {corner}" in rows[f"{aoi} {corner}"]
-    assert "[ci] sample at TT" in rows[f"{nor3} TT"]
-    assert "[ci] sample" not in rows[f"{nor3} FF"] and "[ci] sample" not in rows[f"{nor3} SS"]
+    assert "[ci] fresh_sample_TT" in rows[f"{nor3} TT"] and "holds no result of it" in rows[f"{nor3} TT"]
+    for corner in ("FF", "SS"):
+        assert rows[f"{nor3} {corner}"] == (f"not characterised at {corner} in this run: CI builds the [ci] "
+                                            f"fresh_sample_FF_SS (4 cells) and INVx8, BUFx4 (the inverter and "
+                                            f"buffer Yosys's ABC needs) at {corner}; make all builds it")
+
+
+def test_ci_build_is_the_sample_and_the_mapping_cells():
+    build = unmet.ci_build()
+    assert build["TT"] == FIRST
+    for c in ("FF", "SS"):
+        assert set(build[c]) == set(S["ci"]["fresh_sample_FF_SS"]) | set(unmet.MAPPING_CELLS)
+        assert build[c] == [x for x in FIRST if x in build[c]]
+
+
+def put_ci_sample(root, drop=()):
+    """The build CI makes: every first-list cell at TT, the [ci] fresh_sample_FF_SS cells and the
+    mapping cells (INVx8, BUFx4) at FF and SS (tagged libraries), both netlist kinds; `drop`:
+    (corner, kind, cell) left out."""
+    for corner, cells in unmet.ci_build().items():
+        for kind in unmet.NETLIST_KINDS:
+            put_lib(root, corner, kind, [c for c in cells if (corner, kind, c) not in drop],
+                    tag=unmet.list_tag(cells))
+
+
+def test_ci_sample_build_leaves_the_other_cells_at_ff_and_ss_on_the_list_with_why(tmp_path):
+    """A planted build of the [ci] sample: the three cells outside fresh_sample_FF_SS and the mapping
+    cells stay on the list at FF and SS, each saying why; nothing of TT and no built cell is listed."""
+    put_ci_sample(tmp_path)
+    b = unmet.built(tmp_path)
+    assert [p.name for p in b[("FF", "plain")]["libraries"]] == \
+        [f"icmil_FF_plain{unmet.list_tag(unmet.ci_build()['FF'])}.lib"]
+    assert b[("TT", "extracted")]["libraries"][0].name == "icmil_TT_extracted.lib"
+    rows = rows_of(tmp_path, "cell")
+    others = [c for c in FIRST if c not in unmet.ci_build()["FF"]]
+    assert len(others) == 3
+    assert [n for n, _ in rows] == [f"{c} {x}" for c in others for x in ("FF", "SS")]
+    for n, why in rows:
+        corner = n.split()[1]
+        assert why == (f"not characterised at {corner} in this run: CI builds the [ci] fresh_sample_FF_SS "
+                       f"(4 cells) and INVx8, BUFx4 (the inverter and buffer Yosys's ABC needs) at {corner}; "
+                       f"make all builds it")
+    assert names(tmp_path, "corner") == [f"{c} {k}" for c in CORNERS for k in unmet.NETLIST_KINDS]  # gates not run
+
+
+def test_a_sample_cell_missing_in_the_run_is_listed_as_a_failed_characterisation(tmp_path):
+    xor2 = "XOR2xp5_ASAP7_75t_R"
+    put_ci_sample(tmp_path, drop={("FF", "plain", xor2), ("TT", "extracted", xor2), ("TT", "plain", xor2)})
+    rows = dict(rows_of(tmp_path, "cell"))
+    assert rows[f"{xor2} FF"].startswith("built for extracted only; not built for plain; it is in the "
+                                         "specification's [ci] fresh_sample_FF_SS (the [ci] sample at FF)")
+    assert rows[f"{xor2} TT"].startswith("not built at this corner") and \
+        "[ci] fresh_sample_TT (the [ci] sample at TT)" in rows[f"{xor2} TT"]
+    assert f"{xor2} SS" not in rows
 
 
 def test_built_cells_and_corner_read_from_the_build(tmp_path):
@@ -146,6 +227,11 @@ def test_one_netlist_kind_only_is_listed_for_the_cell_and_corner(tmp_path):
     put_lib(tmp_path, "FF", "extracted", [NAND2])
     cell = dict(rows_of(tmp_path, "cell"))[f"{NAND2} FF"]
     assert "built for extracted only; not built for plain" in cell and "[ci] sample at FF" in cell
+    cell = dict(rows_of(tmp_path, "cell"))[f"{INV} FF"]
+    assert cell.startswith("not characterised at FF in this run")
+    put_lib(tmp_path, "FF", "extracted", [NAND2, INV])
+    cell = dict(rows_of(tmp_path, "cell"))[f"{INV} FF"]
+    assert cell == "built for extracted only; not built for plain; make all builds it"
     assert "no plain library" in dict(rows_of(tmp_path, "corner"))["FF"]
     put_lib(tmp_path, "FF", "plain", [NAND2])
     assert f"{NAND2} FF" not in names(tmp_path, "cell") and "FF" not in names(tmp_path, "corner")
@@ -200,6 +286,55 @@ def test_fault_counts_as_planted_only_with_a_non_empty_caught_record(tmp_path):
     assert fault not in names(tmp_path, "fault")
 
 
+XOR2 = "XOR2xp5_ASAP7_75t_R"
+
+
+def _miller(pin, edge, state, slew, miller):
+    return dict(pin=pin, edge=edge, state=state, slew_ps=slew, C_fF=0.4 + miller, held_fF=0.4,
+                miller_fF=miller, held_by="source")
+
+
+def put_xor2_result(root, corner, kind, rows):
+    put_lib(root, corner, kind, [XOR2], tag=unmet.list_tag([XOR2]))
+    (root / corner / kind / f"{XOR2}.json").write_text(json.dumps(
+        {"cell": XOR2, "wall_s": 1.0, "points": 2, "ran_ngspice": True,
+         "pincap": {"slew_ps": 40.0, "load_fF": 0.36}, "miller_vs_slew": rows}))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_xor2_fault_not_caught_stays_with_the_measured_miller_part(tmp_path, order):
+    """The XOR2 study fault stays on the list while its patch has no catch, with the Miller
+    part of each XOR2 pin and edge measured in this build: least..greatest over the switching
+    states at the pin-capacitance slew (rows of other slews ignored), in both orders."""
+    rows = [_miller("B", "rise", "A=1", 40.0, -0.094), _miller("B", "rise", "A=0", 40.0, 0.115),
+            _miller("B", "rise", "A=0", 320.0, 0.9), _miller("A", "fall", "B=0", 40.0, 0.05),
+            _miller("A", "fall", "B=1", 40.0, 0.05)][::order]
+    put_xor2_result(tmp_path, "TT", "plain", rows)
+    why = dict(rows_of(tmp_path, "fault"))[unmet.XOR2_FAULT]
+    assert why.startswith("not planted (study list): ")
+    assert f"{XOR2} TT plain at 40 ps: A fall +0.0500 fF, B rise -0.0940..+0.1150 fF" in why
+    assert "+0.9000" not in why
+
+
+def test_xor2_fault_without_an_xor2_result_says_so_and_goes_once_caught(tmp_path):
+    why = dict(rows_of(tmp_path, "fault"))[unmet.XOR2_FAULT]
+    assert "no XOR2 cell built in this run: its Miller part was not measured" in why
+    put_xor2_result(tmp_path, "TT", "plain", [])
+    assert f"{XOR2} TT plain: no Miller row at 40 ps" in dict(rows_of(tmp_path, "fault"))[unmet.XOR2_FAULT]
+    (tmp_path / "TT" / "plain" / f"{XOR2}.json").write_text("{garbled")
+    assert "no readable miller_vs_slew rows" in dict(rows_of(tmp_path, "fault"))[unmet.XOR2_FAULT]
+    planted = {f: p for f, p in unmet.planted_faults().items()}
+    if unmet.XOR2_FAULT not in planted:
+        assert "no patch in tests/faults" in dict(rows_of(tmp_path, "fault"))[unmet.XOR2_FAULT]
+        return
+    patch = planted[unmet.XOR2_FAULT]
+    rec = tmp_path / "gates" / "faults" / f"{patch[:-len('.patch')]}.json"
+    rec.parent.mkdir(parents=True)
+    rec.write_text(json.dumps(dict(patch=patch, fault=unmet.XOR2_FAULT,
+                                   caught=[dict(gate="pincap", item=f"{XOR2} B rise_capacitance")])))
+    assert unmet.XOR2_FAULT not in names(tmp_path, "fault")
+
+
 # ---------------------------------------------------------------------------- gate results
 
 def test_gate_not_run_missed_or_garbled_is_listed(tmp_path):
@@ -215,6 +350,39 @@ def test_gate_not_run_missed_or_garbled_is_listed(tmp_path):
     figs = rows_of(tmp_path, "figure")
     assert figs == [("unseen TT extracted", "missed: worst 9%"),
                     ("pincap TT extracted", "result file does not parse")]
+
+
+AOI22, FA = "AOI22xp5_ASAP7_75t_SL", "FAx1_ASAP7_75t_R"
+
+
+def test_each_failing_item_is_a_row_with_its_figure(tmp_path):
+    """A gate that missed: its summary row, then one row per failing item (a `when` arc, a
+    two-output cell's arc, a pin, an undecided item) with the item's figure; passing items are no row."""
+    put_lib(tmp_path, "TT", "plain", [AOI22, FA])
+    put_gates(tmp_path, "TT", "plain")
+    items = [
+        {"item": f"{AOI22} A1->Y when A2 & B1 & !B2 cell_rise", "cell": AOI22, "passed": False,
+         "worst_rel": {"value": 0.0612}, "worst_abs": {"value": 3.25}},
+        {"item": f"{AOI22} A1->Y cell_rise", "cell": AOI22, "passed": True},
+        {"item": f"{FA} A->SN (default) cell_fall", "cell": FA, "passed": False,
+         "error_ps": 4.5, "allowed_ps": 2.0},
+        {"item": f"{FA} CI rise_capacitance", "cell": FA, "passed": False, "rel_error": 0.071,
+         "error_fF": 0.0301, "allowed_fF": 0.025},
+        {"item": f"{FA} B->CON when A & !CI", "cell": FA, "passed": None, "error": "reference run failed"},
+    ]
+    (tmp_path / "gates" / "unseen_TT_plain.json").write_text(json.dumps(
+        {"gate": "unseen", "passed": False, "summary": "worst 6.1 %", "items": items}))
+    figs = rows_of(tmp_path, "figure")
+    assert figs == [
+        ("unseen TT plain", "missed: worst 6.1 %"),
+        (f"unseen TT plain: {AOI22} A1->Y when A2 & B1 & !B2 cell_rise", "worst rel 6.12 %; worst abs 3.25 ps"),
+        (f"unseen TT plain: {FA} A->SN (default) cell_fall", "error 4.5 ps (allowed 2 ps)"),
+        (f"unseen TT plain: {FA} CI rise_capacitance", "rel error 7.1 %; error 0.0301 fF (allowed 0.025 fF)"),
+        (f"unseen TT plain: {FA} B->CON when A & !CI", "reference run failed"),
+    ]
+    (tmp_path / "gates" / "unseen_TT_plain.json").write_text(json.dumps(
+        {"gate": "unseen", "passed": False, "summary": "s", "items": "garbled"}))
+    assert ("unseen TT plain", 'its "items" do not read (a list expected)') in rows_of(tmp_path, "figure")
 
 
 def test_every_listed_row_of_a_gate_result_is_printed(tmp_path):
@@ -297,24 +465,31 @@ def test_summary_lists_gates_of_built_kinds_only(tmp_path, monkeypatch, capsys):
 
 def test_summary_prints_characterisation_per_corner(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("ICMIL_BUILD", str(tmp_path))
-    for corner in ("TT", "SS"):
-        put_lib(tmp_path, corner, "extracted", [NAND2, INV])
+    put_lib(tmp_path, "TT", "extracted", [NAND2, INV])
+    put_lib(tmp_path, "SS", "extracted", [NAND2, INV, AOI22], tag="_0123abcd")
     (tmp_path / "gates").mkdir()
-    (tmp_path / "gates" / "characterisation_wall.json").write_text(
-        json.dumps({"corners": {"TT": 12.5, "SS": 30.0}, "cores": 2, "jobs": 2}))
+    (tmp_path / "gates" / "characterisation_wall.json").write_text(json.dumps(
+        {"wall_s": 42.5, "cores": 2, "jobs": 2, "cells": {"TT": [NAND2, INV], "SS": [NAND2, INV, AOI22]}}))
     lines = ci_summary.characterisation_lines(tmp_path, unmet.built(tmp_path))
-    # two cells of 1.0 s and 2 points each per corner (put_lib)
-    assert "  characterisation TT: 12.5 s wall (every cell, both netlist kinds, one make -j2); " \
+    # cells of 1.0 s and 2 points each (put_lib)
+    assert "  characterisation TT: 2 cells, 2 s of cell wall time (summed over cells and kinds); " \
            "2 s in one-thread ngspice sessions, 4 points" in lines
-    assert any(l.startswith("  characterisation SS: 30.0 s wall") for l in lines)
+    assert "  characterisation SS: 3 cells, 3 s of cell wall time (summed over cells and kinds); " \
+           "3 s in one-thread ngspice sessions, 6 points" in lines
     assert not any(l.startswith("  characterisation FF") for l in lines)
-    assert "  characterisation wall time, all corners: 42.5 s" in lines
-    assert any(l.startswith("  ngspice seconds per simulated point (benchmark): 0.500 s (8 points, 4 s in "
+    assert "  characterisation wall time, the [ci] sample (TT 2 cells, SS 3 cells, both netlist kinds): " \
+           "42.5 s (one make -j2 over every corner and kind)" in lines
+    assert any(l.startswith("  ngspice seconds per simulated point (benchmark): 0.500 s (10 points, 5 s in "
                             "one-thread ngspice sessions") for l in lines)
     (tmp_path / "gates" / "characterisation_wall.json").write_text("{garbled")
     lines = ci_summary.characterisation_lines(tmp_path, unmet.built(tmp_path))
     assert "  characterisation_wall.json does not read" in lines
-    assert any("TT: wall time not recorded" in l for l in lines)
+    (tmp_path / "gates" / "characterisation_wall.json").unlink()
+    lines = ci_summary.characterisation_lines(tmp_path, unmet.built(tmp_path))
+    assert "  characterisation wall time not recorded (no fresh characterisation in this build)" in lines
+    gl = ci_summary.gate_lines(tmp_path, unmet.built(tmp_path))
+    assert gl[0] == "  TT extracted: 2 cells built (icmil_TT_extracted.lib)"
+    assert "  SS extracted: 3 cells built (icmil_SS_extracted_0123abcd.lib)" in gl
 
 
 def test_run_time_line_names_the_usable_cores(monkeypatch):
