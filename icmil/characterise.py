@@ -94,13 +94,15 @@ TSTEP_S = 0.1e-12
 #   ngspice 45 with KLU found no DC operating point of FAx1_ASAP7_75t_R (TT) in some input states:
 #   NaN node voltages after gmin and source stepping (plain: a singular Jacobian column at CON;
 #   extracted: at gate nodes behind the kit's two 1e-5 ohm resistors). A 1e12 ohm resistor from every
-#   node to ground (rshunt), a 1e10 ohm resistor from every output to ground and the 0.01 ohm floor
+#   node to ground (rshunt), a resistor from every output to VDD/2 (OUTPUT_LEAK_OHM) and the 0.01 ohm floor
 #   together let all 1026 runs of both its TT decks converge. Refused by measurement: rshunt at 1e10
 #   ohm moved holding-state pin capacitances by up to 39 bounds (the nodes of an off transistor stack
 #   float, set by leakage); rshunt at 1e11 ohm still failed the extracted deck; without KLU (ngspice's
 #   default solver) every operating point converged but each point took 3 to 5 times the ngspice
-#   seconds. Against the issue-6 deck, the three moved no figure of the other eight cells of the first
-#   list (TT, both netlist kinds) by more than 0.32 of the bound above.
+#   seconds. Against the issue-6 deck, these settings and the issue-7 settle time and source hold
+#   below moved no figure of the other eight cells of the first list (TT, both netlist kinds) by more
+#   than 0.71 of the bound above (the largest: XOR2xp5 plain, rise_transition at 320 ps and 0.36 fF,
+#   45.10 -> 45.26 ps, from the output leak resistor).
 # - OPTRAN (issue 7): ngspice's last resort for an operating point that Newton, gmin and source
 #   stepping did not find: a transient run from the supplies on, held for OPTRAN's time. With its
 #   default (100 ns steps for 10 us) FAx1_ASAP7_75t_R (plain, FF) still failed the DC operating point
@@ -112,7 +114,12 @@ TSTEP_S = 0.1e-12
 #   transient's end state (the nodes of an off stack keep the charge the 4 ns left them); every
 #   operating point that the first three methods find is unchanged by it.
 SPICE_OPTIONS = "reltol=1e-4 klu noopiter rshunt=1e12"
-OUTPUT_LEAK_OHM = 1e10
+# OUTPUT_LEAK_OHM: 1e10 ohm was enough for FAx1's operating points; 1e7 ohm (35 nA at a rail) is what
+# makes an output that no transistor drives sit off the rails so that the truth table refuses it: an
+# INVx8_ASAP7_75t_R netlist without its pull-down (tests/cases/floating_output.cdl) read Y = 0.695 V
+# at A=1 with 1e10 ohm (the off pMOS's leakage), 0.377 V with 1e8 ohm and 0.353 V with 1e7 ohm at TT,
+# and 0.425 V with 1e7 ohm on the SS model card at 100 C.
+OUTPUT_LEAK_OHM = 1e7
 OPTRAN = "0 1 1 2p 4n 0"       # noopiter, gmin stepping, source stepping, step, time, no supply ramp
 RUN_OPTIONS = {"timing": "chgtol=3e-16 trtol=0.05", "cap": "chgtol=1e-18 trtol=1"}
 TMAX_S = {"timing": 50e-12, "cap": 20e-12}
@@ -357,7 +364,8 @@ def build_deck(cell, corner, kind):
         temperature=_fmt(corner.temperature_C), vdd=_fmt(vdd), options=SPICE_OPTIONS, input_sources=sources,
         port_nodes=port_nodes, control="\n".join(ctl), r_hold=_fmt(HOLD_R_OHM),
         load_caps="\n".join(f"CLOAD_{out} {out} 0 1f" for out in outs),
-        leak_res="\n".join(f"RLEAK_{out} {out} 0 {OUTPUT_LEAK_OHM:g}" for out in outs), optran=OPTRAN,
+        leak_res="\n".join(f"RLEAK_{out} {out} vmid {OUTPUT_LEAK_OHM:g}" for out in outs), optran=OPTRAN,
+        vmid=_fmt(vdd / 2), r_leak=_fmt(OUTPUT_LEAK_OHM),
         hold_src="\n".join(f"RHOLD_{out} {out} hold_{out} {_fmt(OPEN_R_OHM)}\nVHOLD_{out} hold_{out} 0 0"
                              for out in outs))
     meta = dict(cell=cell, corner=corner.name, kind=kind, vdd=vdd, inputs=ins, outputs=outs,

@@ -610,3 +610,16 @@ def test_resistors_below_the_floor_are_raised_and_named():
     assert [netlist._spice_number(t) for t in ("1e-05", "2.5k", "10meg", "3m", "0.0308642")] == \
         pytest.approx([1e-5, 2500.0, 1e7, 3e-3, 0.0308642])
     assert netlist._spice_number("abc") is None
+
+
+def test_a_floating_output_fails_the_cell_naming_the_state(tmp_path, monkeypatch):
+    """ngspice on tests/cases/floating_output.cdl (INVx8's ports, no pull-down): with A=1 nothing
+    drives Y; the deck's leak resistor to VDD/2 leaves it off the rails and the cell fails, naming
+    the output and the input state (never a truth-table row read as 0)."""
+    orig = netlist.cell_netlist
+    monkeypatch.setattr(ch.netlist, "cell_netlist",
+                        lambda cell, kind, path=None: orig(cell, kind, CASES / "floating_output.cdl"))
+    monkeypatch.setenv("ICMIL_BUILD", str(tmp_path))
+    with pytest.raises(IcmilError, match=r"INVx8_ASAP7_75t_R \(plain, TT\).*output Y is 0\.3\d* V in the "
+                                         r"DC state A=1, not at a rail"):
+        ch.characterise(INV, spec.corner("TT"), "plain", use_cache=False, work=tmp_path / "run")

@@ -94,7 +94,7 @@ def test_grids_and_limits_are_read_from_the_corners_own_file(tmp_path, monkeypat
     characterisation reads them, every other corner keeps its own."""
     _fake_kit(tmp_path, monkeypatch, {changed: _other_grid})
     for corner in CORNERS:
-        header, grid, pins, path = header_and_grid(NAND2, corner)
+        header, grid, pins, path = header_and_grid(NAND2, spec.corner(corner))
         assert f"_{corner}_nldm_test" in path
         assert header["nom_voltage"] == pytest.approx(spec.corner(corner).vdd_V, abs=1e-9)
         if corner == changed:
@@ -125,10 +125,10 @@ def test_shipped_header_just_off_the_corner_is_refused(tmp_path, monkeypatch, co
         return pat.sub(lambda m: f"{m.group(1)}{want + delta:.9g};", text, count=1)
     _fake_kit(tmp_path, monkeypatch, {corner: shift})
     with pytest.raises(IcmilError, match=rf"shipped {corner} Liberty {key}"):
-        header_and_grid(NAND2, corner)
+        header_and_grid(NAND2, spec.corner(corner))
     for other in CORNERS:
         if other != corner:
-            header_and_grid(NAND2, other)
+            header_and_grid(NAND2, spec.corner(other))
 
 
 # ---------------------------------------------------------------------------- corner objects

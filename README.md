@@ -7,11 +7,13 @@ writes NLDM Liberty (pin capacitance with its `_range`, delay and slew tables, `
 OpenSTA and Yosys. Every limit comes from the Icmil specification (`spec/icmil-spec.toml`, a `cp`
 of `../shared/spec/icmil-spec.toml`).
 
-Built so far: the three corners of the specification, TT, FF and SS; the default cell list of
-the Makefile (`DEFAULT_CELLS`): NAND2xp5_ASAP7_75t_R, OR2x2_ASAP7_75t_R, INVx8_ASAP7_75t_R and
-BUFx4_ASAP7_75t_SL (a buffer: without one, ABC inside Yosys warns that the library has no buffer
-gate); both netlist kinds at every corner. Everything else of the specification stands on the
-unmet list (below).
+Built so far: the three corners of the specification, TT, FF and SS; every cell of the
+specification's first list, which is the Makefile's default cell list (`DEFAULT_CELLS`):
+NAND2xp5_ASAP7_75t_R, NOR3xp33_ASAP7_75t_L, OR2x2_ASAP7_75t_R, AOI22xp5_ASAP7_75t_SL (three `when`
+arcs and a default arc per pin), XOR2xp5_ASAP7_75t_R (non-unate: a positive and a negative `when`
+arc per pin and a non_unate default), MAJIxp5_ASAP7_75t_L (two `when` arcs and a default per pin),
+FAx1_ASAP7_75t_R (two outputs, CON and SN), BUFx4_ASAP7_75t_SL and INVx8_ASAP7_75t_R; both netlist
+kinds at every corner. Everything else of the specification stands on the unmet list (below).
 
 ## Two commands on a fresh machine
 
@@ -37,13 +39,12 @@ specification, [ci] `time_limit_min`, printing the limit, the wall time and the 
 use; a run over the limit fails. Parallel jobs follow the usable cores (`nproc` and the tests'
 fixture count a `taskset` limit), so `taskset -c 0,1 .ci/run` runs it on two cores.
 
-What CI characterises: the specification's [ci] names a fixed fresh sample (every cell of
-`first_list` at TT; at FF and SS one cell of each arc kind, NAND2xp5, AOI22xp5, XOR2xp5, FAx1;
-both netlist kinds). CI characterises afresh every built cell (the Makefile's `DEFAULT_CELLS`) at
-all three corners on both kinds and runs every gate on each corner and kind: a superset of the
-sample's built cells (the multi-corner STA needs every path cell at every corner). The sample's
-cells not built yet (AOI22xp5, XOR2xp5, FAx1, and at TT NOR3xp33 and MAJIxp5) stay on the unmet
-list, per corner.
+What CI characterises: the specification's [ci] fixed fresh sample, afresh on every run: every cell
+of `first_list` at TT, and NAND2xp5, AOI22xp5, XOR2xp5 and FAx1 at FF and SS, both netlist kinds
+(one `make libs-all` with `CELLS_FF`/`CELLS_SS`; the FF and SS libraries carry the Makefile's list
+tag, `build/icmil_FF_<kind>_<tag>.lib`). Every gate runs on each of the six libraries. `make all`
+and `make release-check` build every default cell at every corner; the cells CI does not build at FF
+and SS stay on the unmet list of a CI run, named with that reason.
 
 The machine must have `ngspice` (45, with OSDI), OpenSTA `sta`, `yosys`, `$PDK_ROOT/asap7` and
 `$FLOW_HOME/platforms/asap7` (the `chip` machine kind has them; they are not Debian packages).
@@ -135,11 +136,24 @@ Per corner `<C>` (TT, FF, SS) and netlist kind:
 
 One ngspice session per cell, corner and netlist kind (`icmil/characterise.py`, deck templates
 `templates/char_*`). The session loads the OSDI model and model card once; its control script runs
-the DC truth table (from which `function` and `timing_sense` are derived), then for each input pin
-and side-input state: where the state lets the output switch, a loop over every input slew and
-output load of the cell's grid (one rising and one falling input ramp per run) and the
-pin-capacitance runs; where the state holds the output, the pin-capacitance runs.
+the DC truth table of every output, then for each input pin and side-input state: where the state
+lets some output switch, a loop over every input slew and output load of the cell's grid (one rising
+and one falling input ramp per run, the same load on every output) and the pin-capacitance runs;
+where no output switches, the pin-capacitance runs.
 
+* The cell model (`icmil/cellmodel.py`) follows from the truth tables: outputs, the `function` of
+  each, and per output and input pin its arcs, each keyed by output, related pin, `when`, timing
+  sense and type. A pin that switches an output in one side state gets one arc without `when`
+  (NAND2, NOR3, OR2, INV, BUF). A pin that switches it in several states gets one `when` arc per
+  state with its own `timing_sense` (and `sdf_cond`), plus a default arc without `when` for tools
+  that ignore `when`: per output edge, its delay and transition tables come from the state with the
+  largest delay at the grid's largest slew and load (the rule the kit's FAx1 default tables
+  follow), and its sense is `non_unate` where the states' senses differ (XOR2, FAx1's SN). The kit's
+  XOR2xp5 has no default arc; Icmil writes one for it too. No arc starts at an output pin (the kit's
+  FAx1 has CON->SN arcs; Icmil does not build them).
+* Two outputs (FAx1: CON and SN; inside the cell CON drives SN's stage): while one output is
+  measured, the other carries the same load, as the kit's tables assume (with CON unloaded, A->SN
+  was two to three times off, issue 7). Pin capacitance holds every output at the smallest load.
 * Header values, each cell's `index_1`/`index_2`, input `max_transition` and output
   `max_capacitance` are read from the shipped Liberty of the same corner
   (`$FLOW_HOME/platforms/asap7/lib/NLDM`) and written unchanged; the model card, supply and
@@ -148,22 +162,27 @@ pin-capacitance runs; where the state holds the output, the pin-capacitance runs
 * Input ramps are linear; the time between the slew thresholds equals the table slew.
 * Pin capacitance (Icmil specification, [pin_capacitance]): input charge integrated while the
   input crosses from the lower to the upper slew threshold, over that swing; input slew at the
-  geometric middle of the cell's `index_1`, load at the smallest entry of its `index_2`; each edge
-  a run of its own from the DC operating point, in every side state. Where no side state holds the
-  output (INV, BUF), the output is also held at its starting level (`source` runs: a 100 nF
-  capacitor on the output, charged by the DC operating point the run starts from; each run checks
-  that the output moved by at most 0.1 % of VDD). `_range` =
-  (least, greatest) over the side states, `rise/fall_capacitance` = the greatest, `capacitance` =
-  the larger of rise and fall.
+  geometric middle of the cell's `index_1`, load at the smallest entry of its `index_2` on every
+  output; each edge a run of its own from the DC operating point, in every side state (switching
+  where some output switches, holding where none does). Where no side state holds the outputs
+  (INV, BUF, XOR2, FAx1), every output is also held at its starting level (`source` runs: a voltage
+  source at the truth table's level through 0.1 ohm on each output; each run checks that no output
+  moved by more than 0.1 % of VDD). `_range` = (least, greatest) over the side states,
+  `rise/fall_capacitance` = the greatest, `capacitance` = the larger of rise and fall.
 * Area from the cell's LEF `SIZE`.
-* Devices are renamed to start with N and lose `w=`; `l=` and `nfin=` stay.
+* Devices are renamed to start with N and lose `w=`; `l=` and `nfin=` stay. Resistors below
+  0.01 ohm (the kit's extracted FAx1, OR2x2, NOR3xp33 and BUFx4 hold 1e-5 ohm ones) are raised to
+  0.01 ohm (see the deck settings).
+* A cell whose DC runs leave an output off the rails in some input state (a floating output) fails,
+  naming the cell, the output and the state: its function cannot be read.
 * Results are cached in `build/cache` by a key over the deck, model card, OSDI file, netlist text
   and ngspice version; a second run with nothing changed starts no ngspice. A failed or
   unsettled point fails the cell: no fragment, a non-zero exit naming the cell, deck and message.
 
 ## Deck settings and `make bench`
 
-The characterisation deck runs with `.options reltol=1e-4 klu noopiter`; before each timing run
+The characterisation deck runs with `.options reltol=1e-4 klu noopiter rshunt=1e12` and
+`optran 0 1 1 2p 4n 0`; before each timing run
 `option chgtol=3e-16 trtol=0.05` with a 50 ps step bound, before each pin-capacitance run
 `option chgtol=1e-18 trtol=1` with a 20 ps bound. They were chosen by measurement on the four
 built cells and AOI22xp5 at TT, FF and SS on both netlist kinds: a setting was kept only where no
@@ -178,6 +197,23 @@ one process per point = 6.45 : 1 : 1.83 at TT, 8.19 : 1 : 1.68 at FF, 6.23 : 1 :
 cheap). The issue's aim of ten times less is not reached on this set. The largest change between
 baseline and new is in the pin-capacitance runs at the 5 ps slew (up to 2.6 bounds), where the
 baseline's 1 ps step is itself that far from the 0.25 ps run and the new settings are within 0.37.
+
+Issue 7 added what FAx1 needed: ngspice 45 (with KLU) found no DC operating point of FAx1 in some
+input states (NaN node voltages after gmin and source stepping). Added, each by measurement
+(`icmil/characterise.py` and `icmil/netlist.py` record the runs): `rshunt=1e12` (1e12 ohm from every
+node to ground), a 1e7 ohm resistor from every output to VDD/2 (it also leaves an output that no
+transistor drives off the rails, where the truth table refuses it), the 0.01 ohm resistor floor, and
+ngspice's transient operating point (`optran`) at 2 ps steps for 4 ns where the first three methods
+fail (FAx1 at FF: 194 of its plain deck's operating points). Against the issue-6 deck they (with the
+longer settle time and the new source hold below) moved no figure of the other eight cells (TT, both
+kinds) by more than 0.71 of the bound above (a larger shunt, 1e10 ohm, moved holding-state pin
+capacitances by up to 39 bounds: the nodes of an off stack float and are set by leakage). An
+operating point found by `optran` is that transient's end state; FAx1's figures moved by up to 2.0
+bounds between ngspice's default `optran` (100 ns steps) and one at 1 ps steps for 1 ns, and by up to 0.21
+bounds between 2 ps for 4 ns and 1 ps for 5 ns (FF, plain). The settle time after an edge
+grew from 2 ns to 5 ns at the largest load (FAx1's SN at SS did not settle; 2 % more ngspice time on
+AOI22xp5). The `source` runs' hold became a voltage source through 0.1 ohm (it was a 100 nF
+capacitor charged by the operating point, which `optran` does not charge).
 
 ## Sign-off gates (`icmil/gates/`, run by `make check`, `make gates` and `make gates-multi`)
 
