@@ -98,8 +98,8 @@ TSTEP_S = 0.1e-12
 #   together let all 1026 runs of both its TT decks converge. Refused by measurement: rshunt at 1e10
 #   ohm moved holding-state pin capacitances by up to 39 bounds (the nodes of an off transistor stack
 #   float, set by leakage); rshunt at 1e11 ohm still failed the extracted deck; without KLU (ngspice's
-#   default solver) every operating point converged but each point took 3 to 5 times the ngspice
-#   seconds. Against the issue-6 deck, these settings and the issue-7 settle time and source hold
+#   default solver) the FAx1 FF plain deck failed 19 operating points as well (and AOI22xp5 extracted
+#   took the same ngspice seconds, 50.7 against 50.6 s, run side by side). Against the issue-6 deck, these settings and the issue-7 settle time and source hold
 #   below moved no figure of the other eight cells of the first list (TT, both netlist kinds) by more
 #   than 0.71 of the bound above (the largest: XOR2xp5 plain, rise_transition at 320 ps and 0.36 fF,
 #   45.10 -> 45.26 ps, from the output leak resistor).

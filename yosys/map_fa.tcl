@@ -17,11 +17,7 @@ source [file join [file dirname [info script]] prove.tcl]
 set lib    $::env(ICMIL_LIBERTY)
 set design $::env(ICMIL_DESIGN)
 set top    $::env(ICMIL_TOP)
-set abc_cmd [list abc -liberty $lib]
-foreach c [split [string trim $::env(ICMIL_DONT_USE)]] {
-  if {$c ne ""} { lappend abc_cmd -dont_use $c }
-}
-lappend abc_cmd -script {+strash;map;topo}
+set abc_cmd [icmil_abc_cmd $lib]
 
 yosys log "ICMIL PHASE map"
 yosys read_liberty -lib $lib
@@ -34,10 +30,4 @@ yosys techmap -map $::env(ICMIL_TECHMAP)
 yosys techmap
 yosys opt_clean
 yosys {*}$abc_cmd
-yosys opt_clean
-yosys stat -liberty $lib
-yosys write_verilog -noattr $::env(ICMIL_MAPPED_V)
-yosys write_json $::env(ICMIL_MAPPED_JSON)
-
-icmil_prove $lib $design $top $::env(ICMIL_MAPPED_V)
-yosys log "ICMIL DONE"
+icmil_finish $lib $design $top

@@ -222,18 +222,23 @@ reference runs and shipped tables.
 
 | gate | what | limit (Icmil specification, [accuracy]) |
 |---|---|---|
-| `sta_read` | OpenSTA reads every written Liberty (and SDF) with no warning or error; each library's `nom_voltage` and `nom_temperature` are its corner's ([corners]). `--corner ALL`: the three corners' libraries in one session (`define_corners`, `read_liberty -corner`) | any Warning/Error line or header value off its corner fails |
-| `yosys_map` | Yosys maps `tests/cases/map_*.v` with the library; only written cells used | any warning fails |
-| `unseen` | fixed-seed off-grid points vs an independent transistor-level reference (`icmil/reference`) | worst error 5 % or 2 ps |
-| `pincap` | pin capacitance per pin, edge and side state vs fresh SPICE | 5 % or 0.02 fF |
-| `kit_median` | per cell and table type, median error vs the shipped tables of the same corner | 10 % extracted, 25 % plain |
-| `timed_path` | paths of at least three stages timed by OpenSTA vs the reference's ngspice run of the whole path, both netlist kinds; SDF written and read back | 10 %, for paths whose every stage lies inside its grid (timed_path_scope) |
-| `dcalc` | the calculator vs OpenSTA `report_dcalc`, every arc, `-max` and `-min` | 1 % |
+| `sta_read` | OpenSTA reads every written Liberty (and SDF) printing nothing: any warning, error or other line fails, and so does a `nom_voltage` or `nom_temperature` off its corner ([corners]). `--corner ALL`: the three corners' libraries in one session (`define_corners`, `read_liberty -corner`) | any line printed while reading fails |
+| `yosys_map` | Yosys maps `tests/cases/map_*.v` with the library (two-output cells given to ABC as `-dont_use`), only written cells used, proven equal to the design; and maps the adders `tests/cases/adder_*.v` onto FAx1 (`extract_fa`, the techmap `yosys/fa_to_fax1.v`: FAx1's CON and SN are the inverted carry and sum, so an inverter follows each) and proves the mapped netlist equal to the design (`miter -equiv`, `sat -verify -prove-asserts`; FAx1 modelled by `read_liberty` without `-lib`, from the library's own functions) | any warning fails; no FAx1 in the mapped adder or a failed proof fails |
+| `unseen` | fixed-seed off-grid points of every arc (each `when` arc in the state the reference reads from its `when`, each default arc against the state whose delay is largest at the grid's largest slew and load, found by the reference's own runs) vs an independent transistor-level reference (`icmil/reference`) | worst error 5 % or 2 ps |
+| `pincap` | pin capacitance per pin, edge and side state (every output at the smallest load; held runs hold every output) vs fresh SPICE, and every charge-split row | 5 % or 0.02 fF |
+| `kit_median` | per cell and table type, median error vs the shipped tables of the same corner; each `when` arc against the shipped arc whose `when` is equal by logic, default against default | 10 % extracted, 25 % plain |
+| `timed_path` | paths of at least three stages timed by OpenSTA vs the reference's ngspice run of the whole path, both netlist kinds; SDF written and read back; each stage names the arc OpenSTA used (the `when` arc of the held state). Paths through XOR2 (both senses), AOI22, MAJI and both FAx1 outputs (`tests/cases/path_when_arcs.v`, `path_maji.v`) | 10 %, for paths whose every stage lies inside its grid (timed_path_scope) |
+| `dcalc` | the calculator vs OpenSTA `report_dcalc`, every arc (every `when`, default and non_unate arc, both FAx1 outputs), `-max` and `-min`, on `tests/cases/dcalc_all_cells.v` (nine cells) or `dcalc_sample_ff_ss.v` (the six cells CI builds at FF and SS) | 1 % |
 | `multicorner` (`ALL`) | one OpenSTA session over TT, FF and SS: the paths timed per corner, SDF per corner, the calculator per corner vs `report_dcalc -corner` (`icmil/gates/multicorner.py`) | 1 % (calculator); arrivals equal to each corner's timed-path gate |
 
-unseen, pincap, kit_median and dcalc also fail a cell that lacks an arc its `function` needs.
-A timed path with a stage outside its grid is timed and reported on every run and stands on the
-unmet list with its error (the gate result's `listed` rows).
+unseen, pincap, kit_median and dcalc also fail a cell that lacks an arc its `function` needs, per
+side state: a pin that switches an output in one state needs one arc without `when`, a pin that
+switches it in several needs a `when` arc per state (equal by logic, with that state's sense) and a
+default arc. A timed path with a stage outside its grid, or one whose cells the library was not
+built for (FF and SS in CI), is reported on every run and stands on the unmet list (the gate
+result's `listed` rows). OpenSTA 3.1.0 uses every timing group of a pin pair in delay calculation
+(`sta_cond_default_arcs_enabled` is 1) and, under case analysis, only the `when` arc true in the
+held state for the arrival (the slew still the largest over all groups of the pin).
 
 Planted faults (`tests/faults/*.patch`) are applied to a copy of the project by
 `tests/test_faults.py`; each must be caught by a gate on a named arc or pin, and the catch is
@@ -286,8 +291,8 @@ The list is empty only when everything of the specification is built and met.
 3. Add it to `DEFAULT_CELLS` in the Makefile (the one place naming the default list;
    `icmil/unmet.py`, the tests and the reports read it from there).
 4. Put it on a timed path as driver and as receiver (`tests/cases/path_*.v`; every stage inside its
-   grid) and, where its pins can drive or load the calculator's netlist, in
-   `tests/cases/dcalc_small.v`.
+   grid) and in the calculator's netlist `tests/cases/dcalc_all_cells.v` (the dcalc gate fails a
+   library cell its netlist leaves out).
 5. Run `make all`, then `make check`, and look at the unmet list: the cell's `[cell]` rows go at
    every corner, and every gate must pass on it at every corner and kind (`make release-check`
    keeps it in every release library).
@@ -295,42 +300,51 @@ The list is empty only when everything of the specification is built and met.
 ## Figures
 
 Every gate figure below was printed by one `.ci/run` on a fresh clone with an empty HOME,
-2026-12-17, at commit f8437a1 (951 tests passed):
+2026-12-17, at commit 8e5265d (1243 tests passed), on 6 cores (`taskset -c 2-7`):
 
 ```sh
-d=$(mktemp -d) && git clone -q . $d/icmil && cp -r ../shared $d/ && cd $d/icmil && HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run
+d=$(mktemp -d) && git clone -q . $d/icmil && cp -r ../shared $d/ && cd $d/icmil && HOME=$(mktemp -d) CI=true taskset -c 2-7 bash .ci/run
 ```
 
-Two runs of it at once, one on cores 0-1 (`taskset -c 0,1`) and one on cores 2-7: whole CI run
-1068 s on 2 cores and 876 s on 6 cores (limit 60 min, Icmil specification, [ci] time_limit_min,
-on [ci] time_limit_cores = 2); alone on the machine, 8 cores, at commit c6eb4aa (only the README differs): 693 s.
-Fresh characterisation of the four cells at three corners on both
-kinds: 110 s wall on 2 cores, 50 s on 6; 0.070 s of one-thread ngspice per simulated point
-(2196 points).
-
-`make all` (set-up of `.venv` included; the four cells at three corners on both kinds, every gate,
-the reports, the unmet list) on a fresh clone, 2026-12-17, the machine otherwise idle: 8 min 55 s
-on 8 cores and 12 min 6 s on 2 cores (`taskset -c 0,1 make all`). Its gates run one after the
-other (each reference gate runs up to three ngspice processes at once), so more cores help little.
+Whole CI run 2142 s (35.7 min) on 6 cores (limit 60 min, Icmil specification, [ci]
+time_limit_min, on [ci] time_limit_cores = 2); the 2-core run is under "CI on 2 cores" below.
+Fresh characterisation of the CI sample (TT: the nine cells; FF and SS: NAND2xp5, AOI22xp5,
+XOR2xp5, FAx1 and INVx8, BUFx4 for ABC; both kinds): 676 s wall in one `make -j6`; 2205 s of
+one-thread ngspice over 15178 simulated points (0.145 s a point). Characterisation wall time per
+cell (ngspice seconds, plain / extracted): TT NAND2xp5 3.1 / 4.3, NOR3xp33 7.7 / 9.2, OR2x2 5.5 / 10.6,
+AOI22xp5 35.1 / 46.8, XOR2xp5 16.4 / 23.7, MAJIxp5 21.6 / 48.2, FAx1 180.6 / 222.0, BUFx4 2.0 / 5.2,
+INVx8 1.1 / 7.2; FF FAx1 366.4 / 586.5 (194 of its plain deck's operating points come from `optran`),
+AOI22xp5 38.8 / 52.0, XOR2xp5 17.4 / 24.7; SS FAx1 117.7 / 192.5, AOI22xp5 33.1 / 44.5, XOR2xp5
+14.6 / 20.1.
 
 | gate (worst item) | TT extracted | FF extracted | SS extracted | TT plain | FF plain | SS plain |
 |---|---|---|---|---|---|---|
-| unseen, 120 off-grid points (limit 5 % or 2 ps) | 3.00 % / 2.77 ps | 3.11 % / 2.69 ps | 2.77 % / 3.90 ps | 3.17 % / 2.88 ps | 3.28 % / 2.77 ps | 2.94 % / 3.89 ps |
-| pincap, 42 values + 60 charge-split values (5 % or 0.02 fF) | 0.09 % / 0.0015 fF | 0.46 % / 0.0021 fF | 0.08 % / 0.0012 fF | 0.06 % / 0.0006 fF | 0.32 % / 0.0007 fF | 0.03 % / 0.0005 fF |
-| kit_median, worst cell and table (10 % extracted, 25 % plain) | 4.64 % | 3.09 % | 6.98 % | 21.62 % | 20.38 % | 22.52 % |
-| timed_path, 2 in-scope paths x 2 edges (10 %) | 3.12 % | 6.84 % | 3.56 % | 6.35 % | 7.72 % | 0.68 % |
-| dcalc vs report_dcalc, 48 items (1 %) | 1.8e-5 % | 1.6e-5 % | 1.5e-5 % | 2.2e-5 % | 1.6e-5 % | 1.6e-5 % |
-| sta_read, yosys_map | pass | pass | pass | pass | pass | pass |
+| unseen, worst error / allowed (limit 5 % or 2 ps; 960 points at TT, 728 at FF and SS) | 0.62 | 0.68 | 0.58 | 0.66 | 0.67 | 0.62 |
+| pincap, worst relative / absolute (5 % or 0.02 fF; 147 values at TT, 91 at FF and SS, and every charge-split row) | 0.05 % / 0.0015 fF | 0.59 % / 0.0121 fF | 0.07 % / 0.0011 fF | 0.45 % / 0.0036 fF | 1.93 % / 0.0175 fF | 0.03 % / 0.0005 fF |
+| kit_median, worst cell and table (10 % extracted, 25 % plain) | 4.56 % (NAND2 cell_fall) | 3.04 % | 6.84 % | 21.62 % (OR2x2 cell_fall) | 18.42 % (BUFx4 cell_rise) | 21.01 % (BUFx4 cell_fall) |
+| timed_path, in-scope paths x 2 edges (10 %) | 6.23 % (maji) | 8.77 % (sn) | 3.41 % | 7.56 % (sn) | 8.36 % | 5.63 % |
+| dcalc vs report_dcalc (1 %; 284 items at TT, 324 at FF and SS) | 1.9e-5 % | 2.5e-5 % | 2.8e-5 % | 3.1e-5 % | 2.2e-5 % | 2.8e-5 % |
+| sta_read, yosys_map (designs and the FAx1 adders) | pass | pass | pass | pass | pass | pass |
 
-Unseen absolute errors above 2 ps (worst 3.90 ps, SS) pass on the relative term: each is within
-5 % of its own reference value. The three corners read together by OpenSTA
-(`sta_read --corner ALL`) and the multi-corner STA (`icmil.gates.multicorner`: arrivals equal to
-the single-corner runs to 0.000000 ps, SDF read-back within 0.000014 ps, calculator against
-`report_dcalc` per corner within 2.3e-5 %) pass on both kinds. Path a of
-`tests/cases/path_three_cells.v` (outside its grid, listed): +5.9 % to +22.4 % by corner and kind.
-Each gate's line is made alone by `python -m icmil.gates.<gate> --liberty build/icmil_<CORNER>_<kind>.lib
---netlist <kind> --corner <CORNER>` (dcalc: `--verilog tests/cases/dcalc_small.v --top dcalc_small
---tag <CORNER>_<kind>`); the per-stage timed-path tables are in `build/reports/timed_path_<CORNER>_<kind>.txt`.
+The unseen gate's large relative errors (AOI22xp5 cell_fall up to 138 % at FF extracted) are
+near-zero delays at a small load and a slow input, inside the 2 ps floor. The three corners read
+together by OpenSTA and the multi-corner STA pass on both kinds (arrivals equal to the single-corner
+runs to 0.000000 ps, SDF read-back within 0.000003 ps, calculator within 2.8e-5 %); at FF and SS the
+multi-corner session times the paths of `path_when_arcs.v` (the others use cells CI does not build
+there and are listed). Path a of `tests/cases/path_three_cells.v` (outside its grid, listed): +10.8 %
+to +22.0 % at TT. The table of every cell, corner, kind and table type (unseen and kit median) is in
+`docs/issue7_figures.md`, made from that run's gate results by `python docs/fig_table.py <build>`.
+
+The XOR2xp5 Miller part (TT, 40 ps, 0.36 fF; that run's `build/TT/<kind>/XOR2xp5_ASAP7_75t_R.json`,
+also `build/reports/miller_vs_slew_TT_<kind>.txt`): no side state holds XOR2's output, so the held
+part is the least run with the output held by a source. Plain, B rising: held 0.3490 fF; switching
+0.4408 fF with A=0 and 0.4425 fF with A=1 (Miller +0.0919 / +0.0935 fF); B falling: held 0.4056,
+switching 0.4059 / 0.4612 fF. Extracted, B rising: held 0.6909 fF, switching 0.9627 / 0.7860 fF
+(Miller +0.2719 / +0.0951 fF). The issue's figures (plain, 40 ps, 0.36 fF: holding Y by a source
+moves B's rising capacitance from 0.443 to 0.349 fF with A=1 and from 0.441 to 0.556 fF with A=0)
+are the same runs: the source run with A=0 gives 0.5562 fF, the least (A=1) 0.3490 fF. The planted
+study fault `07_xor2_miller_dropped` (the held values written) is caught by the pincap gate on pin B:
+capacitance 0.746 fF written against 0.963 fF (extracted, TT), allowed 0.048 fF.
 
 Known limits of what is built:
 * The platform's RC set (`setRC.tcl`) is named in `sta/corners.tcl` only: its commands are

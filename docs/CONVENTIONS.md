@@ -3,9 +3,10 @@
 ## Layout
 - `icmil/` Python package. Existing foundation:
   - `icmil/__init__.py`: `REPO`, `IcmilError` (clear user-facing error), `build_dir()` (env `ICMIL_BUILD` overrides `build/`).
-  - `icmil/spec.py`: `load()` -> dict of `spec/icmil-spec.toml` (the Icmil specification); `corner(name)` -> `Corner` (frozen: name, model, vdd_V, temperature_C, rc; `.model_card` its path; also read by key, `c["vdd_V"]`), raises IcmilError for an unknown corner or an entry that does not read; `corner_names()` the corners in the specification's order; `accuracy()`; `expand(template, **fields)` expands `$PDK_ROOT`/`$FLOW_HOME`. Code takes the corner by name (`--corner NAME`) and resolves it with `spec.corner` where it needs its values.
+  - `icmil/spec.py`: `load()` -> dict of `spec/icmil-spec.toml` (the Icmil specification); `corner(name)` -> `Corner` (frozen: name, model, vdd_V, temperature_C, rc; `.model_card` its path; also read by key, `c["vdd_V"]`), raises IcmilError for an unknown corner or an entry that does not read; `corner_names()` the corners in the specification's order; `accuracy()`; `expand(template, **fields)` expands `$PDK_ROOT`/`$FLOW_HOME`. A command line takes the corner by name (`--corner NAME`) and resolves it once with `spec.corner`; the `Corner` object is passed down (the characteriser's `build_deck`, `header_and_grid` and `cache_key` take it).
   - `icmil/kit.py`: `check_kit(name)`, `vt_suffix(cell)`, `osdi()`, `model_card(corner)`, `netlist_path(cell, kind)` (kind: plain | extracted), `lef_area(cell)`, `shipped_liberty_path(cell, corner)`.
-  - `icmil/liberty_io.py`: `read_file(path, cells=None)` / `parse_text(text)` -> `{'header': {...}, 'cells': {name: {'area', 'pins': {pin: {direction, capacitance, rise_capacitance, fall_capacitance, rise_capacitance_range, fall_capacitance_range, max_transition, max_capacitance, function}}, 'arcs': [{'pin', 'related_pin', 'timing_sense', 'timing_type', 'tables': {'cell_rise': {'index_1', 'index_2', 'values'}, 'cell_fall', 'rise_transition', 'fall_transition'}}]}}}`; `shipped_cell(cell, corner)`.
+  - `icmil/liberty_io.py`: `read_file(path, cells=None)` / `parse_text(text)` -> `{'header': {...}, 'cells': {name: {'area', 'pins': {pin: {direction, capacitance, rise_capacitance, fall_capacitance, rise_capacitance_range, fall_capacitance_range, max_transition, max_capacitance, function}}, 'arcs': [{'pin', 'related_pin', 'timing_sense', 'timing_type', 'when' (text or None), 'tables': {'cell_rise': {'index_1', 'index_2', 'values'}, 'cell_fall', 'rise_transition', 'fall_transition'}}]}}}`; `shipped_cell(cell, corner)`.
+  - `icmil/cellmodel.py`: the typed cell model. `ArcKey(output, related_pin, when, timing_sense, timing_type)` names an arc (`key.label()`: "A1->Y when A2 & !B1 & B2"); `Arc(key, tables {type: Table}, state, default_from)`; `CellModel(name, inputs, outputs, functions, arcs, pins, area)` with `arcs_between(rel, out)`, `default_arcs()`, and `CellModel.from_liberty(lib_cell)` for everything that reads a Liberty cell. The characteriser derives its model from its DC truth table (`sensitising`, `when_text`, `default_arc`); `characterise.model_of(result)` reads one back from a result JSON. No module parses an arc name out of a string.
   - `icmil/netlist.py`: `cell_netlist(cell, kind)` -> CellNetlist(ports, text, devices, source): the kit subckt ready for ngspice (devices renamed N..., no w=).
 - SPICE deck templates in `templates/`, OpenSTA Tcl and SDC in `sta/`, Yosys scripts in `yosys/`.
 - Tests: `tests/test_*.py` (pytest). A test that expects a failure checks its reason (the named item and its figure), not only the exit code. Inputs the project writes: `tests/cases/`; files taken from elsewhere: `tests/fixtures/`. Fault patches: `tests/faults/`.
