@@ -44,6 +44,23 @@ def sample_make_args(sample):
     return [f"CELLS_{c}=" + " ".join(cells) for c, cells in sample.items()]
 
 
+# The order make starts the libraries in (each `lib-<CORNER>-<kind>` characterises its cells one
+# after the other; -j<n> runs n libraries at once): the longest first, so that on 2 cores no long
+# library is left to run alone at the end. Measured in the 6-core CI run of commit 8e5265d (ngspice
+# seconds per library): FF extracted 681, FF plain 426, TT extracted 377, SS extracted 273, TT plain
+# 273, SS plain 171 (FAx1's FF decks, 587 and 366 s, make FF the longest). Corners or kinds not
+# named here follow, in the specification's order.
+LIB_ORDER = (("FF", "extracted"), ("FF", "plain"), ("TT", "extracted"), ("SS", "extracted"),
+             ("TT", "plain"), ("SS", "plain"))
+
+
+def lib_goals():
+    """The Makefile's lib-<CORNER>-<kind> goals of every corner and kind, in LIB_ORDER."""
+    every = [(c, k) for c in CORNERS for k in NETLIST_KINDS]
+    ordered = [ck for ck in LIB_ORDER if ck in every] + [ck for ck in every if ck not in LIB_ORDER]
+    return [f"lib-{c}-{k}" for c, k in ordered]
+
+
 def sample_libraries(b, sample):
     """{(corner, kind): the merged library the Makefile writes for the corner's sample}."""
     return {(c, k): library_path(b, c, k, cells) for c, cells in sample.items() for k in NETLIST_KINDS}
@@ -52,7 +69,8 @@ def sample_libraries(b, sample):
 @pytest.fixture(scope="session")
 def fresh_libs():
     """{(corner, netlist kind): merged Liberty path} from a fresh characterisation of the [ci]
-    sample: one `make libs-all` over every corner, both netlist kinds, each corner's cells given as
+    sample: one make over every corner and both netlist kinds (the lib-<CORNER>-<kind> goals in
+    LIB_ORDER), each corner's cells given as
     CELLS_<CORNER> (so the FF and SS libraries carry the Makefile's list tag), with as many jobs as
     usable cores. Every merged library of the build folder is removed first, so that what the
     build holds afterwards is this run's. The make's wall time and the sample go to
@@ -68,7 +86,7 @@ def fresh_libs():
                 p.unlink()
     jobs = usable_cores()
     t0 = time.time()
-    r = subprocess.run(["make", "-s", f"-j{jobs}", "libs-all", "NOCACHE=1", f"PY={sys.executable}",
+    r = subprocess.run(["make", "-s", f"-j{jobs}", *lib_goals(), "NOCACHE=1", f"PY={sys.executable}",
                         f"B={b}", "CORNERS=" + " ".join(CORNERS), *sample_make_args(sample)],
                        cwd=REPO, capture_output=True, text=True)
     wall = round(time.time() - t0, 1)

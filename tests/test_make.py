@@ -421,3 +421,13 @@ def test_missing_ngspice_is_named_and_the_library_kept(tmp_path):
     assert r.returncode != 0
     assert "ngspice not found on PATH" in r.stderr and f"{lib} was not rewritten" in r.stderr
     assert lib.read_text() == OLD
+
+
+def test_fresh_build_starts_every_corner_and_kind_once_longest_first():
+    """The fixture's make goals (tests/conftest.py lib_goals): every lib-<CORNER>-<kind> of the
+    specification's corners and both kinds exactly once (none dropped by the ordering), FF
+    extracted first (its FAx1 deck is the longest measured)."""
+    from conftest import CORNERS as corners, lib_goals
+    goals = lib_goals()
+    assert sorted(goals) == sorted(f"lib-{c}-{k}" for c in corners for k in ("extracted", "plain"))
+    assert len(goals) == len(set(goals)) and goals[0] == "lib-FF-extracted"

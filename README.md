@@ -21,8 +21,9 @@ kinds at every corner. Everything else of the specification stands on the unmet 
 make all      # set up (.venv, pip); the default cells at TT, FF and SS, both netlist kinds:
               # libraries, every gate per corner and kind, the gates over all corners,
               # the reports of each corner, the unmet list
-make check    # the tests: a fresh characterisation (no cache) at every corner, every sign-off
-              # gate per corner and kind, every unit test; then the gate figures and the unmet list
+make check    # the tests: a fresh characterisation (no cache) of the [ci] sample (all nine cells at
+              # TT; NAND2, AOI22, XOR2, FAx1, INVx8, BUFx4 at FF and SS), every sign-off gate per
+              # corner and kind, every unit test; then the gate figures and the unmet list
 ```
 
 `make release-check` does what `make all` does, then writes the release libraries
