@@ -308,7 +308,15 @@ d=$(mktemp -d) && git clone -q . $d/icmil && cp -r ../shared $d/ && cd $d/icmil 
 ```
 
 Whole CI run 2142 s (35.7 min) on 6 cores (limit 60 min, Icmil specification, [ci]
-time_limit_min, on [ci] time_limit_cores = 2); the 2-core run is under "CI on 2 cores" below.
+time_limit_min, on [ci] time_limit_cores = 2).
+
+CI on 2 cores, NOT within the limit yet: `taskset -c 0,1` on a fresh clone of commit 8e5265d, run
+while another `.ci/run` (commit 4b294aa, green, 3070 s) used cores 2-7: 1243 tests passed, but the
+whole run took 3839 s (64.0 min), over the 60 min limit, so `.ci/run` failed on its time check. Its
+fresh characterisation took 1609 s (0.195 s of ngspice a point against 0.145 s in the 6-core run
+alone). Commit cc55f89 then made the fresh build start its libraries longest first (FF extracted,
+with FAx1's 587 s deck, first; the make had started TT first and ended on FF and SS libraries
+running alone); its 2-core time has not been measured yet.
 Fresh characterisation of the CI sample (TT: the nine cells; FF and SS: NAND2xp5, AOI22xp5,
 XOR2xp5, FAx1 and INVx8, BUFx4 for ABC; both kinds): 676 s wall in one `make -j6`; 2205 s of
 one-thread ngspice over 15178 simulated points (0.145 s a point). Characterisation wall time per
