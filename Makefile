@@ -26,6 +26,12 @@
 #                   the issue-5 deck settings, of the current ones and of one ngspice process per
 #                   point, on a fixed set of points of the default cells at CORNER, both netlist
 #                   kinds; and the largest figure change between them. Writes B/reports/bench.txt
+#   make fe-study   the ferroelectric gate-layer study, part 1 (icmil.fe.study): hysteresis of the
+#                   n and p devices and of INVx1, BUFx2, NAND2xp5 (both pins) against thickness and
+#                   damping, the kept thicknesses, the gain, the damping's delay cost, the buffer
+#                   delay against thickness; FE_SAMPLE=full (every thickness and zeta of the
+#                   specification's [ferroelectric]) or ci (the CI sample); writes B/fe/<sample>/;
+#                   then the gate against the independent reference (icmil.gates.fe_reference)
 #   make clean      removes the build folder B
 VENV_PY := .venv/bin/python
 PY      ?= $(VENV_PY)
@@ -183,6 +189,14 @@ check: setup
 .PHONY: bench
 bench: setup
 	$(PY) -m icmil.bench --corners $(CORNER)
+
+# The ferroelectric study, part 1 (TT), and its gate against the independent reference.
+FE_SAMPLE ?= full
+.PHONY: fe-study
+fe-study: setup
+	@rc=0; $(PY) -m icmil.fe.study --sample $(FE_SAMPLE) --jobs $(JOBS) || rc=1; \
+	$(PY) -m icmil.gates.fe_reference --sample $(FE_SAMPLE) || rc=1; \
+	exit $$rc
 
 clean:
 	rm -rf $(B)

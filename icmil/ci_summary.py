@@ -130,6 +130,32 @@ def characterisation_lines(b, built):
     return lines
 
 
+def fe_lines(b):
+    """The ferroelectric study's lines: the sample run, its kept thicknesses, the INVx1 and device
+    verdicts, and its gate against the reference (B/fe/<sample>/study.json, fe_reference)."""
+    lines = []
+    for sample in unmet.FE_SAMPLES:
+        p = b / "fe" / sample / "study.json"
+        if not p.is_file():
+            continue
+        try:
+            d = json.loads(p.read_text())
+            states = {}
+            for r in d["hysteresis"]:
+                if "error" not in r and not r["tunnelling"]:
+                    states.setdefault(r["state"], 0)
+                    states[r["state"]] += 1
+            lines.append(f"  study {sample}: thicknesses {d['plan']['thickness_nm']} nm, zeta {d['plan']['zeta']}; "
+                         f"points {dict(sorted(states.items()))}; kept {d['kept_thickness_nm']} nm; "
+                         f"run errors {len(d['errors'])}")
+        except (ValueError, KeyError, TypeError):
+            lines.append(f"  study {sample}: FAIL  {p} does not read")
+    if not lines:
+        lines.append("  study: NOT RUN (no B/fe/<sample>/study.json)")
+    lines.append(_gate_line(b, unmet.FE_GATE, "TT", "plain"))
+    return lines
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--run-seconds", type=float,
@@ -146,6 +172,8 @@ def main(argv=None):
         print("\n".join(gate_lines(b, built)) if built else "  no merged library in the build folder")
         print("CHARACTERISATION")
         print("\n".join(characterisation_lines(b, built)))
+        print("FERROELECTRIC STUDY (part 1)")
+        print("\n".join(fe_lines(b)))
         print("=" * 78)
         unmet.main(["--build", str(b)])
     if a.run_seconds is not None:

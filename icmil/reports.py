@@ -480,7 +480,10 @@ def _source_figure(plt, kind, src, cl, lim, path):
                f"{lim['unit']}, whichever is larger (Icmil specification, [accuracy] {lim['cite']}); "
                f"left: relative, right: absolute")
     fig.suptitle("\n".join(textwrap.wrap(sub, width=int(24 * cols))), fontsize=10)
-    fig.tight_layout(rect=(0, 0, 1, 1 - 0.55 / height))
+    # Fixed margins (inches turned into fractions of this figure): tight_layout on these figures of
+    # up to 146 panels took 48 s of the 138 s the TT histograms took (cProfile, 2026-12-17).
+    fig.subplots_adjust(left=0.45 / (2.6 * cols), right=1 - 0.1 / (2.6 * cols), bottom=0.45 / height,
+                        top=1 - 1.1 / height, wspace=0.35, hspace=0.75)
     fig.savefig(path, dpi=100)
     plt.close(fig)
 

@@ -46,10 +46,13 @@ ALL_GATES = release.ALL_GATES
 FAULT_DIR = REPO / "tests" / "faults"
 NOT_BUILT = [
     ("format", "SPEF", "no parasitic (SPEF) reading in the calculator or the timed paths yet"),
-    ("study", "ferroelectric (Landau-Khalatnikov) gate-layer study",
-     "not built: no LK layer, thickness, zeta or fin-scaling runs yet (Icmil specification, [ferroelectric])"),
+    ("study", "ferroelectric study part 2 (V_match, pin capacitance with the layer, NAND2/OR2 imbalance, "
+     "fin scaling s, V_opt search and the V_opt library)",
+     "not built: no fin-scaling (fin_scale_s), supply (vdd_step_V) or power "
+     "(power_toggle_rate_per_ns) runs yet (Icmil specification, [ferroelectric])"),
     ("output", "run_report (corners, thicknesses and zeta values run and not run)",
-     "only the corner part exists (this list); thicknesses and zeta values belong to the ferroelectric study"),
+     "the ferroelectric study's part (corners, thicknesses, zeta values) is written to "
+     "B/fe/<sample>/run_report.txt; its fin-scaling s values and supplies belong to part 2, not built"),
     ("aim", "characterisation deck speed (issue 6 aim: ten times less ngspice time per point)",
      "make bench on 2026-12-17 measured 6.2-8.2 times less (TT 6.45, FF 8.19, SS 6.23) with settings "
      "that move no figure past a tenth of the specification's unseen and pin-cap limits; not ten. That "
@@ -358,6 +361,51 @@ def gate_rows(gates_dir, b):
     return rows
 
 
+FE_GATE = "fe_reference"
+FE_SAMPLES = ("full", "ci")     # the study's result read: the full study's where it exists
+
+
+def fe_rows(root):
+    """Rows of the ferroelectric study, part 1, in this build (B/fe/full/study.json, else
+    B/fe/ci/study.json): the thicknesses and zeta values of the specification's plan not run, every
+    run error, every point whose hysteresis verdict stayed undecided, and the fe_reference gate's
+    result (missing, missed, or its failing items)."""
+    from .fe import params as fe_params
+    label = "ferroelectric study part 1"
+    found = [(s, Path(root) / "fe" / s / "study.json") for s in FE_SAMPLES]
+    found = [(s, p) for s, p in found if p.is_file()]
+    if not found:
+        return [("study", label, "not run in this build: no B/fe/<sample>/study.json "
+                                 "(make fe-study; CI runs the ci sample)")]
+    sample, path = found[0]
+    try:
+        doc = json.loads(path.read_text())
+        plan = doc["plan"]
+        hyst = doc["hysteresis"]
+    except (ValueError, KeyError, TypeError):
+        return [("study", label, f"{path} does not read")]
+    p = fe_params()
+    out = []
+    t_not = [t for t in p.thickness_plan_nm if t not in plan.get("thickness_nm", [])]
+    z_not = [z for z in p.zeta_sweep if z not in plan.get("zeta", [])]
+    if t_not:
+        out.append(("study", f"{label}: thicknesses (nm) {' '.join(f'{t:g}' for t in t_not)}",
+                    f"not run in this build (the {sample} sample runs "
+                    f"{' '.join(f'{t:g}' for t in plan.get('thickness_nm', []))}; make fe-study runs the plan)"))
+    if z_not:
+        out.append(("study", f"{label}: zeta (Ohm*m) {' '.join(f'{z:g}' for z in z_not)}",
+                    f"not run in this build (the {sample} sample runs "
+                    f"{' '.join(f'{z:g}' for z in plan.get('zeta', []))}; make fe-study runs the sweep)"))
+    for e in doc.get("errors") or []:
+        out.append(("figure", f"{label}: run error {e.get('job')}", str(e.get("error"))))
+    for r in hyst:
+        if "error" not in r and not r.get("tunnelling") and r.get("state") == "undecided":
+            out.append(("figure", f"{label}: hysteresis {r['level']} {r['name']} t={r['t_nm']:g} nm "
+                                  f"zeta={r['zeta']:g}", f"undecided: {r['why']}"))
+    out += result_rows(Path(root) / "gates", FE_GATE, "TT_plain")
+    return out
+
+
 def listed_misses(gates_dir):
     """Self-made test cases that fail and stay in as listed misses (written by the tests)."""
     p = Path(gates_dir) / "listed_misses.json"
@@ -374,6 +422,7 @@ def rows(root=None):
     out = cell_corner_rows(b)
     out += fault_rows(gates_dir, root, b)
     out += [(k, n, w) for k, n, w in NOT_BUILT]
+    out += fe_rows(root)
     out += gate_rows(gates_dir, b)
     out += release.rows(root, b)
     out += listed_misses(gates_dir)

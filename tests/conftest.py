@@ -99,3 +99,25 @@ def fresh_libs():
         {"wall_s": wall, "cores": jobs, "jobs": jobs, "cells": sample,
          "kinds": list(NETLIST_KINDS)}, indent=1) + "\n")
     return libs
+
+
+@pytest.fixture(scope="session")
+def timed_path_runs(fresh_libs):
+    """{(corner, kind): (exit code, result document, report text, library, stdout)} of the
+    timed-path gate on each library of the fresh build, run once per session (the gate's own CLI,
+    as `make gates` runs it) and read by tests/test_gate_timed_path.py and tests/test_signoff.py.
+    ICMIL_GATE_WORKERS=n passes --workers n."""
+    workers = os.environ.get("ICMIL_GATE_WORKERS")
+    extra = ["--workers", workers] if workers else []
+    out = {}
+    for (corner, kind), lib in sorted(fresh_libs.items()):
+        r = subprocess.run([sys.executable, "-m", "icmil.gates.timed_path", "--liberty", str(lib),
+                            "--netlist", kind, "--corner", corner, *extra], cwd=REPO,
+                           capture_output=True, text=True)
+        b = build_dir()
+        doc_path = b / "gates" / f"timed_path_{corner}_{kind}.json"
+        assert doc_path.is_file(), f"timed_path wrote no result for {corner} {kind}:\n{r.stdout}\n{r.stderr}"
+        doc = json.loads(doc_path.read_text())
+        text = (b / "reports" / f"timed_path_{corner}_{kind}.txt").read_text()
+        out[corner, kind] = (r.returncode, doc, text, lib, r.stdout[-3000:] + r.stderr[-3000:])
+    return out

@@ -8,7 +8,10 @@ rebuilds only what the fault touches, into its own ICMIL_BUILD:
   (extracted netlist, TT) with the fresh build's characterisation cache copied in; the cache key
   covers the netlist text, so only the patched cell is characterised again, with the patched
   netlist preparation;
-- a fault in icmil/calc.py: the unpatched fresh library.
+- a fault in icmil/calc.py: the unpatched fresh library;
+- a fault in the ferroelectric study (icmil/fe/): the copy's study runs its gain part at the CI
+  sample's thinner thickness and smallest zeta (FE_STUDY_ARGS) into the copy's build, and the
+  fe_reference gate judges its gain items against the independent reference.
 Then each named gate runs in the copy: on that cell, or (timed_path) on the path designs named
 below. It must exit 1, and its result must hold a failing item on the named arc, pin or path
 with a numeric error above the allowed one (not a run error). The same gate, run on the
@@ -50,6 +53,11 @@ PINCAP_A = ("pincap", NAND2, dict(pin="A", attribute="capacitance"))
 TIMED_NAND_A_FALL = ("timed_path", NAND2, dict(path="nand_a", input_edge="fall"))
 TIMED_PATH_DESIGNS = [REPO / "tests" / "cases" / "path_fanout.v"]
 
+# The ferroelectric fault's study run: the gain part only, one thickness and one zeta of the CI
+# sample (icmil.fe.study CI_SAMPLE), a few seconds.
+FE_STUDY_ARGS = ["--sample", "ci", "--thickness", "2", "--zeta", "0.001", "--parts", "gain", "--jobs", "2"]
+FE_GAIN_N_VDD = ("fe_reference", "n", dict(quantity="gain_simulated", t_nm=2.0, vg_V=0.7))
+
 FAULTS = [
     dict(patch="01_rise_fall_swapped.patch", stage="libwrite", cell=NAND2,
          expect=[UNSEEN_A_RISE]),
@@ -70,6 +78,8 @@ FAULTS = [
     # measured values drops the Miller part (B: about -20 % on its rise value, plain, TT).
     dict(patch="07_xor2_miller_dropped.patch", stage="libwrite", cell=XOR2,
          expect=[("pincap", XOR2, dict(pin="B", attribute="capacitance"))]),
+    # Study fault: the study's one nm -> m conversion written as um (icmil/fe/__init__.py).
+    dict(patch="08_fe_thickness_nm_as_um.patch", stage="fe", cell="n", expect=[FE_GAIN_N_VDD]),
 ]
 DCALC_NETLIST = REPO / "tests" / "cases" / "dcalc_small.v"
 
@@ -125,7 +135,16 @@ def apply_patch(copy, patch):
 
 def run_gate(gate, liberty, cell, cwd, build):
     """Run one gate on one cell (dcalc: on the small netlist; timed_path: on TIMED_PATH_DESIGNS,
-    whatever the cell); (exit code, result, summary)."""
+    whatever the cell; fe_reference: the ferroelectric study's gain part, FE_STUDY_ARGS, then the
+    gate on its gain items); (exit code, result, summary)."""
+    if gate == "fe_reference":
+        r = _run([sys.executable, "-m", "icmil.fe.study", *FE_STUDY_ARGS], cwd, build, "fe study")
+        assert r.returncode == 0, f"the ferroelectric study could not run:\n{r.stdout}\n{r.stderr}"
+        r = _run([sys.executable, "-m", "icmil.gates.fe_reference", "--sample", "ci", "--quantities",
+                  "gain", "--jobs", "2"], cwd, build, "gate fe_reference")
+        out = Path(build) / "gates" / "fe_reference_TT_plain.json"
+        assert out.is_file(), f"gate fe_reference wrote no result:\n{r.stdout}\n{r.stderr}"
+        return r.returncode, json.loads(out.read_text()), r.stdout.strip()
     if gate == "dcalc":
         args = ["--liberty", str(liberty), "--verilog", str(DCALC_NETLIST), "--top", "dcalc_small",
                 "--tag", f"{CORNER}_{KIND}"]
@@ -142,7 +161,7 @@ def run_gate(gate, liberty, cell, cwd, build):
 
 def find_item(doc, cell, sel):
     hits = [i for i in doc["items"]
-            if (i.get("cell") == cell or cell in i.get("cells", ()))
+            if (i.get("cell") == cell or i.get("name") == cell or cell in i.get("cells", ()))
             and all(i.get(k) == v for k, v in sel.items())]
     assert hits, f"{doc['gate']}: no item for {cell} {sel}; items: {[i.get('item') for i in doc['items']]}"
     return hits
@@ -161,6 +180,9 @@ def excess(gate, item):
             return [(None, None, f"STA {sta!r}, SPICE {ref!r}")]
         return [(abs(sta - ref), LIMITS["timed_path"] * ref,
                  f"path delay: STA {_g(sta)} ps, SPICE {_g(ref)} ps")]
+    if gate == "fe_reference":
+        return [(item.get("error"), item.get("allowed"),
+                 f"product {_g(item.get('product'))}, reference {_g(item.get('reference'))}")]
     if gate == "dcalc":
         d = item["delay_ps"]
         return [(abs(d["calc"] - d["sta"]), LIMITS["dcalc"] * abs(d["sta"]),
@@ -237,7 +259,9 @@ def test_fault_is_caught(fault, fresh_libs, baseline, tmp_path):
     assert Path(r.stdout.strip()).resolve() == copy.resolve(), "the copy's package is not the one run"
 
     res = d / f"{cell}.json"
-    if fault["stage"] == "calc":
+    if fault["stage"] == "fe":
+        pass        # the ferroelectric study runs inside run_gate, in the copy, into its build
+    elif fault["stage"] == "calc":
         # the fault is in the calculator: the library is the unpatched fresh one
         shutil.copy2(fresh_libs["TT", KIND], lib)
     elif fault["stage"] == "libwrite":
@@ -258,7 +282,7 @@ def test_fault_is_caught(fault, fresh_libs, baseline, tmp_path):
                    f"B={build}"], copy, build, "characterisation of the patched copy")
         ran = sorted(re.findall(r"^(\S+) \S+ \S+: .*ngspice ran", r.stdout, re.M))
         assert ran == [cell], f"cells characterised again in the copy: {ran} (only {cell} expected)"
-    assert lib.is_file()
+    assert lib.is_file() or fault["stage"] == "fe"
 
     caught = []
     for gate, gcell, sel in fault["expect"]:
@@ -282,7 +306,7 @@ def test_fault_is_caught(fault, fresh_libs, baseline, tmp_path):
                 if err > allowed and (best is None or err / allowed > best[0] / best[1]):
                     best = (err, allowed, f"{it['item']} at {where}")
         assert best, f"{patch.name}: no value of {sel} outside the tolerance in {gate}"
-        unit = "fF" if gate == "pincap" else "ps"
+        unit = {"pincap": "fF", "fe_reference": "(gain)"}.get(gate, "ps")
         caught.append(dict(gate=gate, item=best[2], error=best[0], allowed=best[1], unit=unit,
                            summary=summary))
         print(f"{patch.name}: caught by {gate}: {best[2]}: error {best[0]:.4g} {unit} > "

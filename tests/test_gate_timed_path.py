@@ -1420,19 +1420,14 @@ EXPECTED_ARCS = {
 
 
 @pytest.fixture(scope="module")
-def product_runs(fresh_libs):
-    """{(corner, kind): (exit code, result document, report text, library)} of the whole gate."""
-    from icmil import build_dir
+def product_runs(timed_path_runs):
+    """{(corner, kind): (exit code, result document, report text, library)} of the whole gate
+    (run once per session by the conftest fixture timed_path_runs, which tests/test_signoff.py
+    reads too)."""
     out = {}
-    for corner, kind in PRODUCT_CASES:
-        lib = fresh_libs[corner, kind]
-        r = subprocess.run([sys.executable, "-m", "icmil.gates.timed_path", "--liberty", str(lib),
-                            "--netlist", kind, "--corner", corner], cwd=REPO, capture_output=True,
-                           text=True)
-        print(r.stdout[-3000:], r.stderr[-3000:])
-        doc = json.loads((build_dir() / "gates" / f"timed_path_{corner}_{kind}.json").read_text())
-        text = (build_dir() / "reports" / f"timed_path_{corner}_{kind}.txt").read_text()
-        out[corner, kind] = (r.returncode, doc, text, lib)
+    for key, (code, doc, text, lib, log) in timed_path_runs.items():
+        print(log)
+        out[key] = (code, doc, text, lib)
     return out
 
 

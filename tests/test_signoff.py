@@ -93,15 +93,15 @@ def test_report_dcalc_agreement(fresh_libs, corner, kind):
 
 @pytest.mark.parametrize("kind", KINDS)
 @pytest.mark.parametrize("corner", CORNERS)
-def test_timed_path(fresh_libs, corner, kind):
-    """The timed-path gate on every corner's library, failing CI on a miss (Icmil specification,
+def test_timed_path(timed_path_runs, corner, kind):
+    """The timed-path gate on every corner's library (run once per session by the conftest
+    fixture timed_path_runs, as `make gates` runs it), failing CI on a miss (Icmil specification,
     [accuracy] timed_path_rel and timed_path_scope): every in-scope path within the limit, the
     figure the worst of them; every path outside its grid timed, reported and listed by name; the
     per-stage report names every item; every cell on a timed path is a cell of the library."""
-    lib = fresh_libs[corner, kind]
-    r = gate("timed_path", "--liberty", lib, "--netlist", kind, "--corner", corner)
-    doc = result("timed_path", f"{corner}_{kind}")
-    assert r.returncode == 0 and doc["passed"] is True, doc["summary"]
+    code, doc, _text, lib, log = timed_path_runs[corner, kind]
+    print(log)
+    assert code == 0 and doc["passed"] is True, doc["summary"]
     items = [i for i in doc["items"] if "in_scope" in i]
     scoped = [i for i in items if i["in_scope"] is True]
     assert scoped, "no path in scope"

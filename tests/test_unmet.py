@@ -458,7 +458,10 @@ def test_summary_lists_gates_of_built_kinds_only(tmp_path, monkeypatch, capsys):
     put_gates(tmp_path, "TT", "extracted")
     assert ci_summary.main([]) == 0
     out = capsys.readouterr().out
-    assert "unseen      TT  extracted PASS" in out and "TT  plain" not in out.split("UNMET LIST")[0]
+    # the gates of the built kinds only (the ferroelectric study's own gate runs on plain netlists
+    # and is printed in its own section)
+    assert "unseen      TT  extracted PASS" in out and "TT  plain" not in out.split("FERROELECTRIC STUDY")[0]
+    assert "FERROELECTRIC STUDY" in out and "study: NOT RUN" in out
     assert "multicorner ALL extracted PASS" in out and "ALL plain" not in out.split("UNMET LIST")[0]
     assert f"{NAND2:22s} TT  extracted" in out and "UNMET LIST" in out
 
@@ -496,3 +499,65 @@ def test_run_time_line_names_the_usable_cores(monkeypatch):
     monkeypatch.setattr(ci_summary.os, "sched_getaffinity", lambda pid: {0, 1})
     _, line = ci_summary.judge_run_time(100, 3600)
     assert "2 usable cores" in line
+
+
+# ---- the ferroelectric study's rows ------------------------------------------------------------
+def _fe_doc(**kw):
+    from icmil.fe import params
+    p = params()
+    doc = dict(plan=dict(thickness_nm=list(p.thickness_plan_nm), zeta=list(p.zeta_sweep)),
+               hysteresis=[dict(level="cell", name="INVx1_ASAP7_75t_R:A", t_nm=2.0, zeta=1e-3,
+                                tunnelling=False, state="free", gap_V=0.4e-3, ramp_s=1e-6, why="")],
+               errors=[])
+    doc.update(kw)
+    return doc
+
+
+def _put_fe(root, sample, doc, gate_passed=True):
+    p = root / "fe" / sample / "study.json"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(json.dumps(doc))
+    if gate_passed is not None:
+        g = root / "gates" / "fe_reference_TT_plain.json"
+        g.parent.mkdir(parents=True, exist_ok=True)
+        g.write_text(json.dumps(dict(gate="fe_reference", passed=gate_passed, summary="s", items=[])))
+
+
+def test_fe_rows_not_run(tmp_path):
+    rows = unmet.fe_rows(tmp_path)
+    assert len(rows) == 1 and rows[0][0] == "study" and "not run in this build" in rows[0][2]
+
+
+def test_fe_rows_full_plan_passing_gate_holds_no_row(tmp_path):
+    _put_fe(tmp_path, "full", _fe_doc())
+    assert unmet.fe_rows(tmp_path) == []
+
+
+def test_fe_rows_each_kind(tmp_path):
+    doc = _fe_doc(plan=dict(thickness_nm=[2.0, 3.0], zeta=[1e-3, 1e-2]),
+                  errors=[dict(job=["cell_point", ["X"]], error="ngspice failed")])
+    doc["hysteresis"].append(dict(level="cell", name="INVx1_ASAP7_75t_R:A", t_nm=3.0, zeta=1e-3,
+                                  tunnelling=False, state="undecided", gap_V=None, ramp_s=None,
+                                  why="no two consecutive ramps agree"))
+    doc["hysteresis"].append(dict(level="device", name="n", t_nm=3.0, zeta=1e-3, tunnelling=True,
+                                  state="reported", gap_V=0.1e-3, ramp_s=None, why=""))
+    _put_fe(tmp_path, "ci", doc, gate_passed=False)
+    rows = unmet.fe_rows(tmp_path)
+    names = [n for _, n, _ in rows]
+    assert any("thicknesses (nm) 0.5 1 1.7 4 5 7" in n for n in names)
+    assert any("zeta (Ohm*m) 10 1 0.1" in n for n in names)
+    assert any("run error" in n for n in names)
+    assert [n for n in names if "hysteresis" in n] == [
+        "ferroelectric study part 1: hysteresis cell INVx1_ASAP7_75t_R:A t=3 nm zeta=0.001"]
+    assert any(n.startswith("fe_reference TT plain") for n in names)
+
+
+def test_fe_rows_gate_missing_and_full_preferred(tmp_path):
+    _put_fe(tmp_path, "ci", _fe_doc(plan=dict(thickness_nm=[2.0], zeta=[1e-3])), gate_passed=None)
+    _put_fe(tmp_path, "full", _fe_doc(), gate_passed=None)
+    rows = unmet.fe_rows(tmp_path)
+    assert [(k, n) for k, n, _ in rows] == [("figure", "fe_reference TT plain")]
+    assert "not run" in rows[0][2]
+    (tmp_path / "fe" / "full" / "study.json").write_text("{garbled")
+    rows = unmet.fe_rows(tmp_path)
+    assert rows[0][2].endswith("does not read")

@@ -1,0 +1,114 @@
+"""Markdown tables of a ferroelectric study result (B/fe/<sample>/study.json, icmil.fe.study):
+the hysteresis table (device and cell, each thickness and zeta, transient verdict and gap; the
+static verdict of the devices), the kept thicknesses, the gain at VDD, the damping (zeta) table and
+the buffer delay against thickness beside the paper's Table II.
+
+  python docs/fe_table.py B/fe/full/study.json > table.md
+"""
+import json
+import sys
+
+
+def _gap(r):
+    if r["gap_V"] is None:
+        return "-"
+    return f"{r['gap_V'] * 1e3:+.3f}"
+
+
+def tables(doc):
+    out = []
+    plan = doc["plan"]
+    ts, zs = plan["thickness_nm"], plan["zeta"]
+    rows = [r for r in doc["hysteresis"] if "error" not in r and not r["tunnelling"]]
+    names = []
+    for r in rows:
+        if (r["level"], r["name"]) not in names:
+            names.append((r["level"], r["name"]))
+    out.append("### Hysteresis: transient verdict (gap in mV at the deciding ramp; F free, H hysteresis, U undecided)\n")
+    out.append("| level | sweep | zeta (Ohm*m) | " + " | ".join(f"{t:g} nm" for t in ts) + " |")
+    out.append("|---|---|---|" + "---|" * len(ts))
+    for level, name in names:
+        for z in zs:
+            cells = []
+            for t in ts:
+                m = [r for r in rows if r["level"] == level and r["name"] == name and r["t_nm"] == t and r["zeta"] == z]
+                if not m:
+                    cells.append("not run")
+                else:
+                    r = m[0]
+                    cells.append(f"{r['state'][0].upper()} {_gap(r)}"
+                                 + (f" @{r['ramp_s'] * 1e9:g} ns" if r["ramp_s"] else ""))
+            out.append(f"| {level} | {name} | {z:g} | " + " | ".join(cells) + " |")
+    out.append("")
+    st = doc.get("static") or []
+    if st:
+        out.append("### Hysteresis: static verdict of the devices (fold of V_G(V_GI); width in mV)\n")
+        out.append("| device | " + " | ".join(f"{t:g} nm" for t in ts) + " |")
+        out.append("|---|" + "---|" * len(ts))
+        for kind in sorted({s["device"] for s in st}):
+            cells = []
+            for t in ts:
+                m = [s for s in st if s["device"] == kind and s["t_nm"] == t]
+                cells.append("-" if not m else ("FOLD " + f"{m[0]['fold_width_V'] * 1e3:.3f}" if m[0]["folds"] else "no fold"))
+            out.append(f"| {kind} | " + " | ".join(cells) + " |")
+        out.append("")
+    tun = [r for r in doc["hysteresis"] if "error" not in r and r["tunnelling"]]
+    if tun:
+        out.append("### Devices with the model card as shipped (gate tunnelling on): gap in mV per ramp, no verdict\n")
+        out.append("| device | t (nm) | gaps |")
+        out.append("|---|---|---|")
+        for r in tun:
+            out.append(f"| {r['name']} | {r['t_nm']:g} | " + ", ".join(
+                f"{x[0] * 1e9:g} ns: " + ("-" if x[1] is None else f"{x[1] * 1e3:+.4f}") for x in r["runs"]) + " |")
+        out.append("")
+    out.append(f"**Kept thicknesses:** {', '.join(f'{t:g} nm' for t in doc['kept_thickness_nm']) or 'none'}\n")
+    g = doc.get("gain") or []
+    if g:
+        vmax = max(r["vg_V"] for r in g)
+        out.append("### Gain at Vg = VDD (formula with C_int from the device's simulated gate charge | simulated dV(GI)/dV(G))\n")
+        out.append("| device | t (nm) | V(GI) (V) | C_int (F/m^2) | C_fe (F/m^2) | formula | simulated | difference |")
+        out.append("|---|---|---|---|---|---|---|---|")
+        for r in g:
+            if abs(r["vg_V"] - vmax) < 1e-12:
+                out.append(f"| {r['device']} | {r['t_nm']:g} | {r['vgi_V']:.4f} | {r['c_int_F_per_m2']:.5f} | "
+                           f"{r['c_fe_F_per_m2']:.4f} | {r['gain_formula']:.4f} | {r['gain_simulated']:.4f} | "
+                           f"{r['rel_diff'] * 100:+.2f} % |")
+        out.append("")
+    d = doc.get("damping") or []
+    if d:
+        out.append(f"### Damping: mean of rise and fall delay (ps) at t = {doc['conditions']['t_damping_nm']:g} nm, "
+                   f"slew {doc['conditions']['delay_slew_s'] * 1e12:g} ps, load {doc['conditions']['delay_load_f'] * 1e15:g} fF\n")
+        out.append("| cell | " + " | ".join(f"zeta {z:g}" for z in zs) + " | plain | largest zeta within iso_delay_rel of the smallest |")
+        out.append("|---|" + "---|" * (len(zs) + 2))
+        for x in d:
+            if "by_zeta" not in x:
+                out.append(f"| {x['cell']} | {x.get('why')} |")
+                continue
+            plain = [r for r in doc["delay"] if r["cell"] == x["cell"] and r["t_nm"] is None]
+            line = f"| {x['cell']} | " + " | ".join(
+                f"{x['by_zeta'][str(z)] * 1e12:.2f}" if str(z) in x["by_zeta"] else "-" for z in zs)
+            line += f" | {plain[0]['mean_s'] * 1e12:.2f} |" if plain else " | - |"
+            line += f" {x['zeta_within']:g} |" if x["zeta_within"] is not None else " none |"
+            out.append(line)
+        out.append("")
+    b = doc.get("buffer") or []
+    if b:
+        out.append("### Buffer delay against thickness (smallest zeta), ps\n")
+        out.append("| t (nm) | rise | fall | mean |")
+        out.append("|---|---|---|---|")
+        for r in sorted(b, key=lambda r: -1 if r["t_nm"] is None else r["t_nm"]):
+            tt = "plain" if r["t_nm"] is None else f"{r['t_nm']:g}"
+            out.append(f"| {tt} | {r['rise_s'] * 1e12:.3f} | "
+                       f"{r['fall_s'] * 1e12:.3f} | {r['mean_s'] * 1e12:.3f} |")
+        paper = doc.get("paper", {}).get("buffer_delay_s", {})
+        if paper:
+            out.append("\nBeside \"" + doc["paper"]["thickness"] + "\", Table II (14 nm FDSOI, TCAD; reported, not a "
+                       "pass mark): " + ", ".join(f"{k}: {v * 1e12:.2f} ps" for k, v in paper.items()) + ".")
+        out.append("")
+    if doc.get("errors"):
+        out.append(f"**Run errors ({len(doc['errors'])}):** " + "; ".join(str(e) for e in doc["errors"]))
+    return "\n".join(out) + "\n"
+
+
+if __name__ == "__main__":
+    print(tables(json.loads(open(sys.argv[1]).read())), end="")

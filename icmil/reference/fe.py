@@ -1,0 +1,720 @@
+"""The reference of the ferroelectric gate-layer study (Icmil specification, [ferroelectric]).
+
+Layer: a Landau-Khalatnikov ferroelectric in series with each transistor gate, from the gate net G
+of the cell (or device) to the transistor's internal gate GI ("Evaluation of Negative
+Capacitance Ferroelectric Field-Effect Transistors For Low Power Circuit Applications",
+Section 2, equation (1)):
+
+    zeta*t*dP/dt + 2*alpha*t*P + 4*beta*t*P^3 = V_FE = V(G) - V(GI),   P = Q/A,
+
+Q the charge that flowed through the layer from G into GI, A the layer's area over that one
+device: A = nfin * (2*HFIN + TFIN) * L, HFIN and TFIN read from the device's `.model` in the
+corner's model card, L and nfin from the transistor instance. alpha, beta (and the zeta values
+of the study) are read from the specification; the thickness t is given in nm and converted to
+metres here (NM_TO_M).
+
+Circuit form of the transient runs (state-equation form, not a VCVS with a resistor; see
+layer_lines): per device an integrator node p_<dev> whose voltage is P (a capacitor of zeta*t
+farad to ground fed by a B current source I = V(G) - V(GI) - t*(2*alpha*P + 4*beta*P^3), so
+that its voltage obeys equation (1)), and a B current source of A/(zeta*t) times the same
+expression (the layer current A*dP/dt) from G into GI. Every source is at 0 V at t=0 and
+every P at 0 (.ic); the supplies then ramp up.
+
+Every run: no `.options rshunt` (a resistor on GI would charge the layer), and the devices' gate
+tunnelling (model card igcmod = 1) switched off with `altermod <model> igcmod=0` before the
+analysis (its current would flow through the layer and charge it).
+
+static_device: the plain device's DC sweep (gate charge qg, channel current, cgg) composed in
+Python with the layer's static equation V_G = V_GI + t*(2*alpha*P + 4*beta*P^3), P = qg/A; the
+gain formula A_V = |C_fe| / (|C_fe| - C_int), C_fe = 1/(2*alpha*t) ("NCFET to Rescue Technology
+Scaling: Opportunities and Challenges", Section I, equation (1)).
+transfer_gap: up and down input sweeps of a cell with layers; the largest input-voltage gap at
+equal output voltage. delay: propagation delays of a cell with (or without) layers.
+
+Runs go to folders under $ICMIL_BUILD/reference_fe when ICMIL_BUILD is set, else to a new
+temporary folder; each run folder gets a `.spiceinit` with `set num_threads=1`,
+`set ngbehavior=hsa` and `osdi <kit osdi>`.
+"""
+import math
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
+
+import numpy as np
+
+from .. import REPO, IcmilError
+from .. import kit, spec
+from . import kitread, measure
+
+TEMPLATE_DIR = REPO / "templates"
+NM_TO_M = 1e-9                 # the thickness argument is in nm
+RUN_TIMEOUT_S = 1800           # a safety net only; every run's length is set by counts below
+
+# Device of static_device: one fin, l=20n, as the study's device-level figures.
+DEVICE_MODEL = {"n": "nmos_rvt", "p": "pmos_rvt"}
+DEVICE_L = "20n"
+DEVICE_NFIN = 1
+STATIC_MARGIN_V = 0.5          # the DC sweep of V_GI runs from -margin to VDD + margin
+STATIC_POINTS = 1701           # 1 mV steps over that range at TT
+
+# Transient runs. tau_ref = zeta * t * C_REF is an upper bound of the layer's time constant
+# zeta*t*C_int/(1 - C_int/|C_fe|) away from a fold: the plain one-fin devices' largest
+# dqg/dV_GI / A over |Vgs| = -0.5 V .. VDD + 0.5 V at TT was 0.046 F/m^2 (n) and 0.044 F/m^2 (p).
+C_REF_F_PER_M2 = 0.1
+SETTLE_TAUS = 50               # settle and wait times: this many tau_ref, at least the floors below
+SUPPLY_RAMP_S = 100e-12        # the supplies (and side inputs) ramp from 0 V over this time
+SETTLE_MIN_S = 1e-9            # transfer_gap: least settle time before the sweep and at its top
+DELAY_SETTLE_MIN_S = 300e-12   # delay: least settle time after the supply ramp
+DELAY_WAIT_MIN_S = 1e-9        # delay: least time from an input edge's start to the next edge/end
+TRANSFER_STEPS_PER_RAMP = 10000
+DELAY_STEPS = 20000            # the largest time step of a delay run is its length / this count
+TRANSFER_LEVELS = 801          # output levels (10 % .. 90 % of VDD) at which the gap is taken
+# Integration: Gear with trtol=1 (truncation-error control 7 times tighter than ngspice's default
+# trtol=7). Measured (ngspice 45, TT, INVx1_ASAP7_75t_R, zeta = 1e-3 Ohm*m, up/down sweeps with
+# 10000 steps per ramp): with the trapezoidal rule the run jumped at the switching point to a
+# state with an internal gate at 40 V and the output at 73 V (2 nm, 10 us ramps: trtol 7 and 1,
+# and trtol 7 with the largest step cut to 0.3 ns; 3 nm, 1 us ramps: trtol 1); Gear with trtol=1
+# ran every case of plain/2/3 nm x 0.1/1/10 us ramps. Against the trapezoidal rule where both ran:
+# transfer gaps 1.7872 against 1.7914 mV (2 nm, 100 ns; 1.7950 with 40000 steps per ramp),
+# 5.9132 against 5.9061 mV (3 nm), the plain cell's 0.1805 mV alike; delays (slew 40 ps,
+# 1.44 fF) equal to 0.001 ps plain and at zeta = 1e-3, 737.18 against 737.29 ps at 2 nm,
+# zeta = 10. Gear too jumped once in a scan of INVx1, BUFx2 and NAND2xp5 (A and B) over
+# 0.5 .. 7 nm at 100 and 200 ns ramps: INVx1, 7 nm, 200 ns (output at 403 V); the rerun with a
+# tenth of the step (below) gave 28.45 mV (28.74 mV at 100 ns).
+OPTIONS = "reltol=1e-4 method=gear trtol=1"
+# A cell run whose waveforms leave these bounds is no solution of the circuit (see OPTIONS); it is
+# run once more with a tenth of the largest time step, then an error.
+OUT_BOUND_FRAC = 0.5           # output within -0.5 .. 1.5 x VDD
+GI_BOUND_FRAC = 2.0            # internal gates within -2 .. 3 x VDD
+P_BOUND_PR = 2.0               # |P| below twice the remanent polarisation sqrt(-alpha/(2*beta))
+
+
+# ---- inputs -------------------------------------------------------------------------------------
+def _number(x, what):
+    if isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x):
+        raise IcmilError(f"{what} {x!r} is not a finite number")
+    return float(x)
+
+
+def _positive(x, what):
+    v = _number(x, what)
+    if not v > 0:
+        raise IcmilError(f"{what} {x!r} is not > 0")
+    return v
+
+
+def thickness_m(t_nm):
+    """The layer thickness in metres from the caller's nm; IcmilError unless > 0."""
+    return _positive(t_nm, "ferroelectric thickness t_nm (nm)") * NM_TO_M
+
+
+def landau():
+    """(alpha in m/F, beta in m^5/F/C^2) of the Icmil specification, [ferroelectric]."""
+    fe = spec.load().get("ferroelectric") or {}
+    try:
+        a = _number(fe["alpha_m_per_F"], "Icmil specification, [ferroelectric] alpha_m_per_F")
+        b = _number(fe["beta_m5_per_F_per_C2"],
+                    "Icmil specification, [ferroelectric] beta_m5_per_F_per_C2")
+    except KeyError as e:
+        raise IcmilError(f"Icmil specification, [ferroelectric]: no {e.args[0]}") from None
+    return a, b
+
+
+def c_fe(t_nm):
+    """C_fe = 1/(2*alpha*t) in F/m^2 ("NCFET to Rescue Technology Scaling: Opportunities and
+    Challenges", Section I, equation (1)); negative for the specification's alpha."""
+    a, _ = landau()
+    return 1.0 / (2.0 * a * thickness_m(t_nm))
+
+
+# ---- model card and layer area ------------------------------------------------------------------
+_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+           "f": 1e-15, "a": 1e-18}
+_NUM_RE = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.I)
+
+
+def spice_number(text):
+    """Value of a SPICE number with an optional scale suffix (20n -> 2e-8, 3.2e-008, 1meg)."""
+    m = _NUM_RE.match(str(text).strip())
+    if not m:
+        raise IcmilError(f"not a SPICE number: {text!r}")
+    return float(m.group(1)) * _SUFFIX.get((m.group(2) or "").lower(), 1.0)
+
+
+@lru_cache(maxsize=16)
+def _model_cards(path):
+    """{model name (lower case): {parameter (lower case): text}} of every .model in the file:
+    a `.model NAME TYPE key = value ...` line, its `+` continuation lines, `*` comment lines
+    between them skipped."""
+    models, cur = {}, None
+    for raw in Path(path).read_text().splitlines():
+        s = raw.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.lower().startswith(".model"):
+            toks = s.split()
+            if len(toks) < 3:
+                raise IcmilError(f"{path}: .model line without name or type: {s!r}")
+            cur = {}
+            models[toks[1].lower()] = cur
+            rest = " ".join(toks[3:])
+        elif s.startswith("+") and cur is not None:
+            rest = s[1:]
+        else:
+            cur = None
+            continue
+        for k, v in re.findall(r"([A-Za-z_]\w*)\s*=\s*([^\s=]+)", rest):
+            cur[k.lower()] = v
+    return models
+
+
+def model_params(model, corner="TT"):
+    """{parameter: text} of `model` in the corner's model card."""
+    card = str(kit.model_card(corner))
+    models = _model_cards(card)
+    if model.lower() not in models:
+        raise IcmilError(f"model {model!r} not found in the model card {card}")
+    return models[model.lower()]
+
+
+def fin_geometry(model, corner="TT"):
+    """(HFIN, TFIN) in metres from the model card's .model of `model`."""
+    p = model_params(model, corner)
+    try:
+        return spice_number(p["hfin"]), spice_number(p["tfin"])
+    except KeyError as e:
+        raise IcmilError(f"model {model!r}: no {e.args[0]} in the model card") from None
+
+
+def layer_area(model, l, nfin, corner="TT"):
+    """A = nfin * (2*HFIN + TFIN) * L in m^2; l as in the instance (20n or metres), nfin a count."""
+    hfin, tfin = fin_geometry(model, corner)
+    l_m = spice_number(l) if isinstance(l, str) else _positive(l, "gate length")
+    n = spice_number(nfin) if isinstance(nfin, str) else _positive(nfin, "nfin")
+    if not (l_m > 0 and n > 0):
+        raise IcmilError(f"gate length {l!r} or nfin {nfin!r} is not > 0")
+    return n * (2.0 * hfin + tfin) * l_m
+
+
+# ---- ngspice ------------------------------------------------------------------------------------
+@dataclass(frozen=True)
+class _Env:
+    corner: str
+    vdd: float
+    temp_c: float
+    model_card: str
+    osdi: str
+
+
+def _env(corner):
+    c = spec.corner(corner)
+    return _Env(corner, float(c.vdd_V), float(c.temperature_C), str(c.model_card), str(kit.osdi()))
+
+
+def _template(name):
+    p = TEMPLATE_DIR / name
+    if not p.is_file():
+        raise IcmilError(f"reference deck template missing: {p}")
+    return p.read_text()
+
+
+def _run_base():
+    b = os.environ.get("ICMIL_BUILD")
+    if b:
+        base = Path(b) / "reference_fe"
+        base.mkdir(parents=True, exist_ok=True)
+        return base
+    return None
+
+
+_ERROR_RE = re.compile(r"^\s*(error|fatal)\b|simulation interrupted|timestep too small|aborted|"
+                       r"singular matrix|is not a valid .*line|unknown parameter|no such vector|"
+                       r"could not find", re.I | re.M)
+
+
+def run_deck(deck, tag, vectors, scale="time"):
+    """Write deck + .spiceinit into a new run folder, run ngspice in batch, return the written
+    columns (read_columns) and the folder. Errors of any kind raise IcmilError."""
+    exe = shutil.which("ngspice")
+    if not exe:
+        raise IcmilError("ngspice not found on PATH: the reference cannot run")
+    prefix = "ref_fe_" + re.sub(r"[^A-Za-z0-9_.-]+", "_", tag) + "_"
+    run_dir = Path(tempfile.mkdtemp(prefix=prefix, dir=_run_base()))
+    (run_dir / ".spiceinit").write_text(
+        f"set num_threads=1\nset ngbehavior=hsa\nosdi {kit.osdi()}\n")
+    (run_dir / "deck.sp").write_text(deck)
+    try:
+        p = subprocess.run([exe, "-b", "deck.sp"], cwd=run_dir, capture_output=True, text=True,
+                           timeout=RUN_TIMEOUT_S)
+    except subprocess.TimeoutExpired as e:
+        raise IcmilError(f"ngspice timed out after {RUN_TIMEOUT_S} s in {run_dir}") from e
+    log = p.stdout + "\n" + p.stderr
+    (run_dir / "ngspice.log").write_text(log)
+    m = _ERROR_RE.search(log)
+    if p.returncode != 0 or m:
+        what = m.group(0).strip() if m else f"exit code {p.returncode}"
+        raise IcmilError(f"ngspice failed in {run_dir}: {what}")
+    out = run_dir / "out.txt"
+    if not out.is_file():
+        raise IcmilError(f"ngspice wrote no out.txt in {run_dir}")
+    return read_columns(out, vectors, scale), run_dir
+
+
+def read_columns(path, names, scale="time"):
+    """{'time': array, name: array} of a wrdata file (wr_singlescale, wr_vecnames) whose header
+    is the scale and then `names` (scale None: any scale name). Transient files: a row whose
+    time is not above the previous row's is dropped (measured, ngspice 45: after an input
+    breakpoint it wrote several time points less than 1e-21 s apart, equal at the 12 digits
+    written, their values equal to 1e-9 relative)."""
+    try:
+        with open(path) as f:
+            head = f.readline().split()
+            rows = [line.split() for line in f if line.strip()]
+    except OSError as e:
+        raise IcmilError(f"reference waveform file not readable: {path}: {e}") from e
+    want = [h.lower() for h in ["time"] + list(names)]
+    got = [h.lower() for h in head]
+    if scale is None and got:
+        got[0] = "time"
+    if got != want:
+        raise IcmilError(f"reference waveform file {path}: header {head} is not {want}")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as e:
+        raise IcmilError(f"reference waveform file {path}: a value does not parse ({e})") from e
+    if data.ndim != 2 or data.shape[1] != len(want) or len(data) < 3:
+        raise IcmilError(f"reference waveform file {path}: {len(rows)} rows, or rows of "
+                         f"unequal length")
+    if not np.all(np.isfinite(data)):
+        raise IcmilError(f"reference waveform file {path}: non-finite values")
+    if scale:
+        t = data[:, 0]
+        data = data[np.concatenate(([True], t[1:] > np.maximum.accumulate(t)[:-1]))]
+    return {w: data[:, k] for k, w in enumerate(["time"] + list(names))}
+
+
+def _pwl(points):
+    return " ".join(f"{t:.12g} {v:.12g}" for t, v in points)
+
+
+# ---- static composition -------------------------------------------------------------------------
+def compose(vgi, qg, area, t_nm):
+    """V_G = V_GI + t*(2*alpha*P + 4*beta*P^3), P = qg/area: the gate voltage in front of the
+    layer at which the layer is in its static state (dP/dt = 0) with the device at V_GI."""
+    a, b = landau()
+    t = thickness_m(t_nm)
+    area = _positive(area, "layer area (m^2)")
+    p = np.asarray(qg, float) / area
+    return np.asarray(vgi, float) + t * (2.0 * a * p + 4.0 * b * p ** 3)
+
+
+def fold_of(vg):
+    """(fold, width, clipped): fold is True when vg (over increasing V_GI) is not monotonic
+    increasing; width is the largest drop of vg after a higher earlier value (the local maximum
+    minus the local minimum of a single fold), 0 without a fold; clipped is True when that maximum
+    or minimum lies at an end of the curve (the fold reaches past the sweep: width is a lower
+    bound)."""
+    vg = np.asarray(vg, float)
+    if not np.any(np.diff(vg) <= 0):
+        return False, 0.0, False
+    runmax = np.maximum.accumulate(vg)
+    drop = runmax - vg
+    j = int(np.argmax(drop))
+    i = int(np.argmax(vg[:j + 1]))
+    return True, float(drop[j]), i == 0 or j == len(vg) - 1
+
+
+@dataclass
+class StaticDevice:
+    """Static composition of one device with its layer. Voltages in gate-to-source magnitude
+    terms (|Vgs|; for the p device VDD - V(gate)); charge q the gate charge in the same sign
+    convention (for the p device -qg); ids the channel current magnitude (A)."""
+    kind: str
+    t_nm: float
+    corner: str
+    vdd: float
+    area: float                  # m^2
+    vgi: np.ndarray              # |Vgs| at the internal gate, increasing
+    q: np.ndarray                # C
+    ids: np.ndarray              # A
+    vg: np.ndarray               # |Vgs| in front of the layer
+    c_int: np.ndarray            # (dq/dV_GI)/A, F/m^2
+    fold: bool
+    fold_width_V: float          # V_G at the fold's local max minus at its local min; 0 without
+    fold_clipped: bool           # the fold reaches past the sweep: fold_width_V is a lower bound
+    c_fe: float                  # 1/(2*alpha*t), F/m^2
+    cgg: np.ndarray = None       # the device's own cgg (F) where the sweep saved it
+    run_dir: Path = None
+
+    def at(self, vg, branch="up"):
+        """At gate voltage vg (|Vgs|, V): the solved V_GI, Id, the simulated-static gain
+        dV_GI/dV_G, C_int (F/m^2) and the formula gain |C_fe|/(|C_fe| - C_int). branch 'up':
+        the lowest V_GI solution (the state reached from below), 'down': the highest."""
+        vg = _number(vg, "gate voltage")
+        if branch not in ("up", "down"):
+            raise IcmilError(f"branch {branch!r} is not 'up' or 'down'")
+        d = self.vg - vg
+        idx = np.nonzero((d[:-1] <= 0) & (d[1:] >= 0) | (d[:-1] >= 0) & (d[1:] <= 0))[0]
+        if len(idx) == 0:
+            raise IcmilError(f"gate voltage {vg} V lies outside the composed range "
+                             f"[{self.vg.min():.4g}, {self.vg.max():.4g}] V of the sweep")
+        k = int(idx[0] if branch == "up" else idx[-1])
+        den = d[k] - d[k + 1]
+        f = 0.5 if den == 0 else d[k] / den
+        vgi = float(self.vgi[k] + f * (self.vgi[k + 1] - self.vgi[k]))
+        dvg = np.gradient(self.vg, self.vgi)
+        slope = float(np.interp(vgi, self.vgi, dvg))
+        cint = float(np.interp(vgi, self.vgi, self.c_int))
+        pos = self.ids > 0
+        ids = float(np.exp(np.interp(vgi, self.vgi[pos], np.log(self.ids[pos])))) if pos.sum() > 1 \
+            else float(np.interp(vgi, self.vgi, self.ids))
+        cf = abs(self.c_fe)
+        return {"vg": vg, "vgi": vgi, "ids": ids, "gain_sim": 1.0 / slope, "c_int": cint,
+                "gain_formula": cf / (cf - cint)}
+
+
+def static_from_curve(kind, t_nm, vgi, q, ids, area, vdd, corner="TT", cgg=None, run_dir=None):
+    """StaticDevice of a device curve (|Vgs| at the internal gate increasing, gate charge q in
+    the same sign convention, current magnitude ids) with a layer of t_nm over `area`."""
+    vgi = np.asarray(vgi, float)
+    q = np.asarray(q, float)
+    if vgi.ndim != 1 or len(vgi) < 3 or q.shape != vgi.shape or np.any(np.diff(vgi) <= 0):
+        raise IcmilError("static curve: V_GI must increase over at least 3 points, q alike")
+    vg = compose(vgi, q, area, t_nm)
+    fold, width, clipped = fold_of(vg)
+    return StaticDevice(kind, float(t_nm), corner, float(vdd), float(area), vgi, q,
+                        np.asarray(ids, float), vg, np.gradient(q, vgi) / area, fold, width,
+                        clipped, c_fe(t_nm), None if cgg is None else np.asarray(cgg, float),
+                        run_dir)
+
+
+def static_device(kind, t_nm, corner="TT", points=STATIC_POINTS, margin_V=STATIC_MARGIN_V):
+    """One device (kind 'n': nmos_rvt, source = bulk = 0, drain = VDD; 'p': pmos_rvt, source =
+    bulk = VDD, drain = 0; one fin, l=20n) with a layer of t_nm: one ngspice .dc sweep of the
+    plain device's gate (-margin .. VDD + margin in |Vgs|), qg, ids and cgg saved, composed with
+    the layer's static equation (see compose). Returns a StaticDevice."""
+    if kind not in DEVICE_MODEL:
+        raise IcmilError(f"device kind {kind!r} is not 'n' or 'p'")
+    thickness_m(t_nm)
+    if isinstance(points, bool) or not isinstance(points, int) or points < 11:
+        raise IcmilError(f"sweep points {points!r} is not an integer >= 11")
+    margin = _positive(margin_V, "sweep margin (V)")
+    env = _env(corner)
+    model = DEVICE_MODEL[kind]
+    area = layer_area(model, DEVICE_L, DEVICE_NFIN, corner)
+    lo, hi = -margin, env.vdd + margin
+    step = (hi - lo) / (points - 1)
+    vectors = ["v(gi)", "@n1[qg]", "@n1[ids]", "@n1[cgg]"]
+    vd, vs = (env.vdd, 0.0) if kind == "n" else (0.0, env.vdd)
+    if kind == "p":                                   # the gate sweeps VDD - |Vgs|
+        lo, hi = env.vdd - hi, env.vdd - lo
+    deck = _template("reference_fe_device.sp").format(
+        model_card=env.model_card, temp_c=f"{env.temp_c:g}", vd=f"{vd:.9g}", vs=f"{vs:.9g}",
+        model=model, l=DEVICE_L, nfin=DEVICE_NFIN, vectors=" ".join(vectors),
+        v_lo=f"{lo:.9g}", v_hi=f"{hi:.9g}", v_step=f"{step:.9g}", outfile="out.txt")
+    data, run_dir = run_deck(deck, f"static_{kind}_{corner}", vectors, scale=None)
+    v = data["v(gi)"]
+    if len(v) != points:
+        raise IcmilError(f"static sweep in {run_dir}: {len(v)} points written, {points} asked")
+    if kind == "n":
+        x, q, ids = v, data["@n1[qg]"], data["@n1[ids]"]
+    else:
+        x, q, ids = vs - v, -data["@n1[qg]"], -data["@n1[ids]"]
+    order = np.argsort(x)
+    return static_from_curve(kind, t_nm, x[order], q[order], ids[order], area, env.vdd, corner,
+                             data["@n1[cgg]"][order], run_dir)
+
+
+# ---- cells with layers --------------------------------------------------------------------------
+def _check_zeta(zeta):
+    return _positive(zeta, "ferroelectric damping zeta (Ohm*m)")
+
+
+def layer_lines(tag, g, gi, p, area, t_nm, zeta):
+    """SPICE lines of one layer from node g to node gi over `area` (m^2), its state P on node p:
+    a capacitor of zeta*t farad from p to ground fed by a B current source
+    I = V(g,gi) - t*(2*alpha*P + 4*beta*P^3), so that zeta*t*dP/dt = V_FE - t*(2*alpha*P +
+    4*beta*P^3); and a B current source of A/(zeta*t) times the same expression (= A*dP/dt)
+    from g into gi.
+    The same equation with a 1 F capacitor fed by I/(zeta*t) was tried first and dropped:
+    measured (ngspice 45, INVx1_ASAP7_75t_R with 3 nm layers, zeta = 1e-3 Ohm*m, input ramps of
+    1 us) it jumped at the switching point to P = 1.8 C/m^2 and an output of -1162 V (matrix
+    entries of 1/(zeta*t) = 3e11 S beside the transistors'); the form here ran the same case
+    with the output ending each sweep within 1 uV of its rail."""
+    a, b = landau()
+    t = thickness_m(t_nm)
+    zt = t * _check_zeta(zeta)
+    area = _positive(area, "layer area (m^2)")
+    k1, k3 = 2.0 * a * t, 4.0 * b * t
+    drive = f"(V({g},{gi}) - ({k1:.12g})*V({p}) - ({k3:.12g})*V({p})*V({p})*V({p}))"
+    return [f"* A = {area:.6g} m^2, t = {t:.6g} m, zeta = {zeta:.6g} Ohm*m",
+            f"CP_{tag} {p} 0 {zt:.12g}",
+            f"BP_{tag} 0 {p} I = {drive}",
+            f"BQ_{tag} {g} {gi} I = ({area / zt:.12g}) * {drive}"]
+
+
+def _cell_text(net, t_nm, zeta, top, corner):
+    """Lines of the flattened cell: the plain netlist's transistors at top level (ports mapped by
+    `top` {port: node}, internal nets renamed c_<net>), each with its own layer in front of its gate
+    when t_nm is given; and the integrator nodes (for .ic)."""
+    def node(n):
+        return top[n] if n in top else "c_" + n.lower()
+    lines, pnodes = [], []
+    for name, d, g, s, bb, model, params in net.devices:
+        dev = name.lower()
+        kept = " ".join(f"{k}={v}" for k, v in params.items() if k != "w")
+        if t_nm is None:
+            gi = node(g)
+        else:
+            gi, p = "gi_" + dev, "p_" + dev
+            area = layer_area(model, params["l"], params["nfin"], corner)
+            lines.append(f"* layer of {name}")
+            lines += layer_lines(dev, node(g), gi, p, area, t_nm, zeta)
+            pnodes.append(p)
+        lines.append(f"{name}_x {node(d)} {gi} {node(s)} {node(bb)} {model} {kept}")
+    return "\n".join(lines), pnodes
+
+
+def _cell_run(env, net, t_nm, zeta, top, sources, load, vin, vout, tstop, tmax, tag):
+    """Run the cell deck; check the waveforms against the bounds above (output, every internal
+    gate, every P); out of bounds, or ngspice stopped with "Timestep too small": once more with
+    tmax/10, then IcmilError. Returns (data, dir). Measured (the full study's gate, 2026-12-17):
+    NAND2xp5_ASAP7_75t_R pin B at 3 nm (25.6 us ramps) and 5 nm (3.2 us), zeta = 1e-3, stopped
+    with "Timestep too small" at the first step."""
+    why, run_dir = None, None
+    for step in (tmax, tmax / 10):
+        deck, gis, pnodes = _cell_deck(env, net, t_nm, zeta, top, sources, load, [vin, vout],
+                                       tstop, step)
+        vectors = [vin, vout] + [f"v({n})" for n in gis + pnodes]
+        try:
+            data, run_dir = run_deck(deck, tag, vectors, scale="time")
+        except IcmilError as e:
+            if "timestep too small" not in str(e).lower():
+                raise
+            why = str(e)
+            continue
+        why = _out_of_bounds(env, data, vout, gis, pnodes)
+        if why is None:
+            return data, run_dir
+        (run_dir / "out_of_bounds.txt").write_text(why + "\n")
+    raise IcmilError(f"{tag}: the waveforms leave the bounds of a solution ({why}) with the "
+                     f"largest time step {tmax:.4g} s and {tmax / 10:.4g} s (last run: {run_dir})")
+
+
+def _out_of_bounds(env, data, vout, gis, pnodes):
+    bad = []
+    v = data[vout]
+    if v.min() < -OUT_BOUND_FRAC * env.vdd or v.max() > (1 + OUT_BOUND_FRAC) * env.vdd:
+        bad.append(f"{vout} {v.min():.4g} .. {v.max():.4g} V")
+    for n in gis:
+        v = data[f"v({n})"]
+        if v.min() < -GI_BOUND_FRAC * env.vdd or v.max() > (1 + GI_BOUND_FRAC) * env.vdd:
+            bad.append(f"v({n}) {v.min():.4g} .. {v.max():.4g} V")
+    if pnodes:
+        a, b = landau()
+        pr = math.sqrt(-a / (2 * b)) if a < 0 < b else math.inf
+        for n in pnodes:
+            v = data[f"v({n})"]
+            if np.abs(v).max() > P_BOUND_PR * pr:
+                bad.append(f"P = v({n}) reaches {np.abs(v).max():.4g} C/m^2")
+    return "; ".join(bad) or None
+
+
+def _cell_deck(env, net, t_nm, zeta, top, sources, load, vectors, tstop, tmax):
+    """(deck text, internal gate nodes, P nodes); the deck saves `vectors` and those nodes."""
+    cell, pnodes = _cell_text(net, t_nm, zeta, top, env.corner)
+    gis = ["gi_" + p[2:] for p in pnodes]
+    vectors = list(vectors) + [f"v({n})" for n in gis + pnodes]
+    models = sorted({m for _, _, _, _, _, m, _ in net.devices})
+    return _template("reference_fe_cell.sp").format(
+        model_card=env.model_card, temp_c=f"{env.temp_c:g}", options=OPTIONS,
+        vdd_pwl=_pwl([(0, 0), (SUPPLY_RAMP_S, env.vdd)]), sources="\n".join(sources), cell=cell,
+        load=load, ic=(".ic " + " ".join(f"v({p})=0" for p in pnodes)) if pnodes else "",
+        altermod="\n".join(f"altermod {m} igcmod=0" for m in models), vectors=" ".join(vectors),
+        tstep=f"{tmax:.6g}", tstop=f"{tstop:.9g}", tmax=f"{tmax:.6g}", outfile="out.txt"), \
+        gis, pnodes
+
+
+def _cell_setup(cell, pin, side, out):
+    net = kitread.read_cell(cell, "plain")
+    inputs, outputs = kitread.port_roles(cell)
+    if pin not in inputs:
+        raise IcmilError(f"{cell}: {pin!r} is not an input pin (inputs: {', '.join(inputs)})")
+    out = out or outputs[0]
+    if out not in outputs:
+        raise IcmilError(f"{cell}: {out!r} is not an output pin (outputs: {', '.join(outputs)})")
+    top = {p: ("vdd" if p.upper() == "VDD" else "vss" if p.upper() == "VSS" else "n_" + p.lower())
+           for p in net.ports}
+    side = dict(side or {})
+    for p in side:
+        if p not in inputs or p == pin:
+            raise IcmilError(f"{cell}: side input {p!r} is not another input pin")
+    return net, inputs, out, top, side
+
+
+def _tau_ref(t_nm, zeta):
+    if t_nm is None:
+        return 0.0
+    return _check_zeta(zeta) * thickness_m(t_nm) * C_REF_F_PER_M2
+
+
+def _side_sources(env, inputs, pin, side, top):
+    """Other inputs: the given volts (default VDD), reached with the supply ramp."""
+    src = []
+    for p in inputs:
+        if p == pin:
+            continue
+        v = _number(side.get(p, env.vdd), f"side input {p} voltage")
+        src.append(f"V_{p.lower()} {top[p]} 0 PWL({_pwl([(0, 0), (SUPPLY_RAMP_S, v)])})")
+    return src
+
+
+@dataclass
+class TransferGap:
+    cell: str
+    pin: str
+    out: str
+    t_nm: float                  # None: the plain cell
+    zeta: float
+    ramp_s: float
+    gap_V: float                 # largest |Vin_up - Vin_down| at equal output, 10 % .. 90 % VDD
+    level_V: float               # the output level where it occurs
+    levels: np.ndarray
+    gaps: np.ndarray             # Vin_up - Vin_down per level (signed)
+    vin_up: np.ndarray
+    vout_up: np.ndarray
+    vin_down: np.ndarray
+    vout_down: np.ndarray
+    run_dir: Path = None
+
+
+def _vin_at_levels(t, vin, vout, levels, what):
+    """Input voltage at the first time the output crosses each level (in its direction)."""
+    rising = vout[-1] > vout[0]
+    res = np.empty(len(levels))
+    for k, lv in enumerate(levels):
+        c = measure.crossings(t, vout, lv, rising)
+        if len(c) == 0:
+            raise IcmilError(f"{what}: the output never crosses {lv:.6g} V")
+        res[k] = np.interp(c[0], t, vin)
+    return res
+
+
+def transfer_gap(cell, pin, t_nm, zeta, ramp_s, side=None, corner="TT", out=None,
+                 steps_per_ramp=TRANSFER_STEPS_PER_RAMP):
+    """Input `pin` of the cell (plain netlist, one layer per transistor) swept 0 -> VDD -> 0 with
+    linear ramps of ramp_s each, after the supplies ramped up and a settle time (also held at the
+    top); other inputs at VDD unless `side` {pin: V} says otherwise; t_nm None: the plain cell
+    (zeta not used). Returns a TransferGap: the largest input-voltage gap at equal output voltage
+    over output levels 10 % .. 90 % of VDD."""
+    if t_nm is not None:
+        thickness_m(t_nm)
+        _check_zeta(zeta)
+    ramp = _positive(ramp_s, "ramp time ramp_s (s)")
+    if isinstance(steps_per_ramp, bool) or not isinstance(steps_per_ramp, int) \
+            or steps_per_ramp < 100:
+        raise IcmilError(f"steps_per_ramp {steps_per_ramp!r} is not an integer >= 100")
+    env = _env(corner)
+    net, inputs, out, top, side = _cell_setup(cell, pin, side, out)
+    settle = max(SETTLE_MIN_S, SETTLE_TAUS * _tau_ref(t_nm, zeta))
+    t1 = SUPPLY_RAMP_S + settle                       # up ramp starts
+    t2 = t1 + ramp                                    # top reached
+    t3 = t2 + settle                                  # down ramp starts
+    t4 = t3 + ramp
+    sources = _side_sources(env, inputs, pin, side, top)
+    wave = _pwl([(0, 0), (t1, 0), (t2, env.vdd), (t3, env.vdd), (t4, 0)])
+    sources.append(f"V_{pin.lower()} {top[pin]} 0 PWL({wave})")
+    vin, vout = f"v({top[pin]})", f"v({top[out]})"
+    tmax = ramp / steps_per_ramp
+    data, run_dir = _cell_run(env, net, t_nm, zeta, top, sources, "", vin, vout, t4, tmax,
+                              f"transfer_{cell}_{pin}_{t_nm}nm")
+    t = data["time"]
+    up = (t >= t1) & (t <= t2)
+    dn = (t >= t3) & (t <= t4)
+    levels = np.linspace(0.1 * env.vdd, 0.9 * env.vdd, TRANSFER_LEVELS)
+    for sel, what in ((up, "up sweep"), (dn, "down sweep")):
+        swing = abs(data[vout][sel][-1] - data[vout][sel][0])
+        if swing < 0.8 * env.vdd:
+            raise IcmilError(f"{cell} {pin} {what} in {run_dir}: the output swings {swing:.4g} V "
+                             f"only (side inputs {side or 'at VDD'})")
+    vu = _vin_at_levels(t[up], data[vin][up], data[vout][up], levels, f"{cell} up sweep")
+    vd = _vin_at_levels(t[dn], data[vin][dn], data[vout][dn], levels, f"{cell} down sweep")
+    gaps = vu - vd
+    k = int(np.argmax(np.abs(gaps)))
+    return TransferGap(cell, pin, out, None if t_nm is None else float(t_nm),
+                       None if t_nm is None else float(zeta), ramp, float(abs(gaps[k])),
+                       float(levels[k]), levels, gaps, data[vin][up], data[vout][up],
+                       data[vin][dn], data[vout][dn], run_dir)
+
+
+@dataclass
+class Delay:
+    cell: str
+    pin: str
+    out: str
+    t_nm: float                  # None: the plain cell
+    zeta: float
+    slew_s: float
+    load_F: float
+    rise_s: float                # output rising: input 50 % to output 50 %
+    fall_s: float                # output falling
+    input_for_rise: str          # 'rise' or 'fall': the input edge that makes the output rise
+    run_dir: Path = None
+
+
+def delay(cell, pin, t_nm, zeta, slew_ps, load_fF, corner="TT", side=None, out=None):
+    """Rise and fall propagation delay (input 50 % to output 50 %) of the cell with a layer of
+    t_nm in front of every gate (t_nm None: the plain cell), input a linear ramp with 10-90 % time
+    slew_ps (full ramp slew/0.8), output loaded with load_fF to ground, other inputs at VDD
+    (unless `side`). One run: supplies ramp up, settle, input rises, wait, input falls, wait;
+    settle and wait scale with zeta*t (SETTLE_TAUS * tau_ref), the largest time step is the run's
+    length / DELAY_STEPS. Returns a Delay (seconds)."""
+    if t_nm is not None:
+        thickness_m(t_nm)
+        _check_zeta(zeta)
+    slew = _positive(slew_ps, "input slew slew_ps (ps)") * 1e-12
+    load = _number(load_fF, "output load load_fF (fF)") * 1e-15
+    if load < 0:
+        raise IcmilError(f"output load {load_fF!r} fF is negative")
+    env = _env(corner)
+    net, inputs, out, top, side = _cell_setup(cell, pin, side, out)
+    full = slew / 0.8
+    tau = _tau_ref(t_nm, zeta)
+    settle = max(DELAY_SETTLE_MIN_S, SETTLE_TAUS * tau)
+    wait = max(DELAY_WAIT_MIN_S, SETTLE_TAUS * tau) + full
+    e1 = SUPPLY_RAMP_S + settle
+    e2 = e1 + wait
+    tstop = e2 + wait
+    sources = _side_sources(env, inputs, pin, side, top)
+    wave = _pwl([(0, 0), (e1, 0), (e1 + full, env.vdd), (e2, env.vdd), (e2 + full, 0)])
+    sources.append(f"V_{pin.lower()} {top[pin]} 0 PWL({wave})")
+    vin, vout = f"v({top[pin]})", f"v({top[out]})"
+    load_line = f"CLOAD {top[out]} 0 {load:.9g}" if load > 0 else ""
+    tmax = tstop / DELAY_STEPS
+    data, run_dir = _cell_run(env, net, t_nm, zeta, top, sources, load_line, vin, vout, tstop,
+                              tmax, f"delay_{cell}_{pin}_{t_nm}nm")
+    t, vo = data["time"], data[vout]
+    half = 0.5 * env.vdd
+    res = {}
+    for e, nxt, in_edge in ((e1, e2, "rise"), (e2, tstop, "fall")):
+        v0 = float(np.interp(e, t, vo))
+        if not (v0 < 0.05 * env.vdd or v0 > 0.95 * env.vdd):
+            raise IcmilError(f"{cell} {pin} in {run_dir}: output at {v0:.4g} V when the input "
+                             f"{in_edge} starts: not settled at a rail")
+        out_rising = v0 < half
+        sel = (t >= e) & (t <= nxt)
+        c = measure.crossings(t[sel], vo[sel], half, out_rising)
+        if len(c) == 0:
+            raise IcmilError(f"{cell} {pin} in {run_dir}: the output does not cross 50 % after the "
+                             f"input {in_edge} within {nxt - e:.4g} s")
+        res["rise" if out_rising else "fall"] = (float(c[0] - (e + 0.5 * full)), in_edge)
+    if set(res) != {"rise", "fall"}:
+        raise IcmilError(f"{cell} {pin}: both input edges moved the output the same way")
+    return Delay(cell, pin, out, None if t_nm is None else float(t_nm),
+                 None if t_nm is None else float(zeta), slew, load, res["rise"][0],
+                 res["fall"][0], res["rise"][1], run_dir)

@@ -94,6 +94,7 @@ same for both.
 | `make gates-multi` | per netlist kind, the gates over every corner at once: `sta_read --corner ALL` (the corners' libraries in one OpenSTA session, `define_corners`, `read_liberty -corner`) and the multi-corner STA `icmil.gates.multicorner`; results `build/gates/<gate>_ALL_<kind>.json` |
 | `make reports` | charge-split and Miller-vs-slew CSVs, the calculator report, the error histograms of `CORNER` |
 | `make check` | the test suite, then the gate figures and the unmet list (`python -m icmil.ci_summary`); exits with the tests' status |
+| `make fe-study` | the ferroelectric study, part 1 (`FE_SAMPLE=full`, or `ci`), then its `fe_reference` gate (below) |
 | `make clean` | removes the build folder |
 
 | variable | default | what |
@@ -275,13 +276,78 @@ yet met and everything of the specification not yet built, one row each:
 * `[figure]`: a gate not run, missed or unreadable for a built corner and netlist kind (and the
   gates over all corners for each netlist kind built), and every `listed` row a gate wrote (a
   timed path outside its grid, with its error).
-* `[format]`, `[study]`, `[output]`: SPEF reading, the ferroelectric study and the run report,
-  not built yet.
+* `[format]`, `[study]`, `[output]`: SPEF reading and part 2 of the ferroelectric study, not
+  built yet; of part 1, the thicknesses and zeta values of [ferroelectric] this build did not run,
+  every run error, every undecided hysteresis point and the `fe_reference` gate's result (missing,
+  missed or its failing items); the run report's fin-scaling and supply part.
 * `[aim]`: an issue's aim not reached (today: ten times less ngspice time per point; `make bench`
   measured 6.2-8.2 times).
 * `[case]`: self-made test cases that fail and stay in as listed misses.
 
 The list is empty only when everything of the specification is built and met.
+
+## Ferroelectric gate-layer study (phase 2, part 1)
+
+A Landau-Khalatnikov layer in series with the gate of every transistor (Icmil specification,
+[ferroelectric]; "Evaluation of Negative Capacitance Ferroelectric Field-Effect Transistors For Low
+Power Circuit Applications", Section 2, equation (1)), at TT, on the kit's plain netlists.
+
+```sh
+make fe-study                  # the full plan: every thickness and zeta of [ferroelectric] (B/fe/full/)
+make fe-study FE_SAMPLE=ci     # the CI sample (B/fe/ci/): 2 and 3 nm, zeta 1e-3 and 1e-2, n, p, INVx1
+python -m icmil.fe.study --sample full --thickness 2 3 --zeta 0.001 --cells INVx1_ASAP7_75t_R
+```
+
+* **The layer** (`templates/fe_layer.sp`, subckt `icmil_fe`): the VCVS-plus-damping-resistor form,
+  V(G) - V(GI) = zeta*t/A * I + t*(2*alpha*P + 4*beta*P^3), P = Q/A, Q the integral of the layer's
+  current (a node holding P). Initial charge P = 0 at t = 0, where every deck has every source at
+  0 V and ramps the supplies up first.
+* **The transform** (`icmil/fe/layer.py`): one layer in front of the gate of every transistor of
+  the cell, its area nfin*(2*HFIN + TFIN)*L (HFIN, TFIN from the device's `.model` in the corner's
+  model card; one fin of l=20n: 1.41e-15 m^2). Thickness is given in nm and converted to metres in
+  one place (`icmil.fe.thickness_m`); zeta in Ohm*m.
+* **Hysteresis** (`icmil/fe/study.py`, `icmil/fe/measure.py`): up-and-down sweeps, 10000 time steps
+  per ramp, ramps of 100 ns (times zeta/zeta_min for larger zeta), doubled up to 9 ramps; a ramp is
+  slow enough when doubling it moves the gap by less than a tenth of the specification's 1 mV limit;
+  otherwise the point is *undecided*, never free. Devices (nmos_rvt, pmos_rvt, one fin, |Vds| = VDD):
+  the largest |Vgs| gap at equal drain current (taken as equal internal-gate voltage: the device
+  below the layer is quasi-static). Cells (INVx1_ASAP7_75t_R, BUFx2_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R
+  pins A and B, the other input at 1): the largest input gap at equal output voltage over 10-90 % of
+  VDD. The static verdict (devices): the plain device's gate charge qg(V_GI) from `.dc` composed
+  with the layer's static voltage; a fold means hysteresis. Kept thicknesses: for n, p and every
+  cell sweep, free by the transient verdict at one zeta at least and decided as hysteresis at none,
+  and no static fold (an undecided point is a ramp too short for its zeta; each one is listed).
+* **Gate tunnelling.** The model card's gate tunnelling current (igcmod = 1) flows through the layer
+  and charges it; a series layer integrates it, so gaps grow with ramp length (measured: 2 nm, zeta
+  1e-3, -0.035 to -0.361 mV from 100 to 1600 ns). The verdict runs set `igcmod=0` below the layer
+  (`altermod`); the model card as shipped is run at 100 and 200 ns ramps and reported beside, with no
+  verdict.
+* **Gain**: A_V = |C_fe|/(|C_fe| - C_int), C_fe = 1/(2*alpha*t), C_int from the plain device's own
+  simulated gate charge at the internal-gate bias ("NCFET to Rescue Technology Scaling", Section I,
+  equation (1)), beside the simulated dV(GI)/dV(G), n and p, every kept thickness, Vg = 0..VDD in 8
+  steps (`gain.csv`).
+* **Damping and speed**: INVx1 and NAND2xp5 (pin A) delay at 40 ps slew and 1.44 fF for every zeta at
+  the thickest kept thickness, and the largest zeta within the specification's iso_delay_rel of the
+  smallest zeta's delay; BUFx2 delay against thickness at the smallest zeta, beside "On the Critical
+  Role of Ferroelectric Thickness for Negative Capacitance Device-Circuit Interaction", Table II
+  (reported, never a pass mark).
+* **Outputs** (`B/fe/<sample>/`): `hysteresis.csv`, `static.csv`, `gain.csv`, `damping.csv`,
+  `study.json`, `run_report.txt` (corners, thicknesses and zeta values run and not run, with the
+  reason; the papers' figures beside ours).
+* **Gate** `fe_reference` (`make fe-study` and CI): the study's gains, cell gaps and delays against
+  the independent reference `icmil/reference/fe.py` (its own layer in the state-equation form, its
+  own insertion, decks and measurement): gain within unseen_rel (5 %), gaps within 5 % or 0.1 mV,
+  delays within 5 % or 2 ps (Icmil specification, [accuracy]; 0.1 mV is a tenth of [ferroelectric]
+  hysteresis_free_max_dVg_mV). Writes `B/gates/fe_reference_TT_plain.json`.
+* **CI** (`tests/test_fe_study.py`) runs the CI sample fresh and the gate; it requires the thinner
+  sample thickness free and the thicker one decided as hysteresis at cell level (one each side of
+  the limit of the full study). The study fault "ferroelectric thickness in nm taken as um"
+  (`tests/faults/08_fe_thickness_nm_as_um.patch`) is caught by the gate's gain items.
+* **Bad input**: a thickness <= 0 or outside the plan, a zeta <= 0, or a cell not in the kit is an
+  error before anything is written.
+
+Not built yet (part 2, on the unmet list): V_match, pin capacitance with the layer, the NAND2/OR2
+imbalance, fin scaling, V_opt and its library. Only TT and plain netlists are run.
 
 ## How to add a cell
 
@@ -362,7 +428,7 @@ Known limits of what is built:
 ## Layout
 
 `icmil/` (spec, kit, netlist, characterise, libwrite, liberty_io, calc, verilog, reference/,
-gates/, reports, release, unmet, ci_summary), `templates/` (SPICE decks), `sta/` (OpenSTA Tcl and SDC),
+gates/, fe/ (the ferroelectric study), reports, release, unmet, ci_summary), `templates/` (SPICE decks), `sta/` (OpenSTA Tcl and SDC),
 `yosys/`, `tests/` (`cases/` written by the project, `fixtures/` taken from elsewhere, `faults/`),
 `spec/icmil-spec.toml`, `docs/CONVENTIONS.md`.
 
