@@ -31,7 +31,8 @@
 #                   damping, the kept thicknesses, the gain, the damping's delay cost, the buffer
 #                   delay against thickness; FE_SAMPLE=full (every thickness and zeta of the
 #                   specification's [ferroelectric]) or ci (the CI sample); writes B/fe/<sample>/;
-#                   then the gate against the independent reference (icmil.gates.fe_reference)
+#                   then part 2's first items (icmil.fe.part2: V_match, pin capacitance with the
+#                   layer), then the gate against the independent reference (icmil.gates.fe_reference)
 #   make clean      removes the build folder B
 VENV_PY := .venv/bin/python
 PY      ?= $(VENV_PY)
@@ -195,6 +196,7 @@ FE_SAMPLE ?= full
 .PHONY: fe-study
 fe-study: setup
 	@rc=0; $(PY) -m icmil.fe.study --sample $(FE_SAMPLE) --jobs $(JOBS) || rc=1; \
+	$(PY) -m icmil.fe.part2 --sample $(FE_SAMPLE) --jobs $(JOBS) || rc=1; \
 	$(PY) -m icmil.gates.fe_reference --sample $(FE_SAMPLE) || rc=1; \
 	exit $$rc
 

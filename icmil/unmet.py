@@ -46,10 +46,14 @@ ALL_GATES = release.ALL_GATES
 FAULT_DIR = REPO / "tests" / "faults"
 NOT_BUILT = [
     ("format", "SPEF", "no parasitic (SPEF) reading in the calculator or the timed paths yet"),
-    ("study", "ferroelectric study part 2 (V_match, pin capacitance with the layer, NAND2/OR2 imbalance, "
-     "fin scaling s, V_opt search and the V_opt library)",
-     "not built: no fin-scaling (fin_scale_s), supply (vdd_step_V) or power "
-     "(power_toggle_rate_per_ns) runs yet (Icmil specification, [ferroelectric])"),
+    ("study", "ferroelectric study part 2: fin scaling s, the V_opt search, the V_opt library and "
+     "the sweeps on Dask distributed",
+     "not built: no fin-scaling (fin_scale_s), supply-stepping (vdd_step_V) or power "
+     "(power_toggle_rate_per_ns) runs yet (Icmil specification, [ferroelectric]); V_match, the pin "
+     "capacitance with the layer and the NAND2/OR2 imbalance are built (icmil.fe.part2)"),
+    ("study", "ferroelectric study part 2: the NAND2/OR2 imbalance delays",
+     "reported, not judged against the independent reference: its delay runs at the corner's "
+     "supply only, not at V_match"),
     ("output", "run_report (corners, thicknesses and zeta values run and not run)",
      "the ferroelectric study's part (corners, thicknesses, zeta values) is written to "
      "B/fe/<sample>/run_report.txt; its fin-scaling s values and supplies belong to part 2, not built"),
@@ -402,6 +406,22 @@ def fe_rows(root):
         if "error" not in r and not r.get("tunnelling") and r.get("state") == "undecided":
             out.append(("figure", f"{label}: hysteresis {r['level']} {r['name']} t={r['t_nm']:g} nm "
                                   f"zeta={r['zeta']:g}", f"undecided: {r['why']}"))
+    p2 = Path(root) / "fe" / sample / "part2.json"
+    if not p2.is_file():
+        out.append(("study", "ferroelectric study part 2: V_match and the pin capacitance with the layer",
+                    f"not run in this build: no {p2} (python -m icmil.fe.part2 --sample {sample})"))
+    else:
+        try:
+            d2 = json.loads(p2.read_text())
+            for e in d2.get("errors") or []:
+                out.append(("figure", f"ferroelectric study part 2: run error {e.get('job')}", str(e.get("error"))))
+            for r in d2.get("v_match") or []:
+                if not r.get("converged"):
+                    out.append(("figure", f"ferroelectric study part 2: V_match {r['device']} t={r['t_nm']:g} nm",
+                                f"not converged over two ramp lengths ({r['v_match_short_ramp_V']:.5f} V, "
+                                f"{r['v_match_V']:.5f} V)"))
+        except (ValueError, KeyError, TypeError):
+            out.append(("study", "ferroelectric study part 2", f"{p2} does not read"))
     out += result_rows(Path(root) / "gates", FE_GATE, "TT_plain")
     return out
 

@@ -1,4 +1,4 @@
-"""The ferroelectric study's CI sample (icmil.fe.study, sample "ci"), run fresh once per session
+"""The ferroelectric study's CI sample (icmil.fe.study and icmil.fe.part2, sample "ci"), run fresh once per session
 (its run cache B/fe/runs removed first; ICMIL_REUSE_BUILD=1 keeps it while developing), and its
 gate against the independent reference (icmil.gates.fe_reference). The sample: one thickness each
 side of the cell-level limit of the full study (docs/fe_study.md), two zeta values, n and p
@@ -29,6 +29,11 @@ def fe_ci():
     print(r.stdout[-3000:])
     assert r.returncode == 0, f"icmil.fe.study --sample ci failed ({r.returncode}):\n{r.stdout}\n{r.stderr}"
     doc = json.loads((b / "fe" / CI_OUT / "study.json").read_text())
+    r = subprocess.run([sys.executable, "-m", "icmil.fe.part2", "--sample", "ci", "--jobs", str(jobs)],
+                       capture_output=True, text=True)
+    print(r.stdout[-3000:])
+    assert r.returncode == 0, f"icmil.fe.part2 --sample ci failed ({r.returncode}):\n{r.stdout}\n{r.stderr}"
+    doc["part2"] = json.loads((b / "fe" / CI_OUT / "part2.json").read_text())
     return doc
 
 
@@ -107,4 +112,23 @@ def test_reference_gate_passes(fe_ci):
     doc = json.loads((build_dir() / "gates" / "fe_reference_TT_plain.json").read_text())
     assert doc["passed"] is True and doc["items"]
     kinds = {i["quantity"] for i in doc["items"]}
-    assert {"gain_simulated", "gain_formula", "cell_gap", "delay"} <= kinds, kinds
+    assert {"gain_simulated", "gain_formula", "cell_gap", "delay", "v_match", "asymmetry", "pin_cap"} <= kinds, kinds
+
+
+def test_part2_v_match_and_pin_cap(fe_ci):
+    """Part 2's CI sample (icmil.fe.part2): V_match of n and p at 2 nm below VDD, converged over two
+    ramp lengths, the layer's device above the plain on-current at VDD, the asymmetry both ways,
+    and INVx1's pin capacitance raised by the layer at the nominal supply and at V_match,p."""
+    p2 = fe_ci["part2"]
+    vdd = spec.corner("TT").vdd_V
+    assert not p2["errors"], p2["errors"]
+    vm = {r["device"]: r for r in p2["v_match"]}
+    assert set(vm) == {"n", "p"}
+    for r in vm.values():
+        assert 0.3 < r["v_match_V"] < vdd and r["converged"], r
+        assert r["i_on_fe_at_vdd_A"] > r["i_on_plain_A"], r
+    assert {a["device"] for a in p2["asymmetry"]} == {"n", "p"}
+    summ = p2["pin_cap_summary"]
+    assert {s["supply"] for s in summ} == {"nominal", "v_match_p"}
+    for s in summ:
+        assert s["ratio"] > 1.0, s

@@ -52,7 +52,7 @@ def study_doc():
                 conditions=dict(delay_slew_s=40e-12, delay_load_f=1.44e-15))
 
 
-def judge(tmp_path, monkeypatch, doc, quantities=G.QUANTITIES):
+def judge(tmp_path, monkeypatch, doc, quantities=G.PART1):
     monkeypatch.setenv("ICMIL_BUILD", str(tmp_path))
     p = tmp_path / "fe" / "ci" / "study.json"
     p.parent.mkdir(parents=True, exist_ok=True)
@@ -156,6 +156,8 @@ def test_missing_and_garbled_study_result_fail(tmp_path, monkeypatch, fake_ref):
     monkeypatch.setenv("ICMIL_BUILD", str(tmp_path))
     with pytest.raises(IcmilError):
         G.run("ci", 1)
+    with pytest.raises(IcmilError):
+        G.run("ci", 1, G.PART1)
     with pytest.raises(Exception):
         judge(tmp_path, monkeypatch, "{not json")
     rc = G.main(["--sample", "full", "--jobs", "1"])
@@ -170,3 +172,100 @@ def test_reference_failure_is_a_failing_item(tmp_path, monkeypatch, fake_ref):
     monkeypatch.setattr(G.ref, "transfer_gap", broken)
     passed, items = judge(tmp_path, monkeypatch, study_doc())
     assert not passed and all(k.startswith("cell_gap") for k in failing(items)) and len(failing(items)) == 2
+
+
+# ---- part 2: V_match, the asymmetry and the pin capacitance ----------------------------------
+STEP = params().vdd_step_V
+PC_REL = spec.accuracy()["pin_cap_rel"]
+PC_ABS = spec.accuracy()["pin_cap_abs_fF"]
+REF_VM = {"n": 0.6593, "p": 0.6596}
+REF_PC = {("INVx1_ASAP7_75t_R", None): 0.30, ("INVx1_ASAP7_75t_R", 2.0): 1.00}   # one under the floor's reach
+
+
+class FakeVM:
+    def __init__(self, kind):
+        self.v_match = REF_VM[kind]
+        self.i_on_plain = 30e-6
+        self.supplies = [0.3, 0.6, 0.7]
+        self.i_on = [1e-6, 20e-6, 40e-6]
+
+
+@pytest.fixture
+def fake_ref2(monkeypatch):
+    monkeypatch.setattr(G.ref, "v_match", lambda kind, t, corner="TT": FakeVM(kind))
+    monkeypatch.setattr(G.ref, "pin_cap", lambda cell, pin, side, edge, t, z, vdd, slew, load, held=False,
+                        corner="TT": REF_PC[(cell, t)])
+
+
+def part2_doc():
+    import numpy as np
+    vm = [dict(device=k, t_nm=2.0, v_match_V=v, converged=True) for k, v in REF_VM.items()]
+    asym = []
+    for a, b in (("n", "p"), ("p", "n")):
+        i = float(np.interp(REF_VM[b], [0.3, 0.6, 0.7], [1e-6, 20e-6, 40e-6]))
+        asym.append(dict(t_nm=2.0, device=a, at_v_match_of=b, supply_V=REF_VM[b], i_on_A=i, rel_to_plain=i / 30e-6))
+    pc = [dict(cell="INVx1_ASAP7_75t_R", pin="A", side={}, run="switching", edge="rise", t_nm=t,
+               supply="nominal", vdd_V=VDD, cap_fF=c, slew_ps=40.0, load_fF=0.72)
+          for (_, t), c in REF_PC.items()]
+    return dict(zeta=1e-3, v_match=vm, asymmetry=asym, pin_cap=pc, errors=[])
+
+
+def judge2(tmp_path, monkeypatch, doc, quantities=G.PART2):
+    monkeypatch.setenv("ICMIL_BUILD", str(tmp_path))
+    p = tmp_path / "fe" / "ci" / "part2.json"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(json.dumps(doc))
+    passed, figure, items, summary = G.run("ci", 1, quantities)
+    return passed, {i["item"]: i for i in items}
+
+
+def test_part2_all_pass(tmp_path, monkeypatch, fake_ref2):
+    passed, items = judge2(tmp_path, monkeypatch, part2_doc())
+    assert passed and {i["quantity"] for i in items.values()} == {"v_match", "asymmetry", "pin_cap"}
+
+
+@pytest.mark.parametrize("side", [+1, -1])
+def test_v_match_just_past_the_supply_step(tmp_path, monkeypatch, fake_ref2, side):
+    doc = part2_doc()
+    doc["v_match"][1]["v_match_V"] = REF_VM["p"] + side * STEP * 1.001
+    passed, items = judge2(tmp_path, monkeypatch, doc)
+    assert not passed and failing(items) == ["v_match p t=2 nm"]
+    doc["v_match"][1]["v_match_V"] = REF_VM["p"] + side * STEP * 0.999
+    assert judge2(tmp_path, monkeypatch, doc)[0]
+
+
+@pytest.mark.parametrize("side", [+1, -1])
+def test_asymmetry_just_past_the_relative_bound(tmp_path, monkeypatch, fake_ref2, side):
+    doc = part2_doc()
+    a = doc["asymmetry"][0]
+    ref = a["rel_to_plain"]
+    a["rel_to_plain"] = ref * (1 + side * REL * 1.001)
+    passed, items = judge2(tmp_path, monkeypatch, doc)
+    assert not passed and failing(items) == ["i_on n at V_match,p t=2 nm"]
+    a["rel_to_plain"] = ref * (1 + side * REL * 0.999)
+    assert judge2(tmp_path, monkeypatch, doc)[0]
+
+
+@pytest.mark.parametrize("side", [+1, -1])
+@pytest.mark.parametrize("t, term", [(2.0, "relative"), (None, "floor")])
+def test_pin_cap_each_term_and_side(tmp_path, monkeypatch, fake_ref2, side, t, term):
+    ref = REF_PC[("INVx1_ASAP7_75t_R", t)]
+    allowed = max(PC_REL * ref, PC_ABS)
+    assert (allowed == PC_REL * ref) == (term == "relative")
+    doc = part2_doc()
+    row = [r for r in doc["pin_cap"] if r["t_nm"] == t][0]
+    row["cap_fF"] = ref + side * allowed * 1.001
+    passed, items = judge2(tmp_path, monkeypatch, doc)
+    assert not passed and len(failing(items)) == 1 and failing(items)[0].startswith("pin_cap INVx1_ASAP7_75t_R A rise")
+    row["cap_fF"] = ref + side * allowed * 0.999
+    assert judge2(tmp_path, monkeypatch, doc)[0]
+
+
+def test_part2_missing_rows_and_file(tmp_path, monkeypatch, fake_ref2):
+    doc = part2_doc()
+    doc["pin_cap"] = []
+    passed, items = judge2(tmp_path, monkeypatch, doc)
+    assert not passed and failing(items) == ["pin_cap: no item"]
+    monkeypatch.setenv("ICMIL_BUILD", str(tmp_path / "empty"))
+    with pytest.raises(IcmilError):
+        G.run("ci", 1, G.PART2)

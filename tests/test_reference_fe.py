@@ -1,7 +1,9 @@
 """The reference of the ferroelectric gate-layer study (icmil.reference.fe): the layer area read
 from the model card, the static composition on synthetic gate-charge curves with known answers,
 the layer's transient circuit form against an ODE solution, the thin-layer limit, the nm unit,
-the gain formula against the simulated static gain, and bad-input errors."""
+the gain formula against the simulated static gain, and bad-input errors; V_match (I_ON matching)
+and the pin capacitance with layers (switch-level start states, the plain value against
+icmil.reference.cell, the layer's rise of it)."""
 import math
 
 import numpy as np
@@ -9,9 +11,12 @@ import pytest
 from scipy.integrate import solve_ivp
 
 from icmil import IcmilError, spec
-from icmil.reference import fe
+from icmil.reference import cell as refcell
+from icmil.reference import fe, kitread
 
 INV1 = "INVx1_ASAP7_75t_R"
+NAND2 = "NAND2xp5_ASAP7_75t_R"
+OR2 = "OR2x2_ASAP7_75t_R"
 VDD = spec.corner("TT").vdd_V
 
 
@@ -121,6 +126,24 @@ def test_read_columns_drops_repeated_times(tmp_path):
     lambda: fe.delay(INV1, "A", 2.0, 1e-3, 0.0, 1.44),
     lambda: fe.delay(INV1, "A", 2.0, 1e-3, 40, -1.0),
     lambda: fe.delay("NOPE_ASAP7_75t_R", "A", None, None, 40, 1.44),
+    lambda: fe.v_match("x", 2.0),
+    lambda: fe.v_match("n", 0.0),
+    lambda: fe.v_match("p", -1.0),
+    lambda: fe.v_match("n", float("inf")),
+    lambda: fe.v_match("n", 2.0, corner="XX"),
+    lambda: fe.pin_cap(INV1, "A", {}, "up", None, None, VDD, 40, 0.72),
+    lambda: fe.pin_cap(INV1, "A", {}, "rise", 0.0, 1e-3, VDD, 40, 0.72),
+    lambda: fe.pin_cap(INV1, "A", {}, "rise", 2.0, 0.0, VDD, 40, 0.72),
+    lambda: fe.pin_cap(INV1, "A", {}, "rise", None, None, 0.0, 40, 0.72),
+    lambda: fe.pin_cap(INV1, "A", {}, "rise", None, None, VDD, 0.0, 0.72),
+    lambda: fe.pin_cap(INV1, "A", {}, "rise", None, None, VDD, 40, -1.0),
+    lambda: fe.pin_cap(INV1, "A", {}, "rise", None, None, VDD, 40, 0.72, held="yes"),
+    lambda: fe.pin_cap(INV1, "Y", {}, "rise", None, None, VDD, 40, 0.72),
+    lambda: fe.pin_cap("NOPE_ASAP7_75t_R", "A", {}, "rise", None, None, VDD, 40, 0.72),
+    lambda: fe.pin_cap(NAND2, "A", {}, "rise", None, None, VDD, 40, 0.36),           # B unset
+    lambda: fe.pin_cap(NAND2, "A", {"B": 2}, "rise", None, None, VDD, 40, 0.36),
+    lambda: fe.pin_cap(NAND2, "A", {"B": 1, "A": 0}, "rise", None, None, VDD, 40, 0.36),
+    lambda: fe.pin_cap(NAND2, "A", {"C": 1}, "rise", None, None, VDD, 40, 0.36),
 ])
 def test_bad_input_is_an_error(call):
     with pytest.raises(IcmilError):
@@ -227,3 +250,80 @@ def test_gain_formula_against_simulated_static_gain(kind):
     # C_int from the sweep's charge against the device's own cgg
     k = int(np.argmin(np.abs(s.vgi - r["vgi"])))
     assert s.c_int[k] == pytest.approx(s.cgg[k] / s.area, rel=0.01)
+
+
+# ---- V_match ----------------------------------------------------------------------------------
+def test_v_match_thin_layer_limit_and_the_plain_on_current():
+    """0.01 nm: V_match within 2 mV of VDD (n and p). i_on_plain is the plain device's current at
+    |Vgs| = |Vds| = VDD: equal to static_device's plain sweep (another deck: one .dc at
+    |Vds| = VDD) at V_GI = VDD, and to the nested sweep's own plain curve at V = VDD; the thin
+    layer's I_ON at VDD equals it within 0.1 %."""
+    for kind in ("n", "p"):
+        r = fe.v_match(kind, 0.01)
+        assert abs(r.v_match - VDD) < 2e-3
+        s = fe.static_device(kind, 0.01)
+        assert r.i_on_plain == pytest.approx(float(np.interp(VDD, s.vgi, s.ids)), rel=1e-6)
+        k = int(np.argmin(np.abs(r.supplies - VDD)))
+        assert r.supplies[k] == pytest.approx(VDD, abs=1e-9)
+        assert r.i_on_plain_v[k] == pytest.approx(r.i_on_plain, rel=1e-12)
+        assert r.i_on_at(VDD) == pytest.approx(r.i_on_plain, rel=1e-3)
+        assert 10e-6 < r.i_on_plain < 100e-6          # one fin at 0.7 V: tens of uA
+
+
+def test_v_match_at_2nm():
+    """2 nm: n and p V_match between 0.55 and 0.70 V, I_ON there equal to the plain device's
+    I_ON at VDD (the spline's root), a thinner layer needs a higher supply; I_ON with the layer at
+    V = VDD equals static_device's (another deck) at V_G = VDD; I_ON of each type at the other's
+    V_match reads."""
+    r = {k: fe.v_match(k, 2.0) for k in ("n", "p")}
+    for kind, m in r.items():
+        assert 0.55 < m.v_match < 0.70
+        assert m.i_on_at(m.v_match) == pytest.approx(m.i_on_plain, rel=1e-9)
+        assert not m.fold and np.all(np.diff(m.i_on) > 0)
+        assert np.all(m.vgi_on > m.supplies)          # the layer amplifies
+        assert fe.v_match(kind, 0.5).v_match > m.v_match
+        k = int(np.argmin(np.abs(m.supplies - VDD)))
+        assert m.i_on[k] == pytest.approx(fe.static_device(kind, 2.0).at(VDD)["ids"], rel=1e-4)
+    assert r["n"].i_on_at(r["p"].v_match) > 0 and r["p"].i_on_at(r["n"].v_match) > 0
+    with pytest.raises(IcmilError):
+        r["n"].i_on_at(0.1)                           # below the supply grid
+
+
+# ---- pin capacitance --------------------------------------------------------------------------
+TH = refcell.Thresholds.from_header(dict(
+    input_threshold_pct_rise=50, input_threshold_pct_fall=50, output_threshold_pct_rise=50,
+    output_threshold_pct_fall=50, slew_lower_threshold_pct_rise=10,
+    slew_lower_threshold_pct_fall=10, slew_upper_threshold_pct_rise=90,
+    slew_upper_threshold_pct_fall=90, slew_derate_from_library=1))   # the kit's TT Liberty's
+
+
+def test_switch_level_start_states():
+    """The held level of an output is its switch-level value; OR2x2 has two stages."""
+    def out(cell, **inputs):
+        return fe.switch_level(kitread.read_cell(cell, "plain"), inputs)["Y"]
+    assert [out(INV1, A=a) for a in (0, 1)] == [1, 0]
+    assert [out(NAND2, A=a, B=b) for a in (0, 1) for b in (0, 1)] == [1, 1, 1, 0]
+    assert [out(OR2, A=a, B=b) for a in (0, 1) for b in (0, 1)] == [0, 1, 1, 1]
+
+
+def test_plain_pin_cap_equals_the_cell_reference(tmp_path):
+    """Plain INVx1 A rise, slew 40 ps, 0.72 fF: within 1 % of icmil.reference.cell (which starts
+    from the DC operating point; measured 2e-5 apart)."""
+    mine = fe.pin_cap(INV1, "A", {}, "rise", None, None, VDD, 40, 0.72, detail=True)
+    ref = refcell.CellRef(INV1, "plain", "TT", tmp_path / "cellref").pin_cap_run(
+        "A", True, {}, 40e-12, TH, loads={"Y": 0.72e-15}) * 1e15
+    assert mine.cap_fF == pytest.approx(ref, rel=0.01)
+    assert mine.switching and 0.1 < mine.cap_fF < 1.0
+
+
+def test_layer_raises_the_pin_cap_and_held_output_runs():
+    """INVx1 A rise: 2 nm layers (zeta 1e-3) raise the pin capacitance above the plain cell's
+    (the negative C_fe in series with the gate: measured +17 %); with the output held by a
+    source the value lies below the loaded one (no Miller charge) and the layer still raises it."""
+    plain = fe.pin_cap(INV1, "A", {}, "rise", None, None, VDD, 40, 0.72)
+    fe2 = fe.pin_cap(INV1, "A", {}, "rise", 2.0, 1e-3, VDD, 40, 0.72)
+    held = fe.pin_cap(INV1, "A", {}, "rise", 2.0, 1e-3, VDD, 40, 0.72, held=True, detail=True)
+    assert fe2 > 1.05 * plain
+    assert held.held and held.load_F == 0.0
+    assert 0.1 < held.cap_fF < fe2
+    assert held.cap_fF > fe.pin_cap(INV1, "A", {}, "rise", None, None, VDD, 40, 0.72, held=True)

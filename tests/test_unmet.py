@@ -513,10 +513,14 @@ def _fe_doc(**kw):
     return doc
 
 
-def _put_fe(root, sample, doc, gate_passed=True):
+def _put_fe(root, sample, doc, gate_passed=True, part2=None):
     p = root / "fe" / sample / "study.json"
     p.parent.mkdir(parents=True, exist_ok=True)
     p.write_text(json.dumps(doc))
+    if part2 is not False:
+        (p.parent / "part2.json").write_text(json.dumps(part2 or dict(
+            v_match=[dict(device="n", t_nm=2.0, converged=True, v_match_V=0.66,
+                          v_match_short_ramp_V=0.66)], errors=[])))
     if gate_passed is not None:
         g = root / "gates" / "fe_reference_TT_plain.json"
         g.parent.mkdir(parents=True, exist_ok=True)
@@ -550,6 +554,18 @@ def test_fe_rows_each_kind(tmp_path):
     assert [n for n in names if "hysteresis" in n] == [
         "ferroelectric study part 1: hysteresis cell INVx1_ASAP7_75t_R:A t=3 nm zeta=0.001"]
     assert any(n.startswith("fe_reference TT plain") for n in names)
+
+
+def test_fe_rows_part2(tmp_path):
+    _put_fe(tmp_path, "full", _fe_doc(), part2=False)
+    rows = unmet.fe_rows(tmp_path)
+    assert [n for _, n, _ in rows] == ["ferroelectric study part 2: V_match and the pin capacitance with the layer"]
+    _put_fe(tmp_path, "full", _fe_doc(), part2=dict(
+        v_match=[dict(device="p", t_nm=2.0, converged=False, v_match_V=0.6601, v_match_short_ramp_V=0.6598)],
+        errors=[dict(job=["pin_cap"], error="ngspice failed")]))
+    names = [n for _, n, _ in unmet.fe_rows(tmp_path)]
+    assert names == ["ferroelectric study part 2: run error ['pin_cap']",
+                     "ferroelectric study part 2: V_match p t=2 nm"]
 
 
 def test_fe_rows_gate_missing_and_full_preferred(tmp_path):

@@ -313,7 +313,7 @@ DELAY_CONVERGED_ABS_S = 0.05e-12   # than 0.1 % or 0.05 ps
 
 
 def delay(cell, pin, output, inverting, t_nm, zeta, slew_s, load_f, corner_name="TT",
-          sides=None, tunnelling=False):
+          sides=None, tunnelling=False, vdd=None):
     """Rise and fall delay (s) of the output, input 50 % to output 50 %, of the cell (plain netlist)
     with its layers (t_nm None: plain cell): the input a linear ramp whose 10-90 % time is slew_s.
     Supplies ramp up from 0 V, then the input rises and falls, each edge after a wait of one
@@ -321,9 +321,10 @@ def delay(cell, pin, output, inverting, t_nm, zeta, slew_s, load_f, corner_name=
     by less than DELAY_CONVERGED_REL or DELAY_CONVERGED_ABS_S (the layers have relaxed: at zeta =
     10 Ohm*m and 2 nm the output sat within 2 % of its rail after 2 ns while the delays still moved by
     7-14 % with longer waits), with the output within 2 % of VDD of its rail before each edge and at
-    the end; IcmilError after DELAY_WINDOWS windows. Returns ({'rise', 'fall'}, window)."""
+    the end; IcmilError after DELAY_WINDOWS windows. vdd: the supply (default the corner's).
+    Returns ({'rise', 'fall'}, window)."""
     corner = spec.corner(corner_name)
-    vdd = corner.vdd_V
+    vdd = corner.vdd_V if vdd is None else float(vdd)
     cn = cell_netlist(cell, "plain")
     others = [p for p in cn.ports if p.upper() not in ("VDD", "VSS") and p not in (pin, output)]
     sides = {p: 1 for p in others} if sides is None else dict(sides)

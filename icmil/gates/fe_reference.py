@@ -16,6 +16,12 @@ Items (every one is judged; the gate fails when one misses or cannot be measured
   thickness, the plain cells), rise and fall: against the reference's delay. Allowed: unseen_rel or
   unseen_abs_ps, whichever is larger (Icmil specification, [accuracy]).
 
+- v_match (part 2, B/fe/<sample>/part2.json, icmil.fe.part2): per device and thickness, V_match
+  against the reference's static V_match, allowed the specification's [ferroelectric] vdd_step_V;
+  asymmetry: I_ON of each type at the other's V_match (relative to its plain I_ON), unseen_rel.
+- pin_cap (part 2): every pin-capacitance run against the reference's, pin_cap_rel or
+  pin_cap_abs_fF (Icmil specification, [accuracy]).
+
 A run error of the study is a failing item; a quantity asked for (--quantities, default all) with
 no item is a failing item. Writes B/gates/fe_reference_TT_plain.json (the study runs the plain
 netlists at TT).
@@ -26,6 +32,8 @@ import json
 import os
 import sys
 from concurrent.futures import ProcessPoolExecutor
+
+import numpy as np
 
 from .. import IcmilError, build_dir, spec
 from ..fe import params
@@ -42,6 +50,16 @@ def _ref_gap(cell, pin, t, zeta, ramp):
     return g.gap_V
 
 
+def _ref_vmatch(kind, t):
+    r = ref.v_match(kind, t, corner=CORNER)
+    return {"v_match": float(r.v_match), "i_on_plain": float(r.i_on_plain),
+            "curve": [list(map(float, r.supplies)), list(map(float, r.i_on))]}
+
+
+def _ref_pincap(cell, pin, side, edge, t, zeta, vdd, slew_ps, load_fF, held):
+    return ref.pin_cap(cell, pin, side, edge, t, zeta, vdd, slew_ps, load_fF, held=held, corner=CORNER)
+
+
 def _ref_delay(cell, pin, t, zeta, slew_ps, load_fF):
     d = ref.delay(cell, pin, t, zeta, slew_ps, load_fF, corner=CORNER)
     return {"rise": d.rise_s, "fall": d.fall_s}
@@ -55,7 +73,9 @@ def _call(job):
         return IcmilError(str(e))
 
 
-QUANTITIES = ("gain", "cell_gap", "delay")
+QUANTITIES = ("gain", "cell_gap", "delay", "v_match", "pin_cap")
+PART1 = ("gain", "cell_gap", "delay")        # from B/fe/<sample>/study.json
+PART2 = ("v_match", "pin_cap")               # from B/fe/<sample>/part2.json (icmil.fe.part2)
 
 
 def _missing(q, why):
@@ -66,12 +86,16 @@ def run(sample, jobs, quantities=QUANTITIES):
     acc = spec.accuracy()
     rel, abs_ps = float(acc["unseen_rel"]), float(acc["unseen_abs_ps"])
     gap_floor = params().hysteresis_limit_V / 10
+    vdd = spec.corner(CORNER).vdd_V
+    items = []
+    if any(q in PART2 for q in quantities):
+        items += part2_items(sample, jobs, quantities)
+    if not any(q in PART1 for q in quantities):
+        return _verdict(sample, items)
     path = build_dir() / "fe" / sample / "study.json"
     if not path.is_file():
         raise IcmilError(f"no study result {path}: run `python -m icmil.fe.study --sample {sample}` first")
     doc = json.loads(path.read_text())
-    vdd = spec.corner(CORNER).vdd_V
-    items = []
     for e in doc.get("errors") or []:
         items.append(dict(item=f"study run error {e.get('job')}", quantity="study", passed=False,
                           error=str(e.get("error"))))
@@ -143,10 +167,92 @@ def run(sample, jobs, quantities=QUANTITIES):
                                   reference=want, error_ps=j["error"], allowed_ps=j["allowed"],
                                   error=j["error"], allowed=j["allowed"], rel_error=j["rel_error"],
                                   passed=j["ok"]))
+    return _verdict(sample, items)
+
+
+def part2_items(sample, jobs, quantities):
+    """Items of part 2: V_match per device and thickness against the reference's static V_match
+    (allowed: the specification's [ferroelectric] vdd_step_V, the resolution at which the study
+    chooses supplies), I_ON of each type at the other's V_match (unseen_rel), and every pin
+    capacitance run (Icmil specification, [accuracy] pin_cap_rel or pin_cap_abs_fF)."""
+    acc = spec.accuracy()
+    rel = float(acc["unseen_rel"])
+    path = build_dir() / "fe" / sample / "part2.json"
+    if not path.is_file():
+        raise IcmilError(f"no part-2 result {path}: run `python -m icmil.fe.part2 --sample {sample}` first")
+    doc = json.loads(path.read_text())
+    items = []
+    for e in doc.get("errors") or []:
+        items.append(dict(item=f"part 2 run error {e.get('job')}", quantity="study", passed=False,
+                          error=str(e.get("error"))))
+    jobs_list, meta = [], []
+    if "v_match" in quantities:
+        for r in doc.get("v_match") or []:
+            jobs_list.append((_ref_vmatch, (r["device"], r["t_nm"])))
+            meta.append(("v_match", r))
+        if not doc.get("v_match"):
+            items.append(_missing("v_match", f"{path}: no V_match row"))
+    if "pin_cap" in quantities:
+        for r in doc.get("pin_cap") or []:
+            jobs_list.append((_ref_pincap, (r["cell"], r["pin"], r["side"], r["edge"], r["t_nm"],
+                                            doc["zeta"], r["vdd_V"], r["slew_ps"], r["load_fF"],
+                                            r["run"] == "source")))
+            meta.append(("pin_cap", r))
+        if not doc.get("pin_cap"):
+            items.append(_missing("pin_cap", f"{path}: no pin-capacitance row"))
+    if jobs > 1 and len(jobs_list) > 1:
+        with ProcessPoolExecutor(max_workers=jobs) as ex:
+            results = list(ex.map(_call, jobs_list))
+    else:
+        results = [_call(j) for j in jobs_list]
+    step = params().vdd_step_V
+    vref = {}
+    for (q, r), res in zip(meta, results):
+        if q == "v_match":
+            name = f"v_match {r['device']} t={r['t_nm']:g} nm"
+            if isinstance(res, Exception):
+                items.append(dict(item=name, quantity=q, passed=False, error=f"reference could not run: {res}"))
+                continue
+            vref[(r["device"], r["t_nm"])] = res
+            j = J.judge(r["v_match_V"], res["v_match"], 0.0, step)
+            items.append(dict(item=name, quantity=q, name=r["device"], t_nm=r["t_nm"],
+                              product=r["v_match_V"], reference=res["v_match"], error=j["error"],
+                              allowed=j["allowed"], rel_error=j["rel_error"], passed=j["ok"]))
+        else:
+            side = ",".join(f"{k}={v}" for k, v in r["side"].items()) or "-"
+            name = (f"pin_cap {r['cell']} {r['pin']} {r['edge']} {side} {r['run']} t={r['t_nm']} "
+                    f"at {r['supply']} {r['vdd_V']:.4f} V")
+            if isinstance(res, Exception):
+                items.append(dict(item=name, quantity=q, passed=False, error=f"reference could not run: {res}"))
+                continue
+            j = J.judge(r["cap_fF"], res, float(acc["pin_cap_rel"]), float(acc["pin_cap_abs_fF"]))
+            items.append(dict(item=name, quantity=q, cell=r["cell"], pin=r["pin"], t_nm=r["t_nm"],
+                              product=r["cap_fF"], reference=res, error_fF=j["error"],
+                              allowed_fF=j["allowed"], error=j["error"], allowed=j["allowed"],
+                              rel_error=j["rel_error"], passed=j["ok"]))
+    if "v_match" in quantities:
+        for a in doc.get("asymmetry") or []:
+            mine = vref.get((a["device"], a["t_nm"]))
+            other = vref.get((a["at_v_match_of"], a["t_nm"]))
+            name = f"i_on {a['device']} at V_match,{a['at_v_match_of']} t={a['t_nm']:g} nm"
+            if not mine or not other:
+                items.append(dict(item=name, quantity="asymmetry", passed=False,
+                                  error="the reference's V_match of a device is missing"))
+                continue
+            v, i = mine["curve"]
+            want = float(np.interp(a["supply_V"], v, i)) / mine["i_on_plain"]
+            j = J.judge(a["rel_to_plain"], want, rel, 0.0)
+            items.append(dict(item=name, quantity="asymmetry", product=a["rel_to_plain"], reference=want,
+                              error=j["error"], allowed=j["allowed"], rel_error=j["rel_error"],
+                              passed=j["ok"]))
+    return items
+
+
+def _verdict(sample, items):
     bad = [i for i in items if not i["passed"]]
     judged = [i for i in items if "allowed" in i and i["allowed"]]
     if not judged:
-        raise IcmilError(f"{path}: nothing to judge ({'; '.join(i.get('error', '') for i in bad)})")
+        raise IcmilError(f"nothing to judge ({'; '.join(i.get('error', '') for i in bad)})")
     worst = max(judged, key=lambda i: i["error"] / i["allowed"])
     figure = dict(items=len(items), failed=len(bad), worst_item=worst["item"],
                   worst_error_over_allowed=worst["error"] / worst["allowed"])

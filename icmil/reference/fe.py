@@ -30,11 +30,18 @@ gain formula A_V = |C_fe| / (|C_fe| - C_int), C_fe = 1/(2*alpha*t) ("NCFET to Re
 Scaling: Opportunities and Challenges", Section I, equation (1)).
 transfer_gap: up and down input sweeps of a cell with layers; the largest input-voltage gap at
 equal output voltage. delay: propagation delays of a cell with (or without) layers.
+v_match: the supply at which the device with its layer has the plain device's on-current at the
+corner's nominal supply ("NCFET to Rescue Technology Scaling: Opportunities and Challenges",
+Section III-B), from one ngspice run of nested .dc sweeps of the plain devices (internal gate x
+supply) composed with the layer's static equation as in static_device (see v_match).
+pin_cap: input pin capacitance of a cell with (or without) layers, per the Icmil specification,
+[pin_capacitance] (see pin_cap).
 
 Runs go to folders under $ICMIL_BUILD/reference_fe when ICMIL_BUILD is set, else to a new
 temporary folder; each run folder gets a `.spiceinit` with `set num_threads=1`,
 `set ngbehavior=hsa` and `osdi <kit osdi>`.
 """
+import dataclasses
 import math
 import os
 import re
@@ -46,6 +53,7 @@ from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 from .. import REPO, IcmilError
 from .. import kit, spec
@@ -480,17 +488,18 @@ def _cell_text(net, t_nm, zeta, top, corner):
     return "\n".join(lines), pnodes
 
 
-def _cell_run(env, net, t_nm, zeta, top, sources, load, vin, vout, tstop, tmax, tag):
+def _cell_run(env, net, t_nm, zeta, top, sources, load, vin, vout, tstop, tmax, tag, extra=()):
     """Run the cell deck; check the waveforms against the bounds above (output, every internal
     gate, every P); out of bounds, or ngspice stopped with "Timestep too small": once more with
     tmax/10, then IcmilError. Returns (data, dir). Measured (the full study's gate, 2026-12-17):
     NAND2xp5_ASAP7_75t_R pin B at 3 nm (25.6 us ramps) and 5 nm (3.2 us), zeta = 1e-3, stopped
-    with "Timestep too small" at the first step."""
+    with "Timestep too small" at the first step. extra: further vectors written (after vin and
+    vout), e.g. a source current i(v_a)."""
     why, run_dir = None, None
     for step in (tmax, tmax / 10):
-        deck, gis, pnodes = _cell_deck(env, net, t_nm, zeta, top, sources, load, [vin, vout],
-                                       tstop, step)
-        vectors = [vin, vout] + [f"v({n})" for n in gis + pnodes]
+        deck, gis, pnodes = _cell_deck(env, net, t_nm, zeta, top, sources, load,
+                                       [vin, vout, *extra], tstop, step)
+        vectors = [vin, vout, *extra] + [f"v({n})" for n in gis + pnodes]
         try:
             data, run_dir = run_deck(deck, tag, vectors, scale="time")
         except IcmilError as e:
@@ -718,3 +727,354 @@ def delay(cell, pin, t_nm, zeta, slew_ps, load_fF, corner="TT", side=None, out=N
     return Delay(cell, pin, out, None if t_nm is None else float(t_nm),
                  None if t_nm is None else float(zeta), slew, load, res["rise"][0],
                  res["fall"][0], res["rise"][1], run_dir)
+
+
+# ---- V_match: I_ON matching of one device type ------------------------------------------------
+# "NCFET to Rescue Technology Scaling: Opportunities and Challenges", Section III-B: the supply at
+# which the device with its layer carries the plain device's on-current at nominal VDD, the
+# on-current taken at |Vgs| = |Vds| = supply. Static method: one ngspice run of nested .dc sweeps
+# of the plain one-fin devices (inner: |V_GI| at the internal gate; outer: the supply, which is
+# |Vds|), both types in one circuit; per supply V the sweep of V_GI is composed with the layer
+# (compose) and solved for V_G = V (the lowest V_GI solution), I_ON(V) = ids there. The plain
+# sweep does not depend on the thickness, so it is run once per corner (cached) and composed for
+# every thickness in Python.
+VMATCH_V_LO = 0.30             # the supply grid reaches down to (at least) this
+VMATCH_STEP_V = 0.005          # supply grid step, anchored at the corner's VDD
+VMATCH_ABOVE_STEPS = 2         # grid points above VDD (a V_match at VDD stays inside the grid)
+VMATCH_VGI_LO = -0.2           # the internal-gate sweep (|Vgs|) runs from here ...
+VMATCH_VGI_ABOVE_V = 0.5       # ... to the grid's top supply + this
+VMATCH_VGI_STEP = 0.001
+# Measured (ngspice 45, TT, n and p at 0.5 and 2 nm): against a 1 mV supply grid with 0.5 mV V_GI
+# steps, this grid's V_match differed by less than 0.5 uV (2 mV V_GI steps: less than 2 uV); the
+# run (both types, 81 + 2 supplies x 1411 points) took 6 s. I_ON with the layer at V = VDD equals
+# static_device's at V_G = VDD (its own deck) within 5e-6 relative.
+
+
+def _vmatch_deck(env, s_lo, s_hi):
+    """Deck of the nested .dc sweep: node g = |V_GI| (VGI), node s = the supply V (VSUP). n device:
+    drain s, gate g, source = bulk = 0. p device: source = bulk = s, drain 0, gate V(s) - V(g) (an
+    ideal VCVS), so that its |Vgs| = V(g) and |Vds| = V(s). Gate tunnelling off (igcmod=0) as in
+    static_device."""
+    vectors = ["v(g)", "v(s)", "@nn[qg]", "@nn[ids]", "@np[qg]", "@np[ids]"]
+    n_model, p_model = DEVICE_MODEL["n"], DEVICE_MODEL["p"]
+    lines = [
+        "* Icmil reference (icmil.reference.fe.v_match): plain one-fin devices, nested DC sweep of",
+        "* the internal gate |Vgs| (inner) and the supply |Vds| (outer); qg and ids written.",
+        f'.include "{env.model_card}"',
+        f".temp {env.temp_c:g}",
+        f"VSUP s 0 {s_hi:.9g}",
+        "VGI g 0 0",
+        f"NN s g 0 0 {n_model} l={DEVICE_L} nfin={DEVICE_NFIN}",
+        "EGP gp 0 s g 1",
+        f"NP 0 gp s s {p_model} l={DEVICE_L} nfin={DEVICE_NFIN}",
+        ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+        f"altermod {n_model} igcmod=0", f"altermod {p_model} igcmod=0",
+        "save " + " ".join(vectors),
+        f"dc VGI {VMATCH_VGI_LO:.9g} {s_hi + VMATCH_VGI_ABOVE_V:.9g} {VMATCH_VGI_STEP:.9g} "
+        f"VSUP {s_lo:.9g} {s_hi:.9g} {VMATCH_STEP_V:.9g}",
+        "wrdata out.txt " + " ".join(vectors), "quit", ".endc", ".end", ""]
+    return "\n".join(lines), vectors
+
+
+@lru_cache(maxsize=4)
+def _vmatch_sweep(corner):
+    """The plain devices' nested sweep of the corner: (supplies (ns,), vgi (nv,), {kind: (q, ids)}
+    each (ns, nv) in |Vgs| terms as static_device (p: -qg, -ids), run folder)."""
+    env = _env(corner)
+    n_below = int(math.floor((env.vdd - VMATCH_V_LO) / VMATCH_STEP_V + 1e-9))
+    s_lo = env.vdd - n_below * VMATCH_STEP_V
+    s_hi = env.vdd + VMATCH_ABOVE_STEPS * VMATCH_STEP_V
+    ns = n_below + VMATCH_ABOVE_STEPS + 1
+    nv = int(round((s_hi + VMATCH_VGI_ABOVE_V - VMATCH_VGI_LO) / VMATCH_VGI_STEP)) + 1
+    deck, vectors = _vmatch_deck(env, s_lo, s_hi)
+    data, run_dir = run_deck(deck, f"vmatch_{corner}", vectors, scale=None)
+    if len(data["v(g)"]) != ns * nv:
+        raise IcmilError(f"V_match sweep in {run_dir}: {len(data['v(g)'])} points written, "
+                         f"{ns} x {nv} asked")
+    vg = data["v(g)"].reshape(ns, nv)
+    vs = data["v(s)"].reshape(ns, nv)
+    supplies, vgi = vs[:, 0], vg[0]
+    if np.any(np.abs(vs - supplies[:, None]) > 1e-9) or np.any(np.abs(vg - vgi[None, :]) > 1e-9) \
+            or np.any(np.diff(vgi) <= 0) or np.any(np.diff(supplies) <= 0):
+        raise IcmilError(f"V_match sweep in {run_dir}: the written points are not the nested grid")
+    if np.min(np.abs(supplies - env.vdd)) > 1e-9:
+        raise IcmilError(f"V_match sweep in {run_dir}: VDD {env.vdd} V is not a grid supply")
+    curves = {"n": (data["@nn[qg]"].reshape(ns, nv), data["@nn[ids]"].reshape(ns, nv)),
+              "p": (-data["@np[qg]"].reshape(ns, nv), -data["@np[ids]"].reshape(ns, nv))}
+    return supplies, vgi, curves, run_dir
+
+
+def _lowest_solution(x, y, target):
+    """(x, index k) at the first crossing of y = target over increasing x (linear between
+    samples); None when y never reaches target."""
+    d = np.asarray(y, float) - target
+    idx = np.nonzero((d[:-1] <= 0) & (d[1:] >= 0) | (d[:-1] >= 0) & (d[1:] <= 0))[0]
+    if len(idx) == 0:
+        return None
+    k = int(idx[0])
+    den = d[k] - d[k + 1]
+    f = 0.5 if den == 0 else d[k] / den
+    return float(x[k] + f * (x[k + 1] - x[k])), k
+
+
+def _log_interp(x, xs, ys):
+    """ys (positive currents) at x, interpolated linearly in log(ys)."""
+    return float(np.exp(np.interp(x, xs, np.log(ys))))
+
+
+@dataclass
+class VMatch:
+    """I_ON matching of one device type with its layer (see v_match). Currents in A (magnitude),
+    voltages in V (magnitude)."""
+    kind: str
+    t_nm: float
+    corner: str
+    vdd: float                   # the corner's nominal supply
+    v_match: float               # I_ON(v_match) = i_on_plain
+    i_on_plain: float            # plain device at |Vgs| = |Vds| = VDD
+    supplies: np.ndarray         # the supply grid V
+    i_on: np.ndarray             # with the layer: at |V_G| = |Vds| = V (V in supplies)
+    i_on_plain_v: np.ndarray     # the plain device at |Vgs| = |Vds| = V
+    vgi_on: np.ndarray           # the solved internal gate |V_GI| at |V_G| = V
+    fold: bool                   # the composed V_G(V_GI) folds at some grid supply
+    run_dir: Path = None
+    _spline: object = dataclasses.field(default=None, repr=False)
+
+    def i_on_at(self, v):
+        """I_ON (A) of this type with its layer at supply v (|V_G| = |Vds| = v): a cubic spline
+        of log(I_ON) over the supply grid; IcmilError outside the grid."""
+        v = _number(v, "supply voltage")
+        if not self.supplies[0] <= v <= self.supplies[-1]:
+            raise IcmilError(f"supply {v} V lies outside the V_match grid "
+                             f"[{self.supplies[0]:.4g}, {self.supplies[-1]:.4g}] V")
+        return float(np.exp(self._spline(v)))
+
+
+def v_match(kind, t_nm, corner="TT"):
+    """V_match of device type `kind` ('n': nmos_rvt, 'p': pmos_rvt; one fin, l=20n; n: source =
+    bulk = 0, p: source = bulk = supply) with a layer of t_nm (nm): the supply V at which its
+    on-current (|V_G| = |Vds| = V, V_G in front of the layer) equals the plain device's at
+    |Vgs| = |Vds| = the corner's VDD. Per grid supply V (VMATCH_STEP_V steps from VDD down to
+    VMATCH_V_LO, and VMATCH_ABOVE_STEPS above VDD): the plain sweep at |Vds| = V composed with
+    the layer (compose), solved for V_G = V at its lowest V_GI, I_ON(V) = ids there (linear in
+    log(ids)); V_match: the root of a cubic spline of log(I_ON) over the grid at
+    log(i_on_plain). Returns a VMatch (i_on_at(v) reads I_ON of this type at any grid v)."""
+    if kind not in DEVICE_MODEL:
+        raise IcmilError(f"device kind {kind!r} is not 'n' or 'p'")
+    thickness_m(t_nm)
+    env = _env(corner)
+    supplies, vgi, curves, run_dir = _vmatch_sweep(corner)
+    q, ids = curves[kind]
+    area = layer_area(DEVICE_MODEL[kind], DEVICE_L, DEVICE_NFIN, corner)
+    vg = compose(vgi[None, :], q, area, t_nm)
+    i_on, vgi_on, i_plain, fold = [], [], [], False
+    for k, v in enumerate(supplies):
+        if np.any(ids[k] <= 0):
+            raise IcmilError(f"V_match sweep in {run_dir}: {kind} current not positive at "
+                             f"supply {v:.4g} V")
+        fold = fold or fold_of(vg[k])[0]
+        if vg[k][0] >= v:
+            raise IcmilError(f"{kind} device, {t_nm} nm: V_G at the sweep's lowest V_GI "
+                             f"({vgi[0]:.4g} V) is already {vg[k][0]:.4g} V >= {v:.4g} V")
+        sol = _lowest_solution(vgi, vg[k], v)
+        if sol is None:
+            raise IcmilError(f"{kind} device, {t_nm} nm: V_G never reaches {v:.4g} V over V_GI "
+                             f"{vgi[0]:.4g} .. {vgi[-1]:.4g} V (run {run_dir})")
+        vgi_on.append(sol[0])
+        i_on.append(_log_interp(sol[0], vgi, ids[k]))
+        i_plain.append(_log_interp(v, vgi, ids[k]))
+    i_on, vgi_on, i_plain = np.array(i_on), np.array(vgi_on), np.array(i_plain)
+    k_vdd = int(np.argmin(np.abs(supplies - env.vdd)))
+    i_on_plain = float(i_plain[k_vdd])
+    if np.any(np.diff(i_on) <= 0):
+        raise IcmilError(f"{kind} device, {t_nm} nm: I_ON does not rise with the supply")
+    spline = CubicSpline(supplies, np.log(i_on))
+    roots = [float(r) for r in spline.solve(math.log(i_on_plain), extrapolate=False)
+             if supplies[0] <= r <= supplies[-1]]
+    if len(roots) != 1:
+        raise IcmilError(f"{kind} device, {t_nm} nm: I_ON reaches the plain device's "
+                         f"{i_on_plain:.4g} A at {len(roots)} supplies in "
+                         f"[{supplies[0]:.4g}, {supplies[-1]:.4g}] V (one expected)")
+    return VMatch(kind, float(t_nm), corner, env.vdd, roots[0], i_on_plain, supplies, i_on,
+                  i_plain, vgi_on, bool(fold), run_dir, spline)
+
+
+# ---- pin capacitance with layers ----------------------------------------------------------------
+# Icmil specification, [pin_capacitance]: |integral of the input source current| between the
+# input's crossings of the lower and upper slew thresholds, divided by that swing. The kit's
+# Liberty thresholds are 10 % and 90 % with slew_derate_from_library 1, so the input's full ramp
+# is slew / 0.8.
+PIN_CAP_LOWER_FRAC = 0.1
+PIN_CAP_UPPER_FRAC = 0.9
+PIN_CAP_SETTLE_MIN_S = 1e-6    # least settle time after the supply ramp (see pin_cap)
+PIN_CAP_EDGE_SEGMENTS = 50     # the input ramp written as this many collinear PWL segments
+PIN_CAP_TAIL_S = 10e-12        # the run goes on this long after the input ramp ends
+START_TOL_FRAC = 0.05          # a loaded output starts within 5 % of VDD of its logic level
+
+
+def switch_level(net, values):
+    """{node: 0/1} of the plain netlist at the inputs `values` {port: 0/1}: switch-level
+    evaluation (an nMOS conducts with its gate at 1, a pMOS at 0; a node joined by conducting
+    devices to VDD is 1, to VSS 0), repeated until no node changes (multi-stage cells). A node
+    joined to both is an IcmilError; nodes joined to neither are left out."""
+    def find(parent, a):
+        parent.setdefault(a, a)
+        while parent[a] != a:
+            a = parent[a]
+        return a
+
+    polarity = {}
+    for name, d, g, s, b, model, params in net.devices:
+        if model.lower()[:1] not in ("n", "p"):
+            raise IcmilError(f"{net.cell}: device {name} model {model!r} is neither n nor p")
+        polarity[name] = 1 if model.lower().startswith("n") else 0    # gate level turning it on
+    known = {"VDD": 1, "VSS": 0}
+    known.update({p: int(v) for p, v in values.items()})
+    fixed = set(known)
+    for _ in range(len(net.devices) + 2):
+        parent = {}
+        for name, d, g, s, b, model, params in net.devices:
+            rd, rs = find(parent, d), find(parent, s)
+            if known.get(g) == polarity[name] and rd != rs:
+                parent[rd] = rs
+        level = {}
+        for node in parent:
+            if node in fixed:
+                r = find(parent, node)
+                if level.get(r, known[node]) != known[node]:
+                    raise IcmilError(f"{net.cell}: inputs {values}: conducting path between "
+                                     f"nodes at 0 and 1 (through {node})")
+                level[r] = known[node]
+        new = dict(known)
+        for node in parent:
+            if node not in fixed and find(parent, node) in level:
+                new[node] = level[find(parent, node)]
+        if new == known:
+            return known
+        known = new
+    raise IcmilError(f"{net.cell}: inputs {values}: switch-level evaluation does not settle")
+
+
+@dataclass
+class PinCap:
+    cell: str
+    pin: str
+    edge: str                    # 'rise' or 'fall' of the input
+    side: dict                   # {other input: 0/1}
+    t_nm: float                  # None: the plain cell
+    zeta: float
+    vdd: float
+    slew_s: float
+    load_F: float                # on every output (0 when held)
+    held: bool
+    switching: bool              # some output changes its logic level with the edge
+    cap_fF: float
+    charge_C: float              # the integral of the input source current (signed)
+    run_dir: Path = None
+
+
+def pin_cap(cell, pin, side, edge, t_nm, zeta, vdd, slew_ps, load_fF, held=False, corner="TT",
+            detail=False):
+    """Pin capacitance (fF) of input `pin` of the cell (plain netlist, one layer in front of every
+    transistor's gate; t_nm None: the plain cell, zeta not used) on the input edge `edge`
+    ('rise'/'fall'), other inputs at the logic levels `side` {pin: 0/1} (every other input named),
+    supply `vdd` (V, in place of the corner's nominal one; temperature and model card from the
+    corner), input a linear ramp with 10-90 % time slew_ps (full ramp slew / 0.8), every output
+    loaded with load_fF, or (held=True) driven instead by an ideal source at its starting logic
+    level (switch_level). One run: every source at 0 V at t = 0, the supplies, side inputs, held
+    outputs and the input at its starting level ramp up over SUPPLY_RAMP_S, the cell and its
+    layers settle (max(PIN_CAP_SETTLE_MIN_S, SETTLE_TAUS * zeta*t*C_REF)), then the edge, and
+    PIN_CAP_TAIL_S after it. The value: |integral of the input source current| between the
+    input's crossings of 10 % and 90 % of vdd, / (0.8 * vdd). Returns the value in fF, or a
+    PinCap with detail=True.
+
+    Settle time: the specification starts each edge from the DC operating point of its initial
+    state; a run that starts at 0 V reaches it only once the internal nodes that leakage alone
+    drives have settled. Measured (ngspice 45, TT, plain cells, slew 40 ps, against
+    icmil.reference.cell, which starts from the DC operating point): with 300 ps of settling,
+    NAND2xp5_ASAP7_75t_R A rise with B=1 (the node between the nMOS, passed high through the
+    B device) read 2.4 % low and OR2x2_ASAP7_75t_R A fall with B=0 2.4 % low; 1 ns 1.8 %, 3 ns
+    1.2 %, 10 ns 0.6 %, 30 ns 0.2 %, 100 ns 0.01 %, but NAND2 A rise with B=0 (the node between
+    two off nMOS) still 0.2 % low at 100 ns; with 1 us and 10 us every one of INVx1 A rise,
+    NAND2 A rise (B=0, B=1) and OR2x2 A fall (B=0, B=1) within 0.07 % (the 2 nm values, zeta
+    1e-3, moved by 0.002 % between 1 and 10 us).
+    Time step: the largest step is the run's length / DELAY_STEPS (50 ps over 1 us); the input
+    ramp is written as PIN_CAP_EDGE_SEGMENTS collinear PWL segments, whose breakpoints make
+    ngspice step at most a tenth of a segment after each. Measured (NAND2 A rise B=1 plain and
+    OR2x2 A rise B=0 at 2 nm, 100 ns settle): 1, 10, 25, 50, 100 segments gave 0.28168,
+    0.28150, 0.28111, 0.28106, 0.28106 fF and 0.30258, 0.30252, 0.30246, 0.30246, 0.30245 fF;
+    the same runs with the largest step cut to 0.2 ps (ramp / 250): 0.28108 and 0.30246 fF."""
+    if t_nm is not None:
+        thickness_m(t_nm)
+        _check_zeta(zeta)
+    if edge not in ("rise", "fall"):
+        raise IcmilError(f"input edge {edge!r} is not 'rise' or 'fall'")
+    if not isinstance(held, bool):
+        raise IcmilError(f"held {held!r} is not True or False")
+    vdd = _positive(vdd, "supply vdd (V)")
+    slew = _positive(slew_ps, "input slew slew_ps (ps)") * 1e-12
+    load = _number(load_fF, "output load load_fF (fF)") * 1e-15
+    if load < 0:
+        raise IcmilError(f"output load {load_fF!r} fF is negative")
+    env = dataclasses.replace(_env(corner), vdd=vdd)
+    net, inputs, _, top, side = _cell_setup(cell, pin, side, None)
+    outputs = kitread.port_roles(cell)[1]
+    others = [p for p in inputs if p != pin]
+    if set(side) != set(others):
+        raise IcmilError(f"{cell}: side state {side} does not name every other input of {pin} "
+                         f"({', '.join(others) or 'none'})")
+    for p, b in side.items():
+        if isinstance(b, bool) or b not in (0, 1):
+            raise IcmilError(f"{cell}: side input {p} = {b!r} is not 0 or 1")
+    rising = edge == "rise"
+    start = switch_level(net, dict(side, **{pin: 0 if rising else 1}))
+    end = switch_level(net, dict(side, **{pin: 1 if rising else 0}))
+    for o in outputs:
+        if o not in start or o not in end:
+            raise IcmilError(f"{cell}: output {o} has no logic level with {pin} "
+                             f"{'0' if o not in start else '1'} and side inputs {side}")
+    switching = any(start[o] != end[o] for o in outputs)
+    v0, v1 = (0.0, vdd) if rising else (vdd, 0.0)
+    full = slew / (PIN_CAP_UPPER_FRAC - PIN_CAP_LOWER_FRAC)
+    settle = max(PIN_CAP_SETTLE_MIN_S, SETTLE_TAUS * _tau_ref(t_nm, zeta))
+    e1 = SUPPLY_RAMP_S + settle
+    e2 = e1 + full
+    tstop = e2 + PIN_CAP_TAIL_S
+    sources = _side_sources(env, inputs, pin, {p: vdd * b for p, b in side.items()}, top)
+    src = f"V_{pin.lower()}"
+    nseg = PIN_CAP_EDGE_SEGMENTS
+    edge_pts = [(e1 + full * k / nseg, v0 + (v1 - v0) * k / nseg) for k in range(nseg + 1)]
+    sources.append(f"{src} {top[pin]} 0 PWL("
+                   f"{_pwl([(0, 0), (SUPPLY_RAMP_S, v0)] + edge_pts)})")
+    if held:
+        for o in outputs:
+            sources.append(f"VHOLD_{o.lower()} {top[o]} 0 PWL("
+                           f"{_pwl([(0, 0), (SUPPLY_RAMP_S, vdd * start[o])])})")
+        load_lines = ""
+    else:
+        load_lines = "\n".join(f"CLOAD_{o.lower()} {top[o]} 0 {load:.9g}" for o in outputs
+                               if load > 0)
+    vin, vout = f"v({top[pin]})", f"v({top[outputs[0]]})"
+    extra = [f"v({top[o]})" for o in outputs[1:]] + [f"i({src})"]
+    tmax = tstop / DELAY_STEPS
+    tag = f"pincap_{cell}_{pin}_{edge}_{t_nm}nm"
+    data, run_dir = _cell_run(env, net, t_nm, zeta, top, sources, load_lines, vin, vout, tstop,
+                              tmax, tag, extra=extra)
+    t = data["time"]
+    what = f"{cell} {pin} {edge} side {side} ({run_dir})"
+    if not held:
+        for o in outputs:
+            v = float(np.interp(e1, t, data[f"v({top[o]})"]))
+            if abs(v - vdd * start[o]) > START_TOL_FRAC * vdd:
+                raise IcmilError(f"{what}: output {o} at {v:.4g} V when the edge starts, not at "
+                                 f"its logic level {vdd * start[o]:.4g} V")
+    vi = data[vin]
+    ta = measure.edge_time(t, vi, PIN_CAP_LOWER_FRAC * vdd, rising, what + " lower threshold")
+    tb = measure.edge_time(t, vi, PIN_CAP_UPPER_FRAC * vdd, rising, what + " upper threshold")
+    q = measure.integrate(t, data[f"i({src})"], min(ta, tb), max(ta, tb))
+    cap_f = abs(q) / ((PIN_CAP_UPPER_FRAC - PIN_CAP_LOWER_FRAC) * vdd)
+    if not detail:
+        return cap_f * 1e15
+    return PinCap(cell, pin, edge, dict(side), None if t_nm is None else float(t_nm),
+                  None if t_nm is None else float(zeta), vdd, slew, 0.0 if held else load, held,
+                  switching, cap_f * 1e15, q, run_dir)

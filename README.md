@@ -346,8 +346,31 @@ python -m icmil.fe.study --sample full --thickness 2 3 --zeta 0.001 --cells INVx
 * **Bad input**: a thickness <= 0 or outside the plan, a zeta <= 0, or a cell not in the kit is an
   error before anything is written.
 
-Not built yet (part 2, on the unmet list): V_match, pin capacitance with the layer, the NAND2/OR2
-imbalance, fin scaling, V_opt and its library. Only TT and plain netlists are run.
+### Part 2, first items (`icmil/fe/part2.py`, run by `make fe-study` after part 1)
+
+At TT, zeta = 1e-3 Ohm*m (the smallest of the sweep; part 1 found the delay within iso_delay_rel of
+it up to 1e-2), on the kept thicknesses (full: 0.5, 1, 1.7, 2 nm; CI: 2 nm):
+
+* **V_match** per device type: the supply at which the device with its layer carries the plain
+  device's on-current at the nominal supply (|Vgs| = |Vds| = supply, one slow ramp of the supply per
+  device, `templates/fe_ion.sp`; two ramp lengths must agree within 0.1 mV), and the asymmetry:
+  each type's on-current at the other's V_match (`vmatch.csv`).
+* **Pin capacitance with the layer**, per [pin_capacitance] (slew the geometric middle of index_1,
+  load the smallest index_2, every side state, held-output runs where no state holds), for
+  NAND2xp5, OR2x2 and INVx1 (CI: INVx1), with and without the layer, at the nominal supply and at
+  V_match,p (`pincap.csv`; the summary gives the Liberty-style capacitance and its rise).
+* **The imbalance**: NAND2xp5 against OR2x2 delays per pin and edge with the layer at V_match,p
+  against the plain cell at the nominal supply, at the worst-case (largest slew, smallest load) and
+  best-case (smallest slew, smallest load) points, beside "NCFET to Rescue Technology Scaling",
+  Tables I and III, and (full) the count of the 49 grid points per pin and edge no more than
+  iso_delay_rel slower than the plain cell (CI: NAND2xp5 pin A, the two points).
+* The `fe_reference` gate judges V_match (within the specification's vdd_step_V), the asymmetry
+  (unseen_rel) and every pin-capacitance run (pin_cap_rel or pin_cap_abs_fF) against the
+  reference's own static V_match and pin-capacitance runs; the imbalance delays are reported, not
+  yet judged against the reference (it runs at the corner's supply only).
+
+Not built yet (on the unmet list): fin scaling, the V_opt search and its power, the V_opt library,
+the sweeps on Dask distributed. Only TT and plain netlists are run.
 
 ## How to add a cell
 
