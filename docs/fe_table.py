@@ -4,6 +4,7 @@ static verdict of the devices), the kept thicknesses, the gain at VDD, the dampi
 the buffer delay against thickness beside the paper's Table II.
 
   python docs/fe_table.py B/fe/full/study.json > table.md
+  python docs/fe_table.py B/fe/full/part2.json        (part 2: V_match, pin capacitance, imbalance)
 """
 import json
 import sys
@@ -110,5 +111,58 @@ def tables(doc):
     return "\n".join(out) + "\n"
 
 
+def part2_tables(doc):
+    out = []
+    out.append("### V_match (supply at which the device with its layer carries the plain device's on-current at VDD)\n")
+    out.append("| t (nm) | V_match n (V) | V_match p (V) | n - p (mV) | I_ON n at V_match,p | I_ON p at V_match,n |")
+    out.append("|---|---|---|---|---|---|")
+    vm = {(r["device"], r["t_nm"]): r for r in doc["v_match"]}
+    asym = {(a["device"], a["t_nm"]): a for a in doc["asymmetry"]}
+    for t in sorted({r["t_nm"] for r in doc["v_match"]}):
+        n, p = vm.get(("n", t)), vm.get(("p", t))
+        an, ap = asym.get(("n", t)), asym.get(("p", t))
+        out.append(f"| {t:g} | {n['v_match_V']:.4f} | {p['v_match_V']:.4f} | {(n['v_match_V'] - p['v_match_V']) * 1e3:+.2f} | "
+                   f"{an['rel_to_plain'] * 100:.2f} % | {ap['rel_to_plain'] * 100:.2f} % |")
+    pv = doc["paper"]["v_match_V"]
+    out.append(f"\nBeside \"{doc['paper']['title']}\", Section III-B (its device and thickness): V_match n "
+               f"{pv['n']} V, p {pv['p']} V.\n")
+    out.append("### Pin capacitance with the layer (Liberty-style: the larger edge, the greatest side state), fF\n")
+    out.append("| cell | pin | t (nm) | supply | with layer | plain, same supply | rise |")
+    out.append("|---|---|---|---|---|---|---|")
+    for r in sorted(doc["pin_cap_summary"], key=lambda r: (r["cell"], r["pin"], r["t_nm"], r["supply"])):
+        out.append(f"| {r['cell']} | {r['pin']} | {r['t_nm']:g} | {r['supply']} {r['vdd_V']:.4f} V | "
+                   f"{r['cap_fe_fF']:.4f} | {r['cap_plain_fF']:.4f} | x{r['ratio']:.3f} |")
+    imb = doc.get("imbalance") or {}
+    if imb.get("table"):
+        pt1 = doc["paper"].get("table_I", {})
+        pt3 = doc["paper"].get("table_III", {})
+        out.append(f"\n### The imbalance at t = {imb['t_nm']:g} nm: delay (ps), plain at the nominal supply against the layer at V_match,p\n")
+        out.append("| cell | pin | edge | point (slew, load) | plain | layer at V_match,p | ratio | paper 0.7 V FinFET | paper 0.47 V NCFET |")
+        out.append("|---|---|---|---|---|---|---|---|---|")
+        for r in imb["table"]:
+            short = r["cell"].split("_")[0]
+            pp = (pt1 if r["point"] == "worst" else pt3).get(f"{short} {r['pin']} {r['edge']}")
+            out.append(f"| {short} | {r['pin']} | {r['edge']} | {r['point']} ({r['slew_ps']:g} ps, {r['load_fF']:g} fF) | "
+                       f"{r['plain_nominal_ps']:.2f} | {r['fe_v_match_p_ps']:.2f} | x{r['ratio']:.3f} | "
+                       + (f"{pp[0]} | {pp[1]} |" if pp else "- | - |"))
+    if imb.get("within"):
+        out.append("\n### Grid points no more than iso_delay_rel slower than the plain cell (49 per pin and edge)\n")
+        out.append("| cell | pin | edge | within |")
+        out.append("|---|---|---|---|")
+        tot = {}
+        for c in imb["within"]:
+            out.append(f"| {c['cell']} | {c['pin']} | {c['edge']} | {c['within']}/{c['points']} |")
+            a = tot.setdefault(c["cell"], [0, 0])
+            a[0] += c["within"]
+            a[1] += c["points"]
+        pw = doc["paper"].get("within_at_v_match_p", {})
+        out.append("\nIn all: " + "; ".join(f"{c} {n}/{m}" + (f" (paper, its V_match,p: {pw[c.split('_')[0]][0]}/{pw[c.split('_')[0]][1]})"
+                                                                if c.split("_")[0] in pw else "") for c, (n, m) in tot.items()) + ".")
+    if doc.get("errors"):
+        out.append(f"\n**Run errors ({len(doc['errors'])}):** " + "; ".join(e["error"] for e in doc["errors"]))
+    return "\n".join(out) + "\n"
+
+
 if __name__ == "__main__":
-    print(tables(json.loads(open(sys.argv[1]).read())), end="")
+    d = json.loads(open(sys.argv[1]).read())
+    print(part2_tables(d) if "v_match" in d else tables(d), end="")

@@ -51,9 +51,6 @@ NOT_BUILT = [
      "not built: no fin-scaling (fin_scale_s), supply-stepping (vdd_step_V) or power "
      "(power_toggle_rate_per_ns) runs yet (Icmil specification, [ferroelectric]); V_match, the pin "
      "capacitance with the layer and the NAND2/OR2 imbalance are built (icmil.fe.part2)"),
-    ("study", "ferroelectric study part 2: the NAND2/OR2 imbalance delays",
-     "reported, not judged against the independent reference: its delay runs at the corner's "
-     "supply only, not at V_match"),
     ("output", "run_report (corners, thicknesses and zeta values run and not run)",
      "the ferroelectric study's part (corners, thicknesses, zeta values) is written to "
      "B/fe/<sample>/run_report.txt; its fin-scaling s values and supplies belong to part 2, not built"),

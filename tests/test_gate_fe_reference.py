@@ -35,7 +35,7 @@ def fake_ref(monkeypatch):
     monkeypatch.setattr(G.ref, "static_device", lambda kind, t, corner="TT": FakeStatic(kind))
     monkeypatch.setattr(G.ref, "transfer_gap", lambda cell, pin, t, z, ramp, corner="TT":
                         SimpleNamespace(gap_V=REF_GAP[t]))
-    monkeypatch.setattr(G.ref, "delay", lambda cell, pin, t, z, s, l, corner="TT":
+    monkeypatch.setattr(G.ref, "delay", lambda cell, pin, t, z, s, l, corner="TT", side=None, vdd=None:
                         SimpleNamespace(rise_s=REF_DELAY[(cell, t)][0], fall_s=REF_DELAY[(cell, t)][1]))
 
 
@@ -191,7 +191,7 @@ class FakeVM:
 
 
 @pytest.fixture
-def fake_ref2(monkeypatch):
+def fake_ref2(monkeypatch, fake_ref):
     monkeypatch.setattr(G.ref, "v_match", lambda kind, t, corner="TT": FakeVM(kind))
     monkeypatch.setattr(G.ref, "pin_cap", lambda cell, pin, side, edge, t, z, vdd, slew, load, held=False,
                         corner="TT": REF_PC[(cell, t)])
@@ -207,7 +207,12 @@ def part2_doc():
     pc = [dict(cell="INVx1_ASAP7_75t_R", pin="A", side={}, run="switching", edge="rise", t_nm=t,
                supply="nominal", vdd_V=VDD, cap_fF=c, slew_ps=40.0, load_fF=0.72)
           for (_, t), c in REF_PC.items()]
-    return dict(zeta=1e-3, v_match=vm, asymmetry=asym, pin_cap=pc, errors=[])
+    imb = [dict(cell="INVx1_ASAP7_75t_R", pin="A", side={}, t_nm=t, supply=sup, vdd_V=v, slew_ps=320.0,
+                load_fF=0.36, point="worst", rise_ps=REF_DELAY[("INVx1_ASAP7_75t_R", t)][0] * 1e12,
+                fall_ps=REF_DELAY[("INVx1_ASAP7_75t_R", t)][1] * 1e12)
+           for t, sup, v in ((None, "nominal", VDD), (2.0, "v_match_p", REF_VM["p"]))]
+    return dict(zeta=1e-3, v_match=vm, asymmetry=asym, pin_cap=pc, errors=[],
+                imbalance=dict(t_nm=2.0, delays=imb))
 
 
 def judge2(tmp_path, monkeypatch, doc, quantities=G.PART2):
@@ -221,7 +226,23 @@ def judge2(tmp_path, monkeypatch, doc, quantities=G.PART2):
 
 def test_part2_all_pass(tmp_path, monkeypatch, fake_ref2):
     passed, items = judge2(tmp_path, monkeypatch, part2_doc())
-    assert passed and {i["quantity"] for i in items.values()} == {"v_match", "asymmetry", "pin_cap"}
+    assert passed and {i["quantity"] for i in items.values()} == {"v_match", "asymmetry", "pin_cap", "imbalance"}
+
+
+@pytest.mark.parametrize("side", [+1, -1])
+@pytest.mark.parametrize("t, term", [(2.0, "relative"), (None, "floor")])
+def test_imbalance_delay_each_term_and_side(tmp_path, monkeypatch, fake_ref2, side, t, term):
+    ref_ps = REF_DELAY[("INVx1_ASAP7_75t_R", t)][1] * 1e12
+    allowed = max(REL * ref_ps, ABS_PS)
+    assert (allowed == REL * ref_ps) == (term == "relative")
+    doc = part2_doc()
+    row = [r for r in doc["imbalance"]["delays"] if r["t_nm"] == t][0]
+    row["fall_ps"] = ref_ps + side * allowed * 1.001
+    passed, items = judge2(tmp_path, monkeypatch, doc)
+    assert not passed and len(failing(items)) == 1 and failing(items)[0].endswith(" fall")
+    assert failing(items)[0].startswith("imbalance INVx1_ASAP7_75t_R A worst")
+    row["fall_ps"] = ref_ps + side * allowed * 0.999
+    assert judge2(tmp_path, monkeypatch, doc)[0]
 
 
 @pytest.mark.parametrize("side", [+1, -1])

@@ -126,6 +126,14 @@ def test_read_columns_drops_repeated_times(tmp_path):
     lambda: fe.delay(INV1, "A", 2.0, 1e-3, 0.0, 1.44),
     lambda: fe.delay(INV1, "A", 2.0, 1e-3, 40, -1.0),
     lambda: fe.delay("NOPE_ASAP7_75t_R", "A", None, None, 40, 1.44),
+    lambda: fe.delay(INV1, "A", None, None, 40, 1.44, vdd=0.0),
+    lambda: fe.delay(INV1, "A", None, None, 40, 1.44, vdd=-0.7),
+    lambda: fe.delay(INV1, "A", 2.0, 1e-3, 40, 1.44, vdd=0.0),
+    lambda: fe.delay(INV1, "A", None, None, 40, 1.44, vdd=float("nan")),
+    lambda: fe.delay(INV1, "A", None, None, 40, 1.44, vdd=float("inf")),
+    lambda: fe.delay(INV1, "A", None, None, 40, 1.44, vdd="0.7"),
+    lambda: fe.delay(INV1, "A", None, None, 40, 1.44, vdd=True),
+    lambda: fe.delay(INV1, "A", None, None, 40, 1.44, vdd=[0.7]),
     lambda: fe.v_match("x", 2.0),
     lambda: fe.v_match("n", 0.0),
     lambda: fe.v_match("p", -1.0),
@@ -212,6 +220,28 @@ def test_thin_layer_delay_equals_the_plain_cell_and_zeta_slows_it():
     assert abs(thin.rise_s - plain.rise_s) < 0.1e-12
     assert abs(thin.fall_s - plain.fall_s) < 0.1e-12
     assert slow.rise_s > 10 * plain.rise_s and slow.fall_s > 10 * plain.fall_s
+
+
+def test_delay_at_the_nominal_supply_equals_the_default():
+    """vdd equal to the corner's supply gives the delays of vdd=None (plain and with 2 nm layers,
+    zeta = 1e-3), and the Delay names the supply of its run."""
+    for t_nm, zeta in ((None, None), (2.0, 1e-3)):
+        default = fe.delay(INV1, "A", t_nm, zeta, 40, 1.44)
+        given = fe.delay(INV1, "A", t_nm, zeta, 40, 1.44, vdd=VDD)
+        assert default.vdd == pytest.approx(VDD) and given.vdd == pytest.approx(VDD)
+        assert given.rise_s == pytest.approx(default.rise_s, rel=1e-3)
+        assert given.fall_s == pytest.approx(default.fall_s, rel=1e-3)
+        assert given.input_for_rise == default.input_for_rise
+
+
+def test_lower_supply_slows_the_plain_inverter():
+    """Plain INVx1, slew 40 ps, 1.44 fF: at 0.65 V both edges are slower than at 0.70 V."""
+    high = fe.delay(INV1, "A", None, None, 40, 1.44, vdd=0.70)
+    low = fe.delay(INV1, "A", None, None, 40, 1.44, vdd=0.65)
+    assert low.vdd == pytest.approx(0.65) and high.vdd == pytest.approx(0.70)
+    assert low.rise_s > high.rise_s
+    assert low.fall_s > high.fall_s
+    assert low.input_for_rise == high.input_for_rise == "fall"
 
 
 def test_buffer_and_nand2_with_thin_layers():

@@ -21,6 +21,9 @@ Items (every one is judged; the gate fails when one misses or cannot be measured
   asymmetry: I_ON of each type at the other's V_match (relative to its plain I_ON), unseen_rel.
 - pin_cap (part 2): every pin-capacitance run against the reference's, pin_cap_rel or
   pin_cap_abs_fF (Icmil specification, [accuracy]).
+- imbalance (part 2): every NAND2/OR2 delay of the imbalance (with the layer at V_match,p, plain at
+  the nominal supply), rise and fall, against the reference's delay at the same supply: unseen_rel
+  or unseen_abs_ps.
 
 A run error of the study is a failing item; a quantity asked for (--quantities, default all) with
 no item is a failing item. Writes B/gates/fe_reference_TT_plain.json (the study runs the plain
@@ -60,8 +63,8 @@ def _ref_pincap(cell, pin, side, edge, t, zeta, vdd, slew_ps, load_fF, held):
     return ref.pin_cap(cell, pin, side, edge, t, zeta, vdd, slew_ps, load_fF, held=held, corner=CORNER)
 
 
-def _ref_delay(cell, pin, t, zeta, slew_ps, load_fF):
-    d = ref.delay(cell, pin, t, zeta, slew_ps, load_fF, corner=CORNER)
+def _ref_delay(cell, pin, t, zeta, slew_ps, load_fF, side=None, vdd=None):
+    d = ref.delay(cell, pin, t, zeta, slew_ps, load_fF, corner=CORNER, side=side, vdd=vdd)
     return {"rise": d.rise_s, "fall": d.fall_s}
 
 
@@ -73,9 +76,9 @@ def _call(job):
         return IcmilError(str(e))
 
 
-QUANTITIES = ("gain", "cell_gap", "delay", "v_match", "pin_cap")
+QUANTITIES = ("gain", "cell_gap", "delay", "v_match", "pin_cap", "imbalance")
 PART1 = ("gain", "cell_gap", "delay")        # from B/fe/<sample>/study.json
-PART2 = ("v_match", "pin_cap")               # from B/fe/<sample>/part2.json (icmil.fe.part2)
+PART2 = ("v_match", "pin_cap", "imbalance")  # from B/fe/<sample>/part2.json (icmil.fe.part2)
 
 
 def _missing(q, why):
@@ -200,12 +203,22 @@ def part2_items(sample, jobs, quantities):
             meta.append(("pin_cap", r))
         if not doc.get("pin_cap"):
             items.append(_missing("pin_cap", f"{path}: no pin-capacitance row"))
+    if "imbalance" in quantities:
+        rows = (doc.get("imbalance") or {}).get("delays") or []
+        for r in rows:
+            side_v = {p: b * r["vdd_V"] for p, b in r["side"].items()}
+            jobs_list.append((_ref_delay, (r["cell"], r["pin"], r["t_nm"], doc["zeta"], r["slew_ps"],
+                                           r["load_fF"], side_v, r["vdd_V"])))
+            meta.append(("imbalance", r))
+        if not rows:
+            items.append(_missing("imbalance", f"{path}: no imbalance delay row"))
     if jobs > 1 and len(jobs_list) > 1:
         with ProcessPoolExecutor(max_workers=jobs) as ex:
             results = list(ex.map(_call, jobs_list))
     else:
         results = [_call(j) for j in jobs_list]
     step = params().vdd_step_V
+    abs_ps = float(acc["unseen_abs_ps"])
     vref = {}
     for (q, r), res in zip(meta, results):
         if q == "v_match":
@@ -218,6 +231,19 @@ def part2_items(sample, jobs, quantities):
             items.append(dict(item=name, quantity=q, name=r["device"], t_nm=r["t_nm"],
                               product=r["v_match_V"], reference=res["v_match"], error=j["error"],
                               allowed=j["allowed"], rel_error=j["rel_error"], passed=j["ok"]))
+        elif q == "imbalance":
+            base = (f"imbalance {r['cell']} {r['pin']} {r['point']} t={r['t_nm']} at {r['supply']} "
+                    f"{r['vdd_V']:.4f} V")
+            if isinstance(res, Exception):
+                items.append(dict(item=base, quantity=q, passed=False, error=f"reference could not run: {res}"))
+                continue
+            for edge in ("rise", "fall"):
+                prod, want = r[f"{edge}_ps"], res[edge] * 1e12
+                j = J.judge(prod, want, rel, abs_ps)
+                items.append(dict(item=f"{base} {edge}", quantity=q, cell=r["cell"], pin=r["pin"],
+                                  edge=edge, product=prod, reference=want, error_ps=j["error"],
+                                  allowed_ps=j["allowed"], error=j["error"], allowed=j["allowed"],
+                                  rel_error=j["rel_error"], passed=j["ok"]))
         else:
             side = ",".join(f"{k}={v}" for k, v in r["side"].items()) or "-"
             name = (f"pin_cap {r['cell']} {r['pin']} {r['edge']} {side} {r['run']} t={r['t_nm']} "

@@ -79,6 +79,7 @@ SUPPLY_RAMP_S = 100e-12        # the supplies (and side inputs) ramp from 0 V ov
 SETTLE_MIN_S = 1e-9            # transfer_gap: least settle time before the sweep and at its top
 DELAY_SETTLE_MIN_S = 300e-12   # delay: least settle time after the supply ramp
 DELAY_WAIT_MIN_S = 1e-9        # delay: least time from an input edge's start to the next edge/end
+LOAD_SETTLE_S_PER_F = 2e5      # delay: settle and wait at least 0.2 ns per fF of load
 TRANSFER_STEPS_PER_RAMP = 10000
 DELAY_STEPS = 20000            # the largest time step of a delay run is its length / this count
 TRANSFER_LEVELS = 801          # output levels (10 % .. 90 % of VDD) at which the gap is taken
@@ -674,15 +675,21 @@ class Delay:
     fall_s: float                # output falling
     input_for_rise: str          # 'rise' or 'fall': the input edge that makes the output rise
     run_dir: Path = None
+    vdd: float = None            # the supply (V) of the run
 
 
-def delay(cell, pin, t_nm, zeta, slew_ps, load_fF, corner="TT", side=None, out=None):
+def delay(cell, pin, t_nm, zeta, slew_ps, load_fF, corner="TT", side=None, out=None, vdd=None):
     """Rise and fall propagation delay (input 50 % to output 50 %) of the cell with a layer of
     t_nm in front of every gate (t_nm None: the plain cell), input a linear ramp with 10-90 % time
     slew_ps (full ramp slew/0.8), output loaded with load_fF to ground, other inputs at VDD
-    (unless `side`). One run: supplies ramp up, settle, input rises, wait, input falls, wait;
-    settle and wait scale with zeta*t (SETTLE_TAUS * tau_ref), the largest time step is the run's
-    length / DELAY_STEPS. Returns a Delay (seconds)."""
+    (unless `side`, in volts). One run: supplies ramp up, settle, input rises, wait, input falls,
+    wait; settle and wait scale with zeta*t (SETTLE_TAUS * tau_ref), the largest time step is the
+    run's length / DELAY_STEPS. vdd: the supply in volts (None: the corner's nominal supply;
+    temperature and model card from the corner in either case), used for the supply source, the
+    input swing, the default side-input level, the 50 % thresholds, the settled-rail check and
+    the waveform bounds. Returns a Delay (seconds)."""
+    if vdd is not None:
+        vdd = _positive(vdd, "supply vdd (V)")
     if t_nm is not None:
         thickness_m(t_nm)
         _check_zeta(zeta)
@@ -691,11 +698,17 @@ def delay(cell, pin, t_nm, zeta, slew_ps, load_fF, corner="TT", side=None, out=N
     if load < 0:
         raise IcmilError(f"output load {load_fF!r} fF is negative")
     env = _env(corner)
+    if vdd is not None:
+        env = dataclasses.replace(env, vdd=vdd)
     net, inputs, out, top, side = _cell_setup(cell, pin, side, out)
     full = slew / 0.8
     tau = _tau_ref(t_nm, zeta)
-    settle = max(DELAY_SETTLE_MIN_S, SETTLE_TAUS * tau)
-    wait = max(DELAY_WAIT_MIN_S, SETTLE_TAUS * tau) + full
+    # the output's own settling through the cell into its load: LOAD_SETTLE_S_PER_F per farad
+    # (measured: NAND2xp5 with 23.04 fF, the kit's largest index_2, was 0.62 V of 0.70 V after the
+    # 300 ps settle floor, so every run at that load failed its rail check)
+    load_settle = LOAD_SETTLE_S_PER_F * load_fF * 1e-15
+    settle = max(DELAY_SETTLE_MIN_S, SETTLE_TAUS * tau, load_settle)
+    wait = max(DELAY_WAIT_MIN_S, SETTLE_TAUS * tau, load_settle) + full
     e1 = SUPPLY_RAMP_S + settle
     e2 = e1 + wait
     tstop = e2 + wait
@@ -726,7 +739,7 @@ def delay(cell, pin, t_nm, zeta, slew_ps, load_fF, corner="TT", side=None, out=N
         raise IcmilError(f"{cell} {pin}: both input edges moved the output the same way")
     return Delay(cell, pin, out, None if t_nm is None else float(t_nm),
                  None if t_nm is None else float(zeta), slew, load, res["rise"][0],
-                 res["fall"][0], res["rise"][1], run_dir)
+                 res["fall"][0], res["rise"][1], run_dir, env.vdd)
 
 
 # ---- V_match: I_ON matching of one device type ------------------------------------------------

@@ -365,9 +365,9 @@ it up to 1e-2), on the kept thicknesses (full: 0.5, 1, 1.7, 2 nm; CI: 2 nm):
   Tables I and III, and (full) the count of the 49 grid points per pin and edge no more than
   iso_delay_rel slower than the plain cell (CI: NAND2xp5 pin A, the two points).
 * The `fe_reference` gate judges V_match (within the specification's vdd_step_V), the asymmetry
-  (unseen_rel) and every pin-capacitance run (pin_cap_rel or pin_cap_abs_fF) against the
-  reference's own static V_match and pin-capacitance runs; the imbalance delays are reported, not
-  yet judged against the reference (it runs at the corner's supply only).
+  (unseen_rel), every pin-capacitance run (pin_cap_rel or pin_cap_abs_fF) and every imbalance delay
+  (unseen_rel or unseen_abs_ps) against the reference's own static V_match, pin-capacitance and
+  delay runs at the same supply.
 
 Not built yet (on the unmet list): fin scaling, the V_opt search and its power, the V_opt library,
 the sweeps on Dask distributed. Only TT and plain netlists are run.
@@ -399,13 +399,12 @@ d=$(mktemp -d) && git clone -q . $d/icmil && cp -r ../shared $d/ && cd $d/icmil 
 Whole CI run 2142 s (35.7 min) on 6 cores (limit 60 min, Icmil specification, [ci]
 time_limit_min, on [ci] time_limit_cores = 2).
 
-CI on 2 cores, NOT within the limit yet: `taskset -c 0,1` on a fresh clone of commit 8e5265d, run
-while another `.ci/run` (commit 4b294aa, green, 3070 s) used cores 2-7: 1243 tests passed, but the
-whole run took 3839 s (64.0 min), over the 60 min limit, so `.ci/run` failed on its time check. Its
-fresh characterisation took 1609 s (0.195 s of ngspice a point against 0.145 s in the 6-core run
-alone). Commit cc55f89 then made the fresh build start its libraries longest first (FF extracted,
-with FAx1's 587 s deck, first; the make had started TT first and ended on FF and SS libraries
-running alone); its 2-core time has not been measured yet.
+CI on 2 cores, within the limit: `taskset -c 0,1` on a fresh clone of commit 2ec893d (the command
+above with `taskset -c 0,1`), 2026-12-17, while other work used cores 4-7: 1344 tests passed, the
+whole run took 2990 s (49.8 min) against the 60 min limit. Before it, commit 8e5265d took 3839 s and
+f35ca08 3655 s on 2 cores (over the limit); since f35ca08 the timed-path gate runs once per session
+(it ran twice per corner and kind: 180 s on 2 cores), and the error-histogram figures are laid out
+with fixed margins instead of tight_layout (the TT reports took 138 s, then 50 s, on one core).
 Fresh characterisation of the CI sample (TT: the nine cells; FF and SS: NAND2xp5, AOI22xp5,
 XOR2xp5, FAx1 and INVx8, BUFx4 for ABC; both kinds): 676 s wall in one `make -j6`; 2205 s of
 one-thread ngspice over 15178 simulated points (0.145 s a point). Characterisation wall time per
