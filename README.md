@@ -369,6 +369,8 @@ it up to 1e-2), on the kept thicknesses (full: 0.5, 1, 1.7, 2 nm; CI: 2 nm):
   (unseen_rel or unseen_abs_ps) against the reference's own static V_match, pin-capacitance and
   delay runs at the same supply.
 
+Figures of the full run: `docs/fe_study_part2.md` (part 1: `docs/fe_study.md`).
+
 Not built yet (on the unmet list): fin scaling, the V_opt search and its power, the V_opt library,
 the sweeps on Dask distributed. Only TT and plain netlists are run.
 
