@@ -31,8 +31,12 @@
 #                   damping, the kept thicknesses, the gain, the damping's delay cost, the buffer
 #                   delay against thickness; FE_SAMPLE=full (every thickness and zeta of the
 #                   specification's [ferroelectric]) or ci (the CI sample); writes B/fe/<sample>/;
-#                   then part 2's first items (icmil.fe.part2: V_match, pin capacitance with the
-#                   layer), then the gate against the independent reference (icmil.gates.fe_reference)
+#                   then part 2 (icmil.fe.part2: V_match, pin capacitance with the layer, the
+#                   NAND2/OR2 imbalance; icmil.fe.vopt: fin scaling, the V_opt search, power and,
+#                   FE_SAMPLE=full, the V_opt library), then the gates against the independent
+#                   reference (icmil.gates.fe_reference; full: icmil.gates.fe_library_tools and
+#                   icmil.gates.fe_library on the V_opt library). The sweeps run as tasks on Dask
+#                   distributed: DASK_SCHEDULER=tcp://HOST:PORT for an existing scheduler
 #   make clean      removes the build folder B
 VENV_PY := .venv/bin/python
 PY      ?= $(VENV_PY)
@@ -191,13 +195,24 @@ check: setup
 bench: setup
 	$(PY) -m icmil.bench --corners $(CORNER)
 
-# The ferroelectric study, part 1 (TT), and its gate against the independent reference.
+# The ferroelectric study (TT): part 1, part 2 (V_match, pin capacitance, imbalance), the fin
+# scaling and V_opt search (and, FE_SAMPLE=full, the V_opt library), each as tasks on Dask
+# distributed (a local cluster of JOBS workers, or the scheduler at DASK_SCHEDULER); then the gates
+# against the independent reference and, where a V_opt library was written, OpenSTA and Yosys on it
+# and the library against the reference.
 FE_SAMPLE ?= full
+DASK_SCHEDULER ?=
+FE_DASK = --jobs $(JOBS)$(if $(strip $(DASK_SCHEDULER)), --scheduler $(DASK_SCHEDULER))
 .PHONY: fe-study
 fe-study: setup
-	@rc=0; $(PY) -m icmil.fe.study --sample $(FE_SAMPLE) --jobs $(JOBS) || rc=1; \
-	$(PY) -m icmil.fe.part2 --sample $(FE_SAMPLE) --jobs $(JOBS) || rc=1; \
+	@rc=0; $(PY) -m icmil.fe.study --sample $(FE_SAMPLE) $(FE_DASK) || rc=1; \
+	$(PY) -m icmil.fe.part2 --sample $(FE_SAMPLE) $(FE_DASK) || rc=1; \
+	$(PY) -m icmil.fe.vopt --sample $(FE_SAMPLE) $(FE_DASK) || rc=1; \
 	$(PY) -m icmil.gates.fe_reference --sample $(FE_SAMPLE) || rc=1; \
+	if [ "$(FE_SAMPLE)" = full ]; then \
+	  $(PY) -m icmil.gates.fe_library_tools --sample $(FE_SAMPLE) || rc=1; \
+	  $(PY) -m icmil.gates.fe_library --sample $(FE_SAMPLE) --jobs $(JOBS) || rc=1; \
+	fi; \
 	exit $$rc
 
 clean:

@@ -33,8 +33,11 @@ import argparse
 import hashlib
 import json
 import math
+import os
+import shutil
 import sys
 import time
+import uuid
 from itertools import product
 from pathlib import Path
 
@@ -686,15 +689,22 @@ def characterise(cell, corner, kind, kit_name="asap7", use_cache=True, work=None
     root = Path(work) if work else build_dir() / "runs" / corner.name / kind / cell
     cached = build_dir() / "cache" / f"{cell}_{corner.name}_{kind}_{key}.out"
     ran, ngspice_s = False, None
+    run_dir = root
     if use_cache and cached.is_file():
         stdout = cached.read_text()
     else:
-        stdout, ngspice_s = ngspice.run_fresh(root, deck, nl_text)
+        # its own folder beside root (two processes may run the same cell, corner and kind in one
+        # build folder), moved to root once ngspice has run; a failed run stays in its own folder
+        own = root.parent / f"{root.name}.tmp-{os.getpid()}-{uuid.uuid4().hex}"
+        stdout, ngspice_s = ngspice.run_fresh(own, deck, nl_text)
+        run_dir = _publish_run(own, root)
         ran = True
-    model, tts, caps, miller = parse_results(stdout, meta, root / "deck.sp")
+    model, tts, caps, miller = parse_results(stdout, meta, run_dir / "deck.sp")
     if ran:
         cached.parent.mkdir(parents=True, exist_ok=True)
-        cached.write_text(stdout)
+        tmp = cached.with_name(f"{cached.name}.tmp-{os.getpid()}-{uuid.uuid4().hex}")
+        tmp.write_text(stdout)
+        os.replace(tmp, cached)
     points = sum(1 for l in stdout.splitlines() if l.startswith(("ICMIL_TR ", "ICMIL_CAP")))
     return dict(meta, functions=dict(model.functions),
                 truth_table={o: {str(k): v for k, v in sorted(tt.items())} for o, tt in tts.items()},
@@ -702,6 +712,24 @@ def characterise(cell, corner, kind, kit_name="asap7", use_cache=True, work=None
                 area=kit.lef_area(cell), cache_key=key, ngspice=ngspice.version(),
                 ran_ngspice=ran, wall_s=round(time.time() - t0, 2),
                 ngspice_s=None if ngspice_s is None else round(ngspice_s, 2), points=points)
+
+
+def _publish_run(own, root):
+    """Move the run folder `own` to `root`, an earlier run there removed; returns where the run's
+    folder is (`own` when another process put its run at `root` in between)."""
+    old = root.parent / f"{root.name}.old-{os.getpid()}-{uuid.uuid4().hex}"
+    try:
+        os.rename(root, old)
+    except FileNotFoundError:
+        old = None
+    try:
+        os.rename(own, root)
+    except OSError:
+        return own
+    finally:
+        if old is not None:
+            shutil.rmtree(old, ignore_errors=True)
+    return root
 
 
 def model_of(res):

@@ -123,7 +123,8 @@ def fragment(res):
     return text + "  }\n"
 
 
-def header(results, corner, kind):
+def header(results, corner, kind, name=None, comment=None):
+    """The library header; name and comment default to those of the characterised corner."""
     h0 = results[0]["header"]
     for r in results[1:]:
         if r["header"] != h0:
@@ -132,9 +133,10 @@ def header(results, corner, kind):
     grid = results[0]["grid"]
     cu = h0["capacitive_load_unit"]
     vdd = results[0]["vdd"]
-    L = [f"library (icmil_{corner}_{kind}) {{",
-         f'  comment : "Icmil characterisation, {corner} corner, {kind} netlists; every table from '
-         f'the project\'s own ngspice runs";',
+    comment = comment or (f"Icmil characterisation, {corner} corner, {kind} netlists; every table "
+                          f"from the project's own ngspice runs")
+    L = [f"library ({name or f'icmil_{corner}_{kind}'}) {{",
+         f'  comment : "{comment}";',
          "  delay_model : table_lookup;",
          f'  time_unit : "{h0["time_unit"]}";',
          f'  voltage_unit : "{h0["voltage_unit"]}";',

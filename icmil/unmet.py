@@ -46,14 +46,16 @@ ALL_GATES = release.ALL_GATES
 FAULT_DIR = REPO / "tests" / "faults"
 NOT_BUILT = [
     ("format", "SPEF", "no parasitic (SPEF) reading in the calculator or the timed paths yet"),
-    ("study", "ferroelectric study part 2: fin scaling s, the V_opt search, the V_opt library and "
-     "the sweeps on Dask distributed",
-     "not built: no fin-scaling (fin_scale_s), supply-stepping (vdd_step_V) or power "
-     "(power_toggle_rate_per_ns) runs yet (Icmil specification, [ferroelectric]); V_match, the pin "
-     "capacitance with the layer and the NAND2/OR2 imbalance are built (icmil.fe.part2)"),
-    ("output", "run_report (corners, thicknesses and zeta values run and not run)",
-     "the ferroelectric study's part (corners, thicknesses, zeta values) is written to "
-     "B/fe/<sample>/run_report.txt; its fin-scaling s values and supplies belong to part 2, not built"),
+    ("figure", "[accuracy] unseen_cover (every interval of both table axes, every arc and edge)",
+     "not built: the unseen gate's draw of the main libraries does not yet visit every interval of "
+     "index_1 and index_2 of every arc (Icmil specification, [accuracy] unseen_cover)"),
+    ("figure", "[accuracy] kit_screen_rel (written entries far from the kit's, simulated by the reference)",
+     "not built: no screen of written entries against the kit's same entries yet (Icmil "
+     "specification, [accuracy] kit_screen_rel)"),
+    ("study", "ferroelectric V_opt library from the extracted netlists",
+     "not built: the V_opt library (icmil.fe.vopt) is characterised from the plain (.cdl) netlists "
+     "only; the study's layer insertion, its runs and the reference's ferroelectric cells read the "
+     "plain netlists"),
     ("aim", "characterisation deck speed (issue 6 aim: ten times less ngspice time per point)",
      "make bench on 2026-12-17 measured 6.2-8.2 times less (TT 6.45, FF 8.19, SS 6.23) with settings "
      "that move no figure past a tenth of the specification's unseen and pin-cap limits; not ten. That "
@@ -420,6 +422,59 @@ def fe_rows(root):
         except (ValueError, KeyError, TypeError):
             out.append(("study", "ferroelectric study part 2", f"{p2} does not read"))
     out += result_rows(Path(root) / "gates", FE_GATE, "TT_plain")
+    out += vopt_rows(root, sample)
+    return out
+
+
+def vopt_rows(root, sample):
+    """Rows of the fin scaling and V_opt search (B/fe/<sample>/vopt.json): not run, the sample's
+    limits (the CI sample runs NAND2xp5 at two s and two supplies and writes no library), run
+    errors, cells without a V_opt, designs that miss iso-delay on the full grid, and the V_opt
+    library's gates (fe_library_tools, fe_library) where the sample writes the library."""
+    label = "ferroelectric study part 2: fin scaling and V_opt"
+    path = Path(root) / "fe" / sample / "vopt.json"
+    if not path.is_file():
+        return [("study", label, f"not run in this build: no {path} (python -m icmil.fe.vopt --sample {sample})")]
+    try:
+        doc = json.loads(path.read_text())
+        cells = doc["cells"]
+    except (ValueError, KeyError, TypeError):
+        return [("study", label, f"{path} does not read")]
+    from .fe import params as fe_params
+    from .fe import vopt
+    out = []
+    s_not = [s for s in fe_params().fin_scale_s if s not in doc.get("s_values", [])]
+    c_not = [c for c in vopt.CELLS if c not in cells]
+    if s_not or c_not:
+        out.append(("study", f"{label}: the {sample} sample",
+                    f"runs {', '.join(cells)} with s {' '.join(f'{s:g}' for s in doc.get('s_values', []))}"
+                    + (f"; not run: s {' '.join(f'{s:g}' for s in s_not)}" if s_not else "")
+                    + (f"; cells {', '.join(c_not)}" if c_not else "")
+                    + " (make fe-study runs the full search)"))
+    for e in doc.get("errors") or []:
+        out.append(("figure", f"{label}: run error {e.get('job')}", str(e.get("error"))))
+    for c, o in cells.items():
+        if o.get("v_opt_V") is None:
+            out.append(("figure", f"{label}: {c} V_opt", f"no iso-delay design found ({o.get('stop')})"))
+        fg = o.get("full_grid")
+        if fg and fg.get("misses"):
+            out.append(("figure", f"{label}: {c} at V_opt {o['v_opt_V']:.4f} V, s={o['s']:g}",
+                        f"{fg['within']}/{fg['points']} grid points within iso_delay_rel; worst "
+                        f"x{fg['worst_ratio']:.3f} at {fg['deciding_point']}"))
+    lib = doc.get("library")
+    if not lib:
+        out.append(("study", f"{label}: the V_opt library",
+                    f"not written by the {sample} sample (make fe-study FE_SAMPLE=full writes it)"))
+        return out
+    for c, fg in (lib.get("full_grid") or {}).items():
+        if not fg:
+            out.append(("figure", f"{label}: library {c}", "the full-grid check did not run"))
+        elif fg.get("misses"):
+            out.append(("figure", f"{label}: library {c} at {lib['vdd_V']:.4f} V, s={lib['s'][c]:g}",
+                        f"{fg['within']}/{fg['points']} grid points within iso_delay_rel of the plain cell at "
+                        f"the nominal supply; worst x{fg['worst_ratio']:.3f} at {fg['deciding_point']}"))
+    for gate in ("fe_library_tools", "fe_library"):
+        out += result_rows(Path(root) / "gates", gate, "TT_plain")
     return out
 
 

@@ -34,6 +34,11 @@ def fe_ci():
     print(r.stdout[-3000:])
     assert r.returncode == 0, f"icmil.fe.part2 --sample ci failed ({r.returncode}):\n{r.stdout}\n{r.stderr}"
     doc["part2"] = json.loads((b / "fe" / CI_OUT / "part2.json").read_text())
+    r = subprocess.run([sys.executable, "-m", "icmil.fe.vopt", "--sample", "ci", "--jobs", str(jobs)],
+                       capture_output=True, text=True)
+    print(r.stdout[-3000:])
+    assert r.returncode == 0, f"icmil.fe.vopt --sample ci failed ({r.returncode}):\n{r.stdout}\n{r.stderr}"
+    doc["vopt"] = json.loads((b / "fe" / CI_OUT / "vopt.json").read_text())
     return doc
 
 
@@ -132,3 +137,31 @@ def test_part2_v_match_and_pin_cap(fe_ci):
     assert {s["supply"] for s in summ} == {"nominal", "v_match_p"}
     for s in summ:
         assert s["ratio"] > 1.0, s
+
+
+def test_vopt_sample_runs_every_s_and_supply(fe_ci):
+    """The fin scaling and V_opt search's CI sample (icmil.fe.vopt): NAND2xp5 at V_match,p and one
+    supply step above it, each s of the sample, judged at the decision points against the plain
+    cell at the nominal supply, with its power; the best s per supply."""
+    from icmil.fe import vopt
+    v = fe_ci["vopt"]
+    assert not v["errors"], v["errors"]
+    s_ci = vopt.SAMPLES["ci"]["s"]
+    assert len(s_ci) >= 1 and set(s_ci) <= set(params().fin_scale_s)
+    o = v["cells"]["NAND2xp5_ASAP7_75t_R"]
+    vm = v["v_match_p_V"]
+    assert [t["vdd_V"] for t in o["trace"]] == pytest.approx([vm, vm + params().vdd_step_V], abs=1e-6)
+    for step in o["trace"]:
+        assert sorted(d["s"] for d in step["designs"]) == sorted(s_ci)
+        for d in step["designs"]:
+            assert "error" not in d, d
+            assert 0.5 < d["worst_ratio"] < 3 and d["total_W"] > 0 and d["dynamic_W"] > 0 and d["leakage_W"] > 0, d
+            assert len(d["deciding_point"]) == 2
+        assert step["best_s"] in s_ci
+    # a higher supply makes the same design faster
+    r = {(t["vdd_V"], d["s"]): d["worst_ratio"] for t in o["trace"] for d in t["designs"]}
+    for s in s_ci:
+        assert r[(o["trace"][1]["vdd_V"], s)] < r[(o["trace"][0]["vdd_V"], s)]
+    assert v["power_table"], "no power rows"
+    text = (build_dir() / "fe" / CI_OUT / "run_report.txt").read_text()
+    assert vopt.REPORT_MARK in text and "fin scale s run:" in text and "supplies run (V):" in text

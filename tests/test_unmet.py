@@ -513,7 +513,20 @@ def _fe_doc(**kw):
     return doc
 
 
-def _put_fe(root, sample, doc, gate_passed=True, part2=None):
+def _vopt_doc(**kw):
+    """A V_opt result of the full search that holds no row: every cell and s, the library written."""
+    from icmil.fe import params, vopt
+    grid = dict(points=49, within=49, misses=[], worst_ratio=1.05, deciding_point=[320.0, 0.36])
+    doc = dict(s_values=list(params().fin_scale_s), errors=[],
+               cells={c: dict(v_opt_V=0.67, s=1.0, stop="rose", trace=[], full_grid=dict(grid))
+                      for c in vopt.CELLS},
+               library=dict(vdd_V=0.67, s={c: 1.0 for c in vopt.CELLS},
+                            full_grid={c: dict(grid) for c in vopt.CELLS}))
+    doc.update(kw)
+    return doc
+
+
+def _put_fe(root, sample, doc, gate_passed=True, part2=None, vopt=None):
     p = root / "fe" / sample / "study.json"
     p.parent.mkdir(parents=True, exist_ok=True)
     p.write_text(json.dumps(doc))
@@ -521,10 +534,13 @@ def _put_fe(root, sample, doc, gate_passed=True, part2=None):
         (p.parent / "part2.json").write_text(json.dumps(part2 or dict(
             v_match=[dict(device="n", t_nm=2.0, converged=True, v_match_V=0.66,
                           v_match_short_ramp_V=0.66)], errors=[])))
+    if vopt is not False:
+        (p.parent / "vopt.json").write_text(json.dumps(vopt or _vopt_doc()))
     if gate_passed is not None:
-        g = root / "gates" / "fe_reference_TT_plain.json"
-        g.parent.mkdir(parents=True, exist_ok=True)
-        g.write_text(json.dumps(dict(gate="fe_reference", passed=gate_passed, summary="s", items=[])))
+        for gate in ("fe_reference", "fe_library_tools", "fe_library"):
+            g = root / "gates" / f"{gate}_TT_plain.json"
+            g.parent.mkdir(parents=True, exist_ok=True)
+            g.write_text(json.dumps(dict(gate=gate, passed=gate_passed, summary="s", items=[])))
 
 
 def test_fe_rows_not_run(tmp_path):
@@ -572,8 +588,37 @@ def test_fe_rows_gate_missing_and_full_preferred(tmp_path):
     _put_fe(tmp_path, "ci", _fe_doc(plan=dict(thickness_nm=[2.0], zeta=[1e-3])), gate_passed=None)
     _put_fe(tmp_path, "full", _fe_doc(), gate_passed=None)
     rows = unmet.fe_rows(tmp_path)
-    assert [(k, n) for k, n, _ in rows] == [("figure", "fe_reference TT plain")]
-    assert "not run" in rows[0][2]
+    assert [(k, n) for k, n, _ in rows] == [("figure", "fe_reference TT plain"), ("figure", "fe_library_tools TT plain"),
+                                           ("figure", "fe_library TT plain")]
+    assert all("not run" in r[2] for r in rows)
     (tmp_path / "fe" / "full" / "study.json").write_text("{garbled")
     rows = unmet.fe_rows(tmp_path)
     assert rows[0][2].endswith("does not read")
+
+
+def test_fe_rows_vopt(tmp_path):
+    """The V_opt rows: not run; the CI sample's limits and its unwritten library; a cell without a
+    V_opt; a design and a library cell that miss iso-delay on the full grid; a run error."""
+    from icmil.fe import params
+    label = "ferroelectric study part 2: fin scaling and V_opt"
+    _put_fe(tmp_path, "full", _fe_doc(), vopt=False)
+    assert [n for _, n, _ in unmet.fe_rows(tmp_path)] == [label]
+    doc = _vopt_doc(s_values=[1.0, 1.5], library=None,
+                    errors=[dict(job=["_edge_job"], error="ngspice failed")])
+    doc["cells"] = {"NAND2xp5_ASAP7_75t_R": doc["cells"]["NAND2xp5_ASAP7_75t_R"]}
+    doc["cells"]["NAND2xp5_ASAP7_75t_R"]["full_grid"]["misses"] = [[320.0, 23.04]]
+    doc["cells"]["NAND2xp5_ASAP7_75t_R"]["full_grid"]["within"] = 48
+    _put_fe(tmp_path, "full", _fe_doc(), vopt=doc)
+    rows = unmet.fe_rows(tmp_path)
+    names = [n for _, n, _ in rows]
+    assert names == [f"{label}: the full sample", f"{label}: run error ['_edge_job']",
+                     f"{label}: NAND2xp5_ASAP7_75t_R at V_opt 0.6700 V, s=1", f"{label}: the V_opt library"]
+    not_run = " ".join(f"{s:g}" for s in params().fin_scale_s if s not in (1.0, 1.5))
+    assert f"not run: s {not_run}" in rows[0][2] and "OR2x2_ASAP7_75t_R" in rows[0][2]
+    assert "48/49" in rows[2][2]
+    doc = _vopt_doc()
+    doc["cells"]["OR2x2_ASAP7_75t_R"]["v_opt_V"] = None
+    doc["library"]["full_grid"]["INVx1_ASAP7_75t_R"]["misses"] = [[5.0, 0.36]]
+    _put_fe(tmp_path, "full", _fe_doc(), vopt=doc)
+    names = [n for _, n, _ in unmet.fe_rows(tmp_path)]
+    assert names == [f"{label}: OR2x2_ASAP7_75t_R V_opt", f"{label}: library INVx1_ASAP7_75t_R at 0.6700 V, s=1"]

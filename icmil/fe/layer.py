@@ -7,6 +7,7 @@ in front of it. The layer's area is the device's gate area over its fins:
 A = nfin * (2*HFIN + TFIN) * L, with HFIN and TFIN from the device's own .model in the corner's
 model card and L, nfin from the instance (one fin of l=20n: 1.41e-15 m^2).
 """
+import math
 import re
 from functools import lru_cache
 from pathlib import Path
@@ -94,3 +95,60 @@ def insert(subckt_text, cell, model_card, t_nm, zeta):
     if not areas:
         raise IcmilError(f"{cell}: no transistor found to put a ferroelectric layer in front of")
     return "\n".join(out) + "\n", areas
+
+
+def scaled_nfin(nfin, s):
+    """The n-device fin count scaled by s ("NCFET to Rescue Technology Scaling: Opportunities and
+    Challenges", Section IV-B1: each n-device's own fin count times s, fins being whole): rounded
+    to the nearest whole fin, halves up, floor(s * nfin + 0.5), and at least one fin."""
+    s = float(s)
+    if not s > 0:
+        raise IcmilError(f"fin scale s {s!r} is not positive")
+    n = int(nfin)
+    if n != nfin or n < 1:
+        raise IcmilError(f"nfin {nfin!r} is not a positive whole number")
+    return max(1, int(math.floor(s * n + 0.5)))
+
+
+def scale_n_fins(subckt_text, cell, s):
+    """subckt_text with the fins of every n-device (model name starting with 'nmos') of subckt
+    `cell` scaled by s (scaled_nfin; a w= on the line scales with the fins); p-devices untouched.
+    Returns (text, [(device, nfin before, nfin after)])."""
+    out, changed, inside = [], [], False
+    for line in subckt_text.splitlines():
+        s_ = line.strip()
+        low = s_.lower()
+        if low.startswith(".subckt"):
+            inside = s_.split()[1] == cell
+        elif low.startswith(".ends"):
+            inside = False
+        elif inside and s_[:1] in ("N", "n"):
+            toks = s_.split()
+            if len(toks) < 6:
+                raise IcmilError(f"{cell}: transistor line does not parse: {s_!r}")
+            if toks[5].lower().startswith("nmos"):
+                kv = _params_of(toks[6:])
+                nfin = _spice_number(kv.get("nfin", ""))
+                if nfin is None:
+                    raise IcmilError(f"{cell}: transistor {toks[0]} without nfin=: {s_!r}")
+                new = scaled_nfin(nfin, s)
+                if new == nfin:
+                    out.append(line)
+                    continue
+                rest = []
+                for t in toks[6:]:
+                    k = t.split("=", 1)[0].lower()
+                    if k == "nfin":
+                        rest.append(f"nfin={new}")
+                    elif k == "w":
+                        w = _spice_number(t.split("=", 1)[1])
+                        rest.append(f"w={w * new / nfin:.6e}")
+                    else:
+                        rest.append(t)
+                changed.append((toks[0], int(nfin), new))
+                out.append(" ".join(toks[:6] + rest))
+                continue
+        out.append(line)
+    if not changed and not any(l.strip()[:1] in ("N", "n") for l in subckt_text.splitlines()):
+        raise IcmilError(f"{cell}: no transistor found to scale")
+    return "\n".join(out) + "\n", changed

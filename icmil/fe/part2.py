@@ -23,8 +23,10 @@ the layer at thickness t and without, at the nominal supply and at V_match,p (th
 paper's NAND2/OR2 comparison, Section III-B). The wait before the edge is doubled until doubling it
 moves the value by less than 0.1 % (the layers have settled).
 
-  python -m icmil.fe.part2 [--sample ci|full] [--jobs N] [--thickness T ...]
-writes B/fe/<sample>/vmatch.csv, pincap.csv and part2.json.
+  python -m icmil.fe.part2 [--sample ci|full] [--jobs N] [--scheduler ADDRESS] [--thickness T ...]
+writes B/fe/<sample>/vmatch.csv, pincap.csv and part2.json. --jobs N: workers of the local Dask
+cluster the jobs run on (default: the usable cores; 1: one after the other in this process);
+--scheduler ADDRESS (or ICMIL_DASK_SCHEDULER): that existing Dask scheduler instead (icmil.tasks).
 """
 import argparse
 import csv
@@ -32,12 +34,11 @@ import itertools
 import json
 import os
 import sys
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from .. import IcmilError, build_dir, liberty_io, spec
+from .. import IcmilError, build_dir, liberty_io, spec, tasks
 from ..characterise import header_and_grid, pincap_condition
 from ..netlist import cell_netlist
 from . import check_thickness, check_zeta, layer, params, sim
@@ -166,10 +167,11 @@ def _pin_states(cell):
     return rows, list(outs), outs
 
 
-def pin_cap(cell, pin, side, run_kind, edge, t_nm, vdd, corner_name=CORNER):
+def pin_cap(cell, pin, side, run_kind, edge, t_nm, vdd, corner_name=CORNER, nfin_scale=1.0):
     """Pin capacitance (fF) of one pin, edge and side state with the layers at t_nm (None: plain)
     at supply vdd: |integral of the input source current| between the input's crossings of the
-    header's slew thresholds / ((upper - lower) * vdd)."""
+    header's slew thresholds / ((upper - lower) * vdd). nfin_scale: the n-devices' fins scaled
+    (icmil.fe.layer.scale_n_fins)."""
     corner = spec.corner(corner_name)
     header, grid, _pins, _ = header_and_grid(cell, corner)
     cond = pincap_condition(grid)
@@ -180,7 +182,7 @@ def pin_cap(cell, pin, side, run_kind, edge, t_nm, vdd, corner_name=CORNER):
     edge_s = slew_s / (hi - lo)                        # the linear ramp's full swing
     load_f = cond["load_fF"] * 1e-15
     cn = cell_netlist(cell, "plain")
-    net = sim._layered(cn.text, cell, corner, t_nm, ZETA)
+    net = sim.cell_text(cell, corner, t_nm, ZETA, nfin_scale)
     _rows, outs, funcs = _pin_states(cell)
     from ..boolfn import evaluate
     rising = edge == "rise"
@@ -329,22 +331,14 @@ def _pincap_job(cell, pin, side, run_kind, edge, t_nm, vdd, supply_name):
             "slew_ps": cond["slew_ps"], "load_fF": cond["load_fF"]}
 
 
-def _call(job):
-    fn, args = job
-    try:
-        return fn(*args)
-    except IcmilError as e:
-        return {"error": str(e), "job": [fn.__name__, [str(a) for a in args]]}
+def run_jobs(jobs, workers, scheduler=None, label="fe part 2"):
+    """The jobs' results in job order, run as tasks on Dask distributed (icmil.tasks.run_tasks:
+    a local cluster of `workers` processes, or the scheduler at `scheduler`); a job's error is a
+    row {"error": ..., "job": ...}."""
+    return tasks.run_tasks(jobs, workers, scheduler, label=label)
 
 
-def run_jobs(jobs, workers):
-    if workers <= 1:
-        return [_call(j) for j in jobs]
-    with ProcessPoolExecutor(max_workers=workers) as ex:
-        return list(ex.map(_call, jobs))
-
-
-def part2(sample="full", workers=None, thicknesses=None, out=None):
+def part2(sample="full", workers=None, thicknesses=None, out=None, scheduler=None):
     if sample not in SAMPLES:
         raise IcmilError(f"sample {sample!r}: one of {', '.join(SAMPLES)}")
     check_zeta(ZETA)
@@ -353,7 +347,8 @@ def part2(sample="full", workers=None, thicknesses=None, out=None):
     workers = workers or len(os.sched_getaffinity(0))
     out = Path(out) if out else build_dir() / "fe" / sample
     vdd = spec.corner(CORNER).vdd_V
-    vrows = run_jobs([(v_match_row, (k, t)) for t in ts for k in ("n", "p")], workers)
+    vrows = run_jobs([(v_match_row, (k, t)) for t in ts for k in ("n", "p")], workers, scheduler,
+                     "fe part 2: V_match")
     errors = [r for r in vrows if "error" in r]
     vrows = [r for r in vrows if "error" not in r]
     asym = asymmetry(vrows)
@@ -377,7 +372,7 @@ def part2(sample="full", workers=None, thicknesses=None, out=None):
     t_imb = max(ts)
     vm_p = [r for r in vrows if r["t_nm"] == t_imb and r["device"] == "p"]
     ijobs = imbalance_jobs(SAMPLES[sample]["imbalance"], t_imb, vm_p[0]["v_match_V"]) if vm_p else []
-    allrows = run_jobs(uniq + ijobs, workers)
+    allrows = run_jobs(uniq + ijobs, workers, scheduler, "fe part 2: pin capacitance and imbalance")
     prow, irow = allrows[:len(uniq)], allrows[len(uniq):]
     errors += [r for r in allrows if "error" in r]
     prow = [r for r in prow if "error" not in r]
@@ -472,12 +467,15 @@ def report(doc):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--sample", default="full", choices=tuple(SAMPLES))
-    ap.add_argument("--jobs", type=int)
+    ap.add_argument("--jobs", type=int,
+                    help="workers of the local Dask cluster (default: the usable cores; 1: in this process)")
+    ap.add_argument("--scheduler", default=None,
+                    help=f"address of an existing Dask scheduler (tcp://HOST:8786; default: ${tasks.SCHEDULER_ENV})")
     ap.add_argument("--thickness", type=float, nargs="+")
     ap.add_argument("--out")
     a = ap.parse_args(argv)
     try:
-        doc = part2(a.sample, a.jobs, a.thickness, a.out)
+        doc = part2(a.sample, a.jobs, a.thickness, a.out, a.scheduler)
     except IcmilError as e:
         print(f"icmil.fe.part2: {e}", file=sys.stderr)
         return 2

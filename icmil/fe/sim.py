@@ -17,7 +17,9 @@ Conditions (Icmil specification, [ferroelectric] and [corners]):
   beside them, never as a verdict.
 """
 import hashlib
+import os
 import shutil
+import uuid
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -69,16 +71,22 @@ def altermod(tunnelling):
 def run(deck, netlist_text, vectors):
     """Run a deck (cached by its text, the netlist, the layer template and ngspice's version);
     returns {vector name: array} with 'scale' (time or the swept voltage) first. The waveform is
-    kept as waves.npz in the run folder (ngspice's text file is removed once read)."""
+    kept as waves.npz in the run folder (ngspice's text file is removed once read).
+
+    Every run works in its own fresh folder, runs/<hash>.tmp-<pid>-<uuid>, so that two processes
+    running the same deck at once never share one; the finished folder (waves.npz and the `ok`
+    marker written in it) is then renamed to runs/<hash> in one step. When another process
+    published runs/<hash> first, that one is kept and read, and this run's folder is removed. A
+    cached runs/<hash> is read only when its `ok` marker is there; one without it (left by an
+    interrupted run of an earlier version) is moved aside and replaced. A run that fails keeps its
+    private folder (its ngspice.out), which the error names."""
     h = hashlib.sha256("\n".join([deck, netlist_text, layer.layer_text(), ngspice.version()])
                        .encode()).hexdigest()[:16]
-    d = run_root() / h
-    npz = d / "waves.npz"
-    if (d / "ok").is_file() and npz.is_file():
-        with np.load(npz) as z:
-            return {k: z[k] for k in z.files}
-    if d.exists():
-        shutil.rmtree(d)
+    final = run_root() / h
+    w = _read_run(final)
+    if w is not None:
+        return w
+    d = run_root() / f"{h}.tmp-{os.getpid()}-{uuid.uuid4().hex}"
     ngspice.prepare(d)
     (d / "deck.sp").write_text(deck)
     ngspice.run(d)
@@ -86,10 +94,38 @@ def run(deck, netlist_text, vectors):
     if not out.is_file():
         raise IcmilError(f"ngspice wrote no waveform in {d}")
     w = read_wrdata(out, vectors)
-    np.savez_compressed(npz, **w)
+    np.savez_compressed(d / "waves.npz", **w)
     out.unlink()
     (d / "ok").write_text("")
-    return w
+    for _ in range(3):
+        try:
+            os.rename(d, final)
+            return w
+        except OSError:
+            if not final.exists():
+                continue
+        theirs = _read_run(final)
+        if theirs is not None:
+            shutil.rmtree(d, ignore_errors=True)
+            return theirs
+        # an incomplete runs/<hash> (no `ok`): moved aside, then removed
+        stale = run_root() / f"{h}.stale-{os.getpid()}-{uuid.uuid4().hex}"
+        try:
+            os.rename(final, stale)
+        except FileNotFoundError:
+            pass
+        else:
+            shutil.rmtree(stale, ignore_errors=True)
+    raise IcmilError(f"the run folder {d} could not be published as {final}")
+
+
+def _read_run(d):
+    """The waveforms of a published run folder when it is complete (its `ok` marker), else None."""
+    npz = d / "waves.npz"
+    if (d / "ok").is_file() and npz.is_file():
+        with np.load(npz) as z:
+            return {k: z[k] for k in z.files}
+    return None
 
 
 def read_wrdata(path, vectors):
@@ -312,37 +348,78 @@ DELAY_CONVERGED_REL = 1e-3  # a window is long enough when doubling it moves bot
 DELAY_CONVERGED_ABS_S = 0.05e-12   # than 0.1 % or 0.05 ps
 
 
+def cell_text(cell, corner, t_nm, zeta, nfin_scale=1.0):
+    """The cell's plain subckt text with its n-device fins scaled by nfin_scale (layer.scale_n_fins;
+    1.0 leaves the text as the kit has it) and a layer of t_nm in front of every gate (None: no
+    layer)."""
+    text = cell_netlist(cell, "plain").text
+    if float(nfin_scale) != 1.0:
+        text, _ = layer.scale_n_fins(text, cell, nfin_scale)
+    return _layered(text, cell, corner, t_nm, zeta)
+
+
 def delay(cell, pin, output, inverting, t_nm, zeta, slew_s, load_f, corner_name="TT",
           sides=None, tunnelling=False, vdd=None):
+    """Rise and fall delay (s) of the output (see edges); returns ({'rise', 'fall'}, window)."""
+    r = edges(cell, pin, output, inverting, t_nm, zeta, slew_s, load_f, corner_name, sides,
+              tunnelling, vdd)
+    return r["delay"], r["window_s"]
+
+
+# Output transitions: the header's slew thresholds of the kit's TT libraries (10 % and 90 %,
+# slew_derate_from_library 1), each taken at the output's LAST crossing in its direction within
+# the edge's window: a fast input edge couples into the output and can carry it past the first
+# threshold before the transition (seen on FAx1's SN in the main characterisation).
+SLEW_LOWER, SLEW_UPPER = 0.1, 0.9
+LEAK_TAIL = 0.1            # leakage after an edge: the mean supply current over this last part of its window
+
+
+def edges(cell, pin, output, inverting, t_nm, zeta, slew_s, load_f, corner_name="TT",
+          sides=None, tunnelling=False, vdd=None, nfin_scale=1.0, power=False):
     """Rise and fall delay (s) of the output, input 50 % to output 50 %, of the cell (plain netlist)
-    with its layers (t_nm None: plain cell): the input a linear ramp whose 10-90 % time is slew_s.
+    with its layers (t_nm None: plain cell) and its n-device fins scaled by nfin_scale: the input a
+    linear ramp whose 10-90 % time is slew_s.
     Supplies ramp up from 0 V, then the input rises and falls, each edge after a wait of one
     window. The window starts at DELAY_WINDOW0_S and is doubled until doubling it moves both delays
     by less than DELAY_CONVERGED_REL or DELAY_CONVERGED_ABS_S (the layers have relaxed: at zeta =
     10 Ohm*m and 2 nm the output sat within 2 % of its rail after 2 ns while the delays still moved by
     7-14 % with longer waits), with the output within 2 % of VDD of its rail before each edge and at
     the end; IcmilError after DELAY_WINDOWS windows. vdd: the supply (default the corner's).
-    Returns ({'rise', 'fall'}, window)."""
+    Returns {'delay': {'rise', 'fall'}, 'window_s'}; with power=True also (the deck then writes
+    the supply current too) 'transition' {'rise', 'fall'} (output 10-90 %, s), 'energy_J' {'rise',
+    'fall'} (per output edge: vdd * the supply's charge from the input edge's start to the end of
+    its window, less the leakage after it times that window) and 'leak_A' {'high', 'low'} (the
+    supply current over the last LEAK_TAIL of the window with the input high and low)."""
     corner = spec.corner(corner_name)
     vdd = corner.vdd_V if vdd is None else float(vdd)
     cn = cell_netlist(cell, "plain")
     others = [p for p in cn.ports if p.upper() not in ("VDD", "VSS") and p not in (pin, output)]
     sides = {p: 1 for p in others} if sides is None else dict(sides)
-    net = _layered(cn.text, cell, corner, t_nm, zeta)
+    net = cell_text(cell, corner, t_nm, zeta, nfin_scale)
     edge = slew_s / 0.8
     ports = _cell_ports(cn, pin, sides)
+    side_src = []
+    if power:
+        # a side input at 1 gets a source of its own, so that the charge into that input pin (its
+        # coupling to the switching nodes) is not counted as the supply's (the reference's
+        # check found +-0.07 fJ per edge on NAND2xp5 pin A with B tied to the supply node)
+        ports = [f"side_{p}" if p in sides and sides[p] else n for p, n in zip(cn.ports, ports)]
+        side_src = [f"VSIDE_{p} side_{p} 0 {_pwl([(0, 0), (T_SUPPLY_S, vdd)])}"
+                    for p in cn.ports if p in sides and sides[p]]
     out_node = f"n_{output}"
-    vectors = ["v(in)", f"v({out_node})"]
+    vectors = ["v(in)", f"v({out_node})"] + (["i(VVDD)"] if power else [])
     half = vdd / 2
 
-    def cross(t, v, t_from, rising):
+    def cross(t, v, t_from, rising, level=half, last_before=None):
         m = t >= t_from
+        if last_before is not None:
+            m &= t <= last_before
         tt, vv = t[m], v[m]
-        s = vv - half if rising else half - vv
+        s = vv - level if rising else level - vv
         k = np.where((s[:-1] < 0) & (s[1:] >= 0))[0]
         if not len(k):
-            raise IcmilError(f"{cell} pin {pin}: no 50 % crossing after {t_from:g} s")
-        i = k[0]
+            raise IcmilError(f"{cell} pin {pin}: no crossing of {level:.4g} V after {t_from:g} s")
+        i = k[-1] if last_before is not None else k[0]
         return tt[i] + (tt[i + 1] - tt[i]) * (0 - s[i]) / (s[i + 1] - s[i])
 
     prev = None
@@ -353,8 +430,10 @@ def delay(cell, pin, output, inverting, t_nm, zeta, slew_s, load_f, corner_name=
         t_stop = t_fall + edge + win
         src = [f"VVDD vdd 0 {_pwl([(0, 0), (T_SUPPLY_S, vdd)])}",
                f"VIN in 0 {_pwl([(0, 0), (t_rise, 0), (t_rise + edge, vdd), (t_fall, vdd), (t_fall + edge, 0)])}"]
+        src += side_src
         deck = _template("fe_delay.sp").format(
-            cell=cell, pin=pin, what=f"t = {t_nm} nm, zeta = {zeta} Ohm*m, window {win:g} s",
+            cell=cell, pin=pin, what=f"t = {t_nm} nm, zeta = {zeta} Ohm*m, window {win:g} s"
+                                     + (f", n fins x {nfin_scale:g}" if float(nfin_scale) != 1.0 else ""),
             t_supply=T_SUPPLY_S, t_rise=t_rise, t_fall=t_fall, t_edge=edge, load=f"{load_f:.6e}",
             model_card=corner.model_card, layer=layer.LAYER_TEMPLATE, temp=corner.temperature_C,
             netlist=net, sources="\n".join(src), ports=" ".join(ports), subckt=cell,
@@ -373,8 +452,109 @@ def delay(cell, pin, output, inverting, t_nm, zeta, slew_s, load_f, corner_name=
             d = {"fall": d1, "rise": d2} if inverting else {"rise": d1, "fall": d2}
             if prev is not None and all(abs(d[e] - prev[e]) <= max(DELAY_CONVERGED_REL * abs(prev[e]),
                                                                     DELAY_CONVERGED_ABS_S) for e in d):
-                return d, win
+                out = {"delay": d, "window_s": win}
+                if power:
+                    out.update(_power(t, vout, w["i(VVDD)"], vdd, inverting, t_rise, t_fall, t_stop, cross))
+                return out
         prev = d
         win *= 2
     raise IcmilError(f"{cell} pin {pin} t={t_nm} nm zeta={zeta}: the delays did not settle within "
                      f"{DELAY_WINDOWS} window doublings (last window {win / 2:g} s, last delays {prev})")
+
+
+def _power(t, vout, i_vdd, vdd, inverting, t_rise, t_fall, t_stop, cross):
+    """Transitions, energy per output edge and leakage of one settled edges() run (see there).
+    ngspice's i(VVDD) is the current into the source's + node: the supply delivers -i(VVDD)."""
+    supply = -np.asarray(i_vdd)
+    trans, energy, leak = {}, {}, {}
+    for t0, t1, in_rising in ((t_rise, t_fall, True), (t_fall, t_stop, False)):
+        out_rising = in_rising != inverting
+        lo, hi = SLEW_LOWER * vdd, SLEW_UPPER * vdd
+        a = cross(t, vout, t0, out_rising, lo if out_rising else hi, last_before=t1)
+        b = cross(t, vout, t0, out_rising, hi if out_rising else lo, last_before=t1)
+        oe = "rise" if out_rising else "fall"
+        trans[oe] = b - a
+        tail = (t >= t1 - LEAK_TAIL * (t1 - t0)) & (t <= t1)
+        i_leak = float(np.trapezoid(supply[tail], t[tail]) / (t[tail][-1] - t[tail][0]))
+        leak["high" if in_rising else "low"] = i_leak
+        m = (t >= t0) & (t <= t1)
+        q = float(np.trapezoid(supply[m], t[m]))
+        energy[oe] = vdd * (q - i_leak * (t[m][-1] - t[m][0]))
+    return {"transition": trans, "energy_J": energy, "leak_A": leak}
+
+
+LEAK_HOLD0_S = 20e-9       # each input state held this long at first, doubled until settled
+LEAK_HOLDS = 6
+LEAK_CONVERGED_REL = 0.01  # a hold is long enough when doubling it moves every state's leakage by
+LEAK_CONVERGED_ABS_A = 1e-12   # less than 1 % or 1 pA
+LEAK_EDGE_S = 20e-12
+# Every output carries a small load: measured (plain NAND2xp5_ASAP7_75t_R, TT, unloaded output, 20
+# ns holds) the output ran away to 66 V and then 199 V once A rose with B=0 (ngspice found no
+# bounded solution on the floating node), with 1 fF it sat at its rail (0.28 uV) in every state.
+LEAK_LOAD_F = 1e-15
+
+
+def leakage(cell, t_nm, zeta, corner_name="TT", vdd=None, nfin_scale=1.0, tunnelling=False):
+    """Supply current (A) of the cell (plain netlist, layers of t_nm, n fins scaled by nfin_scale,
+    outputs unloaded) in every input state: one run in which the inputs step through the states in
+    binary order (first input the most significant), each held for a hold time; the leakage of a
+    state is the mean supply current over the last LEAK_TAIL of its hold. The hold starts at
+    LEAK_HOLD0_S and is doubled until doubling it moves every state's value by less than
+    LEAK_CONVERGED_REL or LEAK_CONVERGED_ABS_A; IcmilError after LEAK_HOLDS holds.
+    Returns ({state text 'A=0,B=1': current}, hold)."""
+    from itertools import product
+    corner = spec.corner(corner_name)
+    vdd = corner.vdd_V if vdd is None else float(vdd)
+    cn = cell_netlist(cell, "plain")
+    from ..characterise import pin_directions
+    ins, outs = pin_directions(cell)
+    states = list(product((0, 1), repeat=len(ins)))
+    net = cell_text(cell, corner, t_nm, zeta, nfin_scale)
+    nodes = []
+    for p in cn.ports:
+        up = p.upper()
+        nodes.append("vdd" if up == "VDD" else "0" if up == "VSS" else f"in_{p}" if p in ins else f"n_{p}")
+    prev, hold = None, LEAK_HOLD0_S
+    for _ in range(LEAK_HOLDS):
+        t0 = T_SUPPLY_S
+        src = [f"VVDD vdd 0 {_pwl([(0, 0), (T_SUPPLY_S, vdd)])}"]
+        for k, p in enumerate(ins):
+            pts, level = [(0, 0)], 0.0
+            for j, st in enumerate(states):
+                ts = t0 + j * hold
+                new = vdd * st[k]
+                pts += [(ts, level), (ts + LEAK_EDGE_S, new)]
+                level = new
+            src.append(f"V_{p} in_{p} 0 {_pwl(pts)}")
+        t_stop = t0 + len(states) * hold
+        deck = _template("fe_leak.sp").format(
+            cell=cell, what=f"t = {t_nm} nm, zeta = {zeta} Ohm*m, supply {vdd:g} V, hold {hold:g} s"
+                            + (f", n fins x {nfin_scale:g}" if float(nfin_scale) != 1.0 else ""),
+            vdd=f"{vdd:g}", t_supply=T_SUPPLY_S, states=" ".join("".join(map(str, s)) for s in states),
+            inputs=" ".join(ins), t_hold=f"{hold:g}", t_edge=f"{LEAK_EDGE_S:g}",
+            model_card=corner.model_card, layer=layer.LAYER_TEMPLATE, temp=corner.temperature_C,
+            netlist=net, sources="\n".join(src), ports=" ".join(nodes), subckt=cell,
+            altermod=altermod(tunnelling), t_step=f"{LEAK_EDGE_S / 10:.6e}", t_stop=f"{t_stop:.9e}",
+            t_max=f"{hold / 1000:.6e}", load=f"{LEAK_LOAD_F:g}",
+            loads="\n".join(f"CLOAD_{o} n_{o} 0 {LEAK_LOAD_F:g}" for o in outs),
+            out_vectors=" ".join(f"v(n_{o})" for o in outs))
+        w = run(deck, net, ["i(VVDD)"] + [f"v(n_{o})" for o in outs])
+        for o in outs:
+            bad = _check(w, f"v(n_{o})", CELL_BOUNDS, vdd)
+            if bad:
+                raise IcmilError(f"{cell} leakage run, t={t_nm} nm, supply {vdd:g} V: {bad}")
+        t, supply = w["scale"], -w["i(VVDD)"]
+        vals = {}
+        for j, st in enumerate(states):
+            end = t0 + (j + 1) * hold
+            m = (t >= end - LEAK_TAIL * hold) & (t <= end)
+            if m.sum() < 2:
+                raise IcmilError(f"{cell}: leakage run has fewer than 2 samples in state {st}")
+            vals[",".join(f"{p}={b}" for p, b in zip(ins, st))] = float(
+                np.trapezoid(supply[m], t[m]) / (t[m][-1] - t[m][0]))
+        if prev is not None and all(abs(vals[k] - prev[k]) <= max(LEAK_CONVERGED_REL * abs(prev[k]),
+                                                                   LEAK_CONVERGED_ABS_A) for k in vals):
+            return vals, hold
+        prev, hold = vals, hold * 2
+    raise IcmilError(f"{cell} t={t_nm} nm: the leakage did not settle within {LEAK_HOLDS} holds "
+                     f"(last {prev})")

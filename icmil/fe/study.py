@@ -3,8 +3,12 @@ devices and cells against thickness and damping, the kept thicknesses, the gain,
 cost in delay. Writes B/fe/<sample>/ (hysteresis.csv, gain.csv, damping.csv, buffer.csv,
 study.json, run_report.txt).
 
-  python -m icmil.fe.study [--sample full|ci] [--jobs N] [--thickness T ...] [--zeta Z ...]
-                           [--cells C ...]
+  python -m icmil.fe.study [--sample full|ci] [--jobs N] [--scheduler ADDRESS] [--thickness T ...]
+                           [--zeta Z ...] [--cells C ...]
+
+--jobs N: workers of the local Dask cluster the jobs run on (default: the usable cores; 1: one after
+the other in this process); --scheduler ADDRESS (or ICMIL_DASK_SCHEDULER): run them on that
+existing Dask scheduler instead (icmil.tasks).
 
 --parts hysteresis gain delay (default all three) runs a part only (the fault test runs gain).
 Samples: `full` runs every thickness of the plan and every zeta of the sweep; `ci` the fixed
@@ -26,12 +30,11 @@ import csv
 import json
 import os
 import sys
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from .. import IcmilError, build_dir, spec
+from .. import IcmilError, build_dir, spec, tasks
 from ..netlist import cell_netlist
 from . import check_thickness, check_zeta, measure, params, sim, thickness_m
 
@@ -180,19 +183,11 @@ def delay_row(cell, pin, output, inverting, t_nm, zeta):
             "fall_s": float(d["fall"]), "mean_s": float((d["rise"] + d["fall"]) / 2), "window_s": win}
 
 
-def _call(job):
-    fn, args = job
-    try:
-        return fn(*args)
-    except IcmilError as e:
-        return {"error": str(e), "job": [fn.__name__, list(args)]}
-
-
-def run_jobs(jobs, workers):
-    if workers <= 1:
-        return [_call(j) for j in jobs]
-    with ProcessPoolExecutor(max_workers=workers) as ex:
-        return list(ex.map(_call, jobs))
+def run_jobs(jobs, workers, scheduler=None, label="fe study"):
+    """The jobs' results in job order, run as tasks on Dask distributed (icmil.tasks.run_tasks:
+    a local cluster of `workers` processes, or the scheduler at `scheduler`); a job's error is a
+    row {"error": ..., "job": ...}."""
+    return tasks.run_tasks(jobs, workers, scheduler, label=label)
 
 
 def check_cells(cells):
@@ -234,7 +229,8 @@ def plan(sample, thicknesses=None, zetas=None, cells=None):
 PARTS = ("hysteresis", "gain", "delay")
 
 
-def study(sample="full", workers=None, thicknesses=None, zetas=None, cells=None, out=None, parts=PARTS):
+def study(sample="full", workers=None, thicknesses=None, zetas=None, cells=None, out=None, parts=PARTS,
+          scheduler=None):
     pl = plan(sample, thicknesses, zetas, cells)
     bad = [x for x in parts if x not in PARTS]
     if bad or not parts:
@@ -254,7 +250,7 @@ def study(sample="full", workers=None, thicknesses=None, zetas=None, cells=None,
         for kind in DEVICES:
             # the model card as shipped (gate tunnelling on), the two shortest ramps: reported only
             jobs.append((device_point, (kind, t, z_min, z_min, True, [RAMP0_S, 2 * RAMP0_S])))
-    hyst = run_jobs(jobs, workers)
+    hyst = run_jobs(jobs, workers, scheduler, "fe study: hysteresis")
     errors = [r for r in hyst if "error" in r]
     statics = []
     for kind in (DEVICES if "hysteresis" in parts else ()):
@@ -273,7 +269,7 @@ def study(sample="full", workers=None, thicknesses=None, zetas=None, cells=None,
     bjobs += [(delay_row, (BUFFER[0], BUFFER[1], BUFFER[2], BUFFER[3], t, z_min)) for t in pl["buffer_thickness_nm"]]
     if "delay" not in parts:
         djobs, bjobs = [], []
-    rest = run_jobs(gjobs + djobs + bjobs, workers)
+    rest = run_jobs(gjobs + djobs + bjobs, workers, scheduler, "fe study: gain and delay")
     gains = [row for r in rest[:len(gjobs)] if "error" not in r for row in r]
     errors += [r for r in rest[:len(gjobs)] if isinstance(r, dict) and "error" in r]
     drows = rest[len(gjobs):len(gjobs) + len(djobs)]
@@ -397,7 +393,7 @@ def run_report(doc):
     lines.append("zeta run (Ohm*m): " + " ".join(f"{z:g}" for z in pl["zeta"])
                  + "; not run: " + (" ".join(f"{z:g}" for z in zn) + f" (not in the {doc['sample']} sample)" if zn else "none"))
     lines.append("cells run: " + " ".join(pl["cells"]))
-    lines.append("fin scaling s and supplies: not run (part 2 of the study)")
+    lines.append("fin scaling s and supplies: part 2 (icmil.fe.vopt), its section at the end of this report")
     lines.append(f"limit: hysteresis-free when the gap is at most {p.hysteresis_limit_V * 1e3:g} mV "
                  "(Icmil specification, [ferroelectric] hysteresis_free_max_dVg_mV)")
     lines.append("")
@@ -452,7 +448,10 @@ def run_report(doc):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--sample", default="full", choices=("full", "ci"))
-    ap.add_argument("--jobs", type=int, default=None)
+    ap.add_argument("--jobs", type=int, default=None,
+                    help="workers of the local Dask cluster (default: the usable cores; 1: in this process)")
+    ap.add_argument("--scheduler", default=None,
+                    help=f"address of an existing Dask scheduler (tcp://HOST:8786; default: ${tasks.SCHEDULER_ENV})")
     ap.add_argument("--thickness", type=float, nargs="+")
     ap.add_argument("--zeta", type=float, nargs="+")
     ap.add_argument("--cells", nargs="+")
@@ -460,7 +459,7 @@ def main(argv=None):
     ap.add_argument("--parts", nargs="+", default=list(PARTS), help="of " + " ".join(PARTS))
     a = ap.parse_args(argv)
     try:
-        doc = study(a.sample, a.jobs, a.thickness, a.zeta, a.cells, a.out, tuple(a.parts))
+        doc = study(a.sample, a.jobs, a.thickness, a.zeta, a.cells, a.out, tuple(a.parts), a.scheduler)
     except IcmilError as e:
         print(f"icmil.fe.study: {e}", file=sys.stderr)
         return 2

@@ -36,6 +36,8 @@ Section III-B), from one ngspice run of nested .dc sweeps of the plain devices (
 supply) composed with the layer's static equation as in static_device (see v_match).
 pin_cap: input pin capacitance of a cell with (or without) layers, per the Icmil specification,
 [pin_capacitance] (see pin_cap).
+delay also gives the supply energy per output edge and the leakage after each edge; leakage: the
+supply current of every input state of a cell, one run per state (see leakage).
 
 Runs go to folders under $ICMIL_BUILD/reference_fe when ICMIL_BUILD is set, else to a new
 temporary folder; each run folder gets a `.spiceinit` with `set num_threads=1`,
@@ -467,15 +469,58 @@ def layer_lines(tag, g, gi, p, area, t_nm, zeta):
             f"BQ_{tag} {g} {gi} I = ({area / zt:.12g}) * {drive}"]
 
 
-def _cell_text(net, t_nm, zeta, top, corner):
+def check_nfin_scale(nfin_scale):
+    """The n-fin scale factor s as a float; IcmilError unless a finite number > 0."""
+    return _positive(nfin_scale, "n-fin scale factor nfin_scale")
+
+
+def device_kind(model):
+    """'n' or 'p' of a transistor from its model name as the netlist writes it (nmos_rvt ->
+    'n', pmos_rvt -> 'p': the first letter, as switch_level reads it); IcmilError otherwise."""
+    k = str(model).strip().lower()[:1]
+    if k not in ("n", "p"):
+        raise IcmilError(f"model {model!r} is neither an n nor a p device")
+    return k
+
+
+def scaled_nfin(nfin, nfin_scale):
+    """floor(s * nfin + 0.5), at least 1: the fin count of an n device scaled by s
+    ("NCFET to Rescue Technology Scaling: Opportunities and Challenges", Section IV: the n
+    devices' fins scaled per cell). nfin as the netlist writes it (text or number)."""
+    s = check_nfin_scale(nfin_scale)
+    n = spice_number(nfin) if isinstance(nfin, str) else _positive(nfin, "nfin")
+    if not (n > 0 and float(n).is_integer()):
+        raise IcmilError(f"nfin {nfin!r} is not a positive whole number")
+    return max(1, int(math.floor(s * n + 0.5)))
+
+
+def _device_params(model, params, nfin_scale):
+    """The instance parameters of one device with its fins scaled: n devices (device_kind) get
+    nfin = scaled_nfin(nfin, s); p devices, and n devices whose count does not change, keep the
+    parameters as read. w is not written to the deck at all (the kit's BSIM-CMG OSDI model
+    rejects it; the device's width is its fin count), so there is no w to scale."""
+    if device_kind(model) != "n":
+        return dict(params)
+    n = scaled_nfin(params["nfin"], nfin_scale)
+    if n == spice_number(params["nfin"]):
+        return dict(params)
+    return dict(params, nfin=str(n))
+
+
+def _cell_text(net, t_nm, zeta, top, corner, nfin_scale=1.0):
     """Lines of the flattened cell: the plain netlist's transistors at top level (ports mapped by
     `top` {port: node}, internal nets renamed c_<net>), each with its own layer in front of its gate
-    when t_nm is given; and the integrator nodes (for .ic)."""
+    when t_nm is given; and the integrator nodes (for .ic). nfin_scale s: every n device's nfin
+    becomes floor(s*nfin + 0.5), at least 1 (_device_params), and its layer's area follows the
+    new count; p devices as read."""
+    check_nfin_scale(nfin_scale)
+
     def node(n):
         return top[n] if n in top else "c_" + n.lower()
     lines, pnodes = [], []
     for name, d, g, s, bb, model, params in net.devices:
         dev = name.lower()
+        params = _device_params(model, params, nfin_scale)
         kept = " ".join(f"{k}={v}" for k, v in params.items() if k != "w")
         if t_nm is None:
             gi = node(g)
@@ -489,17 +534,18 @@ def _cell_text(net, t_nm, zeta, top, corner):
     return "\n".join(lines), pnodes
 
 
-def _cell_run(env, net, t_nm, zeta, top, sources, load, vin, vout, tstop, tmax, tag, extra=()):
+def _cell_run(env, net, t_nm, zeta, top, sources, load, vin, vout, tstop, tmax, tag, extra=(),
+              nfin_scale=1.0):
     """Run the cell deck; check the waveforms against the bounds above (output, every internal
     gate, every P); out of bounds, or ngspice stopped with "Timestep too small": once more with
     tmax/10, then IcmilError. Returns (data, dir). Measured (the full study's gate, 2026-12-17):
     NAND2xp5_ASAP7_75t_R pin B at 3 nm (25.6 us ramps) and 5 nm (3.2 us), zeta = 1e-3, stopped
     with "Timestep too small" at the first step. extra: further vectors written (after vin and
-    vout), e.g. a source current i(v_a)."""
+    vout), e.g. a source current i(v_a). nfin_scale: the n devices' fin scale (_cell_text)."""
     why, run_dir = None, None
     for step in (tmax, tmax / 10):
         deck, gis, pnodes = _cell_deck(env, net, t_nm, zeta, top, sources, load,
-                                       [vin, vout, *extra], tstop, step)
+                                       [vin, vout, *extra], tstop, step, nfin_scale)
         vectors = [vin, vout, *extra] + [f"v({n})" for n in gis + pnodes]
         try:
             data, run_dir = run_deck(deck, tag, vectors, scale="time")
@@ -535,9 +581,9 @@ def _out_of_bounds(env, data, vout, gis, pnodes):
     return "; ".join(bad) or None
 
 
-def _cell_deck(env, net, t_nm, zeta, top, sources, load, vectors, tstop, tmax):
+def _cell_deck(env, net, t_nm, zeta, top, sources, load, vectors, tstop, tmax, nfin_scale=1.0):
     """(deck text, internal gate nodes, P nodes); the deck saves `vectors` and those nodes."""
-    cell, pnodes = _cell_text(net, t_nm, zeta, top, env.corner)
+    cell, pnodes = _cell_text(net, t_nm, zeta, top, env.corner, nfin_scale)
     gis = ["gi_" + p[2:] for p in pnodes]
     vectors = list(vectors) + [f"v({n})" for n in gis + pnodes]
     models = sorted({m for _, _, _, _, _, m, _ in net.devices})
@@ -676,9 +722,56 @@ class Delay:
     input_for_rise: str          # 'rise' or 'fall': the input edge that makes the output rise
     run_dir: Path = None
     vdd: float = None            # the supply (V) of the run
+    rise_transition_s: float = None  # output rising: its last 10 % to its last 90 % crossing
+    fall_transition_s: float = None  # output falling: its last 90 % to its last 10 % crossing
+    nfin_scale: float = 1.0      # the n devices' fin scale of the run (see _cell_text)
+    # supply energy per OUTPUT edge (J) and the supply current after it (A): see delay and
+    # _edge_energy; None where not computed
+    energy_rise_J: float = None
+    energy_fall_J: float = None
+    leak_after_rise_A: float = None  # mean supply current over the last ENERGY_TAIL_FRAC of the
+    leak_after_fall_A: float = None  # window of the output rise / fall
+    window_rise_s: float = None      # the window of each output edge: its input edge's start to
+    window_fall_s: float = None      # the next input edge's start (or the run's end)
+    # the energy the side-input sources deliver over the same windows, reckoned as the supply's
+    # (their voltage times their charge, less their own current at the window's end times the
+    # window): not part of the supply energy above; written so that a caller can see what the cell
+    # draws through inputs held high (a circuit that ties such inputs to its supply counts it)
+    side_energy_rise_J: float = None
+    side_energy_fall_J: float = None
 
 
-def delay(cell, pin, t_nm, zeta, slew_ps, load_fF, corner="TT", side=None, out=None, vdd=None):
+# Supply energy of delay (per output edge) and the leakage after each edge. The supply source of
+# the cell deck is VVDD (templates/reference_fe_cell.sp); ngspice's i(vvdd) is the current into
+# its + node through the source, so the current the supply delivers to the cell is -i(vvdd).
+SUPPLY_CURRENT = "i(vvdd)"
+ENERGY_TAIL_FRAC = 0.1         # the leakage after an edge: the mean over this last part of its window
+
+# Output transitions of delay: between the output's crossings of these fractions of the supply
+# (the kit's Liberty header: slew_lower/upper_threshold 10 % / 90 %, slew_derate_from_library 1).
+SLEW_LOWER_FRAC = 0.1
+SLEW_UPPER_FRAC = 0.9
+
+
+def _transition(t, v, lo, hi, rising, what):
+    """Output transition time of one edge's window: the LAST crossing of each threshold in the
+    output's direction (rising: lo then hi; falling: hi then lo), so that a bump of the output
+    coupled from a fast input edge before the transition is not taken as its start."""
+    first, second = (lo, hi) if rising else (hi, lo)
+    c1 = measure.crossings(t, v, first, rising)
+    c2 = measure.crossings(t, v, second, rising)
+    if len(c1) == 0 or len(c2) == 0:
+        raise IcmilError(f"{what}: the output does not cross {first:.4g} V and {second:.4g} V "
+                         f"{'upward' if rising else 'downward'}")
+    a, b = float(c1[-1]), float(c2[-1])
+    if not b > a:
+        raise IcmilError(f"{what}: the output's last crossing of {second:.4g} V ({b:.6g} s) is not "
+                         f"after its last crossing of {first:.4g} V ({a:.6g} s)")
+    return b - a
+
+
+def delay(cell, pin, t_nm, zeta, slew_ps, load_fF, corner="TT", side=None, out=None, vdd=None,
+          nfin_scale=1.0):
     """Rise and fall propagation delay (input 50 % to output 50 %) of the cell with a layer of
     t_nm in front of every gate (t_nm None: the plain cell), input a linear ramp with 10-90 % time
     slew_ps (full ramp slew/0.8), output loaded with load_fF to ground, other inputs at VDD
@@ -687,7 +780,26 @@ def delay(cell, pin, t_nm, zeta, slew_ps, load_fF, corner="TT", side=None, out=N
     run's length / DELAY_STEPS. vdd: the supply in volts (None: the corner's nominal supply;
     temperature and model card from the corner in either case), used for the supply source, the
     input swing, the default side-input level, the 50 % thresholds, the settled-rail check and
-    the waveform bounds. Returns a Delay (seconds)."""
+    the waveform bounds. nfin_scale s: every n device's nfin becomes floor(s*nfin + 0.5), at
+    least 1, its layer's area following (_cell_text); p devices as read. Also the output
+    transitions (rise_transition_s, fall_transition_s): the time between the output's crossings
+    of SLEW_LOWER_FRAC and SLEW_UPPER_FRAC of vdd, the last crossing of each in the output's
+    direction within that edge's window (_transition). Returns a Delay (seconds).
+
+    Energy (energy_rise_J, energy_fall_J, per OUTPUT edge): vdd times the charge the supply source
+    VVDD delivers from the start of the input edge that makes that output edge to the end of its
+    window (the next input edge's start, or the run's end), less the leakage after the edge (the
+    mean supply current over the window's last ENERGY_TAIL_FRAC: leak_after_rise_A,
+    leak_after_fall_A) times the window's length (_edge_energy). The side inputs have sources of
+    their own, so their current is not the supply's; the energy those sources deliver over the
+    same windows is side_energy_rise_J / side_energy_fall_J. Measured (ngspice 45, TT,
+    NAND2xp5_ASAP7_75t_R pin A, B at 0.7 V, plain, 0.7 V, slew 320 ps, load 0.36 fF) at the least
+    wait DELAY_WAIT_MIN_S of 1 ns and 4 ns (windows 1.4 and 4.4 ns): energy of the output rise
+    0.43334 and 0.43539 fJ (0.0021 fJ, 0.47 %; the supply current after the rise was still falling,
+    1.84 and 0.47 nA at the windows' ends, against 0.046 nA of the state's settled leakage), of the
+    fall 0.058696 and 0.058701 fJ; the side input B's source delivered -0.0691 fJ on the output rise
+    and +0.0692 fJ on the fall (its gate's coupling to the switching nodes)."""
+    nfin_scale = check_nfin_scale(nfin_scale)
     if vdd is not None:
         vdd = _positive(vdd, "supply vdd (V)")
     if t_nm is not None:
@@ -718,11 +830,16 @@ def delay(cell, pin, t_nm, zeta, slew_ps, load_fF, corner="TT", side=None, out=N
     vin, vout = f"v({top[pin]})", f"v({top[out]})"
     load_line = f"CLOAD {top[out]} 0 {load:.9g}" if load > 0 else ""
     tmax = tstop / DELAY_STEPS
+    # side inputs away from 0 V: their sources' currents too (side_energy_*_J, not the supply's)
+    side_v = {p: _number(side.get(p, env.vdd), f"side input {p} voltage") for p in inputs if p != pin}
+    side_i = {p: f"i(v_{p.lower()})" for p, v in side_v.items() if v != 0}
     data, run_dir = _cell_run(env, net, t_nm, zeta, top, sources, load_line, vin, vout, tstop,
-                              tmax, f"delay_{cell}_{pin}_{t_nm}nm")
+                              tmax, f"delay_{cell}_{pin}_{t_nm}nm",
+                              extra=[SUPPLY_CURRENT, *side_i.values()], nfin_scale=nfin_scale)
     t, vo = data["time"], data[vout]
+    supply = -data[SUPPLY_CURRENT]
     half = 0.5 * env.vdd
-    res = {}
+    res, power = {}, {}
     for e, nxt, in_edge in ((e1, e2, "rise"), (e2, tstop, "fall")):
         v0 = float(np.interp(e, t, vo))
         if not (v0 < 0.05 * env.vdd or v0 > 0.95 * env.vdd):
@@ -734,12 +851,34 @@ def delay(cell, pin, t_nm, zeta, slew_ps, load_fF, corner="TT", side=None, out=N
         if len(c) == 0:
             raise IcmilError(f"{cell} {pin} in {run_dir}: the output does not cross 50 % after the "
                              f"input {in_edge} within {nxt - e:.4g} s")
-        res["rise" if out_rising else "fall"] = (float(c[0] - (e + 0.5 * full)), in_edge)
+        tr = _transition(t[sel], vo[sel], SLEW_LOWER_FRAC * env.vdd, SLEW_UPPER_FRAC * env.vdd,
+                         out_rising, f"{cell} {pin} in {run_dir}, input {in_edge}")
+        res["rise" if out_rising else "fall"] = (float(c[0] - (e + 0.5 * full)), in_edge, tr)
+        t_end = min(nxt, float(t[-1]))
+        power["rise" if out_rising else "fall"] = _edge_energy(t, supply, env.vdd, e, t_end) + (
+            sum(_edge_energy(t, -data[i], side_v[p], e, t_end)[0] for p, i in side_i.items()),)
     if set(res) != {"rise", "fall"}:
         raise IcmilError(f"{cell} {pin}: both input edges moved the output the same way")
     return Delay(cell, pin, out, None if t_nm is None else float(t_nm),
                  None if t_nm is None else float(zeta), slew, load, res["rise"][0],
-                 res["fall"][0], res["rise"][1], run_dir, env.vdd)
+                 res["fall"][0], res["rise"][1], run_dir, env.vdd, res["rise"][2],
+                 res["fall"][2], nfin_scale,
+                 energy_rise_J=power["rise"][0], energy_fall_J=power["fall"][0],
+                 leak_after_rise_A=power["rise"][1], leak_after_fall_A=power["fall"][1],
+                 window_rise_s=power["rise"][2], window_fall_s=power["fall"][2],
+                 side_energy_rise_J=power["rise"][3], side_energy_fall_J=power["fall"][3])
+
+
+def _edge_energy(t, supply, vdd, t0, t1):
+    """(energy J, leakage A, window s) of one output edge whose window is [t0, t1] (its input
+    edge's start to the next input edge's start or the run's end): the leakage after the edge is
+    the mean supply current over the window's last ENERGY_TAIL_FRAC; the energy is vdd times
+    (the supply's charge over the window less that leakage times the window's length)."""
+    w = t1 - t0
+    ta = t1 - ENERGY_TAIL_FRAC * w
+    leak = measure.integrate(t, supply, ta, t1) / (t1 - ta)
+    q = measure.integrate(t, supply, t0, t1)
+    return float(vdd * (q - leak * w)), float(leak), float(w)
 
 
 # ---- V_match: I_ON matching of one device type ------------------------------------------------
@@ -987,7 +1126,7 @@ class PinCap:
 
 
 def pin_cap(cell, pin, side, edge, t_nm, zeta, vdd, slew_ps, load_fF, held=False, corner="TT",
-            detail=False):
+            detail=False, nfin_scale=1.0):
     """Pin capacitance (fF) of input `pin` of the cell (plain netlist, one layer in front of every
     transistor's gate; t_nm None: the plain cell, zeta not used) on the input edge `edge`
     ('rise'/'fall'), other inputs at the logic levels `side` {pin: 0/1} (every other input named),
@@ -999,7 +1138,8 @@ def pin_cap(cell, pin, side, edge, t_nm, zeta, vdd, slew_ps, load_fF, held=False
     layers settle (max(PIN_CAP_SETTLE_MIN_S, SETTLE_TAUS * zeta*t*C_REF)), then the edge, and
     PIN_CAP_TAIL_S after it. The value: |integral of the input source current| between the
     input's crossings of 10 % and 90 % of vdd, / (0.8 * vdd). Returns the value in fF, or a
-    PinCap with detail=True.
+    PinCap with detail=True. nfin_scale s: every n device's nfin becomes floor(s*nfin + 0.5), at
+    least 1, its layer's area following (_cell_text); p devices as read.
 
     Settle time: the specification starts each edge from the DC operating point of its initial
     state; a run that starts at 0 V reaches it only once the internal nodes that leakage alone
@@ -1020,6 +1160,7 @@ def pin_cap(cell, pin, side, edge, t_nm, zeta, vdd, slew_ps, load_fF, held=False
     if t_nm is not None:
         thickness_m(t_nm)
         _check_zeta(zeta)
+    nfin_scale = check_nfin_scale(nfin_scale)
     if edge not in ("rise", "fall"):
         raise IcmilError(f"input edge {edge!r} is not 'rise' or 'fall'")
     if not isinstance(held, bool):
@@ -1072,7 +1213,7 @@ def pin_cap(cell, pin, side, edge, t_nm, zeta, vdd, slew_ps, load_fF, held=False
     tmax = tstop / DELAY_STEPS
     tag = f"pincap_{cell}_{pin}_{edge}_{t_nm}nm"
     data, run_dir = _cell_run(env, net, t_nm, zeta, top, sources, load_lines, vin, vout, tstop,
-                              tmax, tag, extra=extra)
+                              tmax, tag, extra=extra, nfin_scale=nfin_scale)
     t = data["time"]
     what = f"{cell} {pin} {edge} side {side} ({run_dir})"
     if not held:
@@ -1091,3 +1232,77 @@ def pin_cap(cell, pin, side, edge, t_nm, zeta, vdd, slew_ps, load_fF, held=False
     return PinCap(cell, pin, edge, dict(side), None if t_nm is None else float(t_nm),
                   None if t_nm is None else float(zeta), vdd, slew, 0.0 if held else load, held,
                   switching, cap_f * 1e15, q, run_dir)
+
+
+# ---- leakage: the supply current of each input state -------------------------------------------
+# One run per input state: every source at 0 V at t = 0, the supply and the inputs (at the state's
+# levels) ramp up over SUPPLY_RAMP_S, then nothing moves; every output carries LEAK_LOAD_FF. The
+# leakage at a settle time S (from the end of the ramps) is the mean supply current over
+# [S - LEAK_TAIL_FRAC * S, S]; S doubles from LEAK_SETTLE0_S until the value moves by less than
+# LEAK_REL or LEAK_ABS_A, all settle times read from one run of the longest
+# (LEAK_SETTLE0_S * 2**LEAK_DOUBLINGS): a state held constant is the same circuit whatever its
+# length, so a longer run holds each shorter one's waveform. Measured (ngspice 45, TT,
+# NAND2xp5_ASAP7_75t_R at 0.7 V plain and at 0.6596 V with 2 nm layers, zeta 1e-3, s = 1 and 1.5):
+# A=1 states settled at 20 ns, A=0,B=1 at 320 ns, A=0,B=0 (the node between the two off n devices)
+# at 640 ns; with `gmin=1e-15 abstol=1e-15` added to OPTIONS every state moved by less than 0.8 %
+# (0.19 pA) of the values with ngspice's defaults.
+LEAK_LOAD_FF = 1.0
+LEAK_SETTLE0_S = 10e-9
+LEAK_DOUBLINGS = 8             # settle times 10 ns x 1, 2, 4, ..., 256 (2.56 us)
+LEAK_REL = 0.01
+LEAK_ABS_A = 1e-12
+LEAK_TAIL_FRAC = 0.1
+
+
+def state_text(inputs, bits):
+    """'A=0,B=1': the state's text in the cell's input order."""
+    return ",".join(f"{p}={int(b)}" for p, b in zip(inputs, bits))
+
+
+def leakage(cell, t_nm, zeta, vdd, nfin_scale=1.0, corner="TT", detail=False):
+    """Supply current (A) of the cell (plain netlist, a layer of t_nm in front of every gate; t_nm
+    None: the plain cell, zeta not used; n fins scaled by nfin_scale as in delay) in every input
+    state at supply vdd (V; temperature and model card from the corner), every output loaded with
+    LEAK_LOAD_FF: {state text 'A=0,B=1' (inputs in kitread.port_roles order, states in binary
+    order, the first input the most significant): amps}. One run per state (see the constants
+    above); IcmilError when no doubling of the settle time within the run moves the value by less
+    than LEAK_REL or LEAK_ABS_A. detail=True: {state: (amps, settle s, run folder)}."""
+    if t_nm is not None:
+        thickness_m(t_nm)
+        _check_zeta(zeta)
+    nfin_scale = check_nfin_scale(nfin_scale)
+    vdd = _positive(vdd, "supply vdd (V)")
+    env = dataclasses.replace(_env(corner), vdd=vdd)
+    net = kitread.read_cell(cell, "plain")
+    inputs, outputs = kitread.port_roles(cell)
+    top = {p: ("vdd" if p.upper() == "VDD" else "vss" if p.upper() == "VSS" else "n_" + p.lower())
+           for p in net.ports}
+    s0 = max(LEAK_SETTLE0_S, SETTLE_TAUS * _tau_ref(t_nm, zeta))
+    settles = [s0 * 2 ** k for k in range(LEAK_DOUBLINGS + 1)]
+    tstop = SUPPLY_RAMP_S + settles[-1]
+    tmax = tstop / DELAY_STEPS
+    loads = "\n".join(f"CLOAD_{o.lower()} {top[o]} 0 {LEAK_LOAD_FF * 1e-15:.9g}" for o in outputs)
+    vin, vout = f"v({top[inputs[0]]})", f"v({top[outputs[0]]})"
+    out = {}
+    for k in range(2 ** len(inputs)):
+        bits = [(k >> (len(inputs) - 1 - j)) & 1 for j in range(len(inputs))]
+        state = state_text(inputs, bits)
+        sources = _side_sources(env, inputs, None, {p: vdd * b for p, b in zip(inputs, bits)}, top)
+        data, run_dir = _cell_run(env, net, t_nm, zeta, top, sources, loads, vin, vout, tstop,
+                                  tmax, f"leak_{cell}_{t_nm}nm_{state}", extra=[SUPPLY_CURRENT],
+                                  nfin_scale=nfin_scale)
+        t, supply = data["time"], -data[SUPPLY_CURRENT]
+        vals = []
+        for s in settles:
+            end = min(SUPPLY_RAMP_S + s, float(t[-1]))
+            a = end - LEAK_TAIL_FRAC * s
+            vals.append(measure.integrate(t, supply, a, end) / (end - a))
+        hit = next((j for j in range(1, len(vals))
+                    if abs(vals[j] - vals[j - 1]) <= max(LEAK_REL * abs(vals[j - 1]), LEAK_ABS_A)),
+                   None)
+        if hit is None:
+            raise IcmilError(f"{cell} state {state}, t={t_nm} nm, vdd {vdd:g} V: the leakage did not "
+                             f"settle within {settles[-1]:.4g} s (values at each doubling: "
+                             + ", ".join(f"{v:.4g}" for v in vals) + f" A; run {run_dir})")
+        out[state] = (float(vals[hit]), settles[hit], run_dir)
+    return out if detail else {k: v[0] for k, v in out.items()}

@@ -371,8 +371,77 @@ it up to 1e-2), on the kept thicknesses (full: 0.5, 1, 1.7, 2 nm; CI: 2 nm):
 
 Figures of the full run: `docs/fe_study_part2.md` (part 1: `docs/fe_study.md`).
 
-Not built yet (on the unmet list): fin scaling, the V_opt search and its power, the V_opt library,
-the sweeps on Dask distributed. Only TT and plain netlists are run.
+### Part 2, fin scaling, V_opt and the V_opt library (`icmil/fe/vopt.py`, run by `make fe-study` after part 2's first items)
+
+"NCFET to Rescue Technology Scaling", Sections IV-A and IV-B, on NAND2xp5, OR2x2 (the paper's
+cells), INVx1 and BUFx2 (an inverter and a buffer, so that ABC maps onto the library), at TT, the
+plain netlists, the layer at 2 nm (the thickest thickness part 1 kept at cell level) and zeta 1e-3:
+
+* **Fin scaling**: every n-device's fins times s (each s of the specification's fin_scale_s),
+  rounded to the nearest whole fin, halves up (floor(s*nfin + 0.5), at least one); p-devices
+  untouched (`icmil.fe.layer.scale_n_fins`). The paper's text rounds to the nearest fin, its formula
+  writes the floor; the nearest is used.
+* **Iso-delay** (Section IV-A): at every decision point, the cell's worst delay over its arcs and
+  output edges within the specification's iso_delay_rel of the plain cell's at the nominal supply.
+* **Power**: the supply energy per output transition (vdd times the supply's charge over the edge's
+  window, less the leakage over that window; `icmil.fe.sim.edges`) averaged over arcs and output
+  edges at the worst-case condition (largest slew, smallest load), times power_toggle_rate_per_ns,
+  plus the leakage averaged over every input state (`icmil.fe.sim.leakage`, each state held until
+  doubling the hold moves it by less than 1 % or 1 pA; outputs loaded with 1 fF) times the supply.
+* **The search** (Section IV-B): from V_match,p up in vdd_step_V steps; at each supply every s runs
+  at the decision points; the best s is the iso-delay one of least power (or, with none iso-delay,
+  the one with the smallest worst ratio); the supply rises while no design is iso-delay, then while
+  the best design's power falls; V_opt is the last supply before it rises (bounded by count: at most
+  0.1 V above the nominal supply). Decision points: the four corners of the cell's 7x7 grid; the
+  design found is then run on the full grid, and any grid point that misses joins the decision
+  points for a second search.
+* **The library** (FE_SAMPLE=full): one supply for every cell, the cells' V_opt averaged with weights
+  of cell occurrence (the gates Yosys's ABC uses to map `tests/cases/adder_rca4.v` and
+  `tests/cases/map_cmp2.v` onto NAND and OR gates, `abc -g NAND,OR`, with its NOT and BUF gates
+  counted for INVx1 and BUFx2), set onto the search's supply grid; each cell at its best s there,
+  characterised on its full 7x7 grid (delays, 10-90 % transitions taken on the output's last
+  crossing, pin capacitance per [pin_capacitance]) and written as `B/fe/full/icmil_fe_vopt_TT_plain.lib`
+  (nom_voltage the library's supply; `vopt_library.json` names supply, thickness, zeta and each s).
+  The kit median does not apply: no shipped table exists for a ferroelectric cell.
+* **Gates**: `fe_reference` (quantity `vopt`) judges the search's delays, transitions, energies and
+  leakage against the reference's own runs with the same fin scaling; `fe_library_tools`: OpenSTA
+  reads the library with no message and Yosys maps `tests/cases/map_*.v` onto it and proves each
+  equal; `fe_library`: unseen points (a Latin-hypercube draw that visits every interval of both table
+  axes, off the grid lines) and every pin capacitance against the reference.
+* **CI** (`tests/test_fe_study.py`): the ci sample fresh: NAND2xp5 at V_match,p and one step above,
+  s = 1 and 1.5, at the decision points (no full-grid check, no library); and the library gates on
+  the committed sample `tests/cases/fe_vopt_TT_plain.lib` (written by the full run below).
+* Outputs: `B/fe/<sample>/vopt.json` (the search trace per cell, the power table beside the paper's
+  Table II, the library), and the run report's section of s values and supplies run and not run.
+
+Figures of the full run: `docs/fe_study_part2.md`. Only TT and plain netlists are run (the
+extracted kind of the V_opt library stands on the unmet list).
+
+### Running the sweeps on Dask distributed
+
+The study's jobs (`icmil.fe.study`, `icmil.fe.part2`, `icmil.fe.vopt` and the reference runs of
+the `fe_reference` and `fe_library` gates) run as tasks on Dask distributed (`icmil/tasks.py`;
+`dask` and `distributed` are in `requirements.txt`):
+
+* **By default, a local cluster**: one worker process per usable core (`--jobs N` sets the number;
+  `--jobs 1` runs the jobs one after the other in the process itself, with no cluster), one thread
+  each, on loopback, no dashboard; it is closed at the end. Each finished task writes a line on
+  stderr: `[label] k/N done (job), elapsed, estimated remaining`.
+* **An existing scheduler**: `--scheduler tcp://HOST:8786`, or `ICMIL_DASK_SCHEDULER=tcp://HOST:8786`
+  when no `--scheduler` is given, sends the tasks to a Dask scheduler started by the cluster's own
+  tools (e.g. `dask scheduler` on one machine and `dask worker tcp://HOST:8786 --nthreads 1` on each
+  machine); Icmil then starts no cluster, and never a scheduler of its own. A scheduler that does
+  not answer within 5 s is an error.
+* **Workers on other machines** need the repository (on their `PYTHONPATH`, so that they import
+  `icmil`), the kit (`$PDK_ROOT`, and `$FLOW_HOME` for the shipped Liberty that part 2 reads),
+  ngspice (45, with OSDI) on `PATH`, and a shared `ICMIL_BUILD` folder (the same path on every
+  machine: the runs' cache `B/fe/runs` is kept there). The results are also returned to the client,
+  which writes the outputs.
+* Results come back in job order, the same whatever the number of workers. A job that fails is an
+  error row of the report (an IcmilError's message, or any other exception named by its type, its
+  traceback on stderr), and the command exits non-zero.
+* Every simulation runs in its own folder (`B/fe/runs/<hash>.tmp-<pid>-<id>`), renamed to
+  `B/fe/runs/<hash>` when complete; two workers running the same deck at once never share a folder.
 
 ## How to add a cell
 
