@@ -23,7 +23,7 @@
 #                   netlist kinds; every gate on each), then the gate figures and the unmet list
 #                   (icmil.ci_summary); exits with the tests' status
 #   make bench      a report, not a timed test (icmil.bench): ngspice seconds per simulated point of
-#                   the issue-5 deck settings, of the current ones and of one ngspice process per
+#                   the deck settings before commit 3d4468a, of the current ones and of one ngspice process per
 #                   point, on a fixed set of points of the default cells at CORNER, both netlist
 #                   kinds; and the largest figure change between them. Writes B/reports/bench.txt
 #   make fe-study   the ferroelectric gate-layer study, part 1 (icmil.fe.study): hysteresis of the

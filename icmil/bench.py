@@ -1,7 +1,7 @@
 """Benchmark of the characterisation deck's ngspice settings (`make bench`): a report, not a timed test.
 
 On one fixed set of points it runs, cell by cell and one ngspice process at a time:
-- "baseline": the characterisation deck with the settings of the issue-5 deck (BASELINE below),
+- "baseline": the characterisation deck with the settings it had before the speed-up of commit 3d4468a (BASELINE below),
   one ngspice session per cell, corner and netlist kind;
 - "new": the same deck with the characteriser's settings (icmil.characterise: SPICE_OPTIONS,
   RUN_OPTIONS, TMAX_S, TSTEP_S), one session;
@@ -35,8 +35,8 @@ from . import IcmilError, build_dir
 from . import characterise as ch
 from . import ngspice, spec, unmet
 
-# The settings of the issue-5 deck (before the speed-up). With them the deck's records equal,
-# digit for digit, those of the issue-5 deck (measured on every default cell at TT, both kinds).
+# The settings of the deck before the speed-up (commit 3d4468a). With them the deck's records equal,
+# digit for digit, those of that deck (measured on every default cell at TT, both kinds).
 BASELINE = dict(
     SPICE_OPTIONS="reltol=1e-4",
     RUN_OPTIONS={"timing": "chgtol=1e-14 trtol=7", "cap": "chgtol=1e-14 trtol=7"},  # ngspice's defaults
@@ -372,7 +372,7 @@ def report(rows, tenth, profile_text):
 def profile_lines():
     new = current_settings()
     out = []
-    for label, prof in (("baseline (the issue-5 deck)", BASELINE), ("new (icmil.characterise)", new)):
+    for label, prof in (("baseline (the deck before commit 3d4468a)", BASELINE), ("new (icmil.characterise)", new)):
         out.append(f"{label}: .options {prof['SPICE_OPTIONS']}; timing runs `option "
                    f"{prof['RUN_OPTIONS']['timing']}`, largest step {prof['TMAX_S']['timing']:g} s; "
                    f"pin-capacitance runs `option {prof['RUN_OPTIONS']['cap']}`, largest step "

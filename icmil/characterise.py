@@ -20,7 +20,7 @@ the cell's index_2 on every output. C = |integral of the input source current| b
 input's crossings of the header's slew_lower and slew_upper thresholds / ((upper - lower) * VDD).
 Where no side state of a pin holds the outputs (INV, BUF, XOR2, FAx1), each of its side states gets
 one more run per edge with every output held at its starting level (kind "source"): a voltage source
-at that level (from the DC truth table) through 1 ohm on each output, and the run checks that no
+at that level (from the DC truth table) through HOLD_R_OHM (0.1 ohm) on each output, and the run checks that no
 output moved by more than 0.1 % of VDD. The same
 runs are repeated at the smallest and largest slew of index_1 for the Miller-vs-slew report
 (result key "miller_vs_slew").
@@ -53,7 +53,7 @@ TD_S = 20e-12                # time before the first input edge
 # Time left after an input ramp for the output to settle: a base, the ramp again and a part that
 # grows with the load, reaching SETTLE_AT_MAX_S at the cell's max_capacitance. Every run checks
 # that the output did settle (SETTLE_TOL); a run that did not fails the cell. SETTLE_AT_MAX_S was
-# 2 ns until issue 7: FAx1_ASAP7_75t_R's SN (SS, plain) had not settled 0.75 ns after an edge into
+# 2 ns before FAx1_ASAP7_75t_R was built (commit d97b2f1): its SN (SS, plain) had not settled 0.75 ns after an edge into
 # 11.52 fF (its max_capacitance is 46.08 fF, its output transitions reach 1.9 ns at SS). At 4 ns
 # AOI22xp5_ASAP7_75t_SL (TT, plain) took 2 % more ngspice seconds and no figure moved by more than
 # 0.25 of the bound below (the flat tail is stepped at TMAX_S).
@@ -63,20 +63,20 @@ TSTEP_S = 0.1e-12
 # The ngspice settings of the deck: its .options line (SPICE_OPTIONS), and per kind of run
 # ("timing": the two-edge timing runs; "cap": the pin-capacitance runs) the options that ngspice's
 # `option` command sets right before each transient run of that kind (RUN_OPTIONS) and the largest
-# internal time step of its `tran` (TMAX_S). icmil/bench.py (`make bench`) keeps the issue-5
-# settings as BASELINE and prints the two side by side.
-# Chosen by measurement (ngspice 45, issue 6) on NAND2xp5_ASAP7_75t_R, OR2x2_ASAP7_75t_R, INVx8_ASAP7_75t_R,
+# internal time step of its `tran` (TMAX_S). icmil/bench.py (`make bench`) keeps the settings of the
+# deck before that measurement (commit 3d4468a) as BASELINE and prints the two side by side.
+# Chosen by measurement (ngspice 45, commit 3d4468a) on NAND2xp5_ASAP7_75t_R, OR2x2_ASAP7_75t_R, INVx8_ASAP7_75t_R,
 # BUFx4_ASAP7_75t_SL and AOI22xp5_ASAP7_75t_SL at TT, FF and SS on both netlist kinds (before
-# FAx1_ASAP7_75t_R was built; rshunt was added for it in issue 7, see below). The bound of a figure (every delay, slew, pin capacitance and
+# FAx1_ASAP7_75t_R was built; rshunt was added for it in commit d97b2f1, see below). The bound of a figure (every delay, slew, pin capacitance and
 # Miller-vs-slew value): 0.5 % or 0.2 ps / 0.002 fF, whichever is larger, a tenth of the Icmil
 # specification's [accuracy] unseen_rel / unseen_abs_ps and pin_cap_rel / pin_cap_abs_fF. Against
-# the issue-5 deck no timing figure of these 30 decks moved by more than 0.81 of its bound. The
-# issue-5 deck's 1 ps step is itself up to 2.6 bounds off in the pin-capacitance runs at the 5 ps
+# the deck before (BASELINE) no timing figure of these 30 decks moved by more than 0.81 of its bound. The
+# BASELINE deck's 1 ps step is itself up to 2.6 bounds off in the pin-capacitance runs at the 5 ps
 # slew (a 5 ps charge window): against the same deck run with klu at a 0.25 ps step (0.1 ps in the
 # pin-capacitance runs) these settings stay within 0.67 of the bound on every timing figure and
-# within 0.37 on every capacitance and Miller value, the issue-5 deck within 0.79 and 2.61.
+# within 0.37 on every capacitance and Miller value, the BASELINE deck within 0.79 and 2.61.
 # - klu: with the default sparse solver the 1e-5 ohm resistor of OR2x2_ASAP7_75t_R's extracted
-#   netlist costs 7.9 Newton iterations per step and rejected steps (the timing study of issue 6);
+#   netlist costs 7.9 Newton iterations per step and rejected steps (the timing study of commit 3d4468a);
 #   klu alone, at the 1 ps step, moved no timing figure of that cell (TT) by more than 0.05 bound.
 # - noopiter: the DC operating point of every run failed ngspice's direct Newton iteration (100
 #   iterations) before gmin stepping found it; noopiter starts with gmin stepping. Over the truth
@@ -93,7 +93,7 @@ TSTEP_S = 0.1e-12
 #   where the output is flat. 50 ps in the timing runs took 1-7 % fewer Newton iterations than
 #   20 ps (the eight TT decks) and moved no timing figure by more than 0.50 bound against the
 #   0.25 ps run.
-# - rshunt, OUTPUT_LEAK_OHM and the resistor floor of icmil/netlist.py (R_FLOOR_OHM), issue 7:
+# - rshunt, OUTPUT_LEAK_OHM and the resistor floor of icmil/netlist.py (R_FLOOR_OHM), commit d97b2f1:
 #   ngspice 45 with KLU found no DC operating point of FAx1_ASAP7_75t_R (TT) in some input states:
 #   NaN node voltages after gmin and source stepping (plain: a singular Jacobian column at CON;
 #   extracted: at gate nodes behind the kit's two 1e-5 ohm resistors). A 1e12 ohm resistor from every
@@ -102,11 +102,11 @@ TSTEP_S = 0.1e-12
 #   ohm moved holding-state pin capacitances by up to 39 bounds (the nodes of an off transistor stack
 #   float, set by leakage); rshunt at 1e11 ohm still failed the extracted deck; without KLU (ngspice's
 #   default solver) the FAx1 FF plain deck failed 19 operating points as well (and AOI22xp5 extracted
-#   took the same ngspice seconds, 50.7 against 50.6 s, run side by side). Against the issue-6 deck, these settings and the issue-7 settle time and source hold
+#   took the same ngspice seconds, 50.7 against 50.6 s, run side by side). Against the deck of commit 3d4468a, these settings and the settle time and source hold of commit d97b2f1
 #   below moved no figure of the other eight cells of the first list (TT, both netlist kinds) by more
 #   than 0.71 of the bound above (the largest: XOR2xp5 plain, rise_transition at 320 ps and 0.36 fF,
 #   45.10 -> 45.26 ps, from the output leak resistor).
-# - OPTRAN (issue 7): ngspice's last resort for an operating point that Newton, gmin and source
+# - OPTRAN (commit d97b2f1): ngspice's last resort for an operating point that Newton, gmin and source
 #   stepping did not find: a transient run from the supplies on, held for OPTRAN's time. With its
 #   default (100 ns steps for 10 us) FAx1_ASAP7_75t_R (plain, FF) still failed the DC operating point
 #   of A=B=CI=0 and 29 transient runs' operating points; at 1 ps steps for 1 ns every operating point
@@ -130,9 +130,9 @@ TMAX_S = {"timing": 50e-12, "cap": 20e-12}
 # outputs): every output is tied through RHOLD_<output> to a voltage source VHOLD_<output> set to its
 # starting level (the DC truth table's value of the run's initial state). RHOLD is HOLD_R_OHM in those
 # runs and OPEN_R_OHM (an open switch) in every other run. Each source run checks that every output
-# moved by at most HOLD_TOL * VDD. Until issue 7 a 100 nF capacitor charged by the run's DC operating
+# moved by at most HOLD_TOL * VDD. Before commit d97b2f1 a 100 nF capacitor charged by the run's DC operating
 # point held the output; where ngspice's operating point fell back to its 1 ns transient (OPTRAN,
-# FAx1_ASAP7_75t_R at FF) that capacitor was not charged and the output started at 0 V. (In issue 5
+# FAx1_ASAP7_75t_R at FF) that capacitor was not charged and the output started at 0 V. (Before commit 3d4468a
 # a voltage source behind a switched resistor had failed the DC operating point of OR2x2_ASAP7_75t_R,
 # extracted; that was before the resistor floor of icmil/netlist.py, and it converges now.) At 1 ohm
 # INVx8_ASAP7_75t_R's output moved 0.86 mV against its own driver (more than HOLD_TOL); at 0.1 ohm
@@ -661,6 +661,41 @@ def cell_model(cell, meta, tts, measured):
     return cellmodel.CellModel(cell, tuple(ins), tuple(outs), funcs, tuple(arcs))
 
 
+# A transition whose first-crossing value differs from the written (last-crossing) one by more
+# than both of these is recorded in the result's "first_crossing_moved" list.
+MOVED_ABS_PS = 0.5
+MOVED_REL = 0.02
+
+
+def first_crossing_moved(stdout, meta):
+    """The transitions the output's LAST crossing in its direction moved away from the FIRST
+    crossing after the input edge (which a fast input edge's coupling into the output can carry
+    past a threshold early): [{pin, state, out, slew_ps, load_fF, edge, last_ps, first_ps}] of every
+    timing record where the two differ by more than MOVED_ABS_PS and MOVED_REL."""
+    derate = meta["thresholds"]["derate"]
+    out = []
+    for r in _parse_lines(stdout):
+        if r["tag"] != "TR" or "tl1_r" not in r:
+            continue
+        try:
+            v = {k: float(r[k]) for k in ("y0", "y1", "tl_r", "tu_r", "tl_f", "tu_f",
+                                          "tl1_r", "tu1_r", "tl1_f", "tu1_f")}
+        except (KeyError, ValueError):
+            continue          # parse_results names a record without values
+        positive = v["y1"] > v["y0"]
+        for e, in_edge in (("r", "rise"), ("f", "fall")):
+            out_rise = positive == (in_edge == "rise")
+            sign = 1 if out_rise else -1
+            last = sign * (v[f"tu_{e}"] - v[f"tl_{e}"]) * 1e12 / derate
+            first = sign * (v[f"tu1_{e}"] - v[f"tl1_{e}"]) * 1e12 / derate
+            if abs(first - last) > max(MOVED_ABS_PS, MOVED_REL * abs(last)):
+                out.append({"pin": r["pin"], "state": r["state"], "out": r["out"],
+                            "slew_ps": round(float(r["sl"]) * 1e12, 6), "load_fF": round(float(r["cl"]) * 1e15, 6),
+                            "edge": "rise" if out_rise else "fall", "last_ps": round(last, 5),
+                            "first_ps": round(first, 5)})
+    return out
+
+
 def parse_results(stdout, meta, deck_path):
     """(CellModel, truth tables, caps, miller_vs_slew rows) from the deck's ngspice output."""
     errors = "; ".join(dict.fromkeys(l.strip() for l in stdout.splitlines()
@@ -709,6 +744,7 @@ def characterise(cell, corner, kind, kit_name="asap7", use_cache=True, work=None
     return dict(meta, functions=dict(model.functions),
                 truth_table={o: {str(k): v for k, v in sorted(tt.items())} for o, tt in tts.items()},
                 caps=caps, miller_vs_slew=miller, arcs=[a.to_json() for a in model.arcs],
+                first_crossing_moved=first_crossing_moved(stdout, meta),
                 area=kit.lef_area(cell), cache_key=key, ngspice=ngspice.version(),
                 ran_ngspice=ran, wall_s=round(time.time() - t0, 2),
                 ngspice_s=None if ngspice_s is None else round(ngspice_s, 2), points=points)

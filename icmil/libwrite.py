@@ -2,7 +2,7 @@
 
 Pin capacitance (Icmil specification, [pin_capacitance]): per pin and input edge, the values
 measured in every side-input state (those that hold the output and those that let it switch; the
-runs with the output held by the source capacitor are left out): <edge>_capacitance_range = (least,
+runs with the output held by a voltage source are left out): <edge>_capacitance_range = (least,
 greatest) over those states, <edge>_capacitance = the greatest, capacitance = the larger of rise
 and fall. A pin with one side state (an inverter's input has no side input) gets (v, v).
 
@@ -41,7 +41,7 @@ def pin_caps(edges):
 
 
 def _side_state_run(m, edge):
-    """True for a side-state run (switching or holding), False for a run with the source capacitor on
+    """True for a side-state run (switching or holding), False for a run with a voltage source holding
     the output; any other kind is an error."""
     if m.get("kind") not in ("switching", "holding", "source"):
         raise IcmilError(f"{edge} capacitance of side state {m.get('state')!r}: unknown kind {m.get('kind')!r}")

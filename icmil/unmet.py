@@ -56,10 +56,10 @@ NOT_BUILT = [
      "not built: the V_opt library (icmil.fe.vopt) is characterised from the plain (.cdl) netlists "
      "only; the study's layer insertion, its runs and the reference's ferroelectric cells read the "
      "plain netlists"),
-    ("aim", "characterisation deck speed (issue 6 aim: ten times less ngspice time per point)",
+    ("aim", "characterisation deck speed (the aim set for the deck settings of commit 3d4468a: ten times less ngspice time per point)",
      "make bench on 2026-12-17 measured 6.2-8.2 times less (TT 6.45, FF 8.19, SS 6.23) with settings "
      "that move no figure past a tenth of the specification's unseen and pin-cap limits; not ten. That "
-     "bench ran the four cells of issue 6 (NAND2xp5, OR2x2, INVx8, BUFx4); the five cells of issue 7 "
+     "bench ran the four cells then built (NAND2xp5, OR2x2, INVx8, BUFx4); the five cells built since "
      "were not in it"),
 ]
 
@@ -288,7 +288,9 @@ def fault_rows(gates_dir, root=None, b=None):
                 caught, why = fault_record(gates_dir, planted[fault])
                 if caught:
                     continue
-                why = f"not planted ({group} list): {why}"
+                ran = (Path(gates_dir) / "faults" / f"{Path(planted[fault]).stem}.json").is_file()
+                why = (f"planted ({group} list) but not caught: {why}" if ran else
+                       f"planted ({group} list), not run in this build: {why}")
             if fault == XOR2_FAULT and root is not None:
                 why += f"; {xor2_miller(root, b or {})}"
             out.append(("fault", fault, why))

@@ -311,7 +311,7 @@ def test_xor2_fault_not_caught_stays_with_the_measured_miller_part(tmp_path, ord
             _miller("A", "fall", "B=1", 40.0, 0.05)][::order]
     put_xor2_result(tmp_path, "TT", "plain", rows)
     why = dict(rows_of(tmp_path, "fault"))[unmet.XOR2_FAULT]
-    assert why.startswith("not planted (study list): ")
+    assert why.startswith("planted (study list), not run in this build: ")
     assert f"{XOR2} TT plain at 40 ps: A fall +0.0500 fF, B rise -0.0940..+0.1150 fF" in why
     assert "+0.9000" not in why
 

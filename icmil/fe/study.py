@@ -43,7 +43,8 @@ RAMP0_S = 100e-9
 RAMP_COUNT = 9             # ramps per point at most: RAMP0 x 1, 2, 4, ..., 256
 ZETA_SCALED_RAMPS = True   # a zeta above the smallest run starts at RAMP0_S * zeta / zeta_min
 DEVICES = ("n", "p")
-# Cell sweeps: (cell, pin, output, side inputs held at 1). Icmil's issue 8 names these cells.
+# Cell sweeps: (cell, pin, output, side inputs held at 1): the inverter and buffer of "On the Critical
+# Role of Ferroelectric Thickness" and NAND2xp5, the paper's cell of "NCFET to Rescue Technology Scaling".
 CELL_SWEEPS = (("INVx1_ASAP7_75t_R", "A", "Y"), ("BUFx2_ASAP7_75t_R", "A", "Y"),
                ("NAND2xp5_ASAP7_75t_R", "A", "Y"), ("NAND2xp5_ASAP7_75t_R", "B", "Y"))
 OUT_LEVELS = (0.10, 0.90)  # output levels (fractions of VDD) over which a cell's gap is taken
@@ -67,7 +68,7 @@ PAPER = {
           "Power Circuit Applications",
     "lk_zeta_needed": 1e-2,       # Section 3 and 4: zeta < 1e-2 Ohm*m for a delay like the MOSFET's
 }
-# The CI sample (README, issue 8): one thickness each side of the cell-level limit found by the
+# The CI sample (README): one thickness each side of the cell-level limit found by the
 # full study (docs/fe_study.md), two zeta values, n and p devices, every cell sweep's INVx1 part.
 CI_SAMPLE = {"thickness_nm": (2.0, 3.0), "zeta": (1e-3, 1e-2),
              "cells": ("INVx1_ASAP7_75t_R",), "buffer_thickness_nm": (2.0,)}
@@ -385,7 +386,7 @@ def run_report(doc):
     lines = [f"Icmil ferroelectric study, part 1: run report (sample {doc['sample']}, corner {doc['corner']})", ""]
     corners = spec.corner_names()
     lines.append(f"corners run: {doc['corner']}; not run: " + ", ".join(c for c in corners if c != doc["corner"])
-                 + " (the study's plan runs TT only: issue 8 asks for the TT corner)")
+                 + " (the study's plan runs TT only: the papers' method is run at the nominal corner)")
     tn = [t for t in p.thickness_plan_nm if t not in pl["thickness_nm"]]
     zn = [z for z in p.zeta_sweep if z not in pl["zeta"]]
     lines.append("thicknesses run (nm): " + " ".join(f"{t:g}" for t in pl["thickness_nm"])

@@ -6,19 +6,23 @@ Items (every one is judged; the gate fails when one misses or cannot be measured
 - gain_simulated, gain_formula: per device (n, p), every thickness the study wrote gain rows for,
   at Vg = VDD/2 and VDD: the product's simulated dV(GI)/dV(G) and its formula value against the
   reference's static solution (the plain device's gate charge composed with the layer's static
-  voltage) and its formula value. Allowed: unseen_rel of the reference (Icmil specification,
-  [accuracy] unseen_rel, the specification's bound against direct transistor-level runs).
+  voltage) and its formula value. Allowed: 5 % of the reference's value, the project's own choice
+  for a gain (taken equal to the number of the Icmil specification's [accuracy] unseen_rel, which
+  bounds timing against transistor-level runs, not a gain).
 - cell_gap: every decided cell point of the study at the smallest zeta: the product's gap against
-  the reference's transfer_gap at the product's deciding ramp. Allowed: unseen_rel of the
-  reference or a tenth of the hysteresis limit (Icmil specification, [ferroelectric]
-  hysteresis_free_max_dVg_mV / 10, the study's ramp-convergence bound), whichever is larger.
+  the reference's transfer_gap at the product's deciding ramp. Allowed (the project's own choice):
+  5 % of the reference's gap (the number of [accuracy] unseen_rel) or a tenth of the hysteresis
+  limit (Icmil specification, [ferroelectric] hysteresis_free_max_dVg_mV / 10, the study's
+  ramp-convergence bound), whichever is larger.
 - delay: every delay row of the study (the damping cells at each zeta, the buffer at each
   thickness, the plain cells), rise and fall: against the reference's delay. Allowed: unseen_rel or
   unseen_abs_ps, whichever is larger (Icmil specification, [accuracy]).
 
 - v_match (part 2, B/fe/<sample>/part2.json, icmil.fe.part2): per device and thickness, V_match
-  against the reference's static V_match, allowed the specification's [ferroelectric] vdd_step_V;
-  asymmetry: I_ON of each type at the other's V_match (relative to its plain I_ON), unseen_rel.
+  against the reference's static V_match, allowed the specification's [ferroelectric] vdd_step_V
+  (the project's choice: the resolution at which the study chooses supplies; the specification
+  sets no bound on V_match); asymmetry: I_ON of each type at the other's V_match (relative to its
+  plain I_ON), within 5 % (the project's choice, the number of [accuracy] unseen_rel).
 - pin_cap (part 2): every pin-capacitance run against the reference's, pin_cap_rel or
   pin_cap_abs_fF (Icmil specification, [accuracy]).
 - imbalance (part 2): every NAND2/OR2 delay of the imbalance (with the layer at V_match,p, plain at

@@ -3,7 +3,7 @@ FAx1_ASAP7_75t_R (the cells with `when` arcs, default arcs, a non_unate default 
 whose every number comes from the independent reference's own ngspice runs (icmil.reference),
 for the unseen and pin-capacitance gate tests.
 
-Form (the product's Liberty form, issue 7): per input pin and output, the reference's DC truth
+Form (the product's Liberty form): per input pin and output, the reference's DC truth
 table gives the sensitising side states; a pin with one state gets one arc without `when`; a pin
 with several gets one arc per state with `when : "<side inputs in input order, & and !>"` and its
 own timing_sense, and one default arc without `when` whose tables come, per output edge, from the

@@ -126,7 +126,7 @@ Per corner `<C>` (TT, FF, SS) and netlist kind:
 | `build/icmil_<C>_extracted.lib`, `build/icmil_<C>_plain.lib` | merged libraries (the extracted one is the product) |
 | `build/reports/charge_split_<C>_<kind>.csv` | per pin, input edge and pin-capacitance run: value, held-output part, Miller part, how the output was held |
 | `build/reports/miller_vs_slew_<C>_<kind>.csv/.txt` | the Miller part at the smallest, middle and largest input slew of index_1 (a report, not a gate) |
-| `build/reports/dcalc_<C>_<kind>.csv/.txt` | the calculator's per-arc delay and slew on `tests/cases/dcalc_small.v`; the `.txt` header names the library, netlist, top, cells, input transition and output load; arcs whose input slew or load lies outside their table are flagged (`outside_grid`) |
+| `build/reports/dcalc_<C>_<kind>.csv/.txt` | the calculator's per-arc delay and slew on the netlist the dcalc gate chooses for the library (`tests/cases/dcalc_all_cells.v` for the nine default cells, `dcalc_sample_ff_ss.v` for the FF/SS sample CI builds, else `dcalc_small.v`); the `.txt` header names the library, netlist, top, cells, input transition and output load; arcs whose input slew or load lies outside their table are flagged (`outside_grid`) |
 | `build/reports/timed_path_<C>_<kind>.txt` | each timed path's per-stage STA and SPICE delay and slew, and which stages lie outside their grids |
 | `build/reports/error_histograms_<C>.txt/.png` | per class of arc and pin: each class's figure as a fraction of its limit (PNG), counts per error bin (text) |
 | `build/reports/error_histograms_<C>_<kind>_<source>.png` | one panel per class (source: `arc_vs_kit`, `arc_vs_spice`, `pin_vs_spice`), the specification's limits drawn; relative and absolute error side by side for the SPICE sources |
@@ -336,9 +336,10 @@ python -m icmil.fe.study --sample full --thickness 2 3 --zeta 0.001 --cells INVx
   reason; the papers' figures beside ours).
 * **Gate** `fe_reference` (`make fe-study` and CI): the study's gains, cell gaps and delays against
   the independent reference `icmil/reference/fe.py` (its own layer in the state-equation form, its
-  own insertion, decks and measurement): gain within unseen_rel (5 %), gaps within 5 % or 0.1 mV,
-  delays within 5 % or 2 ps (Icmil specification, [accuracy]; 0.1 mV is a tenth of [ferroelectric]
-  hysteresis_free_max_dVg_mV). Writes `B/gates/fe_reference_TT_plain.json`.
+  own insertion, decks and measurement): delays within 5 % or 2 ps (Icmil specification, [accuracy]
+  unseen_rel, unseen_abs_ps); gain within 5 % and gaps within 5 % or 0.1 mV are the project's own
+  bounds (5 % the number of unseen_rel, 0.1 mV a tenth of [ferroelectric] hysteresis_free_max_dVg_mV;
+  the specification sets no bound on a gain or a gap). Writes `B/gates/fe_reference_TT_plain.json`.
 * **CI** (`tests/test_fe_study.py`) runs the CI sample fresh and the gate; it requires the thinner
   sample thickness free and the thicker one decided as hysteresis at cell level (one each side of
   the limit of the full study). The study fault "ferroelectric thickness in nm taken as um"
@@ -364,9 +365,10 @@ it up to 1e-2), on the kept thicknesses (full: 0.5, 1, 1.7, 2 nm; CI: 2 nm):
   best-case (smallest slew, smallest load) points, beside "NCFET to Rescue Technology Scaling",
   Tables I and III, and (full) the count of the 49 grid points per pin and edge no more than
   iso_delay_rel slower than the plain cell (CI: NAND2xp5 pin A, the two points).
-* The `fe_reference` gate judges V_match (within the specification's vdd_step_V), the asymmetry
-  (unseen_rel), every pin-capacitance run (pin_cap_rel or pin_cap_abs_fF) and every imbalance delay
-  (unseen_rel or unseen_abs_ps) against the reference's own static V_match, pin-capacitance and
+* The `fe_reference` gate judges V_match (within the specification's vdd_step_V: the project's
+  choice, the step at which the study picks supplies), the asymmetry (within 5 %: the project's
+  choice), every pin-capacitance run (Icmil specification, [accuracy] pin_cap_rel or pin_cap_abs_fF)
+  and every imbalance delay ([accuracy] unseen_rel or unseen_abs_ps) against the reference's own static V_match, pin-capacitance and
   delay runs at the same supply.
 
 Figures of the full run: `docs/fe_study_part2.md` (part 1: `docs/fe_study.md`).

@@ -2,7 +2,7 @@
 
 Every figure below comes from one run of the full plan (Icmil specification, [ferroelectric]: the
 eight thicknesses of `thickness_plan_nm`, the five damping constants of `zeta_sweep_ohm_m`), TT,
-plain netlists, ngspice 45, on 2026-12-17, with the code of the commit that adds this file:
+plain netlists, ngspice 45, on 2026-12-17, with the code of commit 2ec893d (which adds this file):
 
 ```sh
 ICMIL_BUILD=<build> python -m icmil.fe.study --sample full --jobs 6      # 6 cores (taskset -c 2-7)

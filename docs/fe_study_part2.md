@@ -2,7 +2,7 @@
 
 V_match, the pin capacitance with the layer and the NAND2/OR2 imbalance, TT, plain netlists,
 zeta = 1e-3 Ohm*m, the kept thicknesses of part 1 (docs/fe_study.md), ngspice 45, 2026-12-17,
-with the code of the commit that adds this file (3 workers, `taskset -c 4-7`):
+with the code of commit f9d4d27 (its successor 893b4ec adds only this file and a README line; 3 workers, `taskset -c 4-7`):
 
 ```sh
 ICMIL_BUILD=<build> python -m icmil.fe.part2 --sample full --jobs 3
