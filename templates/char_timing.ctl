@@ -6,22 +6,25 @@
         meas tran tiro{o} when v({pin})={vin} cross=1 td=$&e1
         meas tran tifo{o} when v({pin})={vin} cross=1 td=$&e2
         * the output's thresholds on the transition itself: the LAST crossing in the output's
-        * direction (a fast input edge can couple into the output and carry it past a threshold
-        * before the transition; the first crossing would measure that bump)
+        * direction within the edge's own window (from its input edge to the next one, or to the
+        * end): a fast input edge can couple into the output and carry it past a threshold before
+        * the transition (the first crossing would measure that bump), and the other edge's bump
+        * must not count either (measured: FAx1_ASAP7_75t_R CI->SN, A=0, B=1, TT extracted, 5 ps:
+        * without the window the rise transition read 327 ps, SN's bump after the falling input)
         if y1o{o} > y0o{o}
-          meas tran toro{o} when v({out})={vout} rise=LAST
-          meas tran tlro{o} when v({out})={vlo} rise=LAST
-          meas tran turo{o} when v({out})={vhi} rise=LAST
-          meas tran tofo{o} when v({out})={vout} fall=LAST
-          meas tran tlfo{o} when v({out})={vlo} fall=LAST
-          meas tran tufo{o} when v({out})={vhi} fall=LAST
+          meas tran toro{o} when v({out})={vout} rise=LAST from=$&e1 to=$&e2
+          meas tran tlro{o} when v({out})={vlo} rise=LAST from=$&e1 to=$&e2
+          meas tran turo{o} when v({out})={vhi} rise=LAST from=$&e1 to=$&e2
+          meas tran tofo{o} when v({out})={vout} fall=LAST from=$&e2
+          meas tran tlfo{o} when v({out})={vlo} fall=LAST from=$&e2
+          meas tran tufo{o} when v({out})={vhi} fall=LAST from=$&e2
         else
-          meas tran toro{o} when v({out})={vout} fall=LAST
-          meas tran tlro{o} when v({out})={vlo} fall=LAST
-          meas tran turo{o} when v({out})={vhi} fall=LAST
-          meas tran tofo{o} when v({out})={vout} rise=LAST
-          meas tran tlfo{o} when v({out})={vlo} rise=LAST
-          meas tran tufo{o} when v({out})={vhi} rise=LAST
+          meas tran toro{o} when v({out})={vout} fall=LAST from=$&e1 to=$&e2
+          meas tran tlro{o} when v({out})={vlo} fall=LAST from=$&e1 to=$&e2
+          meas tran turo{o} when v({out})={vhi} fall=LAST from=$&e1 to=$&e2
+          meas tran tofo{o} when v({out})={vout} rise=LAST from=$&e2
+          meas tran tlfo{o} when v({out})={vlo} rise=LAST from=$&e2
+          meas tran tufo{o} when v({out})={vhi} rise=LAST from=$&e2
         end
         * the first crossings after each input edge, for the record of what the last crossing moved
         meas tran tlro1{o} when v({out})={vlo} cross=1 td=$&e1
