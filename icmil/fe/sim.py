@@ -483,11 +483,19 @@ def _power(t, vout, i_vdd, vdd, inverting, t_rise, t_fall, t_stop, cross):
     return {"transition": trans, "energy_J": energy, "leak_A": leak}
 
 
-LEAK_HOLD0_S = 20e-9       # each input state held this long at first, doubled until settled
+# Each input state is held LEAK_HOLD0_S at first, doubled until settled; the largest time step is
+# LEAK_TMAX_S. Measured (plain OR2x2_ASAP7_75t_R, TT): with the step bound at a thousandth of the
+# hold, holds of 320 ns and more let the output run away (to 79 V and 540 V) and 40 ns holds passed
+# the doubling test at 85 pA in state A=1,B=1; with a 100 ps bound that state read 130, 128, 114.7
+# and 114.65 pA after 20 ns, 160 ns, 1.28 us and 5.12 us (the node between the off pMOS settles
+# through leakage alone), the reference's own runs 114.72 pA. A first hold of 640 ns keeps the
+# doubling test off that slow drift.
+LEAK_HOLD0_S = 640e-9
 LEAK_HOLDS = 6
 LEAK_CONVERGED_REL = 0.01  # a hold is long enough when doubling it moves every state's leakage by
 LEAK_CONVERGED_ABS_A = 1e-12   # less than 1 % or 1 pA
 LEAK_EDGE_S = 20e-12
+LEAK_TMAX_S = 100e-12
 # Every output carries a small load: measured (plain NAND2xp5_ASAP7_75t_R, TT, unloaded output, 20
 # ns holds) the output ran away to 66 V and then 199 V once A rose with B=0 (ngspice found no
 # bounded solution on the floating node), with 1 fF it sat at its rail (0.28 uV) in every state.
@@ -535,7 +543,7 @@ def leakage(cell, t_nm, zeta, corner_name="TT", vdd=None, nfin_scale=1.0, tunnel
             model_card=corner.model_card, layer=layer.LAYER_TEMPLATE, temp=corner.temperature_C,
             netlist=net, sources="\n".join(src), ports=" ".join(nodes), subckt=cell,
             altermod=altermod(tunnelling), t_step=f"{LEAK_EDGE_S / 10:.6e}", t_stop=f"{t_stop:.9e}",
-            t_max=f"{hold / 1000:.6e}", load=f"{LEAK_LOAD_F:g}",
+            t_max=f"{min(hold / 1000, LEAK_TMAX_S):.6e}", load=f"{LEAK_LOAD_F:g}",
             loads="\n".join(f"CLOAD_{o} n_{o} 0 {LEAK_LOAD_F:g}" for o in outs),
             out_vectors=" ".join(f"v(n_{o})" for o in outs))
         w = run(deck, net, ["i(VVDD)"] + [f"v(n_{o})" for o in outs])

@@ -473,6 +473,8 @@ def vopt(sample="full", workers=None, scheduler=None, out=None):
            "rounds": rounds, "paper": {"table_II_nW": {" ".join(k): v for k, v in PAPER_TABLE_II.items()},
                                        "v_opt": PAPER_VOPT}}
     doc["power_table"] = power_table(runs, cells, res)
+    vdd_nom = spec.corner(CORNER).vdd_V
+    doc["plain_power"] = {c: power(runs, c, None, 1.0, vdd_nom) for c in cells}
     if sp["library"]:
         doc["library"] = build_library(runs, cells, res, v_start, s_values, out)
     doc["errors"] = runs.errors
