@@ -5,6 +5,7 @@ the buffer delay against thickness beside the paper's Table II.
 
   python docs/fe_table.py B/fe/full/study.json > table.md
   python docs/fe_table.py B/fe/full/part2.json        (part 2: V_match, pin capacitance, imbalance)
+  python docs/fe_table.py B/fe/full/vopt.json         (part 2: fin scaling, V_opt search, power, library)
 """
 import json
 import sys
@@ -163,6 +164,70 @@ def part2_tables(doc):
     return "\n".join(out) + "\n"
 
 
+def vopt_tables(doc):
+    out = []
+    ss = doc["s_values"]
+    for c, o in doc["cells"].items():
+        short = c.split("_")[0]
+        out.append(f"\n### {short}: the search (worst delay ratio to the plain cell at the nominal supply at the "
+                   f"decision points / total power in nW; * iso-delay; best s per supply in bold)\n")
+        out.append("| supply (V) | " + " | ".join(f"s={s:g}" for s in ss) + " |")
+        out.append("|---|" + "---|" * len(ss))
+        for st in o["trace"]:
+            cells = []
+            for d in st["designs"]:
+                if "error" in d:
+                    cells.append("error")
+                    continue
+                txt = f"x{d['worst_ratio']:.3f}{'*' if d['iso'] else ''} / {d['total_W'] * 1e9:.2f}"
+                cells.append(f"**{txt}**" if d["s"] == st["best_s"] else txt)
+            out.append(f"| {st['vdd_V']:.4f} | " + " | ".join(cells) + " |")
+        fg = o.get("full_grid") or {}
+        out.append(f"\nV_opt {o['v_opt_V']:.4f} V, s = {o['s']:g}" if o["v_opt_V"] is not None else "\nno V_opt")
+        if o["v_opt_V"] is not None:
+            out[-1] += (f"; deciding point {o['row']['deciding_point']} (slew ps, load fF), worst ratio "
+                        f"x{o['row']['worst_ratio']:.3f}; full grid {fg.get('within')}/{fg.get('points')} within "
+                        f"iso_delay_rel; stop: {o['stop']}.")
+    out.append("\n### Power at the worst-case condition (largest slew, smallest load), per pin and output edge\n")
+    out.append("| cell | pin | edge | plain 0.7 V: fJ / nW | V_opt design: V, s, fJ / nW | paper Table II: FinFET 0.7 V / its chosen design (nW) |")
+    out.append("|---|---|---|---|---|---|")
+    rows = {}
+    for r in doc["power_table"]:
+        rows.setdefault((r["cell"], r["pin"], r["edge"]), {})[r["design"]] = r
+    pt = doc["paper"]["table_II_nW"]
+    for (c, pin, e), d in rows.items():
+        short = c.split("_")[0]
+        a, b = d.get("plain"), d.get("v_opt")
+        pp = pt.get(f"{short} {pin} {e}")
+        out.append(f"| {short} | {pin} | {e} | {a['energy_fJ']:.4f} / {a['total_nW']:.3f} | "
+                   + (f"{b['vdd_V']:.4f}, {b['s']:g}, {b['energy_fJ']:.4f} / {b['total_nW']:.3f} |" if b else "- |")
+                   + (f" {pp[0]} / {pp[1]} |" if pp else " - |"))
+    out.append("\n### Total power of each cell (mean over arcs and edges at the worst-case condition x toggle rate + mean leakage)\n")
+    out.append("| cell | plain at the nominal supply (nW) | V_opt design (nW) | change |")
+    out.append("|---|---|---|---|")
+    for c, o in doc["cells"].items():
+        plain = doc.get("plain_power", {}).get(c)
+        if o["row"] and plain:
+            out.append(f"| {c.split('_')[0]} | {plain['total_W'] * 1e9:.3f} | {o['row']['total_W'] * 1e9:.3f} | "
+                       f"{(o['row']['total_W'] / plain['total_W'] - 1) * 100:+.1f} % |")
+    lib = doc.get("library")
+    if lib:
+        out.append(f"\n### The V_opt library\n")
+        out.append(f"Supply {lib['vdd_V']:.4f} V (the cells' V_opt weighted by occurrence: {lib['weights']}, mean "
+                   f"{lib['weighted_mean_V']:.4f} V, set onto the search's supply grid); s: "
+                   + ", ".join(f"{c.split('_')[0]} {s:g}" for c, s in lib["s"].items()) + "; full grid at that supply: "
+                   + ", ".join(f"{c.split('_')[0]} {g['within']}/{g['points']} (worst x{g['worst_ratio']:.3f})"
+                               for c, g in lib["full_grid"].items() if g) + ".")
+    if doc.get("errors"):
+        out.append(f"\n**Run errors ({len(doc['errors'])}):** " + "; ".join(e["error"] for e in doc["errors"]))
+    return "\n".join(out) + "\n"
+
+
 if __name__ == "__main__":
     d = json.loads(open(sys.argv[1]).read())
-    print(part2_tables(d) if "v_match" in d else tables(d), end="")
+    if "v_match" in d:
+        print(part2_tables(d), end="")
+    elif "s_values" in d:
+        print(vopt_tables(d), end="")
+    else:
+        print(tables(d), end="")

@@ -416,7 +416,7 @@ plain netlists, the layer at 2 nm (the thickest thickness part 1 kept at cell le
 * Outputs: `B/fe/<sample>/vopt.json` (the search trace per cell, the power table beside the paper's
   Table II, the library), and the run report's section of s values and supplies run and not run.
 
-Figures of the full run: `docs/fe_study_part2.md`. Only TT and plain netlists are run (the
+Figures of the full run: `docs/fe_vopt.md` (V_opt library at 0.6696 V, s = 1 for every cell: on the kit's model the n and p devices gain alike, so fin scaling does not help). Only TT and plain netlists are run (the
 extracted kind of the V_opt library stands on the unmet list).
 
 ### Running the sweeps on Dask distributed
