@@ -186,7 +186,7 @@ reports: setup
 	$(PY) -m icmil.reports --corner $(CORNER) --cells $(CORNER_CELLS)
 
 check: setup
-	@rc=0; $(PY) -m pytest -p no:cacheprovider tests || rc=$$?; \
+	@rc=0; $(PY) -m pytest -p no:cacheprovider --durations=30 tests || rc=$$?; \
 	$(PY) -m icmil.ci_summary || { [ $$rc -ne 0 ] || rc=1; }; \
 	exit $$rc
 

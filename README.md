@@ -49,7 +49,7 @@ and SS stay on the unmet list of a CI run, named with that reason.
 
 The machine must have `ngspice` (45, with OSDI), OpenSTA `sta`, `yosys`, `$PDK_ROOT/asap7` and
 `$FLOW_HOME/platforms/asap7` (the `chip` machine kind has them; they are not Debian packages).
-Python packages: numpy, scipy, pandas, matplotlib, liberty-parser, pytest (`requirements.txt`).
+Python packages: numpy, scipy, pandas, matplotlib, liberty-parser, pytest, dask and distributed (the ferroelectric sweeps run as Dask tasks) (`requirements.txt`).
 
 ## Corners
 
