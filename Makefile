@@ -92,15 +92,19 @@ GATE_EVERY_CORNER = rc=0; \
 all: setup
 	@$(MAKE) --no-print-directory -j$(JOBS) libs-all || exit 1; \
 	$(GATE_EVERY_CORNER); \
+	$(MAKE) --no-print-directory fe-study FE_SAMPLE=$(FE_SAMPLE_ALL) || rc=1; \
 	$(PY) -m icmil.unmet || rc=1; \
-	if [ $$rc -ne 0 ]; then echo "make all: a gate or report failed or could not run (above)" >&2; fi; \
+	$(PY) -m icmil.outputs || rc=1; \
+	if [ $$rc -ne 0 ]; then echo "make all: a gate, report or output failed or could not run (above)" >&2; fi; \
 	exit $$rc
 
 release-check: setup
 	@$(MAKE) --no-print-directory -j$(JOBS) libs-all || exit 1; \
 	$(GATE_EVERY_CORNER); \
 	$(PY) -m icmil.release || rc=1; \
+	$(MAKE) --no-print-directory fe-study FE_SAMPLE=$(FE_SAMPLE_ALL) || rc=1; \
 	$(PY) -m icmil.unmet --fail-on-rows || rc=1; \
+	$(PY) -m icmil.outputs || rc=1; \
 	if [ $$rc -ne 0 ]; then echo "make release-check: not released: a gate failed or could not run, a cell or corner was left out, or the unmet list holds a row (above)" >&2; fi; \
 	exit $$rc
 
@@ -201,6 +205,9 @@ bench: setup
 # against the independent reference and, where a V_opt library was written, OpenSTA and Yosys on it
 # and the library against the reference.
 FE_SAMPLE ?= full
+# The study's sample that `make all` and `make release-check` run (its run_report is one of the
+# specification's [outputs]; `make fe-study` runs the full one).
+FE_SAMPLE_ALL ?= ci
 DASK_SCHEDULER ?=
 FE_DASK = --jobs $(JOBS)$(if $(strip $(DASK_SCHEDULER)), --scheduler $(DASK_SCHEDULER))
 .PHONY: fe-study

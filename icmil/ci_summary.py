@@ -1,7 +1,8 @@
 """What `make check` prints after the tests: each gate's figure per corner and netlist kind (and of
 the gates over all corners), the characterisation wall time per cell, per corner and of the whole
 [ci] sample, the ngspice seconds per simulated point (a benchmark figure, not a timed test) and
-the unmet list. With
+the unmet list, and whether every output of the specification's [outputs] is present and
+non-empty in the build folder (icmil.outputs; exits 1 when one is not). With
 --run-seconds (as .ci/run calls it) it judges the whole run's wall time against the Icmil
 specification, [ci] time_limit_min, and prints the cores the run could use; exits 1 when the run
 took longer."""
@@ -10,7 +11,7 @@ import json
 import os
 import sys
 
-from . import IcmilError, build_dir, spec, unmet
+from . import IcmilError, build_dir, outputs, spec, unmet
 
 
 def usable_cores():
@@ -174,6 +175,9 @@ def main(argv=None):
         print("\n".join(characterisation_lines(b, built)))
         print("FERROELECTRIC STUDY (part 1)")
         print("\n".join(fe_lines(b)))
+        print("OUTPUTS (Icmil specification, [outputs])")
+        if outputs.main(["--build", str(b)]) != 0:
+            rc = 1
         print("=" * 78)
         unmet.main(["--build", str(b)])
     if a.run_seconds is not None:
@@ -182,7 +186,7 @@ def main(argv=None):
         except IcmilError as e:
             ok, line = False, f"WHOLE CI RUN: {a.run_seconds:.0f} s; the limit does not read: {e}: FAIL"
         print(line)
-        rc = 0 if ok else 1
+        rc = rc or (0 if ok else 1)
     elif a.time_only:
         print("ci_summary: --time-only needs --run-seconds", file=sys.stderr)
         rc = 2

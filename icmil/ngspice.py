@@ -1,6 +1,7 @@
 """Running ngspice in batch mode, one run folder per run, one model-evaluation thread."""
 import os
 import shutil
+import signal
 import subprocess
 import time
 from functools import lru_cache
@@ -11,6 +12,7 @@ from . import kit
 
 # A guard against a hung simulator only; work is bounded by the deck's point count.
 HANG_GUARD_S = 3600
+VERSION_TIMEOUT_S = 60      # `ngspice -v` prints its version and exits
 
 
 def spiceinit_text():
@@ -26,7 +28,14 @@ def binary():
 
 @lru_cache(maxsize=None)
 def version():
-    out = subprocess.run([binary(), "-v"], capture_output=True, text=True, timeout=60)
+    exe = binary()
+    try:
+        out = subprocess.run([exe, "-v"], capture_output=True, text=True, timeout=VERSION_TIMEOUT_S)
+    except subprocess.TimeoutExpired as e:
+        raise IcmilError(f"ngspice -v did not finish within {VERSION_TIMEOUT_S} s") from e
+    if out.returncode != 0:
+        raise IcmilError(f"ngspice -v {exit_text(out.returncode)}: "
+                         f"{first_error(out.stdout + out.stderr)}")
     for line in out.stdout.splitlines():
         if "ngspice-" in line:
             return line.strip("* ").strip()
@@ -61,8 +70,8 @@ def run_timed(run_dir, deck_name="deck.sp"):
     wall = time.perf_counter() - t0
     (Path(run_dir) / "ngspice.out").write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
     if p.returncode != 0:
-        raise IcmilError(f"ngspice failed on {Path(run_dir) / deck_name} (exit {p.returncode}): "
-                         f"{first_error(p.stdout + p.stderr)}")
+        raise IcmilError(f"ngspice failed on {Path(run_dir) / deck_name} (exit {p.returncode}; it "
+                         f"{exit_text(p.returncode)}): {first_error(p.stdout + p.stderr)}")
     return p.stdout, p.stderr, wall
 
 
@@ -76,7 +85,21 @@ def run_fresh(run_dir, deck, netlist_text):
     (run_dir / "cell.sp").write_text(netlist_text)
     (run_dir / "deck.sp").write_text(deck)
     stdout, _, wall = run_timed(run_dir)
+    if not stdout.strip():
+        raise IcmilError(f"ngspice printed nothing on {run_dir / 'deck.sp'} and exited 0: the "
+                         f"deck's results are read from its output, so there is none")
     return stdout, wall
+
+
+def exit_text(returncode):
+    """How ngspice ended, in words (a negative code: killed by that signal)."""
+    if returncode < 0:
+        try:
+            name = signal.Signals(-returncode).name
+        except ValueError:
+            name = "unknown signal"
+        return f"was killed by signal {-returncode} ({name}): it crashed"
+    return f"exited with status {returncode}"
 
 
 def first_error(text):

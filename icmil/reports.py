@@ -3,7 +3,8 @@ Miller part against input slew (CSV and text; a report, not a gate), the calcula
 delay and slew report on the dcalc gate's netlist, and error histograms per class of arc and per
 class of pin (text + PNG): per cell, per kind of arc (one-state, `when`, default and non_unate
 arcs, arcs of two-output cells) and per kind of pin (held by a side state or by a source, pins
-of two-output cells).
+of two-output cells); in the text, the kit median of every compared arc (the largest first) and
+every entry the kit_median gate's screen judged by the reference.
 
 Inputs are the characterisation results (build/<corner>/<kind>/<cell>.json), the merged
 libraries and the gate results in build/gates (kit_median, unseen, pincap); a missing input is an
@@ -418,6 +419,85 @@ def histogram_text(corner, all_classes):
     return "\n".join(lines) + "\n"
 
 
+# ----------------------------------------------------------------------------- the kit, per arc
+KIT_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def kit_arc_rows(km, limit):
+    """[(cell, arc label, {table: median}, largest median / limit)] of a kit_median result's
+    "arc_medians" ("<cell> <arc label>": {table: median}), the largest ratio first (in the
+    order of the names on ties)."""
+    am = km.get("arc_medians")
+    if not isinstance(am, dict) or not am:
+        raise IcmilError("no arc_medians in its result")
+    rows = []
+    for key in sorted(am):
+        cell, _, arc = key.partition(" ")
+        ms = am[key]
+        if not isinstance(ms, dict) or not ms or not all(_num(v) for v in ms.values()):
+            raise IcmilError(f"arc_medians[{key!r}] does not read")
+        rows.append((cell, arc, ms, max(abs(float(v)) for v in ms.values()) / limit))
+    rows.sort(key=lambda r: -r[3])
+    return rows
+
+
+def kit_screen_items(km):
+    """The kit_median result's screened entries (items of check "kit_screen"); IcmilError when
+    the result has no "screen" record (a result of the gate before its entry screen)."""
+    if not isinstance(km.get("screen"), dict):
+        raise IcmilError("no screen record in its result")
+    return [i for i in km.get("items", []) if isinstance(i, dict) and i.get("check") == "kit_screen"]
+
+
+def _fmt(v, f):
+    return f"{v:{f}}" if _num(v) else "n/a"
+
+
+def kit_arc_text(corner, kinds=NETLIST_KINDS):
+    """Per netlist kind, from the kit_median result: every compared arc's median per table type,
+    the largest first, with the largest as a fraction of the limit (reported per arc, judged per
+    cell and table type: Icmil specification, [accuracy] kit_median_scope), so that one arc far
+    from the kit shows by name; and every entry the gate's screen judged by the reference (Icmil
+    specification, [accuracy] kit_screen_rel), with its figures and verdict."""
+    lines = []
+    acc = spec.accuracy()
+    for kind in kinds:
+        km = _gate("kit_median", corner, kind)
+        limit = float(acc[f"kit_median_rel_{kind}"])
+        try:
+            rows = kit_arc_rows(km, limit)
+            screened = kit_screen_items(km)
+        except IcmilError as e:
+            raise IcmilError(f"kit_median {corner} {kind}: {e}") from None
+        lines.append(f"\n[{kind} netlists, arc vs kit per arc: median |rel| of each compared arc per "
+                     f"table type, the largest first; reported per arc, judged per cell and table "
+                     f"type: limit {limit:.0%} (Icmil specification, [accuracy] "
+                     f"kit_median_rel_{kind})]")
+        for cell, arc, ms, ratio in rows:
+            vals = " ".join(f"{t}={abs(float(ms[t])):.4f}" if t in ms else f"{t}=n/a"
+                            for t in KIT_TABLES)
+            flag = "  <- over the limit on its own" if ratio > 1 else ""
+            lines.append(f"{_short(cell)} {arc:32s} {vals} max/limit={ratio:.3f}{flag}")
+        lines.append(f"\n[{kind} netlists, kit screen: entries more than "
+                     f"{float(acc['kit_screen_rel']):.0%} and {float(acc['unseen_abs_ps']):g} ps "
+                     f"from the kit's, judged by the reference within "
+                     f"{float(acc['unseen_rel']):.0%} or {float(acc['unseen_abs_ps']):g} ps, "
+                     f"whichever is larger (Icmil specification, [accuracy] kit_screen_rel, "
+                     f"unseen_rel, unseen_abs_ps)]")
+        if not screened:
+            lines.append("no entry screened")
+        for it in screened:
+            verdict = "confirmed" if it.get("passed") else "NOT confirmed"
+            lines.append(f"{it.get('item')}: written {_fmt(it.get('written_ps'), '.4g')} ps, kit "
+                         f"{_fmt(it.get('kit_ps'), '.4g')} ps, reference "
+                         f"{_fmt(it.get('ref_ps'), '.4g')} ps, error "
+                         f"{_fmt(it.get('error_ps'), '.3g')} ps (allowed "
+                         f"{_fmt(it.get('allowed_ps'), '.3g')} ps), state {it.get('state', 'n/a')}: "
+                         f"{verdict}" + (f" ({it['error']})" if not it.get("passed")
+                                         and it.get("ref_ps") is None and it.get("error") else ""))
+    return "\n".join(lines) + "\n"
+
+
 def _limit_line(ax, x, label):
     ax.axvline(x, color="tab:red", lw=1.4)
     ax.text(x, 0.97, f" {label}", color="tab:red", fontsize=7, va="top", ha="left",
@@ -529,7 +609,7 @@ def histograms(corner, out_dir, kinds=NETLIST_KINDS, results=None):
     results: {kind: Results} (default: read from the build)."""
     all_classes = {kind: error_classes(corner, kind, (results or {}).get(kind)) for kind in kinds}
     txt = out_dir / f"error_histograms_{corner}.txt"
-    txt.write_text(histogram_text(corner, all_classes))
+    txt.write_text(histogram_text(corner, all_classes) + kit_arc_text(corner, kinds))
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt

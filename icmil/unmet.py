@@ -46,12 +46,6 @@ ALL_GATES = release.ALL_GATES
 FAULT_DIR = REPO / "tests" / "faults"
 NOT_BUILT = [
     ("format", "SPEF", "no parasitic (SPEF) reading in the calculator or the timed paths yet"),
-    ("spec", "[accuracy] unseen_cover (every interval of both table axes, every arc and edge)",
-     "not built: the unseen gate's draw of the main libraries does not yet visit every interval of "
-     "index_1 and index_2 of every arc (Icmil specification, [accuracy] unseen_cover)"),
-    ("spec", "[accuracy] kit_screen_rel (written entries far from the kit's, simulated by the reference)",
-     "not built: no screen of written entries against the kit's same entries yet (Icmil "
-     "specification, [accuracy] kit_screen_rel)"),
     ("study", "ferroelectric V_opt library from the extracted netlists",
      "not built: the V_opt library (icmil.fe.vopt) is characterised from the plain (.cdl) netlists "
      "only; the study's layer insertion, its runs and the reference's ferroelectric cells read the "

@@ -15,6 +15,9 @@ from pathlib import Path
 import pytest
 
 from icmil import cellmodel, IcmilError, characterise as ch, liberty_io, libwrite, netlist, spec
+from icmil import ngspice as ngspice_mod
+
+import fake_tools
 
 REPO = Path(__file__).resolve().parent.parent
 CASES = REPO / "tests" / "cases"
@@ -107,6 +110,52 @@ def test_ngspice_failing_names_cell_deck_and_message(tmp_path):
     assert r.returncode != 0
     assert INV in r.stderr and "deck.sp" in r.stderr and "timestep too small" in r.stderr
     assert not list((tmp_path / "b").rglob("*.json"))
+
+
+# The message each fake ngspice (tests/fake_tools.py) leaves on the characterisation's stderr, with
+# the hang guard set to 1 s through icmil.ngspice.HANG_GUARD_S (and VERSION_TIMEOUT_S for -v).
+FAKE_MESSAGES = {
+    "hang": r"ngspice did not finish \S+/deck\.sp within the hang guard of 1 s",
+    "crash": r"ngspice failed on \S+/deck\.sp \(exit -11; it was killed by signal 11 \(SIGSEGV\): "
+             r"it crashed\): \(no output\)",
+    "silent": r"ngspice printed nothing on \S+/deck\.sp and exited 0: the deck's results are read "
+              r"from its output, so there is none",
+}
+FAKE_VERSION_MESSAGES = {
+    "hang": r"ngspice -v did not finish within 1 s",
+    "crash": r"ngspice -v was killed by signal 11 \(SIGSEGV\): it crashed: \(no output\)",
+    "silent": r"ngspice -v gave no version: '' ''",
+}
+
+
+@pytest.fixture
+def fresh_version():
+    """ngspice's version is read once per process (lru_cache): read afresh here and after."""
+    ngspice_mod.version.cache_clear()
+    yield
+    ngspice_mod.version.cache_clear()
+
+
+@pytest.mark.parametrize("where", ["deck", "version"])
+@pytest.mark.parametrize("mode", fake_tools.MODES)
+def test_fake_ngspice_fails_the_cell_with_its_message(tmp_path, monkeypatch, capsys, fresh_version,
+                                                      mode, where):
+    """A fake ngspice that hangs past the hang guard, crashes or prints nothing, on the deck run
+    or on `ngspice -v`: the characterisation of the cell fails (exit 1, no result written), its
+    message naming the cell and what ngspice did."""
+    monkeypatch.setattr(ngspice_mod, "HANG_GUARD_S", fake_tools.SHORT_TIMEOUT_S)
+    monkeypatch.setattr(ngspice_mod, "VERSION_TIMEOUT_S", fake_tools.SHORT_TIMEOUT_S)
+    monkeypatch.setenv("ICMIL_BUILD", str(tmp_path / "b"))
+    fake = (fake_tools.fake_tool(tmp_path, "ngspice", mode) if where == "deck" else
+            fake_tools.fake_tool(tmp_path, "ngspice", "silent", version_mode=mode))
+    fake_tools.put_first_on_path(monkeypatch, fake)
+    out = tmp_path / "b" / "TT" / "plain" / f"{INV}.json"
+    assert ch.main(["--cell", INV, "--netlist", "plain", "--no-cache", "--out", str(out)]) == 1
+    err = capsys.readouterr().err
+    assert err.startswith(f"icmil characterise: {INV} TT plain: ")
+    want = FAKE_MESSAGES[mode] if where == "deck" else FAKE_VERSION_MESSAGES[mode]
+    assert re.search(want, err), err
+    assert not out.exists() and not list((tmp_path / "b").rglob("*.json"))
 
 
 # ---- the result parser, on made-up ngspice output of a one-input cell on a 2x2 grid ----------

@@ -10,9 +10,10 @@ from pathlib import Path
 import pytest
 
 from icmil import REPO, IcmilError, calc, spec
-from icmil.gates import dcalc
+from icmil.gates import dcalc, tools
 from icmil.reference import judge as refjudge
 
+import fake_tools
 import liberty_edit
 
 CASES = REPO / "tests" / "cases"
@@ -64,6 +65,9 @@ def test_end_to_end_agrees_within_spec_for_max_and_min(build, capsys):
     r = result(build)
     assert r["gate"] == "dcalc" and r["passed"] is True and r["limit"] == LIMIT
     assert r["figure"] is not None and r["figure"] <= LIMIT
+    w = max(r["items"], key=lambda i: i["value"])
+    assert r["summary"].startswith(tools.verdict_text(w["value"] / LIMIT, w["item"]) + "; ")
+    assert r["worst_ratio_to_limit"] == pytest.approx(r["figure"] / LIMIT)
     assert len(r["items"]) == 48
     assert {i["analysis"] for i in r["items"]} == {"max", "min"}
     assert all(i["passed"] and i["value"] <= LIMIT for i in r["items"])
@@ -218,6 +222,40 @@ def test_missing_arc_on_either_side_fails(calc_rows, sta):
     assert dcalc.compare([], {}, LIMIT)[2] is False
 
 
+def test_nothing_compared_has_no_worst_and_fails(calc_rows, sta):
+    """Zero compared items: no worst error (not 0) and no pass, also where only missing arcs are."""
+    assert dcalc.compare([], {}, LIMIT) == ([], None, False)
+    one = calc_rows[:1]
+    items, worst, passed = dcalc.compare(one, {}, LIMIT)
+    assert worst is None and passed is False and items[0]["reason"] == "missing in OpenSTA report"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_starts_with_the_verdict_figure(calc_rows, sta, order):
+    """The largest |calc - sta| / |sta| as a fraction of the limit, with its item, comes first
+    (either order of the items); the worst relative and absolute errors follow."""
+    rows = [dict(r) for r in calc_rows][::order]
+    big = ("u4", "B", "Y", "", "fall", "rise", "min")
+    small = ("u2", "A", "Y", "", "rise", "fall", "max")
+    for r in rows:
+        if dcalc.row_key(r) == big:
+            r["delay_ps"] = sta[big]["delay_ps"] * (1 + 0.8 * LIMIT)
+        if dcalc.row_key(r) == small:
+            r["load_fF"] = sta[small]["load_fF"] * (1 - 0.3 * LIMIT)
+    items, worst, passed = dcalc.compare(rows, sta, LIMIT)
+    assert passed and worst == pytest.approx(0.8 * LIMIT, rel=1e-6)
+    vf = dcalc.verdict_figures(items, LIMIT)
+    assert vf["worst_ratio_to_limit"] == pytest.approx(0.8, rel=1e-6)
+    assert vf["worst_ratio_item"] == "u4/B->Y fall->rise min"
+    assert vf["worst_abs_ps"] == pytest.approx(0.8 * LIMIT * sta[big]["delay_ps"], rel=1e-6)
+    assert vf["worst_abs_fF"] == pytest.approx(0.3 * LIMIT * sta[small]["load_fF"], rel=1e-6)
+    assert vf["worst_abs_fF_item"] == "u2/A->Y rise->fall max load_fF"
+    text = dcalc.verdict_summary(vf, worst)
+    assert text.startswith("largest error/bound 0.800 (u4/B->Y fall->rise min); worst relative "
+                           f"|calc-sta|/|sta| {100 * 0.8 * LIMIT:.3g} % (u4/B->Y fall->rise min); "
+                           "worst absolute ")
+
+
 # ----------------------------------------------------------------------------- garbled output
 
 def test_parse_reads_real_output(sta_text, sta):
@@ -277,6 +315,25 @@ def test_gate_fails_on_bad_opensta_run(tmp_path, monkeypatch, build, sta_text, b
     r = result(build)
     assert r["passed"] is False and r["items"] == []
     assert re.search(word, r["error"]), r["error"]
+
+
+# The message each fake OpenSTA (tests/fake_tools.py) leaves in the failed result, with the
+# time-out set to 1 s through the module's DEFAULT_TIMEOUT_S.
+FAKE_MESSAGES = {"hang": "OpenSTA did not finish within 1 s (stopped)",
+                 "crash": "OpenSTA was killed by signal 11 (SIGSEGV): it crashed",
+                 "silent": "OpenSTA output has no end marker (ICMIL_END): cut short"}
+
+
+@pytest.mark.parametrize("mode", fake_tools.MODES)
+def test_fake_sta_fails_the_gate_with_its_message(tmp_path, monkeypatch, build, capsys, mode):
+    monkeypatch.setattr(dcalc, "DEFAULT_TIMEOUT_S", fake_tools.SHORT_TIMEOUT_S)
+    fake_tools.put_first_on_path(monkeypatch, fake_tools.fake_tool(tmp_path, "sta", mode))
+    assert gate() == 1
+    r = result(build)
+    assert r["passed"] is False and r["items"] == [] and r["figure"] is None
+    assert r["error"].startswith(FAKE_MESSAGES[mode]), r["error"]
+    assert r["summary"] == f"cannot run: {r['error']}"
+    assert f"dcalc TT extracted: FAIL: cannot run: {FAKE_MESSAGES[mode]}" in capsys.readouterr().out
 
 
 def test_fake_sta_with_real_output_passes(tmp_path, monkeypatch, build, sta_text):

@@ -340,6 +340,28 @@ def test_one_when_or_default_arc_of_a_cell_moves_the_pooled_median(kind, which):
             assert [i["table"] for i in items if not i["passed"]] == ([] if ok else ["cell_fall"])
 
 
+@pytest.mark.parametrize("kind", ["extracted", "plain"])
+@pytest.mark.parametrize("which,label", [(("A", 0), "A->Y when B & !C"),
+                                         (("B", 1), "B->Y when !A & C"),
+                                         (("C", "d"), "C->Y (default)")])
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_one_arc_off_shows_by_name_in_the_per_arc_medians(kind, which, label, sign):
+    """The arc that leaves the pooled median at 0 (above) is the worst per-arc row, named, at
+    twice the limit; every other arc's rows are 0; the verdict stays the per-cell one."""
+    lim = km.limit_for(kind)
+    w = _maj(False, scales={which: {"cell_fall": 1 + sign * 2 * lim}})
+    errs, per_arc, probs, _ = km.compare_arcs(w, _maj(True), SLEW_FIRST, SLEW_FIRST)
+    assert probs == [] and km.cell_medians(errs)["cell_fall"] == 0.0
+    rows = km.per_arc_rows({f"MAJ {lab}": ms for lab, ms in per_arc.items()}, lim)
+    assert len(rows) == 9 * 4
+    for order in (1, -1):
+        worst = km.worst_row(rows[::order], "median_rel")
+        assert (worst["cell"], worst["arc"], worst["table"]) == ("MAJ", label, "cell_fall")
+        assert worst["median_rel"] == pytest.approx(2 * lim)
+        assert worst["ratio_to_limit"] == pytest.approx(2.0)
+    assert [r["arc"] for r in rows if r["median_rel"] > 0] == [label]
+
+
 def test_required_when_and_default_arcs_are_walked_per_side_state():
     k = _maj(True)
     p = km.arc_problems(_maj(False, drop=[("B", 1)]), k)
@@ -475,11 +497,12 @@ def test_missing_or_garbled_liberty_fails(tmp_path):
 KIT_CELLS = ("XOR2xp5_ASAP7_75t_R", "AOI22xp5_ASAP7_75t_SL", "FAx1_ASAP7_75t_R")
 
 
-def _product_form(tmp_path, scale=None, name="product_form"):
+def _product_form(tmp_path, scale=None, name="product_form", cells=KIT_CELLS):
+    """scale: (cell, table type, factor[, `when` in the product's form: that arc only])."""
     from icmil import kit as kitmod, liberty_io
     from icmil.kit import _read_text
     parts, head = [], None
-    for c in KIT_CELLS:
+    for c in cells:
         t = liberty_io.slice_text(_read_text(kitmod.shipped_liberty_path(c, "TT")), [c])
         m = re.search(r"^\s*cell\s*\(", t, re.M)
         head = head or t[:m.start()]
@@ -496,7 +519,7 @@ def _product_form(tmp_path, scale=None, name="product_form"):
                 continue                                      # no arc from an output pin
             grp = re.sub(r'when : "\(?([^")]*)\)?";',
                          lambda w: f'when : "{w.group(1).replace(" * ", " & ")}";', grp)
-            if scale and scale[0] == c:
+            if scale and scale[0] == c and (len(scale) < 4 or f'when : "{scale[3]}";' in grp):
                 grp = _scale_table(grp, scale[1], scale[2])
             out.append(grp)
             if c.startswith("XOR2") and 'when : "!' in grp:   # a default arc next to `when !B`
@@ -585,4 +608,80 @@ def test_load_first_library_gives_the_same_verdicts(fresh_libs, tmp_path, kind):
     assert a["passed"] == b["passed"] and a["figure"] == pytest.approx(b["figure"], rel=1e-12)
     assert a["items"] == b["items"] and a["listed"] == b["listed"]
     n_cells = len(re.findall(r"^\s*cell\s*\(", text, re.M))
-    assert len([i for i in a["items"] if i.get("table")]) == 4 * n_cells
+    assert len([i for i in a["items"] if i.get("table") and i.get("check") != "kit_screen"]) \
+        == 4 * n_cells
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_one_arc_off_in_a_library_is_named_per_arc_not_judged(tmp_path, monkeypatch, sign):
+    """One `when` arc of AOI22 (16 arcs) off by twice the limit on its cell_fall table: the
+    per-cell median stays, the gate passes (the scope is per cell and table type), the per-arc
+    row and the summary name the arc; 20 % is below kit_screen_rel, so nothing is screened."""
+    lim = km.limit_for("extracted")
+    lib = _product_form(tmp_path, ("AOI22xp5_ASAP7_75t_SL", "cell_fall", 1 + sign * 2 * lim,
+                                   "A2 & B1 & !B2"), name=f"one_arc_{sign}")
+    rc, doc = _gate_here(tmp_path, lib, monkeypatch)
+    assert rc == 0 and doc["passed"] is True and doc["figure"] == 0.0
+    name = "AOI22xp5_ASAP7_75t_SL A1->Y when A2 & B1 & !B2"
+    assert doc["arc_medians"][name]["cell_fall"] == pytest.approx(2 * lim, rel=1e-4)
+    bad = [r for r in doc["per_arc"] if r["median_rel"] > 1e-4]
+    assert [(r["cell"], r["arc"], r["table"]) for r in bad] == [
+        ("AOI22xp5_ASAP7_75t_SL", "A1->Y when A2 & B1 & !B2", "cell_fall")]
+    assert bad[0]["ratio_to_limit"] == pytest.approx(2.0, rel=1e-3)
+    assert f"worst per-arc median {2 * lim:.2%} ({name} cell_fall;" in doc["summary"]
+    assert doc["screen"]["n_screened"] == 0 and "no entry screened" in doc["summary"]
+
+
+def _kit_copy(tmp_path, cut=None, gz_cut=None, name="kit_copy.lib.gz"):
+    """A gzip copy of the kit's TT Liberty that holds AOI22xp5 (the gate's own locating),
+    its text cut to `cut` characters, or its gzip bytes cut to `gz_cut` bytes."""
+    import gzip
+    from icmil import kit as kitmod
+    src = kitmod.shipped_liberty_path("AOI22xp5_ASAP7_75t_SL", "TT")
+    text = kitmod._read_text(src)
+    data = gzip.compress((text if cut is None else text[:cut]).encode())
+    out = tmp_path / name
+    out.write_bytes(data if gz_cut is None else data[:gz_cut])
+    return out, text
+
+
+def _one_cell_lib(tmp_path):
+    return _product_form(tmp_path, name="aoi22_only", cells=("AOI22xp5_ASAP7_75t_SL",))
+
+
+@pytest.mark.parametrize("how", ["missing", "text cut in a later cell", "text cut at its last "
+                                 "brace", "gzip cut short"])
+def test_shipped_liberty_missing_or_cut_short_fails(tmp_path, monkeypatch, how):
+    """The gate's own locating of the shipped Liberty (icmil.kit.shipped_liberty_path) pointed at
+    a missing file or a cut copy: every cell read from it fails, naming the file; the gate fails.
+    The cut in a later cell leaves the compared cell whole: the file still fails as cut short."""
+    lib = _one_cell_lib(tmp_path)
+    if how == "missing":
+        path = tmp_path / "none.lib.gz"
+    else:
+        full, text = _kit_copy(tmp_path, name="whole.lib.gz")
+        cell_at = text.index("cell (AOI22xp5_ASAP7_75t_SL)")
+        later = text.index("cell (", cell_at + 10)
+        cut = dict(zip(["text cut in a later cell", "text cut at its last brace"],
+                       [later + 200, len(text.rstrip()) - 1])).get(how)
+        gz_cut = full.stat().st_size // 2 if how == "gzip cut short" else None
+        path, _ = _kit_copy(tmp_path, cut=cut, gz_cut=gz_cut)
+    monkeypatch.setattr(km.kit, "shipped_liberty_path", lambda cell, corner: path)
+    rc, doc = _gate_here(tmp_path, lib, monkeypatch)
+    assert rc == 1 and doc["passed"] is False
+    bad = [i for i in doc["items"] if not i["passed"]]
+    assert sorted({i["cell"] for i in bad}) == sorted(km.liberty_io.read_file(lib)["cells"])
+    want = {"missing": "shipped Liberty not found", "gzip cut short": "does not read: EOFError"}
+    for i in bad:
+        assert str(path) in i["reason"]
+        assert want.get(how, "is cut short or not one library group") in i["reason"]
+    assert "cell/arc problem(s), first: " in doc["summary"]
+
+
+def test_whole_copy_of_the_shipped_liberty_passes(tmp_path, monkeypatch):
+    """The same copy, whole: the gate passes (so the failures above are the cuts')."""
+    lib = _one_cell_lib(tmp_path)
+    path, _ = _kit_copy(tmp_path)
+    monkeypatch.setattr(km.kit, "shipped_liberty_path", lambda cell, corner: path)
+    rc, doc = _gate_here(tmp_path, lib, monkeypatch)
+    assert rc == 0 and doc["passed"] is True, doc["summary"]

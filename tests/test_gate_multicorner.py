@@ -20,6 +20,8 @@ from icmil import REPO, IcmilError, build_dir, spec
 from icmil.gates import dcalc, multicorner as mc, timed_path as tp, tools
 from icmil.reference import path as rpath
 
+import fake_tools
+
 CASES = REPO / "tests" / "cases"
 MADE_UP = CASES / "made_up_three_cells.lib"
 DESIGN = CASES / "path_three_cells.v"
@@ -173,8 +175,13 @@ def test_session_output_is_read_whole(session):
 def test_main_writes_the_all_result(corners, build, capsys):
     assert gate(corners) == 0
     lines = capsys.readouterr().out.strip().splitlines()
-    assert len(lines) == 1 and lines[0].startswith("multicorner ALL extracted: PASS: TT: ")
     r = result()
+    # the verdict figure first: the largest error as a fraction of its bound, with its item
+    assert len(lines) == 1 and lines[0].startswith(
+        "multicorner ALL extracted: PASS: "
+        + tools.verdict_text(r["worst_ratio_to_limit"], r["worst_ratio_item"])
+        + "; worst relative: calculator ")
+    assert 0 <= r["worst_ratio_to_limit"] <= 1
     assert r["corner"] == "ALL" and r["passed"] is True and r["corners"] == CORNERS
     for c in CORNERS:
         assert f"{c}: arrivals worst |multi - single| " in r["summary"]
@@ -425,6 +432,58 @@ def test_calculator_item_just_past_the_limit_at_one_corner(corners, session, tmp
         assert bad["delay_ps"]["rel"] == pytest.approx(1.001 * LIMIT, rel=1e-4)
 
 
+@pytest.mark.parametrize("corner", CORNERS)
+def test_corner_with_zero_calculator_items_fails(corners, session, tmp_path, monkeypatch, corner):
+    """One corner's calculator comparison gives no item, with a worst error of 0.0 (the worst of
+    an empty list): that corner fails by name, the gate does not pass, its figure is undecided."""
+    real = mc.dcalc_items
+
+    def none_at(c, *a, **k):
+        items, worst = real(c, *a, **k)
+        return ([], 0.0) if c == corner else (items, worst)
+    monkeypatch.setattr(mc, "dcalc_items", none_at)
+    figure, limit, passed, items, per_corner = rejudge(corners, session["text"], tmp_path)
+    assert passed is False and figure is None
+    assert failing(items) == [f"{corner} dcalc"]
+    assert by_name(items)[f"{corner} dcalc"]["verdict"] == \
+        "no calculator item compared with report_dcalc at this corner"
+    assert per_corner[corner]["dcalc_worst_rel"] is None and per_corner[corner]["dcalc_items"] == 0
+
+
+def test_corner_with_zero_path_edges_fails(corners, session, tmp_path, monkeypatch):
+    """A corner at which no path edge is timed fails by name (nothing compared is no pass)."""
+    monkeypatch.setattr(mc, "EDGES", ())          # no input edge: no path edge timed
+    figure, limit, passed, items, per_corner = rejudge(corners, session["text"], tmp_path)
+    assert passed is False
+    assert failing(items) == [f"{c} arrivals" for c in CORNERS]
+
+
+# The message each fake OpenSTA (tests/fake_tools.py) leaves in the session item, with the
+# time-out set to 1 s through the module's STA_TIMEOUT_S.
+FAKE_MESSAGES = {
+    "hang": "OpenSTA did not finish within 1 s (stopped); the script did not reach its end",
+    "crash": "OpenSTA was killed by signal 11 (SIGSEGV): it crashed; the script did not reach its end",
+    "silent": "the script did not reach its end",
+}
+
+
+@pytest.mark.parametrize("mode", fake_tools.MODES)
+def test_fake_sta_fails_the_gate_with_its_message(corners, build, tmp_path, monkeypatch, capsys, mode):
+    monkeypatch.setattr(mc, "STA_TIMEOUT_S", fake_tools.SHORT_TIMEOUT_S)
+    fake_tools.put_first_on_path(monkeypatch, fake_tools.fake_tool(tmp_path, "sta", mode))
+    assert gate(corners) == 1
+    r = result()
+    items = by_name(r["items"])
+    assert r["passed"] is False and r["figure"] is None
+    assert items["OpenSTA session"]["verdict"] == FAKE_MESSAGES[mode]
+    for c in CORNERS:
+        assert items[f"{c} path_three_cells.v path a input rise"]["verdict"].startswith(
+            "the session gave no arrival")
+        assert items[f"{c} dcalc report"]["verdict"] == (
+            f"report_dcalc -scene {c} not read: the session printed no report_dcalc for this corner")
+    assert f"OpenSTA session: {FAKE_MESSAGES[mode]}" in capsys.readouterr().out
+
+
 def test_calculator_missing_arc_at_one_corner_fails_there(corners, tmp_path):
     """OR2x2's B->Y timing group deleted in the FF library only: the FF item of that arc fails
     (the cell's function needs it), the other corners pass."""
@@ -451,6 +510,30 @@ def test_worst_is_the_greatest_magnitude_in_either_order(values, want):
 def test_worst_of_nothing_or_an_undecided_value_is_undecided():
     assert mc.worst_abs([]) is None
     assert mc.worst_abs([0.001, None]) is None and mc.worst_abs([None, 0.001]) is None
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_starts_with_the_verdict_figure(order):
+    """The largest error as a fraction of its bound over every item (arrival against MATCH_PS,
+    SDF read-back against SDF_MATCH_PS, calculator against the limit), in either order of the
+    items, then the worst relative (calculator) and worst absolute (arrival) errors."""
+    items = [{"item": "TT a rise", "kind": "arrival", "value": 0.4 * mc.MATCH_PS, "sdf_ps": 10.0,
+              "multi_ps": 10.0 + 0.2 * mc.SDF_MATCH_PS, "passed": True},
+             {"item": "FF a fall", "kind": "arrival", "value": -0.5 * mc.MATCH_PS, "sdf_ps": 10.0,
+              "multi_ps": 10.0, "passed": True},
+             {"item": "SS dcalc u4/B->Y fall->rise min", "kind": "dcalc", "value": 0.7 * LIMIT,
+              "passed": True},
+             {"item": "TT dcalc u2/A->Y rise->fall max", "kind": "dcalc", "value": 0.1 * LIMIT,
+              "passed": True}][::order]
+    per = {c: {"arrival_worst_ps": 0.0, "sdf_worst_ps": 0.0, "path_edges": 2,
+               "dcalc_worst_rel": 0.7 * LIMIT, "dcalc_items": 1} for c in CORNERS}
+    s = mc.summary_line(per, 0.7 * LIMIT, LIMIT, items)
+    assert s.startswith(f"largest error/bound 0.700 (SS dcalc u4/B->Y fall->rise min); worst "
+                        f"relative: calculator {70 * LIMIT:.3g} %; worst absolute: arrival "
+                        f"|multi - single| {0.5 * mc.MATCH_PS:.6f} ps (FF a fall); ")
+    items[0 if order == 1 else -1]["value"] = 0.9 * mc.MATCH_PS
+    assert mc.summary_line(per, 0.7 * LIMIT, LIMIT, items).startswith(
+        "largest error/bound 0.900 (TT a rise); ")
 
 
 @pytest.mark.parametrize("order", [CORNERS, list(reversed(CORNERS))])

@@ -16,9 +16,11 @@ from pathlib import Path
 import pytest
 
 from icmil import IcmilError
-from icmil.gates import pincap
+from icmil.gates import pincap, tools
 from icmil.reference import cell as refcell
 from icmil.reference import judge, sim
+
+import fake_tools
 
 CASES = Path(__file__).parent / "cases"
 SMALL = CASES / "ref_small_TT_plain.lib"
@@ -578,6 +580,35 @@ def test_charge_split_passes_and_judges_every_row(stub, tmp_path, capsys):
     assert _item(doc, "charge split STUBINV A fall - (switching) held")["ref_fF"] == pytest.approx(1.85)
     assert _item(doc, "charge split STUBXOR2 B fall A=0 (source) held")["ref_fF"] == pytest.approx(0.40)
     assert _item(doc, "charge split STUBXOR2 B fall A=0 (source) value")["ref_fF"] == pytest.approx(0.42)
+    # the verdict figure first: the largest error / bound over every judged item, with its item
+    w = max((i for i in doc["items"] if i.get("ratio") is not None), key=lambda i: i["ratio"])
+    assert doc["figure"]["verdict_ratio"] == w["ratio"] and doc["figure"]["verdict_item"] == w["item"]
+    assert doc["summary"].startswith(f"pincap TT plain: PASS "
+                                     f"{tools.verdict_text(w['ratio'], w['item'])}; worst rel ")
+
+
+@pytest.mark.parametrize("where", ["pin", "charge split"])
+def test_summary_starts_with_the_verdict_figure_of_either_kind_of_item(stub, tmp_path, where):
+    """A pin value or a charge-split part 0.9 of its bound away: that item is the verdict figure
+    (0.900) at the head of the summary, the worst relative and absolute errors after it."""
+    rows = _split_rows()
+    text = None
+    if where == "pin":
+        # STUBNAND2 B rise: greatest 0.52 fF (A=1, switching); 0.9 x its bound above it
+        text = _set_attr(STUB.read_text(), "STUBNAND2", "B", "rise_capacitance",
+                         0.52 + 0.9 * max(REL * 0.52, FLOOR))
+        name = "STUBNAND2 B rise_capacitance"
+    else:
+        r = _row(rows, "STUBNAND2", "B", "fall", "A=0", "holding")
+        r["value_fF"] = round(r["value_fF"] + 0.9 * max(REL * 0.29, FLOOR), 9)
+        name = "charge split STUBNAND2 B fall A=0 (holding) value"
+    p = _write_csv(tmp_path / "charge_split_TT_plain.csv", rows)
+    rc, doc = _gate(tmp_path, text, extra=("--charge-split", str(p)))
+    assert rc == 0, doc["summary"]
+    assert doc["figure"]["verdict_item"] == name
+    assert doc["figure"]["verdict_ratio"] == pytest.approx(0.9, rel=1e-6)
+    assert doc["summary"].startswith(f"pincap TT plain: PASS largest error/bound 0.900 ({name}); "
+                                     f"worst rel ")
 
 
 # (run, column, reference value the relative term is taken of): the relative term and the floor,
@@ -770,9 +801,26 @@ def test_charge_split_reads_the_product_writer(stub, tmp_path):
     assert f["charge split STUBXOR2 B rise A=1 (source) value"]["error_fF"] == pytest.approx(0.025)
 
 
-def test_charge_split_missing_column_fails(stub, tmp_path):
-    rc, doc = _cs_gate(tmp_path, _split_rows(), header=[h for h in CSV_HEADER if h != "miller_part_fF"])
-    assert rc == 1 and "no column for miller" in doc["figure"]["error"]
+# Each column of the product's CSV and the role the gate reads it for: every one is required.
+CSV_ROLES = {"corner": "corner", "netlist": "netlist", "cell": "cell", "pin": "pin",
+             "input_edge": "edge", "side_state": "state", "run": "kind", "value_fF": "value",
+             "held_output_part_fF": "held", "miller_part_fF": "miller",
+             "held_output_part_from": "held_by", "input_slew_ps": "slew_ps",
+             "output_load_fF": "load_fF"}
+
+
+def test_every_csv_role_is_a_column_of_the_product():
+    assert set(CSV_ROLES.values()) == set(pincap.CSV_COLUMNS)
+    assert set(CSV_ROLES) <= set(CSV_HEADER)
+    assert not hasattr(pincap, "CSV_OPTIONAL")
+
+
+@pytest.mark.parametrize("column", list(CSV_ROLES))
+def test_charge_split_missing_column_fails(stub, tmp_path, column):
+    """Every column is required: without one the gate cannot run and fails, naming its role."""
+    rc, doc = _cs_gate(tmp_path, _split_rows(), header=[h for h in CSV_HEADER if h != column])
+    assert rc == 1 and doc["passed"] is False
+    assert f"no column for {CSV_ROLES[column]} " in doc["figure"]["error"]
 
 
 def test_charge_split_garbled_value_fails(stub, tmp_path):
@@ -854,6 +902,31 @@ def test_ngspice_missing_fails(tmp_path, monkeypatch):
     rc, doc = _run(tmp_path, monkeypatch, cells=(INV8,))
     assert rc == 1
     assert _failed(doc)[INV8]["error"].startswith("ngspice not found")
+
+
+# The message each fake ngspice (tests/fake_tools.py) leaves in the cell's failed item, with the
+# reference's time-out set to 1 s (RUN_TIMEOUT_S; fake_tools.short_reference_timeout).
+FAKE_MESSAGES = {
+    "hang": r"ngspice timed out after 1 s in \S+/truth/A_0\)$",
+    "crash": r"ngspice failed in \S+/truth/A_0: exit code -11\)$",
+    "silent": r"ngspice wrote no op\.txt in \S+/truth/A_0\)$",
+}
+
+
+@pytest.mark.parametrize("mode", fake_tools.MODES)
+def test_fake_ngspice_of_the_reference_fails_the_gate_with_its_message(tmp_path, monkeypatch, mode):
+    """The reference's ngspice hangs past its time-out, crashes or prints nothing: the cell's
+    item fails with the message, no value is judged, and the gate fails."""
+    fake_tools.short_reference_timeout(monkeypatch)
+    fake_tools.put_first_on_path(monkeypatch, fake_tools.fake_tool(tmp_path, "ngspice", mode))
+    rc, doc = _run(tmp_path, monkeypatch, cells=(INV8,))
+    assert rc == 1 and doc["passed"] is False and doc["figure"]["n_compared"] == 0
+    err = _failed(doc)[INV8]["error"]
+    assert err.startswith(f"{INV8} plain: no DC operating point at inputs A=0, so the cell's "
+                          f"function cannot be read in this state (")
+    assert re.search(FAKE_MESSAGES[mode], err), err
+    assert doc["summary"].startswith("pincap TT plain: FAIL largest error/bound n/a (no item "
+                                     "judged against a bound); ")
 
 
 # ---- a cell with two outputs (stub and ngspice) ----------------------------------------------
@@ -1001,7 +1074,8 @@ def _tie_rows(named):
                          side=pincap.parse_state(state, "t"), value=v["value"] / 1e-15,
                          held=v["held"] / 1e-15,
                          miller=None if v["miller"] is None else v["miller"] / 1e-15,
-                         held_by=f"side state {named}"))
+                         held_by=f"side state {named}", corner="TT", netlist="plain",
+                         slew_ps=40.0, load_fF=1.0))
     return pincap.judge_charge_split(rows, {("C3", "B"): sp}, {"C3": dict(slew_ps=40.0, loads_fF={"Y": 1.0})},
                                      {"C3": {}}, {"C3"}, "TT", "plain", LIM)
 

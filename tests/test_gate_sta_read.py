@@ -10,6 +10,8 @@ import pytest
 from icmil import REPO, IcmilError, spec
 from icmil.gates import sta_read, tools
 
+import fake_tools
+
 CASES = REPO / "tests" / "cases"
 LIB = CASES / "made_up_three_cells.lib"
 PATHS_V = CASES / "path_three_cells.v"
@@ -183,6 +185,32 @@ def test_crash_fails(monkeypatch, tmp_path):
     assert not passed and run.returncode != 0
 
 
+# The message each fake OpenSTA leaves in the failed result (tests/fake_tools.py), with the time-out
+# set to 1 s through the module's TIMEOUT_S.
+FAKE_MESSAGES = {
+    "hang": "OpenSTA run: OpenSTA did not finish within 1 s (stopped); the script did not reach its end",
+    "crash": "OpenSTA run: OpenSTA was killed by signal 11 (SIGSEGV): it crashed; the script did "
+             "not reach its end",
+    "silent": "OpenSTA run: the script did not reach its end",
+}
+
+
+@pytest.mark.parametrize("mode", fake_tools.MODES)
+def test_fake_sta_fails_the_gate_with_its_message(build, tmp_path, monkeypatch, capsys, mode):
+    """A fake `sta` that hangs past the time-out, crashes or prints nothing: the gate writes a
+    failed result naming it; the Liberty file is "not reached" (nothing was read)."""
+    monkeypatch.setattr(sta_read, "TIMEOUT_S", fake_tools.SHORT_TIMEOUT_S)
+    fake_tools.put_first_on_path(monkeypatch, fake_tools.fake_tool(tmp_path, "sta", mode))
+    assert sta_read.main(["--liberty", str(LIB), "--netlist", "extracted", "--corner", "TT"]) == 1
+    doc = json.loads((build / "gates" / "sta_read_TT_extracted.json").read_text())
+    assert doc["passed"] is False and doc["figure"] == 2 and doc["limit"] == 0
+    assert [i["item"] for i in failing(doc["items"])] == [f"liberty {LIB}", "OpenSTA run"]
+    assert failing(doc["items"])[0]["verdict"] == "not reached (the run stopped before this file)"
+    assert FAKE_MESSAGES[mode] in doc["summary"]
+    assert doc["summary"].startswith("2 failing line(s) and item(s) (limit 0) (0 line(s), 2 of ")
+    assert "sta_read TT extracted: FAIL: 2 failing line(s) and item(s)" in capsys.readouterr().out
+
+
 def test_cli_writes_result(build):
     r = subprocess.run([sys.executable, "-m", "icmil.gates.sta_read", "--liberty", str(LIB),
                         "--netlist", "extracted", "--corner", "TT"],
@@ -192,6 +220,8 @@ def test_cli_writes_result(build):
     doc = json.loads((build / "gates" / "sta_read_TT_extracted.json").read_text())
     assert {"gate", "figure", "limit", "passed", "items"} <= set(doc)
     assert doc["passed"] is True and doc["figure"] == 0 and doc["limit"] == 0
+    # the verdict figure first: the count of failing lines and items against its limit 0
+    assert doc["summary"].startswith("0 failing line(s) and item(s) (limit 0)")
 
 
 def test_cli_missing_liberty_fails(build, tmp_path):

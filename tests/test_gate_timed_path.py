@@ -32,6 +32,8 @@ from icmil.reference import path as rpath
 from icmil.reference import sim
 from icmil.reference.cell import Thresholds
 
+import fake_tools
+
 CASES = REPO / "tests" / "cases"
 LIB = CASES / "made_up_three_cells.lib"
 DESIGN = CASES / "path_three_cells.v"
@@ -721,6 +723,85 @@ def test_check_single_failing_path_among_passing(tmp_path, monkeypatch, two):
     assert st[1]["sta_delay_ps"] == 20.0 and st[1]["spice_delay_ps"] == pytest.approx(20.0)
 
 
+@pytest.mark.parametrize("sign", [-1, +1], ids=["faster", "slower"])
+def test_gate_one_path_just_past_the_limit_among_passing(tmp_path, monkeypatch, two, build, sign):
+    """Path q's STA arrival is 10.01 % of SPICE (60 ps) away from it, faster or slower; path p is
+    9.99 % away on the other side and passes. Through the whole gate: only q's two edges fail, on
+    that figure; the summary starts with the verdict figure 1.001 = |STA - SPICE| / (10 % of
+    SPICE) and its item, then the worst relative and worst absolute errors."""
+    spice = 60.0
+
+    def values(p, edge):
+        f = sign * 1.001 if p.name == "q" else -sign * 0.999
+        return [(20.0, 20.0, 20.0, 2.0)] * 3, f * REL * spice
+    monkeypatch.setattr(tp, "run_sta", fake_sta(values))
+    monkeypatch.setattr(rpath, "run_path", fake_spice())
+    rc = tp.main(["--liberty", str(LIB), "--netlist", "extracted", "--corner", "TT",
+                  "--design", str(two)])
+    doc = json.loads((build / "gates" / "timed_path_TT_extracted.json").read_text())
+    assert rc == 1 and doc["passed"] is False
+    assert [(i["path"], i["input_edge"], i["passed"]) for i in doc["items"]] == [
+        ("p", "rise", True), ("p", "fall", True), ("q", "rise", False), ("q", "fall", False)]
+    word = "faster" if sign < 0 else "slower"
+    for i in doc["items"][2:]:
+        assert i["verdict"] == f"STA {word} than SPICE by 10.01% (limit 10%)"
+        assert i["value"] == pytest.approx(sign * 1.001 * REL)
+    for i in doc["items"][:2]:
+        assert i["verdict"] == "pass" and i["value"] == pytest.approx(-sign * 0.999 * REL)
+    assert doc["figure"] == pytest.approx(1.001 * REL)
+    assert doc["worst_ratio_to_limit"] == pytest.approx(1.001)
+    assert doc["worst_ratio_item"] == "two.v path q input rise"
+    assert doc["summary"].startswith(
+        "largest error/bound 1.001 (two.v path q input rise; bound 10% of SPICE); worst "
+        "relative: in-scope |STA - SPICE| / SPICE = 10.01% (two.v path q input rise: STA "
+        f"{spice + sign * 1.001 * REL * spice:.2f} ps, SPICE 60.00 ps); worst absolute: "
+        f"{1.001 * REL * spice:.2f} ps (two.v path q input rise); ")
+
+
+# The message each fake tool (tests/fake_tools.py) leaves in every path edge's verdict, with the
+# time-out set to 1 s through the module's STA_TIMEOUT_S (OpenSTA) or the reference's
+# RUN_TIMEOUT_S (ngspice).
+FAKE_STA_MESSAGES = {
+    "hang": "OpenSTA did not finish within 1 s (stopped); the script did not reach its end",
+    "crash": "OpenSTA was killed by signal 11 (SIGSEGV): it crashed; the script did not reach its end",
+    "silent": "; the script did not reach its end; OpenSTA gave no arrival",
+}
+FAKE_NGSPICE_MESSAGES = {"hang": r"ngspice run: ngspice timed out after 1 s in \S+/two_[pq]_(rise|fall)$",
+                         "crash": r"ngspice run: ngspice failed in \S+/two_[pq]_(rise|fall): exit code -11$",
+                         "silent": r"ngspice run: ngspice wrote no wave.txt in \S+/two_[pq]_(rise|fall)$"}
+
+
+@pytest.mark.parametrize("mode", fake_tools.MODES)
+def test_fake_sta_fails_every_path_with_its_message(tmp_path, monkeypatch, two, build, mode):
+    monkeypatch.setattr(tp, "STA_TIMEOUT_S", fake_tools.SHORT_TIMEOUT_S)
+    monkeypatch.setattr(rpath, "run_path", fake_spice())
+    fake_tools.put_first_on_path(monkeypatch, fake_tools.fake_tool(tmp_path, "sta", mode))
+    rc = tp.main(["--liberty", str(LIB), "--netlist", "extracted", "--corner", "TT",
+                  "--design", str(two)])
+    doc = json.loads((build / "gates" / "timed_path_TT_extracted.json").read_text())
+    assert rc == 1 and doc["passed"] is False and doc["figure"] is None and len(doc["items"]) == 4
+    for i in doc["items"]:
+        assert not i["passed"] and i["verdict"].startswith(
+            "no usable pair of delays (STA None, SPICE 60.0); ")
+        assert FAKE_STA_MESSAGES[mode] in i["verdict"], i["verdict"]
+    assert doc["summary"].startswith("largest error/bound n/a (no item judged against a bound);")
+
+
+@pytest.mark.parametrize("mode", fake_tools.MODES)
+def test_fake_ngspice_of_the_reference_fails_every_path_with_its_message(tmp_path, monkeypatch, two,
+                                                                        build, mode):
+    fake_tools.short_reference_timeout(monkeypatch)
+    monkeypatch.setattr(tp, "run_sta", fake_sta(in_grid))
+    fake_tools.put_first_on_path(monkeypatch, fake_tools.fake_tool(tmp_path, "ngspice", mode))
+    rc = tp.main(["--liberty", str(LIB), "--netlist", "extracted", "--corner", "TT",
+                  "--design", str(two)])
+    doc = json.loads((build / "gates" / "timed_path_TT_extracted.json").read_text())
+    assert rc == 1 and doc["passed"] is False and doc["figure"] is None and len(doc["items"]) == 4
+    for i in doc["items"]:
+        assert not i["passed"] and i["verdict"].startswith("no usable pair of delays (STA 60.0, SPICE None); ")
+        assert re.search(FAKE_NGSPICE_MESSAGES[mode], i["verdict"]), i["verdict"]
+
+
 @pytest.mark.parametrize("where,value,why", [
     ("load", 0.49, "load 0.49 outside 0.5..25"),        # just below index_2
     ("load", 25.01, "load 25.01 outside 0.5..25"),       # just above
@@ -1131,7 +1212,7 @@ def test_deck_holds_both_fax1_outputs_and_their_loads(when_design, kind, ports):
     assert "VHOLD_" not in deck and "1'b" not in deck
     # path nets, then the side-output net (for the settling check)
     assert vectors == ["v(w_in_c)", "v(w_c1)", "v(w_c2)", "v(w_c3)", "v(w_out_c)", "v(w_c3s)"]
-    assert ".options reltol=1e-4 rshunt=1e12 abstol=1e-10 vntol=1e-5 noopiter" in deck
+    assert f".options reltol=1e-4 rshunt={sim.RSHUNT_OHM:g} abstol=1e-10 vntol=1e-5 noopiter" in deck
 
 
 # --- the arc the held state selects

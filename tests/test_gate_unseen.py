@@ -6,7 +6,16 @@ the item it names and its figure). `when` and default arcs: the reference's read
 (equal by logic, resolved to one sensitising state), the arcs required per state, the default's
 state (largest delay at the grid corner, ties within the tolerance) without ngspice, and whole-gate
 runs on tests/cases/unseen_when_TT_plain.lib (XOR2 and FAx1 from the reference's own runs, written
-by tests/cases/unseen_make_h1.py), intact and edited."""
+by tests/cases/unseen_make_h1.py), intact and edited. The draw (Icmil specification, [accuracy]
+unseen_cover): a Latin hypercube over the intervals, every interval of both axes visited off the
+grid lines, read back per arc and edge; a planted draw missing one interval fails the gate. Whole
+gate against a fake reference (no ngspice; delays and transitions bilinear in slew and load, the
+tables written from the same model): one entry just past the 2 ps floor and just past the 5 %
+term, each too high and too low, fails that item alone while just inside passes; the summary
+gives the verdict figure (largest error/bound) first. On the fresh TT extracted library
+(fixture fresh_libs, ngspice): FAx1's former first-crossing fault planted (x2 on the CI->SN
+`when !A & B` and `when A & !B` transitions at slew <= 20 ps, load <= 1.44 fF) fails the gate on
+those arcs."""
 import json
 import re
 from pathlib import Path
@@ -115,21 +124,92 @@ def test_bilinear_on_grid_and_errors():
         judge.bilinear([1.0, 1.0, 2.0], I2, VALS, 1.5, 20.0)       # index not increasing
 
 
-# ---- the point draw -------------------------------------------------------------------------
-def test_points_strictly_off_grid_inside_and_in_last_intervals():
-    i1 = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]
-    i2 = [0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04]
-    pts = unseen.draw_points(i1, i2, 6, "k")
-    assert len(pts) == 6
-    for x, y in pts:
-        assert i1[0] < x < i1[-1] and i2[0] < y < i2[-1]
-        assert all(abs(x - v) > 1e-9 for v in i1) and all(abs(y - v) > 1e-12 for v in i2)
-    assert any(x > i1[-2] for x, _ in pts) and any(y > i2[-2] for _, y in pts)
-    assert any(x > i1[-2] and y > i2[-2] for x, y in pts)
-    assert unseen.draw_points(i1, i2, 6, "k") == pts              # fixed seed
-    assert unseen.draw_points(i1, i2, 6, "other") != pts
+# ---- the point draw (Icmil specification, [accuracy] unseen_cover) ----------------------------
+S7 = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]
+L7 = [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08]
+
+
+def _interval(v, axis):
+    return max(k for k in range(len(axis) - 1) if axis[k] <= v)
+
+
+def _margin_ok(v, axis):
+    k = _interval(v, axis)
+    d = unseen.EDGE_MARGIN * (axis[k + 1] - axis[k])
+    return axis[k] + d * (1 - 1e-9) <= v <= axis[k + 1] - d * (1 - 1e-9)
+
+
+@pytest.mark.parametrize("key", ["k", "FAx1_ASAP7_75t_R|CI|SN|rise|A=0,B=1", "other"])
+def test_draw_is_a_latin_hypercube_over_the_intervals(key):
+    """7x7: 6 points, each interval of each axis exactly once, each point at least EDGE_MARGIN of
+    its interval from the grid lines; fixed seed per key."""
+    pts = unseen.draw_points(S7, L7, key)
+    assert len(pts) == 6 == unseen.n_draw(S7, L7)
+    assert sorted(_interval(x, S7) for x, _ in pts) == list(range(6))
+    assert sorted(_interval(y, L7) for _, y in pts) == list(range(6))
+    assert all(_margin_ok(x, S7) and _margin_ok(y, L7) for x, y in pts)
+    assert unseen.visited(pts, S7, L7) == (list(range(6)), list(range(6)))
+    assert unseen.draw_points(S7, L7, key) == pts              # fixed seed
+    assert unseen.draw_points(S7, L7, key + "x") != pts
+
+
+@pytest.mark.parametrize("i1,i2,least,n", [
+    (S7[:4], L7[:4], 3, 3),          # 4x4: 3 intervals each
+    (S7[:2], L7, 3, 6),              # 2x7: every point in slew interval 0
+    (S7, L7[:3], 3, 6),              # 7x3: load intervals 0 and 1, each at least once
+    (S7[:3], L7[:3], 3, 3),          # 3x3: 2 intervals each, 3 points (the least)
+    (S7, L7, 8, 8),                  # more asked than intervals
+])
+def test_draw_count_and_cover_on_other_shapes(i1, i2, least, n):
+    pts = unseen.draw_points(i1, i2, "k", least)
+    assert len(pts) == n == unseen.n_draw(i1, i2, least)
+    assert unseen.visited(pts, i1, i2) == (list(range(len(i1) - 1)), list(range(len(i2) - 1)))
+    assert all(_margin_ok(x, i1) and _margin_ok(y, i2) for x, y in pts)
+
+
+def test_draw_rejects_an_axis_without_interval():
+    with pytest.raises(IcmilError, match="fewer than 2 values"):
+        unseen.draw_points([5.0], L7, "k")
     with pytest.raises(IcmilError):
-        unseen.draw_points(i1, i2, 2, "k")
+        unseen.draw_points(S7, L7, "k", 0)
+
+
+def test_visited_reads_intervals_from_coordinates():
+    """A point on a grid line, within EDGE_MARGIN of one, or outside the table visits no interval
+    of that axis."""
+    i1, i2 = [10.0, 20.0, 40.0], [1.0, 2.0, 4.0]
+    assert unseen.visited([(15.0, 3.0)], i1, i2) == ([0], [1])
+    assert unseen.visited([(20.0, 3.0)], i1, i2) == ([], [1])          # on index_1's line
+    assert unseen.visited([(10.5, 1.05)], i1, i2) == ([], [])           # 5 % from the lines
+    assert unseen.visited([(11.0, 3.8)], i1, i2) == ([0], [1])          # 10 % from the lines
+    assert unseen.visited([(45.0, 0.5)], i1, i2) == ([], [])            # outside
+
+
+def test_cover_items_fail_an_arc_edge_missing_an_interval():
+    """cover_items (no ngspice): one item per arc and edge, intervals read from the judged
+    slots' items; one slew interval missing on one table fails that arc edge only, naming it."""
+    def judged(name, edge, table, slews, loads, kind="when"):
+        pts = [(x, y, k) for k, (x, y) in enumerate(zip(slews, loads))]
+        sl = dict(item=f"{name} {table} (input {edge})", arc_item=name, cell="X", arc="A->Y",
+                  arc_kind=kind, table=table, input_edge=edge, side="B=1",
+                  predicted_out_edge="fall", tab=dict(slew=S7[:4], load=L7[:4]), points=pts)
+        v = unseen.visited([(x, y) for x, y, _ in pts], S7[:4], L7[:4])
+        return sl, dict(item=sl["item"], intervals_visited=dict(slew=v[0], load=v[1]),
+                        n_intervals=dict(slew=3, load=3))
+    good = ([7.0, 15.0, 30.0], [1.0, 2.0, 4.0])
+    bad = ([7.0, 15.0, 16.0], [1.0, 2.0, 4.0])           # slew interval 2 (20-40 ps) missing
+    items = unseen.cover_items([judged("X A->Y when B", "rise", "cell_fall", *good),
+                                judged("X A->Y when B", "rise", "fall_transition", *bad),
+                                judged("X A->Y when B", "fall", "cell_rise", *good),
+                                judged("X A->Y (default)", "rise", "cell_fall", *good, kind="default")])
+    assert [(i["item"], i["passed"]) for i in items] == [
+        ("X A->Y when B cover (input rise)", False), ("X A->Y when B cover (input fall)", True),
+        ("X A->Y (default) cover (output fall)", True)]
+    assert "fall_transition slew [2]" in items[0]["error"] and "unseen_cover" in items[0]["error"]
+    assert items[1]["intervals_visited"] == dict(slew=[0, 1, 2], load=[0, 1, 2])
+    fig = unseen.cover_figure(items)
+    assert fig["n_arc_edges"] == 3 and fig["n_covered"] == 2
+    assert fig["per_arc_kind"]["when"] == dict(n_arc_edges=2, n_covered=1)
 
 
 def test_predicted_output_edge():
@@ -174,11 +254,21 @@ def test_gate_passes_on_the_reference_liberty(tmp_path, monkeypatch, capsys):
     rc, doc = _run(tmp_path, monkeypatch)
     assert rc == 0, capsys.readouterr().out
     assert "unseen TT plain: PASS" in capsys.readouterr().out
-    # every arc has all four table types, each with >= 3 points
+    # every arc has all four table types, each with 3 points (4x4 tables: 3 intervals per axis)
     tables = {(i["cell"], i["arc"], i["table"]) for i in doc["items"] if "table" in i}
-    assert len(tables) == 3 * 4 and all(i["n_points"] >= 3 for i in doc["items"] if "table" in i)
+    assert len(tables) == 3 * 4 and all(i["n_points"] == 3 for i in doc["items"] if "table" in i)
+    # every interval of both axes visited, per table item and per arc and input edge
+    assert all(i["intervals_visited"] == dict(slew=[0, 1, 2], load=[0, 1, 2])
+               for i in doc["items"] if "table" in i)
+    covers = {i["item"]: i for i in doc["items"] if i.get("check") == "cover"}
+    assert set(covers) == {f"{c} {a} cover (input {e})" for c, a in
+                           ((NAND2, "A->Y"), (NAND2, "B->Y"), (INV8, "A->Y")) for e in ("rise", "fall")}
+    assert all(c["passed"] and c["intervals_visited"] == dict(slew=[0, 1, 2], load=[0, 1, 2])
+               for c in covers.values())
+    assert doc["figure"]["cover"]["per_arc_kind"] == {"unconditional": dict(n_arc_edges=6, n_covered=6)}
     # each cell's function checked against the reference's truth table; no other item
-    funcs = {i["item"]: i["n_combinations"] for i in doc["items"] if "table" not in i}
+    funcs = {i["item"]: i["n_combinations"] for i in doc["items"]
+             if "table" not in i and i.get("check") != "cover"}
     assert funcs == {f"{NAND2} Y function": 4, f"{INV8} Y function": 2}
     assert doc["figure"]["worst_rel"] is not None and doc["figure"]["n_unmeasured"] == 0
 
@@ -521,11 +611,12 @@ def test_liberty_arcs_keys_and_unreadable_groups():
     assert "timing_sense" in arcs[3]["error"]
 
 
-def test_points_first_three_do_not_depend_on_the_count():
-    """A default arc's points in its chosen state are drawn with the when arc's key: with 5 points
-    its first three are the when arc's 3 (so their runs are shared)."""
-    i1, i2 = [5.0, 10.0, 20.0, 40.0], [0.5, 1.0, 2.0, 4.0]
-    assert unseen.draw_points(i1, i2, 5, "k")[:3] == unseen.draw_points(i1, i2, 3, "k")
+def test_default_points_are_the_when_arcs_of_its_state():
+    """A default arc's points in its chosen state are drawn with the `when` arc's key of that
+    state and input edge: on equal axes the same points, so the same runs."""
+    k = unseen._when_key(XOR, "A", "Y", True, {"B": 0})
+    assert k == "XOR|A|Y|rise|B=0"
+    assert unseen.draw_points(S7, L7, f"{k}|{S7}|{L7}") == unseen.draw_points(S7, L7, f"{k}|{S7}|{L7}")
 
 
 # ---- whole gate on `when` and default arcs (ngspice) -----------------------------------------
@@ -594,6 +685,15 @@ def test_when_library_passes_and_judges_every_arc(tmp_path, monkeypatch):
     assert {i["n_points"] for i in doc["items"] if i.get("arc_kind") == "default" and "table" in i} == {3}
     assert doc["figure"]["per_cell_table"][XOR2]["cell_rise"]["n_points"] > 0
     assert doc["figure"]["ngspice_cpu_s"] >= 0
+    # every interval of both axes of every arc and edge visited (4x4 tables: 3 per axis)
+    cover = [i for i in doc["items"] if i.get("check") == "cover"]
+    assert doc["figure"]["cover"]["per_arc_kind"] == {"when": dict(n_arc_edges=8, n_covered=8),
+                                                      "default": dict(n_arc_edges=4, n_covered=4)}
+    assert all(c["intervals_visited"] == dict(slew=[0, 1, 2], load=[0, 1, 2]) for c in cover)
+    # the defaults' points are their states' `when` points: runs = the when arcs' (4 arcs, 2
+    # input edges, 3 points) + the defaults' selection runs (2 arcs, 2 states, 2 input edges)
+    assert doc["figure"]["n_default_selection_runs"] == 8
+    assert doc["figure"]["n_runs"] == 4 * 2 * 3 + 8
 
 
 def _item(doc, name):
@@ -698,7 +798,7 @@ def test_arc_from_an_output_pin_fails():
     a, b = _timing_span(text, FAX1, "SN", "A", None)
     text = text[:b] + text[a:b].replace('related_pin : "A";', 'related_pin : "CON";') + text[b:]
     lib = liberty_io.parse_text(text)
-    plan = unseen._Plan(lib["header"], dict(unconditional=3, when=3, default=3))
+    plan = unseen._Plan(lib["header"])
     plan.cell(FA_NAMED, lib["cells"][FAX1])
     bad = [i for i in plan.items if not i["passed"]]
     assert [i["item"] for i in bad] == [f"{FAX1} CON->SN"]
@@ -747,7 +847,7 @@ def test_arc_the_truth_table_needs_is_required_even_where_the_function_hides_it(
     lib = liberty_io.parse_text(text)
     nand = _stand_in(NAND2, ["A", "B"], ["Y"], lambda v: {"Y": 1 - (v["A"] & v["B"])})
     assert unseen.missing_arc_items(NAND2, lib["cells"][NAND2]) == []
-    plan = unseen._Plan(lib["header"], dict(unconditional=3, when=3, default=3))
+    plan = unseen._Plan(lib["header"])
     plan.cell(nand, lib["cells"][NAND2])
     bad = [i for i in plan.items if not i["passed"]]
     assert [i["item"] for i in bad] == [f"{NAND2} B->Y"]
@@ -837,7 +937,7 @@ def test_default_from_a_tied_state_passes(tmp_path, monkeypatch):
 def _slot_item(lib_ps, ref_ps, transition=False, predicted="fall", ref_rising=False):
     """evaluate_slot on a table that is lib_ps everywhere, against one reference run per point."""
     plan = unseen._Plan({"time_unit": "1ps", "capacitive_load_unit": (1.0, "ff"), "templates": {}},
-                        dict(unconditional=3, when=3, default=3), LIM)
+                        unseen.MIN_POINTS, LIM)
     pts = [(15.0, 1.5), (30.0, 3.0), (12.0, 2.5)]
     results = {k: dict(delay_s=ref_ps * 1e-12, transition_s=ref_ps * 1e-12, out_rising=ref_rising)
                for k in range(3)}
@@ -881,3 +981,390 @@ def test_per_cell_table_worst_both_orders(order):
     assert per["C"]["cell_rise"]["worst_ratio_to_limit"] == 0.8
     assert per["C"]["cell_rise"]["worst_ratio_item"] == "b"
     assert per["C"]["cell_fall"]["n_points"] == 1
+
+
+# ---- whole gate against a fake reference (no ngspice) -------------------------------------------
+# The reference's CellRef is replaced by a stand-in with the cell's truth table whose runs return
+# delays and transitions bilinear in slew and load (k * (a + b*slew + c*load + d*slew*load), k per
+# cell, pin, output, side state and output edge): a Liberty whose tables are that model at their
+# grid points interpolates to it exactly, so one table entry moved by a known amount moves the
+# error at one point by a known amount.
+MODEL = {"delay": (20.0, 0.4, 6.0, 0.02),          # 24..173 ps on the cases' grids: both terms rule
+         "transition": (2.0, 0.05, 0.8, 0.0)}      # below 40 ps everywhere: the 2 ps floor rules
+TRUTH = {NAND2: (["A", "B"], ["Y"], lambda v: {"Y": 1 - (v["A"] & v["B"])}),
+         INV8: (["A"], ["Y"], lambda v: {"Y": 1 - v["A"]}),
+         XOR2: (["A", "B"], ["Y"], lambda v: {"Y": v["A"] ^ v["B"]}),
+         FAX1: (["A", "B", "CI"], ["CON", "SN"],
+                lambda v: {"CON": 1 - int(v["A"] + v["B"] + v["CI"] >= 2),
+                           "SN": 1 - (v["A"] ^ v["B"] ^ v["CI"])})}
+TABLE_KIND = {"cell_rise": (True, "delay"), "cell_fall": (False, "delay"),
+              "rise_transition": (True, "transition"), "fall_transition": (False, "transition")}
+
+
+def model(cell, pin, out, state, out_rising, what, slew_ps, load_fF):
+    import zlib
+    k = 1 + 0.1 * (zlib.crc32(f"{cell}|{pin}|{out}|{state}|{out_rising}".encode()) % 7)
+    a, b, c, d = MODEL[what]
+    return k * (a + b * slew_ps + c * load_fF + d * slew_ps * load_fF)
+
+
+def _fake_ref(cell):
+    from icmil.reference import cell as refcell
+    inputs, outputs, fn = TRUTH[cell]
+    ref = _stand_in(cell, inputs, outputs, fn)
+
+    class Fake(type(ref)):
+        def timing_point(self, pin, rising, side, out, slew_s, load_f, th, key=None, tmax=None):
+            sense = self.sense(pin, out, side)
+            out_rising = rising if sense == "positive_unate" else not rising
+            st = self.state_label(pin, side)
+            s, l = slew_s / 1e-12, load_f / 1e-15
+            return dict(delay_s=model(cell, pin, out, st, out_rising, "delay", s, l) * 1e-12,
+                        transition_s=model(cell, pin, out, st, out_rising, "transition", s, l) * 1e-12,
+                        out_rising=out_rising, sense=sense)
+    ref.__class__ = Fake
+    assert issubclass(Fake, refcell.CellRef)
+    return ref
+
+
+def _groups(text, cell):
+    """[(out, rel, when, start, end)] of every timing group of the cell in the text."""
+    c0, c1 = liberty_edit.cell_span(text, cell)
+    out = []
+    for pm in re.finditer(r"^\s*pin \((\w+)\) \{", text[c0:c1], re.M):
+        p0 = c0 + pm.start()
+        p1 = liberty_edit.group_end(text, p0)
+        pos = p0
+        while True:
+            t0 = text.find("timing () {", pos, p1)
+            if t0 < 0:
+                break
+            t1 = liberty_edit.group_end(text, t0)
+            body = text[t0:t1]
+            rel = re.search(r'related_pin : "(\w+)";', body).group(1)
+            w = re.search(r'when : "([^"]*)";', body)
+            out.append((pm.group(1), rel, w.group(1) if w else None, t0, t1))
+            pos = t1
+    return out
+
+
+def _numbers(s):
+    return [float(x) for x in s.split(",") if x.strip()]
+
+
+def model_liberty(text, cells, change=None):
+    """The text with every table of `cells` written from the model at its grid points (index_1 the
+    slew, as the cases' templates say). change: {(cell, out, rel, when, table): {(i, j): added}}.
+    A `when` arc's tables are its state's; a default arc's, per output edge, the state whose
+    delay at the grid's largest slew and load is largest."""
+    change = change or {}
+    assert "variable_1 : input_net_transition" in text
+    for cell in cells:
+        ref = _fake_ref(cell)
+        for out, rel, when, t0, t1 in sorted(_groups(text, cell), key=lambda g: -g[3]):
+            sw, _ = ref.side_states(rel, out)
+            body = text[t0:t1]
+            for table, (out_rising, what) in TABLE_KIND.items():
+                m = re.search(rf"{table} \(\w+\) \{{", body)
+                if not m:
+                    continue
+                b0, b1 = m.start(), liberty_edit.group_end(body, m.start())
+                tb = body[b0:b1]
+                i1 = _numbers(re.search(r'index_1 \("([^"]*)"\)', tb).group(1))
+                i2 = _numbers(re.search(r'index_2 \("([^"]*)"\)', tb).group(1))
+                if when is not None:
+                    state = unseen.resolve_when(when, rel, sw)
+                elif len(sw) == 1:
+                    state = sw[0]
+                else:
+                    state = max(sw, key=lambda st: model(cell, rel, out, ref.state_label(rel, st),
+                                                         out_rising, "delay", i1[-1], i2[-1]))
+                label = ref.state_label(rel, state)
+                add = change.get((cell, out, rel, when, table), {})
+                rows = [", ".join(f"{model(cell, rel, out, label, out_rising, what, x, y) + add.get((i, j), 0.0):.9f}"
+                                  for j, y in enumerate(i2)) for i, x in enumerate(i1)]
+                vm = re.search(r"values \((.*?)\);", tb, re.S)
+                tb = tb[:vm.start()] + "values ( \\\n" + ", \\\n".join(f'"{r}"' for r in rows) + ");" \
+                    + tb[vm.end():]
+                body = body[:b0] + tb + body[b1:]
+            text = text[:t0] + body + text[t1:]
+    return text
+
+
+def _fake_run(tmp_path, monkeypatch, text, cells):
+    """The whole gate (unseen.main) with the gate's CellRef the fake above."""
+    import types
+    from icmil.reference import cell as refcell
+    monkeypatch.setattr(unseen, "refcell", types.SimpleNamespace(
+        CellRef=lambda cell, *a, **k: _fake_ref(cell), Thresholds=refcell.Thresholds))
+    return _run(tmp_path, monkeypatch, text, cells=cells)
+
+
+FAKE_CASES = {"small": (SMALL, (NAND2, INV8)), "when": (WHEN, (XOR2, FAX1))}
+
+
+@pytest.mark.parametrize("case", list(FAKE_CASES))
+def test_fake_reference_library_passes_and_every_interval_is_visited(tmp_path, monkeypatch, capsys, case):
+    src, cells = FAKE_CASES[case]
+    rc, doc = _fake_run(tmp_path, monkeypatch, model_liberty(src.read_text(), cells), cells)
+    assert rc == 0, doc["summary"]
+    assert doc["figure"]["worst_ratio_to_limit"] < 1e-6
+    covers = [i for i in doc["items"] if i.get("check") == "cover"]
+    tables = [i for i in doc["items"] if "table" in i]
+    assert covers and all(c["passed"] for c in covers)
+    assert all(t["intervals_visited"] == dict(slew=[0, 1, 2], load=[0, 1, 2]) for t in tables)
+    kinds = {c["arc_kind"] for c in covers}
+    assert kinds == ({"unconditional"} if case == "small" else {"when", "default"})
+    # one cover item per arc and edge judged (input edge; default arcs: output edge)
+    def edge(t):
+        if t["arc_kind"] == "default":
+            return "output " + ("rise" if t["table"] in ("cell_rise", "rise_transition") else "fall")
+        return f"input {t['input_edge']}"
+    want = {f"{t['item'].split(' ' + t['table'] + ' ')[0]} cover ({edge(t)})" for t in tables}
+    assert {c["item"] for c in covers} == want and len(covers) == len(want)
+    out = capsys.readouterr().out
+    assert out.startswith(f"unseen TT plain: PASS largest error/bound {doc['figure']['worst_ratio_to_limit']:.3f} (")
+
+
+def _bilinear_weights(i1, i2, x, y):
+    """{(i, j): weight} of the four grid entries around (x, y)."""
+    i = max(k for k in range(len(i1) - 1) if i1[k] <= x)
+    j = max(k for k in range(len(i2) - 1) if i2[k] <= y)
+    u = (x - i1[i]) / (i1[i + 1] - i1[i])
+    w = (y - i2[j]) / (i2[j + 1] - i2[j])
+    return {(i, j): (1 - u) * (1 - w), (i, j + 1): (1 - u) * w, (i + 1, j): u * (1 - w),
+            (i + 1, j + 1): u * w}
+
+
+def _entry_case(doc, item_name, want):
+    """(point, (i, j), weight, ref, allowed) of the item's point and grid entry that moves that
+    point alone: the entry with the largest weight there and no weight at the item's other
+    points; want: 'floor' (unseen_abs_ps > unseen_rel * ref) or 'relative' (the reverse)."""
+    it = _item(doc, item_name)
+    idx = [float(x) for x in INV8_AXES[0]], [float(x) for x in INV8_AXES[1]]
+    best = None
+    for p in it["points"]:
+        floor_rules = LIM["abs_ps"] > LIM["rel"] * abs(p["ref_ps"])
+        if floor_rules != (want == "floor"):
+            continue
+        others = [_bilinear_weights(*idx, q["slew_ps"], q["load_fF"]) for q in it["points"] if q is not p]
+        for ij, w in _bilinear_weights(*idx, p["slew_ps"], p["load_fF"]).items():
+            if all(o.get(ij, 0.0) == 0.0 for o in others) and (best is None or w > best[2]):
+                best = (p, ij, w)
+    assert best is not None, f"no point of {item_name} where the {want} term rules"
+    p, ij, w = best
+    return p, ij, w, p["ref_ps"], max(LIM["rel"] * abs(p["ref_ps"]), LIM["abs_ps"])
+
+
+INV8_AXES = ([10.0, 20.0, 40.0, 80.0], [2.0, 4.0, 8.0, 16.0])
+
+
+@pytest.mark.parametrize("table,term", [("cell_fall", "relative"), ("fall_transition", "floor")])
+@pytest.mark.parametrize("sign", [+1, -1], ids=["high", "low"])
+def test_one_entry_just_past_each_term_fails_through_the_whole_gate(tmp_path, monkeypatch, capsys,
+                                                                   table, term, sign):
+    """INV8 A->Y among NAND2's passing arcs: one grid entry moved so that the library's value at
+    one drawn point lies 1.001 bounds from the reference (too high, too low) fails that item
+    alone, named first in the summary with error/bound 1.001; at 0.999 bounds the gate passes
+    with error/bound 0.999. fall_transition: values below 40 ps, the 2 ps floor is the bound;
+    cell_fall: a point above 40 ps, 5 % of the value is."""
+    cells = (NAND2, INV8)
+    base = model_liberty(SMALL.read_text(), cells)
+    (tmp_path / "base").mkdir()
+    rc, doc = _fake_run(tmp_path / "base", monkeypatch, base, cells)
+    assert rc == 0, doc["summary"]
+    name = f"{INV8} A->Y {table} (input rise)"
+    p, ij, w, ref, allowed = _entry_case(doc, name, term)
+    if term == "floor":
+        assert LIM["abs_ps"] > LIM["rel"] * abs(ref) and allowed == LIM["abs_ps"]
+    else:
+        assert LIM["rel"] * abs(ref) > LIM["abs_ps"] and allowed == LIM["rel"] * abs(ref)
+    capsys.readouterr()
+    for factor, should_fail in ((1.001, True), (0.999, False)):
+        d = tmp_path / f"f{factor}"
+        d.mkdir()
+        text = model_liberty(SMALL.read_text(), cells,
+                             {(INV8, "Y", "A", None, table): {ij: sign * factor * allowed / w}})
+        rc, doc = _fake_run(d, monkeypatch, text, cells)
+        out = capsys.readouterr().out
+        f = _failed(doc)
+        fig = doc["figure"]
+        if should_fail:
+            assert rc == 1 and set(f) == {name}, (f.keys(), doc["summary"])
+            (bad,) = _bad_points(f[name])
+            assert (bad["slew_ps"], bad["load_fF"]) == pytest.approx((p["slew_ps"], p["load_fF"]))
+            assert bad["error_ps"] == pytest.approx(factor * allowed, rel=1e-6)
+            assert (bad["lib_ps"] > bad["ref_ps"]) == (sign > 0)
+            assert fig["worst_ratio_to_limit"] == pytest.approx(1.001, rel=1e-6)
+            assert out.startswith(f"unseen TT plain: FAIL largest error/bound 1.001 ({name} at ")
+            assert f"(first: {name}: " in out
+        else:
+            assert rc == 0 and not f, doc["summary"]
+            assert fig["worst_ratio_to_limit"] == pytest.approx(0.999, rel=1e-6)
+            assert out.startswith(f"unseen TT plain: PASS largest error/bound 0.999 ({name} at ")
+
+
+def test_summary_gives_the_verdict_figure_before_the_worst_relative_error(tmp_path, monkeypatch, capsys):
+    """A small transition value raised by 1.9 ps (inside the 2 ps floor, far off in relative
+    terms) and a large delay raised by 0.8 of its 5 % bound: the verdict figure is the largest
+    error/bound (0.95, the transition's point), printed first with its point and bound; then the
+    worst relative error (the transition's) and the worst absolute error (the larger of the
+    two)."""
+    cells = (INV8,)
+    (tmp_path / "base").mkdir()
+    rc, doc = _fake_run(tmp_path / "base", monkeypatch, model_liberty(SMALL.read_text(), cells), cells)
+    name_small = f"{INV8} A->Y fall_transition (input rise)"
+    p, ij, w, ref, _ = _entry_case(doc, name_small, "floor")
+    name_big = f"{INV8} A->Y cell_fall (input rise)"
+    q, ij2, w2, ref2, allowed2 = _entry_case(doc, name_big, "relative")
+    text = model_liberty(SMALL.read_text(), cells,
+                         {(INV8, "Y", "A", None, "fall_transition"): {ij: 1.9 / w},
+                          (INV8, "Y", "A", None, "cell_fall"): {ij2: 0.8 * allowed2 / w2}})
+    capsys.readouterr()
+    rc, doc = _fake_run(tmp_path, monkeypatch, text, cells)
+    out = capsys.readouterr().out
+    fig = doc["figure"]
+    assert rc == 0
+    assert fig["worst_ratio_point"]["item"] == name_small          # 1.9 ps of a 2 ps floor: 0.95
+    assert fig["worst_ratio_to_limit"] == pytest.approx(0.95, rel=1e-6)
+    assert fig["worst_rel_point"]["item"] == name_small            # 1.9 / ref > 5 % > 0.8 * 5 %
+    big_abs = 0.8 * allowed2 > 1.9
+    assert fig["worst_abs_point"]["item"] == (name_big if big_abs else name_small)
+    head, rel_part = out.split("; worst rel ", 1)
+    assert head.startswith(f"unseen TT plain: PASS largest error/bound 0.950 ({name_small} at ")
+    assert head.endswith("error 1.9 ps, bound 2 ps)")
+    assert rel_part.startswith(f"{fig['worst_rel'] * 100:.2f} % ({name_small} at ")
+    assert f"worst abs {fig['worst_abs_ps']:.3f} ps ({fig['worst_abs_point']['item']} at " in out
+
+
+@pytest.mark.parametrize("arc_kind,axis", [("unconditional", "slew"), ("unconditional", "load"),
+                                           ("when", "slew"), ("default", "load")])
+def test_a_draw_missing_one_interval_fails_the_gate(tmp_path, monkeypatch, arc_kind, axis):
+    """The draw planted so that one arc edge's points miss interval 0 of one axis (every point
+    moved into interval 1 there): the gate fails on that arc edge's cover item, naming the
+    interval; every table value still passes (the fake reference is the tables' model)."""
+    real = unseen.draw_points
+    case = {"unconditional": ((NAND2, INV8), f"{NAND2}|B|Y|rise|"),
+            "when": ((XOR2,), f"{XOR2}|A|Y|rise|B=1|"),
+            "default": ((XOR2,), None)}
+    cells, prefix = case[arc_kind]
+    if arc_kind == "default":
+        # XOR2 B->Y (default), output rise: its chosen state's key (the when arc of that state
+        # and input edge shares the draw, so both miss the interval)
+        ref = _fake_ref(XOR2)
+        sw, _ = ref.side_states("B", "Y")
+        best = max(sw, key=lambda st: model(XOR2, "B", "Y", ref.state_label("B", st), True, "delay",
+                                            80.0, 4.0))
+        in_r = ref.sense("B", "Y", best) == "positive_unate"
+        prefix = f"{XOR2}|B|Y|{'rise' if in_r else 'fall'}|{ref.state_label('B', best)}|"
+    hit = []
+
+    def planted(i1, i2, key, least=unseen.MIN_POINTS):
+        pts = real(i1, i2, key, least)
+        if key.startswith(prefix):
+            hit.append(key)
+            if axis == "slew":
+                pts = [(i1[1] + 0.5 * (i1[2] - i1[1]) if x < i1[1] else x, y) for x, y in pts]
+            else:
+                pts = [(x, i2[1] + 0.5 * (i2[2] - i2[1]) if y < i2[1] else y) for x, y in pts]
+        return pts
+    monkeypatch.setattr(unseen, "draw_points", planted)
+    src = SMALL if arc_kind == "unconditional" else WHEN
+    rc, doc = _fake_run(tmp_path, monkeypatch, model_liberty(src.read_text(), cells), cells)
+    assert hit
+    f = _failed(doc)
+    assert rc == 1 and f and all(i.get("check") == "cover" for i in f.values()), doc["summary"]
+    names = set(f)
+    if arc_kind == "unconditional":
+        assert names == {f"{NAND2} B->Y cover (input rise)"}
+    elif arc_kind == "when":
+        # the default A->Y shares that draw on the output edge whose chosen state is B=1, A rising
+        d = _item(doc, f"{XOR2} A->Y (default)")["chosen"]
+        shared = {f"{XOR2} A->Y (default) cover (output {e})" for e, c in d.items()
+                  if (c["state"], c["input_edge"]) == ("B=1", "rise")}
+        assert names == {f"{XOR2} A->Y when B cover (input rise)"} | shared
+    else:
+        st = prefix.split("|")[4]
+        when = "A" if st == "A=1" else "!A"
+        assert names == {f"{XOR2} B->Y when {when} cover (input {prefix.split('|')[3]})",
+                         f"{XOR2} B->Y (default) cover (output rise)"}
+    for it in f.values():
+        assert it["intervals_visited"][axis] == [1, 2]
+        assert f"{axis} [0]" in it["error"] and "unseen_cover" in it["error"]
+    assert all(p["passed"] for i in doc["items"] for p in i.get("points", []))
+    assert "FAIL" in doc["summary"] and "cover" in doc["summary"]
+
+
+# ---- the FAx1 fault of the first-crossing slew threshold, on the fresh library (ngspice) ------
+# Before templates/char_timing.ctl measured the output's slew thresholds on its last crossing,
+# FAx1's `CI->SN when !A & B` and `when A & !B` transition tables were about twice SPICE at the
+# smallest slews and loads (the first crossing took a coupling bump). Planted here as that fault:
+# x2 on those entries (slew <= 20 ps, load <= 1.44 fF) of the fresh TT extracted library.
+PLANT_SLEW_PS, PLANT_LOAD_FF, PLANT_FACTOR = 20.0, 1.44, 2.0
+PLANT_STATES = ({"A": 0, "B": 1}, {"A": 1, "B": 0})
+
+
+def plant_fax1_first_crossing(text):
+    """(text, {when: entries changed per table}) with FAx1's CI->SN `when` arcs of the states
+    A=0,B=1 and A=1,B=0 (equal by logic) given x PLANT_FACTOR rise_transition and fall_transition
+    entries at slew <= PLANT_SLEW_PS and load <= PLANT_LOAD_FF."""
+    assert re.search(r'time_unit : "1ps"', text) and re.search(r"capacitive_load_unit \(1, ?ff\)", text)
+    for m in re.finditer(r"lu_table_template \((\w+)\) \{([^}]*)\}", text):
+        assert re.search(r"variable_1 : input_net_transition;", m.group(2)), m.group(1)
+    planted = {}
+    for out, rel, when, t0, t1 in sorted(_groups(text, FAX1), key=lambda g: -g[3]):
+        if (out, rel) != ("SN", "CI") or when is None:
+            continue
+        expr = logic.parse_function(when)
+        if not any(unseen.when_equals_state(expr, ["A", "B", "CI"], "CI", st) for st in PLANT_STATES):
+            continue
+        body = text[t0:t1]
+        for table in ("rise_transition", "fall_transition"):
+            m = re.search(rf"{table} \(\w+\) \{{", body)
+            b0, b1 = m.start(), liberty_edit.group_end(body, m.start())
+            tb = body[b0:b1]
+            i1 = _numbers(re.search(r'index_1 \("([^"]*)"\)', tb).group(1))
+            i2 = _numbers(re.search(r'index_2 \("([^"]*)"\)', tb).group(1))
+            vm = re.search(r"values \((.*?)\);", tb, re.S)
+            rows = [_numbers(r) for r in re.findall(r'"([^"]*)"', vm.group(1))]
+            n = 0
+            for i, x in enumerate(i1):
+                for j, y in enumerate(i2):
+                    if x <= PLANT_SLEW_PS + 1e-9 and y <= PLANT_LOAD_FF + 1e-9:
+                        rows[i][j] *= PLANT_FACTOR
+                        n += 1
+            planted.setdefault(when, {})[table] = n
+            new = "values ( \\\n" + ", \\\n".join('"' + ", ".join(f"{v:.6g}" for v in r) + '"'
+                                                 for r in rows) + ");"
+            tb = tb[:vm.start()] + new + tb[vm.end():]
+            body = body[:b0] + tb + body[b1:]
+        text = text[:t0] + body + text[t1:]
+    return text, planted
+
+
+def test_fresh_libs_fax1_first_crossing_fault_is_caught_by_the_draw(fresh_libs, tmp_path, monkeypatch):
+    """The planted fault on the fresh TT extracted library, the gate on FAx1 alone: it fails, and
+    every failing item is a transition table or cover of the two planted arcs, each planted arc
+    failing on at least one input edge; every FAx1 arc edge visits every interval."""
+    import os
+    lib = fresh_libs[("TT", "extracted")]
+    text, planted = plant_fax1_first_crossing(Path(lib).read_text())
+    assert len(planted) == 2 and all(n >= 1 for t in planted.values() for n in t.values()), planted
+    monkeypatch.setenv("ICMIL_BUILD", str(tmp_path / "build"))
+    path = tmp_path / "fax1_planted.lib"
+    path.write_text(text)
+    workers = os.environ.get("ICMIL_GATE_WORKERS", str(sim.MAX_WORKERS))
+    rc = unseen.main(["--liberty", str(path), "--netlist", "extracted", "--corner", "TT",
+                      "--workers", workers, "--cells", FAX1])
+    doc = json.loads((tmp_path / "build" / "gates" / "unseen_TT_extracted.json").read_text())
+    f = _failed(doc)
+    assert rc == 1 and doc["passed"] is False and f
+    names = [f"{FAX1} CI->SN when {w} " for w in planted]
+    assert all(any(n.startswith(p) for p in names) and "_transition (input " in n for n in f), sorted(f)
+    for p in names:
+        assert any(n.startswith(p) for n in f), (p, sorted(f))
+    covers = [i for i in doc["items"] if i.get("check") == "cover"]
+    assert covers and all(c["passed"] for c in covers)
+    assert all(c["intervals_visited"] == dict(slew=list(range(6)), load=list(range(6))) for c in covers)
+    worst = doc["figure"]["worst_ratio_point"]
+    assert worst["item"].startswith(tuple(names)) and doc["figure"]["worst_ratio_to_limit"] > 1

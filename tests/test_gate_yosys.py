@@ -15,6 +15,7 @@ import pytest
 from icmil import REPO, IcmilError
 from icmil.gates import yosys_map
 
+import fake_tools
 from test_gate_sta_read import with_fax1
 
 CASES = REPO / "tests" / "cases"
@@ -173,11 +174,42 @@ def test_cli_writes_result(build, tmp_path):
     doc = json.loads((build / "gates" / "yosys_map_TT_extracted.json").read_text())
     assert {"gate", "figure", "limit", "passed", "items"} <= set(doc)
     assert doc["passed"] is True and doc["figure"] == 0
+    assert doc["summary"].startswith("0 failing line(s) and item(s) (limit 0)")
     parts = [i["part"] for i in doc["items"]]
     assert parts.count("map") == len(yosys_map.default_designs()) >= 2
     assert parts.count("adder") == len(yosys_map.default_adders()) >= 2
     assert doc["abc_dont_use"] == [yosys_map.FA_CELL]
     assert f"2/2 adder(s) mapped onto {yosys_map.FA_CELL} and proven equal" in doc["summary"]
+
+
+# The first reasons each fake Yosys (tests/fake_tools.py) leaves in every item's verdict, with the
+# time-out set to 1 s through the module's TIMEOUT_S.
+FAKE_MESSAGES = {
+    "hang": "Yosys did not finish within 1 s (stopped); Yosys wrote no log",
+    "crash": "Yosys was killed by signal 11 (SIGSEGV): it crashed; Yosys wrote no log",
+    "silent": "Yosys wrote no log",
+}
+
+
+@pytest.mark.parametrize("mode", fake_tools.MODES)
+def test_fake_yosys_fails_the_gate_with_its_message(build, tmp_path, monkeypatch, capsys, mode):
+    """A fake `yosys` that hangs past the time-out, crashes or prints nothing: every design and
+    adder item fails naming it, and the gate's result is failed with the count first."""
+    lib = with_fax1(tmp_path)
+    monkeypatch.setattr(yosys_map, "TIMEOUT_S", fake_tools.SHORT_TIMEOUT_S)
+    fake_tools.put_first_on_path(monkeypatch, fake_tools.fake_tool(tmp_path, "yosys", mode))
+    adder = sorted(CASES.glob("adder_*.v"))[0]
+    rc = yosys_map.main(["--liberty", str(lib), "--netlist", "extracted", "--corner", "TT",
+                         "--design", str(CMP2), "--adder", str(adder)])
+    doc = json.loads((build / "gates" / "yosys_map_TT_extracted.json").read_text())
+    assert rc == 1 and doc["passed"] is False and doc["figure"] == 2 and doc["limit"] == 0
+    assert [i["part"] for i in doc["items"]] == ["map", "adder"]
+    for i in doc["items"]:
+        assert not i["passed"] and FAKE_MESSAGES[mode] in i["verdict"], i["verdict"]
+        assert "no mapped netlist written" in i["verdict"]
+    assert doc["summary"].startswith("2 failing line(s) and item(s) (limit 0) (0 warning/error "
+                                     "line(s), 2 of 2 item(s) failing); ")
+    assert "yosys_map TT extracted: FAIL: 2 failing line(s) and item(s)" in capsys.readouterr().out
 
 
 def test_cli_missing_cell_class_fails(build, tmp_path):

@@ -298,8 +298,11 @@ def test_all_fails_after_a_gate_fails_and_still_reports_and_lists(fake):
         assert f"--corners {' '.join(CORNERS)}" in sta_all
     for x in CORNERS:
         assert any(y.startswith(f"-m icmil.reports --corner {x} --cells") for y in c)
-    assert c[-1] == "-m icmil.unmet"
-    assert "make all: a gate or report failed or could not run" in r.stderr
+    assert c[-2:] == ["-m icmil.unmet", "-m icmil.outputs"]
+    # the study's ci sample (its run report is one of the specification's [outputs])
+    assert [x.split()[1] for x in c if x.startswith("-m icmil.fe.")] == ["icmil.fe.study", "icmil.fe.part2", "icmil.fe.vopt"]
+    assert all("--sample ci" in x for x in c if x.startswith("-m icmil.fe."))
+    assert "make all: a gate, report or output failed or could not run" in r.stderr
     assert make(fake, "all").returncode == 0
 
 
@@ -312,14 +315,14 @@ def test_a_failing_gate_over_all_corners_fails_all_after_the_rest_ran(fake):
     assert r.returncode != 0
     assert "make gates-multi: failed or could not run: multicorner(extracted) multicorner(plain)" in r.stderr
     c = calls(fake)
-    assert c[-1] == "-m icmil.unmet" and any(x.startswith("-m icmil.reports --corner SS") for x in c)
+    assert c[-2:] == ["-m icmil.unmet", "-m icmil.outputs"] and any(x.startswith("-m icmil.reports --corner SS") for x in c)
 
 
 def test_release_check_writes_the_release_then_fails_on_the_unmet_list(fake):
     r = make(fake, "release-check")
     assert r.returncode == 0, r.stderr
     c = calls(fake)
-    assert c[-2:] == ["-m icmil.release", "-m icmil.unmet --fail-on-rows"]
+    assert c[-2:] == ["-m icmil.unmet --fail-on-rows", "-m icmil.outputs"] and "-m icmil.release" in c
     assert len(_gate_corners(c, "unseen")) == len(CORNERS) * 2
     fake["log"].write_text("")
     r = make(fake, "release-check", fail="icmil.unmet")
@@ -327,7 +330,7 @@ def test_release_check_writes_the_release_then_fails_on_the_unmet_list(fake):
     fake["log"].write_text("")
     r = make(fake, "release-check", fail="icmil.release gate:pincap")
     assert r.returncode != 0
-    assert calls(fake)[-2:] == ["-m icmil.release", "-m icmil.unmet --fail-on-rows"]
+    assert calls(fake)[-2:] == ["-m icmil.unmet --fail-on-rows", "-m icmil.outputs"] and "-m icmil.release" in calls(fake)
 
 
 def test_release_check_stops_when_a_characterisation_fails(fake):
@@ -342,7 +345,7 @@ def test_check_keeps_the_tests_status_and_prints_the_summary(fake):
     assert calls(fake)[-1] == "-m icmil.ci_summary"          # the summary runs after failed tests
     fake["log"].write_text("")
     assert make(fake, "check").returncode == 0
-    assert calls(fake) == ["-m pytest -p no:cacheprovider tests", "-m icmil.ci_summary"]
+    assert calls(fake) == ["-m pytest -p no:cacheprovider --durations=30 tests", "-m icmil.ci_summary"]
     assert make(fake, "check", fail="icmil.ci_summary").returncode != 0
 
 

@@ -279,11 +279,14 @@ def test_doubled_transistor_length_in_the_netlist_shows_in_the_reference(tmp_pat
 
 def test_reference_is_independent_of_the_product_code():
     """Importing the reference and both gates loads no icmil module besides icmil, spec, kit,
-    liberty_io, cellmodel (the arc keys of a Liberty cell) and the reference/gates packages."""
+    liberty_io, cellmodel (the arc keys of a Liberty cell), the gates' common helpers
+    (icmil.gates.tools: result files and tool runs) and the reference/gates packages; the gates'
+    own sources name no netlist, ngspice or calculator module of the product. (The reference's own
+    imports: tests/test_reference_independence.py.)"""
     code = ("import sys, icmil.reference.cell, icmil.reference.judge, icmil.gates.unseen, "
             "icmil.gates.pincap\n"
             "allowed = {'icmil', 'icmil.spec', 'icmil.kit', 'icmil.liberty_io', 'icmil.cellmodel',\n"
-            "           'icmil.gates'}\n"
+            "           'icmil.gates', 'icmil.gates.tools'}\n"
             "bad = [m for m in sys.modules if m.startswith('icmil') and m not in allowed\n"
             "       and not m.startswith('icmil.reference') and m not in "
             "('icmil.gates.unseen', 'icmil.gates.pincap')]\n"

@@ -337,6 +337,9 @@ def test_histograms_write_one_png_per_kind_and_source_and_an_overview(build):
     for kind in reports.NETLIST_KINDS:
         _gates(build, kind, [0.01, 0.02, 0.2], [_pt(0.01, 0.5, 0.2), _pt(0.02, 2.5, 0.4)],
                [_pin(0.01, 0.002, 0.1)])
+        km = build / "gates" / f"kit_median_TT_{kind}.json"     # the gate's per-arc and screen record
+        km.write_text(json.dumps(dict(json.loads(km.read_text()), screen={"n_screened": 0},
+                                      arc_medians={f"{NAND2} A->Y": {"cell_rise": 0.02}})))
     out = build / "reports"
     out.mkdir()
     written = reports.histograms("TT", out)
@@ -346,6 +349,7 @@ def test_histograms_write_one_png_per_kind_and_source_and_an_overview(build):
                             for s in ("arc_vs_kit", "arc_vs_spice", "pin_vs_spice")])
     for p in written:
         assert p.stat().st_size > 1000, p
+    assert "NAND2xp5 A->Y" in (out / "error_histograms_TT.txt").read_text()
 
 
 # ----------------------------------------------------------------------------- classes of arc and pin
@@ -451,3 +455,78 @@ def test_an_unseen_item_names_its_arc_by_pins_kind_and_side_state(build):
         res.arc_kinds(FA, {"item": "i", "arc": "CI->SN", "arc_kind": "when"})
     with pytest.raises(IcmilError, match="arc_kind 'sometimes'"):
         res.arc_kinds(FA, dict(it, arc_kind="sometimes"))
+
+
+# ----------------------------------------------------------------------------- the kit, per arc
+def _km_doc(arc_medians, screened=(), screen=True):
+    doc = {"passed": True, "point_errors": {f"{AOI22}:cell_fall": [0.0]},
+           "arc_medians": arc_medians, "items": [{"cell": AOI22, "table": "cell_fall",
+                                                  "median_rel": 0.0, "passed": True}]
+           + list(screened)}
+    if screen:
+        doc["screen"] = {"n_screened": len(screened)}
+    return doc
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_kit_text_names_the_one_arc_far_from_the_kit_first(build, order):
+    """Per arc, the largest first whatever the order in the result; an arc over the limit on
+    its own is flagged by name while its cell's pooled median stays 0."""
+    lim = ACC["kit_median_rel_plain"]
+    am = {f"{AOI22} A1->Y when A2 & B1 & !B2": {"cell_rise": 0.01, "cell_fall": 2 * lim},
+          f"{AOI22} A1->Y (default)": {"cell_rise": -0.02, "cell_fall": 0.0},
+          f"{AOI22} B1->Y when A1 & !A2 & B2": {"cell_rise": 0.5 * lim, "cell_fall": 0.0}}
+    am = dict(list(am.items())[::order])
+    g = build / "gates"
+    g.mkdir()
+    (g / "kit_median_TT_plain.json").write_text(json.dumps(_km_doc(am)))
+    text = reports.kit_arc_text("TT", ["plain"])
+    rows = [l for l in text.splitlines() if l.startswith("AOI22xp5 ")]
+    assert [r.split("  ")[0].split(" ", 1)[1].strip() for r in rows] == [
+        "A1->Y when A2 & B1 & !B2", "B1->Y when A1 & !A2 & B2", "A1->Y (default)"]
+    assert f"cell_fall={2 * lim:.4f}" in rows[0] and "max/limit=2.000" in rows[0]
+    assert rows[0].endswith("<- over the limit on its own")
+    assert not any(r.endswith("on its own") for r in rows[1:])
+    assert "cell_rise=0.0200" in rows[2] and "rise_transition=n/a" in rows[2]
+    assert f"limit {lim:.0%} (Icmil specification, [accuracy] kit_median_rel_plain)" in text
+    assert "no entry screened" in text
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_kit_text_lists_each_screened_entry_with_its_figures_and_verdict(build, order):
+    ok = {"item": f"{AOI22} A1->Y when A2 & B1 & !B2 cell_fall at 320 ps, 0.36 fF",
+          "check": "kit_screen", "cell": AOI22, "table": "cell_fall", "written_ps": 12.5,
+          "kit_ps": 9.1, "ref_ps": 12.2, "error_ps": 0.3, "allowed_ps": 2.0, "state": "A2=1,B1=1,B2=0",
+          "passed": True}
+    bad = dict(ok, item=f"{FA} CI->SN when !A & B fall_transition at 5 ps, 0.72 fF", cell=FA,
+               written_ps=48.1, kit_ps=22.0, ref_ps=22.7, error_ps=25.4, allowed_ps=2.0,
+               state="A=0,B=1", passed=False, error="the reference does not confirm")
+    failed_run = dict(bad, item=f"{FA} CI->SN when !A & B rise_transition at 5 ps, 0.72 fF",
+                      ref_ps=None, error_ps=None, allowed_ps=None,
+                      error="reference run failed: ngspice timed out")
+    g = build / "gates"
+    g.mkdir()
+    (g / "kit_median_TT_extracted.json").write_text(json.dumps(_km_doc(
+        {f"{AOI22} A1->Y": {"cell_fall": 0.0}}, [ok, bad, failed_run][::order])))
+    text = reports.kit_arc_text("TT", ["extracted"])
+    lines = {l.split(":")[0]: l for l in text.splitlines() if " at " in l and "ps, " in l}
+    assert lines[ok["item"]].endswith("written 12.5 ps, kit 9.1 ps, reference 12.2 ps, error 0.3 ps "
+                                      "(allowed 2 ps), state A2=1,B1=1,B2=0: confirmed")
+    assert lines[bad["item"]].endswith("written 48.1 ps, kit 22 ps, reference 22.7 ps, error 25.4 ps "
+                                       "(allowed 2 ps), state A=0,B=1: NOT confirmed")
+    assert lines[failed_run["item"]].endswith("reference n/a ps, error n/a ps (allowed n/a ps), "
+                                              "state A=0,B=1: NOT confirmed (reference run failed: "
+                                              "ngspice timed out)")
+    assert f"more than {ACC['kit_screen_rel']:.0%} and {ACC['unseen_abs_ps']:g} ps" in text
+
+
+def test_kit_text_without_per_arc_medians_or_screen_record_is_an_error(build):
+    g = build / "gates"
+    g.mkdir()
+    (g / "kit_median_TT_plain.json").write_text(json.dumps(_km_doc({})))
+    with pytest.raises(IcmilError, match="kit_median TT plain: no arc_medians"):
+        reports.kit_arc_text("TT", ["plain"])
+    (g / "kit_median_TT_plain.json").write_text(json.dumps(
+        _km_doc({f"{AOI22} A1->Y": {"cell_fall": 0.0}}, screen=False)))
+    with pytest.raises(IcmilError, match="kit_median TT plain: no screen record"):
+        reports.kit_arc_text("TT", ["plain"])

@@ -456,8 +456,11 @@ def test_summary_lists_gates_of_built_kinds_only(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("ICMIL_BUILD", str(tmp_path))
     put_lib(tmp_path, "TT", "extracted", [NAND2])
     put_gates(tmp_path, "TT", "extracted")
-    assert ci_summary.main([]) == 0
+    # this build holds no report and no ferroelectric run report: the [outputs] check fails it
+    # (tests/test_outputs.py)
+    assert ci_summary.main([]) == 1
     out = capsys.readouterr().out
+    assert "  outputs: FAIL: " in out and "charge_split_csv: FAIL: 0 of 1 file(s)" in out
     # the gates of the built kinds only (the ferroelectric study's own gate runs on plain netlists
     # and is printed in its own section)
     assert "unseen      TT  extracted PASS" in out and "TT  plain" not in out.split("FERROELECTRIC STUDY")[0]

@@ -39,6 +39,10 @@ dcalc_sample_ff_ss.v (NAND2, AOI22, XOR2, FAx1, INVx8, BUFx4: the FF and SS libr
 dcalc_small.v (INVx8, NAND2, OR2) whose cells are all in the library; a chosen netlist must then
 instantiate every cell of the library, and the library must hold every cell it is built for.
 
+The summary starts with the verdict figure: the largest |calc - sta| / |sta| over the items as a
+fraction of dcalc_vs_opensta_rel, with its item; the worst relative and the worst absolute errors
+(ps, fF) follow. No arc compared fails the gate.
+
 Result: build_dir()/gates/dcalc_<CORNER>_<kind>.json; run folder build_dir()/gates/dcalc_<tag>/
 (SDC, OpenSTA log, the calculator's report CSV and text).
 CLI: python -m icmil.gates.dcalc --liberty L [--verilog V --top T] --tag TT_extracted
@@ -421,7 +425,7 @@ def compare(calc_rows, sta, limit, canon=None):
             raise IcmilError(f"OpenSTA gave {sta_raw[k]} twice"
                              + (f" (and {raw})" if raw != sta_raw[k] else ""))
         sta_by[k], sta_raw[k] = v, raw
-    worst = 0.0
+    worst, n_compared = 0.0, 0
 
     def order(k):
         return (k[0], k[1], k[2], str(k[3]), k[4], k[5], k[6])
@@ -457,9 +461,55 @@ def compare(calc_rows, sta, limit, canon=None):
             bad = [q for q in QUANTITIES if not item[q]["passed"]]
             item["reason"] = "outside limit: " + ", ".join(bad)
         worst = max(worst, v)
+        n_compared += 1
         items.append(item)
-    passed = bool(items) and all(i["passed"] for i in items)
-    return items, (None if math.isinf(worst) else worst), passed
+    passed = n_compared > 0 and all(i["passed"] for i in items)
+    # no pair compared: no worst error (None), not 0
+    return items, (None if math.isinf(worst) or not n_compared else worst), passed
+
+
+TIME_QUANTITIES = ("delay_ps", "out_slew_ps", "in_slew_ps")
+
+
+def verdict_figures(items, limit):
+    """The summary's figures over the compared items: the largest |calc - sta| / |sta| as a
+    fraction of the bound `limit` (the verdict figure; "undecided" where OpenSTA gives 0 and the
+    calculator does not), the worst relative error, and the worst absolute error in ps (delay and
+    slews) and in fF (load), each with its item."""
+    out = dict(worst_ratio_to_limit=None, worst_ratio_item=None, undecided_item=None,
+               worst_abs_ps=None, worst_abs_ps_item=None, worst_abs_fF=None,
+               worst_abs_fF_item=None)
+    for i in items:
+        qs = [q for q in QUANTITIES if isinstance(i.get(q), dict)]
+        if not qs:
+            continue
+        if any(i[q]["rel"] is None for q in qs) and out["undecided_item"] is None:
+            out["undecided_item"] = i["item"]
+        v = i.get("value")
+        if v is not None and (out["worst_ratio_to_limit"] is None
+                              or v / limit > out["worst_ratio_to_limit"]):
+            out["worst_ratio_to_limit"], out["worst_ratio_item"] = v / limit, i["item"]
+        for q in qs:
+            d = abs(i[q]["calc"] - i[q]["sta"])
+            unit = "ps" if q in TIME_QUANTITIES else "fF"
+            if out[f"worst_abs_{unit}"] is None or d > out[f"worst_abs_{unit}"]:
+                out[f"worst_abs_{unit}"], out[f"worst_abs_{unit}_item"] = d, f"{i['item']} {q}"
+    return out
+
+
+def verdict_summary(vf, worst):
+    """The first words of a summary: the verdict figure with its item, the worst relative and
+    the worst absolute errors (vf: verdict_figures)."""
+    if vf["undecided_item"]:
+        head = (f"largest error/bound undecided ({vf['undecided_item']}; OpenSTA gives 0 where "
+                f"the calculator does not)")
+    else:
+        head = tools.verdict_text(vf["worst_ratio_to_limit"], vf["worst_ratio_item"])
+    rel = ("n/a" if worst is None else f"{100 * worst:.3g} %"
+           + (f" ({vf['worst_ratio_item']})" if vf["worst_ratio_item"] else ""))
+    absl = ", ".join(f"{vf[f'worst_abs_{u}']:.4g} {u} ({vf[f'worst_abs_{u}_item']})"
+                     for u in ("ps", "fF") if vf[f"worst_abs_{u}"] is not None) or "n/a"
+    return f"{head}; worst relative |calc-sta|/|sta| {rel}; worst absolute {absl}"
 
 
 # ----------------------------------------------------------------------------- required arcs
@@ -709,10 +759,10 @@ def evaluate(liberty, verilog_path, top, tag, timeout_s=DEFAULT_TIMEOUT_S):
     items = cover + arc_items + items
     passed = passed and not arc_items and not cover
     n_bad = sum(not i["passed"] for i in items)
-    worst_txt = "undecided" if worst is None else f"{100 * worst:.3g} %"
     first_bad = next((i for i in items if not i["passed"]), None)
     n_arcs = len({(r["instance"], r["arc"]) for r in rows})
-    summary = (f"worst |calc-sta|/|sta| {worst_txt} over {len(items)} arc/edge/analysis items "
+    vf = verdict_figures(items, limit)
+    summary = (verdict_summary(vf, worst) + f"; {len(items)} arc/edge/analysis items "
                f"({n_arcs} arcs of {len(used)} cells, netlist {Path(verilog_path).name}"
                f"{' chosen for the library' if chosen else ''}; limit {100 * limit:g} %, Icmil "
                f"specification [accuracy] dcalc_vs_opensta_rel); {n_bad} failing"
@@ -720,7 +770,7 @@ def evaluate(liberty, verilog_path, top, tag, timeout_s=DEFAULT_TIMEOUT_S):
     extra = {"liberty": str(Path(liberty).resolve()), "verilog": str(Path(verilog_path).resolve()),
              "top": top, "netlist_chosen": chosen, "cells": used,
              "cells_not_in_netlist": sorted(set(lib["cells"]) - set(used)),
-             "arcs": n_arcs, "run_dir": str(run_dir)}
+             "arcs": n_arcs, "run_dir": str(run_dir), **vf}
     return worst, limit, passed, items, summary, extra
 
 
@@ -754,7 +804,7 @@ def main(argv=None):
                            error=str(e))
         return 1
     tools.write_result(GATE, corner, kind, figure, limit, passed, items, summary, **extra)
-    return 0 if passed else 1
+    return 0 if passed and items else 1
 
 
 if __name__ == "__main__":

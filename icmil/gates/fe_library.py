@@ -21,7 +21,7 @@ json or Liberty a failed result):
   slew_derate_from_library 1 (the reference measures at those).
 
 Unseen points (Icmil specification, [accuracy] unseen_cover): per judged cell and arc, a
-Latin-hypercube draw with a fixed seed over the table's intervals (draw_points): max(n1-1, n2-1)
+Latin-hypercube draw with a fixed seed over the table's intervals (the unseen gate's draw_points): max(n1-1, n2-1, 3)
 points, every interval of index_1 and of index_2 visited, each point uniform inside its interval
 cell at least EDGE_MARGIN of the interval away from the grid lines. The intervals the points visit
 are read back from their coordinates (visited) and recorded per arc; an arc whose draw misses an
@@ -63,7 +63,6 @@ import math
 import sys
 import time
 import traceback
-import zlib
 from pathlib import Path
 
 import numpy as np
@@ -73,6 +72,7 @@ from .. import IcmilError, build_dir, spec, tasks
 from ..reference import fe as ref
 from ..reference import judge, logic
 from . import tools
+from .unseen import EDGE_MARGIN, SEED, draw_points, visited  # the unseen gate's draw (and its fixed seed)
 
 GATE = "fe_library"
 CORNER, KIND = "TT", "plain"
@@ -80,8 +80,6 @@ LIMIT = 1.0                    # the verdict figure (largest error / bound) pass
 REQUIRED_CELLS = ("NAND2xp5_ASAP7_75t_R", "OR2x2_ASAP7_75t_R")
 TABLES = {"cell_rise": "rise", "cell_fall": "fall", "rise_transition": "rise_transition",
           "fall_transition": "fall_transition"}
-SEED = 4207                    # fixed seed of the point draw
-EDGE_MARGIN = 0.1              # points keep this fraction of their interval from each grid line
 EDGES = ("rise", "fall")
 # The thresholds the reference measures at (icmil.reference.fe: 50 % delays, 10 %/90 % output
 # transitions and pin-capacitance swing, full input ramp = slew / 0.8).
@@ -249,47 +247,6 @@ def bilinear(index_1, index_2, values, slew, load):
     v = values
     return float((1 - u) * (1 - w) * v[i][j] + (1 - u) * w * v[i][j + 1]
                  + u * (1 - w) * v[i + 1][j] + u * w * v[i + 1][j + 1])
-
-
-def _cover(m, n, rng):
-    """n interval numbers over m intervals, every one at least once (n >= m), shuffled."""
-    picks = list(range(m)) + [int(k) for k in rng.integers(0, m, n - m)]
-    return [picks[k] for k in rng.permutation(n)]
-
-
-def draw_points(index_1, index_2, key):
-    """Latin-hypercube points [(slew, load)] over the table's intervals, seeded by SEED and key:
-    n = max(n1-1, n2-1) points, each interval of either axis visited at least once, each point
-    uniform within its interval cell inside [lo + EDGE_MARGIN*(hi-lo), hi - EDGE_MARGIN*(hi-lo)]."""
-    x, y = [float(a) for a in index_1], [float(a) for a in index_2]
-    m1, m2 = len(x) - 1, len(y) - 1
-    if m1 < 1 or m2 < 1:
-        raise IcmilError("a table axis with fewer than 2 values has no interval")
-    rng = np.random.default_rng([SEED, zlib.crc32(key.encode())])
-    n = max(m1, m2)
-    ii, jj = _cover(m1, n, rng), _cover(m2, n, rng)
-    span = 1 - 2 * EDGE_MARGIN
-    pts = []
-    for i, j in zip(ii, jj):
-        a, b = rng.random(2)
-        pts.append((x[i] + (EDGE_MARGIN + span * a) * (x[i + 1] - x[i]),
-                    y[j] + (EDGE_MARGIN + span * b) * (y[j + 1] - y[j])))
-    return pts
-
-
-def visited(points, index_1, index_2):
-    """(index_1 intervals, index_2 intervals) the points lie in, read from their coordinates; a
-    point on or within EDGE_MARGIN of a grid line (or outside the table) visits none on that axis."""
-    def where(v, axis):
-        for k in range(len(axis) - 1):
-            lo, hi = axis[k], axis[k + 1]
-            d = EDGE_MARGIN * (hi - lo) * (1 - 1e-9)
-            if lo + d <= v <= hi - d:
-                return k
-        return None
-    a = {where(float(s), [float(v) for v in index_1]) for s, _ in points} - {None}
-    b = {where(float(l), [float(v) for v in index_2]) for _, l in points} - {None}
-    return sorted(a), sorted(b)
 
 
 # ---- logic of the Liberty functions -------------------------------------------------------------

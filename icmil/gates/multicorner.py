@@ -42,7 +42,13 @@ Items, every corner:
   chosen netlist does not instantiate fails (its arcs would go unchecked at every corner).
 - "OpenSTA session": any warning or error line, an output line not read, a non-zero exit, a
   time-out or a script that stops before its end fails it.
-Figure: the worst calculator relative error over every corner (limit dcalc_vs_opensta_rel).
+- "<corner> arrivals", "<corner> dcalc": a corner at which no path edge was timed, or no
+  calculator item was compared with report_dcalc, fails (nothing compared is no pass).
+Figure: the worst calculator relative error over every corner (limit dcalc_vs_opensta_rel). The
+summary starts with the verdict figure: the largest error as a fraction of its bound over every
+item (arrivals against MATCH_PS and SDF_MATCH_PS, the calculator against
+dcalc_vs_opensta_rel), with its item; the worst relative (calculator) and worst absolute
+(arrival) errors follow.
 Result: build/gates/multicorner_ALL_<kind>.json (corner "ALL" when every corner of the
 specification is given, else the corners joined by "-"), the session's run folder
 build/gates/multicorner_<ALL or corners>_<kind>/ (SDF, calculator CSV per corner, OpenSTA log).
@@ -528,6 +534,15 @@ def judge(corners, kind, paths, libraries, loaded, out, reasons, work_dir):
         items += arr
         dc, worst = dcalc_items(c, paths[c], out, limit, work_dir, net, libraries[c])
         items += dc
+        # a corner with nothing compared fails: its worst error of no item is not 0
+        if not arr:
+            items.append({"item": f"{c} arrivals", "kind": "arrival", "corner": c, "value": None,
+                          "passed": False, "verdict": "no path edge timed at this corner"})
+        if not any(isinstance(i.get(q), dict) for i in dc for q in dcalc.QUANTITIES):
+            items.append({"item": f"{c} dcalc", "kind": "dcalc", "corner": c, "value": None,
+                          "passed": False,
+                          "verdict": "no calculator item compared with report_dcalc at this corner"})
+            worst = None
         per_corner[c] = {
             "liberty": str(paths[c]), "path_edges": len(arr),
             "arrival_worst_ps": worst_abs(i["value"] for i in arr),
@@ -536,8 +551,32 @@ def judge(corners, kind, paths, libraries, loaded, out, reasons, work_dir):
             "dcalc_items": len(dc), "dcalc_worst_rel": worst,
             "failing": sum(not i["passed"] for i in items if i.get("corner") == c)}
     figure = worst_abs(v["dcalc_worst_rel"] for v in per_corner.values())
-    passed = figure is not None and all(i["passed"] for i in items)
+    passed = figure is not None and bool(per_corner) and all(i["passed"] for i in items)
     return figure, limit, passed, items, per_corner
+
+
+def verdict_figures(items, limit):
+    """The summary's first figures over every item with a bound: the largest error as a fraction
+    of its bound (arrival: |multi - single| / MATCH_PS and |SDF read-back - multi| / SDF_MATCH_PS;
+    calculator: |calc - sta| / |sta| / dcalc_vs_opensta_rel), its item, and the worst absolute
+    arrival difference |multi - single| (ps) with its item."""
+    out = dict(worst_ratio_to_limit=None, worst_ratio_item=None, worst_abs_ps=None,
+               worst_abs_item=None)
+
+    def put(ratio, name):
+        if out["worst_ratio_to_limit"] is None or ratio > out["worst_ratio_to_limit"]:
+            out["worst_ratio_to_limit"], out["worst_ratio_item"] = ratio, name
+    for i in items:
+        if i.get("kind") == "arrival":
+            if i.get("value") is not None:
+                put(abs(i["value"]) / MATCH_PS, i["item"])
+                if out["worst_abs_ps"] is None or abs(i["value"]) > out["worst_abs_ps"]:
+                    out["worst_abs_ps"], out["worst_abs_item"] = abs(i["value"]), i["item"]
+            if i.get("sdf_ps") is not None and i.get("multi_ps") is not None:
+                put(abs(i["sdf_ps"] - i["multi_ps"]) / SDF_MATCH_PS, f"{i['item']} (SDF read-back)")
+        elif i.get("kind") == "dcalc" and i.get("value") is not None:
+            put(i["value"] / limit, i["item"])
+    return out
 
 
 def check(corners, kind, lib_dir, designs, work_dir, timeout_s=STA_TIMEOUT_S, pick=False):
@@ -552,7 +591,8 @@ def check(corners, kind, lib_dir, designs, work_dir, timeout_s=STA_TIMEOUT_S, pi
     extra = {"corners": list(corners), "per_corner": per_corner, "log": run.log_path,
              "seconds": round(run.seconds, 2), "run_dir": str(work_dir),
              "dcalc_netlist": str(net[0]), "dcalc_cells": list(net[2]),
-             "designs": [d.file for d in loaded], "listed": listed_designs(loaded)}
+             "designs": [d.file for d in loaded], "listed": listed_designs(loaded),
+             **verdict_figures(items, limit)}
     return figure, limit, passed, items, per_corner, extra
 
 
@@ -561,12 +601,18 @@ def _num(v, fmt):
 
 
 def summary_line(per_corner, figure, limit, items):
+    vf = verdict_figures(items, limit)
+    head = (tools.verdict_text(vf["worst_ratio_to_limit"], vf["worst_ratio_item"])
+            + f"; worst relative: calculator {_num(None if figure is None else 100 * figure, '{:.3g}')} %"
+            + "; worst absolute: arrival |multi - single| "
+            + (f"{vf['worst_abs_ps']:.6f} ps ({vf['worst_abs_item']})" if vf["worst_abs_item"]
+               else "n/a") + "; ")
     parts = [f"{c}: arrivals worst |multi - single| {_num(v['arrival_worst_ps'], '{:.6f}')} ps over "
              f"{v['path_edges']} path edges, SDF read-back worst {_num(v['sdf_worst_ps'], '{:.6f}')} ps, "
              f"calculator worst {_num(None if v['dcalc_worst_rel'] is None else 100 * v['dcalc_worst_rel'], '{:.3g}')} %"
              f" over {v['dcalc_items']} items" for c, v in per_corner.items()]
     bad = [i for i in items if not i["passed"]]
-    s = ("; ".join(parts) + f" (limits {MATCH_PS:g} ps against the single-corner timed-path gate, "
+    s = (head + "; ".join(parts) + f" (limits {MATCH_PS:g} ps against the single-corner timed-path gate, "
          f"{100 * limit:g} % Icmil specification, [accuracy] dcalc_vs_opensta_rel); worst calculator "
          f"{_num(None if figure is None else 100 * figure, '{:.3g}')} %; {len(bad)} of {len(items)} items failing")
     if bad:
@@ -619,7 +665,7 @@ def main(argv=None):
         return 1
     tools.write_result(GATE, tag, kind, figure, limit, passed, items,
                        summary_line(per_corner, figure, limit, items), **extra)
-    return 0 if passed else 1
+    return 0 if passed and items else 1
 
 
 if __name__ == "__main__":

@@ -26,7 +26,10 @@ Each item names the edge, side state and kind its expected value came from. An e
 than one side state must have its range written; with one side state (an inverter, a buffer) a
 written range is compared at both ends with that one value. Tolerance per value:
 max(pin_cap_rel * |ref|, pin_cap_abs_fF) (Icmil specification, [accuracy]). Figure: the worst
-error over all compared values.
+error over all compared values. The summary starts with the verdict figure: the largest error as
+a fraction of its bound (error / max(rel term, floor), i.e. the smaller of the two fractions) over
+every judged item, pin values and charge-split parts, with that item; the worst relative and the
+worst absolute errors follow.
 
 Required arcs: per cell, icmil.reference.logic.missing_arcs (the arcs the output functions need,
 by the reference's own reading of them); a missing arc fails the cell's "arcs" item, naming it.
@@ -44,8 +47,9 @@ Per row: value and held-output part against the reference's with the pin-capacit
 above; the Miller part: |row - reference| against max(pin_cap_rel * |reference value of that
 run|, pin_cap_abs_fF), i.e. the same absolute floor and the relative term taken of the switching
 value the part is split from (a difference can be near zero or negative, where a relative term of
-itself would vanish). A Miller part written for a run that does not switch fails. Where written:
-the "held by" column must name the state the reference's held part came from ("side state A=0"),
+itself would vanish). A Miller part written for a run that does not switch fails. Every column is
+required (corner, netlist, cell, pin, edge, side state, run, value, held-output part, Miller part,
+held by, slew and load): a CSV without one fails. The "held by" column must name the state the reference's held part came from ("side state A=0"),
 or a holding state whose reference value lies within the pin-capacitance tolerance of that least
 one (tied: the product's runs and the reference's agree only to that tolerance, so either may
 find the other least; seen on the product's TT libraries at AOI22xp5 A2), or a source ("ideal
@@ -66,6 +70,7 @@ from .. import IcmilError, build_dir
 from .. import spec
 from ..reference import cell as refcell
 from ..reference import judge, logic, sim
+from . import tools
 
 GATE = "pincap"
 EDGES = ("rise", "fall")
@@ -267,8 +272,11 @@ def judge_pin(cell, pin, lib_pin, meas, cu, lim, ref_info=None):
 
 # ---- charge-split CSV -------------------------------------------------------------------------
 # Roles and the column names read for them (the first one present is used); the product's
-# writer is icmil.reports.charge_split_rows.
+# writer is icmil.reports.charge_split_rows. Every role is required: a CSV without a column for
+# one fails (a missing column would leave its check undone).
 CSV_COLUMNS = {
+    "corner": ("corner",),
+    "netlist": ("netlist",),
     "cell": ("cell",),
     "pin": ("pin",),
     "edge": ("input_edge", "edge"),
@@ -277,10 +285,10 @@ CSV_COLUMNS = {
     "value": ("value_fF",),
     "held": ("held_output_part_fF", "held_output_fF"),
     "miller": ("miller_part_fF", "miller_fF"),
+    "held_by": ("held_output_part_from", "held_by"),
+    "slew_ps": ("input_slew_ps",),
+    "load_fF": ("output_load_fF",),
 }
-CSV_OPTIONAL = {"corner": ("corner",), "netlist": ("netlist",),
-                "held_by": ("held_output_part_from", "held_by"),
-                "slew_ps": ("input_slew_ps",), "load_fF": ("output_load_fF",)}
 CSV_NUMBERS = ("value", "held", "miller", "slew_ps", "load_fF")
 CONDITION_REL = 1e-6        # a row's slew and load name the gate's condition (equal to rounding)
 
@@ -309,11 +317,11 @@ def read_charge_split(path):
         rd = csv.DictReader(f)
         header = rd.fieldnames or []
         cols = {}
-        for role, names in list(CSV_COLUMNS.items()) + list(CSV_OPTIONAL.items()):
+        for role, names in CSV_COLUMNS.items():
             found = [n for n in names if n in header]
             if found:
                 cols[role] = found[0]
-            elif role in CSV_COLUMNS:
+            else:
                 raise IcmilError(f"charge-split CSV {p}: no column for {role} (read one of "
                                  f"{list(names)}; header {header})")
         rows = []
@@ -368,9 +376,9 @@ def judge_charge_split(rows, refs, conds, lib_cells, selected, corner, kind, lim
             ref_rows[(cell, pin, edge, frozenset(side.items()), rk)] = dict(v, state=label)
     for r in rows:
         bad = []
-        if "corner" in r and r["corner"] != corner:
+        if r["corner"] != corner:
             bad.append(f"corner {r['corner']} is not {corner}")
-        if "netlist" in r and r["netlist"] != kind:
+        if r["netlist"] != kind:
             bad.append(f"netlist {r['netlist']} is not {kind}")
         if r["cell"] not in lib_cells:
             bad.append("cell not in the Liberty under test")
@@ -419,24 +427,21 @@ def judge_charge_split(rows, refs, conds, lib_cells, selected, corner, kind, lim
             allowed = max(lim["rel"] * abs(rel_of / 1e-15), lim["abs_fF"])
             items.append(dict(it, lib_fF=r[part], error_fF=err, allowed_fF=allowed,
                               ratio=err / allowed, passed=err <= allowed))
-        if "held_by" in r:
-            hb, want = r["held_by"].strip(), ref["held_state"]
-            band = max(lim["rel"] * abs(ref["held"]), lim["abs_fF"] * 1e-15)
-            tied = [v["state"] for (c2, p2, e2, _, k2), v in ref_rows.items()
-                    if (c2, p2, e2, k2) == (cell, pin, edge, "holding")
-                    and v["value"] - ref["held"] <= band and v["state"] != want]
-            ok = _held_by_matches(hb, want, tied)
-            extra = {} if ok else {"error": f"held by {hb!r}; the reference's held part comes "
-                                            f"from {want!r}" + (f" (tied: {', '.join(tied)})"
-                                                                 if tied else "")}
-            items.append(dict(common, item=f"{base} held_by", part="held_by", lib=hb, ref=want,
-                              tied=tied, passed=ok, **extra))
+        hb, want = r["held_by"].strip(), ref["held_state"]
+        band = max(lim["rel"] * abs(ref["held"]), lim["abs_fF"] * 1e-15)
+        tied = [v["state"] for (c2, p2, e2, _, k2), v in ref_rows.items()
+                if (c2, p2, e2, k2) == (cell, pin, edge, "holding")
+                and v["value"] - ref["held"] <= band and v["state"] != want]
+        ok = _held_by_matches(hb, want, tied)
+        extra = {} if ok else {"error": f"held by {hb!r}; the reference's held part comes "
+                                        f"from {want!r}" + (f" (tied: {', '.join(tied)})"
+                                                             if tied else "")}
+        items.append(dict(common, item=f"{base} held_by", part="held_by", lib=hb, ref=want,
+                          tied=tied, passed=ok, **extra))
         c = conds[cell]
         loads = set(c["loads_fF"].values())
         for col, want in (("slew_ps", c["slew_ps"]),
                           ("load_fF", next(iter(loads)) if len(loads) == 1 else None)):
-            if col not in r:
-                continue
             ok = want is not None and abs(r[col] - want) <= CONDITION_REL * abs(want)
             items.append(dict(common, item=f"{base} {col}", part=col, lib=r[col], ref=want,
                               passed=ok, **({} if ok else {"error": (
@@ -580,6 +585,9 @@ def run(liberty, kind, corner, cells=None, workers=sim.MAX_WORKERS, run_root=Non
                        f"{w['error_fF']:.4f} fF = {w['ratio']:.2f} x allowed ({w['item']})")
         else:
             cs_text = f"; charge split: {n_bad} items failed, no value judged"
+    rated = [i for i in items if i.get("ratio") is not None]
+    wv = max(rated, key=lambda i: i["ratio"]) if rated else None
+    figure.update(verdict_ratio=wv["ratio"] if wv else None, verdict_item=wv["item"] if wv else None)
     n_failed = sum(not i["passed"] for i in items)
     passed = bool(compared) and n_failed == 0
     if split_rows is not None and not any("ratio" in i for i in items if i.get("check")):
@@ -592,6 +600,7 @@ def run(liberty, kind, corner, cells=None, workers=sim.MAX_WORKERS, run_root=Non
                  f"({', '.join(f'{s:g}' for s in slews) or 'n/a'} ps), load = least entry of the "
                  f"load axis ({f'{loads[0]:g}-{loads[-1]:g}' if loads else 'n/a'} fF)")
     summary = (f"{GATE} {corner} {kind}: {'PASS' if passed else 'FAIL'} "
+               f"{tools.verdict_text(figure['verdict_ratio'], figure['verdict_item'])}; "
                f"worst rel {'n/a' if wr is None else f'{wr * 100:.2f} %'} "
                f"({figure.get('worst_rel_item', {}).get('item', 'none')}), "
                f"worst abs {'n/a' if wa is None else f'{wa:.4f} fF'} "

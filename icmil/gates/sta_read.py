@@ -16,6 +16,8 @@ run when printed outside them; no message is accepted. Reading a clean Liberty f
 nothing, so any other line printed while a Liberty file is read fails it as well. Each failing
 item and the summary name the lines (paths replaced by <path>). A crash, a non-zero exit, a time-out, a missing file, a file the
 script never reached or a Liberty file that added no cell fails as well.
+Figure: the failing message lines plus the failing items (a crash, a time-out or a file not
+reached fails an item with no line), limit 0; the summary starts with it.
 
 CLI: python -m icmil.gates.sta_read --liberty L [L ...] [--sdf S --verilog V --top T]
                                     --netlist extracted --corner TT
@@ -89,9 +91,11 @@ def _redacted(lines, redact):
     return out
 
 
-def check(libs, sdfs=(), verilog=None, top=None, timeout_s=TIMEOUT_S, work_dir=None, corners=None):
+def check(libs, sdfs=(), verilog=None, top=None, timeout_s=None, work_dir=None, corners=None):
     """Run OpenSTA on the files; returns (passed, items, run). corners: one corner name per
-    Liberty file: the session defines them and reads each file for its corner."""
+    Liberty file: the session defines them and reads each file for its corner. timeout_s None:
+    TIMEOUT_S (read when called)."""
+    timeout_s = TIMEOUT_S if timeout_s is None else timeout_s
     libs = [Path(p) for p in libs]
     sdfs = [Path(p) for p in sdfs]
     corners = list(corners or [])
@@ -263,12 +267,17 @@ def run(args):
                       "corner": corner, "value": len(why), "problems": why, "passed": not why,
                       "verdict": "pass" if not why else "; ".join(why)})
     passed = all(i["passed"] for i in items)
-    figure = sum(i["value"] for i in items)
     bad = [i for i in items if not i["passed"]]
+    n_lines = sum(i["value"] for i in items)
+    # the verdict figure: failing lines and failing items, against the limit 0 (an item can fail
+    # with no line: a crash, a time-out, a file not reached)
+    figure = n_lines + len(bad)
     n_head = sum(i["value"] for i in items if i["kind"] == "header")
-    summary = (f"{len(libs)} Liberty and {len(args.sdf)} SDF file(s) read"
+    summary = (tools.count_text(figure, "line(s) and item(s)")
+               + f" ({n_lines} line(s), {len(bad)} of {len(items)} item(s) failing); "
+               + f"{len(libs)} Liberty and {len(args.sdf)} SDF file(s) read"
                + (f" in one session over corners {' '.join(corners)} (define_corners)" if corners else "")
-               + f"; {figure - n_head} message line(s) (warning, error or other output while reading), "
+               + f"; {n_lines - n_head} message line(s) (warning, error or other output while reading), "
                  f"{n_head} header value(s) not the corner's"
                + ("" if passed else "; failing: " + "; ".join(f"{i['item']}: {i['verdict']}"
                                                                for i in bad)))

@@ -45,6 +45,8 @@ Any run that fails, any warning or error of OpenSTA, an unread report line, a wa
 not switch cleanly or settle, a stage edge that differs between STA and SPICE, a stage whose arc
 is missing or is not the one OpenSTA used, or a scope that cannot be decided fails the gate, in
 scope or not. No path in scope fails the gate.
+The summary starts with the verdict figure: the largest |STA - SPICE| / (timed_path_rel * SPICE)
+over the in-scope path edges, with its item; the worst relative and worst absolute errors follow.
 Writes build/gates/timed_path_<corner>_<kind>.json (items: one per path and input edge, each with
 its per-stage table; not_timed; wall_s, the gate's wall time) and
 build/reports/timed_path_<corner>_<kind>.txt (the per-stage tables).
@@ -389,7 +391,10 @@ def session_reasons(out, run):
     return reasons
 
 
-def run_sta(lib, design, work_dir, timeout_s=STA_TIMEOUT_S):
+def run_sta(lib, design, work_dir, timeout_s=None):
+    """One OpenSTA run of sta/timed_path.tcl on one design. timeout_s None: STA_TIMEOUT_S (read
+    when called)."""
+    timeout_s = STA_TIMEOUT_S if timeout_s is None else timeout_s
     tools.require_tool("sta")
     for f in (SCRIPT, SDC):
         if not f.is_file():
@@ -782,6 +787,21 @@ def report_text(lib, corner, kind, rel, items, summary, not_timed=()):
     return "\n".join(lines) + "\n"
 
 
+def verdict_figures(items, rel):
+    """The summary's figures over the in-scope path edges judged: the largest |STA - SPICE| as a
+    fraction of its bound rel * SPICE (the verdict figure), the worst relative and the worst
+    absolute error, each with its item; None where no path edge was judged."""
+    judged = [i for i in items if i.get("in_scope") is True and i.get("value") is not None]
+    if not judged:
+        return dict(worst_ratio_to_limit=None, worst_ratio_item=None, worst_abs_ps=None,
+                    worst_abs_item=None)
+    wq = max(judged, key=lambda i: abs(i["sta_ps"] - i["spice_ps"]) / (rel * i["spice_ps"]))
+    wa = max(judged, key=lambda i: abs(i["sta_ps"] - i["spice_ps"]))
+    return dict(worst_ratio_to_limit=abs(wq["sta_ps"] - wq["spice_ps"]) / (rel * wq["spice_ps"]),
+                worst_ratio_item=wq["item"], worst_abs_ps=abs(wa["sta_ps"] - wa["spice_ps"]),
+                worst_abs_item=wa["item"])
+
+
 def run(args):
     t_start = time.monotonic()
     libs = tools.check_inputs(args)
@@ -799,10 +819,16 @@ def run(args):
     n_ok = sum(i["passed"] and i.get("in_scope") is True for i in items)
     w = (f" ({worst['item']}: STA {worst['sta_ps']:.2f} ps, SPICE {worst['spice_ps']:.2f} ps)"
          if worst else "")
-    summary = (f"{len(paths_in)}/{len(paths)} paths in scope ({n_in}/{len(items)} path edges); "
-               "worst in-scope |STA - SPICE| / SPICE = "
+    vf = verdict_figures(items, rel)
+    summary = (tools.verdict_text(vf["worst_ratio_to_limit"], vf["worst_ratio_item"],
+                                  f"bound {rel:.0%} of SPICE")
+               + "; worst relative: in-scope |STA - SPICE| / SPICE = "
                + (f"{figure:.2%}" if figure is not None else "n/a (no path edge in scope)") + w
-               + f", limit {rel:.0%} (Icmil specification, [accuracy] timed_path_rel); "
+               + "; worst absolute: "
+               + (f"{vf['worst_abs_ps']:.2f} ps ({vf['worst_abs_item']})"
+                  if vf["worst_abs_item"] else "n/a")
+               + f"; limit {rel:.0%} (Icmil specification, [accuracy] timed_path_rel); "
+               f"{len(paths_in)}/{len(paths)} paths in scope ({n_in}/{len(items)} path edges); "
                f"{n_ok}/{n_in} in-scope path edges pass")
     listed = listed_rows(items, args.corner, args.netlist)
     if listed:
@@ -821,7 +847,7 @@ def run(args):
     rep.parent.mkdir(parents=True, exist_ok=True)
     rep.write_text(report_text(libs[0], args.corner, args.netlist, rel, items, summary,
                                extra["not_timed"]))
-    extra.update(listed=listed, report=str(rep), wall_s=round(time.monotonic() - t_start, 1))
+    extra.update(listed=listed, report=str(rep), wall_s=round(time.monotonic() - t_start, 1), **vf)
     return figure, rel, passed, items, summary, extra
 
 

@@ -101,13 +101,49 @@ def problem_lines(text, redact=()):
     return out
 
 
+def exit_text(returncode):
+    """How a process ended, in words: "exited with status 3", "was killed by signal 11
+    (SIGSEGV): it crashed", or for a status above 128 (a shell's code for a child killed by a
+    signal) "exited with status 139 (128 + signal 11, SIGSEGV: a crash)"."""
+    def name(n):
+        try:
+            return signal.Signals(n).name
+        except ValueError:
+            return "unknown signal"
+    if returncode is None:
+        return "gave no exit status"
+    if returncode < 0:
+        return f"was killed by signal {-returncode} ({name(-returncode)}): it crashed"
+    if 128 < returncode < 128 + 65:
+        return (f"exited with status {returncode} (128 + signal {returncode - 128}, "
+                f"{name(returncode - 128)}: a crash)")
+    return f"exited with status {returncode}"
+
+
 def run_failure(run, what):
     """A sentence saying why a tool run did not complete, or None when it exited 0 in time."""
     if run.timed_out:
         return f"{what} did not finish within {run.seconds:.0f} s (stopped)"
     if run.returncode != 0:
-        return f"{what} exited with status {run.returncode}"
+        return f"{what} {exit_text(run.returncode)}"
     return None
+
+
+def verdict_text(ratio, item, detail=None):
+    """The verdict figure as a summary starts with it, in the unseen gate's words: the largest
+    error as a fraction of its bound over the gate's items, and that item ("largest error/bound
+    0.683 (<item>[; detail])"; below 0.0005, two significant digits: "2.8e-06"); "n/a" when no
+    item was judged against a bound."""
+    if ratio is None:
+        return "largest error/bound n/a (no item judged against a bound)"
+    text = f"{ratio:.3f}" if ratio == 0 or abs(ratio) >= 5e-4 else f"{ratio:.1e}"
+    return f"largest error/bound {text} ({item}{'; ' + detail if detail else ''})"
+
+
+def count_text(figure, what):
+    """The verdict figure of a gate that counts failing lines or items against the limit 0, as
+    its summary starts with it."""
+    return f"{figure} failing {what} (limit 0)"
 
 
 def gates_dir():
@@ -121,9 +157,13 @@ def result_path(gate, corner, kind):
 
 
 def write_result(gate, corner, kind, figure, limit, passed, items, summary, **extra):
-    """Write build_dir()/gates/<gate>_<corner>_<kind>.json and print the one-line summary."""
+    """Write build_dir()/gates/<gate>_<corner>_<kind>.json and print the one-line summary. A
+    passing verdict over zero items is written as failed: nothing judged is no pass."""
     if not isinstance(passed, bool):
         raise IcmilError(f"gate {gate}: verdict {passed!r} is not a boolean")
+    if passed and not items:
+        passed = False
+        summary = f"no item judged (a gate with zero items fails); {summary}"
     doc = {"gate": gate, "corner": corner, "netlist": kind, "figure": figure, "limit": limit,
            "passed": passed, "summary": summary, "items": items}
     doc.update(extra)
@@ -176,7 +216,7 @@ def gate_main(gate, parser, run, argv, limit_for_failure=None):
                      error=f"{type(e).__name__}: {e}")
         return 1
     write_result(gate, corner, kind, figure, limit, passed, items, summary, **extra)
-    return 0 if passed else 1
+    return 0 if passed and items else 1
 
 
 def repo_path(*parts):

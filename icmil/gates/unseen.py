@@ -47,33 +47,54 @@ negative_unate: the opposite, so a wrong sense or swapped tables show as value e
   sense, or non_unate where they disagree (item "<cell> <pin>-><output> (default)", which also
   lists each state's delay at the grid corner and the state chosen).
 
-Points: for every arc, input edge (default arcs: output edge) and table type (cell_rise,
-cell_fall, rise_transition, fall_transition), drawn with numpy's default_rng and the fixed SEED
-below, strictly inside table intervals on both axes (never on an index value). Which index is the
-input slew and which the output load is read from the table's lu_table_template
-(judge.table_axes, either variable order); the first three points of each arc and edge lie in
-the last interval of the slew axis and of the load axis, in the last interval of the slew axis,
-and in the last interval of the load axis; the rest in intervals drawn at random.
-Count (fixed): POINTS_PER_EDGE (5) per unconditional and default arc and edge, as before `when`
-arcs; WHEN_POINTS_PER_EDGE (3: the three points in the last intervals) per `when` arc and input
-edge. With 3, the gate on the product's libraries of 2026-12-17 (2 workers, a shared machine)
-took, plain / extracted: nine cells at TT, 524 runs each, 125 s / 214 s of one-thread ngspice
-CPU, 67 s / 113 s wall; four cells at FF, 384 runs each, 178 s / 359 s CPU, 98 s / 198 s wall;
-at SS, 388 / 392 runs, 185 s / 303 s CPU, 100 s / 161 s wall. Of the TT runs 240 are the `when`
-arcs'; 5 points would add 160. A `when`
-arc's points are drawn per state; a default arc's points for an output edge are drawn with the
-key of its state and input edge, so its first three points are the `when` arc's of that state
-and share their runs. Every output of the cell carries the point's load in each run
+Points (Icmil specification, [accuracy] unseen_cover): for every arc (unconditional, `when`,
+default), input edge (default arcs: output edge) and table type (cell_rise, cell_fall,
+rise_transition, fall_transition), a Latin-hypercube draw over the table's intervals
+(draw_points) with numpy's default_rng, the fixed SEED below and a key naming the cell, pins,
+edge, state and the table's axes: n = max(intervals of the slew axis, intervals of the load axis,
+--points (3)) points, 6 on a 7x7 table; each axis' interval numbers are every interval once (and
+random ones up to n), shuffled, so every interval of the slew axis and every interval of the load
+axis is visited at least once; each point lies uniformly inside its interval cell at least
+EDGE_MARGIN (10 %) of the interval away from each grid line (never on an index value). Which
+index is the input slew and which the output load is read from the table's lu_table_template
+(judge.table_axes, either variable order). The two tables of one edge (cell_rise and
+rise_transition, or the fall pair) share one draw and one run per point when their axes are
+equal. The intervals the points visit are read back from their coordinates (visited: a point
+within EDGE_MARGIN of a grid line visits none on that axis) and recorded per table item
+("intervals_visited", "n_intervals") and per arc and edge (item "<cell> <arc> cover (input
+rise)", default arcs "(output rise)", check "cover"): an arc and edge whose points miss one
+interval of one axis of one of its tables fails that item. Per arc kind, the figure's "cover"
+counts the arc edges drawn and those whose every interval was visited.
+A `when` arc's points are drawn per state and input edge; a default arc's points for an output
+edge are drawn with the key of its chosen state and input edge, so on equal axes they are the
+`when` arc's points of that state and share all its runs (the default adds only its selection
+runs at the grid corner). Every output of the cell carries the point's load in each run
 (icmil.reference.cell).
+Cost, measured against the former draw (3 points per `when` arc and input edge and 5 per other
+arc and edge, all in or next to the last intervals; a default's first 3 shared with its state's
+`when` arc), the gate with 3 workers on a shared 8-core machine, on libraries characterised
+2026-12-18 with templates/char_timing.ctl of commit f363997, former -> this draw, runs, one-thread
+ngspice CPU, wall: TT, nine cells, extracted 524 -> 668 runs (960 -> 1536 points), 154 -> 182 s,
+56 -> 66 s; plain 524 -> 668 runs, 138 -> 150 s, 51 -> 58 s. The six cells CI builds at FF and SS
+(NAND2xp5, AOI22xp5, XOR2xp5, FAx1, INVx8, BUFx4), 728 -> 1200 points: FF extracted 404 -> 524
+runs, 305 -> 337 s, 117 -> 128 s; FF plain 404 -> 524 runs, 171 -> 169 s, 66 -> 64 s; SS
+extracted 412 -> 524 runs, 213 -> 183 s, 76 -> 66 s; SS plain 408 -> 524 runs, 108 -> 103 s,
+39 -> 37 s (the CPU fell at SS and FF plain although the runs grew). Of the runs, the defaults'
+selection runs are 80 at TT and 68 at FF and SS. FAx1 alone (--cells, TT extracted): 190 -> 252
+runs, 165 -> 173 s CPU.
 
 Per point: error = |lib - ref|, passes if <= max(unseen_rel * |ref|, unseen_abs_ps)
-(Icmil specification, [accuracy]). Figure: the worst error over all points (relative and
-absolute, with the point), per cell and table type (per_cell_table), per arc kind, and per
-arc/table item; the number of reference runs and their ngspice CPU time (ngspice_cpu_s, the
-gate's child processes). A failed or unmeasured reference run fails.
+(Icmil specification, [accuracy]). Figure: the verdict figure worst_ratio_to_limit, the largest
+error / max(unseen_rel * |ref|, unseen_abs_ps) over all points (of the two fractions error /
+(unseen_rel * |ref|) and error / unseen_abs_ps, the smaller), with its point; the worst relative
+and absolute errors (with their points), per cell and table type (per_cell_table), per arc kind,
+and per arc/table item; the number of reference runs and their ngspice CPU time (ngspice_cpu_s,
+the gate's child processes). The summary line gives the verdict, then the verdict figure with its
+point, then the worst relative and worst absolute errors. A failed or unmeasured reference run
+fails.
 
 CLI: python -m icmil.gates.unseen --liberty L --netlist extracted --corner TT [--cells ...]
-     [--points 5] [--when-points 3] [--workers 3]
+     [--points 3] [--workers 3]
 """
 import argparse
 import resource
@@ -90,10 +111,8 @@ from ..reference import judge, logic, sim
 
 GATE = "unseen"
 SEED = 7211                  # fixed seed of the point draw
-POINTS_PER_EDGE = 5          # points per unconditional or default arc, edge (and table type)
-WHEN_POINTS_PER_EDGE = 3     # points per `when` arc and input edge: the three in the last intervals
-MIN_POINTS = 3
-FRACTION = (0.1, 0.9)        # position inside an interval: never on an index value
+MIN_POINTS = 3               # points per arc, edge and table type at least (tables of < 4 values)
+EDGE_MARGIN = 0.1            # points keep this fraction of their interval from each grid line
 TABLES_OF_EDGE = {True: ("cell_rise", "rise_transition"), False: ("cell_fall", "fall_transition")}
 
 
@@ -103,26 +122,57 @@ def limits():
                 source="Icmil specification, [accuracy] unseen_rel / unseen_abs_ps")
 
 
-def draw_points(index_1, index_2, n, key):
-    """n (x, y) points strictly inside intervals of both axes (x on index_1, y on index_2 as
-    passed: the gate passes the slew axis, then the load axis), fixed seed per key. The first
-    three points of a key do not depend on n."""
-    if n < MIN_POINTS:
-        raise IcmilError(f"at least {MIN_POINTS} points per arc and table type, asked {n}")
+def _cover(m, n, rng):
+    """n interval numbers over m intervals, every one at least once (n >= m), shuffled."""
+    picks = list(range(m)) + [int(k) for k in rng.integers(0, m, n - m)]
+    return [picks[k] for k in rng.permutation(n)]
+
+
+def n_draw(index_1, index_2, least=MIN_POINTS):
+    """The number of points of a table's draw: max(intervals of index_1, intervals of index_2,
+    least)."""
+    return max(len(index_1) - 1, len(index_2) - 1, least)
+
+
+def draw_points(index_1, index_2, key, least=MIN_POINTS):
+    """Latin-hypercube points [(x, y)] over the table's intervals (x on index_1, y on index_2 as
+    passed: the gate passes the slew axis, then the load axis), seeded by SEED and key:
+    n_draw(index_1, index_2, least) points, every interval of either axis visited at least once,
+    each point uniform within its interval cell at least EDGE_MARGIN of the interval away from
+    its grid lines (never on an index value)."""
+    if least < 1:
+        raise IcmilError(f"at least 1 point per arc and table type, asked {least}")
     i1, i2 = list(map(float, index_1)), list(map(float, index_2))
     if len(i1) < 2 or len(i2) < 2:
         raise IcmilError(f"{key}: table index with fewer than 2 values: no interval to draw in")
     rng = np.random.default_rng([SEED, zlib.crc32(key.encode())])
     n1, n2 = len(i1) - 1, len(i2) - 1
-    plan = [(n1 - 1, n2 - 1), (n1 - 1, None), (None, n2 - 1)] + [(None, None)] * (n - 3)
+    n = n_draw(i1, i2, least)
+    ii, jj = _cover(n1, n, rng), _cover(n2, n, rng)
+    span = 1 - 2 * EDGE_MARGIN
     pts = []
-    for a, b in plan:
-        ia = a if a is not None else int(rng.integers(n1))
-        ib = b if b is not None else int(rng.integers(n2))
-        x = i1[ia] + rng.uniform(*FRACTION) * (i1[ia + 1] - i1[ia])
-        y = i2[ib] + rng.uniform(*FRACTION) * (i2[ib + 1] - i2[ib])
-        pts.append((x, y))
+    for ia, ib in zip(ii, jj):
+        a, b = rng.random(2)
+        pts.append((i1[ia] + (EDGE_MARGIN + span * a) * (i1[ia + 1] - i1[ia]),
+                    i2[ib] + (EDGE_MARGIN + span * b) * (i2[ib + 1] - i2[ib])))
     return pts
+
+
+def visited(points, index_1, index_2):
+    """(index_1 intervals, index_2 intervals) the points lie in, read back from their
+    coordinates; a point on a grid line, within EDGE_MARGIN of one or outside the table visits
+    no interval of that axis."""
+    def where(v, axis):
+        for k in range(len(axis) - 1):
+            lo, hi = axis[k], axis[k + 1]
+            d = EDGE_MARGIN * (hi - lo) * (1 - 1e-9)
+            if lo + d <= v <= hi - d:
+                return k
+        return None
+    a1, a2 = [float(v) for v in index_1], [float(v) for v in index_2]
+    v1 = {where(float(x), a1) for x, _ in points} - {None}
+    v2 = {where(float(y), a2) for _, y in points} - {None}
+    return sorted(v1), sorted(v2)
 
 
 def predicted_out_rising(sense, in_rising):
@@ -212,13 +262,14 @@ def common_sense(ref, pin, out, states):
     return senses.pop() if len(senses) == 1 else "non_unate"
 
 
-def run(liberty, kind, corner, cells=None, points=POINTS_PER_EDGE, workers=sim.MAX_WORKERS,
-        run_root=None, when_points=WHEN_POINTS_PER_EDGE):
-    """Run the gate; returns (passed, figure, items, summary)."""
+def run(liberty, kind, corner, cells=None, points=MIN_POINTS, workers=sim.MAX_WORKERS,
+        run_root=None):
+    """Run the gate; returns (passed, figure, items, summary). points: the least number of
+    points per arc, edge and table type (the draw takes more where a table has more intervals on
+    one axis: n_draw)."""
     lim = limits()
-    if points < MIN_POINTS or when_points < MIN_POINTS:
-        raise IcmilError(f"at least {MIN_POINTS} points per arc and edge, asked {points} "
-                         f"(unconditional and default arcs) and {when_points} (when arcs)")
+    if points < MIN_POINTS:
+        raise IcmilError(f"at least {MIN_POINTS} points per arc, edge and table type, asked {points}")
     cpu0 = _child_cpu()
     run_root = run_root or build_dir() / "reference_runs" / GATE / corner / kind
     lib = judge.load_liberty(liberty, cells)
@@ -226,7 +277,7 @@ def run(liberty, kind, corner, cells=None, points=POINTS_PER_EDGE, workers=sim.M
     th = refcell.Thresholds.from_header(header)
     judge.check_corner(header, sim.env_for(corner))
     names = list(cells) if cells else list(lib["cells"])
-    plan = _Plan(header, dict(unconditional=points, when=when_points, default=points), lim)
+    plan = _Plan(header, points, lim)
     items = plan.items
 
     for cname in names:
@@ -255,28 +306,117 @@ def run(liberty, kind, corner, cells=None, points=POINTS_PER_EDGE, workers=sim.M
     results.update(dict(sim.run_many(measure, todo, workers)))
 
     evaluated = [(sl, evaluate_slot(sl, results, plan, lim)) for sl in plan.slots]
-    all_points = []
+    all_points, judged = [], []
     for sl, item in choose_candidates(evaluated):
         items.append(item)
+        judged.append((sl, item))
         all_points.extend(item["points"])
+    covers = cover_items(judged)
+    items.extend(covers)
 
     figure = _figure(all_points)
     figure.update(per_cell_table=_per(all_points, ("cell", "table")),
                   per_arc_kind=_per(all_points, ("arc_kind",)), n_runs=len(plan.jobs),
+                  n_default_selection_runs=plan.n_selection_runs(),
                   ngspice_cpu_s=round(_child_cpu() - cpu0, 1),
-                  points_per_edge=dict(plan.n_points))
+                  draw=dict(method="Latin hypercube over the table's intervals, fixed seed",
+                            seed=SEED, edge_margin=EDGE_MARGIN, least_points=points,
+                            source="Icmil specification, [accuracy] unseen_cover"),
+                  cover=cover_figure(covers))
     n_items_failed = sum(not i["passed"] for i in items)
     passed = bool(items) and n_items_failed == 0 and bool(all_points) and \
         all(p["passed"] for p in all_points)
+    return passed, figure, items, summary_line(corner, kind, passed, figure, items, all_points,
+                                               len(plan.jobs), lim)
+
+
+def summary_line(corner, kind, passed, figure, items, all_points, n_runs, lim):
+    """The gate's one line: the verdict and its figure first (the largest error / bound over the
+    points, bound max(unseen_rel * |ref|, unseen_abs_ps), with that point), then the worst
+    relative and the worst absolute error with theirs, then counts and the first failing item."""
+    n_failed = sum(not i["passed"] for i in items)
     first_bad = next((i for i in items if not i["passed"] and i.get("error")), None)
-    summary = (f"{GATE} {corner} {kind}: {'PASS' if passed else 'FAIL'} "
-               f"worst rel {_pct(figure.get('worst_rel'))} ({_where(figure.get('worst_rel_point'))}), "
-               f"worst abs {_ps(figure.get('worst_abs_ps'))} ({_where(figure.get('worst_abs_point'))}); "
-               f"{len(all_points)} points from {len(plan.jobs)} runs, {n_items_failed}/{len(items)} "
-               f"items failed"
-               + (f" (first: {first_bad['item']}: {first_bad['error']})" if first_bad else "")
-               + f"; limit {lim['rel'] * 100:g} % or {lim['abs_ps']:g} ps")
-    return passed, figure, items, summary
+    if first_bad is None:
+        first_bad = next((i for i in items if not i["passed"]), None)
+    wq = figure.get("worst_ratio_point")
+    if figure.get("worst_ratio_to_limit") is not None and wq:
+        verdict = (f"largest error/bound {figure['worst_ratio_to_limit']:.3f} ({_where(wq)}: lib "
+                   f"{wq['lib_ps']:.4g} ps, ref {wq['ref_ps']:.4g} ps, error "
+                   f"{wq['error_ps']:.4g} ps, bound {wq['allowed_ps']:.4g} ps)")
+    elif wq:
+        verdict = f"largest error/bound n/a ({_where(wq)})"
+    else:
+        verdict = "largest error/bound n/a (no point judged)"
+    cov = figure.get("cover", {})
+    return (f"{GATE} {corner} {kind}: {'PASS' if passed else 'FAIL'} {verdict}; "
+            f"worst rel {_pct(figure.get('worst_rel'))} ({_where(figure.get('worst_rel_point'))}), "
+            f"worst abs {_ps(figure.get('worst_abs_ps'))} ({_where(figure.get('worst_abs_point'))}); "
+            f"{len(all_points)} points from {n_runs} runs; every interval visited on "
+            f"{cov.get('n_covered', 0)}/{cov.get('n_arc_edges', 0)} arc edges; "
+            f"{n_failed}/{len(items)} items failed"
+            + (f" (first: {first_bad['item']}: {first_bad.get('error', 'points past the bound')})"
+               if first_bad else "")
+            + f"; limit {lim['rel'] * 100:g} % or {lim['abs_ps']:g} ps")
+
+
+def _edge_label(slot):
+    """'input rise' (unconditional and `when` arcs) or 'output rise' (default arcs): the edge a
+    draw belongs to."""
+    if slot["arc_kind"] == "default":
+        return f"output {slot['predicted_out_edge']}"
+    return f"input {slot['input_edge']}"
+
+
+def cover_items(judged):
+    """One item per arc and edge (input edge; default arcs: output edge) over its judged table
+    slots: the intervals of the slew and load axes its points visit, read back from the points'
+    coordinates (visited); it fails when one interval of one axis of one table is not visited
+    (Icmil specification, [accuracy] unseen_cover)."""
+    groups, order = {}, []
+    for sl, it in judged:
+        g = (sl["arc_item"], _edge_label(sl))
+        if g not in groups:
+            groups[g] = []
+            order.append(g)
+        groups[g].append((sl, it))
+    out = []
+    for name, edge in order:
+        pairs = groups[(name, edge)]
+        sl0 = pairs[0][0]
+        per_table, missing = {}, []
+        for sl, it in pairs:
+            v = it["intervals_visited"]
+            per_table[sl["table"]] = dict(v, n_intervals=it["n_intervals"])
+            for axis in ("slew", "load"):
+                miss = [k for k in range(it["n_intervals"][axis]) if k not in v[axis]]
+                if miss:
+                    missing.append(f"{sl['table']} {axis} {miss}")
+        axes = {(tuple(sl["tab"]["slew"]), tuple(sl["tab"]["load"])) for sl, _ in pairs}
+        it = dict(item=f"{name} cover ({edge})", check="cover", cell=sl0["cell"], arc=sl0["arc"],
+                  arc_kind=sl0["arc_kind"], edge=edge, side_inputs=sl0["side"],
+                  tables=[sl["table"] for sl, _ in pairs], passed=not missing)
+        if len(axes) == 1:
+            t = per_table[pairs[0][0]["table"]]
+            it.update(intervals_visited=dict(slew=t["slew"], load=t["load"]),
+                      n_intervals=t["n_intervals"])
+        else:
+            it["intervals_visited"] = per_table
+        if missing:
+            it["error"] = (f"intervals not visited: {'; '.join(missing)} (Icmil specification, "
+                           f"[accuracy] unseen_cover)")
+        out.append(it)
+    return out
+
+
+def cover_figure(covers):
+    """Per arc kind: arc edges drawn and those whose every interval of both axes was visited."""
+    per = {}
+    for c in covers:
+        row = per.setdefault(c["arc_kind"], dict(n_arc_edges=0, n_covered=0))
+        row["n_arc_edges"] += 1
+        row["n_covered"] += bool(c["passed"])
+    return dict(n_arc_edges=len(covers), n_covered=sum(bool(c["passed"]) for c in covers),
+                per_arc_kind=per)
 
 
 def evaluate_slot(s, results, plan, lim):
@@ -306,9 +446,13 @@ def evaluate_slot(s, results, plan, lim):
         p.update(item=s["item"], cell=s["cell"], table=s["table"], arc_kind=s["arc_kind"])
         prow.append(p)
     measured = [p for p in prow if p.get("ratio") is not None]
+    v_slew, v_load = visited([(x, y) for x, y, _ in s["points"]], s["tab"]["slew"],
+                             s["tab"]["load"])
     item = dict(item=s["item"], cell=s["cell"], arc=s["arc"], arc_kind=s["arc_kind"],
                 table=s["table"], input_edge=s["input_edge"], side_inputs=s["side"],
-                n_points=len(prow), points=prow)
+                n_points=len(prow), points=prow,
+                intervals_visited=dict(slew=v_slew, load=v_load),
+                n_intervals=dict(slew=len(s["tab"]["slew"]) - 1, load=len(s["tab"]["load"]) - 1))
     item["passed"] = (len(prow) >= MIN_POINTS and all(p["passed"] for p in prow))
     if len(prow) < MIN_POINTS:
         item["error"] = f"{len(prow)} points, at least {MIN_POINTS} needed"
@@ -353,11 +497,16 @@ def choose_candidates(evaluated):
 class _Plan:
     """The gate's plan: reference runs (jobs, one per point), table slots and items."""
 
-    def __init__(self, header, n_points, lim=None):
-        self.header, self.n_points = header, n_points
+    def __init__(self, header, least=MIN_POINTS, lim=None):
+        self.header, self.least = header, least
         self.lim = lim or limits()
         self.tu, self.cu = judge.time_unit_s(header), judge.cap_unit_f(header)
         self.jobs, self.slots, self.defaults, self.items = {}, [], [], []
+
+    def n_selection_runs(self):
+        """The default arcs' runs at the grid corner (one per state, input edge and output edge
+        of the delay table; shared where equal)."""
+        return len({jk for d in self.defaults for _, jk in d["runs"].values()})
 
     def job(self, ref, rel, in_rising, side, out, x, y):
         jk = (ref.cell, rel, out, in_rising, tuple(sorted(side.items())), x, y)
@@ -415,10 +564,11 @@ class _Plan:
                         self.plan_default(ref, a, sw)
 
     # ---- table slots --------------------------------------------------------------------------
-    def add_slots(self, ref, a, name, arc_kind, side, in_rising, out_rising, draw_key, n,
+    def add_slots(self, ref, a, name, arc_kind, side, in_rising, out_rising, draw_key,
                   group=None, candidate=None):
-        """One slot per table type of the output edge, judged at n points of (side, input edge);
-        group/candidate: a default arc's output edge and its tied candidate state's number."""
+        """One slot per table type of the output edge, judged at the points of draw_points (key:
+        draw_key and the table's axes) in (side, input edge); group/candidate: a default arc's
+        output edge and its tied candidate state's number."""
         cname, pair = ref.cell, f"{a['rel']}->{a['out']}"
         for tname in TABLES_OF_EDGE[out_rising]:
             iname = f"{name} {tname} (input {_edge(in_rising)})"
@@ -427,13 +577,14 @@ class _Plan:
                 if tab is None:
                     raise IcmilError(f"{tname} table missing")
                 s_idx, l_idx, vals = judge.table_axes(self.header, tab)
-                pts = draw_points(s_idx, l_idx, n, f"{draw_key}|{s_idx}|{l_idx}")
+                pts = draw_points(s_idx, l_idx, f"{draw_key}|{s_idx}|{l_idx}", self.least)
             except IcmilError as e:
                 self.fail(iname, cname, pair, str(e), arc_kind=arc_kind, table=tname)
                 continue
             plist = [(x, y, self.job(ref, a["rel"], in_rising, side, a["out"], x, y))
                      for x, y in pts]
-            self.slots.append(dict(item=iname, cell=cname, arc=pair, arc_kind=arc_kind,
+            self.slots.append(dict(item=iname, arc_item=name, cell=cname, arc=pair,
+                                   arc_kind=arc_kind,
                                    table=tname, input_edge=_edge(in_rising),
                                    side=ref.state_label(a["rel"], side),
                                    tab=dict(slew=s_idx, load=l_idx, values=vals),
@@ -441,7 +592,7 @@ class _Plan:
                                    predicted_out_edge=_edge(out_rising), points=plist,
                                    group=group, candidate=candidate))
 
-    def _edges(self, ref, a, name, arc_kind, side, key_of, n):
+    def _edges(self, ref, a, name, arc_kind, side, key_of):
         for in_rising in (True, False):
             try:
                 out_rising = predicted_out_rising(a["sense"], in_rising)
@@ -450,14 +601,13 @@ class _Plan:
                           str(e), arc_kind=arc_kind)
                 continue
             self.add_slots(ref, a, name, arc_kind, side, in_rising, out_rising,
-                           key_of(in_rising), n)
+                           key_of(in_rising))
 
     def plan_unconditional(self, ref, a, side):
         """An arc without when of a pin with one sensitising state: judged as before `when` arcs
         existed (same draw key, so the same points)."""
         self._edges(ref, a, f"{ref.cell} {a['rel']}->{a['out']}", "unconditional", side,
-                    lambda r: f"{ref.cell}|{a['rel']}|{a['out']}|{_edge(r)}",
-                    self.n_points["unconditional"])
+                    lambda r: f"{ref.cell}|{a['rel']}|{a['out']}|{_edge(r)}")
 
     def plan_when(self, ref, a, sw):
         cname, pair = ref.cell, f"{a['rel']}->{a['out']}"
@@ -479,7 +629,7 @@ class _Plan:
                            f"({want})")
         self.items.append(it)
         self._edges(ref, a, name, "when", side,
-                    lambda r: _when_key(ref, a["rel"], a["out"], r, side), self.n_points["when"])
+                    lambda r: _when_key(ref, a["rel"], a["out"], r, side))
 
     def plan_default(self, ref, a, sw):
         """The selection runs of a default arc: one per sensitising state and input edge at the
@@ -557,7 +707,6 @@ class _Plan:
         for side, in_rising, out_rising, k in slots:
             self.add_slots(ref, a, d["name"], "default", side, in_rising, out_rising,
                            _when_key(ref, a["rel"], a["out"], in_rising, side),
-                           self.n_points["default"],
                            group=(d["name"], out_rising), candidate=k)
 
 
@@ -703,7 +852,7 @@ def _figure(points):
 
 def _pt(p):
     return {k: p.get(k) for k in ("item", "slew_ps", "load_fF", "lib_ps", "ref_ps", "error_ps",
-                                  "rel_error", "error")}
+                                  "allowed_ps", "rel_error", "ratio", "error")}
 
 
 def _pct(v):
@@ -759,16 +908,15 @@ def main(argv=None):
     ap.add_argument("--netlist", required=True, choices=("plain", "extracted"))
     ap.add_argument("--corner", required=True)
     ap.add_argument("--cells", nargs="*")
-    ap.add_argument("--points", type=int, default=POINTS_PER_EDGE,
-                    help=f"points per unconditional or default arc, edge and table type "
-                         f"(>= {MIN_POINTS})")
-    ap.add_argument("--when-points", type=int, default=WHEN_POINTS_PER_EDGE,
-                    help=f"points per when arc, input edge and table type (>= {MIN_POINTS})")
+    ap.add_argument("--points", type=int, default=MIN_POINTS,
+                    help=f"the least number of points per arc, edge and table type (>= "
+                         f"{MIN_POINTS}); the draw takes max(intervals of index_1, intervals of "
+                         f"index_2, this)")
     ap.add_argument("--workers", type=int, default=sim.MAX_WORKERS)
     a = ap.parse_args(argv)
     return judge.guarded_main(GATE, a.corner, a.netlist, limits(),
-                              lambda: run(a.liberty, a.netlist, a.corner, a.cells, a.points, a.workers,
-                                          when_points=a.when_points))
+                              lambda: run(a.liberty, a.netlist, a.corner, a.cells, a.points,
+                                          a.workers))
 
 
 if __name__ == "__main__":

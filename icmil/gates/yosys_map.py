@@ -29,6 +29,9 @@ correctly) when the library truly has no buffer cell, and only when the equivale
 the mapped netlist succeeds. It is listed in the result as accepted, with that reason. Every
 other line carrying the word warning or error fails.
 
+Figure: the failing warning/error lines plus the failing items (a crash, a time-out or a proof
+that did not pass fails an item with no line), limit 0; the summary starts with it.
+
 CLI: python -m icmil.gates.yosys_map --liberty L --netlist extracted --corner TT [--design V ...]
                                      [--adder V ...]
 """
@@ -145,7 +148,8 @@ def classify_log(text, redact, buffers):
 
 def _run_flow(script, lib, design, info, work_dir, timeout_s, extra_env=None, redact_more=()):
     """Run one Yosys script on one design: (item without its verdict, reasons it fails, failing
-    warning/error lines, accepted lines)."""
+    warning/error lines, accepted lines). timeout_s None: TIMEOUT_S (read when called)."""
+    timeout_s = TIMEOUT_S if timeout_s is None else timeout_s
     tools.require_tool("yosys")
     for f in (script, PROVE_SCRIPT):
         if not Path(f).is_file():
@@ -223,14 +227,14 @@ def _finish(item, reasons, failing, accepted):
     return item
 
 
-def map_design(lib, design, info, work_dir, timeout_s=TIMEOUT_S):
+def map_design(lib, design, info, work_dir, timeout_s=None):
     """Map a design onto the library's single-output cells and prove it equal (yosys/map.tcl)."""
     item, reasons, failing, accepted = _run_flow(SCRIPT, lib, design, info, work_dir, timeout_s)
     item["part"] = "map"
     return _finish(item, reasons, failing, accepted)
 
 
-def map_adder(lib, design, info, work_dir, techmap=FA_TECHMAP, timeout_s=TIMEOUT_S):
+def map_adder(lib, design, info, work_dir, techmap=FA_TECHMAP, timeout_s=None):
     """Map an adder onto FAx1_ASAP7_75t_R (extract_fa -fa and the techmap `techmap`) and the rest
     onto the library's single-output cells, and prove it equal (yosys/map_fa.tcl). Fails when
     the library has no FAx1_ASAP7_75t_R or none is in the mapped netlist."""
@@ -281,18 +285,23 @@ def run(args):
     work = tools.gates_dir() / f"{GATE}_{args.corner}_{args.netlist}"
     items, info = check(libs[0], designs, work, adders)
     passed = all(i["passed"] for i in items)
-    figure = sum(i["value"] for i in items) + sum(not i["passed"] for i in items)
+    # the verdict figure: failing warning/error lines and failing items, against the limit 0 (an
+    # item can fail with no line: a crash, a time-out, a proof that did not pass)
+    n_lines = sum(i["value"] for i in items)
+    n_bad = sum(not i["passed"] for i in items)
+    figure = n_lines + n_bad
     maps = [i for i in items if i["part"] == "map"]
     adds = [i for i in items if i["part"] == "adder"]
     used = sorted({t for i in maps for t in i["cells"]}, key=str)
     n_acc = sum(len(i["warnings_accepted"]) for i in items)
     fa_counts = ", ".join(f"{i['top']}: {i['fa_cells']} {FA_CELL}" for i in adds)
-    summary = (f"{sum(i['passed'] for i in maps)}/{len(maps)} design(s) mapped to library cells "
+    summary = (tools.count_text(figure, "line(s) and item(s)")
+               + f" ({n_lines} warning/error line(s), {n_bad} of {len(items)} item(s) failing); "
+               f"{sum(i['passed'] for i in maps)}/{len(maps)} design(s) mapped to library cells "
                f"only and proven equal; cells used: {', '.join(map(str, used)) or 'none'}; "
                f"{sum(i['passed'] for i in adds)}/{len(adds)} adder(s) mapped onto {FA_CELL} and "
-               f"proven equal ({fa_counts}); "
-               f"{sum(i['value'] for i in items)} failing warning/error line(s)"
-               + (f", {n_acc} accepted no-buffer ABC line(s)" if n_acc else ""))
+               f"proven equal ({fa_counts})"
+               + (f"; {n_acc} accepted no-buffer ABC line(s)" if n_acc else ""))
     if not passed:
         summary += "; failing: " + "; ".join(f"{i['item']}: {i['verdict']}"
                                              for i in items if not i["passed"])

@@ -118,7 +118,7 @@ def short_tiny_resistors(netlist, below=SHORT_BELOW_OHM):
     written as a 0 V source `VSHORT_R.. a b 0` (a short through which ngspice solves the current).
 
     The kit's extracted netlists of OR2x2_ASAP7_75t_R, BUFx4_ASAP7_75t_SL, NOR3xp33_ASAP7_75t_L and
-    FAx1_ASAP7_75t_R hold 1e-5 ohm resistors (a conductance 1e17 times rshunt's 1e-12 S). Measured
+    FAx1_ASAP7_75t_R hold 1e-5 ohm resistors (a conductance of 1e5 S). Measured
     once (ngspice 45, TT, reltol=1e-4) on the pin-capacitance runs of every sensitising state of
     the nine cells, extracted (172 runs): with them as written, every solver and option set tried
     (sparse, klu, rshunt=1e10, vntol=3e-5, klu with rshunt=1e10) failed the transient operating

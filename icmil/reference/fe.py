@@ -58,8 +58,8 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 
 from .. import REPO, IcmilError
-from .. import kit, spec
-from . import kitread, measure
+from .. import spec
+from . import kitloc, kitread, measure
 
 TEMPLATE_DIR = REPO / "templates"
 NM_TO_M = 1e-9                 # the thickness argument is in nm
@@ -186,7 +186,7 @@ def _model_cards(path):
 
 def model_params(model, corner="TT"):
     """{parameter: text} of `model` in the corner's model card."""
-    card = str(kit.model_card(corner))
+    card = str(kitloc.model_card(corner))
     models = _model_cards(card)
     if model.lower() not in models:
         raise IcmilError(f"model {model!r} not found in the model card {card}")
@@ -223,8 +223,8 @@ class _Env:
 
 
 def _env(corner):
-    c = spec.corner(corner)
-    return _Env(corner, float(c.vdd_V), float(c.temperature_C), str(c.model_card), str(kit.osdi()))
+    c = kitloc.corner(corner)
+    return _Env(corner, c.vdd, c.temp_c, str(c.model_card), str(kitloc.osdi()))
 
 
 def _template(name):
@@ -257,7 +257,7 @@ def run_deck(deck, tag, vectors, scale="time"):
     prefix = "ref_fe_" + re.sub(r"[^A-Za-z0-9_.-]+", "_", tag) + "_"
     run_dir = Path(tempfile.mkdtemp(prefix=prefix, dir=_run_base()))
     (run_dir / ".spiceinit").write_text(
-        f"set num_threads=1\nset ngbehavior=hsa\nosdi {kit.osdi()}\n")
+        f"set num_threads=1\nset ngbehavior=hsa\nosdi {kitloc.osdi()}\n")
     (run_dir / "deck.sp").write_text(deck)
     try:
         p = subprocess.run([exe, "-b", "deck.sp"], cwd=run_dir, capture_output=True, text=True,

@@ -6,11 +6,14 @@ Limits are read from the Icmil specification ([accuracy]) by the gates; nothing 
 """
 import json
 import math
+import os
 import re
 import time
 import traceback
+from pathlib import Path
 
-from .. import IcmilError, build_dir
+from .. import REPO, IcmilError
+from . import libread
 
 _TIME = {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9, "us": 1e-6}
 _CAP = {"ff": 1e-15, "pf": 1e-12, "nf": 1e-9}
@@ -128,9 +131,14 @@ def worst(rows, key):
     return best
 
 
+def result_root():
+    """The folder of gate results' parent: $ICMIL_BUILD when set, else build/ of the project."""
+    return Path(os.environ.get("ICMIL_BUILD", REPO / "build"))
+
+
 def write_result(gate, corner, kind, figure, limit, passed, items, summary):
-    """build_dir()/gates/<gate>_<corner>_<kind>.json and the one-line summary on stdout."""
-    out = build_dir() / "gates" / f"{gate}_{corner}_{kind}.json"
+    """result_root()/gates/<gate>_<corner>_<kind>.json and the one-line summary on stdout."""
+    out = result_root() / "gates" / f"{gate}_{corner}_{kind}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     doc = dict(gate=gate, figure=figure, limit=limit, passed=bool(passed), summary=summary, items=items)
     out.write_text(json.dumps(doc, indent=1, default=_json_default) + "\n")
@@ -163,19 +171,12 @@ def _json_default(o):
 
 
 def load_liberty(path, cells=None):
-    """The Liberty under test, read fresh from disk (no cache) and parsed by icmil.liberty_io."""
-    from pathlib import Path
-    from .. import liberty_io
+    """The Liberty under test, read fresh from disk (no cache) by the reference's own reader
+    (libread, liberty-parser), cut to `cells` when given; one without a cell is an error."""
     p = Path(path)
     if not p.is_file():
         raise IcmilError(f"Liberty under test not found: {p}")
-    try:
-        text = p.read_text()
-    except (OSError, UnicodeDecodeError) as e:
-        raise IcmilError(f"Liberty under test not readable: {p}: {e}") from e
-    if cells:
-        text = liberty_io.slice_text(text, cells)
-    lib = liberty_io.parse_text(text)
+    lib = libread.read(p, cells)
     if not lib["cells"]:
         raise IcmilError(f"Liberty under test {p} holds no cell")
     return lib

@@ -5,6 +5,9 @@ extracted: `.subckt NAME VSS VDD ...` in the kit .sp (another port order), devic
            `M.. d g s b model L= W= nfin= $X=..`, `+` continuation lines, `$...` annotations,
            and the parasitic subckts `PM_<cell>%<net>` of the same file that the top subckt calls.
 
+The file of a cell is found by kitloc (the reference's own reading of the specification's [kit]);
+every transistor model of the cell must be of the flavour its name's suffix gives (_check_flavour).
+
 What is written for ngspice: devices renamed to start with N (ngspice binds OSDI models to N
 elements) and w=/W= dropped (the BSIM-CMG OSDI model rejects it); every other line is kept as read,
 with its `$` annotations removed. Ports are kept by name, so the caller connects by name.
@@ -15,7 +18,7 @@ from functools import lru_cache
 from pathlib import Path
 
 from .. import IcmilError
-from .. import kit
+from . import kitloc
 
 SUPPLY_PORTS = ("VDD", "VSS")
 
@@ -106,9 +109,22 @@ def _convert(lines, where, devices):
     return out
 
 
+def _check_flavour(cell, path, devices):
+    """Every transistor model of a cell named with a suffix of [kit] cell_suffix_vt is of that
+    flavour (nmos_rvt, pmos_rvt for an RVT cell: the model name ends in _<flavour>, lower case)."""
+    try:
+        want = "_" + kitloc.flavour(cell).lower()
+    except IcmilError:
+        return                          # a cell name without a kit suffix: no flavour to check
+    wrong = sorted({m for _, _, _, _, _, m, _ in devices if not m.lower().endswith(want)})
+    if wrong:
+        raise IcmilError(f"{path}: subckt {cell} uses model(s) {', '.join(wrong)}, not of its "
+                         f"flavour {kitloc.flavour(cell)} (*{want})")
+
+
 def read_cell(cell, kind, path=None):
     """RefNetlist of one cell from the kit netlist of that kind (or from `path`)."""
-    path = str(Path(path) if path else kit.netlist_path(cell, kind))
+    path = str(Path(path) if path else kitloc.netlist_path(cell, kind))
     subs = _subckts(path)
     if cell.upper() not in subs:
         raise IcmilError(f"unknown cell {cell!r}: no subckt in {path}")
@@ -136,6 +152,7 @@ def read_cell(cell, kind, path=None):
     parts.append("\n".join(_convert(top, f"{path}:{cell}", devices)))
     if not devices:
         raise IcmilError(f"{path}: subckt {cell} has no transistor")
+    _check_flavour(cell, path, devices)
     return RefNetlist(cell, kind, path, ports, "\n".join(parts) + "\n", devices)
 
 

@@ -448,7 +448,7 @@ def deck(design, p, kind, env, th, rising, tstop, outfile):
         instances="\n".join(lines), loads="\n".join(loads), tstep=f"{sim.TMAX_S:.6g}",
         tstop=f"{tstop:.9g}", tmax=f"{sim.TMAX_S:.6g}", outfile=outfile,
         vectors=" ".join(vectors))
-    return text, vectors
+    return sim.with_aids(text), vectors
 
 
 # ---------------------------------------------------------------- measurement ----------------

@@ -1,9 +1,15 @@
 """Running ngspice for the reference: its own decks (templates/reference_*.sp), one run folder each.
 
 Every run folder gets a `.spiceinit` with `set num_threads=1`, `set ngbehavior=hsa` and
-`osdi <kit.osdi()>`; the deck includes the corner's model card and sets `.temp` and the supply
-from the Icmil specification, [corners]. A run that exits non-zero, prints an error, times out or
+`osdi <the kit's OSDI model>`; the deck includes the corner's model card and sets `.temp` and the
+supply from the Icmil specification, [corners] (all found by kitloc, the reference's own reading
+of [kit] and [corners]). A run that exits non-zero, prints an error, times out or
 writes no waveform raises IcmilError.
+
+Operating-point aids, chosen for the reference by its own measurement (see RSHUNT_OHM): a shunt
+of 1e13 ohm from every node to ground (with_aids writes it in place of the templates' rshunt), the
+retries of RETRY_OPTIONS (another solver or Newton tolerance, the circuit unchanged), and the
+extracted netlists' 1e-5 ohm resistors written as shorts (cell.short_tiny_resistors).
 """
 import re
 import shutil
@@ -13,7 +19,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import REPO, IcmilError
-from .. import kit, spec
+from . import kitloc
 
 TEMPLATE_DIR = REPO / "templates"
 RUN_TIMEOUT_S = 300
@@ -38,9 +44,8 @@ class Env:
 
 
 def env_for(corner_name):
-    c = spec.corner(corner_name)
-    return Env(corner_name, float(c["vdd_V"]), float(c["temperature_C"]),
-               str(kit.model_card(corner_name)), str(kit.osdi()))
+    c = kitloc.corner(corner_name)
+    return Env(corner_name, c.vdd, c.temp_c, str(c.model_card), str(kitloc.osdi()))
 
 
 def ngspice_exe():
@@ -72,11 +77,9 @@ _OPTIONS_RE = re.compile(r"^(\.options\b[^\n]*)$", re.I | re.M)
 # them changes the circuit: KLU is another exact direct solver (against the default sparse solver
 # it moved no figure of the four issue-5 cells by more than 3.8e-5 relative, see above); vntol
 # (default 1 uV) is the absolute voltage step below which a Newton iteration counts as converged.
-# A larger rshunt conductance is no such option: it sets the DC level of nodes that no transistor
-# drives. Measured (ngspice 45, TT, FAx1_ASAP7_75t_R plain, A falling from A=B=CI=1, where every
-# input-driven pMOS is off): the pin capacitance was 1.069, 1.048, 1.021 fF with rshunt 1e9, 1e10,
-# 3e10 ohm and 0.9854 to 0.9861 fF with rshunt 1e12, 1e13 or none (vntol=3e-5, or klu and
-# vntol=3e-5, or reltol=1e-3), so the reference keeps rshunt=1e12.
+# A shunt resistor from every node to ground (rshunt) is no such option: it sets the DC level of
+# nodes that no transistor drives; the reference's own is RSHUNT_OHM (below), on every deck.
+# The counts below were measured with rshunt=1e12 on every deck, as the reference then had it.
 # Measured (ngspice 45, TT, the 1e-5 ohm resistors shorted by icmil.reference.cell.
 # short_tiny_resistors): pin-capacitance runs of every sensitising state of the nine cells,
 # extracted (172 runs): the default solver failed the operating point in 6 (FAx1_ASAP7_75t_R, all
@@ -93,7 +96,7 @@ RETRY_OPTIONS = ("klu", "vntol=1e-5", "klu vntol=1e-5", "vntol=3e-5", "klu vntol
                  "klu vntol=1e-4")
 
 
-def run_deck(deck_text, run_dir, outfile, timeout=RUN_TIMEOUT_S, env=None, stop_expected=False,
+def run_deck(deck_text, run_dir, outfile, timeout=None, env=None, stop_expected=False,
              validate=None):
     """Write deck + .spiceinit into run_dir, run ngspice in batch, return the path of `outfile`.
 
@@ -102,6 +105,7 @@ def run_deck(deck_text, run_dir, outfile, timeout=RUN_TIMEOUT_S, env=None, stop_
     validate: a function of the written file that raises IcmilError when the operating point the
     run started from is not one (see check_start); such a run counts as one whose operating point
     failed. A run whose operating point fails is run again with RETRY_OPTIONS (see there)."""
+    timeout = RUN_TIMEOUT_S if timeout is None else timeout   # read at each call, not at import
     run_dir = Path(run_dir)
     texts = [deck_text]
     m = _OPTIONS_RE.search(deck_text)
@@ -131,6 +135,66 @@ def run_deck(deck_text, run_dir, outfile, timeout=RUN_TIMEOUT_S, env=None, stop_
         (run_dir / f"ngspice_{k}.log").write_text(log)
     tried = "; ".join(["as written"] + list(RETRY_OPTIONS[:len(texts) - 1]))
     raise IcmilError(f"{why} (options tried: {tried})")
+
+
+# The reference's operating-point aids, chosen for the reference by its own measurement: the
+# retries above (RETRY_OPTIONS: other solver or Newton tolerance, no change of the circuit), the
+# 1e-5 ohm resistors of the extracted netlists written as shorts (cell.short_tiny_resistors), and
+# a shunt of RSHUNT_OHM from every node to ground (ngspice's rshunt), which with_aids writes on
+# the .options line of every deck the reference runs (tran_deck, op_deck, path.deck) in place of
+# the rshunt the templates write.
+# Measured (ngspice 45, reltol=1e-4 as the templates set it, the reference's own runs; TT, FF, SS;
+# plain and extracted netlists; no shunt, and rshunt 1e13, 1e12, 1e11, 1e10 ohm):
+# - DC truth tables (CellRef.truth) of the nine cells of the specification's first list: every
+#   input combination found its operating point as written, with no shunt and with each rshunt.
+# - Pin-capacitance runs (CellRef.pin_cap_run, 40 ps, every output loaded with 0.72 fF, every
+#   side state of every pin, holding ones included, both edges): 164 runs per corner and kind,
+#   984 per value. Every run ran with no shunt (9 with a retry, FAx1_ASAP7_75t_R at FF), with
+#   1e13 (14 with a retry: FAx1 at FF, XOR2xp5 plain at SS) and with 1e12 (24: FAx1 at TT and
+#   FF). Against the runs with no shunt, in pin-capacitance bounds (5 % or 0.02 fF): 1e13 moved
+#   no value by more than 0.015 of a bound (FAx1 FF extracted, B falling with A=CI=1: 1.9987
+#   against 1.9972 fF; no other cell above 0.007); 1e12 by up to 0.30 (FAx1 FF extracted, A
+#   falling with B=CI=1: 1.9729 against 1.9441 fF); 1e11 by up to 1.55 (FAx1, the only cell run
+#   with it); 1e10 by up to 5.8 (NOR3xp33_ASAP7_75t_L FF extracted, B rising in the holding state
+#   A=C=1: 0.2827 against 0.3987 fF; OR2x2 2.7, MAJIxp5 2.0, FAx1 1.65, XOR2xp5 1.3).
+# - Timing points (CellRef.timing_point) of FAx1_ASAP7_75t_R, NOR3xp33_ASAP7_75t_L and
+#   OR2x2_ASAP7_75t_R, every output, pin, switching side state and edge, at 5 ps / 0.72 fF and
+#   80 ps / 5.76 fF, TT and FF, both kinds (368 runs per value): every run ran (retries: 22 with
+#   no shunt, 24 with 1e13, 56 with 1e12, all FAx1). Against no shunt, in unseen bounds (5 % or
+#   2 ps): 1e13 moved no delay or transition by more than 0.027 of a bound, 1e12 by up to 0.14
+#   (both FAx1 FF extracted, CI->SN fall transition at 5 ps / 0.72 fF with A=B=1: 16.78 and 17.00
+#   against 16.73 ps).
+# - Timed paths (path.run_path) of every path of tests/cases/path_*.v, both edges and kinds, TT,
+#   FF and SS (72 runs per value): every run ran with no shunt, 1e13 and 1e12; against no shunt,
+#   path delays within 0.022 % and stage delays within 0.016 ps for both.
+# The kit's cells need no shunt. A node with no DC path to a rail or a source does: Y of the
+# capacitor-only test circuit of tests/test_reference.py (Y between two capacitors, A at VDD) was
+# left at 0.2308 V by ngspice with no shunt, and is at 0 V with 1e13 ohm. So the reference takes
+# 1e13 ohm: it gives such a node a DC level and stays within 0.015 of a pin-capacitance bound and
+# 0.027 of an unseen bound of the runs with no shunt, where the product's 1e12 ohm moved them by
+# up to 0.30 and 0.14.
+RSHUNT_OHM = 1e13
+
+
+def with_aids(text):
+    """The deck text with its .options line carrying the reference's operating-point aid: the
+    rshunt the template writes is replaced by rshunt=RSHUNT_OHM in its place (appended when the
+    line has none; None: no rshunt at all). A deck without an .options line is an error (the
+    retries of run_deck extend that line)."""
+    m = _OPTIONS_RE.search(text)
+    if not m:
+        raise IcmilError("reference deck has no .options line")
+    toks, done = [], False
+    for t in m.group(1).split()[1:]:
+        if t.split("=")[0].lower() != "rshunt":
+            toks.append(t)
+        elif RSHUNT_OHM is not None and not done:
+            toks.append(f"rshunt={RSHUNT_OHM:g}")          # in the place the template gives it
+            done = True
+    if RSHUNT_OHM is not None and not done:
+        toks.append(f"rshunt={RSHUNT_OHM:g}")
+    line = " ".join([".options"] + toks)
+    return text[:m.start()] + line + text[m.end():]
 
 
 def _with_options(line, extra):
@@ -170,7 +234,7 @@ def _run_once(deck_text, run_dir, outfile, timeout, env, stop_expected):
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
-    osdi = env.osdi if env else str(kit.osdi())
+    osdi = env.osdi if env else str(kitloc.osdi())
     (run_dir / ".spiceinit").write_text(
         f"set num_threads=1\nset ngbehavior=hsa\nosdi {osdi}\n")
     (run_dir / "deck.sp").write_text(deck_text)
@@ -244,12 +308,13 @@ def tran_deck(env, netlist, in_pin, v0, v1, t_ramp, side, loads, tstop, outfile,
         t_after, pin, rising, level = stop
         stop_line = (f"stop when time > {t_after:.9g} when v({net(pin)}) "
                      f"{'>' if rising else '<'} {level:.9g}")
-    return template("reference_tran.sp").format(
+    text = template("reference_tran.sp").format(
         model_card=env.model_card, temp_c=f"{env.temp_c:g}", netlist=netlist.text,
         vdd=f"{env.vdd:.9g}", in_net=net(in_pin), pwl=pwl(v0, v1, T0_S, t_ramp),
         side_sources=side_src, ports=instance_ports(netlist.ports), cell=netlist.cell,
         load=load, tstep=f"{tmax:.6g}", tstop=f"{tstop:.9g}", tmax=f"{tmax:.6g}",
-        outfile=outfile, vectors=" ".join(vectors), stop=stop_line), vectors
+        outfile=outfile, vectors=" ".join(vectors), stop=stop_line)
+    return with_aids(text), vectors
 
 
 def op_vector(k, pin, pull):
@@ -284,7 +349,8 @@ def op_deck(env, netlist, combos, inputs, outputs, outfile, pull_ohm=None):
                     body.append(f"R{tag}_{p} {tag}_{p.lower()} {rail} {pull_ohm:.9g}")
                 vectors.append(op_vector(k, p, pull))
     vectors.append("i(vvdd)")
-    return template("reference_op.sp").format(
+    text = template("reference_op.sp").format(
         model_card=env.model_card, temp_c=f"{env.temp_c:g}", netlist=netlist.text,
         vdd=f"{env.vdd:.9g}", body="\n".join(body), outfile=outfile,
-        vectors=" ".join(vectors)), vectors
+        vectors=" ".join(vectors))
+    return with_aids(text), vectors

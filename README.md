@@ -84,8 +84,8 @@ same for both.
 
 | target | what |
 |---|---|
-| `make all` | `setup`, `libs-all`, then `gates` for each corner of `CORNERS`, `gates-multi`, `reports` for each corner, then the unmet list; non-zero when a gate or report fails or cannot run (a failed characterisation stops it before the gates) |
-| `make release-check` | what `make all` does, then `python -m icmil.release` (the release libraries) and `python -m icmil.unmet --fail-on-rows`; non-zero when a gate failed, a cell or corner was left out, or the unmet list holds a row |
+| `make all` | `setup`, `libs-all`, then `gates` for each corner of `CORNERS`, `gates-multi`, `reports` for each corner, the ferroelectric study's ci sample (`fe-study FE_SAMPLE=$(FE_SAMPLE_ALL)`, default `ci`: its run report is one of the specification's [outputs]), then the unmet list and the [outputs] check (`python -m icmil.outputs`: each output present and non-empty); non-zero when a gate, report or output fails or cannot run (a failed characterisation stops it before the gates) |
+| `make release-check` | what `make all` does, then `python -m icmil.release` (the release libraries), the study's ci sample, `python -m icmil.unmet --fail-on-rows` and `python -m icmil.outputs`; non-zero when a gate failed, a cell or corner was left out, or the unmet list holds a row |
 | `make setup` | the virtual environment `.venv` with `requirements.txt` (`all`, `lib`, `libs`, `gates`, `reports` and `check` depend on it; made only when `PY` is `.venv/bin/python`) |
 | `make lib` | one library: `CORNER`, `NETLIST`, `CELLS` |
 | `make libs` | both netlist kinds of `CORNER` (at once under `-j`) |
@@ -93,8 +93,8 @@ same for both.
 | `make gates` | the charge-split CSV, then every gate (sta_read yosys_map kit_median unseen pincap timed_path dcalc) on both libraries of `CORNER`; every gate runs, then the target fails when one failed or could not run |
 | `make gates-multi` | per netlist kind, the gates over every corner at once: `sta_read --corner ALL` (the corners' libraries in one OpenSTA session, `define_corners`, `read_liberty -corner`) and the multi-corner STA `icmil.gates.multicorner`; results `build/gates/<gate>_ALL_<kind>.json` |
 | `make reports` | charge-split and Miller-vs-slew CSVs, the calculator report, the error histograms of `CORNER` |
-| `make check` | the test suite, then the gate figures and the unmet list (`python -m icmil.ci_summary`); exits with the tests' status |
-| `make fe-study` | the ferroelectric study, part 1 (`FE_SAMPLE=full`, or `ci`), then its `fe_reference` gate (below) |
+| `make check` | the test suite (the 30 slowest tests listed), then the gate figures, the unmet list and the [outputs] check (`python -m icmil.ci_summary`); exits with the tests' status, and non-zero when an [outputs] file is missing or empty |
+| `make fe-study` | the ferroelectric study (`FE_SAMPLE=full`, or `ci`): part 1, part 2 and the V_opt search (full: and the V_opt library), as tasks on Dask distributed (`DASK_SCHEDULER=tcp://HOST:PORT` for an existing scheduler), then the gates `fe_reference` and (full) `fe_library_tools` and `fe_library` (below) |
 | `make clean` | removes the build folder |
 
 | variable | default | what |
@@ -226,9 +226,9 @@ reference runs and shipped tables.
 |---|---|---|
 | `sta_read` | OpenSTA reads every written Liberty (and SDF) printing nothing: any warning, error or other line fails, and so does a `nom_voltage` or `nom_temperature` off its corner ([corners]). `--corner ALL`: the three corners' libraries in one session (`define_corners`, `read_liberty -corner`) | any line printed while reading fails |
 | `yosys_map` | Yosys maps `tests/cases/map_*.v` with the library (two-output cells given to ABC as `-dont_use`), only written cells used, proven equal to the design; and maps the adders `tests/cases/adder_*.v` onto FAx1 (`extract_fa`, the techmap `yosys/fa_to_fax1.v`: FAx1's CON and SN are the inverted carry and sum, so an inverter follows each) and proves the mapped netlist equal to the design (`miter -equiv`, `sat -verify -prove-asserts`; FAx1 modelled by `read_liberty` without `-lib`, from the library's own functions) | any warning fails; no FAx1 in the mapped adder or a failed proof fails |
-| `unseen` | fixed-seed off-grid points of every arc (each `when` arc in the state the reference reads from its `when`, each default arc against the state whose delay is largest at the grid's largest slew and load, found by the reference's own runs) vs an independent transistor-level reference (`icmil/reference`) | worst error 5 % or 2 ps |
+| `unseen` | fixed-seed off-grid points of every arc and input edge (each `when` arc in the state the reference reads from its `when`, each default arc against the state whose delay is largest at the grid's largest slew and load, found by the reference's own runs), a Latin-hypercube draw that visits every interval of the slew axis and of the load axis, at least 10 % of an interval off the grid lines (6 points on a 7x7 table; [accuracy] unseen_cover: an arc whose draw misses an interval fails), vs an independent transistor-level reference (`icmil/reference`). The summary starts with the verdict figure: the largest error as a fraction of its bound | worst error 5 % or 2 ps |
 | `pincap` | pin capacitance per pin, edge and side state (every output at the smallest load; held runs hold every output) vs fresh SPICE, and every charge-split row | 5 % or 0.02 fF |
-| `kit_median` | per cell and table type, median error vs the shipped tables of the same corner; each `when` arc against the shipped arc whose `when` is equal by logic, default against default | 10 % extracted, 25 % plain |
+| `kit_median` | per cell and table type, median error vs the shipped tables of the same corner; each `when` arc against the shipped arc whose `when` is equal by logic, default against default; per-arc medians reported by name (not judged); entry screen ([accuracy] kit_screen_rel): every written entry more than 30 % and more than 2 ps from the kit's same entry is simulated by the reference at that grid point and judged within 5 % or 2 ps; a missing or cut-short shipped Liberty fails | 10 % extracted, 25 % plain (median); screened entries 5 % or 2 ps |
 | `timed_path` | paths of at least three stages timed by OpenSTA vs the reference's ngspice run of the whole path, both netlist kinds; SDF written and read back; each stage names the arc OpenSTA used (the `when` arc of the held state). Paths through XOR2 (both senses), AOI22, MAJI and both FAx1 outputs (`tests/cases/path_when_arcs.v`, `path_maji.v`) | 10 %, for paths whose every stage lies inside its grid (timed_path_scope) |
 | `dcalc` | the calculator vs OpenSTA `report_dcalc`, every arc (every `when`, default and non_unate arc, both FAx1 outputs), `-max` and `-min`, on `tests/cases/dcalc_all_cells.v` (nine cells) or `dcalc_sample_ff_ss.v` (the six cells CI builds at FF and SS) | 1 % |
 | `multicorner` (`ALL`) | one OpenSTA session over TT, FF and SS: the paths timed per corner, SDF per corner, the calculator per corner vs `report_dcalc -corner` (`icmil/gates/multicorner.py`) | 1 % (calculator); arrivals equal to each corner's timed-path gate |
