@@ -224,3 +224,34 @@ fe-study: setup
 
 clean:
 	rm -rf $(B)
+
+# The Icmil block (flow/: icmil_dp4, a small combinational datapath of the default cells): placed
+# and routed by OpenROAD-flow-scripts on the asap7 platform with Icmil's TT extracted library as
+# its Liberty (flow/config.mk says how and why), in B/flow/ (the build folder, not tracked); then the
+# routed netlist, its SDC and its SPEF are copied to tests/cases/block_dp4.{v,sdc,spef}. The
+# library B/icmil_TT_extracted.lib is made first when it is missing (`make lib-TT-extracted`).
+# BLOCK_CORES: the flow's threads (NUM_CORES), the usable cores by default.
+BLOCK_CORES ?= $(JOBS)
+BLOCK_WORK  := $(abspath $(B))/flow
+BLOCK_LIB   := $(abspath $(B))/icmil_TT_extracted.lib
+BLOCK_TIE   := $(BLOCK_WORK)/icmil_flow_tie_TT.lib
+BLOCK_RES   := $(BLOCK_WORK)/results/asap7/icmil_dp4/base
+BLOCK_OUT   := tests/cases/block_dp4
+.PHONY: block
+block: setup
+	@[ -n "$$FLOW_HOME" ] || { echo "make block: \$$FLOW_HOME is not set: the flow is found through it" >&2; exit 1; }
+	@[ -f "$(BLOCK_LIB)" ] || $(MAKE) --no-print-directory lib-TT-extracted CELLS="$(DEFAULT_CELLS)"
+	@mkdir -p $(BLOCK_WORK)
+	@rm -rf $(BLOCK_WORK)/results $(BLOCK_WORK)/logs $(BLOCK_WORK)/objects $(BLOCK_WORK)/reports
+	@$(PY) flow/tie_lib.py --corner TT --vt R --out $(BLOCK_TIE)
+	@echo "make block: the flow in $(BLOCK_WORK) (log: $(BLOCK_WORK)/flow.log)"
+	@t0=$$(date +%s); \
+	cd $(BLOCK_WORK) && env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u MAKEOVERRIDES TMPDIR=/tmp \
+	  make -f $$FLOW_HOME/Makefile DESIGN_CONFIG=$(abspath flow/config.mk) WORK_HOME=$(BLOCK_WORK) \
+	    NUM_CORES=$(BLOCK_CORES) ICMIL_LIBERTY=$(BLOCK_LIB) ICMIL_TIE_LIBERTY=$(BLOCK_TIE) finish \
+	    > $(BLOCK_WORK)/flow.log 2>&1 \
+	  || { tail -30 $(BLOCK_WORK)/flow.log; echo "make block: the flow failed (log: $(BLOCK_WORK)/flow.log)" >&2; exit 1; }; \
+	echo "make block: the flow took $$(( $$(date +%s) - t0 )) s"
+	@for e in v sdc spef; do cp $(BLOCK_RES)/6_final.$$e $(BLOCK_OUT).$$e.tmp && mv -f $(BLOCK_OUT).$$e.tmp $(BLOCK_OUT).$$e || exit 1; done
+	@echo "wrote $(BLOCK_OUT).v, $(BLOCK_OUT).sdc and $(BLOCK_OUT).spef; cells:"
+	@grep -oE '^ *[A-Za-z0-9_]+_ASAP7_75t_[A-Z]+ ' $(BLOCK_OUT).v | sort | uniq -c
