@@ -29,9 +29,20 @@ OpenSTA 3.1.0 (checked against `report_dcalc` by icmil/gates/dcalc.py):
   (icmil.reference.judge.table_axes). Negative output slews are clipped to 0, as OpenSTA does.
 - several arcs ending on one net (other input pins, and the `when` and default arcs of one pin):
   -max keeps the largest slew per edge, -min the smallest.
-- no wires: a receiver's input slew is its driver's output slew.
+- no wires (no SPEF given): a receiver's input slew is its driver's output slew.
+- wires (a SPEF, icmil.spef, bound to the netlist by Wires: every SPEF net a net of the netlist
+  with exactly its pins and ports): each net's wire capacitance is its ground capacitors and the
+  coupling capacitors its section lists, grounded at full value (OpenSTA read_spef's default).
+  Mode "lumped": the driver's load is the wire capacitance plus the pin capacitances above, the
+  wire has no delay and the receiver's slew is the driver's (OpenSTA 3.1.0's lumped_cap, read in
+  its LumpedCapDelayCalc and measured: tests/test_gate_dcalc.py). Mode "ceff": icmil.ceff, the
+  driver's effective capacitance on the net's pi model and the Elmore wire delay and slew at each
+  receiver (the method of OpenSTA's dmp_ceff_elmore); the receivers' slews are kept per receiver
+  pin, -max the largest and -min the smallest over the arcs driving the net. A net the SPEF does
+  not name has no wire. Each row gains WIRE_COLUMNS.
 
 CLI: python -m icmil.calc --liberty L --verilog V --top TOP --out REPORT.csv [--min|--max|--both]
+                          [--spef SPEF [--mode lumped|ceff]]
 """
 import argparse
 import bisect
@@ -39,12 +50,17 @@ import csv
 import sys
 from pathlib import Path
 
-from . import IcmilError, liberty_io, spec, verilog
+from . import IcmilError, ceff, liberty_io, spec, spef, verilog
 from .cellmodel import TABLE_TYPES, CellModel
 from .reference import judge
 
 COLUMNS = ("instance", "cell", "from_pin", "to_pin", "when", "default", "timing_sense", "arc",
            "in_edge", "out_edge", "in_slew_ps", "load_fF", "delay_ps", "out_slew_ps", "analysis")
+WIRE_COLUMNS = ("mode", "wire_fF", "wire_delay_ps", "receiver_slew_ps", "receivers", "c_near_fF",
+                "r_pi_ohm", "c_far_fF", "ceff_algorithm", "table_slew_ps")
+WIRE_ROW_COLUMNS = ("driver", "receiver", "edge", "analysis", "wire_delay_ps", "receiver_slew_ps",
+                    "mode")
+MODES = ("lumped", "ceff")
 ARC_NAME_RULE = ("<instance>/<arc.key.label()>[ (default)]: 'u4/A1->Y when A2 & B1 & !B2', "
                  "'u4/A1->Y (default)', 'u2/A->Y'")
 EDGES = ("rise", "fall")
@@ -348,12 +364,116 @@ class Design:
         return total
 
 
+# ----------------------------------------------------------------------------- wires
+
+class Wires:
+    """A SPEF (icmil.spef.Spef) bound to a Design: each SPEF net is a net of the module, and its
+    *CONN lists exactly the pins and ports on that net in the netlist (an instance output pin or
+    an input port as O / I driver, the rest as receivers); anything else is an IcmilError. Nets of
+    the module the SPEF does not name carry no wire (`unannotated` lists those with a receiver or
+    a primary output)."""
+
+    def __init__(self, design, spf):
+        self.design, self.spef = design, spf
+        mod, lib = design.mod, design.lib
+        names = set(design.pins_on) | set(mod.inputs) | set(mod.outputs)
+        self.nets = {}
+        for name, n in spf.nets.items():
+            if name not in names:
+                raise IcmilError(f"{spf.path}: *D_NET {name} (line {n.line}) is not a net of "
+                                 f"module {mod.name}")
+            want = {}
+            for inst, pin in design.pins_on.get(name, []):
+                d = lib.cell(inst.cell)["pins"][pin].get("direction")
+                want[spef.Node("pin", inst.name, pin)] = "O" if d == "output" else "I"
+            if name in mod.inputs:
+                want[spef.Node("port", name)] = "I"
+            if name in mod.outputs:
+                want[spef.Node("port", name)] = "O"
+            got = {c.node: c.direction for c in n.conns}
+            missing = sorted(str(k) for k in want if k not in got)
+            extra = sorted(str(k) for k in got if k not in want)
+            if missing or extra:
+                raise IcmilError(f"{spf.path}: *D_NET {name} (line {n.line}): its *CONN does not "
+                                 f"list the pins of net {name} in the netlist"
+                                 + (f"; missing {', '.join(missing)}" if missing else "")
+                                 + (f"; not on the net {', '.join(extra)}" if extra else ""))
+            wrong = sorted(f"{k} {got[k]} (the netlist: {v})" for k, v in want.items()
+                           if got[k] != v and got[k] != "B")
+            if wrong:
+                raise IcmilError(f"{spf.path}: *D_NET {name}: direction of {', '.join(wrong)}")
+            self.nets[name] = n
+        self.unannotated = sorted(n for n in names if n not in self.nets
+                                  and (design.loads.get(n) or n in design.po))
+        self._trees = {}
+
+    def wire_fF(self, net):
+        n = self.nets.get(net)
+        return 0.0 if n is None else n.wire_fF()
+
+    def driver_node(self, net):
+        d = self.design.driver[net]
+        return spef.Node("port", net) if d[0] == "port" else spef.Node("pin", d[0].name, d[1])
+
+    def tree(self, net, edge, analysis, output_load_fF):
+        """The net's RCTree with the pin capacitances of the driver's output edge and analysis
+        (receivers, the driver's own output pin, the primary output's load), or None without
+        parasitics."""
+        if net not in self.nets:
+            return None
+        key = (net, edge, analysis)
+        if key not in self._trees:
+            lib = self.design.lib
+            caps = {}
+            for inst, pin in self.design.pins_on.get(net, []):
+                pd = lib.cell(inst.cell)["pins"][pin]
+                caps[spef.Node("pin", inst.name, pin)] = pin_cap(
+                    pd, edge, analysis, f"{inst.cell}/{pin}",
+                    required=pd.get("direction") == "input") * lib.cap_fF
+            if net in self.design.po:
+                caps[spef.Node("port", net)] = output_load_fF
+            self._trees[key] = self.nets[net].tree(self.driver_node(net), caps)
+        return self._trees[key]
+
+    def receivers(self, net):
+        """[(receiver key, Node)]: (instance name, pin) of each cell input on the net, and
+        ('port', name) of a primary output."""
+        out = [((inst.name, pin), spef.Node("pin", inst.name, pin))
+               for inst, pin in self.design.loads.get(net, [])]
+        if net in self.design.po:
+            out.append((("port", net), spef.Node("port", net)))
+        return out
+
+
+def thresholds(lib, edge, kind="output"):
+    """icmil.ceff.Thresholds of the library header for an edge: `kind` output (the driver's vth)
+    or input (a receiver's); the slew thresholds and slew_derate_from_library."""
+    h = lib.header
+
+    def pct(k):
+        v = h.get(f"{k}_{edge}")
+        if v is None:
+            raise IcmilError(f"{lib.path}: header has no {k}_{edge}")
+        return float(v) / 100.0
+    return ceff.Thresholds(pct(f"{kind}_threshold_pct"), pct("slew_lower_threshold_pct"),
+                           pct("slew_upper_threshold_pct"),
+                           float(h.get("slew_derate_from_library", 1.0)))
+
+
 # ----------------------------------------------------------------------------- calculation
 
-def calculate(lib, mod, analyses=ANALYSES, input_transition_ps=None, output_load_fF=None):
+def calculate(lib, mod, analyses=ANALYSES, input_transition_ps=None, output_load_fF=None,
+              parasitics=None, mode="lumped", wire_rows=None):
     """Per-arc rows (dicts with COLUMNS, values in ps and fF) for each analysis requested.
 
-    input_transition_ps / output_load_fF default to the Icmil specification [sta] values."""
+    input_transition_ps / output_load_fF default to the Icmil specification [sta] values.
+    parasitics: an icmil.spef.Spef of the module (None: no wires). mode (with parasitics):
+    "lumped" (the net's wire capacitance is added to its load; no wire delay, the receiver's
+    slew is the driver's) or "ceff" (icmil.ceff: the effective capacitance on the pi model, the
+    Elmore wire delay and slew at each receiver). With parasitics each row also carries
+    WIRE_COLUMNS; wire_rows (a list) receives one row per driver, receiver, output edge and
+    analysis with the wire delay and receiver slew kept for it (the largest over the arcs driving
+    the net for max, the smallest for min, as the slews)."""
     sta_spec = spec.load()["sta"]
     if input_transition_ps is None:
         input_transition_ps = float(sta_spec["input_transition_ps"])
@@ -362,18 +482,36 @@ def calculate(lib, mod, analyses=ANALYSES, input_transition_ps=None, output_load
     for a in analyses:
         if a not in ANALYSES:
             raise IcmilError(f"analysis {a!r} is not max or min")
+    if mode not in MODES:
+        raise IcmilError(f"wire mode {mode!r} is not one of {', '.join(MODES)}")
     design = Design(lib, mod)
+    wires = Wires(design, parasitics) if parasitics is not None else None
     in_slew_lib = input_transition_ps / lib.time_ps
     out_load_lib = output_load_fF / lib.cap_fF
     models = {name: lib.model(name) for name in sorted({i.cell for i in mod.instances})}
+    ceff_mode = wires is not None and mode == "ceff"
     rows = []
     for analysis in analyses:
         pick = max if analysis == "max" else min
         slew = {(p, e): in_slew_lib for p in mod.inputs for e in EDGES}
+        rslew = {}          # ((instance, pin) | ('port', name), edge) -> receiver slew, lib units
+        wire_kept = {}      # (driver, receiver, edge) -> (wire delay ps, receiver slew ps, arc)
+        if wires is not None:
+            for p in mod.inputs:
+                for e in EDGES:
+                    tr = wires.tree(p, e, analysis, output_load_fF)
+                    for rkey, node in wires.receivers(p):
+                        if tr is None or not ceff_mode:
+                            wd, rs = 0.0, input_transition_ps
+                        else:
+                            wd, rs = ceff.input_port(input_transition_ps, tr.elmore_ps(node),
+                                                     thresholds(lib, e, "input"))
+                        rslew[(rkey, e)] = rs / lib.time_ps
+                        wire_kept[(p, rkey, e)] = (wd, rs)
         for inst in design.order:
             cell = lib.cell(inst.cell)
             model = models[inst.cell]
-            new = {}
+            new, new_r = {}, {}
             for arc in model.arcs:
                 from_pin, to_pin = arc.related_pin, arc.output
                 if from_pin not in cell["pins"]:
@@ -384,38 +522,105 @@ def calculate(lib, mod, analyses=ANALYSES, input_transition_ps=None, output_load
                 out_net = inst.conns.get(to_pin)
                 in_net = inst.conns[from_pin]
                 for in_edge in EDGES:
-                    if (in_net, in_edge) not in slew:
+                    rk = ((inst.name, from_pin), in_edge)
+                    if rk in rslew:
+                        s_in = rslew[rk]
+                    elif (in_net, in_edge) in slew:
+                        s_in = slew[(in_net, in_edge)]
+                    else:
                         raise IcmilError(f"no slew reaches {inst.name}/{from_pin} ({in_edge})")
-                    s_in = slew[(in_net, in_edge)]
                     for oe in out_edges(arc.timing_sense, arc.timing_type, in_edge):
                         if out_net is None:
                             own = cell["pins"][to_pin]
                             load = pin_cap(own, oe, analysis, required=False)
                         else:
                             load = design.load(out_net, oe, analysis, out_load_lib)
+                            if wires is not None:
+                                load += wires.wire_fF(out_net) / lib.cap_fF
                         dname, sname = f"cell_{oe}", f"{oe}_transition"
                         for tn in (dname, sname):
                             if tn not in arc.tables:
                                 raise IcmilError(f"cell {inst.cell} arc {arc_label(arc)} "
                                                  f"has no {tn} table")
-                        d = table_value(_table_dict(arc.tables[dname]), s_in, load,
-                                        lib.variables, lib.templates)
-                        s = table_value(_table_dict(arc.tables[sname]), s_in, load,
-                                        lib.variables, lib.templates)
-                        s = max(s, 0.0)
-                        rows.append(dict(
+                        dt_, st_ = _table_dict(arc.tables[dname]), _table_dict(arc.tables[sname])
+
+                        def look(c_lib, s_in=s_in, dt_=dt_, st_=st_):
+                            d = table_value(dt_, s_in, c_lib, lib.variables, lib.templates)
+                            s = table_value(st_, s_in, c_lib, lib.variables, lib.templates)
+                            return d, max(s, 0.0)
+                        tree = (wires.tree(out_net, oe, analysis, output_load_fF)
+                                if wires is not None and out_net is not None else None)
+                        extra = {}
+                        recv = []       # (receiver key, wire delay ps, slew ps)
+                        if ceff_mode and tree is not None:
+                            c_near, r_pi, c_far = tree.pi()
+
+                            def table_ps(c_fF, look=look):
+                                d, s = look(c_fF / lib.cap_fF)
+                                return d * lib.time_ps, s * lib.time_ps
+                            # the driver's thresholds for its waveform and its receivers'
+                            # (OpenSTA's DmpAlg; one library, so no threshold adjustment)
+                            drv = ceff.driver(table_ps, c_near, r_pi / 1000.0, c_far,
+                                              thresholds(lib, oe))
+                            d, s = drv.delay / lib.time_ps, drv.slew / lib.time_ps
+                            load = drv.ceff / lib.cap_fF
+                            th = thresholds(lib, oe)
+                            for rkey, node in wires.receivers(out_net):
+                                wd, rs = ceff.receiver(drv, tree.elmore_ps(node), th)
+                                recv.append((rkey, wd, rs))
+                            extra = dict(c_near_fF=c_near, r_pi_ohm=r_pi, c_far_fF=c_far,
+                                         ceff_algorithm=drv.algorithm,
+                                         table_slew_ps=drv.table_slew)
+                        else:
+                            d, s = look(load)
+                            if wires is not None and out_net is not None:
+                                recv = [(rkey, 0.0, s * lib.time_ps)
+                                        for rkey, _ in wires.receivers(out_net)]
+                        row = dict(
                             instance=inst.name, cell=inst.cell, from_pin=from_pin,
                             to_pin=to_pin, when=arc.when or "", default=arc.is_default,
                             timing_sense=arc.timing_sense, arc=arc_label(arc),
                             in_edge=in_edge, out_edge=oe,
                             in_slew_ps=s_in * lib.time_ps, load_fF=load * lib.cap_fF,
                             delay_ps=d * lib.time_ps, out_slew_ps=s * lib.time_ps,
-                            analysis=analysis))
+                            analysis=analysis)
+                        if wires is not None:
+                            row.update(mode=mode, wire_fF=(wires.wire_fF(out_net)
+                                                          if out_net is not None else 0.0),
+                                       **extra)
+                            row.update(_receiver_columns(recv))
+                        rows.append(row)
                         if out_net is not None:
                             key = (out_net, oe)
                             new[key] = pick(new[key], s) if key in new else s
+                            for rkey, wd, rs in recv:
+                                k2 = (rkey, oe)
+                                new_r[k2] = pick(new_r[k2], rs) if k2 in new_r else rs
+                                wk = (f"{inst.name}/{to_pin}", rkey, oe)
+                                old = wire_kept.get(wk)
+                                wire_kept[wk] = ((wd, rs) if old is None else
+                                                 (pick(old[0], wd), pick(old[1], rs)))
             slew.update(new)
+            rslew.update({k: v / lib.time_ps for k, v in new_r.items()})
+        if wire_rows is not None:
+            for (drv_name, rkey, e), (wd, rs) in wire_kept.items():
+                wire_rows.append(dict(driver=drv_name, receiver=_rname(rkey), edge=e,
+                                      analysis=analysis, wire_delay_ps=wd, receiver_slew_ps=rs,
+                                      mode=mode))
     return rows
+
+
+def _rname(rkey):
+    return rkey[1] if rkey[0] == "port" else f"{rkey[0]}/{rkey[1]}"
+
+
+def _receiver_columns(recv):
+    """wire_delay_ps and receiver_slew_ps (the largest over the net's receivers for this arc) and
+    receivers ('<receiver> <wire delay>/<slew> ps' for each)."""
+    if not recv:
+        return dict(wire_delay_ps=0.0, receiver_slew_ps=None, receivers="")
+    return dict(wire_delay_ps=max(r[1] for r in recv), receiver_slew_ps=max(r[2] for r in recv),
+                receivers="; ".join(f"{_rname(k)} {wd:.4g}/{rs:.4g}" for k, wd, rs in recv))
 
 
 def run(liberty, verilog_path, top, analyses=ANALYSES, **kw):
@@ -431,7 +636,8 @@ def write_csv(rows, path, columns=COLUMNS):
         w = csv.DictWriter(f, fieldnames=columns)
         w.writeheader()
         for r in rows:
-            w.writerow({k: (f"{r[k]:.6g}" if isinstance(r[k], float) else r[k]) for k in columns})
+            w.writerow({k: (f"{r[k]:.6g}" if isinstance(r.get(k), float) else r.get(k, ""))
+                        for k in columns})
 
 
 # ----------------------------------------------------------------------------- report
@@ -488,8 +694,10 @@ def outside_grid(lib, row):
     return "; ".join(dict.fromkeys(flags))
 
 
-def report_header(lib, verilog_path, mod, analyses, input_transition_ps, output_load_fF):
-    """Lines naming what the report was computed from."""
+def report_header(lib, verilog_path, mod, analyses, input_transition_ps, output_load_fF,
+                  parasitics=None, mode=None, unannotated=()):
+    """Lines naming what the report was computed from (with parasitics: the SPEF, the wire mode
+    and the nets it gives no parasitics)."""
     clu = lib.header.get("capacitive_load_unit")
     clu = f"{clu[0]:g}{clu[1]}" if isinstance(clu, (tuple, list)) and len(clu) == 2 else clu
     counts = {}
@@ -508,7 +716,19 @@ def report_header(lib, verilog_path, mod, analyses, input_transition_ps, output_
         f"analyses:         {', '.join(analyses)}",
         f"arcs:             every timing arc: unconditional, each `when` arc and the default arc "
         f"(no `when` next to `when` arcs of the same pins); a row is named {ARC_NAME_RULE}",
-    ]
+    ] + ([] if parasitics is None else [
+        f"parasitics:       {parasitics.path} ({len(parasitics.nets)} nets; coupling capacitors "
+        f"grounded at full value); wire mode {mode}: "
+        + ("load = wire capacitance + pin capacitances, no wire delay, receiver slew = driver slew"
+           if mode == "lumped" else
+           "load = Ceff on the net's pi model (icmil.ceff), Elmore wire delay and slew at each "
+           "receiver")
+        + "; wire_delay_ps and receiver_slew_ps: the largest over the net's receivers, each in "
+          "'receivers' as <receiver> <wire delay>/<slew> ps",
+        f"without wires:    {len(unannotated)} net(s) the SPEF gives no parasitics"
+        + (f" ({', '.join(unannotated[:8])}{', ...' if len(unannotated) > 8 else ''})"
+           if unannotated else ""),
+    ])
 
 
 def text_report(rows, header=None):
@@ -516,8 +736,11 @@ def text_report(rows, header=None):
     'outside_grid' are marked and counted: an arc whose input slew or load lies outside its table
     is extrapolated by the look-up."""
     flagged = header is not None
+    wired = any("wire_delay_ps" in r for r in rows)
     head = (f"{'analysis':8} {'arc':44} {'edges':11} {'in_slew_ps':>10} {'load_fF':>8} "
-            f"{'delay_ps':>9} {'out_slew_ps':>11}" + ("  outside its table (extrapolated)" if flagged else ""))
+            f"{'delay_ps':>9} {'out_slew_ps':>11}"
+            + (f" {'wire_ps':>8} {'rcv_slew_ps':>11}" if wired else "")
+            + ("  outside its table (extrapolated)" if flagged else ""))
     lines = []
     if flagged:
         n = sum(1 for r in rows if r.get("outside_grid"))
@@ -527,9 +750,14 @@ def text_report(rows, header=None):
     for r in rows:
         arc = f"{r['instance']}/{r.get('arc') or (r['from_pin'] + '->' + r['to_pin'])}"
         edges = f"{r['in_edge'][0]}->{r['out_edge'][0]}"
-        lines.append(f"{r['analysis']:8} {arc:44} {edges:11} {r['in_slew_ps']:10.3f} "
-                     f"{r['load_fF']:8.4f} {r['delay_ps']:9.3f} {r['out_slew_ps']:11.3f}"
-                     + (f"  {r.get('outside_grid', '')}" if flagged else "").rstrip())
+        wires = ""
+        if wired:
+            rs = r.get("receiver_slew_ps")
+            wires = (f" {r.get('wire_delay_ps', 0.0):8.3f} "
+                     + (f"{rs:11.3f}" if rs is not None else f"{'-':>11}"))
+        lines.append((f"{r['analysis']:8} {arc:44} {edges:11} {r['in_slew_ps']:10.3f} "
+                      f"{r['load_fF']:8.4f} {r['delay_ps']:9.3f} {r['out_slew_ps']:11.3f}" + wires
+                      + (f"  {r.get('outside_grid', '')}" if flagged else "")).rstrip())
     return "\n".join(lines) + "\n"
 
 
@@ -544,23 +772,36 @@ def main(argv=None):
     g.add_argument("--max", dest="analyses", action="store_const", const=("max",))
     g.add_argument("--min", dest="analyses", action="store_const", const=("min",))
     g.add_argument("--both", dest="analyses", action="store_const", const=ANALYSES)
+    ap.add_argument("--spef", default=None, help="the netlist's SPEF: wires (the report gains the "
+                    "wire columns, and <out stem>_wires.csv one row per driver, receiver, edge and "
+                    "analysis)")
+    ap.add_argument("--mode", choices=MODES, default="lumped",
+                    help="wire mode with --spef (default lumped)")
     args = ap.parse_args(argv)
     analyses = args.analyses or ANALYSES
+    wires = []
     try:
+        if args.spef is None and args.mode != "lumped":
+            raise IcmilError("--mode goes with --spef")
         sta_spec = spec.load()["sta"]
         tin, lout = float(sta_spec["input_transition_ps"]), float(sta_spec["output_load_fF"])
         lib = Library(args.liberty)
         mod = verilog.read_file(args.verilog, args.top)
-        rows = calculate(lib, mod, analyses, input_transition_ps=tin, output_load_fF=lout)
+        spf = spef.read_file(args.spef) if args.spef else None
+        rows = calculate(lib, mod, analyses, input_transition_ps=tin, output_load_fF=lout,
+                         parasitics=spf, mode=args.mode, wire_rows=wires)
         for r in rows:
             r["outside_grid"] = outside_grid(lib, r)
-        header = report_header(lib, args.verilog, mod, analyses, tin, lout)
+        unann = Wires(Design(lib, mod), spf).unannotated if spf is not None else ()
+        header = report_header(lib, args.verilog, mod, analyses, tin, lout, spf, args.mode, unann)
     except IcmilError as e:
         print(f"icmil.calc: error: {e}", file=sys.stderr)
         return 1
     out = Path(args.out)
-    write_csv(rows, out, COLUMNS + ("outside_grid",))
+    write_csv(rows, out, COLUMNS + (WIRE_COLUMNS if spf is not None else ()) + ("outside_grid",))
     out.with_suffix(".txt").write_text(text_report(rows, header))
+    if spf is not None:
+        write_csv(wires, out.with_name(out.stem + "_wires.csv"), WIRE_ROW_COLUMNS)
     print(f"icmil.calc: {len(rows)} arc rows ({sum(1 for r in rows if r['outside_grid'])} outside "
           f"their table) -> {out} and {out.with_suffix('.txt')}")
     return 0

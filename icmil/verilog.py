@@ -1,10 +1,15 @@
 """A tiny reader for flat structural gate-level Verilog (the subset the delay calculator needs).
 
-Accepted: one or more `module NAME (ports); ... endmodule` blocks with scalar `input`, `output`
-and `wire` declarations (also ANSI-style `input a, output y` in the port list), and cell
-instances with named port connections `CELL inst (.A(n1), .Y(n2));`. Comments (// and /* */)
-are dropped. Anything else (buses, assign, constants, escaped names, positional connections)
-raises IcmilError naming the text, so an unread construct is never silently ignored.
+Accepted: one or more `module NAME (ports); ... endmodule` blocks with `input`, `output` and
+`wire` declarations, scalar or vector (`input [3:0] a;`, also ANSI-style `input [3:0] a, output y`
+in the port list), and cell instances with named port connections `CELL inst (.A(n1), .Y(a[2]));`
+where a connection is a scalar net or one bit of a vector. A vector is read as its bits, each a
+net named `<name>[<index>]` (the name OpenSTA and the flow's SPEF give it), listed in declaration
+order (`[3:0]`: a[3] .. a[0]). Escaped identifiers (`\\name `, ended by white space) are read as
+the name after the backslash; one that equals a vector bit's name (`\\a[0] ` beside a vector a) is
+an error. Comments (// and /* */) are dropped. Anything else (assign, constants, a whole vector or
+a part-select on a pin, concatenations, positional connections) raises IcmilError naming the text,
+so an unread construct is never silently ignored.
 """
 import re
 from dataclasses import dataclass, field
@@ -38,22 +43,57 @@ def _strip_comments(text):
     return re.sub(r"//[^\n]*", " ", text)
 
 
-def _names(text, what, src):
+_RANGE_RE = re.compile(r"^\[\s*(\d+)\s*:\s*(\d+)\s*\]\s*(.*)$", re.S)
+
+
+def _range_bits(msb, lsb):
+    step = -1 if msb >= lsb else 1
+    return list(range(msb, lsb + step, step))
+
+
+def _split_range(text):
+    """('[3:0] a, b' or 'a, b') -> (bits [3, 2, 1, 0] or None, 'a, b')."""
+    text = text.strip()
+    m = _RANGE_RE.match(text)
+    if m:
+        return _range_bits(int(m.group(1)), int(m.group(2))), m.group(3)
+    if text.startswith("["):
+        raise IcmilError(f"cannot read the range of {text[:40]!r} ([msb:lsb] with numbers only)")
+    return None, text
+
+
+def _names(text, what, src, buses=None):
+    """Names declared by '[msb:lsb] a, b' or 'a, b': the bits of each vector (a[3] .. a[0]) or
+    the scalars; buses (a dict) records each vector's bits."""
+    try:
+        bits, text = _split_range(text)
+    except IcmilError as e:
+        raise IcmilError(f"{src}: {what}: {e}") from None
     out = []
     for n in text.split(","):
         n = n.strip()
         if not _ID_RE.match(n):
-            raise IcmilError(f"{src}: cannot read {what} name {n!r} (only scalar plain identifiers)")
-        out.append(n)
+            raise IcmilError(f"{src}: cannot read {what} name {n!r} (plain identifiers, with an "
+                             f"optional [msb:lsb] range before them)")
+        if bits is None:
+            out.append(n)
+        else:
+            if buses is not None:
+                buses[n] = bits
+            out += [f"{n}[{b}]" for b in bits]
     return out
 
 
-def _parse_module(name, header, body, src):
+def _parse_module(name, header, body, src, escaped=None):
+    escaped = escaped or {}
     mod = Module(name=name, ports=[])
+    buses = {}              # vector name -> its bit indices
+    declared = {}           # port name (scalar or vector) -> its bit names
     # port list: plain names, or ANSI declarations
     header = header.strip()
+    header_names = []
     if header:
-        direction = None
+        direction, bits = None, None
         for item in header.split(","):
             toks = item.split()
             if not toks:
@@ -63,15 +103,25 @@ def _parse_module(name, header, body, src):
                 toks = toks[1:]
                 if toks and toks[0] == "wire":
                     toks = toks[1:]
+                try:
+                    bits, rest = _split_range(" ".join(toks))
+                except IcmilError as e:
+                    raise IcmilError(f"{src}: port {item.strip()!r} of module {name}: {e}") from None
+                toks = rest.split()
             elif toks[0] == "inout":
                 raise IcmilError(f"{src}: inout port in module {name} is not supported")
             if len(toks) != 1 or not _ID_RE.match(toks[0]):
                 raise IcmilError(f"{src}: cannot read port {item.strip()!r} of module {name}")
-            mod.ports.append(toks[0])
-            if direction == "input":
-                mod.inputs.append(toks[0])
-            elif direction == "output":
-                mod.outputs.append(toks[0])
+            pname = toks[0]
+            header_names.append(pname)
+            if direction is None:
+                continue
+            names = [pname] if bits is None else [f"{pname}[{b}]" for b in bits]
+            if bits is not None:
+                buses[pname] = bits
+            declared[pname] = names
+            mod.ports += names
+            (mod.inputs if direction == "input" else mod.outputs).extend(names)
     for stmt in body.split(";"):
         s = " ".join(stmt.split())
         if not s:
@@ -81,9 +131,7 @@ def _parse_module(name, header, body, src):
             kind, rest = m.groups()
             if rest.startswith("wire "):
                 rest = rest[5:]
-            if "[" in rest:
-                raise IcmilError(f"{src}: bus declaration not supported: {s!r}")
-            names = _names(rest, kind, src)
+            names = _names(rest, kind, src, buses)
             {"input": mod.inputs, "output": mod.outputs, "wire": mod.wires}[kind].extend(names)
             continue
         m = re.fullmatch(rf"({_ID})\s+({_ID})\s*\((.*)\)", s)
@@ -95,21 +143,46 @@ def _parse_module(name, header, body, src):
             conns_text = conns_text.strip()
             if conns_text:
                 for c in conns_text.split(","):
-                    cm = re.fullmatch(rf"\s*\.\s*({_ID})\s*\(\s*({_ID})?\s*\)\s*", c)
+                    cm = re.fullmatch(rf"\s*\.\s*({_ID})\s*\(\s*(?:({_ID})\s*(?:\[\s*(\d+)\s*\])?)?\s*\)\s*", c)
                     if not cm:
                         raise IcmilError(f"{src}: cannot read connection {c.strip()!r} of "
-                                         f"instance {inst} (only .PIN(net) with a plain net name)")
-                    pin, net = cm.groups()
+                                         f"instance {inst} (only .PIN(net) with a net name or "
+                                         f"one bit of a vector)")
+                    pin, net, bit = cm.groups()
                     if pin in conns:
                         raise IcmilError(f"{src}: pin {pin} of instance {inst} connected twice")
-                    if net is not None:
-                        conns[pin] = net
-            mod.instances.append(Instance(inst, cell, conns))
+                    if net is None:
+                        continue
+                    if bit is not None:
+                        if net not in buses:
+                            raise IcmilError(f"{src}: connection {c.strip()!r} of instance {inst}: "
+                                             f"{net} is not a vector")
+                        if int(bit) not in buses[net]:
+                            raise IcmilError(f"{src}: connection {c.strip()!r} of instance {inst}: "
+                                             f"bit {bit} is outside {net}'s range")
+                        net = f"{net}[{int(bit)}]"
+                    elif net in buses:
+                        raise IcmilError(f"{src}: connection {c.strip()!r} of instance {inst}: the "
+                                         f"whole vector {net} on one pin is not read")
+                    conns[pin] = escaped.get(net, net)
+            mod.instances.append(Instance(escaped.get(inst, inst), cell, conns))
             continue
         raise IcmilError(f"{src}: cannot read statement {s[:120]!r} in module {name}")
-    undeclared = [p for p in mod.ports if p not in mod.inputs and p not in mod.outputs]
+    if not declared:        # ports declared in the body: each port's bits need a direction
+        for p in header_names:
+            declared[p] = [f"{p}[{b}]" for b in buses[p]] if p in buses else [p]
+        mod.ports = [b for p in header_names for b in declared[p]]
+    undeclared = [p for p in header_names
+                  if any(b not in mod.inputs and b not in mod.outputs for b in declared[p])]
     if undeclared:
         raise IcmilError(f"{src}: port(s) {', '.join(undeclared)} of module {name} have no direction")
+    for lst in (mod.inputs, mod.outputs, mod.wires, mod.ports):
+        lst[:] = [escaped.get(n, n) for n in lst]
+    bits = {f"{v}[{b}]" for v, bs in buses.items() for b in bs}
+    clash = sorted(n for n in escaped.values() if n in bits)
+    if clash:
+        raise IcmilError(f"{src}: escaped name(s) {', '.join(clash)} equal a vector bit of module "
+                         f"{name}")
     names = [i.name for i in mod.instances]
     dup = sorted({n for n in names if names.count(n) > 1})
     if dup:
@@ -120,8 +193,13 @@ def _parse_module(name, header, body, src):
 def parse_text(text, src="<verilog>"):
     """All modules of the text as {name: Module}."""
     text = _strip_comments(text)
-    if "\\" in text:
-        raise IcmilError(f"{src}: escaped identifiers are not supported")
+    escaped = {}
+
+    def esc(m):
+        key = f"icmil_escaped_{len(escaped)}_"
+        escaped[key] = m.group(1)
+        return key + " "
+    text = re.sub(r"\\(\S+)(?:\s|$)", esc, text)
     mods = {}
     pos = 0
     pat = re.compile(rf"\bmodule\s+({_ID})\s*(?:\((.*?)\))?\s*;(.*?)\bendmodule\b", re.S)
@@ -132,7 +210,7 @@ def parse_text(text, src="<verilog>"):
         name, header, body = m.group(1), m.group(2) or "", m.group(3)
         if name in mods:
             raise IcmilError(f"{src}: module {name} defined twice")
-        mods[name] = _parse_module(name, header, body, src)
+        mods[name] = _parse_module(name, header, body, src, escaped)
         pos = m.end()
     rest = text[pos:].strip()
     if rest:

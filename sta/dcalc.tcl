@@ -20,6 +20,17 @@
 # ICMIL_DCALC_SDC. The SDC is read in ps and fF (set_cmd_units); report_dcalc prints its table
 # values in the library's own units, which report_units prints first (between ICMIL_UNITS and
 # ICMIL_UNITS_END) so that the parser can scale them.
+# With wires (issue 10): ICMIL_DCALC_SPEF names the netlist's SPEF, read after the SDC with
+# read_spef (no other option: coupling capacitors grounded at factor 1, OpenSTA's default);
+# ICMIL_DCALC_CALCULATOR names the delay calculator set with set_delay_calculator (lumped_cap,
+# dmp_ceff_elmore); ICMIL_DCALC_DESIGN_SDC, when set, is the netlist's own SDC, read before the
+# gate's (whose input transition and output load then stand). Before the arcs, every wire edge
+# (a driver pin or input port to a receiver pin or output port) is printed between
+# "ICMIL_WIRES" and "ICMIL_WIRES_END", one line each:
+#   ICMIL_WIRE <driver> <receiver> <wire delay max rise, max fall, min rise, min fall>
+#              <receiver slew max rise, max fall, min rise, min fall>
+# (get_property of the wire edge, delay_<max|min>_<rise|fall>, and of the receiver pin,
+# slew_<max|min>_<rise|fall>; in the units set with set_cmd_units, ps).
 # Run: sta -no_init -no_splash -exit sta/dcalc.tcl
 # The multi-corner session (sta/multicorner.tcl) sets ::icmil_dcalc_procs_only before sourcing
 # this file: it then only defines the procs below (the same report, there per corner with the
@@ -83,6 +94,32 @@ proc icmil_dcalc_arcs {args} {
   puts "ICMIL_END $n_edges"
 }
 
+# Every wire edge of the linked design (see the header).
+proc icmil_dcalc_wires {} {
+  puts "ICMIL_WIRES"
+  set drivers {}
+  foreach port [get_ports -quiet *] {
+    if {[get_property $port direction] eq "input"} { lappend drivers $port }
+  }
+  foreach pin [get_pins -quiet */*] {
+    if {[get_property $pin direction] eq "output"} { lappend drivers $pin }
+  }
+  foreach drvr $drivers {
+    foreach edge [get_timing_edges -from $drvr] {
+      set to [get_property $edge to_pin]
+      set line "ICMIL_WIRE [get_full_name $drvr] [get_full_name $to]"
+      foreach q {delay_max_rise delay_max_fall delay_min_rise delay_min_fall} {
+        append line " [get_property $edge $q]"
+      }
+      foreach q {slew_max_rise slew_max_fall slew_min_rise slew_min_fall} {
+        append line " [get_property $to $q]"
+      }
+      puts $line
+    }
+  }
+  puts "ICMIL_WIRES_END"
+}
+
 if {[info exists ::icmil_dcalc_procs_only]} {
   return
 }
@@ -94,10 +131,28 @@ foreach v {LIBERTY VERILOG TOP SDC} {
   }
 }
 
+proc icmil_dcalc_env {v} {
+  if {[info exists ::env(ICMIL_DCALC_$v)]} { return $::env(ICMIL_DCALC_$v) }
+  return ""
+}
+
 read_liberty $::env(ICMIL_DCALC_LIBERTY)
 read_verilog $::env(ICMIL_DCALC_VERILOG)
 link_design $::env(ICMIL_DCALC_TOP)
 icmil_dcalc_units
 set_cmd_units -time ps -capacitance fF
+if {[icmil_dcalc_env DESIGN_SDC] ne ""} {
+  read_sdc [icmil_dcalc_env DESIGN_SDC]
+}
 read_sdc $::env(ICMIL_DCALC_SDC)
+if {[icmil_dcalc_env SPEF] ne ""} {
+  read_spef [icmil_dcalc_env SPEF]
+}
+if {[icmil_dcalc_env CALCULATOR] ne ""} {
+  set_delay_calculator [icmil_dcalc_env CALCULATOR]
+  puts "ICMIL_CALCULATOR [icmil_dcalc_env CALCULATOR]"
+}
+if {[icmil_dcalc_env SPEF] ne ""} {
+  icmil_dcalc_wires
+}
 icmil_dcalc_arcs

@@ -8,6 +8,15 @@
 #   ICMIL_CORNERS  optional: corner names, one per Liberty file in the same order; the session
 #                  defines them (define_corners) and reads each file for its corner
 #                  (read_liberty -corner), the way one session over every corner reads them
+#   ICMIL_SPEF_FILE, ICMIL_SPEF_VERILOG, ICMIL_SPEF_TOP   optional: SPEF files and, on the same
+#                  line of the other two, the netlist each belongs to and its top module. Each
+#                  netlist is read and linked in turn ("spef_netlist" block), its SPEF read
+#                  ("spef" block: read_spef; with ICMIL_CORNERS once per corner, read_spef -corner
+#                  <corner>, since one read_spef without -corner in a session of several corners
+#                  gave the second and third corners the first corner's pin capacitances in their
+#                  reduced parasitics: tests/cases/spef_small.spef, report_net -scene FF n2 showed a
+#                  wire capacitance of 2.67-2.85 fF for the SPEF's 2.96 fF) and
+#                  report_parasitic_annotation -report_unannotated printed ("spef_annotation").
 # Every message OpenSTA prints between the marker lines belongs to the file read between them;
 # the Python side judges them. Marker lines start with "ICMIL " and carry no file path.
 
@@ -52,5 +61,33 @@ if {[llength $icmil_sdfs] > 0} {
   puts "ICMIL BEGIN annotation 0"
   report_annotated_delay
   puts "ICMIL END annotation 0"
+}
+set icmil_spef_files [icmil_lines ICMIL_SPEF_FILE]
+set icmil_spef_netlists [icmil_lines ICMIL_SPEF_VERILOG]
+set icmil_spef_tops [icmil_lines ICMIL_SPEF_TOP]
+if {[llength $icmil_spef_netlists] != [llength $icmil_spef_files]
+    || [llength $icmil_spef_tops] != [llength $icmil_spef_files]} {
+  puts "Error: ICMIL_SPEF_FILE, ICMIL_SPEF_VERILOG and ICMIL_SPEF_TOP differ in length"
+  exit 1
+}
+set icmil_k 0
+foreach spef $icmil_spef_files netlist $icmil_spef_netlists top $icmil_spef_tops {
+  puts "ICMIL BEGIN spef_netlist $icmil_k"
+  read_verilog $netlist
+  link_design $top
+  puts "ICMIL END spef_netlist $icmil_k instances [llength [get_cells -quiet *]]"
+  puts "ICMIL BEGIN spef $icmil_k"
+  if {[llength $icmil_corners] > 0} {
+    foreach corner $icmil_corners {
+      read_spef -corner $corner $spef
+    }
+  } else {
+    read_spef $spef
+  }
+  puts "ICMIL END spef $icmil_k"
+  puts "ICMIL BEGIN spef_annotation $icmil_k"
+  report_parasitic_annotation -report_unannotated
+  puts "ICMIL END spef_annotation $icmil_k"
+  incr icmil_k
 }
 puts "ICMIL DONE"

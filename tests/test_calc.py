@@ -289,7 +289,12 @@ def test_verilog_reader_reads_small_netlist(mod):
 
 @pytest.mark.parametrize("body", [
     "assign y = a;",
-    "wire [3:0] w;",
+    "wire [3:0] w; NAND2xp5_ASAP7_75t_R u1 (.A(w), .B(b), .Y(y));",        # a whole vector
+    "wire [3:0] w; NAND2xp5_ASAP7_75t_R u1 (.A(w[4]), .B(b), .Y(y));",     # outside its range
+    "wire [3:0] w; NAND2xp5_ASAP7_75t_R u1 (.A(w[1:0]), .B(b), .Y(y));",   # a part-select
+    "NAND2xp5_ASAP7_75t_R u1 (.A(b[0]), .B(b), .Y(y));",                  # b is no vector
+    "NAND2xp5_ASAP7_75t_R u1 (.A({a, b}), .B(b), .Y(y));",
+    "wire [n:0] w;",
     "NAND2xp5_ASAP7_75t_R u1 (a, b, y);",
     "NAND2xp5_ASAP7_75t_R u1 (.A(1'b0), .B(b), .Y(y));",
 ])
@@ -297,6 +302,32 @@ def test_verilog_reader_refuses_what_it_cannot_read(body):
     text = f"module t (a, b, y); input a, b; output y; {body} endmodule"
     with pytest.raises(IcmilError):
         verilog.parse_text(text)
+
+
+def test_verilog_reader_reads_vectors_bits_and_escaped_names():
+    # non-ANSI vector ports, an internal vector, bit-selects and escaped names
+    m = verilog.parse_text(
+        "module t (a, d, y); input a; input [1:0] d; output [2:0] y; wire [1:0] w; "
+        "wire \\n.1 ; INVx8_ASAP7_75t_R \\u/1  (.A(d[1]), .Y(w[0])); "
+        "INVx8_ASAP7_75t_R u2 (.A(w[0]), .Y(\\n.1 )); endmodule")["t"]
+    assert m.ports == ["a", "d[1]", "d[0]", "y[2]", "y[1]", "y[0]"]
+    assert m.inputs == ["a", "d[1]", "d[0]"] and m.outputs == ["y[2]", "y[1]", "y[0]"]
+    assert m.wires == ["w[1]", "w[0]", "n.1"]
+    assert [(i.name, i.conns) for i in m.instances] == [
+        ("u/1", {"A": "d[1]", "Y": "w[0]"}), ("u2", {"A": "w[0]", "Y": "n.1"})]
+    # ANSI ports: the range stays with the names after it until the next direction
+    m = verilog.parse_text("module t (input [1:0] a, b, output y); endmodule")["t"]
+    assert m.inputs == ["a[1]", "a[0]", "b[1]", "b[0]"] and m.outputs == ["y"]
+    # an ascending range lists its bits in declaration order
+    assert verilog.parse_text("module t (a); input [0:2] a; endmodule")["t"].inputs == \
+        ["a[0]", "a[1]", "a[2]"]
+    # an escaped name equal to a vector bit's name is refused
+    with pytest.raises(IcmilError, match="equal a vector bit"):
+        verilog.parse_text("module t (a, y); input [1:0] a; output y; "
+                           "INVx8_ASAP7_75t_R u1 (.A(\\a[0] ), .Y(y)); endmodule")
+    # a vector port without a direction is named
+    with pytest.raises(IcmilError, match="no direction"):
+        verilog.parse_text("module t (a, y); output y; endmodule")
 
 
 def test_verilog_missing_top_and_file(tmp_path):
@@ -806,3 +837,165 @@ def test_cli_report_names_when_and_default_arcs(tmp_path, when_lib):
     txt = out.with_suffix(".txt").read_text()
     assert "u4/A1->Y when A2 & B1 & !B2" in txt and "u5/A->Y (default)" in txt
     assert "a row is named <instance>/<arc.key.label()>[ (default)]" in txt
+
+
+# ----------------------------------------------------------------------------- wires (SPEF)
+
+from icmil import spef as spef_mod  # noqa: E402
+
+# Parasitics of two nets of dcalc_small.v by hand (pF, ohm): n1 (u1/Y to u2/A, u3/B, u7/B) with a
+# coupling capacitor of 0.25 fF to n2, and the primary output net y1 (u5/Y to port y1).
+SMALL_SPEF = """*SPEF "ieee 1481-1999"
+*DESIGN "dcalc_small"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER []
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+*D_NET n1 0.00125
+*CONN
+*I u1:Y O
+*I u2:A I
+*I u3:B I
+*I u7:B I
+*CAP
+1 u1:Y 0.0001
+2 n1:1 0.0004
+3 n1:2 0.0003
+4 u2:A 0.0001
+5 u3:B 0.0001
+6 n1:1 n2:1 0.00025
+*RES
+1 u1:Y n1:1 20
+2 n1:1 u2:A 30
+3 n1:1 n1:2 40
+4 n1:2 u3:B 10
+5 n1:2 u7:B 10
+*END
+*D_NET y1 0.0005
+*CONN
+*I u5:Y O
+*P y1 O
+*CAP
+1 y1:1 0.0005
+*RES
+1 u5:Y y1:1 15
+2 y1:1 y1 15
+*END
+"""
+N1_WIRE_FF = 0.1 + 0.4 + 0.3 + 0.1 + 0.1 + 0.25
+# n1's receivers u2/A (NAND2 A), u3/B (OR2 B), u7/B (NAND2 B) in calc_synthetic.lib
+N1_PINS = {("fall", "max"): 0.478 + 0.588 + 0.602, ("rise", "min"): 0.412 + 0.489 + 0.447,
+           ("rise", "max"): 0.533 + 0.561 + 0.571, ("fall", "min"): 0.391 + 0.466 + 0.463}
+
+
+@pytest.fixture(scope="module")
+def small_spef():
+    return spef_mod.parse_text(SMALL_SPEF, "small.spef")
+
+
+@pytest.fixture(scope="module")
+def lumped(lib, mod, small_spef):
+    wires = []
+    rows = calc.calculate(lib, mod, parasitics=small_spef, mode="lumped", wire_rows=wires)
+    return rows, wires
+
+
+@pytest.mark.parametrize("out_edge, analysis", list(N1_PINS))
+def test_lumped_load_is_wire_plus_receivers_by_the_receivers_edge(lib, lumped, out_edge, analysis):
+    rows, _ = lumped
+    in_edge = "rise" if out_edge == "fall" else "fall"
+    r = row(rows, "u1", "A", in_edge, analysis)
+    assert r["out_edge"] == out_edge
+    load = N1_WIRE_FF + N1_PINS[(out_edge, analysis)]
+    assert r["load_fF"] == pytest.approx(load, abs=1e-12)
+    assert r["wire_fF"] == pytest.approx(N1_WIRE_FF)
+    arc = [a for a in lib.model(INV).arcs][0]
+    d = calc.table_value(calc._table_dict(arc.tables[f"cell_{out_edge}"]), 30.0, load,
+                         lib.variables, lib.templates)
+    assert r["delay_ps"] == pytest.approx(d, abs=1e-12)
+
+
+def test_lumped_primary_output_adds_the_spec_load_to_the_wire(lumped):
+    rows, _ = lumped
+    r = row(rows, "u5", "A", "rise", "max")
+    assert r["load_fF"] == pytest.approx(0.5 + float(spec.load()["sta"]["output_load_fF"]))
+
+
+def test_lumped_receivers_see_the_driver_slew_and_no_wire_delay(lumped):
+    rows, wires = lumped
+    drv = row(rows, "u1", "A", "rise", "max")
+    assert drv["wire_delay_ps"] == 0.0 and drv["receiver_slew_ps"] == drv["out_slew_ps"]
+    assert drv["receivers"].startswith("u2/A 0/")
+    for inst, pin in (("u2", "A"), ("u3", "B"), ("u7", "B")):
+        assert row(rows, inst, pin, "fall", "max")["in_slew_ps"] == pytest.approx(drv["out_slew_ps"])
+    w = [x for x in wires if x["driver"] == "u1/Y" and x["edge"] == "fall" and x["analysis"] == "max"]
+    assert sorted(x["receiver"] for x in w) == ["u2/A", "u3/B", "u7/B"]
+    assert all(x["wire_delay_ps"] == 0.0 and x["receiver_slew_ps"] == drv["out_slew_ps"] for x in w)
+
+
+def test_nets_without_parasitics_carry_no_wire(lib, mod, small_spef, lumped, rows):
+    """n2 has no *D_NET: its driver's load is its receivers' only, as without a SPEF."""
+    lrows, _ = lumped
+    assert row(lrows, "u2", "A", "rise", "max")["load_fF"] == pytest.approx(
+        row(rows, "u2", "A", "rise", "max")["load_fF"])
+    w = calc.Wires(calc.Design(lib, mod), small_spef)
+    assert set(w.unannotated) == {"a", "b", "c", "n2", "n3", "n4", "y2", "y3"}
+
+
+@pytest.mark.parametrize("edits, why", [
+    ([("*END\n*D_NET y1", "*END\n*D_NET zz 0\n*CONN\n*P zz I\n*END\n*D_NET y1")],
+     "not a net of module"),
+    ([("*I u7:B I\n", ""), ("5 n1:2 u7:B 10\n", "")], "missing u7/B"),
+    ([("u2:A", "u4:A")], "not on the net u4/A"),
+    ([("*I u2:A I", "*I u2:A O")], "direction"),
+])
+def test_a_spef_that_does_not_fit_the_netlist_fails(lib, mod, edits, why):
+    text = SMALL_SPEF
+    for old, new in edits:
+        assert old in text, old
+        text = text.replace(old, new)
+    s = spef_mod.parse_text(text, "small.spef")
+    with pytest.raises(IcmilError, match=why):
+        calc.calculate(lib, mod, parasitics=s)
+
+
+def test_ceff_mode_shields_part_of_the_wire(lib, mod, small_spef, lumped):
+    rows, _ = lumped
+    wires = []
+    crows = calc.calculate(lib, mod, parasitics=small_spef, mode="ceff", wire_rows=wires)
+    c = row(crows, "u1", "A", "rise", "max")
+    l_ = row(rows, "u1", "A", "rise", "max")
+    assert c["c_near_fF"] + c["c_far_fF"] == pytest.approx(l_["load_fF"])
+    assert c["c_near_fF"] <= c["load_fF"] <= l_["load_fF"] + 1e-12
+    assert c["ceff_algorithm"] in ("pi", "capacitive")
+    w = [x for x in wires if x["driver"] == "u1/Y" and x["analysis"] == "max"]
+    assert w and all(x["wire_delay_ps"] > 0 and x["receiver_slew_ps"] >= c["out_slew_ps"] - 1e-9
+                     for x in w if x["edge"] == c["out_edge"])
+    with pytest.raises(IcmilError, match="wire mode"):
+        calc.calculate(lib, mod, parasitics=small_spef, mode="elmore")
+
+
+def test_cli_with_spef_writes_wire_columns_and_wire_rows(tmp_path):
+    sp = tmp_path / "small.spef"
+    sp.write_text(SMALL_SPEF)
+    out = tmp_path / "rep.csv"
+    p = subprocess.run([sys.executable, "-m", "icmil.calc", "--liberty", str(LIB), "--verilog",
+                        str(NET), "--top", TOP, "--out", str(out), "--spef", str(sp)],
+                       cwd=REPO, capture_output=True, text=True, timeout=120)
+    assert p.returncode == 0, p.stderr
+    rs = list(csv.DictReader(open(out)))
+    assert list(rs[0].keys()) == list(calc.COLUMNS + calc.WIRE_COLUMNS) + ["outside_grid"]
+    u1 = [r for r in rs if r["instance"] == "u1"]
+    assert all(r["mode"] == "lumped" and float(r["wire_delay_ps"]) == 0.0 for r in u1)
+    wires = list(csv.DictReader(open(tmp_path / "rep_wires.csv")))
+    assert list(wires[0].keys()) == list(calc.WIRE_ROW_COLUMNS)
+    txt = out.with_suffix(".txt").read_text()
+    assert "parasitics:" in txt and "wire mode lumped" in txt and "wire_ps" in txt
+    assert "without wires:    8 net(s)" in txt
+    p = subprocess.run([sys.executable, "-m", "icmil.calc", "--liberty", str(LIB), "--verilog",
+                        str(NET), "--top", TOP, "--out", str(out), "--mode", "ceff"],
+                       cwd=REPO, capture_output=True, text=True, timeout=120)
+    assert p.returncode == 1 and "--mode goes with --spef" in p.stderr

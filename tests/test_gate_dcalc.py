@@ -489,9 +489,11 @@ def canon(when_lib):
                                verilog.read_file(ALL_NET, "dcalc_all_cells"))
 
 
-def auto_gate(liberty, tag=TAG, extra=()):
-    """The gate as make runs it: no netlist given, the gate chooses one for the library."""
-    return dcalc.main(["--liberty", str(liberty), "--tag", tag, *extra])
+def auto_gate(liberty, tag=TAG, extra=(), spef=False):
+    """The gate as make runs it: no netlist given, the gate chooses one for the library; without
+    spef=True the committed SPEFs are left out (--no-spef: test_spef_* compare them)."""
+    return dcalc.main(["--liberty", str(liberty), "--tag", tag, *extra,
+                       *([] if spef else ["--no-spef"])])
 
 
 def delete_when(text, cell, out_pin, related_pin, when):
@@ -836,3 +838,175 @@ def test_gate_on_the_built_libraries(fresh_libs, kind, build, capsys):
         cells = set(liberty_io.read_file(lib)["cells"])
         assert r["cells"] == sorted(cells) and r["cells_not_in_netlist"] == []
         assert Path(r["verilog"]).name == dcalc.choose_netlist([cells])[0].name
+
+
+# ----------------------------------------------------------------------------- wires (SPEF)
+# The committed SPEFs (tests/cases/*.spef with the netlist of the same stem) on the made-up
+# library of the nine cells: the calculator's lumped mode against lumped_cap (gated), its Ceff
+# mode against dmp_ceff_elmore (a figure).
+
+from icmil import liberty_io, spef, verilog  # noqa: E402
+
+SPEF_SMALL = CASES / "spef_small.spef"
+SMALL_V, SMALL_TOP = CASES / "spef_small.v", "spef_small"
+
+
+@pytest.fixture(scope="module")
+def lumped_text(when_lib, tmp_path_factory):
+    """OpenSTA's output with spef_small.spef under lumped_cap (sta/dcalc.tcl)."""
+    return dcalc.sta_output(when_lib, SMALL_V, SMALL_TOP, tmp_path_factory.mktemp("lumped"),
+                            spef_path=SPEF_SMALL, calculator="lumped_cap")
+
+
+def test_spef_every_committed_spef_in_the_gate(when_lib, build):
+    """The gate as make runs it compares every committed SPEF: each arc and wire of the lumped
+    mode within the limit, named "<design> lumped: ..."; the Ceff mode's figures recorded, its
+    report written, and a listed row exactly where a figure misses the aim."""
+    assert auto_gate(when_lib, spef=True) == 0
+    r = result(build)
+    names = [d.name for d in dcalc.spef_designs()]
+    assert {"spef_small", "block_dp4"} <= set(names)
+    for name in names:
+        its = [i for i in r["items"] if i["item"].startswith(f"{name} lumped: ")]
+        arcs = [i for i in its if "delay_ps" in i]
+        wires = [i for i in its if "wire_delay_ps" in i]
+        assert arcs and wires and all(i["passed"] for i in its)
+        # lumped_cap (measured): no wire delay, the receiver's slew is the driver's
+        assert all(i["wire_delay_ps"]["sta"] == 0.0 for i in wires)
+        figs = r["spef"][name]["ceff"]
+        assert figs["arc"]["n"] == len(arcs) and figs["arc"]["worst"] is not None
+        assert Path(figs["report"]).is_file() and Path(figs["report"]).with_suffix(".csv").is_file()
+        misses = figs["not_compared"] or any(
+            figs[k]["worst"] > LIMIT for k in ("arc", "wire_delay_ps", "receiver_slew_ps"))
+        assert misses == any(x["name"].startswith(f"{name} Ceff mode") for x in r["listed"])
+    assert r["passed"] is True and r["figure"] <= LIMIT
+
+
+def test_opensta_lumped_cap_grounds_coupling_and_adds_receivers_by_their_edge(when_lib, lumped_text):
+    """lumped_cap's load of n2 (measured): its ground capacitors 2.84 fF, the coupling capacitor
+    to n3 0.12 fF at full value, and its receivers' capacitance for the driver's output edge."""
+    _, wires, named = dcalc.split_wires(lumped_text)
+    assert named == "lumped_cap"
+    sta = dcalc.parse_report(dcalc.split_wires(lumped_text)[0])
+    lib = calc.Library(when_lib)
+    mod = verilog.read_file(SMALL_V, SMALL_TOP)
+    recv = [(i.cell, p) for i in mod.instances for p, n in i.conns.items()
+            if n == "n2" and lib.cell(i.cell)["pins"][p]["direction"] == "input"]
+    assert len(recv) == 3
+    for (in_e, out_e, an) in (("rise", "fall", "max"), ("fall", "rise", "min")):
+        pins = sum(calc.pin_cap(lib.cell(c)["pins"][p], out_e, an) for c, p in recv)
+        got = sta[("u2", "A", "Y", "", in_e, out_e, an)]["load_fF"]
+        assert got == pytest.approx(2.84 + 0.12 + pins, abs=1e-5)
+    # and every wire: no delay, the receiver's slew that of its driver pin
+    assert wires and all(v[0] == 0.0 for v in wires.values())
+
+
+def test_planted_doubled_net_capacitance_fails_the_comparison(when_lib, lumped_text):
+    """The product reading n2's capacitors doubled: the arcs driving n2 fail on their load, the
+    arcs before it (u1) still pass."""
+    spf = spef.read_file(SPEF_SMALL)
+    n2 = spf.nets["n2"]
+    n2.ground = [(nd, 2 * c, line) for nd, c, line in n2.ground]
+    n2.coupling = [(a, b, 2 * c, line) for a, b, c, line in n2.coupling]
+    lib = calc.Library(when_lib)
+    mod = verilog.read_file(SMALL_V, SMALL_TOP)
+    rows = calc.calculate(lib, mod, parasitics=spf, mode="lumped")
+    rest, _, _ = dcalc.split_wires(lumped_text)
+    canon = dcalc.cond_resolver(liberty_io.read_file(when_lib)["cells"], mod)
+    items, worst, passed = dcalc.compare(rows, dcalc.parse_report(rest), LIMIT, canon)
+    assert not passed and worst > LIMIT
+    u2 = [i for i in items if i["instance"] == "u2"]
+    assert u2 and all(not i["passed"] and not i["load_fF"]["passed"] for i in u2)
+    assert all(i["passed"] for i in items if i["instance"] == "u1")
+    # the same rows from the SPEF as written pass
+    good = calc.calculate(lib, mod, parasitics=spef.read_file(SPEF_SMALL), mode="lumped")
+    assert dcalc.compare(good, dcalc.parse_report(rest), LIMIT, canon)[2]
+
+
+@pytest.mark.parametrize("garble, why", [
+    (lambda t: t.replace("ICMIL_WIRES_END\n", ""), "no end|not read"),
+    (lambda t: re.sub(r"(ICMIL_WIRE \S+ \S+) \S+", r"\1 x", t, count=1), "not read"),
+    (lambda t: re.sub(r"(ICMIL_WIRE \S+ \S+ \S+) \S+", r"\1", t, count=1), "not read"),
+    (lambda t: t.replace("ICMIL_WIRES\n", "ICMIL_WIRES\nICMIL_WIRES_END\nICMIL_WIRES\n"), "second"),
+    (lambda t: t.replace("ICMIL_CALCULATOR lumped_cap", "ICMIL_CALCULATOR lumped_cap\n"
+                                                        "ICMIL_CALCULATOR x"), "twice"),
+])
+def test_garbled_wire_block_fails(lumped_text, garble, why):
+    bad = garble(lumped_text)
+    assert bad != lumped_text
+    with pytest.raises(IcmilError, match=why):
+        dcalc.split_wires(bad)
+
+
+def test_compare_wires_judges_both_quantities_and_misses():
+    def w(rcv, delay, slew):
+        return dict(driver="u1/Y", receiver=rcv, edge="rise", analysis="max",
+                    wire_delay_ps=delay, receiver_slew_ps=slew)
+    calc_w = [w("u2/A", 1.0 + 1.001 * LIMIT, 20.0), w("u3/B", 0.0, 20.0)]
+    sta_w = {("u1/Y", "u2/A", "rise", "max"): (1.0, 20.0),
+             ("u1/Y", "u4/A", "rise", "max"): (0.0, 20.0)}
+    items = {i["item"]: i for i in dcalc.compare_wires(calc_w, sta_w, LIMIT)}
+    assert not items["wire u1/Y -> u2/A rise max"]["passed"]
+    assert items["wire u1/Y -> u2/A rise max"]["reason"] == "outside limit: wire_delay_ps"
+    assert items["wire u1/Y -> u3/B rise max"]["reason"] == "missing in OpenSTA"
+    assert items["wire u1/Y -> u4/A rise max"]["reason"] == "missing in calculator"
+    ok = dcalc.compare_wires([w("u2/A", 1.0 + 0.999 * LIMIT, 20.0 * (1 - 0.999 * LIMIT))],
+                             {("u1/Y", "u2/A", "rise", "max"): (1.0, 20.0)}, LIMIT)
+    assert ok[0]["passed"]
+    bad = dcalc.compare_wires([w("u2/A", 1.0, 20.0 * (1 - 1.001 * LIMIT))],
+                              {("u1/Y", "u2/A", "rise", "max"): (1.0, 20.0)}, LIMIT)
+    assert bad[0]["reason"] == "outside limit: receiver_slew_ps"
+
+
+def test_ceff_figures_worst_and_median():
+    def arc(v):
+        return {"item": f"a{v}", "value": v, **{q: {"calc": 1, "sta": 1, "rel": v, "passed": True}
+                                                for q in dcalc.QUANTITIES}}
+    wires = [{"item": "w", "value": 0.002, "wire_delay_ps": {"calc": 1.0, "sta": 1.002, "rel": 0.002},
+              "receiver_slew_ps": {"calc": 2.0, "sta": 2.0, "rel": 0.0}}]
+    f = dcalc.ceff_figures([arc(0.001), arc(0.004), arc(0.002), arc(0.003)], wires)
+    assert f["arc"]["worst"] == 0.004 and f["arc"]["worst_item"] == "a0.004"
+    assert f["arc"]["median"] == pytest.approx(0.0025) and f["arc"]["n"] == 4
+    assert f["wire_delay_ps"]["worst"] == 0.002
+    assert f["wire_delay_ps"]["worst_abs_ps"] == pytest.approx(0.002)
+    assert f["not_compared"] == 0
+
+
+def test_spef_design_of_a_library_lacking_its_cells(tmp_path, build):
+    """Six CI-sample cells with the header naming them: block_dp4 (MAJI, NOR3, OR2 too) is
+    listed, not compared; the same cells without the header (built for the default list): the
+    design fails; the design given with --spef fails."""
+    six = tmp_path / "six.lib"
+    six.write_text(synthetic_library(SAMPLE_FF_SS, name="six", cell_list_comment=True))
+    designs = [dcalc.spef_design(CASES / "block_dp4.spef"), dcalc.spef_design(SPEF_SMALL)]
+    run, failed, listed = dcalc.select_spef_designs(designs, liberty_io.read_file(six)["cells"],
+                                                    six, given=False)
+    assert [d.name for d in run] == ["spef_small"] and not failed
+    assert [x["name"] for x in listed] == ["block_dp4 with SPEF: not compared at this corner"]
+    plain = tmp_path / "plain.lib"
+    plain.write_text(synthetic_library(SAMPLE_FF_SS, name="plain"))
+    run, failed, listed = dcalc.select_spef_designs(designs, liberty_io.read_file(plain)["cells"],
+                                                    plain, given=False)
+    assert [i["item"] for i in failed] == ["block_dp4 cells"] and not listed
+    run, failed, _ = dcalc.select_spef_designs(designs[:1], liberty_io.read_file(six)["cells"],
+                                               six, given=True)
+    assert not run and failed
+
+
+def test_spef_design_finds_its_netlist_top_and_sdc(tmp_path):
+    d = dcalc.spef_design(CASES / "block_dp4.spef")
+    assert d.verilog.name == "block_dp4.v" and d.top == "icmil_dp4" and d.sdc.name == "block_dp4.sdc"
+    d = dcalc.spef_design(SPEF_SMALL)
+    assert d.top == SMALL_TOP and d.sdc is None
+    (tmp_path / "x.spef").write_text(SPEF_SMALL.read_text())
+    with pytest.raises(IcmilError, match="its netlist"):
+        dcalc.spef_design(tmp_path / "x.spef")
+
+
+@pytest.mark.parametrize("extra, why", [
+    (["--spef-top", "x"], "go with --spef"),
+    (["--no-spef", "--spef", str(SPEF_SMALL)], "--no-spef"),
+])
+def test_spef_options_conflict(build, extra, why):
+    assert gate(extra=extra) == 1
+    assert why in result(build)["error"]

@@ -8,7 +8,7 @@ import sys
 import pytest
 
 from icmil import REPO, IcmilError, spec
-from icmil.gates import sta_read, tools
+from icmil.gates import dcalc, sta_read, tools
 
 import fake_tools
 
@@ -201,7 +201,8 @@ def test_fake_sta_fails_the_gate_with_its_message(build, tmp_path, monkeypatch, 
     failed result naming it; the Liberty file is "not reached" (nothing was read)."""
     monkeypatch.setattr(sta_read, "TIMEOUT_S", fake_tools.SHORT_TIMEOUT_S)
     fake_tools.put_first_on_path(monkeypatch, fake_tools.fake_tool(tmp_path, "sta", mode))
-    assert sta_read.main(["--liberty", str(LIB), "--netlist", "extracted", "--corner", "TT"]) == 1
+    assert sta_read.main(["--liberty", str(LIB), "--netlist", "extracted", "--corner", "TT",
+                          "--no-spef"]) == 1
     doc = json.loads((build / "gates" / "sta_read_TT_extracted.json").read_text())
     assert doc["passed"] is False and doc["figure"] == 2 and doc["limit"] == 0
     assert [i["item"] for i in failing(doc["items"])] == [f"liberty {LIB}", "OpenSTA run"]
@@ -213,7 +214,7 @@ def test_fake_sta_fails_the_gate_with_its_message(build, tmp_path, monkeypatch, 
 
 def test_cli_writes_result(build):
     r = subprocess.run([sys.executable, "-m", "icmil.gates.sta_read", "--liberty", str(LIB),
-                        "--netlist", "extracted", "--corner", "TT"],
+                        "--netlist", "extracted", "--corner", "TT", "--no-spef"],
                        cwd=REPO, capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr
     assert r.stdout.strip().count("\n") == 0 and "PASS" in r.stdout
@@ -270,9 +271,12 @@ def corner_lib(tmp_path, corner, vdd=None, temp=None, name=None, extra=None):
     return p
 
 
-def cli(*args):
-    return subprocess.run([sys.executable, "-m", "icmil.gates.sta_read", *map(str, args)], cwd=REPO,
-                          capture_output=True, text=True)
+def cli(*args, spef=False):
+    """The gate's command line; without spef=True it reads no SPEF (--no-spef): the made-up
+    libraries hold none of the cells of the committed SPEFs' netlists."""
+    extra = [] if spef or "--spef" in args else ["--no-spef"]
+    return subprocess.run([sys.executable, "-m", "icmil.gates.sta_read", *map(str, args), *extra],
+                          cwd=REPO, capture_output=True, text=True)
 
 
 @pytest.mark.parametrize("key,delta", [("vdd", 1e-6), ("vdd", -1e-6), ("temp", 1e-6), ("temp", -1e-6)])
@@ -514,10 +518,146 @@ def test_any_other_line_while_reading_a_liberty_file_fails(monkeypatch, tmp_path
 def test_built_libraries_read_with_no_message(fresh_libs, build, kind):
     """The product's TT library (every cell of the default list, `when` and default arcs) per
     corner, and the libraries of every corner in one session."""
-    r = cli("--liberty", fresh_libs["TT", kind], "--corner", "TT", "--netlist", kind)
+    r = cli("--liberty", fresh_libs["TT", kind], "--corner", "TT", "--netlist", kind, spef=True)
     doc = json.loads((build / "gates" / f"sta_read_TT_{kind}.json").read_text())
     assert r.returncode == 0 and doc["passed"] is True and doc["figure"] == 0, doc["summary"]
+    assert {i["design"] for i in doc["items"] if i["kind"] == "spef"} == {
+        d.name for d in dcalc.spef_designs()}
     r = cli("--corner", "ALL", "--corners", *CORNERS, "--netlist", kind,
-            "--liberty", *[fresh_libs[c, kind] for c in CORNERS])
+            "--liberty", *[fresh_libs[c, kind] for c in CORNERS], spef=True)
     doc = json.loads((build / "gates" / f"sta_read_ALL_{kind}.json").read_text())
     assert r.returncode == 0 and doc["passed"] is True and doc["figure"] == 0, doc["summary"]
+
+
+# ---------------------------------------------------------------------------- SPEF (issue 10)
+
+from test_calc import FIRST_LIST, synthetic_library  # noqa: E402
+
+SPEF_SMALL = CASES / "spef_small.spef"
+SIX = ("NAND2xp5_ASAP7_75t_R", "AOI22xp5_ASAP7_75t_SL", "XOR2xp5_ASAP7_75t_R", "FAx1_ASAP7_75t_R",
+       "INVx8_ASAP7_75t_R", "BUFx4_ASAP7_75t_SL")
+
+
+def synthetic_corner_libs(tmp_path, cells=tuple(FIRST_LIST), comment=False):
+    """The made-up libraries of every corner (tests/test_calc.py synthetic_library: the cells of
+    the first list, with their real names), one per corner."""
+    out = []
+    for c in CORNERS:
+        p = tmp_path / f"syn_{c}.lib"
+        p.write_text(synthetic_library(cells, corner=c, name=f"syn_{c}", cell_list_comment=comment))
+        out.append(p)
+    return out
+
+
+def spef_items(doc):
+    return [i for i in doc["items"] if i["kind"] in ("spef_netlist", "spef", "spef_annotation")]
+
+
+def test_every_committed_spef_reads_per_corner_and_in_one_session(build, tmp_path):
+    """Every tests/cases/*.spef with its netlist: per corner (read_spef) and in the session over
+    every corner (read_spef -corner, once per corner): no line while reading, and
+    report_parasitic_annotation's counts read."""
+    libs = synthetic_corner_libs(tmp_path)
+    names = {d.name for d in dcalc.spef_designs()}
+    assert {"spef_small", "block_dp4"} <= names
+    for c, lib in zip(CORNERS, libs):
+        r = cli("--liberty", lib, "--corner", c, "--netlist", "plain", spef=True)
+        doc = json.loads((build / "gates" / f"sta_read_{c}_plain.json").read_text())
+        assert r.returncode == 0 and doc["passed"], doc["summary"]
+        assert {i["design"] for i in spef_items(doc)} == names and len(spef_items(doc)) == 3 * len(names)
+        ann = {i["design"]: i["unannotated"] for i in spef_items(doc) if i["kind"] == "spef_annotation"}
+        assert ann["spef_small"] == {"unannotated": 0, "partially unannotated": 0}
+        assert ann["block_dp4"] == {"unannotated": 0, "partially unannotated": 0}
+        assert doc["listed"] == []
+    r = cli("--corner", "ALL", "--corners", *CORNERS, "--netlist", "plain", "--liberty", *libs,
+            spef=True)
+    doc = json.loads((build / "gates" / "sta_read_ALL_plain.json").read_text())
+    assert r.returncode == 0 and doc["passed"], doc["summary"]
+    assert "read_spef -corner for each corner" in doc["summary"]
+    assert all(i["corners"] == list(CORNERS) for i in spef_items(doc))
+    log = (build / "gates" / "sta_read_ALL_plain" / "sta_read.log").read_text()
+    assert log.count("ICMIL BEGIN spef ") == len(names)
+
+
+def _spef_copy(tmp_path, name, old=None, new=None):
+    """spef_small.spef (one line replaced) and its netlist, under a stem of their own."""
+    text = SPEF_SMALL.read_text()
+    if old is not None:
+        assert old in text, old
+        text = text.replace(old, new, 1)
+    (tmp_path / f"{name}.v").write_text((CASES / "spef_small.v").read_text())
+    p = tmp_path / f"{name}.spef"
+    p.write_text(text)
+    return p
+
+
+@pytest.mark.parametrize("old, new, word", [
+    ("*9 n2\n", "*9 n2x\n", "net n2x not found"),                     # a net the netlist lacks
+    ("*4 d[0]\n", "*4 d\\[0\\]\n", "not found"),                     # escaped bus bit: measured
+    ("*T_UNIT 1 NS", "*T_UNIT 1 MS", "unknown units"),
+    ("1 *22:Y *9:1 80.0", "1 *22:Y *10:1 80.0", "not connected to net"),  # a node of another net
+])
+def test_a_spef_that_makes_opensta_warn_fails(build, tmp_path, old, new, word):
+    """A SPEF line OpenSTA warns about fails the SPEF's item, naming the message. An escaped bus
+    bit (d\\[0\\], as some extractors write escaped names) is such a line: OpenSTA 3.1.0 finds no net
+    d\\[0\\] in a netlist whose port d is a vector (measured)."""
+    lib = synthetic_corner_libs(tmp_path)[0]
+    sp = _spef_copy(tmp_path, "bad", old, new)
+    r = cli("--liberty", lib, "--corner", "TT", "--netlist", "plain", "--spef", sp)
+    doc = json.loads((build / "gates" / "sta_read_TT_plain.json").read_text())
+    assert r.returncode == 1 and not doc["passed"]
+    bad = [i for i in failing(doc["items"]) if i["kind"] == "spef"]
+    assert len(bad) == 1 and any(word in p for p in bad[0]["problems"]), bad
+    assert "<path>" in bad[0]["verdict"] and str(tmp_path) not in bad[0]["verdict"]
+
+
+def test_the_clean_copy_passes_and_a_partial_spef_is_recorded_not_failed(build, tmp_path):
+    """The same copy unchanged passes; with a net's section taken out it still reads with no
+    message, and report_parasitic_annotation's unannotated driver is recorded in its item."""
+    lib = synthetic_corner_libs(tmp_path)[0]
+    r = cli("--liberty", lib, "--corner", "TT", "--netlist", "plain", "--spef",
+            _spef_copy(tmp_path, "clean"))
+    assert r.returncode == 0, r.stdout
+    text = SPEF_SMALL.read_text()
+    start = text.index("*D_NET *14 ")
+    end = text.index("*END", start) + len("*END")
+    (tmp_path / "partial.v").write_text((CASES / "spef_small.v").read_text())
+    (tmp_path / "partial.spef").write_text(text[:start] + text[end:])
+    r = cli("--liberty", lib, "--corner", "TT", "--netlist", "plain", "--spef",
+            tmp_path / "partial.spef")
+    doc = json.loads((build / "gates" / "sta_read_TT_plain.json").read_text())
+    assert r.returncode == 0 and doc["passed"], doc["summary"]
+    ann = [i for i in doc["items"] if i["kind"] == "spef_annotation"][0]
+    assert ann["unannotated"] == {"unannotated": 1, "partially unannotated": 0}
+    assert ann["unannotated_drivers"] == ["u6/Y"]
+    assert "partial: 1 driver(s) without parasitics" in doc["summary"]
+
+
+def test_a_spef_whose_cells_the_library_lacks(build, tmp_path):
+    """A library of the six CI-sample cells whose header names its list: spef_small (the six)
+    is read, block_dp4 (MAJI, NOR3, OR2 too) is listed, not read; the same library without the
+    header comment (built for the Makefile's default list) fails block_dp4; given with --spef it
+    fails as well."""
+    six = tmp_path / "six.lib"
+    six.write_text(synthetic_library(SIX, name="six", cell_list_comment=True))
+    r = cli("--liberty", six, "--corner", "TT", "--netlist", "plain", spef=True)
+    doc = json.loads((build / "gates" / "sta_read_TT_plain.json").read_text())
+    assert r.returncode == 0 and doc["passed"], doc["summary"]
+    assert "spef_small" in {i["design"] for i in spef_items(doc)}
+    assert "block_dp4" not in {i["design"] for i in spef_items(doc)}
+    assert [x["name"] for x in doc["listed"]] == ["block_dp4 SPEF not read at this corner"]
+    assert "MAJIxp5_ASAP7_75t_L" in doc["listed"][0]["why"]
+    plain6 = tmp_path / "plain6.lib"
+    plain6.write_text(synthetic_library(SIX, name="plain6"))
+    r = cli("--liberty", plain6, "--corner", "TT", "--netlist", "plain", spef=True)
+    doc = json.loads((build / "gates" / "sta_read_TT_plain.json").read_text())
+    assert r.returncode == 1 and [i["design"] for i in failing(doc["items"])] == ["block_dp4"]
+    r = cli("--liberty", six, "--corner", "TT", "--netlist", "plain", "--spef",
+            CASES / "block_dp4.spef")
+    assert r.returncode == 1
+
+
+def test_spef_options_conflict(build, tmp_path):
+    r = cli("--liberty", LIB, "--corner", "TT", "--netlist", "plain", "--spef", SPEF_SMALL,
+            "--no-spef")
+    assert r.returncode == 1 and "--no-spef" in r.stdout

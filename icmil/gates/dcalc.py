@@ -43,18 +43,38 @@ The summary starts with the verdict figure: the largest |calc - sta| / |sta| ove
 fraction of dcalc_vs_opensta_rel, with its item; the worst relative and the worst absolute errors
 (ps, fF) follow. No arc compared fails the gate.
 
+Wires (issue 10): with the netlist chosen, every SPEF the project commits (tests/cases/*.spef,
+each with the netlist of the same stem and, where one exists, its SDC: spef_designs), or the one
+given with --spef, is compared too. OpenSTA reads the netlist, its SDC, the gate's SDC and the
+SPEF (read_spef, coupling capacitors grounded at factor 1) in two runs: under lumped_cap against
+the calculator's lumped mode (icmil.calc), every arc, edge pair and analysis and every wire edge
+(wire delay and receiver slew from get_property, sta/dcalc.tcl) judged at dcalc_vs_opensta_rel
+like the arcs above (items "<design> lumped: ..."; measured there: lumped_cap gives every wire
+no delay and each receiver its driver's slew); under dmp_ceff_elmore (OpenSTA's default) against
+the calculator's Ceff mode (icmil.ceff), compared the same way with report_dcalc's "Driver
+waveform slew" as the driver's slew and Ceff as the load, but as a figure, not a gate: its worst
+and median relative error per arc and over the wires go to extra["spef"], to
+build/reports/dcalc_ceff_<tag>_<design>.csv/.txt, and, while any of them misses
+dcalc_vs_opensta_rel, to the result's "listed" rows (icmil.unmet prints them). A SPEF whose
+netlist uses a cell the library lacks is listed, not compared, where the library was not built
+for that cell (a corner's CI sample), and fails where it was or when given with --spef.
+
 Result: build_dir()/gates/dcalc_<CORNER>_<kind>.json; run folder build_dir()/gates/dcalc_<tag>/
-(SDC, OpenSTA log, the calculator's report CSV and text).
+(SDC, OpenSTA log, the calculator's report CSV and text; per SPEF <design>_lumped/ and
+<design>_ceff/ with the calculator's rows and wires and OpenSTA's log).
 CLI: python -m icmil.gates.dcalc --liberty L [--verilog V --top T] --tag TT_extracted
+                                 [--spef S [--spef-verilog V --spef-top T --spef-sdc F] | --no-spef]
 """
 import argparse
+import csv
 import itertools
 import math
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
-from .. import REPO, IcmilError, calc, kit, liberty_io, spec, verilog
+from .. import REPO, IcmilError, build_dir, calc, kit, liberty_io, spec, spef, verilog
 from ..reference import logic
 from . import timed_path, tools
 
@@ -62,6 +82,7 @@ GATE = "dcalc"
 TCL = REPO / "sta" / "dcalc.tcl"
 DEFAULT_TIMEOUT_S = 300
 QUANTITIES = ("delay_ps", "out_slew_ps", "in_slew_ps", "load_fF")
+WIRE_QUANTITIES = ("wire_delay_ps", "receiver_slew_ps")      # with a SPEF, per wire edge
 
 _NUM = r"-?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _VAR = r"[a-z_]+"
@@ -76,8 +97,8 @@ _KNOWN = [re.compile(p) for p in (
     r"v\s+-+",
     rf"{_NUM} \| {_NUM}(\s+{_NUM})?",             # table rows around the point
     rf"Table value = {_NUM}",
+    rf"Driver waveform slew = {_NUM}",            # outside an arc block (in one it is read)
     rf"PVT scale factor = {_NUM}",
-    rf"Driver waveform slew = {_NUM}",
     r"Table is indexed by",                       # 1-D table report
     rf"\s+{_NUM}(\s+{_NUM})?",
     r"\s+-+",
@@ -113,11 +134,14 @@ _PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
 def _unit_scale(text, base, line_no):
-    """'1ns' -> its size in units of `base` (1e-12 for ps, 1e-15 for fF)."""
+    """'1ns' -> its size in units of `base` (1e-12 for ps, 1e-15 for fF; 1 for ohm: '1kohm')."""
     m = re.fullmatch(r"(\d+(?:\.\d*)?)?([fpnum]?)(s|F)", text)
-    if not m:
-        raise IcmilError(f"OpenSTA output line {line_no}: unit {text!r} not read")
-    return float(m.group(1) or 1.0) * _PREFIX[m.group(2)] / base
+    if m:
+        return float(m.group(1) or 1.0) * _PREFIX[m.group(2)] / base
+    m = re.fullmatch(r"(\d+(?:\.\d*)?)?([kKM]?)ohm", text)
+    if m and base == 1.0:
+        return float(m.group(1) or 1.0) * {"": 1.0, "k": 1e3, "K": 1e3, "M": 1e6}[m.group(2)]
+    raise IcmilError(f"OpenSTA output line {line_no}: unit {text!r} not read")
 
 
 def parse_report(text):
@@ -191,7 +215,9 @@ def parse_report(text):
                 if "time" not in units or "capacitance" not in units:
                     raise IcmilError("OpenSTA report_units gave no time or capacitance unit")
                 t, c = units["time"], units["capacitance"]
-                scale = {"delay_ps": t, "out_slew_ps": t, "in_slew_ps": t, "load_fF": c}
+                scale = {"delay_ps": t, "out_slew_ps": t, "in_slew_ps": t, "load_fF": c,
+                         "drvr_slew_ps": t, "c_near_fF": c, "c_far_fF": c, "ceff_fF": c,
+                         "r_pi_ohm": units.get("resistance")}
                 continue
             m = re.fullmatch(r"\s*(time|capacitance|resistance|voltage|current|power|distance)"
                              r"\s+(\S+)", line)
@@ -201,6 +227,8 @@ def parse_report(text):
                 units["time"] = _unit_scale(m.group(2), 1e-12, n)
             elif m.group(1) == "capacitance":
                 units["capacitance"] = _unit_scale(m.group(2), 1e-15, n)
+            elif m.group(1) == "resistance":
+                units["resistance"] = _unit_scale(m.group(2), 1.0, n)
             continue
         m = re.fullmatch(r"ICMIL_COND_DEFAULT (\S+)", line)
         if m and cond_default is None and arc is None:
@@ -297,6 +325,18 @@ def parse_report(text):
             if m:
                 put("delay_ps" if m.group(1) == "Delay" else "out_slew_ps", float(m.group(2)), n)
                 continue
+            m = re.fullmatch(rf"Driver waveform slew = ({_NUM})", line)
+            if m:
+                put("drvr_slew_ps", float(m.group(1)), n)
+                continue
+            m = re.fullmatch(rf"Pi model C2=({_NUM}) Rpi=({_NUM}) C1=({_NUM}), Ceff=({_NUM})", line)
+            if m:
+                if scale.get("r_pi_ohm") is None:
+                    raise IcmilError(f"OpenSTA output line {n}: a pi model without the "
+                                     f"resistance unit")
+                for k, v in zip(("c_near_fF", "r_pi_ohm", "c_far_fF", "ceff_fF"), m.groups()):
+                    put(k, float(v), n)
+                continue
         if any(p.fullmatch(line) for p in _KNOWN):
             continue
         raise IcmilError(f"OpenSTA output line {n} not read: {line!r}")
@@ -315,9 +355,11 @@ def run_sta(liberty, verilog_path, top, run_dir, timeout_s=DEFAULT_TIMEOUT_S):
     return parse_report(sta_output(liberty, verilog_path, top, run_dir, timeout_s))
 
 
-def sta_output(liberty, verilog_path, top, run_dir, timeout_s=DEFAULT_TIMEOUT_S):
+def sta_output(liberty, verilog_path, top, run_dir, timeout_s=DEFAULT_TIMEOUT_S, spef_path=None,
+               calculator=None, design_sdc=None):
     """Run sta/dcalc.tcl; returns its stdout. IcmilError when OpenSTA is missing, fails,
-    times out, writes to stderr or prints any Warning/Error line."""
+    times out, writes to stderr or prints any Warning/Error line. spef_path, calculator and
+    design_sdc: the netlist's SPEF, the delay calculator and the netlist's own SDC (sta/dcalc.tcl)."""
     tools.require_tool("sta")
     if not TCL.is_file():
         raise IcmilError(f"OpenSTA script not found: {TCL}")
@@ -327,11 +369,18 @@ def sta_output(liberty, verilog_path, top, run_dir, timeout_s=DEFAULT_TIMEOUT_S)
     sdc.write_text(sdc_text())
     env = {"ICMIL_DCALC_LIBERTY": Path(liberty).resolve(),
            "ICMIL_DCALC_VERILOG": Path(verilog_path).resolve(),
-           "ICMIL_DCALC_TOP": top, "ICMIL_DCALC_SDC": sdc.resolve()}
+           "ICMIL_DCALC_TOP": top, "ICMIL_DCALC_SDC": sdc.resolve(),
+           "ICMIL_DCALC_SPEF": Path(spef_path).resolve() if spef_path else "",
+           "ICMIL_DCALC_CALCULATOR": calculator or "",
+           "ICMIL_DCALC_DESIGN_SDC": Path(design_sdc).resolve() if design_sdc else ""}
+    for k in ("ICMIL_DCALC_SPEF", "ICMIL_DCALC_DESIGN_SDC"):
+        if env[k] and not Path(env[k]).is_file():
+            raise IcmilError(f"{k[12:].lower()} file not found: {env[k]}")
     run = tools.run_tool(["sta", "-no_init", "-no_splash", "-exit", TCL], cwd=run_dir,
                          timeout_s=timeout_s, env=env, log_path=run_dir / "sta.log")
     why = tools.run_failure(run, "OpenSTA")
-    problems = tools.problem_lines(run.output, redact=[str(v) for v in env.values()] + [str(TCL)])
+    problems = tools.problem_lines(run.output, redact=[str(v) for v in env.values() if str(v)]
+                                   + [str(TCL)])
     if why or problems:
         raise IcmilError("; ".join(([why] if why else [])
                                    + [f"OpenSTA: {p}" for p in problems[:5]])
@@ -468,7 +517,7 @@ def compare(calc_rows, sta, limit, canon=None):
     return items, (None if math.isinf(worst) or not n_compared else worst), passed
 
 
-TIME_QUANTITIES = ("delay_ps", "out_slew_ps", "in_slew_ps")
+TIME_QUANTITIES = ("delay_ps", "out_slew_ps", "in_slew_ps", "wire_delay_ps", "receiver_slew_ps")
 
 
 def verdict_figures(items, limit):
@@ -480,7 +529,7 @@ def verdict_figures(items, limit):
                worst_abs_ps=None, worst_abs_ps_item=None, worst_abs_fF=None,
                worst_abs_fF_item=None)
     for i in items:
-        qs = [q for q in QUANTITIES if isinstance(i.get(q), dict)]
+        qs = [q for q in QUANTITIES + WIRE_QUANTITIES if isinstance(i.get(q), dict)]
         if not qs:
             continue
         if any(i[q]["rel"] is None for q in qs) and out["undecided_item"] is None:
@@ -725,21 +774,310 @@ def parse_tag(tag):
     return corner, kind
 
 
-def evaluate(liberty, verilog_path, top, tag, timeout_s=DEFAULT_TIMEOUT_S):
+# ----------------------------------------------------------------------------- wires (SPEF)
+
+# The calculator's wire mode -> the OpenSTA delay calculator it is compared with.
+CALCULATORS = {"lumped": "lumped_cap", "ceff": "dmp_ceff_elmore"}
+
+
+@dataclass
+class SpefDesign:
+    """A netlist with its SPEF (and its own SDC, or None)."""
+    name: str
+    verilog: Path
+    top: str
+    spef: Path
+    sdc: Path = None
+
+
+def spef_design(spef_path, verilog_path=None, top=None, sdc=None):
+    """The SpefDesign of a SPEF: the netlist given or the .v of the same stem beside it, its top
+    given or its one module, the SDC given or the .sdc of the same stem where one exists."""
+    sp = Path(spef_path)
+    if not sp.is_file():
+        raise IcmilError(f"SPEF not found: {sp}")
+    v = Path(verilog_path) if verilog_path else sp.with_suffix(".v")
+    if not v.is_file():
+        raise IcmilError(f"{sp.name}: its netlist {v} is not there")
+    if top is None:
+        mods = verilog.parse_text(v.read_text(), str(v))
+        if len(mods) != 1:
+            raise IcmilError(f"{v.name}: {len(mods)} modules; one (the top of {sp.name}) expected")
+        top = next(iter(mods))
+    if sdc is None and sp.with_suffix(".sdc").is_file():
+        sdc = sp.with_suffix(".sdc")
+    return SpefDesign(sp.stem, v, top, sp, Path(sdc) if sdc else None)
+
+
+def spef_designs(cases_dir=None):
+    """Every SPEF the project commits in tests/cases (*.spef), each with the netlist of the same
+    stem (.v, one module) and its SDC of the same stem where one exists (spef_design)."""
+    cases = Path(cases_dir) if cases_dir else REPO / "tests" / "cases"
+    return [spef_design(p) for p in sorted(cases.glob("*.spef"))]
+
+
+def split_wires(text):
+    """(the text without the wire block and the calculator line, {(driver, receiver, edge,
+    analysis): (wire delay ps, receiver slew ps)}, the calculator OpenSTA was set to or None) of
+    sta/dcalc.tcl's output; IcmilError on a wire line that does not read."""
+    keep, wires, calculator = [], {}, None
+    inside, seen = False, False
+    order = (("max", "rise"), ("max", "fall"), ("min", "rise"), ("min", "fall"))
+    for n, line in enumerate(text.splitlines(), 1):
+        if line == "ICMIL_WIRES":
+            if seen:
+                raise IcmilError(f"OpenSTA output line {n}: a second wire block")
+            inside = seen = True
+            continue
+        if line == "ICMIL_WIRES_END":
+            if not inside:
+                raise IcmilError(f"OpenSTA output line {n}: wire block end without its start")
+            inside = False
+            continue
+        m = re.fullmatch(r"ICMIL_CALCULATOR (\S+)", line)
+        if m:
+            if calculator is not None:
+                raise IcmilError(f"OpenSTA output line {n}: the calculator named twice")
+            calculator = m.group(1)
+            continue
+        if inside:
+            parts = line.split()
+            if len(parts) != 11 or parts[0] != "ICMIL_WIRE" or not all(
+                    re.fullmatch(_NUM, x) for x in parts[3:]):
+                raise IcmilError(f"OpenSTA output line {n}: wire line not read: {line!r}")
+            vals = [float(x) for x in parts[3:]]
+            for k, (an, e) in enumerate(order):
+                key = (parts[1], parts[2], e, an)
+                if key in wires:
+                    raise IcmilError(f"OpenSTA output line {n}: wire {parts[1]} -> {parts[2]} twice")
+                wires[key] = (vals[k], vals[4 + k])
+            continue
+        keep.append(line)
+    if inside:
+        raise IcmilError("OpenSTA output: the wire block has no end (cut short)")
+    return "\n".join(keep) + "\n", wires, calculator
+
+
+def compare_wires(calc_wires, sta_wires, limit):
+    """Items, one per driver, receiver, edge and analysis: the calculator's wire delay and
+    receiver slew (calc.calculate's wire_rows) against OpenSTA's (split_wires), each judged by
+    judge() at `limit`; a wire on one side only fails."""
+    by = {}
+    for r in calc_wires:
+        k = (r["driver"], r["receiver"], r["edge"], r["analysis"])
+        if k in by:
+            raise IcmilError(f"calculator gave wire {k} twice")
+        by[k] = r
+    items = []
+    for k in sorted(set(by) | set(sta_wires)):
+        d, rcv, e, an = k
+        it = {"item": f"wire {d} -> {rcv} {e} {an}", "driver": d, "receiver": rcv, "edge": e,
+              "analysis": an}
+        if k not in by or k not in sta_wires:
+            it.update(value=None, passed=False, reason="missing in OpenSTA" if k not in sta_wires
+                      else "missing in calculator")
+            items.append(it)
+            continue
+        ok_all, vals = True, []
+        for q, sv in zip(WIRE_QUANTITIES, sta_wires[k]):
+            cv = by[k][q]
+            r, ok = judge(cv, sv, limit)
+            it[q] = {"calc": cv, "sta": sv, "rel": r, "passed": ok}
+            ok_all &= ok
+            vals.append(math.inf if r is None else r)
+        v = max(vals)
+        it["value"] = None if math.isinf(v) else v
+        it["passed"] = ok_all
+        if not ok_all:
+            it["reason"] = "outside limit: " + ", ".join(q for q in WIRE_QUANTITIES
+                                                         if not it[q]["passed"])
+        items.append(it)
+    return items
+
+
+def _median(xs):
+    xs = sorted(xs)
+    if not xs:
+        return None
+    m = len(xs) // 2
+    return xs[m] if len(xs) % 2 else 0.5 * (xs[m - 1] + xs[m])
+
+
+def _pct(x):
+    return "n/a" if x is None else f"{100 * x:.3g} %"
+
+
+def ceff_figures(arc_items, wire_items):
+    """The Ceff mode's distance from dmp_ceff_elmore: per arc item its largest relative error
+    over delay, driver slew, input slew and Ceff (item "value"); worst and median over the arc
+    items, per quantity, and over the wires (wire delay and receiver slew, relative and in ps)."""
+    def stats(vals):
+        vals = [v for v in vals if v is not None]
+        return {"worst": max(vals) if vals else None, "median": _median(vals), "n": len(vals)}
+    out = {"arc": stats([i.get("value") for i in arc_items]),
+           "not_compared": sum(1 for i in arc_items + wire_items if i.get("value") is None)}
+    worst_item = max((i for i in arc_items if i.get("value") is not None),
+                     key=lambda i: i["value"], default=None)
+    out["arc"]["worst_item"] = worst_item["item"] if worst_item else None
+    for q in QUANTITIES:
+        out[q] = stats([i[q]["rel"] for i in arc_items if isinstance(i.get(q), dict)])
+    for q in WIRE_QUANTITIES:
+        out[q] = stats([i[q]["rel"] for i in wire_items if isinstance(i.get(q), dict)])
+        out[q]["worst_abs_ps"] = max((abs(i[q]["calc"] - i[q]["sta"]) for i in wire_items
+                                      if isinstance(i.get(q), dict)), default=None)
+    return out
+
+
+def _prefix(items, name):
+    for i in items:
+        i["item"] = f"{name}: {i['item']}"
+        i["design"] = name.split(" ")[0]
+    return items
+
+
+def _cells_of_wires(items, mod):
+    """A wire item's cell: its driver's (a primary input drives none)."""
+    cell_of = {i.name: i.cell for i in mod.instances}
+    for it in items:
+        inst = it.get("driver", "").rsplit("/", 1)[0] if "/" in it.get("driver", "") else None
+        if inst in cell_of:
+            it["cell"] = cell_of[inst]
+    return items
+
+
+def ceff_report(design, tag, items, wires, figs, limit):
+    """build/reports/dcalc_ceff_<tag>_<design>.csv (one row per arc item and wire item) and .txt
+    (the figures); returns the text path."""
+    out = build_dir() / "reports"
+    out.mkdir(parents=True, exist_ok=True)
+    stem = out / f"dcalc_ceff_{tag}_{design.name}"
+    qs = QUANTITIES + WIRE_QUANTITIES
+    with open(stem.with_suffix(".csv"), "w", newline="") as f:
+        w = csv.writer(f)
+        w.writerow(["item", "largest_rel"] + [f"{q}_{x}" for q in qs for x in ("calc", "sta", "rel")])
+        for i in items + wires:
+            row = [i["item"], "" if i.get("value") is None else f"{i['value']:.6g}"]
+            for q in qs:
+                d = i.get(q)
+                row += ([f"{d['calc']:.6g}", f"{d['sta']:.6g}",
+                         "" if d["rel"] is None else f"{d['rel']:.6g}"]
+                        if isinstance(d, dict) else ["", "", ""])
+            w.writerow(row)
+    a = figs["arc"]
+    lines = [
+        f"Icmil calculator, Ceff mode (icmil.ceff) against OpenSTA dmp_ceff_elmore (report_dcalc, "
+        f"wire edges), {design.name} ({design.verilog.name}, {design.spef.name}), {tag}",
+        f"a figure, not a gate; the aim is {100 * limit:g} % (Icmil specification [accuracy] "
+        f"dcalc_vs_opensta_rel)",
+        f"arc rows: {a['n']}; largest relative error per row over delay, driver slew, input slew "
+        f"and Ceff: worst {_pct(a['worst'])} ({a['worst_item']}), median {_pct(a['median'])}",
+    ]
+    for q in QUANTITIES:
+        lines.append(f"  {q:18} worst {_pct(figs[q]['worst'])}, median {_pct(figs[q]['median'])}")
+    for q in WIRE_QUANTITIES:
+        lines.append(f"wires {q:16} worst {_pct(figs[q]['worst'])}, median "
+                     f"{_pct(figs[q]['median'])}, worst absolute "
+                     + ("n/a" if figs[q]["worst_abs_ps"] is None else f"{figs[q]['worst_abs_ps']:.4g} ps")
+                     + f" ({figs[q]['n']} wires)")
+    lines.append(f"not compared (on one side only or undecided): {figs['not_compared']}")
+    stem.with_suffix(".txt").write_text("\n".join(lines) + "\n")
+    return stem.with_suffix(".txt")
+
+
+def run_spef_design(liberty, lib, design, tag, run_dir, timeout_s, limit):
+    """The calculator against OpenSTA on a netlist with its SPEF. Returns (gated items: lumped
+    mode vs lumped_cap, every arc and wire; the Ceff figures (ceff_figures) or None; listed rows).
+    Gated items are named "<design> lumped: <item>"."""
+    mod = verilog.read_file(design.verilog, design.top)
+    spf = spef.read_file(design.spef)
+    clib = calc.Library(liberty)
+    canon = cond_resolver(lib["cells"], mod)
+    out = {}
+    for mode, calculator in CALCULATORS.items():
+        sub = Path(run_dir) / f"{design.name}_{mode}"
+        wr = []
+        rows = calc.calculate(clib, mod, parasitics=spf, mode=mode, wire_rows=wr)
+        calc.write_csv(rows, sub / "calc.csv", calc.COLUMNS + calc.WIRE_COLUMNS)
+        calc.write_csv(wr, sub / "calc_wires.csv", calc.WIRE_ROW_COLUMNS)
+        text = sta_output(liberty, design.verilog, design.top, sub, timeout_s, design.spef,
+                          calculator, design.sdc)
+        rest, sta_w, named = split_wires(text)
+        if named != calculator:
+            raise IcmilError(f"OpenSTA ran with delay calculator {named}, not {calculator}")
+        sta = parse_report(rest)
+        if mode == "ceff":
+            sta = {k: (dict(v, out_slew_ps=v["drvr_slew_ps"]) if "drvr_slew_ps" in v else v)
+                   for k, v in sta.items()}
+        items, _, _ = compare(rows, sta, limit, canon)
+        wires = _cells_of_wires(compare_wires(wr, sta_w, limit), mod)
+        out[mode] = (items, wires)
+    gated = _prefix(out["lumped"][0] + out["lumped"][1], f"{design.name} lumped")
+    c_items, c_wires = out["ceff"]
+    figs = ceff_figures(c_items, c_wires)
+    figs["report"] = str(ceff_report(design, tag, c_items, c_wires, figs, limit))
+    listed = []
+    worst = [figs["arc"]["worst"]] + [figs[q]["worst"] for q in WIRE_QUANTITIES]
+    if figs["not_compared"] or any(w is None or w > limit for w in worst):
+        listed.append({"name": f"{design.name} Ceff mode vs OpenSTA dmp_ceff_elmore",
+                       "why": (f"a figure, not a gate (aim {100 * limit:g} %): per arc the largest "
+                               f"relative error over delay, driver slew, input slew and Ceff, worst "
+                               f"{_pct(figs['arc']['worst'])} ({figs['arc']['worst_item']}), median "
+                               f"{_pct(figs['arc']['median'])} over {figs['arc']['n']} arc rows; "
+                               f"wire delay worst {_pct(figs['wire_delay_ps']['worst'])}, receiver "
+                               f"slew worst {_pct(figs['receiver_slew_ps']['worst'])}"
+                               + (f"; {figs['not_compared']} not compared" if figs['not_compared']
+                                  else "")
+                               + f" (report {Path(figs['report']).name})")})
+    return gated, figs, listed
+
+
+def select_spef_designs(designs, lib_cells, liberty, given):
+    """(designs to run, failed items, listed rows): a design whose cells the library all holds
+    runs; one with a cell the library lacks fails when the design was given (--spef) or the
+    library was built for that cell, and is listed, not compared, when the library was not built
+    for it (a corner's CI sample)."""
+    declared, where = timed_path.declared_cells(Path(liberty).read_text())
+    run, failed, listed = [], [], []
+    for d in designs:
+        cells = {i.cell for i in verilog.read_file(d.verilog, d.top).instances}
+        missing = sorted(cells - set(lib_cells))
+        if not missing:
+            run.append(d)
+        elif given or any(c in declared for c in missing):
+            failed.append({"item": f"{d.name} cells", "design": d.name, "value": None,
+                           "passed": False, "reason": f"{d.verilog.name} uses {', '.join(missing)}, "
+                           f"not in the Liberty" + ("" if given else f" (built for them: {where})")})
+        else:
+            listed.append({"name": f"{d.name} with SPEF: not compared at this corner",
+                           "why": f"{d.verilog.name} uses {', '.join(missing)}, which this library "
+                                  f"was not built for ({where})"})
+    return run, failed, listed
+
+
+def evaluate(liberty, verilog_path, top, tag, timeout_s=DEFAULT_TIMEOUT_S, spef_list=None):
     """Run both sides and compare. Returns (figure, limit, passed, items, summary, extra).
 
     verilog_path None: the netlist is chosen by choose_netlist from the library's cells; every
     cell of the library that it does not instantiate fails (coverage_items), as does every cell
     the library is built for and lacks (declared_items). A netlist given is used as it is; the
-    library's cells it leaves out are named in extra["cells_not_in_netlist"]."""
+    library's cells it leaves out are named in extra["cells_not_in_netlist"].
+    Wires: spef_list (SpefDesign list; None with a chosen netlist: every SPEF the project commits,
+    spef_designs(); None with a netlist given: none) are compared too: the calculator's lumped
+    mode against lumped_cap (gated items, every arc and wire, "<design> lumped: ..."), and its
+    Ceff mode against dmp_ceff_elmore (a figure: extra["spef"], the result's "listed" rows while it
+    misses the limit, and build/reports/dcalc_ceff_<tag>_<design>.csv/.txt)."""
     limit = float(spec.accuracy()["dcalc_vs_opensta_rel"])
     check_derates()
     if not Path(liberty).is_file():
         raise IcmilError(f"Liberty not found: {liberty}")
     lib = liberty_io.read_file(liberty)
     chosen = verilog_path is None
+    given_spef = spef_list is not None
     if chosen:
         verilog_path, top, _ = choose_netlist([set(lib["cells"])])
+        if spef_list is None:
+            spef_list = spef_designs()
+    spef_list = list(spef_list or [])
     if not Path(verilog_path).is_file():
         raise IcmilError(f"Verilog netlist not found: {verilog_path}")
     if top is None:
@@ -756,21 +1094,51 @@ def evaluate(liberty, verilog_path, top, tag, timeout_s=DEFAULT_TIMEOUT_S):
     arc_items = required_arc_items(liberty, verilog_path, top)
     cover = (declared_items(liberty, lib["cells"])
              + coverage_items(lib["cells"], used, Path(verilog_path).name)) if chosen else []
-    items = cover + arc_items + items
-    passed = passed and not arc_items and not cover
+    # wires
+    spef_run, spef_failed, listed = select_spef_designs(spef_list, lib["cells"], liberty,
+                                                         given_spef)
+    spef_items, spef_figs = [], {}
+    for d in spef_run:
+        try:
+            gated, figs, rows_listed = run_spef_design(liberty, lib, d, tag, run_dir, timeout_s,
+                                                       limit)
+        except IcmilError as e:
+            spef_failed.append({"item": f"{d.name} with SPEF", "design": d.name, "value": None,
+                                "passed": False, "reason": f"cannot run: {e}"})
+            continue
+        spef_items += gated
+        spef_figs[d.name] = figs
+        listed += rows_listed
+    items = cover + arc_items + spef_failed + items + spef_items
+    compared = [i for i in items if any(isinstance(i.get(q), dict)
+                                        for q in QUANTITIES + WIRE_QUANTITIES)]
+    passed = bool(compared) and all(i["passed"] for i in items)
+    # the worst relative error over every compared item; None (undecided) where one has no value
+    worst = (None if not compared or any(i.get("value") is None for i in compared)
+             else max(i["value"] for i in compared))
     n_bad = sum(not i["passed"] for i in items)
     first_bad = next((i for i in items if not i["passed"]), None)
     n_arcs = len({(r["instance"], r["arc"]) for r in rows})
     vf = verdict_figures(items, limit)
+    wire_text = "".join(
+        f"; with SPEF {name}: lumped mode vs lumped_cap "
+        f"{sum(1 for i in spef_items if i.get('design') == name)} arc and wire items; Ceff mode vs "
+        f"dmp_ceff_elmore (a figure, not a gate) worst {_pct(f['arc']['worst'])}, median "
+        f"{_pct(f['arc']['median'])} per arc, wire delay worst {_pct(f['wire_delay_ps']['worst'])}"
+        for name, f in spef_figs.items())
     summary = (verdict_summary(vf, worst) + f"; {len(items)} arc/edge/analysis items "
                f"({n_arcs} arcs of {len(used)} cells, netlist {Path(verilog_path).name}"
                f"{' chosen for the library' if chosen else ''}; limit {100 * limit:g} %, Icmil "
-               f"specification [accuracy] dcalc_vs_opensta_rel); {n_bad} failing"
-               + (f", first {first_bad['item']}: {first_bad.get('reason')}" if first_bad else ""))
+               f"specification [accuracy] dcalc_vs_opensta_rel)" + wire_text + f"; {n_bad} failing"
+               + (f", first {first_bad['item']}: {first_bad.get('reason')}" if first_bad else "")
+               + (f"; {len(listed)} listed" if listed else ""))
     extra = {"liberty": str(Path(liberty).resolve()), "verilog": str(Path(verilog_path).resolve()),
              "top": top, "netlist_chosen": chosen, "cells": used,
              "cells_not_in_netlist": sorted(set(lib["cells"]) - set(used)),
-             "arcs": n_arcs, "run_dir": str(run_dir), **vf}
+             "arcs": n_arcs, "run_dir": str(run_dir), "listed": listed,
+             "spef": {d.name: {"verilog": str(d.verilog), "spef": str(d.spef),
+                               "sdc": str(d.sdc) if d.sdc else None,
+                               "ceff": spef_figs.get(d.name)} for d in spef_list}, **vf}
     return worst, limit, passed, items, summary, extra
 
 
@@ -785,6 +1153,15 @@ def main(argv=None):
     ap.add_argument("--tag", required=True, help="<CORNER>_<kind>, names the result file")
     ap.add_argument("--timeout", type=float, default=DEFAULT_TIMEOUT_S,
                     help="OpenSTA time-out in seconds (a time-out fails the gate)")
+    ap.add_argument("--spef", default=None,
+                    help="a SPEF to compare with wires (default with the netlist chosen: every "
+                         "tests/cases/*.spef with the .v and .sdc of the same stem)")
+    ap.add_argument("--spef-verilog", default=None, help="the SPEF's netlist (default: the .v of "
+                    "the same stem)")
+    ap.add_argument("--spef-top", default=None, help="its top module (default: its one module)")
+    ap.add_argument("--spef-sdc", default=None, help="its own SDC (default: the .sdc of the same "
+                    "stem where one exists), read before the gate's")
+    ap.add_argument("--no-spef", action="store_true", help="compare no netlist with wires")
     args = ap.parse_args(argv)
     try:
         corner, kind = parse_tag(args.tag)
@@ -797,8 +1174,15 @@ def main(argv=None):
         if (args.verilog is None) != (args.top is None):
             raise IcmilError("--verilog and --top go together (neither: the netlist is chosen "
                              "for the library)")
+        if args.no_spef and (args.spef or args.spef_verilog or args.spef_top or args.spef_sdc):
+            raise IcmilError("--no-spef with a SPEF option")
+        if (args.spef_verilog or args.spef_top or args.spef_sdc) and not args.spef:
+            raise IcmilError("--spef-verilog, --spef-top and --spef-sdc go with --spef")
+        spef_list = ([] if args.no_spef else
+                     [spef_design(args.spef, args.spef_verilog, args.spef_top, args.spef_sdc)]
+                     if args.spef else None)
         figure, limit, passed, items, summary, extra = evaluate(
-            args.liberty, args.verilog, args.top, args.tag, args.timeout)
+            args.liberty, args.verilog, args.top, args.tag, args.timeout, spef_list)
     except IcmilError as e:
         tools.write_result(GATE, corner, kind, None, limit, False, [], f"cannot run: {e}",
                            error=str(e))
