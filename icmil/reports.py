@@ -17,6 +17,7 @@ import math
 import sys
 import textwrap
 from collections import defaultdict
+from pathlib import Path
 
 import numpy as np
 
@@ -639,6 +640,33 @@ def calculator_report(corner, kind, cells, out, verilog=None, top=None):
                     "--out", str(out / f"dcalc_{corner}_{kind}.csv")])
     if rc:
         raise IcmilError(f"calculator failed on {lib} with {verilog}")
+    wires_report(lib, corner, kind, out)
+
+
+def wires_report(lib, corner, kind, out):
+    """The calculator's report with wires: for every SPEF the project commits (tests/cases/*.spef,
+    with the netlist of the same stem) whose cells the library holds, in both modes (lumped:
+    wire capacitance + the receivers' pin capacitance; ceff: effective capacitance and Elmore
+    wires): build/reports/dcalc_<corner>_<kind>_<design>_<mode>.csv (and its _wires.csv). A SPEF
+    whose netlist uses a cell the library does not hold is skipped here and named in the returned
+    list (the dcalc gate lists it)."""
+    from . import calc, liberty_io, verilog
+    from .gates import dcalc
+    have = set(liberty_io.cell_names(Path(lib).read_text()))
+    skipped = []
+    for d in dcalc.spef_designs():
+        mods = verilog.parse_text(d.verilog.read_text(), str(d.verilog))
+        cells = {i.cell for i in mods[d.top].instances}
+        if not cells <= have:
+            skipped.append((d.name, sorted(cells - have)))
+            continue
+        for mode in ("lumped", "ceff"):
+            rc = calc.main(["--liberty", str(lib), "--verilog", str(d.verilog), "--top", d.top,
+                            "--spef", str(d.spef), "--mode", mode,
+                            "--out", str(out / f"dcalc_{corner}_{kind}_{d.name}_{mode}.csv")])
+            if rc:
+                raise IcmilError(f"calculator failed on {lib} with {d.verilog} and {d.spef} ({mode})")
+    return skipped
 
 
 def main(argv=None):

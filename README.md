@@ -126,6 +126,7 @@ Per corner `<C>` (TT, FF, SS) and netlist kind:
 | `build/icmil_<C>_extracted.lib`, `build/icmil_<C>_plain.lib` | merged libraries (the extracted one is the product) |
 | `build/reports/charge_split_<C>_<kind>.csv` | per pin, input edge and pin-capacitance run: value, held-output part, Miller part, how the output was held |
 | `build/reports/miller_vs_slew_<C>_<kind>.csv/.txt` | the Miller part at the smallest, middle and largest input slew of index_1 (a report, not a gate) |
+| `build/reports/dcalc_<C>_<kind>_<design>_<lumped|ceff>.csv/.txt`, `..._wires.csv` | the calculator's report with wires, for every committed SPEF (`tests/cases/*.spef` with its netlist) whose cells the library holds, in both modes: per arc, and per wire (driver, receiver, edge: wire delay and receiver slew) |
 | `build/reports/dcalc_<C>_<kind>.csv/.txt` | the calculator's per-arc delay and slew on the netlist the dcalc gate chooses for the library (`tests/cases/dcalc_all_cells.v` for the nine default cells, `dcalc_sample_ff_ss.v` for the FF/SS sample CI builds, else `dcalc_small.v`); the `.txt` header names the library, netlist, top, cells, input transition and output load; arcs whose input slew or load lies outside their table are flagged (`outside_grid`) |
 | `build/reports/timed_path_<C>_<kind>.txt` | each timed path's per-stage STA and SPICE delay and slew, and which stages lie outside their grids |
 | `build/reports/error_histograms_<C>.txt/.png` | per class of arc and pin: each class's figure as a fraction of its limit (PNG), counts per error bin (text) |
