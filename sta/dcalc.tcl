@@ -20,7 +20,7 @@
 # ICMIL_DCALC_SDC. The SDC is read in ps and fF (set_cmd_units); report_dcalc prints its table
 # values in the library's own units, which report_units prints first (between ICMIL_UNITS and
 # ICMIL_UNITS_END) so that the parser can scale them.
-# With wires (issue 10): ICMIL_DCALC_SPEF names the netlist's SPEF, read after the SDC with
+# With wires: ICMIL_DCALC_SPEF names the netlist's SPEF, read after the SDC with
 # read_spef (no other option: coupling capacitors grounded at factor 1, OpenSTA's default);
 # ICMIL_DCALC_CALCULATOR names the delay calculator set with set_delay_calculator (lumped_cap,
 # dmp_ceff_elmore); ICMIL_DCALC_DESIGN_SDC, when set, is the netlist's own SDC, read before the

@@ -1,4 +1,4 @@
-"""The routed Icmil block (issue 10; flow/: icmil_dp4, `make block`), its committed outputs
+"""The routed Icmil block (flow/: icmil_dp4, `make block`), its committed outputs
 tests/cases/block_dp4.v, .sdc and .spef, and Yosys's proofs.
 
 * The routed netlist instantiates only the specification's nine cells ([cells] first_list) and

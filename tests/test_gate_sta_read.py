@@ -529,7 +529,7 @@ def test_built_libraries_read_with_no_message(fresh_libs, build, kind):
     assert r.returncode == 0 and doc["passed"] is True and doc["figure"] == 0, doc["summary"]
 
 
-# ---------------------------------------------------------------------------- SPEF (issue 10)
+# ---------------------------------------------------------------------------- SPEF
 
 from test_calc import FIRST_LIST, synthetic_library  # noqa: E402
 

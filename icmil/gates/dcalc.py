@@ -43,7 +43,7 @@ The summary starts with the verdict figure: the largest |calc - sta| / |sta| ove
 fraction of dcalc_vs_opensta_rel, with its item; the worst relative and the worst absolute errors
 (ps, fF) follow. No arc compared fails the gate.
 
-Wires (issue 10): with the netlist chosen, every SPEF the project commits (tests/cases/*.spef,
+Wires: with the netlist chosen, every SPEF the project commits (tests/cases/*.spef,
 each with the netlist of the same stem and, where one exists, its SDC: spef_designs), or the one
 given with --spef, is compared too. OpenSTA reads the netlist, its SDC, the gate's SDC and the
 SPEF (read_spef, coupling capacitors grounded at factor 1) in two runs: under lumped_cap against

@@ -11,7 +11,7 @@ build/icmil_<CORNER>_<kind>.lib), read into one OpenSTA session that defines the
 declare its corner's supply and temperature; result build/gates/sta_read_ALL_<kind>.json, each
 library's items naming their corner.
 
-SPEF (issue 10): every SPEF the project commits (tests/cases/*.spef, each with the netlist of the
+SPEF: every SPEF the project commits (tests/cases/*.spef, each with the netlist of the
 same stem: icmil.gates.dcalc.spef_designs), or those given with --spef, is read after the
 libraries with its netlist linked, per corner with read_spef and in the session over all corners
 once per corner with read_spef -corner (the platform's one RC set pairs with every corner: Icmil

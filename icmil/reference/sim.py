@@ -75,7 +75,7 @@ _OPTIONS_RE = re.compile(r"^(\.options\b[^\n]*)$", re.I | re.M)
 # .options line, in this order), in the same run folder; every attempt's log is kept
 # (ngspice_<n>.log), and solver.txt names the options of the run whose results are read. None of
 # them changes the circuit: KLU is another exact direct solver (against the default sparse solver
-# it moved no figure of the four issue-5 cells by more than 3.8e-5 relative, see above); vntol
+# it moved no figure of the four cells then built (NAND2xp5, OR2x2, INVx8, BUFx4) by more than 3.8e-5 relative, see above); vntol
 # (default 1 uV) is the absolute voltage step below which a Newton iteration counts as converged.
 # A shunt resistor from every node to ground (rshunt) is no such option: it sets the DC level of
 # nodes that no transistor drives; the reference's own is RSHUNT_OHM (below), on every deck.
