@@ -1440,7 +1440,15 @@ def test_default_designs_pick_by_the_cell_list_and_list_the_others(when_lib, whe
     assert {Path(i["design"]).name for i in doc["items"]} == {"path_when_arcs.v"}
     assert doc["declared_cells"] == sorted(FF_SS_CELLS)
     lib_name = Path(lib).name
-    assert doc["listed"] == [
+    block = [r for r in doc["listed"] if r["name"].startswith("timed_path TT extracted wired_block_")]
+    block_design = rpath.load_design(CASES / "wired_block_dp4.paths")
+    assert [r["name"] for r in block] == [f"timed_path TT extracted wired_block_dp4.paths path {p.name}"
+                                          for p in block_design.paths]
+    missing = sorted({i.cell for i in block_design.module.instances} - set(FF_SS_CELLS))
+    assert all(r["why"].startswith(f"not timed: the library {lib_name} holds no {', '.join(missing)} "
+                                   "(of its design; not in the cell list it was built for)")
+               for r in block)
+    assert [r for r in doc["listed"] if r not in block] == [
         {"name": "timed_path TT extracted path_fanout.v path nand_a",
          "why": f"not timed: the library {lib_name} holds no BUFx4_ASAP7_75t_SL, INVx8_ASAP7_75t_R, "
                 "OR2x2_ASAP7_75t_R (of its design; not in the cell list it was built for); stages "
@@ -1456,8 +1464,12 @@ def test_default_designs_pick_by_the_cell_list_and_list_the_others(when_lib, whe
         {"name": "timed_path TT extracted path_three_cells.v path a",
          "why": f"not timed: the library {lib_name} holds no INVx8_ASAP7_75t_R, OR2x2_ASAP7_75t_R (of "
                 "its design; not in the cell list it was built for); stages INVx8_ASAP7_75t_R -> "
-                "NAND2xp5_ASAP7_75t_R -> OR2x2_ASAP7_75t_R -> INVx8_ASAP7_75t_R"}]
-    assert "4 path(s) not timed, listed" in doc["summary"]
+                "NAND2xp5_ASAP7_75t_R -> OR2x2_ASAP7_75t_R -> INVx8_ASAP7_75t_R"},
+        {"name": "timed_path TT extracted wired_path.v path w",
+         "why": f"not timed: the library {lib_name} holds no BUFx4_ASAP7_75t_SL, INVx8_ASAP7_75t_R "
+                "(of its design; not in the cell list it was built for); stages BUFx4_ASAP7_75t_SL -> "
+                "NAND2xp5_ASAP7_75t_R -> INVx8_ASAP7_75t_R -> XOR2xp5_ASAP7_75t_R"}]
+    assert f"{5 + len(block)} path(s) not timed, listed" in doc["summary"]
     text = (build / "reports" / "timed_path_TT_extracted.txt").read_text()
     assert "path_maji.v path maji: NOT TIMED (listed): the library holds no MAJIxp5_ASAP7_75t_L, " \
            "NOR3xp33_ASAP7_75t_L" in text
@@ -1554,6 +1566,57 @@ def test_new_paths_pass_on_the_product_library(product_runs, corner, kind):
         for p in ("path_fanout.v path nand_a", "path_fanout.v path or_b", "path_three_cells.v path a"):
             assert f"timed_path {corner} {kind} {p}" in names
     assert isinstance(doc.get("wall_s"), float) and doc["wall_s"] > 0
+
+
+WIRED_DESIGN = CASES / "wired_path.v"
+BLOCK_LIST = CASES / "wired_block_dp4.paths"
+
+
+@pytest.mark.parametrize("corner,kind", PRODUCT_CASES)
+def test_wired_paths_on_the_product_library(product_runs, corner, kind):
+    """Timed paths with wires on the product libraries: wired_path.v (hand-written SPEF; cells of
+    the CI's FF/SS sample) at every corner and kind, and the routed block's paths
+    (wired_block_dp4.paths) where the library holds the block's cells, else listed as not timed.
+    OpenSTA reads the SPEF (dmp_ceff_elmore), the reference simulates every net's RC network;
+    in scope each path edge is within timed_path_rel, out of scope it is listed with its error.
+    Per stage both sides give the cell delay, the wire delay to the pin driven on the path and
+    the slews; cells, wires and the input wire add up to each side's path delay."""
+    code, doc, text, lib = product_runs[corner, kind]
+    cells = set(tp.cell_models(liberty_io.read_file(lib)["cells"]))
+    items = doc["items"]
+    wired = [i for i in items if Path(i["design"]).name == WIRED_DESIGN.name]
+    assert [(i["path"], i["input_edge"], i["in_scope"], i["verdict"]) for i in wired] == [
+        ("w", "rise", True, "pass"), ("w", "fall", True, "pass")], [i["verdict"] for i in wired]
+    block_design = rpath.load_design(BLOCK_LIST)
+    block = [i for i in items if Path(i["design"]).name == BLOCK_LIST.name]
+    if {i.cell for i in block_design.module.instances} <= cells:
+        assert sorted({i["path"] for i in block}) == sorted(p.name for p in block_design.paths)
+        assert any(i["in_scope"] is True for i in block)
+        listed = [x["name"] for x in doc["listed"]]
+        for i in block:
+            assert i["passed"], i["verdict"]
+            if i["in_scope"]:
+                assert abs(i["value"]) <= REL
+            else:
+                assert f"timed_path {corner} {kind} {i['item']}" in listed
+    else:
+        assert not block
+        names = [x["name"] for x in doc["listed"]]
+        for p in block_design.paths:
+            assert f"timed_path {corner} {kind} {BLOCK_LIST.name} path {p.name}" in names
+    for i in wired + block:
+        w = i["wires"]
+        assert w["sta_in_wire_ps"] > 0 and w["spice_in_wire_ps"] > 0
+        for st in i["stages"]:
+            for k in ("sta_wire_ps", "spice_wire_ps", "sta_recv_slew_ps", "spice_recv_slew_ps",
+                      "ceff_fF"):
+                assert st[k] > 0, (i["item"], st["inst"], k)
+            assert st["ceff_fF"] <= st["load_fF"] + 1e-6
+        assert w["sta_in_wire_ps"] + sum(st["sta_delay_ps"] + st["sta_wire_ps"] for st in i["stages"]) \
+            == pytest.approx(i["sta_ps"], abs=1e-3)
+        assert w["spice_in_wire_ps"] + sum(st["spice_delay_ps"] + st["spice_wire_ps"]
+                                           for st in i["stages"]) == pytest.approx(i["spice_ps"], abs=1e-6)
+    assert text.count("  wires: ") == len(wired) + len(block)
 
 
 def plant_when_arc(text, cell, pin, out, when, factor):

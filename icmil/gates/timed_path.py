@@ -47,6 +47,19 @@ is missing or is not the one OpenSTA used, or a scope that cannot be decided fai
 scope or not. No path in scope fails the gate.
 The summary starts with the verdict figure: the largest |STA - SPICE| / (timed_path_rel * SPICE)
 over the in-scope path edges, with its item; the worst relative and worst absolute errors follow.
+Wires: a design with a SPEF (tests/cases/wired_*.v with an `icmil-spef` line, and the blocks'
+path lists tests/cases/wired_*.paths: a routed block's netlist and SPEF with the paths chosen once
+by tests/cases/wired_block_select.py, side inputs held by pin) is timed with its wires on both
+sides: OpenSTA reads the SPEF (read_spef; its default calculator dmp_ceff_elmore), the path's
+drivers must all be annotated (report_parasitic_annotation), each path is found through its
+stage input pins (-through) with its held pins set by set_case_analysis while it is timed, and
+per stage the report gives the cell delay, the wire delay to the pin the stage drives on the path
+and the slew there, and report_dcalc the Ceff of the stage's arc; the reference simulates every
+net's RC network (icmil.reference.path). Per stage the table shows both sides' cell delay, wire
+delay and slews; a stage of a wired design is inside its grid when its input slew lies in
+index_1 and its load (the net's total capacitance) and its Ceff lie in index_2. The default
+designs are path_*.v, then wired_*.v and wired_*.paths (gate_designs; the multi-corner gate times
+path_*.v only, without wires).
 Writes build/gates/timed_path_<corner>_<kind>.json (items: one per path and input edge, each with
 its per-stage table; not_timed; wall_s, the gate's wall time) and
 build/reports/timed_path_<corner>_<kind>.txt (the per-stage tables).
@@ -75,6 +88,8 @@ GATE = "timed_path"
 SCRIPT = tools.repo_path("sta", "timed_path.tcl")
 SDC = tools.repo_path("sta", "icmil.sdc")
 DESIGN_GLOB = "path_*.v"
+WIRED_GLOB = "wired_*.v"
+BLOCK_GLOB = "wired_*.paths"
 STA_TIMEOUT_S = 600
 MAX_WORKERS = 2             # OpenSTA and ngspice processes at once (each single-threaded)
 SDF_MATCH_PS = 1e-3         # SDF is written with 6 decimals in ps; read-back arrivals agree to this
@@ -90,7 +105,21 @@ def timed_path_rel():
 
 
 def default_designs():
+    """The timed-path designs without wires (tests/cases/path_*.v; the multi-corner gate times
+    these too)."""
     return sorted(tools.repo_path("tests", "cases").glob(DESIGN_GLOB))
+
+
+def wired_designs():
+    """The timed-path designs with wires: tests/cases/wired_*.v (each naming its SPEF), then the
+    blocks' path lists tests/cases/wired_*.paths (icmil.reference.path.load_paths)."""
+    cases = tools.repo_path("tests", "cases")
+    return sorted(cases.glob(WIRED_GLOB)) + sorted(cases.glob(BLOCK_GLOB))
+
+
+def gate_designs():
+    """The gate's default designs: those without wires, then those with wires."""
+    return default_designs() + wired_designs()
 
 
 def check_header(header, corner_name):
@@ -271,6 +300,10 @@ _NPATH_RE = re.compile(r"^ICMIL PATHS (sta|sdf) (\S+) (rise|fall) (\d+)\s*$")
 _PHASE_RE = re.compile(r"^ICMIL PHASE (\w+)\s*$")
 _REPORT_RE = re.compile(r"^ICMIL REPORT (\S+) (rise|fall)\s*$")
 _EDGE_RE = re.compile(r"^ICMIL EDGE (\S+) (rise|fall) (\S+) (\S+) (\S+) ([01]) ([01]) ?(.*)$")
+_DCALC_RE = re.compile(r"^ICMIL DCALC (\S+) (rise|fall) (\S+) (\S+)\s*$")
+_DCALC_ARC_RE = re.compile(r"^\S+ ([\^v]) -> \S+ ([\^v])\s*$")
+_CEFF_RE = re.compile(r"^Pi model .*\bCeff=(\S+)\s*$")
+_FOUND_RE = re.compile(r"^Found (\d+) (unannotated|partially unannotated) drivers\.\s*$")
 _NUM = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 _ROW_RE = re.compile(rf"^\s*((?:{_NUM}\s+){{3,4}})([\^v])\s+(\S+)\s+\(([^()]*)\)\s*$")
 _REPORT_OTHER_RE = re.compile(
@@ -310,14 +343,84 @@ def arrival_record(val, end, pins, line):
             "pins": list(reversed(pins.split()))}, None
 
 
+def parse_dcalc(lines):
+    """{(input edge, output edge): Ceff in library units} of one report_edge_dcalc text (an edge
+    pair without a Pi model line, i.e. without wires, is left out); (ceffs, unread Ceff lines)."""
+    out, unread, pair = {}, [], None
+    for line in lines:
+        m = _DCALC_ARC_RE.match(line.strip())
+        if m:
+            pair = tuple("rise" if x == "^" else "fall" for x in m.groups())
+            continue
+        m = _CEFF_RE.match(line.strip())
+        if m:
+            try:
+                v = float(m.group(1).rstrip(","))
+            except ValueError:
+                v = None
+            if pair is None or v is None or not math.isfinite(v) or pair in out:
+                unread.append(line)
+            else:
+                out[pair] = v
+    return out, unread
+
+
+def parse_annotation(lines):
+    """{'unannotated': [driver], 'partially unannotated': [driver]} of report_parasitic_annotation
+    -report_unannotated, or None when its two counts are not read or do not match the names."""
+    out, cur, counts = {}, None, {}
+    for line in lines:
+        m = _FOUND_RE.match(line.strip())
+        if m:
+            cur = m.group(2)
+            counts[cur] = int(m.group(1))
+            out[cur] = []
+            continue
+        if line.strip() and cur is not None:
+            out[cur].append(line.strip())
+    if set(counts) != {"unannotated", "partially unannotated"} or any(
+            counts[k] != len(out[k]) for k in counts):
+        return None
+    return out
+
+
 def parse_sta_output(text, redact=()):
     """dict(arrivals {(stage, path, edge): {...}}, reports {(path, edge): rows}, edges
     {(path, edge): [{from, to, sense, disabled, cond_default, when}]} (OpenSTA's arc sets of each
-    cell stage), problems [(phase, line)], phases, done, not_annotated (count or None), counts
-    [lines])."""
+    cell stage), ceff {(path, edge, from pin, to pin): {(input edge, output edge): Ceff}} (with a
+    SPEF: the enabled arc set's report_edge_dcalc), annotation (with a SPEF: parse_annotation of
+    its block, None when not read), problems [(phase, line)], phases, done, not_annotated (count
+    or None), counts [lines])."""
     arrivals, reports, problems, phases, counts, edges = {}, {}, [], [], [], {}
+    ceff, annotation, block = {}, None, None
     phase, done, ann_lines, report = "start", False, [], None
     for line in text.splitlines():
+        if block is not None:
+            if line.strip() in ("ICMIL DCALC_END", "ICMIL ANNOTATION_END"):
+                if block[0] == "dcalc" and line.strip() == "ICMIL DCALC_END":
+                    vals, unread = parse_dcalc(block[2])
+                    ceff[block[1]] = vals
+                    problems += [(phase, f"report_dcalc Ceff line not read: {u.strip()}")
+                                 for u in unread]
+                elif block[0] == "annotation" and line.strip() == "ICMIL ANNOTATION_END":
+                    annotation = parse_annotation(block[2])
+                    if annotation is None:
+                        problems.append((phase, "report_parasitic_annotation not read"))
+                else:
+                    problems.append((phase, f"{line.strip()} ends a {block[0]} block"))
+                block = None
+                continue
+            block[2].append(line)
+            for p in tools.problem_lines(line, redact):
+                problems.append((phase, p))
+            continue
+        m = _DCALC_RE.match(line)
+        if m:
+            block = ("dcalc", m.groups(), [])
+            continue
+        if line.strip() == "ICMIL ANNOTATION":
+            block = ("annotation", None, [])
+            continue
         if report is not None:
             if line.strip() == "ICMIL REPORT_END":
                 rows, unread = parse_report(report[1])
@@ -367,10 +470,13 @@ def parse_sta_output(text, redact=()):
             problems.append((phase, p))
     if report is not None:
         problems.append((phase, f"report of {report[0]} has no end"))
+    if block is not None:
+        problems.append((phase, f"{block[0]} block has no end"))
     rows = [l.split() for l in ann_lines if re.fullmatch(r"\s*\d+\s+\d+\s+\d+\s*", l)]
     not_annotated = int(rows[-1][2]) if rows else None
     return dict(arrivals=arrivals, reports=reports, edges=edges, problems=problems, phases=phases,
-                done=done, not_annotated=not_annotated, counts=counts)
+                done=done, not_annotated=not_annotated, counts=counts, ceff=ceff,
+                annotation=annotation)
 
 
 def session_reasons(out, run):
@@ -391,6 +497,33 @@ def session_reasons(out, run):
     return reasons
 
 
+def path_line(design, p):
+    """The ICMIL_PATHS line of path p: "NAME INPUT OUTPUT", with a SPEF followed by the stage
+    input pins (the script's -through pins)."""
+    line = f"{p.name} {p.inp} {p.out}"
+    if design.spef:
+        line += "".join(f" {s.inst}/{s.in_pin}" for s in p.stages)
+    return line
+
+
+def annotation_reasons(design, annotation):
+    """Why OpenSTA's SPEF reading does not cover the paths: report_parasitic_annotation not read,
+    or a driver of a path net or side-output net among its unannotated or partially unannotated
+    drivers."""
+    if annotation is None:
+        return ["report_parasitic_annotation not read"]
+    out = []
+    for p in design.paths:
+        drivers = [p.inp] + [f"{s.inst}/{q}" for s in p.stages for q in
+                             [s.out_pin, *s.side_outputs]]
+        for kind, names in annotation.items():
+            bad = [d for d in drivers if d in names]
+            if bad:
+                out.append(f"path {p.name}: OpenSTA lists {', '.join(bad)} among the {kind} "
+                           f"drivers after read_spef")
+    return out
+
+
 def run_sta(lib, design, work_dir, timeout_s=None):
     """One OpenSTA run of sta/timed_path.tcl on one design. timeout_s None: STA_TIMEOUT_S (read
     when called)."""
@@ -402,32 +535,46 @@ def run_sta(lib, design, work_dir, timeout_s=None):
     sdf = Path(work_dir) / f"{design.top}.sdf"
     if sdf.exists():
         sdf.unlink()
-    env = {"ICMIL_LIBERTY": str(Path(lib).resolve()), "ICMIL_VERILOG": str(Path(design.file).resolve()),
+    env = {"ICMIL_LIBERTY": str(Path(lib).resolve()),
+           "ICMIL_VERILOG": str(Path(design.netlist or design.file).resolve()),
            "ICMIL_TOP": design.top, "ICMIL_SDC": str(SDC),
            "ICMIL_HOLDS": "\n".join(f"{k} {v}" for k, v in design.holds.items()),
-           "ICMIL_PATHS": "\n".join(f"{p.name} {p.inp} {p.out}" for p in design.paths),
+           "ICMIL_PATHS": "\n".join(path_line(design, p) for p in design.paths),
            "ICMIL_SDF_OUT": str(sdf.resolve())}
+    if design.spef:
+        env["ICMIL_SPEF"] = str(Path(design.spef).resolve())
+    pin_holds = [f"{p.name} {i}/{q} {v}" for p in design.paths for (i, q), v in p.pin_holds.items()]
+    if pin_holds:
+        env["ICMIL_PIN_HOLDS"] = "\n".join(pin_holds)
     run = tools.run_tool(["sta", "-no_init", "-no_splash", "-exit", SCRIPT], cwd=work_dir,
                          timeout_s=timeout_s, env=env, merge=True,
                          log_path=Path(work_dir) / f"{design.top}_sta.log")
     redact = [env["ICMIL_LIBERTY"], env["ICMIL_VERILOG"], env["ICMIL_SDF_OUT"], str(SCRIPT),
-              str(SDC), str(lib), design.file, str(work_dir)]
+              str(SDC), str(lib), design.file, str(work_dir), env.get("ICMIL_SPEF"), design.spef,
+              design.netlist]
     out = parse_sta_output(run.output, redact)
     reasons = session_reasons(out, run)
+    if design.spef and out["done"]:
+        reasons += annotation_reasons(design, out["annotation"])
     if out["done"] and out["not_annotated"] != 0:
         reasons.append("report_annotated_delay total not read" if out["not_annotated"] is None
                        else f"{out['not_annotated']} delay arc(s) not annotated from the SDF")
     if out["done"] and not sdf.is_file():
         reasons.append("write_sdf wrote no file")
     return {"arrivals": out["arrivals"], "reports": out["reports"], "edges": out["edges"],
-            "reasons": reasons,
+            "ceff": out["ceff"], "reasons": reasons,
             "problems": out["problems"], "log": run.log_path, "seconds": round(run.seconds, 2),
             "sdf": str(sdf)}
 
 
 def sta_stages(p, report, t_unit, c_unit, arrival_ps):
     """Per-stage OpenSTA values from the path's report rows (ps, fF, library units kept for the
-    grid): [dict(in_edge, out_edge, in_slew, delay, out_slew, load, *_lib)], or IcmilError."""
+    grid): [dict(in_edge, out_edge, in_slew, delay, out_slew, load, wire, recv_slew, *_lib)], or
+    IcmilError. delay: the row of the stage's output pin (the cell's arc); wire and recv_slew:
+    the delay and slew of the next row, the pin the stage drives on the path (the next stage's
+    input pin or the path output; with wires the net's delay to it, without wires 0 and the
+    output slew). The path input's wire (to the first stage's input pin) is
+    input_wire_ps(report)."""
     pins = [r["pin"] for r in report]
     expect = [p.inp] + [x for s in p.stages for x in (f"{s.inst}/{s.in_pin}", f"{s.inst}/{s.out_pin}")] \
         + [p.out]
@@ -441,11 +588,18 @@ def sta_stages(p, report, t_unit, c_unit, arrival_ps):
         ri, ro = report[1 + 2 * k], report[2 + 2 * k]
         if ro["cap"] is None:
             raise IcmilError(f"report_checks gives no load on {ro['pin']}")
+        rn = report[3 + 2 * k]
         out.append(dict(in_edge=ri["edge"], out_edge=ro["edge"], in_slew_lib=ri["slew"],
                         load_lib=ro["cap"], in_slew_ps=ri["slew"] * t_unit * 1e12,
                         delay_ps=ro["delay"] * t_unit * 1e12, out_slew_ps=ro["slew"] * t_unit * 1e12,
-                        load_fF=ro["cap"] * c_unit * 1e15))
+                        load_fF=ro["cap"] * c_unit * 1e15, wire_ps=rn["delay"] * t_unit * 1e12,
+                        recv_slew_ps=rn["slew"] * t_unit * 1e12))
     return out
+
+
+def input_wire_ps(report, t_unit):
+    """The delay of the path input's net to the first stage's input pin (report row 2), ps."""
+    return report[1]["delay"] * t_unit * 1e12
 
 
 # ---------------------------------------------------------------- judge ----------------------
@@ -498,7 +652,8 @@ def judge(rows, rel):
 def parser():
     ap = tools.base_parser(GATE, __doc__.splitlines()[0])
     ap.add_argument("--design", nargs="+", type=Path,
-                    help=f"path netlists (default: tests/cases/{DESIGN_GLOB})")
+                    help=f"path netlists or block path lists (default: tests/cases/{DESIGN_GLOB}, "
+                         f"{WIRED_GLOB} and {BLOCK_GLOB})")
     ap.add_argument("--workers", type=int, default=MAX_WORKERS,
                     help="OpenSTA and ngspice processes at once")
     return ap
@@ -512,11 +667,17 @@ def _outcome(future):
         return {"error": str(e)}
 
 
-def _stage_rows(p, sta, spice, models, header, sta_edges):
+def _stage_rows(p, sta, spice, models, header, sta_edges, ceffs=None, c_unit=None):
     """Per-stage table of one path and input edge, the stages outside their grids and reasons.
     Each row names the arc the held side state selects (arc, arc.key.label(), " (default)" for a
-    default arc) and the arc OpenSTA timed the stage with (sta_arc); the grid is that arc's."""
+    default arc) and the arc OpenSTA timed the stage with (sta_arc); the grid is that arc's.
+    ceffs (a design with wires): {(from pin, to pin): {(input edge, output edge): Ceff}} of
+    OpenSTA's enabled arc sets; each stage's row then has its Ceff, its wire (the delay to the
+    pin it drives on the path) and the slew there, from OpenSTA and from SPICE, and a stage is
+    inside its grid when its input slew lies in index_1 and both its load (the net's total
+    capacitance) and its Ceff (the load the table is read at) lie in index_2."""
     rows, outside, reasons = [], [], []
+    wired = ceffs is not None
     for k, s in enumerate(p.stages):
         r = {"stage": k + 1, "inst": s.inst, "cell": s.cell, "pins": f"{s.in_pin}->{s.out_pin}"}
         arc, arc_reasons, facts = stage_arc(models, s)
@@ -533,6 +694,16 @@ def _stage_rows(p, sta, spice, models, header, sta_edges):
             r.update(in_edge=a["in_edge"], out_edge=a["out_edge"], sta_in_slew_ps=a["in_slew_ps"],
                      sta_delay_ps=a["delay_ps"], sta_out_slew_ps=a["out_slew_ps"],
                      load_fF=a["load_fF"])
+            ceff = None
+            if wired:
+                r.update(sta_wire_ps=a["wire_ps"], sta_recv_slew_ps=a["recv_slew_ps"])
+                ceff = ceffs.get((f"{s.inst}/{s.in_pin}", f"{s.inst}/{s.out_pin}"), {}).get(
+                    (a["in_edge"], a["out_edge"]))
+                if ceff is None:
+                    reasons.append(f"stage {k + 1} {s.inst}: OpenSTA gave no Ceff for "
+                                   f"{a['in_edge']}->{a['out_edge']}")
+                else:
+                    r["ceff_fF"] = ceff * c_unit * 1e15
             try:
                 if arc is None:
                     raise IcmilError("no arc selected (above)")
@@ -547,19 +718,31 @@ def _stage_rows(p, sta, spice, models, header, sta_edges):
                     why.append(f"input slew {a['in_slew_lib']:g} outside {slo:g}..{shi:g}")
                 if not llo <= a["load_lib"] <= lhi:
                     why.append(f"load {a['load_lib']:g} outside {llo:g}..{lhi:g}")
-                r["in_grid"] = not why
+                if ceff is not None and not llo <= ceff <= lhi:
+                    why.append(f"Ceff {ceff:g} outside {llo:g}..{lhi:g}")
+                r["in_grid"] = (not why) if (ceff is not None or not wired) else None
                 if why:
                     outside.append(f"stage {k + 1} {s.inst} ({s.cell} {r['arc']}, "
                                    f"output {a['out_edge']}): {', '.join(why)} (library units)")
         if b:
             r.update(spice_in_slew_ps=b["in_slew_s"] * 1e12, spice_delay_ps=b["delay_s"] * 1e12,
                      spice_out_slew_ps=b["out_slew_s"] * 1e12)
+            if wired:
+                if b.get("wire_s") is None or b.get("recv_slew_s") is None:
+                    reasons.append(f"stage {k + 1} {s.inst}: the reference gave no wire delay")
+                else:
+                    r.update(spice_wire_ps=b["wire_s"] * 1e12,
+                             spice_recv_slew_ps=b["recv_slew_s"] * 1e12)
             if a and (a["in_edge"], a["out_edge"]) != (b["in_edge"], b["out_edge"]):
                 reasons.append(f"stage {k + 1} {s.inst}: edges STA {a['in_edge']}->{a['out_edge']}, "
                                f"SPICE {b['in_edge']}->{b['out_edge']}")
         if a and b:
             r["delay_error"] = (r["sta_delay_ps"] - r["spice_delay_ps"]) / r["spice_delay_ps"]
             r["slew_error"] = (r["sta_out_slew_ps"] - r["spice_out_slew_ps"]) / r["spice_out_slew_ps"]
+            if "sta_wire_ps" in r and "spice_wire_ps" in r:
+                r["wire_diff_ps"] = r["sta_wire_ps"] - r["spice_wire_ps"]
+                r["recv_slew_error"] = ((r["sta_recv_slew_ps"] - r["spice_recv_slew_ps"])
+                                        / r["spice_recv_slew_ps"])
         rows.append(r)
     return rows, outside, reasons
 
@@ -692,8 +875,21 @@ def check(lib, designs, corner_name, kind, work_dir, workers=MAX_WORKERS, pick=F
                     reasons.append(f"arrival after read_sdf {b['arrival_ps']:.6f} ps differs from "
                                    f"{a['arrival_ps']:.6f} ps")
                 edges = sres.get("edges", {}).get((p.name, edge))
-                stages, outside, st_reasons = _stage_rows(p, sta_st, sp, models, header, edges)
+                ceffs = ({(k[2], k[3]): v for k, v in sres.get("ceff", {}).items()
+                          if k[:2] == (p.name, edge)} if d.spef else None)
+                stages, outside, st_reasons = _stage_rows(p, sta_st, sp, models, header, edges,
+                                                          ceffs, c_unit)
                 reasons += st_reasons
+                wires = None
+                if d.spef:
+                    wires = {"spef": Path(d.spef).name,
+                             "sta_in_wire_ps": (input_wire_ps(rep, t_unit)
+                                                if sta_st is not None else None),
+                             "spice_in_wire_ps": (sp["in_wire_s"] * 1e12
+                                                  if sp and sp.get("in_wire_s") is not None
+                                                  else None)}
+                    if sp is not None and wires["spice_in_wire_ps"] is None:
+                        reasons.append("the reference gave no input wire delay")
                 if sta_st is None or any(r.get("in_grid") is None for r in stages):
                     scope = None
                 else:
@@ -708,7 +904,7 @@ def check(lib, designs, corner_name, kind, work_dir, workers=MAX_WORKERS, pick=F
                              "spice_ps": sp["delay_s"] * 1e12 if sp else None,
                              "in_scope": scope, "outside": outside, "stages": stages,
                              "receivers": [f"{i}/{q}" for i, q, _n in p.receivers],
-                             "reasons": reasons})
+                             "wires": wires, "reasons": reasons})
     figure, passed, items, worst = judge(rows, rel)
     return figure, passed, items, worst, extra
 
@@ -758,6 +954,19 @@ def report_text(lib, corner, kind, rel, items, summary, not_timed=()):
             f"{'STA in slew':>11} {'STA delay':>9} {'STA slew':>8} {'SPICE in slew':>13} "
             f"{'SPICE delay':>11} {'SPICE slew':>10} {'delay err':>9} {'load fF':>8} grid "
             f"OpenSTA arc")
+    # with wires: per stage the cell (input pin to output pin), the wire (output pin to the pin it
+    # drives on the path) and the slews at the input pin, the output pin and that receiving pin
+    wire_head = (f"{'stage':>5} {'instance':<8} {'cell':<22} {'arc':<{aw}} {'side state':<{sw}} "
+                 f"{'in':<4} {'out':<4} "
+                 + " ".join(f"{h:>7}" for h in (
+                     "STA in", "STA", "STA drv", "STA", "STA rcv", "SPC in", "SPICE", "SPC drv",
+                     "SPICE", "SPC rcv", "cell", "wire", "rcv"))
+                 + f" {'load':>7} {'Ceff':>7} grid OpenSTA arc\n  "
+                 + " " * (5 + 1 + 8 + 1 + 22 + 1 + aw + 1 + sw + 1 + 5 + 5)
+                 + " ".join(f"{h:>7}" for h in (
+                     "slew", "cell", "slew", "wire", "slew", "slew", "cell", "slew", "wire",
+                     "slew", "err", "diff ps", "slew err"))
+                 + f" {'fF':>7} {'fF':>7}")
     for i in items:
         scope = {True: "in scope", False: "OUTSIDE its grid (listed)", None: "scope undecided"}[
             i.get("in_scope")]
@@ -767,6 +976,33 @@ def report_text(lib, corner, kind, rel, items, summary, not_timed=()):
                      f"{i['verdict']}")
         if i.get("receivers"):
             lines.append(f"  fan-out receivers: {' '.join(i['receivers'])}")
+        if i.get("wires"):
+            w = i["wires"]
+            lines.append(f"  wires: {w['spef']} (each net's RC network; in SPICE every *RES and "
+                         f"*CAP element, coupling capacitors to ground); input wire (path input port to the "
+                         f"first stage's input pin) STA "
+                         f"{_f(w.get('sta_in_wire_ps'), '{:.3f}')} ps, SPICE "
+                         f"{_f(w.get('spice_in_wire_ps'), '{:.3f}')} ps")
+            lines.append("  " + wire_head)
+            for r in i.get("stages", []):
+                grid = {True: "in", False: "OUT", None: "?"}[r.get("in_grid")]
+                lines.append(
+                    f"  {r['stage']:>5} {r['inst']:<8} {r['cell']:<22} {r['arc']:<{aw}} "
+                    f"{r.get('side', '-'):<{sw}} {r.get('in_edge', '-'):<4} {r.get('out_edge', '-'):<4} "
+                    f"{_f(r.get('sta_in_slew_ps')):>7} {_f(r.get('sta_delay_ps')):>7} "
+                    f"{_f(r.get('sta_out_slew_ps')):>7} {_f(r.get('sta_wire_ps'), '{:.3f}'):>7} "
+                    f"{_f(r.get('sta_recv_slew_ps')):>7} "
+                    f"{_f(r.get('spice_in_slew_ps')):>7} {_f(r.get('spice_delay_ps')):>7} "
+                    f"{_f(r.get('spice_out_slew_ps')):>7} {_f(r.get('spice_wire_ps'), '{:.3f}'):>7} "
+                    f"{_f(r.get('spice_recv_slew_ps')):>7} "
+                    f"{_f(r.get('delay_error'), '{:+.1%}'):>7} {_f(r.get('wire_diff_ps'), '{:+.3f}'):>7} "
+                    f"{_f(r.get('recv_slew_error'), '{:+.1%}'):>7} "
+                    f"{_f(r.get('load_fF'), '{:.3f}'):>7} {_f(r.get('ceff_fF'), '{:.3f}'):>7} "
+                    f"{grid:<4} {r.get('sta_arc') or '-'}")
+            for o in i.get("outside", []):
+                lines.append(f"  outside: {o}")
+            lines.append("")
+            continue
         lines.append("  " + head)
         for r in i.get("stages", []):
             grid = {True: "in", False: "OUT", None: "?"}[r.get("in_grid")]
@@ -807,7 +1043,7 @@ def run(args):
     libs = tools.check_inputs(args)
     if len(libs) != 1:
         raise IcmilError("the timed-path gate takes one Liberty file")
-    designs = args.design or default_designs()
+    designs = args.design or gate_designs()
     work = tools.gates_dir() / f"{GATE}_{args.corner}_{args.netlist}"
     rel = timed_path_rel()
     figure, passed, items, worst, extra = check(libs[0], designs, args.corner, args.netlist, work,

@@ -13,13 +13,16 @@ cell:    DC truth table, side-input states, one timing point, one pin-capacitanc
 judge:   Liberty units, table axes (table_axes), bilinear interpolation, error judge,
          worst-value selection, gate result file.
 logic:   its own reader of Liberty function strings; the timing arcs a cell's functions require.
-path:    whole timed paths: its own reading of the path designs (tests/cases/path_*.v), its own
-         deck (templates/reference_path.sp), per-stage delay and slews of each path run.
+path:    whole timed paths: its own reading of the path designs (tests/cases/path_*.v, wired_*.v)
+         and of the blocks' path lists (tests/cases/wired_*.paths), its own deck
+         (templates/reference_path.sp) with each net's RC network where the design has a SPEF,
+         per-stage cell delay, wire delay and slews of each path run.
+spef:    its own reader of SPEF parasitics (units, name map, *D_NET networks, coupling capacitors).
 
 It shares nothing with the product that could hide a wrong library: of the icmil package it
 imports the specification reader (icmil.spec, whose load() gives the raw [kit], [corners], [sta]
 and [ferroelectric] tables) and, from the package root, IcmilError (the error class the gates
 catch) and REPO (the project folder: templates/ and the default build/); no icmil.kit,
-icmil.liberty_io, icmil.cellmodel, icmil.netlist or any other product module
+icmil.liberty_io, icmil.cellmodel, the product's netlist reader or any other product module
 (tests/test_reference_independence.py).
 """
