@@ -45,7 +45,6 @@ GATES = ("sta_read", "yosys_map", "unseen", "pincap", "kit_median", "timed_path"
 ALL_GATES = release.ALL_GATES
 FAULT_DIR = REPO / "tests" / "faults"
 NOT_BUILT = [
-    ("format", "SPEF", "no parasitic (SPEF) reading in the calculator or the timed paths yet"),
     ("study", "ferroelectric V_opt library from the extracted netlists",
      "not built: the V_opt library (icmil.fe.vopt) is characterised from the plain (.cdl) netlists "
      "only; the study's layer insertion, its runs and the reference's ferroelectric cells read the "

@@ -11,7 +11,9 @@ set icmil_corners {
 
 # RC sets: name -> file under $FLOW_HOME. The platform ships one RC set (its set_layer_rc /
 # set_wire_rc table). Those are OpenROAD commands: OpenSTA 3.1.0 has neither, so this table only
-# names the file; the timed paths have no routed wires and use no RC set.
+# names the file. Routed wires come as SPEF instead: the committed block's SPEF
+# (tests/cases/block_dp4.spef, extracted by the flow's OpenRCX with the platform's rules, the
+# one RC set) is read with every corner's library (read_spef -corner in the all-corners session).
 set icmil_rc_sets {
   platform_rc platforms/asap7/setRC.tcl
 }

@@ -446,6 +446,54 @@ the `fe_reference` and `fe_library` gates) run as tasks on Dask distributed (`ic
 * Every simulation runs in its own folder (`B/fe/runs/<hash>.tmp-<pid>-<id>`), renamed to
   `B/fe/runs/<hash>` when complete; two workers running the same deck at once never share a folder.
 
+## Wires: the routed block, SPEF, the calculator and timed paths
+
+* **The block** (`flow/`, `flow/README.md`): `icmil_dp4`, a combinational datapath of the nine default
+  cells (every arc kind, both FAx1 outputs), placed and routed by OpenROAD-flow-scripts with
+  Icmil's TT extracted library as the flow's only logic Liberty (`override export LIB_FILES` and an
+  empty `DONT_USE_CELLS` in `flow/config.mk`: a dont-use list would have to name every other shipped
+  cell and would leave the shipped tables in charge of the flow's timing; a copied platform would
+  copy a tree to change two variables). `make block` remakes `tests/cases/block_dp4.v`, `.sdc` and
+  `.spef` (about 40 s on 2 cores); Yosys proves the design's mapping and the routed netlist equal to
+  the design (`tests/test_block.py`). No flow step failed with Icmil's library.
+* **OpenSTA reads every committed SPEF** (`tests/cases/*.spef` with the netlist of the same name)
+  with no message, per corner and in the all-corners session (`read_spef -corner` per corner: one
+  `read_spef` for all corners gave FF and SS the TT pin capacitances in their reduced wires, with no
+  warning) — the `sta_read` gate. A SPEF whose netlist uses cells a library was not built for is
+  listed (the block at the CI's FF and SS libraries).
+* **The calculator reads SPEF** (`icmil/spef.py`; coupling capacitors to ground at factor 1, as
+  OpenSTA does by default). Lumped mode (`--spef S`): net load = wire capacitance + the receivers'
+  rise or fall capacitance by the receiver's edge; the `dcalc` gate compares it with
+  `report_dcalc` under `set_delay_calculator lumped_cap` on every arc of every committed SPEF,
+  `-max` and `-min`, at the specification's 1 %. Effective-capacitance mode (`--mode ceff`,
+  `icmil/ceff.py`: the O'Brien/Savarino pi model, the driver's Ceff by iteration, Elmore wire delay
+  and slew degradation) is reported against OpenSTA's `dmp_ceff_elmore` per arc and wire
+  (`build/gates/dcalc_<tag>/`, `dcalc_ceff_*` reports); a miss of the 1 % aim stands on the unmet
+  list as a listed row.
+* **Timed paths with wires** (`tests/cases/wired_path.v` with its SPEF, and the block's paths in
+  `tests/cases/wired_block_dp4.paths`, chosen once by OpenSTA:
+  `python tests/cases/wired_block_select.py --block block_dp4 --liberty build/icmil_TT_extracted.lib --also-inside build/icmil_TT_plain.lib`):
+  the reference reads the SPEF with its own reader (`icmil/reference/spef.py`) and simulates the
+  path at transistor level with every net's RC network; OpenSTA (its default calculator) with
+  Icmil's library and the SPEF against it, per stage cell delay, wire delay, slew, load and Ceff.
+  A stage counts as inside its grid only when both its total load and its Ceff lie inside the
+  load axis; a path with a stage outside is timed, reported and listed (timed_path_scope).
+
+Figures (the helpers' runs of 2026-12-18 on the build of the CI sample, 2 workers on a shared
+machine; the CI run's own figures are printed by `make check`):
+* Lumped mode against `lumped_cap`: worst 4.3e-5 % (block, TT plain), every SPEF and library.
+* Effective-capacitance mode against `dmp_ceff_elmore`: per arc worst 0.43 %, median 0.04-0.10 %;
+  per wire worst 1.58 % (spef_small, TT plain, u5/SN -> u6/B: 0.0832 against 0.0845 ps): over the
+  1 % aim, listed. OpenSTA's root finder stops at 1 % of the crossing time; a trial copying that
+  stopping rule brought this wire to 0.37 % (not kept: it copies a numerical shortcut, not a model).
+* Timed paths with wires, in scope: `wired_path` +6.3 / +7.0 % (TT extracted, rise / fall), FF and SS
+  2.1-8.4 %; the block's in-scope paths +0.4 to +4.2 % (TT extracted). Out of scope (listed): the
+  block's three latest paths (an INVx8 or FAx1 output stage below its grid's smallest load), −1.1
+  to +42 %. Inside those listed paths, FAx1's CI->SN stages are timed 47-65 % slower by STA than
+  SPICE while inside their grids: the library loads CON and SN alike in every timing run (as the
+  kit's tables assume), and in the block SN carries several times CON's load — not yet measured
+  further; it stands on the unmet list with the listed paths.
+
 ## How to add a cell
 
 1. Check the name: an ASAP7 7.5-track cell (`<NAME>_ASAP7_75t_R`, `_L` or `_SL`) that the kit's

@@ -1,4 +1,4 @@
-# flow/: the routed Icmil block (issue 10)
+# flow/: the routed Icmil block
 
 A small combinational block, `icmil_dp4`, placed and routed by OpenROAD-flow-scripts
 (`$FLOW_HOME`, platform asap7) from Icmil's characterised cells only, for the parasitics work.
