@@ -45,7 +45,7 @@ GATES = ("sta_read", "yosys_map", "unseen", "pincap", "kit_median", "timed_path"
 ALL_GATES = release.ALL_GATES
 FAULT_DIR = REPO / "tests" / "faults"
 NOT_BUILT = [
-    ("figure", "FAx1_ASAP7_75t_R CI->SN in the routed block (unequal loads on CON and SN)",
+    ("model", "FAx1_ASAP7_75t_R CI->SN in the routed block (unequal loads on CON and SN)",
      "timed 47-65 % slower by STA than SPICE inside its grid on the block's listed paths a0_s2 and "
      "a0_s0 (TT, both kinds; the timed-path gate's wired run of 2026-12-18): the library loads CON "
      "and SN alike in every timing run, the block loads SN several times more than CON; no table "
