@@ -111,16 +111,22 @@ V_opt 0.6696 V, s = 1; deciding point [320.0, 1.44] (slew ps, load fF), worst ra
 
 Supply 0.6696 V (the cells' V_opt weighted by occurrence: {'NAND2xp5_ASAP7_75t_R': 25, 'OR2x2_ASAP7_75t_R': 12, 'INVx1_ASAP7_75t_R': 15, 'BUFx2_ASAP7_75t_R': 0}, mean 0.6667 V, set onto the search's supply grid); s: NAND2xp5 1, OR2x2 1, INVx1 1, BUFx2 1; full grid at that supply: NAND2xp5 49/49 (worst x1.071), OR2x2 49/49 (worst x1.091), INVx1 49/49 (worst x1.061), BUFx2 49/49 (worst x1.079).
 
-## Gates on these results (same build)
+## Gates on these results
 
-- `fe_reference` quantity `vopt` (the search's runs at the V_opt and library designs and the plain
-  cells, at the four grid corners, against the reference's own runs with its own fin scaling):
-  PASS, 338/338 items; worst: BUFx2 A energy at 5 ps, 92.16 fF, plain, fall, 0.3318 against
-  0.3226 fJ (error 0.0092 fJ, allowed 0.02 fJ, the project's own floor for energies).
-- `fe_library` (the V_opt library against the reference: Latin-hypercube unseen points visiting
-  every interval of both axes, every pin capacitance): PASS, 186 judged items, verdict figure 0.540
-  (INVx1 A->Y cell_rise at 236.1 ps, 4.87 fF: 77.61 against 79.76 ps, bound 3.99 ps); pin
-  capacitance within 5e-5 fF. The kit median does not apply (no shipped table exists for a
+From `make fe-study` (FE_SAMPLE=full) on a fresh clone of commit 9610f46, 2026-12-18, `taskset -c 2-7`,
+JOBS=4 on a shared machine: it ran to its end (exit 0) in about 75 minutes (part 1, part 2, the V_opt
+search and library, then the gates); its V_opt results and library equal the run above (the library
+file byte for byte):
+
+- `fe_reference` (part 1, part 2 and the `vopt` quantity: the search's runs at the V_opt and library
+  designs and the plain cells, at the four grid corners, against the reference's own runs with its own
+  fin scaling): PASS, 1529/1529 items; worst: BUFx2 A energy at 5 ps, 92.16 fF, plain, fall, 0.3318
+  against 0.3226 fJ (error 0.0092 fJ, allowed 0.02 fJ, the project's own floor for energies).
+- `fe_library` (the V_opt library against the reference: unseen points by the unseen gate's
+  Latin-hypercube draw, every interval of both axes, and every pin capacitance): PASS, 186 judged
+  items, verdict figure 0.574 (NAND2xp5 B->Y cell_fall at 222.1 ps, 2.334 fF: 58.73 against
+  60.46 ps, bound 3.02 ps); pin capacitance within 5e-5 fF. (With the gate's own earlier draw, before
+  it took the unseen gate's: 0.540.) The kit median does not apply (no shipped table exists for a
   ferroelectric cell).
 - `fe_library_tools`: OpenSTA reads `icmil_fe_vopt_TT_plain.lib` with no message; Yosys maps
   `tests/cases/map_cmp2.v` and `map_parity_maj.v` onto it (INVx1, NAND2xp5, OR2x2) and proves both
