@@ -511,6 +511,28 @@ machine; the CI run's own figures are printed by `make check`):
 
 ## Figures
 
+**The latest 2-core CI run**: `.ci/run` on a fresh clone of commit c632803 with an empty HOME,
+`taskset -c 0,1`, 2026-12-18 (other work ran on cores 2-7 meanwhile): 1878 tests passed, the whole
+run took 2538 s (42.3 min) against the specification's 60 min ([ci] time_limit_min on
+time_limit_cores = 2); the fresh characterisation of the [ci] sample 913 s of it. The run before it
+(commit 9610f46, the same command, while a `make fe-study` and a 6-core CI shared the machine) took
+3117 s with one test failing. Gate verdict figures of c632803's run (the largest error as a
+fraction of its bound; kit_median: the worst per-cell median as a fraction of its limit):
+
+| gate | TT extracted | FF extracted | SS extracted | TT plain | FF plain | SS plain |
+|---|---|---|---|---|---|---|
+| unseen (Latin-hypercube draw: every interval of both axes, 1536 points at TT, 1200 at FF and SS) | 0.759 | 0.657 | 0.899 | 0.676 | 0.671 | 0.661 |
+| kit_median (per cell and table type) | 0.456 | 0.304 | 0.684 | 0.865 | 0.737 | 0.840 |
+| kit screen (entries > 30 % and > 2 ps from the kit, judged by the reference) | 57/57 confirmed | 31/31 | 41/41 | 249/249 | 191/191 | 214/214 |
+| timed_path (in scope, with the wired designs at TT) | 0.698 | 0.877 | 0.341 | 0.756 | 0.836 | 0.563 |
+
+The unseen gate's worst item moved with the new draw from the last intervals into the first ones
+(SS extracted: FAx1 CI->SN when A & B cell_rise at 12.7 ps, 0.895 fF, 28.32 against 30.12 ps, bound
+2 ps), a region the old draw never visited. Per arc kind every interval was visited: TT 128/128 arc
+edges (18 unconditional, 80 `when`, 30 default), FF and SS 100/100 (8, 68, 24).
+
+**Earlier runs** (before the checks above):
+
 Every gate figure below was printed by one `.ci/run` on a fresh clone with an empty HOME,
 2026-12-17, at commit 8e5265d (1243 tests passed), on 6 cores (`taskset -c 2-7`):
 
