@@ -11,51 +11,21 @@ into one small library, so that no other shipped cell comes along (the shipped f
 NAND2xp5_ASAP7_75t_R, OR2x2_ASAP7_75t_R, XOR2xp5_ASAP7_75t_R, FAx1_ASAP7_75t_R..., which would
 stand beside Icmil's cells of the same names).
 
-CLI: python3 flow/tie_lib.py --corner TT [--vt R] --out FILE
-Reads $FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_SIMPLE_<VT>VT_<CORNER>_nldm_*.lib.gz; stdlib
-only (the flow may run it with any python3).
+CLI: python flow/tie_lib.py --corner TT [--vt R] --out FILE   (the project's python: `make block`)
+Reads the shipped Liberty that holds the tie cells, found as the characteriser finds any shipped
+cell (icmil.kit.shipped_liberty_path, through the specification's [kit]).
 """
 import argparse
-import glob
-import gzip
 import os
 import re
 import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from icmil import IcmilError, kit  # noqa: E402
+from icmil.liberty_io import _group_end as group_end  # noqa: E402
 
 TIE_CELLS = ("TIEHIx1_ASAP7_75t_{vt}", "TIELOx1_ASAP7_75t_{vt}")
-
-
-def shipped_simple(corner, vt):
-    home = os.environ.get("FLOW_HOME")
-    if not home:
-        raise SystemExit("tie_lib: $FLOW_HOME is not set: the shipped Liberty is found through it")
-    pat = os.path.join(home, "platforms", "asap7", "lib", "NLDM",
-                       f"asap7sc7p5t_SIMPLE_{vt}VT_{corner}_nldm_*.lib*")
-    hits = sorted(glob.glob(pat))
-    if len(hits) != 1:
-        raise SystemExit(f"tie_lib: {len(hits)} files match {pat} (one expected)")
-    return hits[0]
-
-
-def read_text(path):
-    opener = gzip.open if path.endswith(".gz") else open
-    with opener(path, "rt", errors="replace") as f:
-        return f.read()
-
-
-def group_end(text, start):
-    """Index just past the brace that closes the group whose first '{' is at or after start."""
-    i = text.index("{", start)
-    depth = 0
-    for j in range(i, len(text)):
-        ch = text[j]
-        if ch == "{":
-            depth += 1
-        elif ch == "}":
-            depth -= 1
-            if depth == 0:
-                return j + 1
-    raise ValueError("unbalanced braces")
 
 
 def tie_library(text, vt, name, source):
@@ -83,8 +53,11 @@ def main(argv=None):
     ap.add_argument("--vt", default="R", help="cell suffix of the tie cells: R, L or SL")
     ap.add_argument("--out", required=True)
     args = ap.parse_args(argv)
-    src = shipped_simple(args.corner, args.vt)
-    out = tie_library(read_text(src), args.vt, f"icmil_flow_tie_{args.corner}", src)
+    try:
+        src = str(kit.shipped_liberty_path(TIE_CELLS[0].format(vt=args.vt), args.corner))
+        out = tie_library(kit._read_text(Path(src)), args.vt, f"icmil_flow_tie_{args.corner}", src)
+    except (IcmilError, ValueError) as e:
+        raise SystemExit(f"tie_lib: {e}")
     tmp = args.out + ".tmp"
     with open(tmp, "w") as f:
         f.write(out)

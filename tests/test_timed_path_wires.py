@@ -24,6 +24,8 @@ from icmil.reference import path as rpath
 from icmil.reference import sim, spef
 from icmil.reference.cell import Thresholds
 
+from test_gate_timed_path import TWO_PATHS  # noqa: E402
+
 CASES = REPO / "tests" / "cases"
 LIB = CASES / "made_up_three_cells.lib"
 WIRED = CASES / "wired_path.v"
@@ -523,22 +525,9 @@ def test_gate_designs_are_the_path_designs_then_the_wired_ones():
 # A two-path design of the made-up library's cells (INVx8 -> NAND2 -> INVx8) with a hand-written
 # SPEF: OpenSTA's side of a wired design (its numbers are invented, so only the mechanics).
 
-TWO = """// icmil-hold tie_hi 1
-// icmil-spef two_wired.spef
-// icmil-path p in_p out_p
-// icmil-path q in_q out_q
-module two_wired (in_p, in_q, tie_hi, out_p, out_q);
-  input in_p, in_q, tie_hi;
-  output out_p, out_q;
-  wire p1, p2, q1, q2;
-  INVx8_ASAP7_75t_R    up1 (.A(in_p), .Y(p1));
-  NAND2xp5_ASAP7_75t_R up2 (.A(p1), .B(tie_hi), .Y(p2));
-  INVx8_ASAP7_75t_R    up3 (.A(p2), .Y(out_p));
-  INVx8_ASAP7_75t_R    uq1 (.A(in_q), .Y(q1));
-  NAND2xp5_ASAP7_75t_R uq2 (.A(tie_hi), .B(q1), .Y(q2));
-  INVx8_ASAP7_75t_R    uq3 (.A(q2), .Y(out_q));
-endmodule
-"""
+# the two-path design of tests/test_gate_timed_path.py with a SPEF line and its own module name
+TWO = (TWO_PATHS.replace("// icmil-hold tie_hi 1\n", "// icmil-hold tie_hi 1\n// icmil-spef two_wired.spef\n", 1)
+       .replace("module two (", "module two_wired (", 1))
 # net -> (driver node, load node, port or None, R1, R2 ohm, C at driver, middle, load in fF)
 TWO_NETS = {"in_p": ("in_p", "up1:A", "in_p", 20, 30, 0.1, 0.3, 0.1),
             "p1": ("up1:Y", "up2:A", None, 25, 45, 0.2, 0.6, 0.1),
